@@ -8,7 +8,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice")
-CORNERS = {"typical": ("tt", 1.2, 27)}
+CORNERS = {"typical": ("tt", 1.2, 27), "slow": ("ss", 1.08, 85), "sf": ("sf", 1.08, -20), "fs": ("fs", 1.08, -20)}
 
 
 def run(tmp_path, body, corner="typical", timeout=300):

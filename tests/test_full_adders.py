@@ -4,7 +4,7 @@ import itertools
 
 import pytest
 
-from spice import circuit, run
+from spice import CORNERS, circuit, run
 
 COMBINATIONS = list(itertools.product((0, 1), repeat=3))
 
@@ -18,8 +18,9 @@ def truth_table_deck(cell):
     return lines
 
 
-@pytest.mark.parametrize("cell", ["fa28"])
-def test_truth_table(tmp_path, cell):
+@pytest.mark.parametrize("corner", ["typical", "slow", "sf", "fs"])
+@pytest.mark.parametrize("cell", ["fa28", "fa14"])
+def test_truth_table(tmp_path, cell, corner):
     lines = truth_table_deck(cell)
     lines += [".tran 10p 2n", ".control", "run"]
     lines += [f"let s{index}_v = v(s{index})[length(time)-1]" for index in range(len(COMBINATIONS))]
@@ -27,14 +28,16 @@ def test_truth_table(tmp_path, cell):
     lines += [f"echo s{index}_level = $&s{index}_v" for index in range(len(COMBINATIONS))]
     lines += [f"echo co{index}_level = $&co{index}_v" for index in range(len(COMBINATIONS))]
     lines += [".endc"]
-    figures = run(tmp_path, "\n".join(lines))
+    figures = run(tmp_path, "\n".join(lines), corner)
+
+    supply = CORNERS[corner][1]
 
     # compare every level with the sum and carry bits
     for index, (a, b, ci) in enumerate(COMBINATIONS):
         total = a + b + ci
         for name, bit in ((f"s{index}_level", total & 1), (f"co{index}_level", total >> 1)):
-            level = figures[name] / 1.2
-            print(f"{cell} a={a} b={b} ci={ci} {name} = {level:.3f} of the supply")
+            level = figures[name] / supply
+            print(f"{cell} {corner} a={a} b={b} ci={ci} {name} = {level:.3f} of the supply")
             assert (level > 0.9) if bit else (level < 0.1), f"{cell} {name} is {level:.3f} of the supply for a={a} b={b} ci={ci}"
 
 

@@ -1,0 +1,53 @@
+"""Sums of the ripple adders at typical and slow."""
+
+import itertools
+
+import pytest
+
+from spice import CORNERS, circuit, run
+
+ADDERS = {
+    # cell: (bits, full adder cell)
+    "add2_14t": (2, "fa14"),
+    "add3_28t": (3, "fa28"),
+    "add4_14t": (4, "fa14"),
+}
+
+
+def vectors(bits):
+    """Every operand pair up to 3 bits, and corners plus a spread above that."""
+    top = (1 << bits) - 1
+    if bits <= 3:
+        return list(itertools.product(range(top + 1), repeat=2))
+    return sorted({(0, 0), (top, top), (top, 1), (1, top), (5, 10), (10, 5), (7, 8), (8, 8), (3, 12), (top, 0)})
+
+
+@pytest.mark.parametrize("corner", ["typical", "slow"])
+@pytest.mark.parametrize("cell", sorted(ADDERS))
+def test_sums(tmp_path, cell, corner):
+    bits, full_adder = ADDERS[cell]
+    pairs = vectors(bits)
+    lines = [circuit(full_adder), circuit(cell), "Vdd vddc 0 {vdd}"]
+
+    # place one adder per operand pair
+    for index, (a, b) in enumerate(pairs):
+        nets = ["vddc" if (value >> bit) & 1 else "0" for value in (a, b) for bit in range(bits)]
+        outputs = [f"s{index}_{bit}" for bit in range(bits + 1)]
+        lines.append(f"X{index} {' '.join(nets + outputs)} vddc 0 {cell}")
+    lines += [".tran 10p 3n", ".control", "run"]
+    for index in range(len(pairs)):
+        for bit in range(bits + 1):
+            lines += [f"let level = v(s{index}_{bit})[length(time)-1]", f"echo s{index}_{bit} = $&level"]
+    lines.append(".endc")
+    figures = run(tmp_path, "\n".join(lines), corner)
+    supply = CORNERS[corner][1]
+
+    # read each sum back as a number
+    wrong = 0
+    for index, (a, b) in enumerate(pairs):
+        levels = [figures[f"s{index}_{bit}"] / supply for bit in range(bits + 1)]
+        value = sum(1 << bit for bit, level in enumerate(levels) if level > 0.5)
+        worst = max(min(level, 1 - level) for level in levels)
+        print(f"{cell} {corner} {a} + {b} = {value}, worst level {worst:.3f} of the supply from a rail")
+        wrong += value != a + b or worst > 0.1
+    assert wrong == 0, f"{cell} at {corner}: {wrong} of {len(pairs)} sums wrong or short of full swing"
