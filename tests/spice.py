@@ -51,3 +51,18 @@ def circuit(name):
     if not path.exists():
         raise FileNotFoundError(path)
     return f".include {path}"
+
+
+def final_levels(nets):
+    """Control lines that echo each net's level at the end of the transient."""
+    lines = []
+    for net in nets:
+        lines += [f"let level = v({net})[length(time)-1]", f"echo {net} = $&level"]
+    return lines
+
+
+def read_sum(figures, nets, supply):
+    """The number that the nets spell, least significant first, and the worst distance of a level from its rail."""
+    levels = [figures[net.lower()] / supply for net in nets]
+    value = sum(1 << bit for bit, level in enumerate(levels) if level > 0.5)
+    return value, max(min(level, 1 - level) for level in levels)

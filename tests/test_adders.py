@@ -4,7 +4,7 @@ import itertools
 
 import pytest
 
-from spice import CORNERS, circuit, run
+from spice import CORNERS, circuit, final_levels, read_sum, run
 
 ADDERS = {
     # cell: (bits, full adder cell)
@@ -36,8 +36,7 @@ def test_sums(tmp_path, cell, corner):
         lines.append(f"X{index} {' '.join(nets + outputs)} vddc 0 {cell}")
     lines += [".tran 10p 3n", ".control", "run"]
     for index in range(len(pairs)):
-        for bit in range(bits + 1):
-            lines += [f"let level = v(s{index}_{bit})[length(time)-1]", f"echo s{index}_{bit} = $&level"]
+        lines += final_levels(f"s{index}_{bit}" for bit in range(bits + 1))
     lines.append(".endc")
     figures = run(tmp_path, "\n".join(lines), corner)
     supply = CORNERS[corner][1]
@@ -45,9 +44,7 @@ def test_sums(tmp_path, cell, corner):
     # read each sum back as a number
     wrong = 0
     for index, (a, b) in enumerate(pairs):
-        levels = [figures[f"s{index}_{bit}"] / supply for bit in range(bits + 1)]
-        value = sum(1 << bit for bit, level in enumerate(levels) if level > 0.5)
-        worst = max(min(level, 1 - level) for level in levels)
+        value, worst = read_sum(figures, [f"s{index}_{bit}" for bit in range(bits + 1)], supply)
         print(f"{cell} {corner} {a} + {b} = {value}, worst level {worst:.3f} of the supply from a rail")
         wrong += value != a + b or worst > 0.1
     assert wrong == 0, f"{cell} at {corner}: {wrong} of {len(pairs)} sums wrong or short of full swing"

@@ -2,7 +2,7 @@
 
 import pytest
 
-from spice import CORNERS, circuit, run
+from spice import CORNERS, circuit, final_levels, read_sum, run
 
 # weight bits and inputs of the four channels
 VECTORS = [
@@ -35,8 +35,7 @@ def test_products_and_sums(tmp_path, corner):
         lines.append(f"Xt{index} {' '.join(products + outputs)} vddc 0 subtree4")
     lines += [".tran 10p 3n", ".control", "run"]
     for index in range(len(VECTORS)):
-        for bit in range(4):
-            lines += [f"let level = v(s{index}_{bit})[length(time)-1]", f"echo s{index}_{bit} = $&level"]
+        lines += final_levels(f"s{index}_{bit}" for bit in range(4))
     lines.append(".endc")
     figures = run(tmp_path, "\n".join(lines), corner)
     supply = CORNERS[corner][1]
@@ -45,8 +44,7 @@ def test_products_and_sums(tmp_path, corner):
     wrong = 0
     for index, (weights, inputs) in enumerate(VECTORS):
         expected = sum(weight * value for weight, value in zip(weights, inputs))
-        levels = [figures[f"s{index}_{bit}"] / supply for bit in range(4)]
-        value = sum(1 << bit for bit, level in enumerate(levels) if level > 0.5)
-        print(f"subtree4 {corner} weights {weights} inputs {inputs}: sum {value}, expected {expected}")
-        wrong += value != expected or max(min(level, 1 - level) for level in levels) > 0.1
+        value, worst = read_sum(figures, [f"s{index}_{bit}" for bit in range(4)], supply)
+        print(f"subtree4 {corner} weights {weights} inputs {inputs}: sum {value}, expected {expected}, worst level {worst:.3f} from a rail")
+        wrong += value != expected or worst > 0.1
     assert wrong == 0, f"subtree4 at {corner}: {wrong} of {len(VECTORS)} sums wrong or short of full swing"

@@ -26,7 +26,7 @@ OVECIM is an 8-channel digital-domain SRAM compute-in-memory column macro for th
 
 ## Status
 
-The macro is at its first blocks, the HFMC and the adders of the interleaved tree. The full-swing GDI full adder (fa14) and the mirror full adder (fa28) pass their truth tables with every output within 2% of a rail at typical, slow, sf and fs, the ripple adders add2_14t, add3_28t and add4_14t give correct sums with full swing at typical and slow, and four HFMCs into subtree4 give the right dot product on eight vectors at typical and slow (tests/test_subtree.py, rail-level drive, no timing). These figures come from the project's own DC tests on the schematics (`make test`, tests/test_full_adders.py and tests/test_adders.py), not from a signoff bench. Every other block, every bench, the model, the controller and the layout are listed as not built in signoff/pending, and every row of the specification is open there.
+The macro is at its first blocks, the HFMC and the adders of the interleaved tree. The full-swing GDI full adder (fa14) and the mirror full adder (fa28) pass their truth tables with every output within 2% of a rail at typical, slow, sf and fs, the ripple adders add2_14t, add3_28t and add4_14t give correct sums with every bit within 10% of a rail at typical and slow, and four HFMCs into subtree4 give the right dot product on eight vectors at typical and slow with every sum bit within 10% of a rail. These figures come from the project's own tests on the schematics (`make test`: tests/test_full_adders.py, tests/test_adders.py and tests/test_subtree.py), short transients with inputs held at the rails, so they show function and levels but no timing or mismatch. No signoff bench has run yet. Every other block, every bench, the model, the controller and the layout are listed as not built in signoff/pending, and every row of the specification is open there.
 
 ## Results
 
