@@ -1,0 +1,42 @@
+ovecim8 macro bench
+
+* supplies
+Vvdd vdd 0 {vdd}
+Vvddc vddc 0 {vdd}
+Vbench vbench 0 {vdd}
+
+* macro
+Xdut clk we re ce addr0 addr1 addr2 addr3 d0 d1 d2 d3 d4 d5 d6 d7 x0 x1 x2 x3 x4 x5 x6 x7
++ x8 x9 x10 x11 x12 x13 x14 x15 q0 q1 q2 q3 q4 q5 q6 q7 macv0 macv1 macv2 macv3 macv4 vdd
++ vddc 0 ovecim8
+
+* controller flip-flop inputs as loads
+Xload_q0 load_q0 q0 vbench 0 sg13g2_inv_1
+Xload_q1 load_q1 q1 vbench 0 sg13g2_inv_1
+Xload_q2 load_q2 q2 vbench 0 sg13g2_inv_1
+Xload_q3 load_q3 q3 vbench 0 sg13g2_inv_1
+Xload_q4 load_q4 q4 vbench 0 sg13g2_inv_1
+Xload_q5 load_q5 q5 vbench 0 sg13g2_inv_1
+Xload_q6 load_q6 q6 vbench 0 sg13g2_inv_1
+Xload_q7 load_q7 q7 vbench 0 sg13g2_inv_1
+Xload_macv0 load_macv0 macv0 vbench 0 sg13g2_inv_1
+Xload_macv1 load_macv1 macv1 vbench 0 sg13g2_inv_1
+Xload_macv2 load_macv2 macv2 vbench 0 sg13g2_inv_1
+Xload_macv3 load_macv3 macv3 vbench 0 sg13g2_inv_1
+Xload_macv4 load_macv4 macv4 vbench 0 sg13g2_inv_1
+
+* pins, clock and start states
+.include $ROOT/benches/macro_stimulus.inc
+
+* The 50 ps step keeps the run near 15 minutes; the delays are read by interpolation.
+.tran 50p {tstop}
+
+.control
+save v(clk) v(macv0) v(macv1) v(macv2) v(macv3) v(macv4) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(xdut.xch0.lbl) v(xdut.xch1.lbl) v(xdut.xch2.lbl) v(xdut.xch3.lbl) v(xdut.xch4.lbl) v(xdut.xch5.lbl) v(xdut.xch6.lbl) v(xdut.xch7.lbl) v(vdd) vvdd#branch vvddc#branch
+run
+set wr_singlescale
+set wr_vecnames
+wrdata macro.dat v(clk) v(macv0) v(macv1) v(macv2) v(macv3) v(macv4) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(xdut.xch0.lbl) v(xdut.xch1.lbl) v(xdut.xch2.lbl) v(xdut.xch3.lbl) v(xdut.xch4.lbl) v(xdut.xch5.lbl) v(xdut.xch6.lbl) v(xdut.xch7.lbl) v(vdd) i(vvdd) i(vvddc)
+.endc
+
+.end

@@ -1,0 +1,63 @@
+* ovecim8 eight-channel CIM macro
+.subckt ovecim8 clk we re ce addr0 addr1 addr2 addr3 d0 d1 d2 d3 d4 d5 d6 d7
++ x0 x1 x2 x3 x4 x5 x6 x7 x8 x9 x10 x11 x12 x13 x14 x15
++ q0 q1 q2 q3 q4 q5 q6 q7 macv0 macv1 macv2 macv3 macv4 vdd vddc vss
+
+* clock phases
+Xphase clk pchb wlen vdd vss phase_gen
+
+* row latches, decoder and wordline drivers
+Xrow addr0 addr1 addr2 addr3 we re ce pchb wlen
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
++ hwl wm rm cm vdd vss row_driver
+
+* global bitline drivers and read sense
+Xio0 gbl0 gblb0 d0 x0 x1 q0 pchb wlen wm rm cm vdd vss gbl_io
+Xio1 gbl1 gblb1 d1 x2 x3 q1 pchb wlen wm rm cm vdd vss gbl_io
+Xio2 gbl2 gblb2 d2 x4 x5 q2 pchb wlen wm rm cm vdd vss gbl_io
+Xio3 gbl3 gblb3 d3 x6 x7 q3 pchb wlen wm rm cm vdd vss gbl_io
+Xio4 gbl4 gblb4 d4 x8 x9 q4 pchb wlen wm rm cm vdd vss gbl_io
+Xio5 gbl5 gblb5 d5 x10 x11 q5 pchb wlen wm rm cm vdd vss gbl_io
+Xio6 gbl6 gblb6 d6 x12 x13 q6 pchb wlen wm rm cm vdd vss gbl_io
+Xio7 gbl7 gblb7 d7 x14 x15 q7 pchb wlen wm rm cm vdd vss gbl_io
+
+* channels
+Xch0 gbl0 gblb0 pchb hwl
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
++ p0_0 p0_1 vddc vss channel
+Xch1 gbl1 gblb1 pchb hwl
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
++ p1_0 p1_1 vddc vss channel
+Xch2 gbl2 gblb2 pchb hwl
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
++ p2_0 p2_1 vddc vss channel
+Xch3 gbl3 gblb3 pchb hwl
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
++ p3_0 p3_1 vddc vss channel
+Xch4 gbl4 gblb4 pchb hwl
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
++ p4_0 p4_1 vddc vss channel
+Xch5 gbl5 gblb5 pchb hwl
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
++ p5_0 p5_1 vddc vss channel
+Xch6 gbl6 gblb6 pchb hwl
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
++ p6_0 p6_1 vddc vss channel
+Xch7 gbl7 gblb7 pchb hwl
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
++ p7_0 p7_1 vddc vss channel
+
+* adder tree
+Xtree p0_0 p0_1 p1_0 p1_1 p2_0 p2_1 p3_0 p3_1
++ p4_0 p4_1 p5_0 p5_1 p6_0 p6_1 p7_0 p7_1
++ macv0 macv1 macv2 macv3 macv4 vdd vddc vss tree8
+.ends ovecim8

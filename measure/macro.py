@@ -1,0 +1,152 @@
+"""Figures of the macro bench from its saved waveforms."""
+
+import sys
+
+import numpy as np
+
+from measure import pattern, wave
+
+SETUP_NS = 0.5
+NS = 1e-9
+
+
+class MacroError(RuntimeError):
+    pass
+
+
+def window_integral(time, signal, start, stop):
+    """Integral of the signal over [start, stop], with the ends interpolated."""
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(points, time, signal)
+    return float(np.sum(np.diff(points) * (values[1:] + values[:-1]) / 2))
+
+
+def bus_value(data, prefix, width, when, supply):
+    levels = [wave.at(data["time"], data[f"v({prefix}{bit})"], when) for bit in range(width)]
+    return wave.bits_value(levels, supply)
+
+
+def analyse(data, cycles, weights, channels=pattern.CHANNELS, standby_ns=pattern.STANDBY_NS):
+    """Every figure of the macro bench, as a dict, from waveforms and the cycle list that drove them."""
+    required = ["time", "v(clk)", "v(vdd)", "i(vvdd)", "i(vvddc)"]
+    required += [f"v(q{bit})" for bit in range(channels)]
+    required += [f"v(xdut.xch{channel}.lbl)" for channel in range(channels)]
+    absent = [name for name in required if name not in data]
+    if absent:
+        raise MacroError(f"waveforms missing: {', '.join(absent)}")
+    time = data["time"]
+    supply = float(np.median(data["v(vdd)"]))
+    if not 0.5 < supply < 2.0:
+        raise MacroError(f"supply of {supply:.3g} V is not plausible")
+    half = supply / 2
+    macv_bits = [key for key in data if key.startswith("v(macv")]
+    width = len(macv_bits)
+    if width == 0:
+        raise MacroError("no macv waveform was saved")
+
+    # find the clock edges at the pin
+    edges = wave.crossings(time, data["v(clk)"], half, edge="rise")
+    if len(edges) != len(cycles):
+        raise MacroError(f"{len(edges)} rising clock edges for {len(cycles)} cycles")
+    period = float(np.median(np.diff(edges))) if len(edges) > 1 else pattern.PERIOD_NS * NS
+    ends = np.append(edges[1:], edges[-1] + period)
+
+    figures = {"wrong_macv": 0, "wrong_reads": 0}
+    delays, valid, holds, energies, write_lows = [], [], [], [], []
+    missing = []
+    power = -(data["i(vvdd)"] + data["i(vvddc)"]) * supply
+
+    for index, cycle in enumerate(cycles):
+        start, stop = edges[index], ends[index]
+        sample = stop - SETUP_NS * NS
+
+        if cycle.mode == "compute":
+            expected = cycle.expected_macv(weights)
+            value = bus_value(data, "macv", width, sample, supply)
+            figures["wrong_macv"] += int(value != expected)
+            if all(x == 3 for x in cycle.inputs) and weights[cycle.row] == (1 << channels) - 1 \
+                    and "all_threes_macv" not in figures:
+                figures["all_threes_macv"] = value
+            energies.append(window_integral(time, power, start, stop))
+
+            # time the slowest product from its bitline to the settled sum
+            active = [channel for channel in range(channels)
+                      if (weights[cycle.row] >> channel) & 1 and cycle.inputs[channel]]
+            if not active:
+                continue
+            falls = []
+            for channel in active:
+                crossing = wave.crossings(time, data[f"v(xdut.xch{channel}.lbl)"], half, start, stop, "fall")
+                if len(crossing) == 0:
+                    missing.append(f"LBL of channel {channel} never fell in cycle {index}")
+                    break
+                falls.append(crossing[0])
+            settles = [wave.crossings(time, data[f"v(macv{bit})"], half, start, sample) for bit in range(width)]
+            settles = [times[-1] for times in settles if len(times)]
+            if len(falls) != len(active) or not settles:
+                missing.append(f"no settled macv in cycle {index}")
+                continue
+            delays.append(max(settles) - max(falls))
+            valid.append(max(falls) - start)
+
+            # time the hold of the sum after the capturing edge
+            if index + 1 < len(cycles):
+                following = [wave.crossings(time, data[f"v(macv{bit})"], half, stop, ends[index + 1])
+                             for bit in range(width)]
+                following = [times[0] for times in following if len(times)]
+                if following:
+                    holds.append(min(following) - stop)
+
+        elif cycle.mode == "read":
+            expected = weights[cycle.row]
+            for capture in range(index, min(index + 2, len(cycles))):
+                value = bus_value(data, "q", channels, ends[capture] - SETUP_NS * NS, supply)
+                figures["wrong_reads"] += bin(value ^ expected).count("1")
+
+        elif cycle.mode == "write":
+            for channel in range(channels):
+                if (cycle.data >> channel) & 1:
+                    write_lows.append(wave.at(time, data[f"v(xdut.xch{channel}.lbl)"], sample))
+
+    if not energies:
+        raise MacroError("the pattern holds no compute cycle")
+    figures["energy_pj"] = float(np.mean(energies)) / 1e-12
+
+    # average the array and tree current with the clock stopped
+    standby_start = ends[-1]
+    if time[-1] < standby_start + 0.999 * standby_ns * NS:
+        raise MacroError("the waveform ends before the standby window does")
+    standby_stop = min(time[-1], standby_start + standby_ns * NS)
+    charge = window_integral(time, -data["i(vvddc)"], standby_start, standby_stop)
+    figures["standby_ua"] = charge / (standby_stop - standby_start) / 1e-6
+
+    if write_lows:
+        figures["write_lbl_low_mv"] = max(write_lows) / 1e-3
+    if holds:
+        figures["macv_hold_ns"] = min(holds) / NS
+    if valid:
+        figures["lbl_valid_ns"] = max(valid) / NS
+    if delays and not missing:
+        figures["lbl_to_macv_ns"] = max(delays) / NS
+    return figures, missing
+
+
+def main():
+    folder = wave.run_dir()
+    print(f"reading {folder / 'macro.dat'}", flush=True)
+    data = wave.load(folder / "macro.dat")
+    figures, missing = analyse(data, pattern.sequence(), pattern.WEIGHTS)
+    for problem in missing:
+        print(f"note: {problem}; lbl_to_macv_ns is not printed", flush=True)
+    for name, value in figures.items():
+        wave.figure(name, value)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (wave.WaveError, MacroError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,144 @@
+import numpy as np
+import pytest
+
+from measure import macro
+from measure.pattern import Cycle
+
+SUPPLY = 1.2
+WEIGHTS = [0b11, 0b01]
+NS = 1e-9
+
+
+def ramp(time, start, level_from, level_to, width=0.1):
+    """A straight edge between two levels, starting at start (ns)."""
+    share = np.clip((time - start) / width, 0, 1)
+    return level_from + (level_to - level_from) * share
+
+
+def synthesize(cycles, settle=None, fall=None, hold=None, wrong=None, lbl_low=0.0):
+    """Waveforms of an ideal macro run with chosen timings (ns after each edge)."""
+    settle = settle or {}
+    fall = fall or {}
+    hold = hold or {}
+    stop = 2 + 10 * len(cycles) + 20
+    time = np.round(np.arange(0, stop + 0.005, 0.01), 3)
+    data = {"time": time * NS, "v(vdd)": np.full_like(time, SUPPLY)}
+    clock = np.zeros_like(time)
+    for index in range(len(cycles)):
+        edge = 2 + 10 * index
+        clock += ramp(time, edge - 0.05, 0, SUPPLY) - ramp(time, edge + 4.95, 0, SUPPLY)
+    data["v(clk)"] = clock
+    macv = np.zeros((5, len(time)))
+    lbl = np.full((2, len(time)), SUPPLY)
+    q = np.zeros((2, len(time)))
+    for index, cycle in enumerate(cycles):
+        edge = 2 + 10 * index
+        inside = (time >= edge) & (time < edge + 10)
+        if cycle.mode == "compute":
+            value = cycle.expected_macv(WEIGHTS) ^ (1 if wrong == index else 0)
+            start = edge + settle.get(index, 4.0)
+            end = edge + 10 + hold.get(index, 0.6)
+            for bit in range(5):
+                if (value >> bit) & 1:
+                    macv[bit] += ramp(time, start, 0, SUPPLY) - ramp(time, end, 0, SUPPLY)
+            for channel in range(2):
+                if (WEIGHTS[cycle.row] >> channel) & 1:
+                    lbl[channel][inside] = ramp(time[inside], edge + fall.get(index, 2.0), SUPPLY, 0)
+        if cycle.mode == "write":
+            for channel in range(2):
+                if (cycle.data >> channel) & 1:
+                    lbl[channel][inside] = ramp(time[inside], edge + 2.0, SUPPLY, lbl_low)
+        if cycle.mode == "read":
+            for channel in range(2):
+                level = SUPPLY if (WEIGHTS[cycle.row] >> channel) & 1 else 0.0
+                q[channel][time >= edge + 3] = level
+    for bit in range(5):
+        data[f"v(macv{bit})"] = macv[bit]
+    for channel in range(2):
+        data[f"v(q{channel})"] = q[channel]
+        data[f"v(xdut.xch{channel}.lbl)"] = lbl[channel]
+    busy = time < 2 + 10 * len(cycles)
+    data["i(vvdd)"] = np.where(busy, -100e-6, 0.0)
+    data["i(vvddc)"] = np.full_like(time, -1e-6)
+    return data
+
+
+CYCLES = [
+    Cycle("idle"),
+    Cycle("write", 0, 0b11),
+    Cycle("compute", 0, 0, (3, 3)),
+    Cycle("compute", 1, 0, (2, 3)),
+    Cycle("read", 1),
+    Cycle("idle"),
+]
+
+
+def run(data, cycles=CYCLES):
+    figures, missing = macro.analyse(data, cycles, WEIGHTS, channels=2)
+    return figures, missing
+
+
+def test_clean_run_has_known_figures():
+    figures, missing = run(synthesize(CYCLES, lbl_low=0.015))
+    assert missing == []
+    assert figures["wrong_macv"] == 0
+    assert figures["wrong_reads"] == 0
+    assert figures["all_threes_macv"] == 6
+    assert figures["energy_pj"] == pytest.approx(1.2 * 101e-6 * 10e-9 / 1e-12, rel=1e-3)
+    assert figures["standby_ua"] == pytest.approx(1.0, rel=1e-3)
+    assert figures["write_lbl_low_mv"] == pytest.approx(15, abs=0.1)
+
+
+def test_delay_runs_from_last_bitline_to_last_bit():
+    figures, _ = run(synthesize(CYCLES, settle={2: 4.0, 3: 4.0}, fall={2: 2.0, 3: 2.0}))
+    # crossings at half swing: bitline 2.05 ns, sum 4.05 ns after the edge
+    assert figures["lbl_to_macv_ns"] == pytest.approx(2.0, abs=0.02)
+    assert figures["lbl_valid_ns"] == pytest.approx(2.05, abs=0.02)
+
+
+@pytest.mark.parametrize("slow", [2, 3])
+def test_worst_delay_and_hold_in_either_cycle(slow):
+    fast = 5 - slow
+    data = synthesize(CYCLES, settle={slow: 6.0, fast: 3.0}, hold={slow: 0.9, fast: 0.4})
+    figures, _ = run(data)
+    assert figures["lbl_to_macv_ns"] == pytest.approx(4.0, abs=0.02)
+    assert figures["macv_hold_ns"] == pytest.approx(0.45, abs=0.02)
+
+
+def test_wrong_sum_is_counted():
+    figures, _ = run(synthesize(CYCLES, wrong=3))
+    assert figures["wrong_macv"] == 1
+
+
+def test_wrong_read_bits_are_counted():
+    data = synthesize(CYCLES)
+    data["v(q0)"] = np.zeros_like(data["v(q0)"])
+    figures, _ = run(data)
+    # the read row's weight on channel 0 is 1, and it is read at two edges
+    assert figures["wrong_reads"] == 2
+
+
+def test_late_sum_misses_its_sample():
+    figures, _ = run(synthesize(CYCLES, settle={2: 9.8}))
+    assert figures["wrong_macv"] == 1
+
+
+def test_bitline_that_never_falls_withholds_delay():
+    data = synthesize(CYCLES)
+    data["v(xdut.xch1.lbl)"] = np.full_like(data["time"], SUPPLY)
+    figures, missing = run(data)
+    assert missing
+    assert "lbl_to_macv_ns" not in figures
+
+
+def test_missing_or_garbled_input_fails():
+    data = synthesize(CYCLES)
+    del data["v(clk)"]
+    with pytest.raises(macro.MacroError):
+        run(data)
+    with pytest.raises(macro.MacroError):
+        run(synthesize(CYCLES), CYCLES[:-1])
+    short = synthesize(CYCLES)
+    keep = short["time"] < 75 * NS
+    with pytest.raises(macro.MacroError):
+        run({name: values[keep] for name, values in short.items()})
