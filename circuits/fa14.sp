@@ -1,24 +1,34 @@
-* fa14 full-swing GDI full adder
+* fa14 full-swing pass-gate full adder
 .subckt fa14 a b ci s co vddc vss
 
-* invert b
+* invert the inputs
 Xp1 bn b vddc vddc sg13_lv_pmos w=0.6u l=0.13u $ twice the NMOS for equal edges
-Xn1 bn b vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum width, drives two diffusion inputs
+Xn1 bn b vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum width, drives two pass gates
+Xp10 an a vddc vddc sg13_lv_pmos w=0.6u l=0.13u $ twice the NMOS for equal edges
+Xn10 an a vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum width, drives two pass gate controls
 
 * form xnor of a and b
-Xp2 hn a bn vddc sg13_lv_pmos w=0.6u l=0.13u $ GDI P side, passes bn while a is low
-Xn2 hn a b vss sg13_lv_nmos w=0.3u l=0.13u $ GDI N side, passes b while a is high
+Xp2 hn a bn vddc sg13_lv_pmos w=0.6u l=0.13u $ passes bn while a is low
+Xn11 hn an bn vss sg13_lv_nmos w=0.3u l=0.13u $ completes the low of bn, a lone PMOS left hn near 0.2 V
+Xn2 hn a b vss sg13_lv_nmos w=0.3u l=0.13u $ passes b while a is high
+Xp11 hn an b vddc sg13_lv_pmos w=0.6u l=0.13u $ completes the high of b, a lone NMOS left hn near 0.55 V at slow and h undecided
 
-* restore xor
+* form xor
 Xp3 h hn vddc vddc sg13_lv_pmos w=0.6u l=0.13u $ twice the NMOS for equal edges
-Xn3 h hn vss vss sg13_lv_nmos w=0.3u l=0.13u $ restores the GDI swing before the sum and carry gates
+Xn3 h hn vss vss sg13_lv_nmos w=0.3u l=0.13u $ drives the sum and carry pass gates
+
+* invert the carry in
+Xp12 cib ci vddc vddc sg13_lv_pmos w=0.6u l=0.13u $ twice the NMOS for equal edges
+Xn12 cib ci vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum width keeps the carry chain load small
 
 * form inverted sum
-Xp4 sb ci hn vddc sg13_lv_pmos w=0.6u l=0.13u $ GDI P side, passes xnor while ci is low
-Xn4 sb ci h vss sg13_lv_nmos w=0.3u l=0.13u $ GDI N side, passes xor while ci is high
+Xp4 sb ci hn vddc sg13_lv_pmos w=0.6u l=0.13u $ passes xnor while ci is low
+Xn13 sb cib hn vss sg13_lv_nmos w=0.3u l=0.13u $ completes the low of the xnor
+Xn4 sb ci h vss sg13_lv_nmos w=0.3u l=0.13u $ passes xor while ci is high
+Xp13 sb cib h vddc sg13_lv_pmos w=0.6u l=0.13u $ completes the high of the xor, which a lone NMOS left below the inverter threshold at slow
 
 * restore sum
-Xp5 s sb vddc vddc sg13_lv_pmos w=0.9u l=0.13u $ drives the next level and its wire, the restoring stage of the full-swing cell
+Xp5 s sb vddc vddc sg13_lv_pmos w=0.9u l=0.13u $ drives the next level and its wire
 Xn5 s sb vss vss sg13_lv_nmos w=0.45u l=0.13u $ half the PMOS
 
 * select carry

@@ -74,7 +74,7 @@ def edge_ns(index):
 
 
 def stop_ns():
-    return edge_ns(len(sequence())) + STANDBY_NS
+    return edge_ns(len(sequence())) + STANDBY_NS + 1.0
 
 
 def pin_levels(cycle):
