@@ -28,8 +28,11 @@ Xload_macv4 load_macv4 macv4 vbench 0 sg13g2_inv_1
 * pins, clock and start states
 .include $ROOT/benches/macro_stimulus.inc
 
-* The 50 ps step keeps the run near 15 minutes; the delays are read by interpolation.
-.tran 50p {tstop}
+* Skip the operating point, which took longer than 60 ns of transient, and start
+* from the .ic states. The default reltol and the 50 ps step keep the run near
+* 15 minutes at typical; the delays are read by interpolation.
+.option reltol=1e-3
+.tran 50p {tstop} uic
 
 .control
 save v(clk) v(macv0) v(macv1) v(macv2) v(macv3) v(macv4) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(xdut.xch0.lbl) v(xdut.xch1.lbl) v(xdut.xch2.lbl) v(xdut.xch3.lbl) v(xdut.xch4.lbl) v(xdut.xch5.lbl) v(xdut.xch6.lbl) v(xdut.xch7.lbl) v(vdd) vvdd#branch vvddc#branch

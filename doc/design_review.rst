@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed. The table keeps each finding, its fix, and the test or run that covers it. No finding is covered by a run yet, because the macro bench and the bitcell bench are not built.
+The plan was reviewed before any circuit existed, and a second reading of the same plan added R10. The table keeps each finding, its fix, and the run that covers it. Every run named here is a bench of signoff/ovecim.toml on the schematic, judged by ``signoff run signoff/ovecim.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -15,27 +15,27 @@ The plan was reviewed before any circuit existed. The table keeps each finding, 
      - Inputs switching at 0.75 ns at fast reach the macro after precharge, so a read after a compute reads 1
      - high
      - Latch addr, mode and d while pchb is low, gate HWL and the GBL drivers with wlen, settle pins within 0.5 ns
-     - macro bench at every corner (not built yet), cosim run (not built yet)
+     - macro bench at all five corners with pins switching 0.4 ns after the edge through sg13g2_buf_2, including the compute-to-read steps (mac_corners, memory_pattern); channel bench at slow, sf and fs with 10 samples (channel_mismatch). The cosim run is not built yet.
    * - R2
      - A write of row 4 then row 5 at slow lets row 4 see row 5's data
      - high
      - pchb falls only after a replica of the row driver's fall
-     - macro bench writes with complementary neighbouring rows (not built yet)
+     - macro bench at all five corners, 16 writes with complementary neighbouring rows read back through the 16 computes and 2 reads (mac_corners, memory_pattern)
    * - R3
      - The macro bench runs past the 30-minute limit of one run
      - high
-     - Lean benches, minutes = 45 on the macro bench, a 215 CPU-minute budget
-     - CPU minutes recorded in the README (none measured yet)
+     - Lean benches, minutes = 45 on the macro bench, a 245 CPU-minute budget
+     - CPU minutes of every bench recorded in the README from the sign-off run
    * - R4
      - q follows GBL inside its hold at fast
      - medium
      - q latch transparent only while wlen is high in a read
-     - macro bench read-to-compute steps (not built yet)
+     - macro bench at all five corners reads q at the edge after each read and again after the following compute (memory_pattern)
    * - R5
      - Standby current includes the first recharge after a compute
      - medium
-     - Measure with clk stopped, one cycle after the last compute
-     - standby_ua of the macro bench (not built yet)
+     - Measure with clk stopped, after the idle cycle that follows the last read
+     - standby_ua of the macro bench at fast (standby_leakage)
    * - R6
      - A level-by-level tree delay is about 35% high
      - medium
@@ -45,14 +45,19 @@ The plan was reviewed before any circuit existed. The table keeps each finding, 
      - Write margin on one side only, and targets ignore estimator spread
      - medium
      - Sweep both sides, targets of 135 mV and 190 mV, low LBL at most 20 mV in writes
-     - bitcell bench and write_lbl_low_mv of the macro bench (not built yet)
+     - bitcell bench with 100 samples at slow, fast, sf and fs, 1.08 V, -20 and 85 C, smaller side printed (read_snm, write_margin); write_lbl_low_mv of the macro bench at sf (write_low)
    * - R8
      - Write drivers fight the precharge
      - low
      - Drivers and HWL switch only with wlen
-     - macro bench energy and writes (not built yet)
+     - macro bench energy at typical (mac_energy) and its writes at all five corners (mac_corners, memory_pattern)
    * - R9
      - 2-bit mode multiplies by the inverted odd-row weight
      - low
      - Odd rows are written as (d, not d) in 2-bit mode
      - 2-bit mode bench (a later release)
+   * - R10
+     - At sf, -20 C a weak RWL pass gate against a strong keeper reads a product of 3 as 0, and no row runs the read path or the sums with mismatch
+     - high
+     - Keeper held below a tenth of the weakest cell current, one channel read through its own row driver, phase generator and GBL driver in 10 fixed-seed samples, subtree sums held in their 50 slow samples
+     - channel bench at slow, sf and fs with 10 samples (channel_mismatch, channel_lbl_valid); subtree bench at slow, -20 and 85 C with 50 samples (tree_sums). The macro on a few seeds outside CI is not run yet.

@@ -27,11 +27,12 @@ def bus_value(data, prefix, width, when, supply):
     return wave.bits_value(levels, supply)
 
 
-def analyse(data, cycles, weights, channels=pattern.CHANNELS, standby_ns=pattern.STANDBY_NS):
+def analyse(data, cycles, weights, channels=pattern.CHANNELS, standby_ns=pattern.STANDBY_NS,
+            bitline="v(xdut.xch{channel}.lbl)"):
     """Every figure of the macro bench, as a dict, from waveforms and the cycle list that drove them."""
     required = ["time", "v(clk)", "v(vdd)", "i(vvdd)", "i(vvddc)"]
     required += [f"v(q{bit})" for bit in range(channels)]
-    required += [f"v(xdut.xch{channel}.lbl)" for channel in range(channels)]
+    required += [bitline.format(channel=channel) for channel in range(channels)]
     absent = [name for name in required if name not in data]
     if absent:
         raise MacroError(f"waveforms missing: {', '.join(absent)}")
@@ -77,7 +78,7 @@ def analyse(data, cycles, weights, channels=pattern.CHANNELS, standby_ns=pattern
                 continue
             falls = []
             for channel in active:
-                crossing = wave.crossings(time, data[f"v(xdut.xch{channel}.lbl)"], half, start, stop, "fall")
+                crossing = wave.crossings(time, data[bitline.format(channel=channel)], half, start, stop, "fall")
                 if len(crossing) == 0:
                     missing.append(f"LBL of channel {channel} never fell in cycle {index}")
                     break
@@ -107,7 +108,7 @@ def analyse(data, cycles, weights, channels=pattern.CHANNELS, standby_ns=pattern
         elif cycle.mode == "write":
             for channel in range(channels):
                 if (cycle.data >> channel) & 1:
-                    write_lows.append(wave.at(time, data[f"v(xdut.xch{channel}.lbl)"], sample))
+                    write_lows.append(wave.at(time, data[bitline.format(channel=channel)], sample))
 
     if not energies:
         raise MacroError("the pattern holds no compute cycle")

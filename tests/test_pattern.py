@@ -39,7 +39,7 @@ def test_pin_levels_split_inputs_lsb_first():
 
 
 def test_stimulus_times_rise_and_file_is_current():
-    text = pattern.stimulus()
+    text = pattern.macro_stimulus() + pattern.channel_stimulus()
     for line in text.splitlines():
         if line.startswith("V"):
             times = [float(value) for value in re.findall(r"([0-9.]+)n", line)]

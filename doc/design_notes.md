@@ -7,3 +7,21 @@ Each design failure met while building the macro is recorded here with its cause
 **Write low level too high.** With the pull-up at 0.15/0.13 um, a write fight left the low LBL 49 mV above ground at sf, 1.08 V, -20 C (33 mV across the GBL driver and 16 mV across the HWL switch), against 20 mV allowed. The pull-up length was raised to 0.4 um, which gives 15 mV in a DC case where the cell cannot flip.
 
 **Read SNM fell with the weaker pull-up.** The longer pull-up let the high node droop with both pass gates open, and the read SNM mean at fast, 1.08 V, 85 C fell from about 195 mV to 143 mV. The pull-down was widened from 0.6 um to 0.9 um (cell ratio 3), which restores the mean to 169 mV in 10 samples.
+
+## Full adder of levels 1 and 3
+
+**The 14-device GDI full adder gave wrong sums.** The cells bench found it on its first run. At typical, add2_14t gave 3 + 1 with s1 at 0.57 V, and add4_14t gave wrong sums for 15 + 1 and 1 + 15. At slow, 57 output bits were wrong. When a is high, the GDI XNOR passes b through a lone NMOS, so its high reaches only about 0.55 to 0.6 V, which is the switching point of the inverter that restores it. In a ripple the carry then took about 1.8 ns to rise at typical and never rose at slow. The sum gate passes h through a lone NMOS in the same way. The earlier block tests missed this because they started every adder from rail inputs.
+
+**Weak keepers did not rescue it.** Keepers of 0.15/0.39 um on hn and sb were tried. At slow, h never fell far enough to turn the PMOS keeper on, and the NMOS keeper fought the NMOS pass device and held hn at 0.33 V.
+
+**Fix.** Inverters for a and ci were added, and a complementary device was placed beside each GDI pass device, so the XNOR and sum muxes are full transmission gates. Every internal node now reaches its rail, and the threshold drop on sb (about 0.27 V low at slow, -20 C) is gone. The cell keeps the name fa14 and its ports but has 22 devices, so add2_14t has 44, add4_14t 88 and subtree4 172. A 14-device full-swing form is still open in signoff/pending.
+
+## Periphery
+
+**Mode latches did not capture at typical.** About 100 fF of gbl_io gate load on wm, rm and cm, charged through a small transmission gate in a 0.45 ns window, was too much. Each gbl_io now buffers the mode nets with a minimum inverter pair, and the mode-latch transmission gates were widened.
+
+**Precharge too short.** The first pulse was 0.445 ns at typical. The long-channel delay chain was lengthened. Its stage count must stay odd, because an even count inverts doneb.
+
+**wlen released late after pchb.** The pchb pre-driver NMOS (0.8 um) was too weak for the large output PMOS. It was raised to 2.4 um, and pchb now enters the rstb NAND on its output-side input.
+
+**Upsizing the wlen and pchb drivers did not help.** wlen still fell 0.18 ns after the edge at slow because of self-loading, the slow precharge grew longer, and the typical energy of phase_gen rose to 0.67 pJ. The change was reverted.
