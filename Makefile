@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIG := signoff/ovecim.toml
 
-.PHONY: setup test stimulus macro signoff clean
+.PHONY: setup test stimulus macro signoff crossings seeds clean
 
 # install Python packages
 setup:
@@ -19,6 +19,14 @@ stimulus:
 # run the macro bench at typical
 macro: setup
 	signoff sim $(CONFIG) macro --corner typical
+
+# run the shortest benches at the crossings of the ranges, outside CI
+crossings: setup
+	$(PYTHON) -m measure.crossings crossings
+
+# run the macro on fixed seeds at slow, sf and fs, outside CI
+seeds: setup
+	$(PYTHON) -m measure.crossings seeds
 
 # run the whole sign-off
 signoff: setup

@@ -1,6 +1,6 @@
 # OVECIM
 
-OVECIM is an 8-channel digital-domain SRAM compute-in-memory column macro for the IHP SG13G2 PDK at 1.2 V. It stores 16 rows of 1-bit weights in double-bit 6T cells with split wordlines (WL, RWL, HWL). In one 100 MHz cycle it multiplies eight 2-bit inputs by the weights of one row in High-bit Full-precision Multiply Cells (HFMC) and sums the products in a channel-wise adder tree, returning an exact 5-bit MACV. The tree interleaves full-swing GDI 14T full adders (first and last levels) with static CMOS 28T full adders (middle level). The architecture follows A. Guo et al., "A 28nm 64-kb 31.6-TFLOPS/W Digital-Domain Floating-Point-Computing-Unit and Double-Bit 6T-SRAM Computing-in-Memory Macro for Floating-Point CNNs" (ISSCC 2023), as reproduced in "A 65nm In-Memory Computing Macro with Enhanced Channel-Wise Adder Tree Architecture" (sections 3.1 to 3.5).
+OVECIM is an 8-channel digital-domain SRAM compute-in-memory column macro for the IHP SG13G2 PDK at 1.2 V. It stores 16 rows of 1-bit weights in double-bit 6T cells with split wordlines (WL, RWL, HWL). In one 100 MHz cycle it multiplies eight 2-bit inputs by the weights of one row in High-bit Full-precision Multiply Cells (HFMC) and sums the products in a channel-wise adder tree, returning an exact 5-bit MACV. The tree interleaves full-swing pass-gate full adders that grew out of the GDI 14T cell (fa14, first and last levels) with static CMOS 28T full adders (middle level). The architecture follows A. Guo et al., "A 28nm 64-kb 31.6-TFLOPS/W Digital-Domain Floating-Point-Computing-Unit and Double-Bit 6T-SRAM Computing-in-Memory Macro for Floating-Point CNNs" (ISSCC 2023), as reproduced in "A 65nm In-Memory Computing Macro with Enhanced Channel-Wise Adder Tree Architecture" (sections 3.1 to 3.5).
 
 ```
             addr[3:0] we re ce         clk
@@ -26,46 +26,88 @@ OVECIM is an 8-channel digital-domain SRAM compute-in-memory column macro for th
 
 ## Status
 
-The macro is at its first blocks, the HFMC and the adders of the interleaved tree. The full-swing GDI full adder (fa14) and the mirror full adder (fa28) pass their truth tables with every output within 2% of a rail at typical, slow, sf and fs, the ripple adders add2_14t, add3_28t and add4_14t give correct sums with every bit within 10% of a rail at typical and slow, and four HFMCs into subtree4 give the right dot product on eight vectors at typical and slow with every sum bit within 10% of a rail. These figures come from the project's own tests on the schematics (`make test`: tests/test_full_adders.py, tests/test_adders.py and tests/test_subtree.py), short transients with inputs held at the rails, so they show function and levels but no timing or mismatch. No signoff bench has run yet. Every other block, every bench, the model, the controller and the layout are listed as not built in signoff/pending, and every row of the specification is open there.
+The whole macro runs on transistors. Every block of the plan is a hand-written subcircuit in circuits/, and the macro bench writes the 16-row pattern, computes 16 MACVs, reads two rows back and measures standby at all five sign-off corners with no wrong MACV and no wrong read. Every row of the specification that has a bench is met, but only on the schematic. The subtree is not drawn yet, so the rows that the specification holds on the extracted subtree are met on the schematic alone, and the real-number model, the controller and its flow are not built. signoff/pending lists everything that is still open, and `signoff run signoff/ovecim.toml` ends SIGNOFF OPEN.
+
+The full adder of levels 1 and 3 (fa14) is a full-swing cell with 22 devices, not the 14-device GDI cell of the architecture. The 14-device form gave wrong sums at typical and slow because its GDI XNOR passes a high through a lone NMOS, as the design notes describe. The 14-device cell is listed as open in signoff/pending.
 
 ## Results
 
-No row of the specification has been measured yet. The table is filled from `signoff run signoff/ovecim.toml` as the benches land.
+All figures come from one run of `signoff run signoff/ovecim.toml` on the schematics of commit "Test the channel bench's measurement script", with the kit's models, fixed mismatch seeds and estimated wire loads. No figure comes from an extracted layout or from a model yet.
 
-| Row | Limit | Figure | Corner | Netlist | Run |
-|---|---|---|---|---|---|
-| mac_typical | 0 wrong MACVs | not measured | typical | none yet | none |
-| all_threes | MACV = 24 | not measured | typical | none yet | none |
-| mac_corners | 0 wrong MACVs | not measured | all five | none yet | none |
-| memory_pattern | 0 wrong reads | not measured | all five | none yet | none |
-| mac_delay | at most 7 ns | not measured | slow | none yet | none |
-| mac_energy | at most 3 pJ | not measured | typical | none yet | none |
-| read_snm | at least 80 mV (mean minus 3 sigma) | not measured | slow, fast, sf, fs | none yet | none |
-| write_margin | at least 100 mV (mean minus 3 sigma) | not measured | slow, fast, sf, fs | none yet | none |
-| tree_high, tree_low | above 80%, below 20% | not measured | slow, -20 and 85 C | none yet | none |
-| standby_leakage | at most 2 uA | not measured | fast | none yet | none |
-| model_delay | within 20% | not measured | all five | none yet | none |
+| Row | Limit | Figure | Corner | Netlist |
+|---|---|---|---|---|
+| mac_typical | 0 wrong MACVs | 0 | typical | schematic |
+| all_threes | MACV = 24 | 24 | typical | schematic |
+| mac_corners | 0 wrong MACVs | 0 at every corner | all five | schematic (the extracted subtree is not drawn yet) |
+| memory_pattern | 0 wrong reads | 0 at every corner | all five | schematic |
+| mac_delay | at most 7 ns | 1.99 ns | slow | schematic (the extracted subtree is not drawn yet) |
+| mac_energy | at most 3 pJ | 2.43 pJ | typical | schematic |
+| read_snm | at least 80 mV (mean minus 3 sigma) | 147.9 mV | worst of slow, fast, sf, fs at 1.08 V, -20 and 85 C (fast, 85 C), 100 samples | schematic |
+| write_margin | at least 100 mV (mean minus 3 sigma) | 286.0 mV | worst of the same (slow, -20 C), 100 samples | schematic |
+| tree_high | above 80% | 99.98% | slow, -20 and 85 C, 50 samples | schematic (the extracted subtree is not drawn yet) |
+| tree_low | below 20% | 0.007% | slow, -20 and 85 C, 50 samples | schematic (the extracted subtree is not drawn yet) |
+| tree_sums | 0 wrong sums | 0 | slow, -20 and 85 C, 50 samples | schematic (the extracted subtree is not drawn yet) |
+| channel_mismatch | 0 wrong products | 0 | slow, sf, fs, 10 samples | schematic |
+| standby_leakage | at most 2 uA | 0.69 uA | fast | schematic |
+| mac_0v9 (stretch) | 0 wrong sums | 0 | typical at 0.9 V, 50 samples | schematic |
+| interleave_fom (stretch) | at least 1 | 1.14 | typical | schematic |
+| model_delay, model_32 | within 20%, 96 | not measured | | the model is not built |
+| controller_bench, controller_reset, cosim | 0 | not measured | | the controller is not built |
+| flow_violations, flow_slack_slow, flow_slack_fast | 0, at least 0 ns | not measured | | the flow script is not built |
+
+The configuration also holds rows of the project's own, met in the same run:
+
+| Row | Limit | Figure | Corner |
+|---|---|---|---|
+| cells_truth | 0 wrong adder output bits | 0 | all five |
+| cells_levels | settled adder outputs within 10% of a rail | 0.35% | all five (worst at slow) |
+| write_low | low LBL at the end of a write at most 20 mV | below 0.1 mV | sf |
+| macv_hold | macv holds at least 0.3 ns after the capturing edge | 0.84 ns | fast |
+| channel_lbl_valid | 1-weight LBL at 50% within 3.0 ns of the edge | 2.77 ns | slow, sf, fs, 10 samples (worst at slow) |
 
 ## Tools
 
-The project needs the sign-off command `signoff`, installed on the build machine, together with ngspice, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with numpy, scipy and pytest, and GNU make. `signoff run signoff/ovecim.toml` judges every row of the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+You need the sign-off command `signoff` on the build machine, together with ngspice, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with numpy, scipy and pytest, and GNU make. `signoff run signoff/ovecim.toml` judges every row of the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 ## Use
 
-Run the tests:
+Run the tests of the measurement code:
 
 ```
 make test
 ```
 
-Run the macro bench at typical and print its figures (it stops with an error until the macro bench exists):
+Run the macro bench at typical and print its figures (about 11 minutes on one core):
 
 ```
 make macro
 ```
 
-Both commands install the Python packages they need first. `make signoff` runs the whole sign-off.
+Both commands install the Python packages they need first. `make signoff` runs the whole sign-off. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, and `make seeds` runs the macro on three fixed mismatch seeds at slow, sf and fs. Both record their results in doc/crossings.md and are not part of CI. `make stimulus` writes the generated pin sources of the macro and channel benches again after a change to measure/pattern.py.
+
+## Benches
+
+| Bench | Circuit | Figures |
+|---|---|---|
+| macro | ovecim8 driven through sg13g2_buf_2 cells, pins switching 0.4 ns after each edge, macv and q loaded by sg13g2_inv_1 inputs, 16 writes, 8 computes, a read, 8 computes, a read, an idle cycle and 20 ns with clk stopped | wrong_macv, all_threes_macv, wrong_reads, lbl_to_macv_ns, lbl_valid_ns, energy_pj, standby_ua, macv_hold_ns, write_lbl_low_mv |
+| channel | one channel read through its own phase_gen, row_driver and gbl_io, the other seven channels as estimated loads, 11 cycles with the racing mode changes | wrong_products, lbl_valid_ns |
+| bitcell | two half-cell VTCs with both pass gates open and both write sides, DC | read_snm_mv, write_margin_mv |
+| subtree | four hfmc into subtree4 loaded by add4_14t, 8 vectors of 5 ns, with twin = 1 an all-28T subtree on the same drivers | wrong_sums, high_level_pct, low_level_pct, fom_ratio |
+| cells | fa14, fa28 and the three ripple adders through their truth tables | wrong_entries, worst_level_pct |
+
+The expected MACVs and read data come from the pattern in measure/pattern.py, which also writes the pin sources of the macro and channel benches. The macro and channel benches skip the operating point and start from the bitcell and mode-latch states set by .ic, because the operating point alone took longer than 60 ns of transient.
 
 ## CPU time
 
-No bench exists yet, so no CPU time has been measured. The budget for the whole sign-off run is 215 CPU minutes, which must fit the 120 minutes of a CI run on a 2-core machine.
+CPU minutes of each bench in the sign-off run above, on the 8-core build machine with every core busy:
+
+| Bench | Runs | CPU minutes | Longest run |
+|---|---|---|---|
+| macro | 5 | 54.7 | 11.7 min |
+| subtree | 151 | 35.9 | 28 s |
+| channel | 30 | 21.6 | 55 s |
+| bitcell | 800 | 11.9 | 2 s |
+| cells | 5 | 2.3 | 29 s |
+| Total | 991 | 126.4 | |
+
+The whole run took 22 minutes of wall time. The plan's budget is 245 CPU minutes, and on a 2-core machine the 126 CPU minutes take about 65 minutes, inside CI's 120 minutes. The macro bench keeps minutes = 45 in its [[bench]] entry as a margin over its longest run.
