@@ -2,7 +2,7 @@
 
 import sys
 
-from measure import macro, pattern, wave
+from measure import macro, pattern
 
 
 def figures(data):
@@ -16,19 +16,8 @@ def figures(data):
 
 
 def main():
-    folder = wave.run_dir()
-    print(f"reading {folder / 'channel.dat'}", flush=True)
-    result, missing = figures(wave.load(folder / "channel.dat"))
-    for problem in missing:
-        print(f"note: {problem}", flush=True)
-    for name, value in result.items():
-        wave.figure(name, value)
-    return 0
+    return macro.report("channel.dat", figures)
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (wave.WaveError, macro.MacroError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(main())

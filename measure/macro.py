@@ -133,21 +133,25 @@ def analyse(data, cycles, weights, channels=pattern.CHANNELS, standby_ns=pattern
     return figures, missing
 
 
-def main():
-    folder = wave.run_dir()
-    print(f"reading {folder / 'macro.dat'}", flush=True)
-    data = wave.load(folder / "macro.dat")
-    figures, missing = analyse(data, pattern.sequence(), pattern.WEIGHTS)
+def report(filename, figures_of):
+    """Read a waveform file of the current run, print its notes and figures, and exit as a bench script."""
+    try:
+        folder = wave.run_dir()
+        print(f"reading {folder / filename}", flush=True)
+        figures, missing = figures_of(wave.load(folder / filename))
+    except (wave.WaveError, MacroError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
     for problem in missing:
-        print(f"note: {problem}; lbl_to_macv_ns is not printed", flush=True)
+        print(f"note: {problem}", flush=True)
     for name, value in figures.items():
         wave.figure(name, value)
     return 0
 
 
+def main():
+    return report("macro.dat", lambda data: analyse(data, pattern.sequence(), pattern.WEIGHTS))
+
+
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (wave.WaveError, MacroError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(main())
