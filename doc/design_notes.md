@@ -25,3 +25,7 @@ Each design failure met while building the macro is recorded here with its cause
 **wlen released late after pchb.** The pchb pre-driver NMOS (0.8 um) was too weak for the large output PMOS. It was raised to 2.4 um, and pchb now enters the rstb NAND on its output-side input.
 
 **Upsizing the wlen and pchb drivers did not help.** wlen still fell 0.18 ns after the edge at slow because of self-loading, the slow precharge grew longer, and the typical energy of phase_gen rose to 0.67 pJ. The change was reverted.
+
+## Macro bench
+
+**The first macro run took 43 minutes at typical.** That is close to the 45 minutes that its [[bench]] entry allows, so every corner risked a time-out. A 60 ns cut of the same deck showed that the operating point alone, which converges only by source stepping, took longer than the 60 ns of transient, and that reltol 1e-4 nearly doubled the time points. The macro and channel benches now skip the operating point (uic) and start from the bitcell and mode-latch states that they set by .ic, with reltol 1e-3, and the macro run takes about 11 minutes at every corner with the same results at typical.
