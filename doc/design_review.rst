@@ -60,4 +60,4 @@ The plan was reviewed before any circuit existed, and a second reading of the sa
      - At sf, -20 C a weak RWL pass gate against a strong keeper reads a product of 3 as 0, and no row runs the read path or the sums with mismatch
      - high
      - Keeper held below a tenth of the weakest cell current, one channel read through its own row driver, phase generator and GBL driver in 10 fixed-seed samples, subtree sums held in their 50 slow samples
-     - channel bench at slow, sf and fs with 10 samples (channel_mismatch, channel_lbl_valid); subtree bench at slow, -20 and 85 C with 50 samples (tree_sums). The macro on a few seeds outside CI is not run yet.
+     - channel bench at slow, sf and fs with 10 samples (channel_mismatch, channel_lbl_valid); subtree bench at slow, -20 and 85 C with 50 samples (tree_sums). The macro on three fixed seeds at slow, sf and fs outside CI (make seeds), recorded with no wrong MACV and no wrong read.

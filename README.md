@@ -97,6 +97,20 @@ Both commands install the Python packages they need first. `make signoff` runs t
 
 The expected MACVs and read data come from the pattern in measure/pattern.py, which also writes the pin sources of the macro and channel benches. The macro and channel benches skip the operating point and start from the bitcell and mode-latch states set by .ic, because the operating point alone took longer than 60 ns of transient.
 
+## Planted faults
+
+Each fault is a patch that signoff applies to a copy of the project. Its first lines say that it is a deliberate test bug.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| add3_carry_wrong_bit | the third full adder of add3_28t takes its carry from bit 0 instead of bit 1 | cells_truth |
+
+The other three faults that the specification asks for (a circuit slip that moves a figure of the model, one in the layout and one in the logic) come with the model, the drawn subtree and the controller, and are listed in signoff/pending.
+
+## Crossings and seeds
+
+`make crossings` ran the bitcell, cells, subtree and channel benches at slow and cold (ss, 1.08 V, -20 C), fast and hot at low supply (ff, 1.08 V, 85 C) and with the passives against the transistors (ss with res and cap at bcs, ff at 1.32 V with them at wcs). Every row of crossings/ovecim.toml was met there. `make seeds` ran the macro at slow, sf and fs on three fixed mismatch seeds with no wrong MACV and no wrong read. Both records are in doc/crossings.md, and both come from the schematic.
+
 ## CPU time
 
 CPU minutes of each bench in the sign-off run above, on the 8-core build machine with every core busy:
