@@ -32,7 +32,7 @@ The full adder of levels 1 and 3 (fa14) is a full-swing cell with 22 devices, no
 
 ## Results
 
-All figures come from one run of `signoff run signoff/ovecim.toml` on the schematics of commit "Test the channel bench's measurement script", with the kit's models, fixed mismatch seeds and estimated wire loads. No figure comes from an extracted layout or from a model yet.
+All figures come from the `signoff run signoff/ovecim.toml` that `.ci/run` made on a clean clone of this release, with the kit's models, fixed mismatch seeds and estimated wire loads. An earlier whole run on the same circuits gave the same figures. No figure comes from an extracted layout or from a model yet.
 
 | Row | Limit | Figure | Corner | Netlist |
 |---|---|---|---|---|
@@ -124,4 +124,4 @@ CPU minutes of each bench in the sign-off run above, on the 8-core build machine
 | cells | 5 | 2.3 | 29 s |
 | Total | 991 | 126.4 | |
 
-The whole run took 22 minutes of wall time. The plan's budget is 245 CPU minutes, and on a 2-core machine the 126 CPU minutes take about 65 minutes, inside CI's 120 minutes. The macro bench keeps minutes = 45 in its [[bench]] entry as a margin over its longest run.
+These are the wall times of the single-threaded runs with every core busy, so they stand for CPU time. The whole `.ci/run` on a clean clone, with the tests and the planted fault (24 s, because it reruns only the cells bench), took 17 minutes of wall time and 132 CPU minutes. The plan's budget is 245 CPU minutes, and on a 2-core machine the 132 CPU minutes take about 66 minutes, inside CI's 120 minutes. The macro bench keeps minutes = 45 in its [[bench]] entry as a margin over its longest run.
