@@ -30,7 +30,7 @@ Xload_macv4 load_macv4 macv4 vbench 0 sg13g2_inv_1
 
 * Skip the operating point, which took longer than 60 ns of transient, and start
 * from the .ic states. The default reltol and the 50 ps step keep the run near
-* 15 minutes at typical; the delays are read by interpolation.
+* 11 minutes at every corner; the delays are read by interpolation.
 .option reltol=1e-3
 .tran 50p {tstop} uic
 
