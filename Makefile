@@ -1,8 +1,9 @@
 # OVECIM build
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/ovecim.toml
 
-.PHONY: setup test stimulus macro signoff crossings seeds clean
+.PHONY: setup test stimulus layout layout-png macro signoff crossings seeds clean
 
 # install Python packages
 setup:
@@ -12,25 +13,37 @@ setup:
 test: setup
 	cd tests && $(PYTHON) -m pytest -v
 
+# draw the subtree
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+layout: build/gds/subtree4.gds
+
+build/gds/subtree4.gds: layout/subtree4.py
+	$(KLAYOUT) -r layout/subtree4.py -rd out=$@
+
+# render the subtree for the datasheet
+layout-png: build/gds/subtree4.gds
+	$(KLAYOUT) -r layout/png.py -rd gds=build/gds/subtree4.gds -rd out=doc/subtree4_layout.png
+
 # regenerate the macro bench stimulus
 stimulus:
 	$(PYTHON) -m measure.pattern
 
 # run the macro bench at typical
-macro: setup
+macro: setup layout
 	signoff sim $(CONFIG) macro --corner typical
 
 # run the shortest benches at the crossings of the ranges, outside CI
-crossings: setup
+crossings: setup layout
 	$(PYTHON) -m measure.crossings crossings
 
 # run the macro on fixed seeds at slow, sf and fs, outside CI
-seeds: setup
+seeds: setup layout
 	$(PYTHON) -m measure.crossings seeds
 
 # run the whole sign-off
-signoff: setup
+signoff: setup layout
 	signoff run $(CONFIG)
+	signoff run signoff/subtree4.toml
 
 clean:
 	rm -rf build

@@ -1,5 +1,12 @@
 subtree with HFMC drivers
 
+* blocks that the drawn subtree's configuration does not list
+.include $ROOT/circuits/hfmc.sp
+.include $ROOT/circuits/add4_14t.sp
+.include $ROOT/circuits/fa14.sp
+.include $ROOT/circuits/fa28.sp
+.include $ROOT/circuits/add3_28t.sp
+
 .param twin = 0
 .param twin_on = {twin}
 .csparam twin_run = {twin_on}

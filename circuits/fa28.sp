@@ -34,8 +34,8 @@ Xp11 p4 b p5 vddc sg13_lv_pmos w=1.8u l=0.13u $ three in series
 Xp12 p5 ci vddc vddc sg13_lv_pmos w=1.8u l=0.13u $ three in series
 
 * output inverters
-Xn13 co cob vss vss sg13_lv_nmos w=0.6u l=0.13u $ drives the next carry stage and its wire
-Xp13 co cob vddc vddc sg13_lv_pmos w=1.2u l=0.13u $ twice the NMOS for equal edges
-Xn14 s sb vss vss sg13_lv_nmos w=0.6u l=0.13u $ drives the next level's inputs
-Xp14 s sb vddc vddc sg13_lv_pmos w=1.2u l=0.13u $ twice the NMOS for equal edges
+Xn13 co cob vss vss sg13_lv_nmos w=1.2u l=0.13u $ drives the next carry stage over its drawn wire, 0.6u was late at slow
+Xp13 co cob vddc vddc sg13_lv_pmos w=2.4u l=0.13u $ twice the NMOS for equal edges
+Xn14 s sb vss vss sg13_lv_nmos w=1.2u l=0.13u $ drives the next level's inputs over the drawn wire
+Xp14 s sb vddc vddc sg13_lv_pmos w=2.4u l=0.13u $ twice the NMOS for equal edges
 .ends fa28

@@ -5,14 +5,6 @@
 X01 p0_0 p0_1 p1_0 p1_1 u0 u1 u2 vddc vss add2_14t
 X23 p2_0 p2_1 p3_0 p3_1 v0 v1 v2 vddc vss add2_14t
 
-* estimate level-1 routes at 10 um each
-Xwu0 u0 vss cparasitic c=2f
-Xwu1 u1 vss cparasitic c=2f
-Xwu2 u2 vss cparasitic c=2f
-Xwv0 v0 vss cparasitic c=2f
-Xwv1 v1 vss cparasitic c=2f
-Xwv2 v2 vss cparasitic c=2f
-
 * restore levels with 28T cells
 X3 u0 u1 u2 v0 v1 v2 s0 s1 s2 s3 vddc vss add3_28t
 .ends subtree4

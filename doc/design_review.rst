@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, and a second reading of the same plan added R10. The table keeps each finding, its fix, and the run that covers it. Every run named here is a bench of signoff/ovecim.toml on the schematic, judged by ``signoff run signoff/ovecim.toml``.
+The plan was reviewed before any circuit existed, and a second reading of the same plan added R10. The table keeps each finding, its fix, and the run that covers it. Every run named here is a bench of signoff/ovecim.toml, judged by ``signoff run signoff/ovecim.toml``. The benches simulate the schematic of every block but the four-channel subtree, whose extracted layout they simulate.
 
 .. list-table::
    :header-rows: 1

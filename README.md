@@ -26,7 +26,7 @@ OVECIM is an 8-channel digital-domain SRAM compute-in-memory column macro for th
 
 ## Status
 
-The whole macro runs on transistors. Every block of the plan is a hand-written subcircuit in circuits/, and the macro bench writes the 16-row pattern, computes 16 MACVs, reads two rows back and measures standby at all five sign-off corners with no wrong MACV and no wrong read. Every row of the specification that has a bench is met, but only on the schematic. The subtree is not drawn yet, so the rows that the specification holds on the extracted subtree are met on the schematic alone, and the real-number model, the controller and its flow are not built. signoff/pending lists everything that is still open, and `signoff run signoff/ovecim.toml` ends SIGNOFF OPEN.
+The whole macro runs on transistors. Every block of the plan is a hand-written subcircuit in circuits/, and the macro bench writes the 16-row pattern, computes 16 MACVs, reads two rows back and measures standby at all five sign-off corners with no wrong MACV and no wrong read. The four-channel subtree is drawn (layout/subtree4.py) and passes DRC and LVS, and every macro and subtree bench simulates its extraction. Its own configuration, signoff/subtree4.toml, ends SIGNOFF PASS. The real-number model, the controller's benches and its flow are not built yet. signoff/pending lists everything that is still open, and `signoff run signoff/ovecim.toml` ends SIGNOFF OPEN.
 
 The full adder of levels 1 and 3 (fa14) is a full-swing cell with 22 devices, not the 14-device GDI cell of the architecture. The 14-device form gave wrong sums at typical and slow because its GDI XNOR passes a high through a lone NMOS, as the design notes describe. The 14-device cell is listed as open in signoff/pending.
 
@@ -67,7 +67,7 @@ The configuration also holds rows of the project's own, met in the same run:
 
 ## Tools
 
-You need the sign-off command `signoff` on the build machine, together with ngspice, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with numpy, scipy and pytest, and GNU make. `signoff run signoff/ovecim.toml` judges every row of the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+You need the sign-off command `signoff` on the build machine, together with ngspice, KLayout, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with numpy, scipy and pytest, and GNU make. `signoff run signoff/ovecim.toml` judges every row of the specification, and `signoff run signoff/subtree4.toml` judges the drawn subtree. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 ## Use
 
@@ -83,7 +83,7 @@ Run the macro bench at typical and print its figures (about 11 minutes on one co
 make macro
 ```
 
-Both commands install the Python packages they need first. `make signoff` runs the whole sign-off. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, and `make seeds` runs the macro on three fixed mismatch seeds at slow, sf and fs. Both record their results in doc/crossings.md and are not part of CI. `make stimulus` writes the generated pin sources of the macro and channel benches again after a change to measure/pattern.py.
+Both commands install the Python packages they need first, and `make macro` draws the subtree first. `make layout` writes the subtree's GDS to build/gds/subtree4.gds, and `make layout-png` renders it to doc/subtree4_layout.png. `make signoff` runs the whole sign-off. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, and `make seeds` runs the macro on three fixed mismatch seeds at slow, sf and fs. Both record their results in doc/crossings.md and are not part of CI. `make stimulus` writes the generated pin sources of the macro and channel benches again after a change to measure/pattern.py.
 
 ## Benches
 
@@ -95,6 +95,8 @@ Both commands install the Python packages they need first. `make signoff` runs t
 | subtree | four hfmc into subtree4 loaded by add4_14t, 8 vectors of 5 ns, with twin = 1 an all-28T subtree on the same drivers | wrong_sums, high_level_pct, low_level_pct, fom_ratio |
 | cells | fa14, fa28 and the three ripple adders through their truth tables | wrong_entries, worst_level_pct |
 
+signoff/subtree4.toml runs the subtree bench alone on the extracted subtree at typical, slow and fast, after DRC and LVS.
+
 The expected MACVs and read data come from the pattern in measure/pattern.py, which also writes the pin sources of the macro and channel benches. The macro and channel benches skip the operating point and start from the bitcell and mode-latch states set by .ic, because the operating point alone took longer than 60 ns of transient.
 
 ## Planted faults
@@ -103,9 +105,17 @@ Each fault is a patch that signoff applies to a copy of the project. Its first l
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| add3_carry_wrong_bit | the third full adder of add3_28t takes its carry from bit 0 instead of bit 1 | cells_truth |
+| add3_carry_wrong_bit | the third full adder of add3_28t takes its carry from bit 0 instead of bit 1 | cells_truth (signoff/ovecim.toml) |
+| subtree_carry_wrong_bit | the same slip in the drawn subtree, in its schematic and its layout alike, so that LVS still matches | subtree_sums (signoff/subtree4.toml) |
+| subtree_metal2_spacing | the gate columns of the layout script move 0.15 um towards the drain columns | drc (signoff/subtree4.toml) |
 
-The other three faults that the specification asks for (a circuit slip that moves a figure of the model, one in the layout and one in the logic) come with the model, the drawn subtree and the controller, and are listed in signoff/pending.
+The other two faults that the specification asks for (a circuit slip that moves a figure of the model, and one in the logic) come with the model and the controller, and are listed in signoff/pending.
+
+## Layout
+
+The subtree (two add2_14t and one add3_28t, 172 devices) is drawn by layout/subtree4.py, a klayout.db script that places the kit's sg13_lv PCells one at a time and routes them by explicit coordinates. Its seven full adders lie in one row, each with its NMOS on the left and its PMOS in one NWell on the right, and each add3_28t bit sits next to the two add2_14t bits that feed it. Shared source and drain strips are strapped on Metal1, rail terminals run straight to their rail, and every other terminal rises on a Metal2 column to a Metal3 track of its net. The block is 265.8 um by 14.6 um.
+
+![subtree4 layout](doc/subtree4_layout.png)
 
 ## Crossings and seeds
 

@@ -29,3 +29,13 @@ Each design failure met while building the macro is recorded here with its cause
 ## Macro bench
 
 **The first macro run took 43 minutes at typical.** That is close to the 45 minutes that its [[bench]] entry allows, so every corner risked a time-out. A 60 ns cut of the same deck showed that the operating point alone, which converges only by source stepping, took longer than the 60 ns of transient, and that reltol 1e-4 nearly doubled the time points. The macro and channel benches now skip the operating point (uic) and start from the bitcell and mode-latch states that they set by .ic, with reltol 1e-3, and the macro run takes about 11 minutes at every corner with the same results at typical.
+
+## Drawn subtree
+
+The first drawn subtree placed every device in one row with a Metal2 column on each terminal, and routed every net on its own Metal3 track at a 0.42 um pitch. It passed DRC and LVS at once, but its extraction gave 4 wrong sums in the subtree bench at slow (products at 1.9 ns, sums read at 4.9 ns), and the tree delay at typical grew from about 1.0 ns to 2.6 ns. The level-1 nets carried 30 to 84 fF, almost all of it coupling between neighbouring tracks and between long parallel Metal2 columns, against the 2 fF per net that the schematic had assumed.
+
+**Spacing the tracks alone was not enough.** Tracks at a 0.84 um pitch with the nets between adders at 1.0 um cut the neighbour coupling but made every column longer, and 3 sums stayed wrong at slow.
+
+**Fewer and shorter columns.** The devices were reordered by hand so that shared source and drain strips are strapped on Metal1, rail terminals run straight to their rail, neighbouring gates of one net share a contact, and the tracks lie over the devices. The sums were still late at slow (1 wrong, tree delay 2.7 ns). The carry of x01.x0 settles only after its XOR, and the XOR inverter (0.3/0.6 um) and the carry-in inverter were too weak for the wired nodes, so u1 settled 0.75 ns after its carry.
+
+**Fix.** fa14 was sized for its wires: every pass device and inner inverter doubled (NMOS 0.6 um, PMOS 1.2 um) and the sum inverter raised to 0.9/1.8 um. The fa28 carry and sum inverters went from 0.6/1.2 um to 1.2/2.4 um. With the extraction, the subtree bench then gives no wrong sums at typical, slow and fast, with a tree delay of 2.46 ns at slow (signoff/subtree4.toml).
