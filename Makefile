@@ -3,7 +3,7 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/ovecim.toml
 
-.PHONY: setup test stimulus layout layout-png macro signoff crossings seeds clean
+.PHONY: setup test stimulus layout layout-png plots macro signoff crossings seeds clean
 
 # install Python packages
 setup:
@@ -23,6 +23,12 @@ build/gds/subtree4.gds: layout/subtree4.py
 # render the subtree for the datasheet
 layout-png: build/gds/subtree4.gds
 	$(KLAYOUT) -r layout/png.py -rd gds=build/gds/subtree4.gds -rd out=doc/subtree4_layout.png
+
+# draw the datasheet plots from a sign-off run's waveforms
+RUN ?= build/signoff/ovecim/spec
+plots: setup
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) -m measure.plots $(RUN) --out doc
 
 # regenerate the macro bench stimulus
 stimulus:

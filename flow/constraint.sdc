@@ -1,0 +1,45 @@
+# OVECIM controller constraints
+
+current_design ovecim_ctrl
+
+# define the clock
+create_clock -name clk -period 10 [get_ports clk]
+
+# group the ports
+set commands [get_ports {rst cmd_*}]
+set macro_pins [get_ports {we re ce addr[*] d[*] x[*]}]
+set macro_data [get_ports {macv[*] q[*]}]
+set results [get_ports {macv_valid macv_out[*] q_valid q_out[*]}]
+
+# model drivers and loads
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X [concat $commands $macro_data]
+set_load 0.010 [concat $macro_pins $results]
+
+# The mode pins charge a mode line that runs to all eight gbl_io, so they
+# carry about three times the load of an address or data pin.
+set_load 0.030 [get_ports {we re ce}]
+
+# The macro's clk is taken to arrive with the registers' clock, so every port
+# budget counts from the tree's mean arrival once the tree is built.
+source /opt/signoff/sdc.tcl
+set outside [at_mean_arrival clk]
+
+# take commands from the system's flip-flops
+set_input_delay {*}$outside -max 2.0 $commands
+set_input_delay {*}$outside -min 0.1 $commands
+
+# settle the macro pins within 0.5 ns and hold them to the next edge
+set_output_delay {*}$outside -max 9.5 $macro_pins
+set_output_delay {*}$outside -min 0.0 $macro_pins
+
+# take macv and q at 6.4 ns, held 0.3 ns past the edge
+set_input_delay {*}$outside -max 6.4 $macro_data
+set_input_delay {*}$outside -min 0.3 $macro_data
+
+# send results to the system's flip-flops
+set_output_delay {*}$outside -max 2.0 $results
+set_output_delay {*}$outside -min 0.0 $results
+
+# derate for on-chip variation
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05

@@ -26,7 +26,7 @@ OVECIM is an 8-channel digital-domain SRAM compute-in-memory column macro for th
 
 ## Status
 
-The whole macro runs on transistors. Every block of the plan is a hand-written subcircuit in circuits/, and the macro bench writes the 16-row pattern, computes 16 MACVs, reads two rows back and measures standby at all five sign-off corners with no wrong MACV and no wrong read. The four-channel subtree is drawn (layout/subtree4.py) and passes DRC and LVS, and every macro and subtree bench simulates its extraction. Its own configuration, signoff/subtree4.toml, ends SIGNOFF PASS. The real-number model, the controller's benches and its flow are not built yet. signoff/pending lists everything that is still open, and `signoff run signoff/ovecim.toml` ends SIGNOFF OPEN.
+The whole macro runs on transistors. Every block of the plan is a hand-written subcircuit in circuits/, and the macro bench writes the 16-row pattern, computes 16 MACVs, reads two rows back and measures standby at all five sign-off corners with no wrong MACV and no wrong read. The four-channel subtree is drawn (layout/subtree4.py) and passes DRC and LVS, and every macro and subtree bench simulates its extraction. Its own configuration, signoff/subtree4.toml, ends SIGNOFF PASS. The controller (rtl/ovecim_ctrl.sv) passes the stock OpenROAD flow at slow and fast. The real-number model and the controller's benches are not built yet. signoff/pending lists everything that is still open, and `signoff run signoff/ovecim.toml` ends SIGNOFF OPEN.
 
 The full adder of levels 1 and 3 (fa14) is a full-swing cell with 22 devices, not the 14-device GDI cell of the architecture. The 14-device form gave wrong sums at typical and slow because its GDI XNOR passes a high through a lone NMOS, as the design notes describe. The 14-device cell is listed as open in signoff/pending.
 
