@@ -119,7 +119,7 @@ The subtree (two add2_14t and one add3_28t, 172 devices) is drawn by layout/subt
 
 ## Crossings and seeds
 
-`make crossings` ran the bitcell, cells, subtree and channel benches at slow and cold (ss, 1.08 V, -20 C), fast and hot at low supply (ff, 1.08 V, 85 C) and with the passives against the transistors (ss with res and cap at bcs, ff at 1.32 V with them at wcs). Every row of crossings/ovecim.toml was met there. `make seeds` ran the macro at slow, sf and fs on three fixed mismatch seeds with no wrong MACV and no wrong read. Both records are in doc/crossings.md, and both come from the schematic.
+`make crossings` ran the bitcell, cells, subtree and channel benches at slow and cold (ss, 1.08 V, -20 C), fast and hot at low supply (ff, 1.08 V, 85 C) and with the passives against the transistors (ss with res and cap at bcs, ff at 1.32 V with them at wcs). Every row of crossings/ovecim.toml was met there. `make seeds` ran the macro at slow, sf and fs on three fixed mismatch seeds with no wrong MACV and no wrong read. Both records are in doc/crossings.md. They were run again after the subtree was drawn, so the subtree and macro benches there simulate its extraction and every other block's schematic. The stretch row interleave_fom is missed at every crossing, as in the sign-off run.
 
 ## CPU time
 

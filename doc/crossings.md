@@ -35,8 +35,8 @@ The macro bench ran at slow, sf and fs on the first 3 fixed mismatch seeds of si
 
 | Bench | Corner | Exit | Output of signoff sim |
 |---|---|---|---|
-| macro | slow | 0 | macro slow: wrong_macv=0, wrong_reads=0, all_threes_macv=24, energy_pj=1.94, standby_ua=0.037504, write_lbl_low_mv=-0.0018032, macv_hold_ns=2.0279, lbl_valid_ns=2.7184, lbl_to_macv_ns=1.9868<br>macro slow mismatch: wrong_macv=0, wrong_reads=0, all_threes_macv=24, energy_pj=1.9424..1.946(sigma 0.00181), standby_ua=0.037643..0.037786(sigma 8.09e-05), write_lbl_low_mv=-0.0017792..-0.0016683(sigma 6e-05), macv_hold_ns=1.9933..2.0243(sigma 0.0156), lbl_valid_ns=2.7538..2.7668(sigma 0.00666), lbl_to_macv_ns=1.8895..1.9325(sigma 0.0242)<br>row mac_typical, met on the schematic: 0 (at most 0) at slow<br>row all_threes, met on the schematic: 24 (at least 24, at most 24) at slow<br>row mac_corners, met on the schematic: 0 (at most 0) at slow<br>row memory_pattern, met on the schematic: 0 (at most 0) at slow<br>row mac_delay, met on the schematic: 1.98681 ns (at most 7) at slow<br>row mac_energy, met on the schematic: 1.93998 pJ (at most 3) at slow<br>row standby_leakage, met on the schematic: 0.0375043 uA (at most 2) at slow<br>row write_low, met on the schematic: -0.00180321 mV (at most 20) at slow<br>row macv_hold, met on the schematic: 2.02793 ns (at least 0.3) at slow |
-| macro | sf | 0 | macro sf: wrong_macv=0, wrong_reads=0, all_threes_macv=24, energy_pj=1.9502, standby_ua=0.026308, write_lbl_low_mv=-0.0014717, macv_hold_ns=1.5757, lbl_valid_ns=2.0686, lbl_to_macv_ns=1.5899<br>macro sf mismatch: wrong_macv=0, wrong_reads=0, all_threes_macv=24, energy_pj=1.9511..1.9561(sigma 0.00249), standby_ua=0.026224..0.02675(sigma 0.000264), write_lbl_low_mv=-0.0012693..-0.0012267(sigma 2.32e-05), macv_hold_ns=1.548..1.5778(sigma 0.0149), lbl_valid_ns=2.1063..2.1125(sigma 0.0031), lbl_to_macv_ns=1.5257..1.563(sigma 0.0187)<br>row mac_typical, met on the schematic: 0 (at most 0) at sf<br>row all_threes, met on the schematic: 24 (at least 24, at most 24) at sf<br>row mac_corners, met on the schematic: 0 (at most 0) at sf<br>row memory_pattern, met on the schematic: 0 (at most 0) at sf<br>row mac_delay, met on the schematic: 1.58989 ns (at most 7) at sf<br>row mac_energy, met on the schematic: 1.95022 pJ (at most 3) at sf<br>row standby_leakage, met on the schematic: 0.0263083 uA (at most 2) at sf<br>row write_low, met on the schematic: -0.00147167 mV (at most 20) at sf<br>row macv_hold, met on the schematic: 1.57574 ns (at least 0.3) at sf |
-| macro | fs | 0 | macro fs: wrong_macv=0, wrong_reads=0, all_threes_macv=24, energy_pj=1.9214, standby_ua=0.028898, write_lbl_low_mv=-0.0010001, macv_hold_ns=1.5895, lbl_valid_ns=2.0227, lbl_to_macv_ns=1.5547<br>macro fs mismatch: wrong_macv=0, wrong_reads=0, all_threes_macv=24, energy_pj=1.9212..1.9273(sigma 0.00308), standby_ua=0.028821..0.029179(sigma 0.000198), write_lbl_low_mv=-0.00098335..-0.00095648(sigma 1.35e-05), macv_hold_ns=1.5792..1.5938(sigma 0.00736), lbl_valid_ns=2.0425..2.0506(sigma 0.00424), lbl_to_macv_ns=1.5173..1.5397(sigma 0.0115)<br>row mac_typical, met on the schematic: 0 (at most 0) at fs<br>row all_threes, met on the schematic: 24 (at least 24, at most 24) at fs<br>row mac_corners, met on the schematic: 0 (at most 0) at fs<br>row memory_pattern, met on the schematic: 0 (at most 0) at fs<br>row mac_delay, met on the schematic: 1.55469 ns (at most 7) at fs<br>row mac_energy, met on the schematic: 1.92136 pJ (at most 3) at fs<br>row standby_leakage, met on the schematic: 0.028898 uA (at most 2) at fs<br>row write_low, met on the schematic: -0.00100011 mV (at most 20) at fs<br>row macv_hold, met on the schematic: 1.58954 ns (at least 0.3) at fs |
+| macro | slow | 0 | macro slow: wrong_macv=0, wrong_reads=0, all_threes_macv=24, energy_pj=2.4542, standby_ua=0.041908, write_lbl_low_mv=-0.0018016, macv_hold_ns=2.1686, lbl_valid_ns=2.7185, lbl_to_macv_ns=2.7543<br>macro slow mismatch: wrong_macv=0, wrong_reads=0, all_threes_macv=24, energy_pj=2.4535..2.4604(sigma 0.00346), standby_ua=0.041132..0.042429(sigma 0.000688), write_lbl_low_mv=-0.0017776..-0.0016674(sigma 5.96e-05), macv_hold_ns=2.1558..2.1797(sigma 0.0122), lbl_valid_ns=2.7538..2.7661(sigma 0.00663), lbl_to_macv_ns=2.7351..2.8113(sigma 0.0388)<br>row mac_typical, met on the schematic: 0 (at most 0) at slow<br>row all_threes, met on the schematic: 24 (at least 24, at most 24) at slow<br>row mac_corners, met on the schematic: 0 (at most 0) at slow<br>row memory_pattern, met on the schematic: 0 (at most 0) at slow<br>row mac_delay, met on the schematic: 2.75433 ns (at most 7) at slow<br>row mac_energy, met on the schematic: 2.45421 pJ (at most 3) at slow<br>row standby_leakage, met on the schematic: 0.0419079 uA (at most 2) at slow<br>row write_low, met on the schematic: -0.00180163 mV (at most 20) at slow<br>row macv_hold, met on the schematic: 2.1686 ns (at least 0.3) at slow |
+| macro | sf | 0 | macro sf: wrong_macv=0, wrong_reads=0, all_threes_macv=24, energy_pj=2.4917, standby_ua=0.028227, write_lbl_low_mv=-0.0014687, macv_hold_ns=1.6937, lbl_valid_ns=2.0685, lbl_to_macv_ns=2.2968<br>macro sf mismatch: wrong_macv=0, wrong_reads=0, all_threes_macv=24, energy_pj=2.4869..2.5002(sigma 0.0068), standby_ua=0.027905..0.029048(sigma 0.000572), write_lbl_low_mv=-0.0012657..-0.0012256(sigma 2.27e-05), macv_hold_ns=1.6843..1.6955(sigma 0.00621), lbl_valid_ns=2.1063..2.1119(sigma 0.00281), lbl_to_macv_ns=2.2503..2.3528(sigma 0.0534)<br>row mac_typical, met on the schematic: 0 (at most 0) at sf<br>row all_threes, met on the schematic: 24 (at least 24, at most 24) at sf<br>row mac_corners, met on the schematic: 0 (at most 0) at sf<br>row memory_pattern, met on the schematic: 0 (at most 0) at sf<br>row mac_delay, met on the schematic: 2.29679 ns (at most 7) at sf<br>row mac_energy, met on the schematic: 2.4917 pJ (at most 3) at sf<br>row standby_leakage, met on the schematic: 0.0282269 uA (at most 2) at sf<br>row write_low, met on the schematic: -0.00146867 mV (at most 20) at sf<br>row macv_hold, met on the schematic: 1.6937 ns (at least 0.3) at sf |
+| macro | fs | 0 | macro fs: wrong_macv=0, wrong_reads=0, all_threes_macv=24, energy_pj=2.4195, standby_ua=0.029652, write_lbl_low_mv=-0.0009997, macv_hold_ns=1.7171, lbl_valid_ns=2.0227, lbl_to_macv_ns=2.1694<br>macro fs mismatch: wrong_macv=0, wrong_reads=0, all_threes_macv=24, energy_pj=2.4194..2.4229(sigma 0.00184), standby_ua=0.028957..0.029886(sigma 0.000492), write_lbl_low_mv=-0.00098336..-0.00095637(sigma 1.36e-05), macv_hold_ns=1.7067..1.7213(sigma 0.00757), lbl_valid_ns=2.042..2.0495(sigma 0.00383), lbl_to_macv_ns=2.1464..2.1469(sigma 0.000265)<br>row mac_typical, met on the schematic: 0 (at most 0) at fs<br>row all_threes, met on the schematic: 24 (at least 24, at most 24) at fs<br>row mac_corners, met on the schematic: 0 (at most 0) at fs<br>row memory_pattern, met on the schematic: 0 (at most 0) at fs<br>row mac_delay, met on the schematic: 2.16945 ns (at most 7) at fs<br>row mac_energy, met on the schematic: 2.41949 pJ (at most 3) at fs<br>row standby_leakage, met on the schematic: 0.0296517 uA (at most 2) at fs<br>row write_low, met on the schematic: -0.000999697 mV (at most 20) at fs<br>row macv_hold, met on the schematic: 1.71706 ns (at least 0.3) at fs |
 
 <!-- end seeds -->
