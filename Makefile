@@ -33,6 +33,7 @@ plots: setup
 # regenerate the macro bench stimulus
 stimulus:
 	$(PYTHON) -m measure.pattern
+	$(PYTHON) -m measure.cosim stimulus
 
 # run the macro bench at typical
 macro: setup layout

@@ -1,0 +1,92 @@
+// Model delay testbench
+`timescale 1ns / 1ps
+
+// Icarus takes only a literal for a string parameter, so the file name comes in as a macro.
+`ifndef MODEL_PARAMS
+`define MODEL_PARAMS "model/typical.params"
+`endif
+
+module model_tb #(
+    parameter int CHANNELS = 8
+);
+  localparam real PERIOD_NS = 10.0;
+  localparam real LAUNCH_NS = 0.4;
+  localparam int ROW = 5;
+
+  logic clk = 1'b0, we = 1'b0, re = 1'b0, ce = 1'b0;
+  logic [3:0] addr = '0;
+  logic [CHANNELS-1:0] d = '0;
+  logic [2*CHANNELS-1:0] x = '0;
+  logic [CHANNELS-1:0] q;
+  logic [$clog2(3*CHANNELS+1)-1:0] macv;
+
+  ovecim_model #(.CHANNELS(CHANNELS), .PARAMS(`MODEL_PARAMS)) dut (.*);
+
+  always #(PERIOD_NS / 2) clk = ~clk;
+
+  real last_change = -1.0;
+  always @(macv) last_change = $realtime;
+
+  string digits, list;
+  int file, status, expected, wrong = 0, vectors = 0;
+  real edge_ns, delay_ns, worst_ns = -1.0;
+
+  // set x from one line of product digits, channel 0 first
+  task automatic apply(input string text, output int total);
+    if (text.len() != CHANNELS) $fatal(1, "a vector of %0d digits for %0d channels", text.len(), CHANNELS);
+    total = 0;
+    for (int c = 0; c < CHANNELS; c++) begin
+      if (text[c] < "0" || text[c] > "3") $fatal(1, "product %0d of %s is not 0 to 3", c, text);
+      x[2*c] = (text[c] - "0") & 1;
+      x[2*c+1] = (text[c] - "0") >> 1;
+      total += text[c] - "0";
+    end
+  endtask
+
+  // compute one vector and time it from LBL valid to the last macv change
+  task automatic compute(input string text);
+    @(posedge clk);
+    edge_ns = $realtime;
+    #(LAUNCH_NS) begin
+      we = 1'b0;
+      ce = 1'b1;
+      apply(text, expected);
+    end
+    @(posedge clk);
+    if (macv !== expected) begin
+      $display("error: vector %s gave macv %0d, expected %0d", text, macv, expected);
+      wrong++;
+    end
+    delay_ns = (last_change > dut.compute_start_ns) ? last_change - dut.compute_start_ns : 0.0;
+    if (delay_ns > worst_ns) worst_ns = delay_ns;
+    vectors++;
+  endtask
+
+  initial begin
+    // write ones into the row
+    @(posedge clk);
+    #(LAUNCH_NS) begin we = 1'b1; addr = ROW; d = '1; end
+
+    if ($value$plusargs("vectors=%s", list)) begin
+      file = $fopen(list, "r");
+      if (file == 0) $fatal(1, "cannot open the vector list %s", list);
+      while ($fscanf(file, "%s\n", digits) == 1) begin
+        compute(digits);
+        $display("vector %s macv %0d delay_ns %.6f", digits, macv, delay_ns);
+      end
+      $fclose(file);
+      if (vectors == 0) $fatal(1, "the vector list %s is empty", list);
+    end else if ($value$plusargs("products=%s", digits)) begin
+      compute(digits);
+      $display("macv = %0d", macv);
+    end else
+      $fatal(1, "give +products=DIGITS or +vectors=FILE");
+
+    $display("vectors = %0d", vectors);
+    $display("wrong_macv = %0d", wrong);
+    $display("mac_delay_ns = %.6f", worst_ns);
+    $display("lbl_valid_ns = %.6f", dut.compute_start_ns - edge_ns);
+    $display("energy_fj = %.6f", dut.energy_fj);
+    $finish;
+  end
+endmodule

@@ -1,0 +1,213 @@
+// OVECIM real-number model
+`timescale 1ns / 1ps
+
+module ovecim_model #(
+    parameter int CHANNELS = 8,
+    parameter string PARAMS = "model/typical.params"
+) (
+    input logic clk, we, re, ce,
+    input logic [3:0] addr,
+    input logic [CHANNELS-1:0] d,
+    input logic [2*CHANNELS-1:0] x,
+    output logic [CHANNELS-1:0] q,
+    output logic [$clog2(3*CHANNELS+1)-1:0] macv
+);
+
+  localparam int LEVELS = $clog2(CHANNELS);
+  localparam int WIDTH = LEVELS + 2;
+  localparam int ROWS = 16;
+  localparam int ENTRIES = 64;
+
+  // parameters of the corner, in ns and fJ
+  real precharge_ns, latch_ns, lbl_valid_ns, hfmc_ns, buffer_ns;
+  real hfmc_energy_fj, tree_energy_fj, buffer_energy_fj;
+
+  // full adder arcs of the first 14T level, the 28T levels and the last 14T level
+  localparam int SUM_FROM_DATA = 0, SUM_FROM_CARRY = 1, CARRY_FROM_DATA = 2, CARRY_FROM_PAIR = 3,
+                 CARRY_FROM_CARRY = 4;
+  real arc_ns[3][5];
+
+  string cell_names[3], arc_names[5];
+
+  // energy drawn since time 0, and the start of the last compute
+  real energy_fj = 0.0;
+  real compute_start_ns = 0.0;
+
+  string names[ENTRIES];
+  real values[ENTRIES];
+  int entries = 0;
+
+  function automatic real lookup(input string name);
+    for (int i = 0; i < entries; i++)
+      if (names[i] == name) return values[i];
+    $fatal(1, "%s: no value for %s", PARAMS, name);
+    return 0.0;
+  endfunction
+
+  // read the parameter file
+  initial begin
+    int file, status;
+    string line, name;
+    real value;
+    file = $fopen(PARAMS, "r");
+    if (file == 0) $fatal(1, "cannot open the model parameters %s", PARAMS);
+    while (!$feof(file)) begin
+      status = $fgets(line, file);
+      if (status == 0 || line.len() == 0 || line[0] == "#" || line[0] == "\n") continue;
+      status = $sscanf(line, "%s %f", name, value);
+      if (status != 2) $fatal(1, "%s: unreadable line: %s", PARAMS, line);
+      if (entries == ENTRIES) $fatal(1, "%s holds more than %0d values", PARAMS, ENTRIES);
+      names[entries] = name;
+      values[entries] = value;
+      entries++;
+    end
+    $fclose(file);
+
+    cell_names = '{"fa14_first", "fa28", "fa14_last"};
+    arc_names = '{"sum_from_data", "sum_from_carry", "carry_from_data", "carry_from_pair", "carry_from_carry"};
+    precharge_ns = lookup("precharge_ns");
+    latch_ns = lookup("latch_ns");
+    lbl_valid_ns = lookup("lbl_valid_ns");
+    hfmc_ns = lookup("hfmc_ns");
+    buffer_ns = lookup("buffer_ns");
+    for (int i = 0; i < 3; i++)
+      for (int j = 0; j < 5; j++) arc_ns[i][j] = lookup({cell_names[i], "_", arc_names[j], "_ns"});
+    hfmc_energy_fj = lookup("hfmc_energy_fj");
+    tree_energy_fj = lookup("tree_energy_fj");
+    buffer_energy_fj = lookup("buffer_energy_fj");
+    if (!(0 < precharge_ns && precharge_ns < latch_ns && latch_ns < lbl_valid_ns))
+      $fatal(1, "%s: precharge_ns, latch_ns and lbl_valid_ns must rise in that order", PARAMS);
+  end
+
+  // pick the 14T cells for the first and last levels, 28T between
+  function automatic int cell_class(input int level);
+    if (level == 1) return 0;
+    if (level == LEVELS) return 2;
+    return 1;
+  endfunction
+
+  // A full adder output takes the arc of the input that moved last, and the slower
+  // arc when data and carry move together. Both data inputs moving at once leave the
+  // 14T cell's XOR node still, so that carry takes its own faster pair arc.
+  function automatic real arc_delay(input int level, input logic data_moved, input logic carry_moved,
+                                    input int data_arc, input int carry_arc);
+    real data_ns, carry_ns;
+    data_ns = arc_ns[cell_class(level)][data_arc];
+    carry_ns = arc_ns[cell_class(level)][carry_arc];
+    if (data_moved && carry_moved) return (data_ns > carry_ns) ? data_ns : carry_ns;
+    return data_moved ? data_ns : carry_ns;
+  endfunction
+
+  // weights, command latches and phases
+  logic [CHANNELS-1:0] rows[ROWS];
+  logic [CHANNELS-1:0] row_data;
+  logic [CHANNELS-1:0] weight = '0;
+  logic [3:0] row;
+  logic writing, reading, computing;
+  logic evaluate = 1'b0;
+
+  initial begin
+    for (int r = 0; r < ROWS; r++) rows[r] = '0;
+    q = '0;
+  end
+
+  // The cycle runs on blocking waits, so every wait of a cycle must end before the
+  // next edge. The parameter check above keeps lbl_valid_ns last.
+  always @(posedge clk) begin
+    #(precharge_ns);
+    evaluate = 1'b0;
+
+    #(latch_ns - precharge_ns);
+    {writing, reading, computing} = {we, re, ce};
+    row = addr;
+    row_data = d;
+
+    #(lbl_valid_ns - latch_ns);
+    if (writing) rows[row] = row_data;
+    if (reading) q <= #(buffer_ns) rows[row];
+    if (computing) begin
+      compute_start_ns = $realtime;
+      weight = rows[row];
+      evaluate = 1'b1;
+    end
+  end
+
+  // words of every level, products at level 0
+  logic [WIDTH-1:0] word[LEVELS+1][CHANNELS];
+  logic [WIDTH:0] carry[LEVELS+1][CHANNELS];
+
+  initial
+    for (int l = 0; l <= LEVELS; l++)
+      for (int c = 0; c < CHANNELS; c++) begin
+        word[l][c] = '0;
+        carry[l][c] = '0;
+      end
+
+  // multiply in the HFMCs
+  for (genvar c = 0; c < CHANNELS; c++) begin : multiply
+    for (genvar b = 0; b < 2; b++) begin : product
+      always @(evaluate, weight[c], x[2*c+b])
+        word[0][c][b] <= #(hfmc_ns) evaluate & weight[c] & x[2*c+b];
+      always @(posedge word[0][c][b]) energy_fj += hfmc_energy_fj;
+    end
+  end
+
+  // add in ripple adders whose carries overlap the next level
+  for (genvar l = 1; l <= LEVELS; l++) begin : level
+    for (genvar j = 0; j < (CHANNELS >> l); j++) begin : adder
+      for (genvar k = 0; k <= l; k++) begin : bit_cell
+        logic a, b, ci;
+        assign a = word[l-1][2*j][k];
+        assign b = word[l-1][2*j+1][k];
+        assign ci = (k == 0) ? 1'b0 : carry[l][j][k];
+
+        logic a_seen = 1'b0, b_seen = 1'b0, ci_seen = 1'b0;
+        logic data_moved, pair_moved, carry_moved;
+        real sum_ns, carry_ns;
+        int generation = 0, sum_arrival = 0, carry_arrival = 0, sum_applied = 0, carry_applied = 0;
+
+        // Each evaluation travels as its generation and value, so that an arrival
+        // overtaken by a newer one on a faster arc is dropped instead of landing last.
+        always @(a, b, ci) begin
+          data_moved = (a !== a_seen) || (b !== b_seen);
+          pair_moved = (a !== a_seen) && (b !== b_seen);
+          carry_moved = ci !== ci_seen;
+          {a_seen, b_seen, ci_seen} = {a, b, ci};
+          sum_ns = arc_delay(l, data_moved, carry_moved, SUM_FROM_DATA, SUM_FROM_CARRY);
+          carry_ns = arc_delay(l, data_moved, carry_moved, pair_moved ? CARRY_FROM_PAIR : CARRY_FROM_DATA,
+                               CARRY_FROM_CARRY);
+          generation++;
+          sum_arrival <= #(sum_ns) 2 * generation + (a ^ b ^ ci);
+          carry_arrival <= #(carry_ns) 2 * generation + ((a & b) | (ci & (a ^ b)));
+        end
+
+        always @(sum_arrival)
+          if (sum_arrival / 2 > sum_applied) begin
+            sum_applied = sum_arrival / 2;
+            word[l][j][k] = sum_arrival % 2;
+          end
+
+        always @(carry_arrival)
+          if (carry_arrival / 2 > carry_applied) begin
+            carry_applied = carry_arrival / 2;
+            if (k == l) word[l][j][k+1] = carry_arrival % 2;
+            else carry[l][j][k+1] = carry_arrival % 2;
+          end
+
+        always @(posedge word[l][j][k]) energy_fj += tree_energy_fj;
+        if (k < l)
+          always @(posedge carry[l][j][k+1]) energy_fj += tree_energy_fj;
+        else
+          always @(posedge word[l][j][k+1]) energy_fj += tree_energy_fj;
+      end
+    end
+  end
+
+  // buffer the sum onto macv
+  initial macv = '0;
+  for (genvar k = 0; k < WIDTH; k++) begin : buffer
+    always @(word[LEVELS][0][k]) macv[k] <= #(buffer_ns) word[LEVELS][0][k];
+    always @(posedge macv[k]) energy_fj += buffer_energy_fj;
+  end
+
+endmodule
