@@ -15,7 +15,7 @@ The plan was reviewed before any circuit existed, and a second reading of the sa
      - Inputs switching at 0.75 ns at fast reach the macro after precharge, so a read after a compute reads 1
      - high
      - Latch addr, mode and d while pchb is low, gate HWL and the GBL drivers with wlen, settle pins within 0.5 ns
-     - macro bench at all five corners with pins switching 0.4 ns after the edge through sg13g2_buf_2, including the compute-to-read steps (mac_corners, memory_pattern); channel bench at slow, sf and fs with 10 samples (channel_mismatch). The cosim run is not built yet.
+     - macro bench at all five corners with pins switching 0.4 ns after the edge through sg13g2_buf_2, including the compute-to-read steps (mac_corners, memory_pattern); channel bench at slow, sf and fs with 10 samples (channel_mismatch). The cosim run drives the transistor macro from the controller's flip-flops in d_cosim at typical (cosim).
    * - R2
      - A write of row 4 then row 5 at slow lets row 4 see row 5's data
      - high
@@ -40,7 +40,7 @@ The plan was reviewed before any circuit existed, and a second reading of the sa
      - A level-by-level tree delay is about 35% high
      - medium
      - Time each bit from its latest input in the model
-     - delay_error_pct of the model bench (not built yet)
+     - delay_error_pct of the model bench at all five corners, on the vector that a unit-delay search finds longest (model_delay)
    * - R7
      - Write margin on one side only, and targets ignore estimator spread
      - medium
@@ -55,7 +55,7 @@ The plan was reviewed before any circuit existed, and a second reading of the sa
      - 2-bit mode multiplies by the inverted odd-row weight
      - low
      - Odd rows are written as (d, not d) in 2-bit mode
-     - 2-bit mode bench (a later release)
+     - 2-bit mode bench (a later release); the datasheet states the write polarity
    * - R10
      - At sf, -20 C a weak RWL pass gate against a strong keeper reads a product of 3 as 0, and no row runs the read path or the sums with mismatch
      - high

@@ -122,7 +122,6 @@ TRACK_Y0 = 0.9
 TRACK_PITCH = 0.5    # 0.2 um Metal3 at 0.3 um space
 GLOBAL_Y0 = 7.0
 GLOBAL_PITCH = 1.0   # long nets between adders, spaced to cut their coupling
-HEIGHT = 14.6
 COL_LEFT, COL_RIGHT, COL_GATE = 0.15, 0.66, 1.10
 
 LAYERS = {
@@ -301,7 +300,8 @@ def draw(out):
 
     os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
     layout.write(out)
-    print(f"subtree4: {width:.2f} x {HEIGHT:.2f} um, written to {out}")
+    size = top.dbbox()
+    print(f"subtree4: {size.width():.2f} x {size.height():.2f} um, written to {out}")
 
 
 draw(globals().get("out", "build/gds/subtree4.gds"))

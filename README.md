@@ -26,48 +26,56 @@ OVECIM is an 8-channel digital-domain SRAM compute-in-memory column macro for th
 
 ## Status
 
-The whole macro runs on transistors. Every block of the plan is a hand-written subcircuit in circuits/, and the macro bench writes the 16-row pattern, computes 16 MACVs, reads two rows back and measures standby at all five sign-off corners with no wrong MACV and no wrong read. The four-channel subtree is drawn (layout/subtree4.py) and passes DRC and LVS, and every macro and subtree bench simulates its extraction. Its own configuration, signoff/subtree4.toml, ends SIGNOFF PASS. The controller (rtl/ovecim_ctrl.sv) passes the stock OpenROAD flow at slow and fast. The real-number model and the controller's benches are not built yet. signoff/pending lists everything that is still open, and `signoff run signoff/ovecim.toml` ends SIGNOFF OPEN.
+The whole macro runs on transistors. Every block of the plan is a hand-written subcircuit in circuits/, and the macro bench writes the 16-row pattern, computes 16 MACVs, reads two rows back and measures standby at all five sign-off corners with no wrong MACV and no wrong read. The four-channel subtree is drawn (layout/subtree4.py), passes DRC and LVS, and every macro, subtree and model bench simulates its extraction. Its own configuration, signoff/subtree4.toml, ends SIGNOFF PASS. The real-number model (model/ovecim_model.sv) follows the transistors within the specification's 20% at every corner, and the controller (rtl/ovecim_ctrl.sv) passes its self-checking bench, its reset test, one co-simulated macro run and the stock OpenROAD flow at slow and fast. The datasheet is doc/datasheet.md.
 
-The full adder of levels 1 and 3 (fa14) is a full-swing cell with 22 devices, not the 14-device GDI cell of the architecture. The 14-device form gave wrong sums at typical and slow because its GDI XNOR passes a high through a lone NMOS, as the design notes describe. The 14-device cell is listed as open in signoff/pending.
+`signoff run signoff/ovecim.toml` ends SIGNOFF OPEN, because signoff/pending lists two items. The energy per MAC cycle rose to 3.07 pJ at typical when the subtree was drawn, against the 3 pJ limit, and the design notes record what was tried. The full adder of levels 1 and 3 (fa14) is a full-swing transmission-gate cell with 22 devices, not the 14-device GDI cell of the specification. The 14-device form gave wrong sums at typical and slow because its GDI XNOR passes a high through a lone NMOS, as the design notes describe.
 
 ## Results
 
-All figures come from the `signoff run signoff/ovecim.toml` that `.ci/run` made on a clean clone of this release, with the kit's models, fixed mismatch seeds and estimated wire loads. An earlier whole run on the same circuits gave the same figures. No figure comes from an extracted layout or from a model yet.
+All figures come from one `signoff run signoff/ovecim.toml` and one `signoff run signoff/subtree4.toml` on this release's sources, with the kit's models and fixed mismatch seeds. Every macro, subtree and model bench simulates the extracted layout of the drawn subtree (capacitance only) and the schematic of every other block with estimated wire loads, which the Netlist column calls "extracted subtree". The bitcell, channel and cells benches use no subtree and are schematic only. The `.ci/run` on a clean clone repeats both runs. The datasheet (doc/datasheet.md) gives the macro figures at every corner.
 
 | Row | Limit | Figure | Corner | Netlist |
 |---|---|---|---|---|
-| mac_typical | 0 wrong MACVs | 0 | typical | schematic |
-| all_threes | MACV = 24 | 24 | typical | schematic |
-| mac_corners | 0 wrong MACVs | 0 at every corner | all five | schematic (the extracted subtree is not drawn yet) |
-| memory_pattern | 0 wrong reads | 0 at every corner | all five | schematic |
-| mac_delay | at most 7 ns | 1.99 ns | slow | schematic (the extracted subtree is not drawn yet) |
-| mac_energy | at most 3 pJ | 2.43 pJ | typical | schematic |
+| mac_typical | 0 wrong MACVs | 0 | typical | extracted subtree |
+| all_threes | MACV = 24 | 24 | typical | extracted subtree |
+| mac_corners | 0 wrong MACVs | 0 at every corner | all five | extracted subtree |
+| memory_pattern | 0 wrong reads | 0 at every corner | all five | extracted subtree |
+| mac_delay | at most 7 ns | 2.75 ns | slow | extracted subtree |
+| mac_energy | at most 3 pJ | 3.07 pJ, missed and listed in signoff/pending | typical | extracted subtree |
 | read_snm | at least 80 mV (mean minus 3 sigma) | 147.9 mV | worst of slow, fast, sf, fs at 1.08 V, -20 and 85 C (fast, 85 C), 100 samples | schematic |
 | write_margin | at least 100 mV (mean minus 3 sigma) | 286.0 mV | worst of the same (slow, -20 C), 100 samples | schematic |
-| tree_high | above 80% | 99.98% | slow, -20 and 85 C, 50 samples | schematic (the extracted subtree is not drawn yet) |
-| tree_low | below 20% | 0.007% | slow, -20 and 85 C, 50 samples | schematic (the extracted subtree is not drawn yet) |
-| tree_sums | 0 wrong sums | 0 | slow, -20 and 85 C, 50 samples | schematic (the extracted subtree is not drawn yet) |
+| tree_high | above 80% | 99.75% | slow, -20 and 85 C, 50 samples | extracted subtree |
+| tree_low | below 20% | 1.25% | slow, -20 and 85 C, 50 samples | extracted subtree |
+| tree_sums | 0 wrong sums | 0 | slow, -20 and 85 C, 50 samples | extracted subtree |
 | channel_mismatch | 0 wrong products | 0 | slow, sf, fs, 10 samples | schematic |
-| standby_leakage | at most 2 uA | 0.69 uA | fast | schematic |
-| mac_0v9 (stretch) | 0 wrong sums | 0 | typical at 0.9 V, 50 samples | schematic |
-| interleave_fom (stretch) | at least 1 | 1.14 | typical | schematic |
-| model_delay, model_32 | within 20%, 96 | not measured | | the model is not built |
-| controller_bench, controller_reset, cosim | 0 | not measured | | the controller is not built |
-| flow_violations, flow_slack_slow, flow_slack_fast | 0, at least 0 ns | not measured | | the flow script is not built |
+| standby_leakage | at most 2 uA | 0.89 uA | fast | extracted subtree |
+| subtree_sums (signoff/subtree4.toml) | 0 wrong sums | 0 | typical, slow, fast | extracted subtree |
+| model_delay | within 20% | 5.4% | worst of all five (slow) | model against the extracted subtree |
+| model_32 | MACV = 96 | 96 | typical | model |
+| controller_bench | 0 failures | 0 (3,957 checks) | Icarus | RTL and model |
+| controller_reset | 0 unknown outputs | 0 | Icarus | RTL |
+| cosim | 0 wrong MACVs | 0 | typical | RTL in d_cosim around the extracted subtree |
+| flow_violations | 0 | 0 | stock flow | routed controller |
+| flow_slack_slow | at least 0 ns | 0.036 ns | slow Liberty, 5% derate | routed controller |
+| flow_slack_fast | at least 0 ns | 0.155 ns | fast Liberty, 5% derate | routed controller |
+| mac_0v9 (stretch) | 0 wrong sums | 4, missed | typical at 0.9 V, 50 samples | extracted subtree |
+| interleave_fom (stretch) | at least 1 | 0.41, missed | typical | extracted subtree against an all-28T schematic twin with 2 fF wire estimates |
 
-The configuration also holds rows of the project's own, met in the same run:
+signoff/subtree4.toml also passes DRC and LVS of the drawn subtree (3,805 um2). The configuration also holds rows of the project's own, met in the same run:
 
 | Row | Limit | Figure | Corner |
 |---|---|---|---|
 | cells_truth | 0 wrong adder output bits | 0 | all five |
-| cells_levels | settled adder outputs within 10% of a rail | 0.35% | all five (worst at slow) |
+| cells_levels | settled adder outputs within 10% of a rail | 0.33% | all five (worst at slow) |
 | write_low | low LBL at the end of a write at most 20 mV | below 0.1 mV | sf |
-| macv_hold | macv holds at least 0.3 ns after the capturing edge | 0.84 ns | fast |
+| macv_hold | macv holds at least 0.3 ns after the capturing edge | 0.90 ns | fast |
 | channel_lbl_valid | 1-weight LBL at 50% within 3.0 ns of the edge | 2.77 ns | slow, sf, fs, 10 samples (worst at slow) |
+
+`signoff run signoff/ovecim.toml` ends SIGNOFF OPEN with mac_energy in signoff/pending.
 
 ## Tools
 
-You need the sign-off command `signoff` on the build machine, together with ngspice, KLayout, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with numpy, scipy and pytest, and GNU make. `signoff run signoff/ovecim.toml` judges every row of the specification, and `signoff run signoff/subtree4.toml` judges the drawn subtree. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+You need the sign-off command `signoff` on the build machine, together with ngspice (with its d_cosim bridge to Icarus), KLayout, Icarus Verilog, OpenROAD-flow-scripts under `$FLOW_HOME`, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with numpy, scipy and pytest, and GNU make. The datasheet plots need matplotlib, which `make plots` installs. `signoff run signoff/ovecim.toml` judges every row of the specification, and `signoff run signoff/subtree4.toml` judges the drawn subtree. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 ## Use
 
@@ -94,6 +102,10 @@ Both commands install the Python packages they need first, and `make macro` draw
 | bitcell | two half-cell VTCs with both pass gates open and both write sides, DC | read_snm_mv, write_margin_mv |
 | subtree | four hfmc into subtree4 loaded by add4_14t, 8 vectors of 5 ns, with twin = 1 an all-28T subtree on the same drivers | wrong_sums, high_level_pct, low_level_pct, fom_ratio |
 | cells | fa14, fa28 and the three ripple adders through their truth tables | wrong_entries, worst_level_pct |
+| model (command) | block decks of the drawn subtree with its HFMCs and of add4_14t with the macv buffers, the model in Icarus, and the critical vector through tree8 on transistors | delay_error_pct, all_threes_32ch, every stage delay and energy |
+| controller (command) | the controller around the model in Icarus, and a reset test from unknown inputs | failures, checks, unknown_outputs |
+| cosim | the controller in d_cosim (Icarus) around the transistor ovecim8, 13 cycles of write, compute and read | wrong_macv, wrong_reads |
+| flow (command) | the stock OpenROAD flow on ovecim_ctrl, timed at slow and fast one corner at a time with a 5% derate | violations, slack_slow_ns, slack_fast_ns |
 
 signoff/subtree4.toml runs the subtree bench alone on the extracted subtree at typical, slow and fast, after DRC and LVS.
 
@@ -108,12 +120,12 @@ Each fault is a patch that signoff applies to a copy of the project. Its first l
 | add3_carry_wrong_bit | the third full adder of add3_28t takes its carry from bit 0 instead of bit 1 | cells_truth (signoff/ovecim.toml) |
 | subtree_carry_wrong_bit | the same slip in the drawn subtree, in its schematic and its layout alike, so that LVS still matches | subtree_sums (signoff/subtree4.toml) |
 | subtree_metal2_spacing | the gate columns of the layout script move 0.15 um towards the drain columns | drc (signoff/subtree4.toml) |
-
-The other two faults that the specification asks for (a circuit slip that moves a figure of the model, and one in the logic) come with the model and the controller, and are listed in signoff/pending.
+| tree8_macv4_long_channel | the two devices that raise macv4 are drawn with 1.3 um channels instead of 0.13 um | model_delay (signoff/ovecim.toml) |
+| ctrl_capture_early | the controller captures macv at the edge that registers the compute, one cycle early | controller_bench (signoff/ovecim.toml) |
 
 ## Layout
 
-The subtree (two add2_14t and one add3_28t, 172 devices) is drawn by layout/subtree4.py, a klayout.db script that places the kit's sg13_lv PCells one at a time and routes them by explicit coordinates. Its seven full adders lie in one row, each with its NMOS on the left and its PMOS in one NWell on the right, and each add3_28t bit sits next to the two add2_14t bits that feed it. Shared source and drain strips are strapped on Metal1, rail terminals run straight to their rail, and every other terminal rises on a Metal2 column to a Metal3 track of its net. The block is 265.8 um by 14.6 um.
+The subtree (two add2_14t and one add3_28t, 172 devices) is drawn by layout/subtree4.py, a klayout.db script that places the kit's sg13_lv PCells one at a time and routes them by explicit coordinates. Its seven full adders lie in one row, each with its NMOS on the left and its PMOS in one NWell on the right, and each add3_28t bit sits next to the two add2_14t bits that feed it. Shared source and drain strips are strapped on Metal1, rail terminals run straight to their rail, and every other terminal rises on a Metal2 column to a Metal3 track of its net. The block is 265.8 um by 14.3 um (3,805 um2).
 
 ![subtree4 layout](doc/subtree4_layout.png)
 
@@ -123,15 +135,19 @@ The subtree (two add2_14t and one add3_28t, 172 devices) is drawn by layout/subt
 
 ## CPU time
 
-CPU minutes of each bench in the sign-off run above, on the 8-core build machine with every core busy:
+CPU minutes of each bench in the sign-off run behind the results above, on the 8-core build machine with every core busy:
 
 | Bench | Runs | CPU minutes | Longest run |
 |---|---|---|---|
-| macro | 5 | 54.7 | 11.7 min |
-| subtree | 151 | 35.9 | 28 s |
-| channel | 30 | 21.6 | 55 s |
-| bitcell | 800 | 11.9 | 2 s |
-| cells | 5 | 2.3 | 29 s |
-| Total | 991 | 126.4 | |
+| macro | 5 | 54.4 | 11.4 min |
+| subtree | 151 | 43.5 | 39 s |
+| channel | 30 | 23.7 | 60 s |
+| bitcell | 800 | 11.7 | 2 s |
+| model | 5 | 7.7 | 97 s |
+| cosim | 1 | 7.0 | 7.0 min |
+| cells | 5 | 2.2 | 30 s |
+| flow | 1 | 1.1 | 63 s |
+| controller | 1 | below 0.1 | a few seconds |
+| Total | 999 | 151.3 | |
 
-These are the wall times of the single-threaded runs with every core busy, so they stand for CPU time. The whole `.ci/run` on a clean clone, with the tests and the planted fault (24 s, because it reruns only the cells bench), took 17 minutes of wall time and 132 CPU minutes. The plan's budget is 245 CPU minutes, and on a 2-core machine the 132 CPU minutes take about 66 minutes, inside CI's 120 minutes. The macro bench keeps minutes = 45 in its [[bench]] entry as a margin over its longest run.
+These are the wall times of the single-threaded runs with every core busy, so they stand for CPU time. The whole `signoff run signoff/ovecim.toml`, with its three planted faults (282 s), took 28.5 minutes of wall time and 158 CPU minutes, and `signoff run signoff/subtree4.toml` took 40 s. The plan's budget is 245 CPU minutes. On a 2-core machine the run would take about 80 minutes, inside CI's 120 minutes. The macro bench keeps minutes = 45 in its [[bench]] entry as a margin over its longest run.

@@ -39,3 +39,11 @@ The first drawn subtree placed every device in one row with a Metal2 column on e
 **Fewer and shorter columns.** The devices were reordered by hand so that shared source and drain strips are strapped on Metal1, rail terminals run straight to their rail, neighbouring gates of one net share a contact, and the tracks lie over the devices. The sums were still late at slow (1 wrong, tree delay 2.7 ns). The carry of x01.x0 settles only after its XOR, and the XOR inverter (0.3/0.6 um) and the carry-in inverter were too weak for the wired nodes, so u1 settled 0.75 ns after its carry.
 
 **Fix.** fa14 was sized for its wires: every pass device and inner inverter doubled (NMOS 0.6 um, PMOS 1.2 um) and the sum inverter raised to 0.9/1.8 um. The fa28 carry and sum inverters went from 0.6/1.2 um to 1.2/2.4 um. With the extraction, the subtree bench then gives no wrong sums at typical, slow and fast, with a tree delay of 2.46 ns at slow (signoff/subtree4.toml).
+
+**Energy per MAC cycle over the limit.** With the extracted subtree and the resized fa14, the macro bench gives 3.07 pJ per compute cycle at typical against the 3 pJ limit (2.43 pJ before the subtree was drawn). The periphery on vdd takes 1.80 pJ of it and the array and tree on vddc 1.27 pJ, so the drawn subtree added about 0.64 pJ. A channel bench copy with separate supplies, run at typical on three computes with every input at 3, gave 0.58 pJ a cycle for phase_gen, 0.21 pJ for row_driver and 0.15 pJ for each gbl_io, mostly the charge of pchb, wlen and the 40 fF global bitlines. Each subtree carries about 400 fF of extracted wire (174 fF to the rails and 226 fF between nets). Three changes were tried on the subtree bench, whose subtree power at typical was 114.8 uW:
+
+- fa28 output inverters back to 0.6/1.2 um: 109.1 uW (-5%), with the slow tree delay rising from 2.46 to 2.58 ns
+- fa14 input inverters back to 0.3/0.6 um on top of that: 109.9 uW, no gain, and 2.69 ns at slow
+- the nets between adders on tracks below the devices instead of above: 113.0 uW (-1.5%)
+
+fa14 at its first sizes gave 96.9 uW (-16%) but lost sums at slow, as described above. None of these reaches the 0.07 pJ that the macro needs with margin, so the design keeps its sizes and mac_energy stays open in signoff/pending. A denser layout with shorter nets between the adders is the next step.

@@ -1,0 +1,120 @@
+# OVECIM datasheet
+
+OVECIM is an 8-channel digital-domain SRAM compute-in-memory column macro for the IHP SG13G2 PDK, built on sg13_lv devices at 1.2 V. It stores 16 rows of 1-bit weights, eight per row, in double-bit 6T cells with split wordlines. In one 100 MHz cycle it multiplies eight 2-bit inputs by the weights of the addressed row and returns their exact sum, the 5-bit MACV. It is meant for an always-on ECG classifier, where one macro holds the weights of a small layer and a controller streams input vectors through it.
+
+The sum is formed digitally. Each channel reads its weight onto a local bitline (LBL), a High-bit Full-precision Multiply Cell (HFMC) forms the 2-bit product, and a channel-wise adder tree adds the eight products. The tree interleaves full-swing transmission-gate full adders (fa14, at the first and last levels) with static CMOS 28T full adders (the middle level), which restore full levels between them. The architecture follows A. Guo et al. (ISSCC 2023) as reproduced in "A 65nm In-Memory Computing Macro with Enhanced Channel-Wise Adder Tree Architecture" (sections 3.1 to 3.5).
+
+## Pins
+
+| Pin | Direction | Width | Description |
+|---|---|---|---|
+| clk | input | 1 | 100 MHz clock, a rising edge starts a cycle |
+| we, re, ce | input | 3 | write, read and compute strobes, at most one high in a cycle |
+| addr | input | 4 | row address |
+| d | input | 8 | write data, d[c] is the weight of channel c |
+| x | input | 16 | inputs, x[2c+1:2c] is the 2-bit input of channel c |
+| q | output | 8 | read data, held until the next read |
+| macv | output | 5 | MAC value, 0 to 24 |
+| vdd | supply | 1 | periphery (phase generator, row driver, GBL drivers, output buffers) |
+| vddc | supply | 1 | array, LBL periphery, HFMCs and tree |
+| vss | ground | 1 | common ground |
+
+Tie vdd and vddc to one 1.2 V rail. They are separate pins only so that the leakage of the array and tree can be measured alone.
+
+## Operation
+
+Every cycle starts at the rising edge of clk. The macro first precharges and equalizes every local and global bitline while its address, mode and data latches are open, then closes the latches and drives the addressed row. The inputs must settle within 0.5 ns after the rising edge and hold until the next rising edge. Exactly one of we, re and ce may be high. With none of them high the macro idles, and with clk stopped as well it is in standby.
+
+| Mode | Strobe | What the macro does | Result |
+|---|---|---|---|
+| write | we | stores d into row addr | none |
+| read | re | reads row addr through the global bitlines | q, valid at the next rising edge and held until the next read |
+| compute | ce | forms MACV = sum over c of x_c * w[addr][c] | macv, valid at the next rising edge |
+| idle | none | holds every bitline precharged | none |
+
+Capture macv and q at the rising edge that ends the command's cycle. macv then holds for at least 0.3 ns, so a flip-flop clocked by the same edge samples it safely.
+
+```
+clk      __/‾‾‾‾\____/‾‾‾‾\____/‾‾‾‾\____/‾‾‾‾\____/‾‾‾‾\__
+we       __/‾‾‾‾‾‾‾‾‾\_____________________________________
+re       ______________________/‾‾‾‾‾‾‾‾‾\_________________
+ce       ____________/‾‾‾‾‾‾‾‾‾\_________/‾‾‾‾‾‾‾‾‾\_______
+addr, d  --< row 5, d >< row 5  >< row 5   >< row 9  >-----
+x        ------------< x vector >----------< x vector >----
+macv     ----------------------< MACV(5)  >---------< MACV(9)
+q        ----------------------------------< row 5 >-------
+           write      compute    read       compute
+```
+
+Each cycle's result appears on macv or q during the following cycle and is captured at its end.
+
+### 2-bit weight mode
+
+The macro runs 1-bit weights. The double-bit cell also allows a later 2-bit weight mode, in which the odd row of a pair is read through its qb side onto LBLB. In that mode the odd rows must be written as (d, not d), because LBLB discharges for a stored 0, and a plain write would multiply by the inverted odd-row weight.
+
+## Results
+
+The figures come from one `signoff run signoff/ovecim.toml` and one `signoff run signoff/subtree4.toml` on this release's sources, with the kit's models and fixed mismatch seeds. Every bench simulates the extracted layout of the four-channel subtree (capacitance only) and the schematic of every other block, with estimated wire loads.
+
+| Figure | Limit | typical | slow | fast | sf | fs | Netlist |
+|---|---|---|---|---|---|---|---|
+| Wrong MACVs over the 16 computes of the pattern | 0 at every corner | 0 | 0 | 0 | 0 | 0 | extracted subtree |
+| Wrong bits read back (two rows, each read twice) | 0 at every corner | 0 | 0 | 0 | 0 | 0 | extracted subtree |
+| MACV with every product at 3 | 24 | 24 | 24 | 24 | 24 | 24 | extracted subtree |
+| LBL valid to MACV settled (ns) | at most 7 at slow | 1.68 | 2.75 | 1.15 | 2.30 | 2.17 | extracted subtree |
+| Energy per compute cycle (pJ) | at most 3 at typical | 3.07 (missed) | 2.45 | 3.99 | 2.49 | 2.42 | extracted subtree |
+| Standby current of array, HFMCs and tree (uA) | at most 2 at fast | 0.05 | 0.04 | 0.89 | 0.03 | 0.03 | extracted subtree |
+| macv hold after the capturing edge (ns) | at least 0.3 at fast | 1.32 | 2.17 | 0.90 | 1.69 | 1.72 | extracted subtree |
+| Model against transistors, critical-vector delay (%) | at most 20 | 3.3 | 5.4 | 1.5 | 4.7 | 3.0 | model and extracted subtree |
+| Critical-vector delay, transistors (ns) | | 1.80 | 2.96 | 1.24 | 2.33 | 2.33 | extracted subtree |
+
+The other rows are judged at their worst case:
+
+| Figure | Limit | Result | Where | Netlist |
+|---|---|---|---|---|
+| Read SNM, mean minus 3 sigma | at least 80 mV | 147.9 mV | fast, 1.08 V, 85 C, 100 samples | schematic |
+| Write margin, mean minus 3 sigma, smaller side | at least 100 mV | 286.0 mV | slow, 1.08 V, -20 C, 100 samples | schematic |
+| Lowest high at a 28T input | at least 80% | 99.75% | slow, 85 C, 50 samples | extracted subtree |
+| Highest low at a 28T input | at most 20% | 1.25% | slow, -20 C, 50 samples | extracted subtree |
+| Wrong sums of the subtree with HFMC drivers | 0 | 0 | slow, -20 and 85 C, 50 samples; typical, slow and fast alone | extracted subtree |
+| Wrong products of one channel through its own periphery | 0 | 0 | slow, sf and fs, 10 samples | schematic |
+| Slowest 1-weight LBL after the edge | at most 3.0 ns (plan budget) | 2.77 ns | slow, 10 samples | schematic |
+| 32-channel model with every product at 3 | 96 | 96 | | model |
+| Controller bench failures (3,957 checks) and unknown outputs after reset | 0 | 0 and 0 | Icarus | RTL and model |
+| Wrong MACVs with the controller co-simulated | 0 | 0 | typical | RTL and extracted subtree |
+| Controller flow violations, worst slack at slow and fast | 0, at least 0 ns | 0, 0.036 ns, 0.155 ns | stock OpenROAD flow, 5% derate | routed netlist |
+| Wrong sums at 0.9 V (stretch) | 0 | 4 (missed) | typical, 50 samples | extracted subtree |
+| 1/(delay x power) over an all-28T subtree (stretch) | at least 1 | 0.41 (missed) | typical | extracted subtree against a schematic twin |
+
+The energy row is missed since the subtree was drawn, and signoff/pending carries it with the attempts made so far. Both stretch rows are missed on the extracted subtree. The all-28T twin of the last row is a schematic with 2 fF wire estimates, while the 14T/28T subtree carries its extracted wiring, so that comparison is not like for like.
+
+The corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 85 C), fast (ff, 1.32 V, 85 C), sf and fs (1.08 V, -20 C). The bitcell margins are the mean minus three sigma of 100 samples at each corner, -20 and 85 C, and the subtree figures come from 50 samples at slow at each temperature end.
+
+![MACV settling at slow](macv_settling_slow.png)
+
+The LBLs and MACV of four cycles of the macro bench at slow, on the extracted subtree. Each dot is the expected MACV at the capturing edge.
+
+![Read butterfly](read_butterfly.png)
+
+The read butterfly of the bitcell with both pass gates open, at fast, 1.08 V, 85 C, the corner of the smallest read SNM.
+
+![Energy per cycle](energy_per_cycle.png)
+
+The energy drawn from vdd and vddc in each cycle of the macro bench pattern at typical.
+
+![Subtree layout](subtree4_layout.png)
+
+The drawn four-channel subtree, 265.8 um by 14.3 um (3,805 um2), with its seven full adders in one row.
+
+## Changes from the 65 nm design
+
+| Change | Reason |
+|---|---|
+| SG13G2 sg13_lv devices at 1.2 V, minimum length 0.13 um, in place of a 65 nm process | The macro is built on the SG13G2 PDK, whose core devices are 130 nm devices for 1.2 V. Every size was chosen again for them. |
+| An 8-channel column with a 5-bit MACV, in place of 32 channels with a 7-bit MACV | This change is not forced by SG13G2. The ECG classifier needs eight channels, and at 130 nm three tree levels fit the 7 ns after the LBL is valid with margin. The real-number model keeps the 32-channel tree. |
+| Full-swing transmission-gate full adders of 22 devices (fa14) in place of the 14-device full-swing GDI adder | The 14-device GDI form passes its XNOR high through a lone NMOS. On sg13_lv at slow that high reached only about 0.55 V, the switching point of the restoring inverter, and the adder gave wrong sums at typical and slow. A complementary device beside each pass device restores full swing. |
+| GDI-style pass devices with their bodies tied to the rails | An sg13_lv NMOS sits in the common substrate unless an isolation box is drawn around it, so the tree takes the modified GDI form, with every NMOS body on vss and every PMOS body on vddc, which needs no isolated well. |
+| Keepers on the local bitlines | A precharged LBL must hold its level for up to 7 ns at 85 C against the leakage of its 16 cells, so each LBL has a keeper, sized to stay below a fifth of the weakest cell's read current in every mismatch sample. |
+| Separate vdd and vddc pins | They let the leakage of the array and tree be measured alone. In use both take one 1.2 V rail. |
+| A latched, self-timed cycle (phase generator, wordline replica, address and mode latches) | At the slow corner the precharge, wordline and LBL phases take 3 ns of the 10 ns cycle, so the macro times them itself from the rising edge and closes its latches before inputs of the next cycle can arrive. |
+| fa14 and the 28T output inverters sized for drawn wires | The drawn subtree's nets carry 10 to 35 fF, far more than the estimate, and the first drawn subtree gave wrong sums at slow. |
