@@ -91,7 +91,7 @@ Run the macro bench at typical and print its figures (about 11 minutes on one co
 make macro
 ```
 
-Both commands install the Python packages they need first, and `make macro` draws the subtree first. `make layout` writes the subtree's GDS to build/gds/subtree4.gds, and `make layout-png` renders it to doc/subtree4_layout.png. `make signoff` runs the whole sign-off. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, and `make seeds` runs the macro on three fixed mismatch seeds at slow, sf and fs. Both record their results in doc/crossings.md and are not part of CI. `make stimulus` writes the generated pin sources of the macro and channel benches again after a change to measure/pattern.py.
+Both commands install the Python packages they need first, and `make macro` draws the subtree first. `make layout` writes the subtree's GDS to build/gds/subtree4.gds, and `make layout-png` renders it to doc/subtree4_layout.png. `make signoff` runs the whole sign-off. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, and `make seeds` runs the macro on three fixed mismatch seeds at slow, sf and fs. Both record their results in doc/crossings.md and are not part of CI. `make stimulus` writes the generated pin sources of the macro and channel benches and the command files of the cosim bench again after a change to measure/pattern.py or measure/cosim.py.
 
 ## Benches
 
@@ -125,13 +125,13 @@ Each fault is a patch that signoff applies to a copy of the project. Its first l
 
 ## Layout
 
-The subtree (two add2_14t and one add3_28t, 172 devices) is drawn by layout/subtree4.py, a klayout.db script that places the kit's sg13_lv PCells one at a time and routes them by explicit coordinates. Its seven full adders lie in one row, each with its NMOS on the left and its PMOS in one NWell on the right, and each add3_28t bit sits next to the two add2_14t bits that feed it. Shared source and drain strips are strapped on Metal1, rail terminals run straight to their rail, and every other terminal rises on a Metal2 column to a Metal3 track of its net. The block is 265.8 um by 14.3 um (3,805 um2).
+The subtree (two add2_14t and one add3_28t, 172 devices) is drawn by layout/subtree4.py, a klayout.db script that places the kit's sg13_lv PCells one at a time and routes them by explicit coordinates. Its seven full adders lie in one row, each with its NMOS on the left and its PMOS in one NWell on the right, and each add3_28t bit sits near the two add2_14t bits that feed it. Shared source and drain strips are strapped on Metal1, rail terminals run straight to their rail, and every other terminal rises on a Metal2 column to a Metal3 track of its net. The block is 265.8 um by 14.3 um (3,805 um2).
 
 ![subtree4 layout](doc/subtree4_layout.png)
 
 ## Crossings and seeds
 
-`make crossings` ran the bitcell, cells, subtree and channel benches at slow and cold (ss, 1.08 V, -20 C), fast and hot at low supply (ff, 1.08 V, 85 C) and with the passives against the transistors (ss with res and cap at bcs, ff at 1.32 V with them at wcs). Every row of crossings/ovecim.toml was met there. `make seeds` ran the macro at slow, sf and fs on three fixed mismatch seeds with no wrong MACV and no wrong read. Both records are in doc/crossings.md. They were run again after the subtree was drawn, so the subtree and macro benches there simulate its extraction and every other block's schematic. The stretch row interleave_fom is missed at every crossing, as in the sign-off run.
+`make crossings` ran the bitcell, cells, subtree and channel benches at slow and cold (ss, 1.08 V, -20 C), fast and hot at low supply (ff, 1.08 V, 85 C) and with the passives against the transistors (ss with res and cap at bcs, ff at 1.32 V with them at wcs). Every row of crossings/ovecim.toml but the stretch row interleave_fom was met there. `make seeds` ran the macro at slow, sf and fs on three fixed mismatch seeds with no wrong MACV and no wrong read. Both records are in doc/crossings.md. They were run again after the subtree was drawn, so the subtree and macro benches there simulate its extraction and every other block's schematic.
 
 ## CPU time
 
@@ -150,4 +150,4 @@ CPU minutes of each bench in the sign-off run behind the results above, on the 8
 | controller | 1 | below 0.1 | a few seconds |
 | Total | 999 | 151.3 | |
 
-These are the wall times of the single-threaded runs with every core busy, so they stand for CPU time. The whole `signoff run signoff/ovecim.toml`, with its three planted faults (282 s), took 28.5 minutes of wall time and 158 CPU minutes, and `signoff run signoff/subtree4.toml` took 40 s. The plan's budget is 245 CPU minutes. On a 2-core machine the run would take about 80 minutes, inside CI's 120 minutes. The macro bench keeps minutes = 45 in its [[bench]] entry as a margin over its longest run.
+These are the wall times of the single-threaded runs with every core busy, so they stand for CPU time. The last `.ci/run` on a clean clone with an empty HOME ran the tests, both sign-off configurations and all five planted faults in 29.3 minutes of wall time and 162 CPU minutes, with the same figures. The whole `signoff run signoff/ovecim.toml`, with its three planted faults (282 s), took 28.5 minutes of wall time and 158 CPU minutes, and `signoff run signoff/subtree4.toml` took 40 s. The plan's budget is 245 CPU minutes. On a 2-core machine the run would take about 80 minutes, inside CI's 120 minutes. The macro bench keeps minutes = 45 in its [[bench]] entry as a margin over its longest run.
