@@ -47,3 +47,17 @@ The first drawn subtree placed every device in one row with a Metal2 column on e
 - the nets between adders on tracks below the devices instead of above: 113.0 uW (-1.5%)
 
 fa14 at its first sizes gave 96.9 uW (-16%) but lost sums at slow, as described above. None of these reaches the 0.07 pJ that the macro needs with margin, so the design keeps its sizes and mac_energy stays open in signoff/pending. A denser layout with shorter nets between the adders is the next step.
+
+## Model, controller and flow
+
+**One arc per cell misjudged the model by up to 20% at fast.** The fa14 data-to-sum path is two to three times slower than its carry-in path, so a single sum and carry delay per cell could not serve both. Each cell class now has five measured arcs (sum and carry after a data input, sum and carry after the carry input, carry after both data inputs), and each output takes the arc of the input that moved last.
+
+**A stale result landed last in the model.** With different delays per path, an older scheduled value could arrive after a newer one (vector 01110113 gave 4 instead of 8). Every scheduled result now carries a sequence number, and older ones are dropped.
+
+**The all-threes vector is not the slowest in time.** At fast its 28T sums rise early while their carries form, so its MACV crosses through that hazard before the carries arrive. The model bench therefore compares the model with the transistors on the slowest vector of a unit-delay search, not on all threes. At slow that vector takes 2.96 ns from LBL to MACV, against the 2.75 ns that the macro bench sees on its own pattern.
+
+**Double clock edges in the co-simulation.** An adc_bridge with its low threshold below its high threshold gives X during each ramp, and Icarus saw two rising edges per clock edge. Both thresholds now sit at half the supply. Under uic the pin buffers also glitch high at time 0, so the controller's reset comes from a PWL source and the wrapper counts cycles from it.
+
+**OpenROAD crashed on the fanout count.** Its fanout violation count stopped with signal 11 unless the check-type report ran first, so the flow script runs that report ahead of the counts. The slow slack is thin (0.036 ns), because clock-to-output and the port buffer of the mode pins nearly fill the 0.5 ns input window of the macro.
+
+**A planted fault lost its context.** Removing a constant from the layout script left the Metal2 spacing patch without its context lines, so it no longer applied and could not be caught. It was rebuilt against the current script, and every patch is now dry-run with `patch --dry-run -p1` after a change to the file that it touches.
