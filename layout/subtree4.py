@@ -17,28 +17,22 @@ UM = 1000
 
 # devices: name, kind, left terminal, gate, right terminal, width (um)
 FA14 = """
-n10 n an  a   vss  0.6
-n1  n vss b   bn   0.6
-n11 n bn  an  hn   0.6
-n2  n hn  a   b    0.6
-n6  n b   hn  co   0.6
-n7  n co  h   ci   0.6
-n12 n cib ci  vss  0.6
-n3  n vss hn  h    0.6
-n4  n h   ci  sb   0.6
-n13 n sb  cib hn   0.6
-n5  n vss sb  s    0.9
-p10 p an  a   vddc 1.2
-p1  p vddc b  bn   1.2
-p2  p bn  a   hn   1.2
-p4  p hn  ci  sb   1.2
-p13 p sb  cib h    1.2
-p3  p h   hn  vddc 1.2
-p12 p vddc ci cib  1.2
-p5  p s   sb  vddc 1.8
-p11 p b   an  hn   1.2
-p6  p a   h   co   1.2
-p7  p co  hn  ci   1.2
+n6  n hn  ci  s    0.6
+n5  n s   hn  ci   0.6
+n8  n ci  h   co   0.6
+n7  n co  hn  b    0.6
+n2  n b   a   hn   0.6
+n3  n hn  b   a    0.6
+n4  n h   hn  vss  0.6
+n1  n vss a   an   0.3
+p2  p b   an  hn   1.2
+p3  p hn  b   an   1.2
+p1  p an  a   vddc 0.6
+p4  p vddc hn h    1.2
+p6  p h   ci  s    1.2
+p5  p s   h   ci   1.2
+p8  p ci  hn  co   1.2
+p7  p co  h   a    1.2
 """
 
 FA28 = """
@@ -74,7 +68,7 @@ p14 p vddc sb s    2.4
 
 # local tracks, complementary nets kept apart
 LOCAL_TRACKS = {
-    "fa14": ["hn", "bn", "h", "an", "sb", "cib"],
+    "fa14": ["hn", "an", "h"],
     "fa28": ["cob", "n3", "p3", "sb", "n2", "p2", "n1", "p1", "n4", "p4", "n5", "p5"],
 }
 LOCAL_COUNT = 12
