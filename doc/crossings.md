@@ -13,18 +13,18 @@ Each block's shortest bench ran once, on its nominal sample, at each crossing be
 | bitcell | fast_hot_low (ff, 1.08 V, 85 C, passives at bcs) | 0 | bitcell fast_hot_low: read_snm_mv=176.26, write_margin_mv=479.14<br>row crossing_snm, met on the schematic: 176.263 mV (at least 135) at fast_hot_low<br>row crossing_write, met on the schematic: 479.144 mV (at least 190) at fast_hot_low |
 | bitcell | slow_fast_passives (ss, 1.08 V, 85 C, passives at bcs) | 0 | bitcell slow_fast_passives: read_snm_mv=243.89, write_margin_mv=401.34<br>row crossing_snm, met on the schematic: 243.892 mV (at least 135) at slow_fast_passives<br>row crossing_write, met on the schematic: 401.34 mV (at least 190) at slow_fast_passives |
 | bitcell | fast_slow_passives (ff, 1.32 V, 85 C, passives at wcs) | 0 | bitcell fast_slow_passives: read_snm_mv=185.65, write_margin_mv=631.86<br>row crossing_snm, met on the schematic: 185.65 mV (at least 135) at fast_slow_passives<br>row crossing_write, met on the schematic: 631.863 mV (at least 190) at fast_slow_passives |
-| cells | slow_cold (ss, 1.08 V, -20 C, passives at wcs) | 0 | cells slow_cold: wrong_entries=0, worst_level_pct=0.21754<br>row cells_truth, met on the schematic: 0 (at most 0) at slow_cold<br>row cells_levels, met on the schematic: 0.217539 % (at most 10) at slow_cold |
-| cells | fast_hot_low (ff, 1.08 V, 85 C, passives at bcs) | 0 | cells fast_hot_low: wrong_entries=0, worst_level_pct=0.0092449<br>row cells_truth, met on the schematic: 0 (at most 0) at fast_hot_low<br>row cells_levels, met on the schematic: 0.00924488 % (at most 10) at fast_hot_low |
-| cells | slow_fast_passives (ss, 1.08 V, 85 C, passives at bcs) | 0 | cells slow_fast_passives: wrong_entries=0, worst_level_pct=0.33463<br>row cells_truth, met on the schematic: 0 (at most 0) at slow_fast_passives<br>row cells_levels, met on the schematic: 0.334627 % (at most 10) at slow_fast_passives |
-| cells | fast_slow_passives (ff, 1.32 V, 85 C, passives at wcs) | 0 | cells fast_slow_passives: wrong_entries=0, worst_level_pct=0.0061706<br>row cells_truth, met on the schematic: 0 (at most 0) at fast_slow_passives<br>row cells_levels, met on the schematic: 0.00617055 % (at most 10) at fast_slow_passives |
-| subtree | slow_cold (ss, 1.08 V, -20 C, passives at wcs) | 0 | subtree slow_cold twin=1: wrong_sums=0, high_level_pct=99.663, low_level_pct=0.93449, tree_delay_ns=2.5686, tree_power_uw=88.128, twin_wrong_sums=0, twin_delay_ns=1.365, twin_power_uw=62.033, fom_ratio=0.37407<br>subtree slow_cold: wrong_sums=0, high_level_pct=99.863, low_level_pct=0.52472, tree_delay_ns=2.5939, tree_power_uw=89.521<br>row interleave_fom, missed on the schematic: 0.374073 (at least 1) at slow_cold twin=1<br>row crossing_sums, met on the schematic: 0 (at most 0) at slow_cold<br>row crossing_high, met on the schematic: 99.8632 % (at least 80) at slow_cold<br>row crossing_low, met on the schematic: 0.524725 % (at most 20) at slow_cold |
-| subtree | fast_hot_low (ff, 1.08 V, 85 C, passives at bcs) | 0 | subtree fast_hot_low twin=1: wrong_sums=0, high_level_pct=99.975, low_level_pct=0.011524, tree_delay_ns=1.4485, tree_power_uw=98.835, twin_wrong_sums=0, twin_delay_ns=0.83567, twin_power_uw=74.966, fom_ratio=0.4376<br>subtree fast_hot_low: wrong_sums=0, high_level_pct=99.98, low_level_pct=0.010103, tree_delay_ns=1.4525, tree_power_uw=99.322<br>row interleave_fom, missed on the schematic: 0.4376 (at least 1) at fast_hot_low twin=1<br>row crossing_sums, met on the schematic: 0 (at most 0) at fast_hot_low<br>row crossing_high, met on the schematic: 99.9802 % (at least 80) at fast_hot_low<br>row crossing_low, met on the schematic: 0.010103 % (at most 20) at fast_hot_low |
-| subtree | slow_fast_passives (ss, 1.08 V, 85 C, passives at bcs) | 0 | subtree slow_fast_passives twin=1: wrong_sums=0, high_level_pct=99.553, low_level_pct=0.56924, tree_delay_ns=2.4407, tree_power_uw=89.769, twin_wrong_sums=0, twin_delay_ns=1.3194, twin_power_uw=63.89, fom_ratio=0.38473<br>subtree slow_fast_passives: wrong_sums=0, high_level_pct=99.83, low_level_pct=0.29677, tree_delay_ns=2.4605, tree_power_uw=91.121<br>row interleave_fom, missed on the schematic: 0.384735 (at least 1) at slow_fast_passives twin=1<br>row crossing_sums, met on the schematic: 0 (at most 0) at slow_fast_passives<br>row crossing_high, met on the schematic: 99.8298 % (at least 80) at slow_fast_passives<br>row crossing_low, met on the schematic: 0.296769 % (at most 20) at slow_fast_passives |
-| subtree | fast_slow_passives (ff, 1.32 V, 85 C, passives at wcs) | 0 | subtree fast_slow_passives twin=1: wrong_sums=0, high_level_pct=99.985, low_level_pct=0.0074682, tree_delay_ns=0.98702, tree_power_uw=158.94, twin_wrong_sums=0, twin_delay_ns=0.56597, twin_power_uw=124.73, fom_ratio=0.44998<br>subtree fast_slow_passives: wrong_sums=0, high_level_pct=99.988, low_level_pct=0.0067058, tree_delay_ns=0.97913, tree_power_uw=157.37<br>row interleave_fom, missed on the schematic: 0.449975 (at least 1) at fast_slow_passives twin=1<br>row crossing_sums, met on the schematic: 0 (at most 0) at fast_slow_passives<br>row crossing_high, met on the schematic: 99.9881 % (at least 80) at fast_slow_passives<br>row crossing_low, met on the schematic: 0.00670578 % (at most 20) at fast_slow_passives |
+| cells | slow_cold (ss, 1.08 V, -20 C, passives at wcs) | 0 | cells slow_cold: wrong_entries=0, worst_level_pct=0.27381<br>row cells_truth, met on the schematic: 0 (at most 0) at slow_cold<br>row cells_levels, met on the schematic: 0.273808 % (at most 10) at slow_cold |
+| cells | fast_hot_low (ff, 1.08 V, 85 C, passives at bcs) | 0 | cells fast_hot_low: wrong_entries=0, worst_level_pct=0.014513<br>row cells_truth, met on the schematic: 0 (at most 0) at fast_hot_low<br>row cells_levels, met on the schematic: 0.0145128 % (at most 10) at fast_hot_low |
+| cells | slow_fast_passives (ss, 1.08 V, 85 C, passives at bcs) | 0 | cells slow_fast_passives: wrong_entries=0, worst_level_pct=0.4111<br>row cells_truth, met on the schematic: 0 (at most 0) at slow_fast_passives<br>row cells_levels, met on the schematic: 0.4111 % (at most 10) at slow_fast_passives |
+| cells | fast_slow_passives (ff, 1.32 V, 85 C, passives at wcs) | 0 | cells fast_slow_passives: wrong_entries=0, worst_level_pct=0.010355<br>row cells_truth, met on the schematic: 0 (at most 0) at fast_slow_passives<br>row cells_levels, met on the schematic: 0.0103552 % (at most 10) at fast_slow_passives |
+| subtree | slow_cold (ss, 1.08 V, -20 C, passives at wcs) | 0 | subtree slow_cold twin=1: wrong_sums=0, high_level_pct=99.521, low_level_pct=0.35663, tree_delay_ns=2.3542, tree_power_uw=62.593, twin_wrong_sums=0, twin_delay_ns=1.3559, twin_power_uw=61.441, fom_ratio=0.56532<br>subtree slow_cold: wrong_sums=0, high_level_pct=99.674, low_level_pct=0.21163, tree_delay_ns=2.3412, tree_power_uw=62.782<br>row interleave_fom, missed on the schematic: 0.565324 (at least 1) at slow_cold twin=1<br>row crossing_sums, met on the schematic: 0 (at most 0) at slow_cold<br>row crossing_high, met on the schematic: 99.6739 % (at least 80) at slow_cold<br>row crossing_low, met on the schematic: 0.211626 % (at most 20) at slow_cold |
+| subtree | fast_hot_low (ff, 1.08 V, 85 C, passives at bcs) | 0 | subtree fast_hot_low twin=1: wrong_sums=0, high_level_pct=99.97, low_level_pct=0.047278, tree_delay_ns=1.4197, tree_power_uw=71.885, twin_wrong_sums=0, twin_delay_ns=0.85862, twin_power_uw=73.808, fom_ratio=0.62098<br>subtree fast_hot_low: wrong_sums=0, high_level_pct=99.978, low_level_pct=0.038098, tree_delay_ns=1.427, tree_power_uw=71.329<br>row interleave_fom, missed on the schematic: 0.620976 (at least 1) at fast_hot_low twin=1<br>row crossing_sums, met on the schematic: 0 (at most 0) at fast_hot_low<br>row crossing_high, met on the schematic: 99.9778 % (at least 80) at fast_hot_low<br>row crossing_low, met on the schematic: 0.0380982 % (at most 20) at fast_hot_low |
+| subtree | slow_fast_passives (ss, 1.08 V, 85 C, passives at bcs) | 0 | subtree slow_fast_passives twin=1: wrong_sums=0, high_level_pct=99.362, low_level_pct=0.57209, tree_delay_ns=2.3247, tree_power_uw=64.73, twin_wrong_sums=0, twin_delay_ns=1.3479, twin_power_uw=63.341, fom_ratio=0.56736<br>subtree slow_fast_passives: wrong_sums=0, high_level_pct=99.546, low_level_pct=0.35873, tree_delay_ns=2.3192, tree_power_uw=64.66<br>row interleave_fom, missed on the schematic: 0.567362 (at least 1) at slow_fast_passives twin=1<br>row crossing_sums, met on the schematic: 0 (at most 0) at slow_fast_passives<br>row crossing_high, met on the schematic: 99.5455 % (at least 80) at slow_fast_passives<br>row crossing_low, met on the schematic: 0.358734 % (at most 20) at slow_fast_passives |
+| subtree | fast_slow_passives (ff, 1.32 V, 85 C, passives at wcs) | 0 | subtree fast_slow_passives twin=1: wrong_sums=0, high_level_pct=99.985, low_level_pct=0.013889, tree_delay_ns=0.98923, tree_power_uw=115.23, twin_wrong_sums=0, twin_delay_ns=0.5915, twin_power_uw=121.5, fom_ratio=0.63052<br>subtree fast_slow_passives: wrong_sums=0, high_level_pct=99.988, low_level_pct=0.015251, tree_delay_ns=0.99837, tree_power_uw=114.49<br>row interleave_fom, missed on the schematic: 0.63052 (at least 1) at fast_slow_passives twin=1<br>row crossing_sums, met on the schematic: 0 (at most 0) at fast_slow_passives<br>row crossing_high, met on the schematic: 99.988 % (at least 80) at fast_slow_passives<br>row crossing_low, met on the schematic: 0.0152515 % (at most 20) at fast_slow_passives |
 | channel | slow_cold (ss, 1.08 V, -20 C, passives at wcs) | 0 | channel slow_cold: wrong_products=0, lbl_valid_ns=2.5352<br>row crossing_channel, met on the schematic: 0 (at most 0) at slow_cold<br>row crossing_lbl_valid, met on the schematic: 2.5352 ns (at most 3) at slow_cold |
-| channel | fast_hot_low (ff, 1.08 V, 85 C, passives at bcs) | 0 | channel fast_hot_low: wrong_products=0, lbl_valid_ns=1.7933<br>row crossing_channel, met on the schematic: 0 (at most 0) at fast_hot_low<br>row crossing_lbl_valid, met on the schematic: 1.79326 ns (at most 3) at fast_hot_low |
-| channel | slow_fast_passives (ss, 1.08 V, 85 C, passives at bcs) | 0 | channel slow_fast_passives: wrong_products=0, lbl_valid_ns=2.6781<br>row crossing_channel, met on the schematic: 0 (at most 0) at slow_fast_passives<br>row crossing_lbl_valid, met on the schematic: 2.67807 ns (at most 3) at slow_fast_passives |
-| channel | fast_slow_passives (ff, 1.32 V, 85 C, passives at wcs) | 0 | channel fast_slow_passives: wrong_products=0, lbl_valid_ns=1.3675<br>row crossing_channel, met on the schematic: 0 (at most 0) at fast_slow_passives<br>row crossing_lbl_valid, met on the schematic: 1.36748 ns (at most 3) at fast_slow_passives |
+| channel | fast_hot_low (ff, 1.08 V, 85 C, passives at bcs) | 0 | channel fast_hot_low: wrong_products=0, lbl_valid_ns=1.7934<br>row crossing_channel, met on the schematic: 0 (at most 0) at fast_hot_low<br>row crossing_lbl_valid, met on the schematic: 1.79337 ns (at most 3) at fast_hot_low |
+| channel | slow_fast_passives (ss, 1.08 V, 85 C, passives at bcs) | 0 | channel slow_fast_passives: wrong_products=0, lbl_valid_ns=2.6781<br>row crossing_channel, met on the schematic: 0 (at most 0) at slow_fast_passives<br>row crossing_lbl_valid, met on the schematic: 2.67811 ns (at most 3) at slow_fast_passives |
+| channel | fast_slow_passives (ff, 1.32 V, 85 C, passives at wcs) | 0 | channel fast_slow_passives: wrong_products=0, lbl_valid_ns=1.3676<br>row crossing_channel, met on the schematic: 0 (at most 0) at fast_slow_passives<br>row crossing_lbl_valid, met on the schematic: 1.36761 ns (at most 3) at fast_slow_passives |
 
 <!-- end crossings -->
 
@@ -35,8 +35,8 @@ The macro bench ran at slow, sf and fs on the first 3 fixed mismatch seeds of si
 
 | Bench | Corner | Exit | Output of signoff sim |
 |---|---|---|---|
-| macro | slow | 0 | macro slow: wrong_macv=0, wrong_reads=0, all_threes_macv=24, energy_pj=2.4542, standby_ua=0.041908, write_lbl_low_mv=-0.0018016, macv_hold_ns=2.1686, lbl_valid_ns=2.7185, lbl_to_macv_ns=2.7543<br>macro slow mismatch: wrong_macv=0, wrong_reads=0, all_threes_macv=24, energy_pj=2.4535..2.4604(sigma 0.00346), standby_ua=0.041132..0.042429(sigma 0.000688), write_lbl_low_mv=-0.0017776..-0.0016674(sigma 5.96e-05), macv_hold_ns=2.1558..2.1797(sigma 0.0122), lbl_valid_ns=2.7538..2.7661(sigma 0.00663), lbl_to_macv_ns=2.7351..2.8113(sigma 0.0388)<br>row mac_typical, met on the schematic: 0 (at most 0) at slow<br>row all_threes, met on the schematic: 24 (at least 24, at most 24) at slow<br>row mac_corners, met on the schematic: 0 (at most 0) at slow<br>row memory_pattern, met on the schematic: 0 (at most 0) at slow<br>row mac_delay, met on the schematic: 2.75433 ns (at most 7) at slow<br>row mac_energy, met on the schematic: 2.45421 pJ (at most 3) at slow<br>row standby_leakage, met on the schematic: 0.0419079 uA (at most 2) at slow<br>row write_low, met on the schematic: -0.00180163 mV (at most 20) at slow<br>row macv_hold, met on the schematic: 2.1686 ns (at least 0.3) at slow |
-| macro | sf | 0 | macro sf: wrong_macv=0, wrong_reads=0, all_threes_macv=24, energy_pj=2.4917, standby_ua=0.028227, write_lbl_low_mv=-0.0014687, macv_hold_ns=1.6937, lbl_valid_ns=2.0685, lbl_to_macv_ns=2.2968<br>macro sf mismatch: wrong_macv=0, wrong_reads=0, all_threes_macv=24, energy_pj=2.4869..2.5002(sigma 0.0068), standby_ua=0.027905..0.029048(sigma 0.000572), write_lbl_low_mv=-0.0012657..-0.0012256(sigma 2.27e-05), macv_hold_ns=1.6843..1.6955(sigma 0.00621), lbl_valid_ns=2.1063..2.1119(sigma 0.00281), lbl_to_macv_ns=2.2503..2.3528(sigma 0.0534)<br>row mac_typical, met on the schematic: 0 (at most 0) at sf<br>row all_threes, met on the schematic: 24 (at least 24, at most 24) at sf<br>row mac_corners, met on the schematic: 0 (at most 0) at sf<br>row memory_pattern, met on the schematic: 0 (at most 0) at sf<br>row mac_delay, met on the schematic: 2.29679 ns (at most 7) at sf<br>row mac_energy, met on the schematic: 2.4917 pJ (at most 3) at sf<br>row standby_leakage, met on the schematic: 0.0282269 uA (at most 2) at sf<br>row write_low, met on the schematic: -0.00146867 mV (at most 20) at sf<br>row macv_hold, met on the schematic: 1.6937 ns (at least 0.3) at sf |
-| macro | fs | 0 | macro fs: wrong_macv=0, wrong_reads=0, all_threes_macv=24, energy_pj=2.4195, standby_ua=0.029652, write_lbl_low_mv=-0.0009997, macv_hold_ns=1.7171, lbl_valid_ns=2.0227, lbl_to_macv_ns=2.1694<br>macro fs mismatch: wrong_macv=0, wrong_reads=0, all_threes_macv=24, energy_pj=2.4194..2.4229(sigma 0.00184), standby_ua=0.028957..0.029886(sigma 0.000492), write_lbl_low_mv=-0.00098336..-0.00095637(sigma 1.36e-05), macv_hold_ns=1.7067..1.7213(sigma 0.00757), lbl_valid_ns=2.042..2.0495(sigma 0.00383), lbl_to_macv_ns=2.1464..2.1469(sigma 0.000265)<br>row mac_typical, met on the schematic: 0 (at most 0) at fs<br>row all_threes, met on the schematic: 24 (at least 24, at most 24) at fs<br>row mac_corners, met on the schematic: 0 (at most 0) at fs<br>row memory_pattern, met on the schematic: 0 (at most 0) at fs<br>row mac_delay, met on the schematic: 2.16945 ns (at most 7) at fs<br>row mac_energy, met on the schematic: 2.41949 pJ (at most 3) at fs<br>row standby_leakage, met on the schematic: 0.0296517 uA (at most 2) at fs<br>row write_low, met on the schematic: -0.000999697 mV (at most 20) at fs<br>row macv_hold, met on the schematic: 1.71706 ns (at least 0.3) at fs |
+| macro | slow | 0 | macro slow: wrong_macv=0, wrong_reads=0, all_threes_macv=24, energy_pj=2.2224, standby_ua=0.038142, write_lbl_low_mv=-0.0017906, macv_hold_ns=2.2578, lbl_valid_ns=2.7191, lbl_to_macv_ns=3.2443<br>macro slow mismatch: wrong_macv=0, wrong_reads=0, all_threes_macv=24, energy_pj=2.2196..2.2266(sigma 0.00352), standby_ua=0.03727..0.038956(sigma 0.000953), write_lbl_low_mv=-0.0017775..-0.0016587(sigma 6.44e-05), macv_hold_ns=2.2638..2.2917(sigma 0.0155), lbl_valid_ns=2.759..2.7669(sigma 0.00398), lbl_to_macv_ns=3.2024..3.2761(sigma 0.0372)<br>row mac_typical, met on the schematic: 0 (at most 0) at slow<br>row all_threes, met on the schematic: 24 (at least 24, at most 24) at slow<br>row mac_corners, met on the schematic: 0 (at most 0) at slow<br>row memory_pattern, met on the schematic: 0 (at most 0) at slow<br>row mac_delay, met on the schematic: 3.24431 ns (at most 7) at slow<br>row mac_energy, met on the schematic: 2.22243 pJ (at most 3) at slow<br>row standby_leakage, met on the schematic: 0.0381415 uA (at most 2) at slow<br>row write_low, met on the schematic: -0.00179059 mV (at most 20) at slow<br>row macv_hold, met on the schematic: 2.2578 ns (at least 0.3) at slow |
+| macro | sf | 0 | macro sf: wrong_macv=0, wrong_reads=0, all_threes_macv=24, energy_pj=2.2221, standby_ua=0.026637, write_lbl_low_mv=-0.0014692, macv_hold_ns=1.7381, lbl_valid_ns=2.0684, lbl_to_macv_ns=2.5316<br>macro sf mismatch: wrong_macv=0, wrong_reads=0, all_threes_macv=24, energy_pj=2.2167..2.2285(sigma 0.00641), standby_ua=0.026667..0.027215(sigma 0.000301), write_lbl_low_mv=-0.0012656..-0.0012228(sigma 2.26e-05), macv_hold_ns=1.7425..1.7668(sigma 0.0137), lbl_valid_ns=2.1039..2.1108(sigma 0.0035), lbl_to_macv_ns=2.4867..2.5582(sigma 0.0359)<br>row mac_typical, met on the schematic: 0 (at most 0) at sf<br>row all_threes, met on the schematic: 24 (at least 24, at most 24) at sf<br>row mac_corners, met on the schematic: 0 (at most 0) at sf<br>row memory_pattern, met on the schematic: 0 (at most 0) at sf<br>row mac_delay, met on the schematic: 2.53163 ns (at most 7) at sf<br>row mac_energy, met on the schematic: 2.22207 pJ (at most 3) at sf<br>row standby_leakage, met on the schematic: 0.026637 uA (at most 2) at sf<br>row write_low, met on the schematic: -0.00146915 mV (at most 20) at sf<br>row macv_hold, met on the schematic: 1.73805 ns (at least 0.3) at sf |
+| macro | fs | 0 | macro fs: wrong_macv=0, wrong_reads=0, all_threes_macv=24, energy_pj=2.2036, standby_ua=0.027406, write_lbl_low_mv=-0.00099963, macv_hold_ns=1.7877, lbl_valid_ns=2.0243, lbl_to_macv_ns=2.567<br>macro fs mismatch: wrong_macv=0, wrong_reads=0, all_threes_macv=24, energy_pj=2.201..2.2063(sigma 0.0028), standby_ua=0.02682..0.027943(sigma 0.000583), write_lbl_low_mv=-0.0009844..-0.00095628(sigma 1.41e-05), macv_hold_ns=1.7938..1.8197(sigma 0.0134), lbl_valid_ns=2.0458..2.0572(sigma 0.00603), lbl_to_macv_ns=2.5406..2.5909(sigma 0.0256)<br>row mac_typical, met on the schematic: 0 (at most 0) at fs<br>row all_threes, met on the schematic: 24 (at least 24, at most 24) at fs<br>row mac_corners, met on the schematic: 0 (at most 0) at fs<br>row memory_pattern, met on the schematic: 0 (at most 0) at fs<br>row mac_delay, met on the schematic: 2.56702 ns (at most 7) at fs<br>row mac_energy, met on the schematic: 2.20356 pJ (at most 3) at fs<br>row standby_leakage, met on the schematic: 0.027406 uA (at most 2) at fs<br>row write_low, met on the schematic: -0.000999625 mV (at most 20) at fs<br>row macv_hold, met on the schematic: 1.78774 ns (at least 0.3) at fs |
 
 <!-- end seeds -->

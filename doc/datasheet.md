@@ -2,7 +2,7 @@
 
 OVECIM is an 8-channel digital-domain SRAM compute-in-memory column macro for the IHP SG13G2 PDK, built on sg13_lv devices at 1.2 V. It stores 16 rows of 1-bit weights, eight per row, in double-bit 6T cells with split wordlines. In one 100 MHz cycle it multiplies eight 2-bit inputs by the weights of the addressed row and returns their exact sum, the 5-bit MACV. It is meant for an always-on ECG classifier, where one macro holds the weights of a small layer and a controller streams input vectors through it.
 
-The sum is formed digitally. Each channel reads its weight onto a local bitline (LBL), a High-bit Full-precision Multiply Cell (HFMC) forms the 2-bit product, and a channel-wise adder tree adds the eight products. The tree interleaves full-swing transmission-gate full adders (fa14, at the first and last levels) with static CMOS 28T full adders (the middle level), which restore full levels between them. The architecture follows A. Guo et al. (ISSCC 2023) as reproduced in "A 65nm In-Memory Computing Macro with Enhanced Channel-Wise Adder Tree Architecture" (sections 3.1 to 3.5).
+The sum is formed digitally. Each channel reads its weight onto a local bitline (LBL), a High-bit Full-precision Multiply Cell (HFMC) forms the 2-bit product, and a channel-wise adder tree adds the eight products. The tree interleaves full-swing GDI full adders of 16 devices (fa14, at the first and last levels) with static CMOS 28T full adders (the middle level), which restore full levels between them. The architecture follows A. Guo et al. (ISSCC 2023) as reproduced in "A 65nm In-Memory Computing Macro with Enhanced Channel-Wise Adder Tree Architecture" (sections 3.1 to 3.5).
 
 ## Pins
 
@@ -61,12 +61,12 @@ The figures come from one `signoff run signoff/ovecim.toml` and one `signoff run
 | Wrong MACVs over the 16 computes of the pattern | 0 at every corner | 0 | 0 | 0 | 0 | 0 | extracted subtree |
 | Wrong bits read back (two rows, each read twice) | 0 at every corner | 0 | 0 | 0 | 0 | 0 | extracted subtree |
 | MACV with every product at 3 | 24 | 24 | 24 | 24 | 24 | 24 | extracted subtree |
-| LBL valid to MACV settled (ns) | at most 7 at slow | 1.68 | 2.75 | 1.15 | 2.30 | 2.17 | extracted subtree |
-| Energy per compute cycle (pJ) | at most 3 at typical | 3.07 (missed) | 2.45 | 3.99 | 2.49 | 2.42 | extracted subtree |
-| Standby current of array, HFMCs and tree (uA) | at most 2 at fast | 0.05 | 0.04 | 0.89 | 0.03 | 0.03 | extracted subtree |
-| macv hold after the capturing edge (ns) | at least 0.3 at fast | 1.32 | 2.17 | 0.90 | 1.69 | 1.72 | extracted subtree |
-| Model against transistors, critical-vector delay (%) | at most 20 | 3.3 | 5.4 | 1.5 | 4.7 | 3.0 | model and extracted subtree |
-| Critical-vector delay, transistors (ns) | | 1.80 | 2.96 | 1.24 | 2.33 | 2.33 | extracted subtree |
+| LBL valid to MACV settled (ns) | at most 7 at slow | 1.97 | 3.24 | 1.36 | 2.53 | 2.57 | extracted subtree |
+| Energy per compute cycle (pJ) | at most 3 at typical | 2.79 | 2.22 | 3.60 | 2.22 | 2.20 | extracted subtree |
+| Standby current of array, HFMCs and tree (uA) | at most 2 at fast | 0.05 | 0.04 | 0.72 | 0.03 | 0.03 | extracted subtree |
+| macv hold after the capturing edge (ns) | at least 0.3 at fast | 1.37 | 2.26 | 0.93 | 1.74 | 1.79 | extracted subtree |
+| Model against transistors, critical-vector delay (%) | at most 20 | 6.8 | 3.2 | 8.1 | 1.0 | 4.5 | model and extracted subtree |
+| Critical-vector delay, transistors (ns) | | 1.91 | 3.08 | 1.32 | 2.39 | 2.44 | extracted subtree |
 
 The other rows are judged at their worst case:
 
@@ -74,8 +74,8 @@ The other rows are judged at their worst case:
 |---|---|---|---|---|
 | Read SNM, mean minus 3 sigma | at least 80 mV | 147.9 mV | fast, 1.08 V, 85 C, 100 samples | schematic |
 | Write margin, mean minus 3 sigma, smaller side | at least 100 mV | 286.0 mV | slow, 1.08 V, -20 C, 100 samples | schematic |
-| Lowest high at a 28T input | at least 80% | 99.75% | slow, 85 C, 50 samples | extracted subtree |
-| Highest low at a 28T input | at most 20% | 1.25% | slow, -20 C, 50 samples | extracted subtree |
+| Lowest high at a 28T input | at least 80% | 99.43% | slow, 85 C, 50 samples | extracted subtree |
+| Highest low at a 28T input | at most 20% | 0.53% | slow, 85 C, 50 samples | extracted subtree |
 | Wrong sums of the subtree with HFMC drivers | 0 | 0 | slow, -20 and 85 C, 50 samples; typical, slow and fast alone | extracted subtree |
 | Wrong products of one channel through its own periphery | 0 | 0 | slow, sf and fs, 10 samples | schematic |
 | Slowest 1-weight LBL after the edge | at most 3.0 ns (plan budget) | 2.77 ns | slow, 10 samples | schematic |
@@ -83,10 +83,10 @@ The other rows are judged at their worst case:
 | Controller bench failures (3,957 checks) and unknown outputs after reset | 0 | 0 and 0 | Icarus | RTL and model |
 | Wrong MACVs with the controller co-simulated | 0 | 0 | typical | RTL and extracted subtree |
 | Controller flow violations, worst slack at slow and fast | 0, at least 0 ns | 0, 0.036 ns, 0.155 ns | stock OpenROAD flow, 5% derate | routed netlist |
-| Wrong sums at 0.9 V (stretch) | 0 | 4 (missed) | typical, 50 samples | extracted subtree |
-| 1/(delay x power) over an all-28T subtree (stretch) | at least 1 | 0.41 (missed) | typical | extracted subtree against a schematic twin |
+| Wrong sums at 0.9 V (stretch) | 0 | 2 (missed) | typical, 50 samples | extracted subtree |
+| 1/(delay x power) over an all-28T subtree (stretch) | at least 1 | 0.60 (missed) | typical | extracted subtree against a schematic twin |
 
-The energy row is missed since the subtree was drawn, and signoff/pending carries it with the attempts made so far. Both stretch rows are missed on the extracted subtree. The all-28T twin of the last row is a schematic with 2 fF wire estimates, while the 14T/28T subtree carries its extracted wiring, so that comparison is not like for like.
+Every binding row is met. Both stretch rows are missed on the extracted subtree. The all-28T twin of the last row is a schematic with 2 fF wire estimates, while the 14T/28T subtree carries its extracted wiring, so that comparison is not like for like.
 
 The corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 85 C), fast (ff, 1.32 V, 85 C), sf and fs (1.08 V, -20 C). The bitcell margins are the mean minus three sigma of 100 samples at each corner, -20 and 85 C, and the subtree figures come from 50 samples at slow at each temperature end.
 
@@ -104,7 +104,7 @@ The energy drawn from vdd and vddc in each cycle of the macro bench pattern at t
 
 ![Subtree layout](subtree4_layout.png)
 
-The drawn four-channel subtree, 265.8 um by 14.3 um (3,805 um2), with its seven full adders in one row.
+The drawn four-channel subtree, 229.8 um by 14.3 um (3,289 um2), with its seven full adders in one row.
 
 ## Changes from the 65 nm design
 
@@ -112,9 +112,9 @@ The drawn four-channel subtree, 265.8 um by 14.3 um (3,805 um2), with its seven 
 |---|---|
 | SG13G2 sg13_lv devices at 1.2 V, minimum length 0.13 um, in place of a 65 nm process | The macro is built on the SG13G2 PDK, whose core devices are 130 nm devices for 1.2 V. Every size was chosen again for them. |
 | An 8-channel column with a 5-bit MACV, in place of 32 channels with a 7-bit MACV | This change is not forced by SG13G2. The ECG classifier needs eight channels, and at 130 nm three tree levels fit the 7 ns after the LBL is valid with margin. The real-number model keeps the 32-channel tree. |
-| Full-swing transmission-gate full adders of 22 devices (fa14) in place of the 14-device full-swing GDI adder | The 14-device GDI form passes its XNOR high through a lone NMOS. On sg13_lv at slow that high reached only about 0.55 V, the switching point of the restoring inverter, and the adder gave wrong sums at typical and slow. A complementary device beside each pass device restores full swing. |
+| Full-swing GDI full adders of 16 devices (fa14) in place of the 14-device full-swing GDI adder | A 14-device adder has six devices for its XOR and XNOR, and without an inverted input one of their levels stops a threshold from its rail. The device that must restore it then has an overdrive of the supply less two thresholds, which is close to nothing on sg13_lv at 1.08 V. Three 14-device forms gave wrong sums (at typical and slow, at fs, and at sf). An inverter on a lets a transmission gate and a GDI cell form the XNOR with full swing. |
 | GDI-style pass devices with their bodies tied to the rails | An sg13_lv NMOS sits in the common substrate unless an isolation box is drawn around it, so the tree takes the modified GDI form, with every NMOS body on vss and every PMOS body on vddc, which needs no isolated well. |
 | Keepers on the local bitlines | A precharged LBL must hold its level for up to 7 ns at 85 C against the leakage of its 16 cells, so each LBL has a keeper, sized to stay below a fifth of the weakest cell's read current in every mismatch sample. |
 | Separate vdd and vddc pins | They let the leakage of the array and tree be measured alone. In use both take one 1.2 V rail. |
 | A latched, self-timed cycle (phase generator, wordline replica, address and mode latches) | At the slow corner the precharge, wordline and LBL phases take 3 ns of the 10 ns cycle, so the macro times them itself from the rising edge and closes its latches before inputs of the next cycle can arrive. |
-| fa14 and the 28T output inverters sized for drawn wires | The drawn subtree's nets carry 10 to 35 fF, far more than the estimate, and the first drawn subtree gave wrong sums at slow. |
+| fa14 pass devices and the 28T output inverters sized for drawn wires | The drawn subtree's nets carry 10 to 35 fF, far more than the estimate, and the first drawn subtree gave wrong sums at slow. |

@@ -1,6 +1,6 @@
 # Design notes
 
-Each design failure met while building the macro is recorded here with its cause and fix. Every figure below comes from a schematic simulation.
+Each design failure met while building the macro is recorded here with its cause and fix. Unless a note names the extracted subtree, every figure below comes from a schematic simulation.
 
 ## Bitcell
 
@@ -49,13 +49,15 @@ The first drawn subtree placed every device in one row with a Metal2 column on e
 
 **Fix.** fa14 was sized for its wires: every pass device and inner inverter doubled (NMOS 0.6 um, PMOS 1.2 um) and the sum inverter raised to 0.9/1.8 um. The fa28 carry and sum inverters went from 0.6/1.2 um to 1.2/2.4 um. With the extraction, the subtree bench then gives no wrong sums at typical, slow and fast, with a tree delay of 2.46 ns at slow (signoff/subtree4.toml).
 
-**Energy per MAC cycle over the limit.** With the extracted subtree and the resized fa14, the macro bench gives 3.07 pJ per compute cycle at typical against the 3 pJ limit (2.43 pJ before the subtree was drawn). The periphery on vdd takes 1.80 pJ of it and the array and tree on vddc 1.27 pJ, so the drawn subtree added about 0.64 pJ. A channel bench copy with separate supplies, run at typical on three computes with every input at 3, gave 0.58 pJ a cycle for phase_gen, 0.21 pJ for row_driver and 0.15 pJ for each gbl_io, mostly the charge of pchb, wlen and the 40 fF global bitlines. Each subtree carries about 400 fF of extracted wire (174 fF to the rails and 226 fF between nets). Three changes were tried on the subtree bench, whose subtree power at typical was 114.8 uW:
+**Energy per MAC cycle over the limit.** With the extracted subtree and the resized 22-device fa14, the macro bench gave 3.07 pJ per compute cycle at typical against the 3 pJ limit (2.43 pJ before the subtree was drawn). The periphery on vdd took 1.80 pJ of it and the array and tree on vddc 1.27 pJ, so the drawn subtree added about 0.64 pJ. A channel bench copy with separate supplies, run at typical on three computes with every input at 3, gave 0.58 pJ a cycle for phase_gen, 0.21 pJ for row_driver and 0.15 pJ for each gbl_io, mostly the charge of pchb, wlen and the 40 fF global bitlines. Each subtree carried about 400 fF of extracted wire (174 fF to the rails and 226 fF between nets). Three changes were tried on the subtree bench, whose subtree power at typical was 114.8 uW:
 
 - fa28 output inverters back to 0.6/1.2 um: 109.1 uW (-5%), with the slow tree delay rising from 2.46 to 2.58 ns
 - fa14 input inverters back to 0.3/0.6 um on top of that: 109.9 uW, no gain, and 2.69 ns at slow
 - the nets between adders on tracks below the devices instead of above: 113.0 uW (-1.5%)
 
-fa14 at its first sizes gave 96.9 uW (-16%) but lost sums at slow, as described above. None of these reaches the 0.07 pJ that the macro needs with margin, so the design keeps its sizes and mac_energy stays open in signoff/pending. A denser layout with shorter nets between the adders is the next step.
+fa14 at its first sizes gave 96.9 uW (-16%) but lost sums at slow, as described above. None of these reached the 0.07 pJ that the macro needed with margin.
+
+**Fix.** The 16-device fa14 (see above) has fewer and smaller devices than the 22-device cell, so the adders are shorter and so are the nets between them. The subtree is 229.8 um long instead of 265.8 um, and its power on the subtree bench at typical fell from 114.8 uW to 83.0 uW, with the slow tree delay down from 2.46 ns to 2.32 ns (signoff/subtree4.toml, extracted). The sign-off run gives 2.79 pJ per compute cycle at typical.
 
 ## Model, controller and flow
 
@@ -63,7 +65,7 @@ fa14 at its first sizes gave 96.9 uW (-16%) but lost sums at slow, as described 
 
 **A stale result landed last in the model.** With different delays per path, an older scheduled value could arrive after a newer one (vector 01110113 gave 4 instead of 8). Every scheduled result now carries a sequence number, and older ones are dropped.
 
-**The all-threes vector is not the slowest in time.** At fast its 28T sums rise early while their carries form, so its MACV crosses through that hazard before the carries arrive. The model bench therefore compares the model with the transistors on the slowest vector of a unit-delay search, not on all threes. At slow that vector takes 2.96 ns from LBL to MACV, against the 2.75 ns that the macro bench sees on its own pattern.
+**The all-threes vector is not the slowest in time.** At fast its 28T sums rise early while their carries form, so its MACV crosses through that hazard before the carries arrive. The model bench therefore compares the model with the transistors on the slowest vector of a unit-delay search, not on all threes. At slow that vector took 2.96 ns from LBL to MACV, against 2.75 ns on the macro bench's pattern. The pattern now contains it (row 15, whose channel 0 weight is 0, with inputs 3, 1, 0, 3, 3, 3, 3, 3), and with the 16-device fa14 the macro bench gives 3.24 ns at slow.
 
 **Double clock edges in the co-simulation.** An adc_bridge with its low threshold below its high threshold gives X during each ramp, and Icarus saw two rising edges per clock edge. Both thresholds now sit at half the supply. Under uic the pin buffers also glitch high at time 0, so the controller's reset comes from a PWL source and the wrapper counts cycles from it.
 
