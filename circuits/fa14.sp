@@ -13,7 +13,7 @@ Xn3 hn b a vss sg13_lv_nmos w=0.6u l=0.13u $ GDI N side
 
 * form xor
 Xp4 h hn vddc vddc sg13_lv_pmos w=1.2u l=0.13u $ twice the NMOS for equal edges
-Xn4 h hn vss vss sg13_lv_nmos w=0.6u l=0.13u $ drives four gates and the P side of Xp6
+Xn4 h hn vss vss sg13_lv_nmos w=0.6u l=0.13u $ drives three gates and the P side of Xp6
 
 * form sum
 Xn5 s hn ci vss sg13_lv_nmos w=0.6u l=0.13u $ passes ci while the xor is low
