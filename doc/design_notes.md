@@ -18,7 +18,7 @@ Each design failure met while building the macro is recorded here with its cause
 
 **Two more 14-device forms failed at the cold corners.** Both were run on the cells bench at all five corners.
 
-- A cross-coupled XOR and XNOR (two PMOS passes for the XOR, two NMOS passes for the XNOR, an NMOS pulling the XOR low from the XNOR and a PMOS pulling the XNOR high from the XOR), with the same sum and carry muxes as below. With a = b = 0 the XOR only falls to a PMOS threshold, and the PMOS that must then raise the XNOR sees that threshold on its gate. At fs (-20 C, slow PMOS) it barely conducts, so add2_14t and add4_14t each had 3 wrong bits, with outputs up to 57% of the supply off their rail 1.9 ns after the inputs. Wider feedback devices slowed the opposite transitions, and several sizings failed at slow as well.
+- A cross-coupled XOR and XNOR (two PMOS passes for the XOR, two NMOS passes for the XNOR, an NMOS pulling the XOR low from the XNOR and a PMOS pulling the XNOR high from the XOR), with the same sum and carry muxes as below. With a = b = 0 the XOR only falls to a PMOS threshold, and the PMOS that must then raise the XNOR sees that threshold on its gate. At fs (-20 C, slow PMOS) it barely conducts, so add2_14t and add4_14t each had 3 wrong bits, with outputs up to 57% of the supply off their rail 1.9 ns after the inputs. Wider feedback devices alone slowed the opposite transitions, and several such sizings failed at slow as well. With every pass device at 2.4 um and the feedback devices at 1.2 to 2.4 um the cell passed fs, sf and slow, but at slow and -20 C, a corner that tree_sums covers, add2_14t still had 3 wrong bits.
 - An XNOR of two NMOS passes and a series PMOS pair, with a skewed inverter (NMOS 1.2 um, PMOS 0.3/0.26 um) for the XOR. With a = b = 1 the XNOR reaches only an NMOS threshold below the supply, and at sf (slow NMOS, fast PMOS) the inverter could not pull the XOR low, so add4_14t had 2 wrong bits.
 
 Both fail because a 14-device cell has six devices for its XOR and XNOR, and without an inverted input six devices leave one level a threshold from its rail. The device that restores that level has it on its gate, so its overdrive is the supply less two thresholds, which is close to nothing at 1.08 V and -20 C.
