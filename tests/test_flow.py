@@ -99,14 +99,33 @@ def test_routing_garbled_metrics_fail():
 
 
 # parasitics
+SPEF = """*SPEF "ieee 1481-1999"
+*DESIGN "ovecim_ctrl"
+*T_UNIT 1 NS
+*C_UNIT 1 PF
+*R_UNIT 1 OHM
+
+*D_NET n1 0.003
+*CAP
+1 n1 0.001
+2 n1:1 0.002
+*END
+
+*D_NET n2 0.004
+*CAP
+1 n2 0.004
+*END
+"""
+
+
 def test_spef_scaled_up_and_down():
-    text = case("nominal.spef")
+    text = SPEF
     assert "*C_UNIT 1.12 PF\n" in flow.scaled_spef(text, 1.12)
     assert "*C_UNIT 0.88 PF\n" in flow.scaled_spef(text, 0.88)
     assert flow.scaled_spef(text, 1.12).count("*D_NET") == text.count("*D_NET")
 
 
 def test_spef_without_unit_fails():
-    text = case("nominal.spef").replace("*C_UNIT 1 PF\n", "")
+    text = SPEF.replace("*C_UNIT 1 PF\n", "")
     with pytest.raises(flow.FlowError, match="C_UNIT"):
         flow.scaled_spef(text, 1.12)
