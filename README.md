@@ -150,4 +150,4 @@ CPU minutes of each bench in the sign-off run behind the results above, on the 8
 | controller | 1 | below 0.1 | a few seconds |
 | Total | 999 | 153.3 | |
 
-These are the wall times of the single-threaded runs with every core busy, so they stand for CPU time. The last `.ci/run`, on a clean clone of commit 79ad3da with an empty HOME, ran the tests, both sign-off configurations and all five planted faults in 27.4 minutes of wall time and 155 CPU minutes of simulator and tool runs, with the same figures, and exited 0. The whole `signoff run signoff/ovecim.toml`, with its three planted faults (226 s of wall time, 13.5 CPU minutes), took 28.9 minutes of wall time and 167 CPU minutes, and `signoff run signoff/subtree4.toml` took about 45 s. The plan's budget is 245 CPU minutes. On a 2-core machine the run would take about 80 minutes, inside CI's 120 minutes. The macro bench keeps minutes = 45 in its [[bench]] entry as a margin over its longest run.
+These are the wall times of the single-threaded runs with every core busy, so they stand for CPU time. The last `.ci/run`, on a clean clone of commit 3dea404 with an empty HOME, ran the tests, both sign-off configurations and all five planted faults in 29.2 minutes of wall time and 170 CPU minutes of simulator and tool runs, with the same figures, and exited 0. The whole `signoff run signoff/ovecim.toml`, with its three planted faults (226 s of wall time, 13.5 CPU minutes), took 28.9 minutes of wall time and 167 CPU minutes, and `signoff run signoff/subtree4.toml` took about 45 s. The plan's budget is 245 CPU minutes. On a 2-core machine the run would take about 80 minutes, inside CI's 120 minutes. The macro bench keeps minutes = 45 in its [[bench]] entry as a margin over its longest run.
