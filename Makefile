@@ -1,17 +1,23 @@
 # OVECIM build
-PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
+VENV := build/venv
+PYTHON := $(VENV)/bin/python3
+export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIG := signoff/ovecim.toml
 
 .PHONY: setup test stimulus layout layout-png plots macro signoff crossings seeds clean
 
-# install Python packages
-setup:
+# install Python packages into a virtual environment, because a Debian python3 refuses pip
+setup: $(VENV)/.installed
+
+$(VENV)/.installed:
+	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest
+	touch $@
 
 # run the measurement code tests
 test: setup
-	cd tests && $(PYTHON) -m pytest -v
+	cd tests && ../$(PYTHON) -m pytest -v
 
 # draw the subtree
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz

@@ -59,5 +59,5 @@ Xch7 gbl7 gblb7 pchb hwl
 * adder tree
 Xtree p0_0 p0_1 p1_0 p1_1 p2_0 p2_1 p3_0 p3_1
 + p4_0 p4_1 p5_0 p5_1 p6_0 p6_1 p7_0 p7_1
-+ macv0 macv1 macv2 macv3 macv4 vdd vddc vss tree8
++ macv0 macv1 macv2 macv3 macv4 vddc vss tree8
 .ends ovecim8

@@ -316,7 +316,7 @@ def last_arc_deck(header, netlist, pdk_root, caps, routes, buffers):
     lines += [f"Xroute{k} t{k} 0 cparasitic c={routes[f't{k}']}" for k in range(5)]
     lines += ["", "* buffer every bit as in tree8"]
     for bit, devices in enumerate(buffers):
-        rename = {"vdd": "vbuf", "vss": "0"}
+        rename = {"vddc": "vbuf", "vss": "0"}
         for fields in devices:
             nets = [rename.get(net.lower(), net) for net in fields[1:5]]
             lines.append(" ".join([fields[0]] + nets + fields[5:]))
@@ -332,12 +332,12 @@ def tree_deck(header, netlist, pdk_root, products):
     """Eight HFMCs into tree8 on the critical vector, macv loaded by inv_1 inputs."""
     lines = preamble("critical vector through the HFMCs and tree8", header, netlist, pdk_root)
     lines += [f".include {TREE8}", "",
-              "* power the drivers, HFMCs, tree and buffers",
-              "Vbench bench 0 {vdd}", "Vmul vmul 0 {vdd}", "Vtree vtree 0 {vdd}", "Vbuf vbuf 0 {vdd}", ""]
+              "* power the drivers, HFMCs, and the tree with its buffers",
+              "Vbench bench 0 {vdd}", "Vmul vmul 0 {vdd}", "Vtree vtree 0 {vdd}", ""]
     for channel, product in enumerate(products):
         lines += channel_lines(channel, product)
     pins = " ".join(f"p{c}_{b}" for c in range(8) for b in range(2))
-    lines += ["* sum in the tree", f"Xtree {pins} macv0 macv1 macv2 macv3 macv4 vbuf vtree 0 tree8"]
+    lines += ["* sum in the tree", f"Xtree {pins} macv0 macv1 macv2 macv3 macv4 vtree 0 tree8"]
     lines += [f"Xload_macv{k} load_macv{k} macv{k} bench 0 sg13g2_inv_1" for k in range(5)]
     lines.append("")
     nets = [f"v(lbl{c})" for c in range(8)] + [f"v(macv{k})" for k in range(5)] + ["v(vtree)"]
