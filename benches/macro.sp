@@ -4,6 +4,7 @@ ovecim8 macro bench
 Vvdd vdd 0 {vdd}
 Vvddc vddc 0 {vdd}
 Vbench vbench 0 {vdd}
+Vload vload 0 {vdd}
 
 * macro, with the levels above the drawn subtree
 .include $ROOT/circuits/tree8.sp
@@ -13,19 +14,19 @@ Xdut clk we re ce addr0 addr1 addr2 addr3 d0 d1 d2 d3 d4 d5 d6 d7 x0 x1 x2 x3 x4
 + vddc 0 ovecim8
 
 * controller flip-flop inputs as loads
-Xload_q0 load_q0 q0 vbench 0 sg13g2_inv_1
-Xload_q1 load_q1 q1 vbench 0 sg13g2_inv_1
-Xload_q2 load_q2 q2 vbench 0 sg13g2_inv_1
-Xload_q3 load_q3 q3 vbench 0 sg13g2_inv_1
-Xload_q4 load_q4 q4 vbench 0 sg13g2_inv_1
-Xload_q5 load_q5 q5 vbench 0 sg13g2_inv_1
-Xload_q6 load_q6 q6 vbench 0 sg13g2_inv_1
-Xload_q7 load_q7 q7 vbench 0 sg13g2_inv_1
-Xload_macv0 load_macv0 macv0 vbench 0 sg13g2_inv_1
-Xload_macv1 load_macv1 macv1 vbench 0 sg13g2_inv_1
-Xload_macv2 load_macv2 macv2 vbench 0 sg13g2_inv_1
-Xload_macv3 load_macv3 macv3 vbench 0 sg13g2_inv_1
-Xload_macv4 load_macv4 macv4 vbench 0 sg13g2_inv_1
+Xload_q0 load_q0 q0 vload 0 sg13g2_inv_1
+Xload_q1 load_q1 q1 vload 0 sg13g2_inv_1
+Xload_q2 load_q2 q2 vload 0 sg13g2_inv_1
+Xload_q3 load_q3 q3 vload 0 sg13g2_inv_1
+Xload_q4 load_q4 q4 vload 0 sg13g2_inv_1
+Xload_q5 load_q5 q5 vload 0 sg13g2_inv_1
+Xload_q6 load_q6 q6 vload 0 sg13g2_inv_1
+Xload_q7 load_q7 q7 vload 0 sg13g2_inv_1
+Xload_macv0 load_macv0 macv0 vload 0 sg13g2_inv_1
+Xload_macv1 load_macv1 macv1 vload 0 sg13g2_inv_1
+Xload_macv2 load_macv2 macv2 vload 0 sg13g2_inv_1
+Xload_macv3 load_macv3 macv3 vload 0 sg13g2_inv_1
+Xload_macv4 load_macv4 macv4 vload 0 sg13g2_inv_1
 
 * pins, clock and start states
 .include $ROOT/benches/macro_stimulus.inc
@@ -37,11 +38,11 @@ Xload_macv4 load_macv4 macv4 vbench 0 sg13g2_inv_1
 .tran 50p {tstop} uic
 
 .control
-save v(clk) v(macv0) v(macv1) v(macv2) v(macv3) v(macv4) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(xdut.xch0.lbl) v(xdut.xch1.lbl) v(xdut.xch2.lbl) v(xdut.xch3.lbl) v(xdut.xch4.lbl) v(xdut.xch5.lbl) v(xdut.xch6.lbl) v(xdut.xch7.lbl) v(vdd) vvdd#branch vvddc#branch
+save v(clk) v(macv0) v(macv1) v(macv2) v(macv3) v(macv4) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(xdut.xch0.lbl) v(xdut.xch1.lbl) v(xdut.xch2.lbl) v(xdut.xch3.lbl) v(xdut.xch4.lbl) v(xdut.xch5.lbl) v(xdut.xch6.lbl) v(xdut.xch7.lbl) v(vdd) vvdd#branch vvddc#branch vbench#branch
 run
 set wr_singlescale
 set wr_vecnames
-wrdata macro.dat v(clk) v(macv0) v(macv1) v(macv2) v(macv3) v(macv4) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(xdut.xch0.lbl) v(xdut.xch1.lbl) v(xdut.xch2.lbl) v(xdut.xch3.lbl) v(xdut.xch4.lbl) v(xdut.xch5.lbl) v(xdut.xch6.lbl) v(xdut.xch7.lbl) v(vdd) i(vvdd) i(vvddc)
+wrdata macro.dat v(clk) v(macv0) v(macv1) v(macv2) v(macv3) v(macv4) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(xdut.xch0.lbl) v(xdut.xch1.lbl) v(xdut.xch2.lbl) v(xdut.xch3.lbl) v(xdut.xch4.lbl) v(xdut.xch5.lbl) v(xdut.xch6.lbl) v(xdut.xch7.lbl) v(vdd) i(vvdd) i(vvddc) i(vbench)
 .endc
 
 .end

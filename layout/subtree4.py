@@ -1,14 +1,4 @@
 # subtree4 layout
-#
-# Run with: klayout -zz -r layout/subtree4.py -rd out=build/gds/subtree4.gds
-# (KLAYOUT_PATH must hold the kit's klayout folder, so that SG13_dev loads.)
-#
-# One row of seven full adders, ordered so that each add3_28t bit sits near
-# the two add2_14t bits that feed it. Each adder has its NMOS on the left and
-# its PMOS in one NWell on the right, in the order of the tables below, which
-# chain shared source and drain nets from device to device. Shared strips are
-# strapped on Metal1, and rail terminals run straight to their rail. Every
-# other terminal rises on its own Metal2 column to the Metal3 track of its net.
 
 import os
 import klayout.db as db

@@ -1,4 +1,4 @@
-"""Bitcell read noise margin and write margin"""
+"""Bitcell margins."""
 
 from pathlib import Path
 

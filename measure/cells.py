@@ -1,4 +1,4 @@
-"""Truth tables of the full adders and ripple adders."""
+"""Adder truth tables."""
 
 from measure import wave
 

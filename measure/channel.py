@@ -1,4 +1,4 @@
-"""Figures of the channel bench from its saved waveforms."""
+"""Channel bench figures."""
 
 import sys
 
@@ -8,7 +8,8 @@ from measure import macro, pattern
 def figures(data):
     """Wrong products and reads, and the slowest bitline, of one channel."""
     found, missing = macro.analyse(data, pattern.channel_sequence(), pattern.CHANNEL_WEIGHTS,
-                                   channels=1, bitline="v(xch.lbl)")
+                                   channels=1, bitline="v(xch.lbl)", pins=None,
+                                   standby_ns=pattern.CHANNEL_STANDBY_NS)
     if "lbl_valid_ns" not in found:
         raise macro.MacroError("no 1-weight bitline fell in a compute")
     result = {"wrong_products": found["wrong_macv"] + found["wrong_reads"], "lbl_valid_ns": found["lbl_valid_ns"]}

@@ -1,4 +1,4 @@
-"""Controller testbenches in Icarus: the self-checking bench around the model and the reset test."""
+"""Controller testbenches in Icarus."""
 
 import argparse
 import os

@@ -1,4 +1,4 @@
-"""Co-simulated controller run: command list, generated bench files and the captured results."""
+"""Co-simulated controller run."""
 
 import argparse
 import re

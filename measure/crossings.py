@@ -1,4 +1,4 @@
-"""Run the shortest benches at the crossings of the specification's ranges, and the macro on fixed seeds."""
+"""Crossings and fixed-seed runs."""
 
 import argparse
 import subprocess

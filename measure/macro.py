@@ -1,4 +1,4 @@
-"""Figures of the macro bench from its saved waveforms."""
+"""Macro bench figures."""
 
 import sys
 
@@ -8,6 +8,8 @@ from measure import pattern, wave
 
 SETUP_NS = 0.5
 NS = 1e-9
+STANDBY_WINDOW_NS = 10.0
+SETTLED = 0.05
 
 
 class MacroError(RuntimeError):
@@ -27,10 +29,21 @@ def bus_value(data, prefix, width, when, supply):
     return wave.bits_value(levels, supply)
 
 
+def standby(time, current, start, stop):
+    """Mean current over [start, stop], and its change from the first to the last fifth as a share of it."""
+    mean = window_integral(time, current, start, stop) / (stop - start)
+    fifth = (stop - start) / 5
+    first = window_integral(time, current, start, start + fifth) / fifth
+    last = window_integral(time, current, stop - fifth, stop) / fifth
+    if mean <= 0:
+        return mean, float("inf")
+    return mean, abs(last - first) / mean
+
+
 def analyse(data, cycles, weights, channels=pattern.CHANNELS, standby_ns=pattern.STANDBY_NS,
-            bitline="v(xdut.xch{channel}.lbl)"):
+            bitline="v(xdut.xch{channel}.lbl)", pins="i(vbench)"):
     """Every figure of the macro bench, as a dict, from waveforms and the cycle list that drove them."""
-    required = ["time", "v(clk)", "v(vdd)", "i(vvdd)", "i(vvddc)"]
+    required = ["time", "v(clk)", "v(vdd)", "i(vvdd)", "i(vvddc)"] + ([pins] if pins else [])
     required += [f"v(q{bit})" for bit in range(channels)]
     required += [bitline.format(channel=channel) for channel in range(channels)]
     absent = [name for name in required if name not in data]
@@ -54,9 +67,11 @@ def analyse(data, cycles, weights, channels=pattern.CHANNELS, standby_ns=pattern
     ends = np.append(edges[1:], edges[-1] + period)
 
     figures = {"wrong_macv": 0, "wrong_reads": 0}
-    delays, valid, holds, energies, write_lows = [], [], [], [], []
+    delays, valid, holds, energies, vdd_energies, pin_energies, write_lows = [], [], [], [], [], [], []
     missing = []
     power = -(data["i(vvdd)"] + data["i(vvddc)"]) * supply
+    vdd_power = -data["i(vvdd)"] * supply
+    pin_power = -data[pins] * supply if pins else None
 
     for index, cycle in enumerate(cycles):
         start, stop = edges[index], ends[index]
@@ -70,6 +85,9 @@ def analyse(data, cycles, weights, channels=pattern.CHANNELS, standby_ns=pattern
                     and "all_threes_macv" not in figures:
                 figures["all_threes_macv"] = value
             energies.append(window_integral(time, power, start, stop))
+            vdd_energies.append(window_integral(time, vdd_power, start, stop))
+            if pins:
+                pin_energies.append(window_integral(time, pin_power, start, stop))
 
             # time the slowest product from its bitline to the settled sum
             active = [channel for channel in range(channels)
@@ -100,8 +118,10 @@ def analyse(data, cycles, weights, channels=pattern.CHANNELS, standby_ns=pattern
                     holds.append(min(following) - stop)
 
         elif cycle.mode == "read":
+            # q must hold through the next cycle unless that cycle reads again
             expected = weights[cycle.row]
-            for capture in range(index, min(index + 2, len(cycles))):
+            last = index + 1 if index + 1 < len(cycles) and cycles[index + 1].mode != "read" else index
+            for capture in range(index, last + 1):
                 value = bus_value(data, "q", channels, ends[capture] - SETUP_NS * NS, supply)
                 figures["wrong_reads"] += bin(value ^ expected).count("1")
 
@@ -113,14 +133,27 @@ def analyse(data, cycles, weights, channels=pattern.CHANNELS, standby_ns=pattern
     if not energies:
         raise MacroError("the pattern holds no compute cycle")
     figures["energy_pj"] = float(np.mean(energies)) / 1e-12
+    figures["energy_vdd_pj"] = float(np.mean(vdd_energies)) / 1e-12
+    if pins:
+        figures["pin_drive_pj"] = float(np.mean(pin_energies)) / 1e-12
+    if delays and not missing:
+        figures["lbl_to_macv_ns"] = max(delays) / NS
 
-    # average the array and tree current with the clock stopped
-    standby_start = ends[-1]
-    if time[-1] < standby_start + 0.999 * standby_ns * NS:
+    # average both supplies over the end of the stopped-clock time, once the recharge has settled
+    if time[-1] < ends[-1] + 0.999 * standby_ns * NS:
         raise MacroError("the waveform ends before the standby window does")
-    standby_stop = min(time[-1], standby_start + standby_ns * NS)
-    charge = window_integral(time, -data["i(vvddc)"], standby_start, standby_stop)
-    figures["standby_ua"] = charge / (standby_stop - standby_start) / 1e-6
+    standby_stop = min(time[-1], ends[-1] + standby_ns * NS)
+    standby_start = standby_stop - min(STANDBY_WINDOW_NS, standby_ns) * NS
+    currents, settled = {}, True
+    for name, column in (("standby_ua", "i(vvddc)"), ("standby_vdd_ua", "i(vvdd)")):
+        mean, change = standby(time, -data[column], standby_start, standby_stop)
+        if change > SETTLED:
+            missing.append(f"{column} changes by {change:.1%} across the standby window, so it has not settled")
+            settled = False
+        currents[name] = mean / 1e-6
+    if settled:
+        figures.update(currents)
+        figures["standby_total_ua"] = currents["standby_ua"] + currents["standby_vdd_ua"]
 
     if write_lows:
         figures["write_lbl_low_mv"] = max(write_lows) / 1e-3
@@ -128,8 +161,6 @@ def analyse(data, cycles, weights, channels=pattern.CHANNELS, standby_ns=pattern
         figures["macv_hold_ns"] = min(holds) / NS
     if valid:
         figures["lbl_valid_ns"] = max(valid) / NS
-    if delays and not missing:
-        figures["lbl_to_macv_ns"] = max(delays) / NS
     return figures, missing
 
 

@@ -1,4 +1,4 @@
-"""Macro bench pattern: weights, cycle sequence, expected results and the stimulus file."""
+"""Macro bench pattern and stimulus."""
 
 import argparse
 import sys
@@ -11,7 +11,8 @@ PERIOD_NS = 10.0
 FIRST_EDGE_NS = 2.0
 PIN_SWITCH_NS = 0.4
 RAMP_NS = 0.05
-STANDBY_NS = 20.0
+STANDBY_NS = 30.0
+CHANNEL_STANDBY_NS = 20.0
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
 STIMULUS = BENCHES / "macro_stimulus.inc"
 CHANNEL_STIMULUS = BENCHES / "channel_stimulus.inc"
@@ -59,6 +60,23 @@ COMPUTES_AFTER_READ = [
 ]
 
 
+def observed_bits(cycles):
+    """(row, channel) of every stored bit that a read or a compute with a nonzero input shows."""
+    seen = set()
+    for cycle in cycles:
+        if cycle.mode == "read":
+            seen |= {(cycle.row, channel) for channel in range(CHANNELS)}
+        elif cycle.mode == "compute":
+            seen |= {(cycle.row, channel) for channel, x in enumerate(cycle.inputs) if x}
+    return seen
+
+
+def unobserved_bits(cycles):
+    """Written bits that no read and no compute shows, as (row, channel) pairs."""
+    written = {(cycle.row, channel) for cycle in cycles if cycle.mode == "write" for channel in range(CHANNELS)}
+    return sorted(written - observed_bits(cycles))
+
+
 def sequence():
     """Every clocked cycle of the macro bench, in order."""
     cycles = [Cycle("idle")]
@@ -67,6 +85,9 @@ def sequence():
     cycles.append(Cycle("read", 3))
     cycles += COMPUTES_AFTER_READ
     cycles.append(Cycle("read", 13))
+
+    # read back every row that the computes leave partly unseen
+    cycles += [Cycle("read", row) for row in sorted({row for row, _ in unobserved_bits(cycles)})]
     cycles.append(Cycle("idle"))
     return cycles
 
@@ -97,8 +118,8 @@ def edge_ns(index):
     return FIRST_EDGE_NS + PERIOD_NS * index
 
 
-def stop_ns(cycles=None):
-    return edge_ns(len(cycles or sequence())) + STANDBY_NS + 1.0
+def stop_ns(cycles=None, standby_ns=STANDBY_NS):
+    return edge_ns(len(cycles or sequence())) + standby_ns + 1.0
 
 
 def pin_levels(cycle):
@@ -130,7 +151,7 @@ def pin_source(name, switches):
     return f"V{name} {name}_in 0 {pwl(points)}\nX{name} {name} {name}_in vbench 0 sg13g2_buf_2\n"
 
 
-def stimulus(cycles, weights, channels, cell, latches, title):
+def stimulus(cycles, weights, channels, cell, latches, title, standby_ns=STANDBY_NS):
     """A generated bench include: pin sources, bitcell start states and the stop time."""
     lines = [
         f"* {title}",
@@ -162,7 +183,7 @@ def stimulus(cycles, weights, channels, cell, latches, title):
 
     # start the mode latches idle
     lines.append(" ".join([".ic"] + [f"v({latch})=0" for latch in latches]))
-    lines.append(f".param tstop = {stop_ns(cycles):g}n")
+    lines.append(f".param tstop = {stop_ns(cycles, standby_ns):g}n")
     return "\n".join(lines) + "\n"
 
 
@@ -173,7 +194,7 @@ def macro_stimulus():
 
 def channel_stimulus():
     return stimulus(channel_sequence(), CHANNEL_WEIGHTS, 1, "xch.xd{pair}.x{side}",
-                    ["wm", "rm", "cm"], "channel bench stimulus")
+                    ["wm", "rm", "cm"], "channel bench stimulus", CHANNEL_STANDBY_NS)
 
 
 def main(argv=None):

@@ -1,4 +1,4 @@
-"""Datasheet plots from the waveforms of a sign-off run."""
+"""Datasheet plots."""
 
 import argparse
 import sys

@@ -1,4 +1,4 @@
-"""Sums, 28T input levels and figure of merit of the subtree bench."""
+"""Subtree bench figures."""
 
 import os
 
@@ -102,7 +102,10 @@ def levels(waves, vectors, slots):
 
 
 def delay(waves, sum_waves, vectors, slots, nets):
-    """Longest time from the last product edge to the last sum edge over the vectors, in seconds."""
+    """Longest time from the last product edge to the last sum edge over the vectors, in seconds.
+
+    A sum bit that is not at its expected value by the read time counts as the whole rest of the slot.
+    """
     time = waves["time"]
     worst = None
     for (supply, products), (_, start, stop) in zip(vectors, slots):
@@ -112,9 +115,16 @@ def delay(waves, sum_waves, vectors, slots, nets):
         if not edges:
             continue
         launch = max(edges)
-        outputs = [wave.crossings(sum_waves["time"], column(sum_waves, f"v({net})"), supply / 2, launch, stop)
-                   for net in nets]
-        outputs = [times[-1] for times in outputs if len(times)]
+        outputs = []
+        for bit, net in enumerate(nets):
+            level = column(sum_waves, f"v({net})")
+            if (float(wave.at(sum_waves["time"], level, stop)) > supply / 2) != bool((sum(products) >> bit) & 1):
+                print(f"vector {products}: {net} has not settled by {stop * 1e9:.2f} ns", flush=True)
+                outputs.append(stop)
+                continue
+            crossing = wave.crossings(sum_waves["time"], level, supply / 2, launch, stop)
+            if len(crossing):
+                outputs.append(crossing[-1])
         if outputs:
             worst = max(worst or 0.0, max(outputs) - launch)
     if worst is None:

@@ -1,4 +1,4 @@
-"""Waveform reading and level arithmetic shared by the bench scripts."""
+"""Waveform reading and levels."""
 
 import os
 from pathlib import Path

@@ -1,3 +1,5 @@
+"""Test path set-up."""
+
 import sys
 from pathlib import Path
 

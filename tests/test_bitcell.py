@@ -1,3 +1,5 @@
+"""Tests of the bitcell margins readout."""
+
 import numpy as np
 import pytest
 

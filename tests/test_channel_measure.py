@@ -1,3 +1,5 @@
+"""Tests of the channel bench readout."""
+
 import numpy as np
 import pytest
 

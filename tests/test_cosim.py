@@ -1,3 +1,5 @@
+"""Tests of the co-simulation files and readout."""
+
 from pathlib import Path
 
 import pytest

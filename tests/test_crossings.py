@@ -1,3 +1,5 @@
+"""Tests of the crossings runner."""
+
 import pytest
 
 from measure import crossings

@@ -1,3 +1,5 @@
+"""Tests of the flow readout."""
+
 import sys
 from pathlib import Path
 

@@ -1,3 +1,5 @@
+"""Tests of the macro bench readout."""
+
 import numpy as np
 import pytest
 
@@ -58,8 +60,9 @@ def synthesize(cycles, settle=None, fall=None, hold=None, wrong=None, lbl_low=0.
         data[f"v(q{channel})"] = q[channel]
         data[f"v(xdut.xch{channel}.lbl)"] = lbl[channel]
     busy = time < 2 + 10 * len(cycles)
-    data["i(vvdd)"] = np.where(busy, -100e-6, 0.0)
+    data["i(vvdd)"] = np.where(busy, -100e-6, -0.5e-6)
     data["i(vvddc)"] = np.full_like(time, -1e-6)
+    data["i(vbench)"] = np.where(busy, -20e-6, 0.0)
     return data
 
 
@@ -74,7 +77,7 @@ CYCLES = [
 
 
 def run(data, cycles=CYCLES):
-    figures, missing = macro.analyse(data, cycles, WEIGHTS, channels=2)
+    figures, missing = macro.analyse(data, cycles, WEIGHTS, channels=2, standby_ns=20)
     return figures, missing
 
 
@@ -85,7 +88,11 @@ def test_clean_run_has_known_figures():
     assert figures["wrong_reads"] == 0
     assert figures["all_threes_macv"] == 6
     assert figures["energy_pj"] == pytest.approx(1.2 * 101e-6 * 10e-9 / 1e-12, rel=1e-3)
+    assert figures["energy_vdd_pj"] == pytest.approx(1.2 * 100e-6 * 10e-9 / 1e-12, rel=1e-3)
+    assert figures["pin_drive_pj"] == pytest.approx(1.2 * 20e-6 * 10e-9 / 1e-12, rel=1e-3)
     assert figures["standby_ua"] == pytest.approx(1.0, rel=1e-3)
+    assert figures["standby_vdd_ua"] == pytest.approx(0.5, rel=1e-3)
+    assert figures["standby_total_ua"] == pytest.approx(1.5, rel=1e-3)
     assert figures["write_lbl_low_mv"] == pytest.approx(15, abs=0.1)
 
 
@@ -142,3 +149,26 @@ def test_missing_or_garbled_input_fails():
     keep = short["time"] < 75 * NS
     with pytest.raises(macro.MacroError):
         run({name: values[keep] for name, values in short.items()})
+
+
+@pytest.mark.parametrize("column", ["i(vvdd)", "i(vvddc)"])
+def test_falling_standby_current_withholds_every_standby_figure(column):
+    data = synthesize(CYCLES)
+    stopped = data["time"] > (2 + 10 * len(CYCLES)) * NS
+    data[column] = np.where(stopped, -2e-6 * np.exp(-(data["time"] - data["time"][stopped][0]) / 20e-9),
+                            data[column])
+    figures, missing = run(data)
+    assert any(column in problem for problem in missing)
+    assert "standby_ua" not in figures and "standby_total_ua" not in figures
+    assert figures["wrong_macv"] == 0
+
+
+def test_back_to_back_reads_are_each_checked():
+    cycles = CYCLES[:-1] + [Cycle("read", 0), Cycle("read", 1), Cycle("idle")]
+    figures, _ = run(synthesize(cycles), cycles)
+    assert figures["wrong_reads"] == 0
+    data = synthesize(cycles)
+    data["v(q0)"][data["time"] > (2 + 10 * 6 + 3) * NS] = 0.0
+    figures, _ = run(data, cycles)
+    # row 1 holds 1 on channel 0, and the forced 0 shows at its read and at the idle edge after it
+    assert figures["wrong_reads"] == 2

@@ -1,3 +1,5 @@
+"""Tests of the macro bench pattern."""
+
 import re
 
 from measure import pattern
@@ -5,7 +7,26 @@ from measure import pattern
 
 def test_sequence_follows_the_bench_plan():
     modes = [cycle.mode for cycle in pattern.sequence()]
-    assert modes == ["idle"] + ["write"] * 16 + ["compute"] * 8 + ["read"] + ["compute"] * 8 + ["read", "idle"]
+    assert modes[:35] == ["idle"] + ["write"] * 16 + ["compute"] * 8 + ["read"] + ["compute"] * 8 + ["read"]
+    assert set(modes[35:-1]) == {"read"} and modes[-1] == "idle"
+
+
+def test_every_written_bit_is_observed():
+    assert pattern.unobserved_bits(pattern.sequence()) == []
+
+
+def test_unobserved_bits_names_each_hidden_bit():
+    cycles = [pattern.Cycle("write", 2, 0x0F), pattern.Cycle("write", 3, 0xF0),
+              pattern.compute(2, [3, 0, 3, 0, 0, 0, 0, 0]), pattern.Cycle("read", 3)]
+    assert pattern.unobserved_bits(cycles) == [(2, 1), (2, 3), (2, 4), (2, 5), (2, 6), (2, 7)]
+    cycles.append(pattern.compute(2, [0, 1, 0, 2, 1, 1, 1, 1]))
+    assert pattern.unobserved_bits(cycles) == []
+
+
+def test_readback_covers_the_rows_the_computes_miss():
+    reads = [cycle.row for cycle in pattern.sequence() if cycle.mode == "read"]
+    assert reads[:2] == [3, 13]
+    assert {11, 14} <= set(reads[2:])
 
 
 def test_neighbouring_rows_are_complementary():

@@ -1,3 +1,5 @@
+"""Tests of the datasheet plots."""
+
 import numpy as np
 import pytest
 

@@ -75,6 +75,14 @@ def test_products_sums_and_delay():
     assert subtree.delay(waves, waves, vectors, slots, subtree.SUM) == pytest.approx(0.8e-9, abs=15e-12)
 
 
+def test_unsettled_sum_bit_takes_the_rest_of_the_slot():
+    print("one sum bit still wrong at its read time")
+    waves = bench_waves(corrupt=2)
+    slots, vectors = readout(waves)
+    launch = slots[2][1] + (PRODUCT_NS + 0.01) * 1e-9
+    assert subtree.delay(waves, waves, vectors, slots, subtree.SUM) == pytest.approx(slots[2][2] - launch, abs=15e-12)
+
+
 def test_wrong_sum_is_counted():
     print("one sum off by one")
     waves = bench_waves(corrupt=2)

@@ -1,3 +1,5 @@
+"""Tests of the waveform helpers."""
+
 import numpy as np
 import pytest
 
