@@ -28,7 +28,7 @@ OVECIM is an 8-channel digital-domain SRAM compute-in-memory column macro for th
 
 The whole macro runs on transistors. Every block of the plan is a hand-written subcircuit in circuits/, and the macro bench writes the 16-row pattern, computes 16 MACVs, reads two rows back and measures standby at all five sign-off corners with no wrong MACV and no wrong read. The four-channel subtree is drawn (layout/subtree4.py), passes DRC and LVS, and every macro, subtree and model bench simulates its extraction. Its own configuration, signoff/subtree4.toml, ends SIGNOFF PASS. The real-number model (model/ovecim_model.sv) follows the transistors within the specification's 20% at every corner, and the controller (rtl/ovecim_ctrl.sv) passes its self-checking bench, its reset test, one co-simulated macro run and the stock OpenROAD flow at slow and fast. The datasheet is doc/datasheet.md.
 
-`signoff run signoff/ovecim.toml` ends SIGNOFF PASS, and every binding row of the specification is met. The two stretch rows are missed (see below). signoff/pending still lists one part, which signoff does not judge because it is not a row. The full adder of levels 1 and 3 (fa14) has 16 devices, not the 14 of the specification. Three 14-device forms were simulated and gave wrong sums at typical and slow, at fs and at sf, because six devices for the XOR and XNOR leave one level a threshold from its rail, and the 1.08 V corners cannot restore it. The design notes record each form.
+`signoff run signoff/ovecim.toml` ends SIGNOFF PASS, and every binding row of the specification is met. The two stretch rows are missed (see below). signoff/pending still lists one part, which signoff does not judge because it is not a row. The full adder of levels 1 and 3 (fa14) has 16 devices, not the 14 of the specification. Three 14-device forms were simulated on the cells bench, and each gave wrong sums (the first at typical and slow, the second at fs and, once widened, at slow and -20 C, the third at sf). The design notes record each form and where it failed. Other 14-device forms were not tried.
 
 ## Results
 

@@ -112,7 +112,7 @@ The drawn four-channel subtree, 229.8 um by 14.3 um (3,289 um2), with its seven 
 |---|---|
 | SG13G2 sg13_lv devices at 1.2 V, minimum length 0.13 um, in place of a 65 nm process | The macro is built on the SG13G2 PDK, whose core devices are 130 nm devices for 1.2 V. Every size was chosen again for them. |
 | An 8-channel column with a 5-bit MACV, in place of 32 channels with a 7-bit MACV | This change is not forced by SG13G2. The ECG classifier needs eight channels, and at 130 nm three tree levels fit the 7 ns after the LBL is valid with margin. The real-number model keeps the 32-channel tree. |
-| Full-swing GDI full adders of 16 devices (fa14) in place of the 14-device full-swing GDI adder | A 14-device adder has six devices for its XOR and XNOR, and without an inverted input one of their levels stops a threshold from its rail. The device that must restore it then has an overdrive of the supply less two thresholds, which is close to nothing on sg13_lv at 1.08 V. Three 14-device forms gave wrong sums (at typical and slow, at fs, and at sf). An inverter on a lets a transmission gate and a GDI cell form the XNOR with full swing. |
+| Full-swing GDI full adders of 16 devices (fa14) in place of the 14-device full-swing GDI adder | Three 14-device forms were simulated and each gave wrong sums (at typical and slow, at fs, and at sf). In each, six devices form the XOR and XNOR and one of their levels stops a threshold from its rail, and the device that must restore it has an overdrive of the supply less two thresholds at 1.08 V. An inverter on a lets a transmission gate and a GDI cell form the XNOR with full swing. |
 | GDI-style pass devices with their bodies tied to the rails | An sg13_lv NMOS sits in the common substrate unless an isolation box is drawn around it, so the tree takes the modified GDI form, with every NMOS body on vss and every PMOS body on vddc, which needs no isolated well. |
 | Keepers on the local bitlines | A precharged LBL must hold its level for up to 7 ns at 85 C against the leakage of its 16 cells, so each LBL has a keeper, sized to stay below a fifth of the weakest cell's read current in every mismatch sample. |
 | Separate vdd and vddc pins | They let the leakage of the array and tree be measured alone. In use both take one 1.2 V rail. |

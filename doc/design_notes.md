@@ -21,7 +21,7 @@ Each design failure met while building the macro is recorded here with its cause
 - A cross-coupled XOR and XNOR (two PMOS passes for the XOR, two NMOS passes for the XNOR, an NMOS pulling the XOR low from the XNOR and a PMOS pulling the XNOR high from the XOR), with the same sum and carry muxes as below. With a = b = 0 the XOR only falls to a PMOS threshold, and the PMOS that must then raise the XNOR sees that threshold on its gate. At fs (-20 C, slow PMOS) it barely conducts, so add2_14t and add4_14t each had 3 wrong bits, with outputs up to 57% of the supply off their rail 1.9 ns after the inputs. Wider feedback devices alone slowed the opposite transitions, and several such sizings failed at slow as well. With every pass device at 2.4 um and the feedback devices at 1.2 to 2.4 um the cell passed fs, sf and slow, but at slow and -20 C, a corner that tree_sums covers, add2_14t still had 3 wrong bits.
 - An XNOR of two NMOS passes and a series PMOS pair, with a skewed inverter (NMOS 1.2 um, PMOS 0.3/0.26 um) for the XOR. With a = b = 1 the XNOR reaches only an NMOS threshold below the supply, and at sf (slow NMOS, fast PMOS) the inverter could not pull the XOR low, so add4_14t had 2 wrong bits.
 
-Both fail because a 14-device cell has six devices for its XOR and XNOR, and without an inverted input six devices leave one level a threshold from its rail. The device that restores that level has it on its gate, so its overdrive is the supply less two thresholds, which is close to nothing at 1.08 V and -20 C.
+In both forms, and in the first one above, six devices form the XOR and XNOR with no inverted input, and one level stops a threshold from its rail. The device that restores that level has it on its gate, so its overdrive is the supply less two thresholds, which is close to nothing at 1.08 V and -20 C.
 
 **Fix with 16 devices.** An inverter on a gives the XNOR as a transmission gate (b while a is high) beside a GDI cell (b inverted while a is low), and a second inverter gives the XOR. The sum is a transmission gate that passes ci while the XOR is low beside a GDI cell that inverts ci while it is high, and the carry is a transmission-gate mux of a and ci. Every node is driven to its rail at every corner, and the cell has no inner sum inverter. With 16 devices, add2_14t has 32, add4_14t 64 and subtree4 148. The cells bench gives no wrong bits and a worst level of 0.4% at all five corners, and the 14-device form stays open in signoff/pending.
 
