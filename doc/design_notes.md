@@ -72,3 +72,11 @@ fa14 at its first sizes gave 96.9 uW (-16%) but lost sums at slow, as described 
 **OpenROAD crashed on the fanout count.** Its fanout violation count stopped with signal 11 unless the check-type report ran first, so the flow script runs that report ahead of the counts. The slow slack is thin (0.036 ns), because clock-to-output and the port buffer of the mode pins nearly fill the 0.5 ns input window of the macro.
 
 **A planted fault lost its context.** Removing a constant from the layout script left the Metal2 spacing patch without its context lines, so it no longer applied and could not be caught. It was rebuilt against the current script, and every patch is now dry-run with `patch --dry-run -p1` after a change to the file that it touches.
+
+## Sign-off figures that could not fail
+
+**The standby figure counted vddc alone, in a window that was still falling.** The macv buffers sat on vdd, and the window began one cycle after the last compute, while the current still fell from the last recharge (vdd from 1.57 to 1.36 uA across the window at fast). The buffers now sit on vddc, the clock stays stopped for 30 ns, and the figure is the mean over the last 10 ns. The macro bench refuses to print standby_ua, standby_vdd_ua and standby_total_ua when either current changes by more than 5% between the first and last fifth of that window. At fast both currents settle within 1.6% (vdd 1.31 uA, vddc 0.74 uA, 2.05 uA in all, `signoff sim signoff/ovecim.toml macro --corner fast` on the first-release periphery). At typical the vdd current still falls by about 5% every 2 ns after 20 ns, so the bench prints no standby figure there and says why.
+
+**34 written bits were never observed.** Rows 11 and 14 were never read or computed, and rows 2, 6, 7, 8, 9 and 15 were computed with a zero input on some channels, so a write of row 15 that disturbed row 14 passed every row. The pattern now reads back every row that the computes leave partly unseen (rows 2, 6, 7, 8, 9, 11, 14 and 15, after the read of row 13), and a test of measure/pattern.py fails when a written bit is seen by no read and no compute with a nonzero input on its channel. Reads now follow each other, so the readout checks q at the next edge only when the next cycle is not a read.
+
+**A subtree delay skipped a bit that had not settled.** At typical and 0.9 V, s2 was still at 0.92 V at its read time for the vectors [3, 0, 2, 3] and [2, 3, 0, 3], and tree_delay_ns printed 2.72 ns because the bit that never crossed was left out. A sum bit that is not at its expected value at the read time now counts as the rest of the slot, and the bench prints the vector and the bit.
