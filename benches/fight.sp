@@ -90,11 +90,11 @@ Xwloff wloff low_in vbench 0 sg13g2_buf_2
 .tran 50p 4n
 
 .control
-save v(xcha.lbl) v(xcha.lblb) v(xchb.lbl) v(xchb.lblb) v(xcha.xd0.x0.q) v(xchb.xd0.x0.qb) v(vdd)
+save v(xcha.lbl) v(xcha.lblb) v(xchb.lbl) v(xchb.lblb) v(xcha.xd0.x0.q) v(xchb.xd0.x0.qb) v(gbla) v(gblbb) v(vdd)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata fight.dat v(xcha.lbl) v(xcha.lblb) v(xchb.lbl) v(xchb.lblb) v(xcha.xd0.x0.q) v(xchb.xd0.x0.qb) v(vdd)
+wrdata fight.dat v(xcha.lbl) v(xcha.lblb) v(xchb.lbl) v(xchb.lblb) v(xcha.xd0.x0.q) v(xchb.xd0.x0.qb) v(gbla) v(gblbb) v(vdd)
 .endc
 
 .end

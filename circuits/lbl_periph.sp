@@ -9,7 +9,7 @@ Xeq lbl pchb lblb vddc sg13_lv_pmos w=0.5u l=0.13u $ half the precharge device
 * keep lbl high
 Xkn1 lblk lbl vss vss sg13_lv_nmos w=0.15u l=0.13u $ minimum load on LBL
 Xkp1 lblk lbl vddc vddc sg13_lv_pmos w=0.15u l=0.13u $ minimum load on LBL
-Xk1 lbl lblk vddc vddc sg13_lv_pmos w=0.15u l=1u $ long channel holds it under a tenth of the weakest read current
+Xk1 lbl lblk vddc vddc sg13_lv_pmos w=0.15u l=1u $ long channel keeps it near a tenth of the read current, 10.7% in the worst sf sample
 
 * keep lblb high
 Xkn2 lblbk lblb vss vss sg13_lv_nmos w=0.15u l=0.13u $ minimum load on LBLB

@@ -4,7 +4,8 @@ import pytest
 from measure import fight
 from measure.wave import WaveError
 
-NAMES = ("time", "v(xcha.lbl)", "v(xcha.lblb)", "v(xchb.lbl)", "v(xchb.lblb)", "v(xcha.xd0.x0.q)", "v(xchb.xd0.x0.qb)", "v(vdd)")
+NAMES = ("time", "v(xcha.lbl)", "v(xcha.lblb)", "v(xchb.lbl)", "v(xchb.lblb)", "v(xcha.xd0.x0.q)", "v(xchb.xd0.x0.qb)",
+         "v(gbla)", "v(gblbb)", "v(vdd)")
 
 
 def columns(level_lbl, level_lblb, supply=1.08, drift=0.0, old_high=0.055):
@@ -25,6 +26,8 @@ def columns(level_lbl, level_lblb, supply=1.08, drift=0.0, old_high=0.055):
         "v(xchb.lblb)": line(level_lblb),
         "v(xcha.xd0.x0.q)": held,
         "v(xchb.xd0.x0.qb)": held,
+        "v(gbla)": line(level_lbl) * 2 / 3,
+        "v(gblbb)": line(level_lblb) * 2 / 3,
         "v(vdd)": np.full_like(time, supply),
     }
 
@@ -54,8 +57,8 @@ def test_the_worse_side_is_printed_in_both_orders(tmp_path, monkeypatch, capsys)
 def test_levels_of_each_side():
     print("checking the levels and held nodes of both sides")
     levels = fight.fight_levels(columns(0.0151, 0.0072, old_high=0.06))
-    assert levels["lbl"] == pytest.approx((0.0151, 0.06), abs=1e-5)
-    assert levels["lblb"] == pytest.approx((0.0072, 0.06), abs=1e-5)
+    assert levels["lbl"] == pytest.approx((0.0151, 0.06, 0.0151 * 2 / 3), abs=1e-5)
+    assert levels["lblb"] == pytest.approx((0.0072, 0.06, 0.0048), abs=1e-5)
 
 
 def test_a_write_in_the_wrong_direction_fails():
@@ -64,6 +67,14 @@ def test_a_write_in_the_wrong_direction_fails():
         fight.fight_levels(columns(0.5, 0.01))
     data = columns(0.015, 0.015)
     data["v(xcha.lblb)"] = data["v(xcha.lbl)"]
+    with pytest.raises(WaveError):
+        fight.fight_levels(data)
+
+
+def test_a_gbl_above_its_line_fails():
+    print("checking a GBL that ends above the line it drives")
+    data = columns(0.015, 0.012)
+    data["v(gbla)"] = data["v(xcha.lbl)"] * 1.5
     with pytest.raises(WaveError):
         fight.fight_levels(data)
 
