@@ -27,7 +27,7 @@ def side_level(data, low, high, node, driven):
     if not 0.5 < supply < 2.0:
         raise WaveError(f"the supply reads {supply:.3f} V")
 
-    # the written line must be low and its partner high
+    # check that the written line is low and its partner high
     level, before = at(time, data[low], [end, end - SETTLE_NS * 1e-9])
     partner = at(time, data[high], end)
     if level > 0.1 * supply:
@@ -35,14 +35,14 @@ def side_level(data, low, high, node, driven):
     if partner < 0.9 * supply:
         raise WaveError(f"the other line {high} ends at {partner:.3f} V, not high")
 
-    # the held cell must still push its high node into the line
+    # check that the held cell still drives its old high node above the line
     held = at(time, data[node], end)
     if held < level:
         raise WaveError(f"the old high node {node} is below the line, so the cell does not fight")
     if abs(level - before) > SETTLED_MV * 1e-3:
         raise WaveError(f"{low} moved {(level - before) * 1e3:.2f} mV in the last {SETTLE_NS} ns")
 
-    # the GBL lies between the line and ground
+    # check that the GBL lies between the line and ground
     gbl = at(time, data[driven], end)
     if not -1e-4 < gbl <= level:
         raise WaveError(f"{driven} ends at {gbl * 1e3:.2f} mV, outside 0 to {level * 1e3:.2f} mV")

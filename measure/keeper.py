@@ -10,7 +10,7 @@ from measure.wave import WaveError, figure, run_dir
 
 IDLE_CELLS = tuple(f"v(xch.xd{pair}.x{half}.q)" for pair in range(8) for half in range(2))[1:]
 COLUMNS = ("v-sweep", "v(xch.lbl)", "i(vmeter)", "v(rwl)", "v(xch.lblb)", "v(vddc)", "v(xch.xd0.x0.q)") + IDLE_CELLS
-IDLE = (3, 4)
+IDLE = (3, 4.001)
 READING = (5, 6.001)
 
 
@@ -63,7 +63,7 @@ def currents(sweep):
     if np.any(sweep["v(xch.lblb)"][both] < 0.9 * supply):
         raise WaveError("LBLB is not held high")
 
-    # both sweeps must span the supply down to half of it
+    # check that both sweeps span the supply down to half of it
     for part, name in ((idle, "idle"), (reading, "reading")):
         if lbl[part].max() < 0.99 * supply or lbl[part].min() > 0.51 * supply:
             raise WaveError(f"the {name} sweep does not span LBL from the supply to half of it")
