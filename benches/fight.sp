@@ -32,7 +32,7 @@ Xtreeb pb0 pb1 0 0 sb0 sb1 sb2 vddc 0 add2_14t
 Xload_qa load_qa qa vbench 0 sg13g2_inv_1
 Xload_qb load_qb qb vbench 0 sg13g2_inv_1
 
-* write cycle: precharge and latch d, then raise wlen with the wordlines and hwl
+* precharge and latch d, then raise wlen with the wordline and hwl
 Vpchb pchb_in 0 pwl(0 0 1n 0 1.05n {vdd})
 Xpchb pchb pchb_in vbench 0 sg13g2_buf_2
 Vwrite write_in 0 pwl(0 0 1.3n 0 1.35n {vdd})
@@ -86,6 +86,7 @@ Xwloff wloff low_in vbench 0 sg13g2_buf_2
 .ic v(xchb.xd7.x1.q)=0 v(xchb.xd7.x1.qb)={vdd}
 .ic v(xioa.ql)=0 v(xiob.ql)=0
 
+* The settled level read the same at sf with the default reltol of 1e-4.
 .option reltol=1e-3
 .tran 50p 4n
 
