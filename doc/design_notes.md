@@ -77,7 +77,7 @@ fa14 at its first sizes gave 96.9 uW (-16%) but lost sums at slow, as described 
 
 The write fight level and the keeper's share of the read current each have a bench of their own, and the rows write_low and keeper_share judge them over 100 fixed-seed samples at sf, 1.08 V, -20 C. Every figure in this section comes from the schematic. You can judge either row alone with `signoff run signoff/ovecim.toml --only spec --items write_low` (or `keeper_share`), which takes about 5 CPU minutes each.
 
-**Write fight level.** The fight bench (benches/fight.sp) writes through the real gbl_io driver and HWL switch into row 0 of a channel whose cell stores the opposite value. The old low node of that cell is held at ground and only the pass gate on the side of the fight is open, so the cell cannot flip and its pull-up drives its full current into the low line. The bench writes a 1 on one channel (LBL, through the RWL gate) and a 0 on another (LBLB, through the WL gate), and reads both lines 2.7 ns after the wordline rises, once they have settled. write_low holds the worse side. A real cell fights with less current, because its low node starts to rise as soon as the pass gate opens, so the figure bounds the fight from above. The row used to read the macro bench's LBL 9.5 ns after the edge, after the cell had flipped, where it gave -0.0015 mV at sf and could not fail.
+**Write fight level.** The fight bench (benches/fight.sp) writes through the real gbl_io driver and HWL switch into row 0 of a channel whose cell stores the opposite value. The old low node of that cell is held at ground and only the pass gate on the side of the fight is open, so the cell cannot flip and its pull-up drives its full current into the low line. The bench writes a 1 on one channel (LBL, through the RWL gate) and a 0 on another (LBLB, through the WL gate), and reads both lines 2.7 ns after the wordline rises, once they have settled. write_low holds the worse side. A real cell fights with less current, because its low node starts to rise as soon as the pass gate opens, so the figure bounds the fight from above. The row used to read the macro bench's LBL 9.5 ns after the edge, after the cell had flipped, where it gave -0.0015 mV at sf and could not fail. With the earlier pull-up length of 0.13 um the fight bench gives 49.2 mV at sf in its nominal sample, close to the 49 mV of the Bitcell note above.
 
 | Corner | Nominal sample | Worst of 100 samples | Run |
 |---|---|---|---|
@@ -94,7 +94,7 @@ About a third of the level lies across the HWL switch (4.8 mV at sf) and the res
 | sf | 8.7% | 10.7% (4.7 uA against 43.7 uA with LBL at 0.62 V) |
 | typical, slow, fast, fs | 5.9, 6.0, 4.7 and 6.3% | |
 
-The comment beside the keeper claimed less than a tenth of the weakest read current, which the worst sample at sf exceeds. The keeper meets the datasheet's bound of a fifth with margin, so it keeps its size and the comment now gives the measured share.
+The comment beside the keeper claimed less than a tenth of the weakest read current, which the worst sample at sf exceeds. The keeper meets the datasheet's bound of a fifth with margin, so it keeps its size and the comment now gives the measured share. A keeper shortened to 0.25 um would give 29.6% in the nominal sample at sf, so the row does catch a keeper that is too strong.
 
 **Both pass gates open pulled the other line low.** In the first fight bench both gates of the written cell were open, as in a real write. The held low node then drew the opposite line through its pass gate down to 0.36 V at sf, which a real cell does not do, because its low node rises with that line. Only the pass gate on the side of the fight is opened now.
 
