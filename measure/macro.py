@@ -67,7 +67,7 @@ def analyse(data, cycles, weights, channels=pattern.CHANNELS, standby_ns=pattern
     ends = np.append(edges[1:], edges[-1] + period)
 
     figures = {"wrong_macv": 0, "wrong_reads": 0}
-    delays, valid, holds, energies, vdd_energies, pin_energies, write_lows = [], [], [], [], [], [], []
+    delays, valid, holds, energies, vdd_energies, pin_energies = [], [], [], [], [], []
     missing = []
     power = -(data["i(vvdd)"] + data["i(vvddc)"]) * supply
     vdd_power = -data["i(vvdd)"] * supply
@@ -125,11 +125,6 @@ def analyse(data, cycles, weights, channels=pattern.CHANNELS, standby_ns=pattern
                 value = bus_value(data, "q", channels, ends[capture] - SETUP_NS * NS, supply)
                 figures["wrong_reads"] += bin(value ^ expected).count("1")
 
-        elif cycle.mode == "write":
-            for channel in range(channels):
-                if (cycle.data >> channel) & 1:
-                    write_lows.append(wave.at(time, data[bitline.format(channel=channel)], sample))
-
     if not energies:
         raise MacroError("the pattern holds no compute cycle")
     figures["energy_pj"] = float(np.mean(energies)) / 1e-12
@@ -155,8 +150,6 @@ def analyse(data, cycles, weights, channels=pattern.CHANNELS, standby_ns=pattern
         figures.update(currents)
         figures["standby_total_ua"] = currents["standby_ua"] + currents["standby_vdd_ua"]
 
-    if write_lows:
-        figures["write_lbl_low_mv"] = max(write_lows) / 1e-3
     if holds:
         figures["macv_hold_ns"] = min(holds) / NS
     if valid:

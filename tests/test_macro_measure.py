@@ -17,7 +17,7 @@ def ramp(time, start, level_from, level_to, width=0.1):
     return level_from + (level_to - level_from) * share
 
 
-def synthesize(cycles, settle=None, fall=None, hold=None, wrong=None, lbl_low=0.0):
+def synthesize(cycles, settle=None, fall=None, hold=None, wrong=None):
     """Waveforms of an ideal macro run with chosen timings (ns after each edge)."""
     settle = settle or {}
     fall = fall or {}
@@ -49,7 +49,7 @@ def synthesize(cycles, settle=None, fall=None, hold=None, wrong=None, lbl_low=0.
         if cycle.mode == "write":
             for channel in range(2):
                 if (cycle.data >> channel) & 1:
-                    lbl[channel][inside] = ramp(time[inside], edge + 2.0, SUPPLY, lbl_low)
+                    lbl[channel][inside] = ramp(time[inside], edge + 2.0, SUPPLY, 0.0)
         if cycle.mode == "read":
             for channel in range(2):
                 level = SUPPLY if (WEIGHTS[cycle.row] >> channel) & 1 else 0.0
@@ -82,7 +82,7 @@ def run(data, cycles=CYCLES):
 
 
 def test_clean_run_has_known_figures():
-    figures, missing = run(synthesize(CYCLES, lbl_low=0.015))
+    figures, missing = run(synthesize(CYCLES))
     assert missing == []
     assert figures["wrong_macv"] == 0
     assert figures["wrong_reads"] == 0
@@ -93,7 +93,6 @@ def test_clean_run_has_known_figures():
     assert figures["standby_ua"] == pytest.approx(1.0, rel=1e-3)
     assert figures["standby_vdd_ua"] == pytest.approx(0.5, rel=1e-3)
     assert figures["standby_total_ua"] == pytest.approx(1.5, rel=1e-3)
-    assert figures["write_lbl_low_mv"] == pytest.approx(15, abs=0.1)
 
 
 def test_delay_runs_from_last_bitline_to_last_bit():
