@@ -107,3 +107,7 @@ The comment beside the keeper claimed less than a tenth of the weakest read curr
 **Both pass gates open pulled the other line low.** In the first fight bench both gates of the written cell were open, as in a real write. The held low node then drew the opposite line through its pass gate down to 0.36 V at sf, which a real cell does not do, because its low node rises with that line. Only the pass gate on the side of the fight is opened now.
 
 **The keeper sweep lost its cell states.** `.nodeset` did not survive the DC sweep's gmin stepping, and the operating point left every cell at its metastable level near 0.5 V. The states are therefore written through the wordlines in the first steps of the sweep. LBLB was first raised through HWL and the GBL, and once HWL fell it floated on its keeper alone. When that keeper snapped, the solver started again from a fresh operating point and the cells fell back to 0.5 V, in 41 of 100 samples at sf, and still in 3 after a precharge pulse was added. LBLB is now forced through 1 S while the cells are written and released at the supply, and all 100 samples pass. The post script fails a run in which the reading cell, an idle cell or LBLB leaves its state.
+
+## Macro bench step
+
+**The 50 ps step bounds the figures within 1%.** The macro bench caps its step at 50 ps to stay near 10 minutes a corner. A hand-run copy of its deck at typical with the first-release periphery, stopped after the first 8 computes (263 ns), was run once with the 50 ps step and once with a 5 ps maximum step (6,419 against 53,097 time points, 6 against 33 CPU minutes). Over those 8 computes the 50 ps run gave 2.604 pJ per compute cycle against 2.593 pJ (0.4% high), 1.750 pJ against 1.736 pJ on vdd (0.8% high), and 0.185 pJ from the bench's pin drivers in both. Each MACV settled 0.02 to 0.06 ns later with the 50 ps step, so its delays err on the slow side. Every MACV was right in both runs. The pin drivers (sg13g2_buf_2 on their own bench supply) draw 0.18 to 0.24 pJ per compute cycle, which charges the macro's input pins and is not counted in energy_pj. The macro bench prints it as pin_drive_pj.
