@@ -17,7 +17,7 @@ CROSSINGS = {
     "slow_fast_passives": "ss, 1.08 V, 85 C, passives at bcs",
     "fast_slow_passives": "ff, 1.32 V, 85 C, passives at wcs",
 }
-BENCHES = ["bitcell", "cells", "subtree", "channel"]
+BENCHES = ["bitcell", "cells", "subtree", "channel", "fight", "keeper"]
 SEED_CORNERS = ["slow", "sf", "fs"]
 SEEDS = 3
 
