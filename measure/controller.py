@@ -7,6 +7,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from measure import model
+
 ROOT = Path(__file__).resolve().parent.parent
 CONTROLLER = ROOT / "rtl" / "ovecim_ctrl.sv"
 MODEL = ROOT / "model" / "ovecim_model.sv"
@@ -81,10 +83,27 @@ def misses(log, prefix, limit=20):
         print(f"... and {len(lines) - limit} more")
 
 
+def check_params(path):
+    """Fail unless the model parameter file is complete and written by the model bench at typical.
+
+    The model bench at typical compares its own values with this file (row model_params),
+    so a complete typical file here is the one that the sign-off measured.
+    """
+    path = Path(path)
+    try:
+        values = model.read_params(path)
+    except model.ModelError as error:
+        raise ControllerError(str(error)) from None
+    missing = [name for name in model.NAMES if name not in values]
+    if missing:
+        raise ControllerError(f"{path} has no {', '.join(missing)}")
+    if not path.read_text().startswith("# OVECIM model parameters at typical "):
+        raise ControllerError(f"{path} was not written by the model bench at typical")
+
+
 def bench(folder):
     """Both testbenches; the figures of the controller bench."""
-    if not PARAMS.is_file():
-        raise ControllerError(f"{PARAMS} is missing")
+    check_params(PARAMS)
     log = simulate("tb_ovecim_ctrl", [BENCH, CONTROLLER, MODEL], folder, [f'MODEL_PARAMS="{PARAMS}"'])
     misses(log, "fail:")
     result = figures(log, ["checks", "failures"])

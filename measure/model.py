@@ -1,5 +1,6 @@
 """Model bench against the transistor tree."""
 
+import argparse
 import os
 import re
 import subprocess
@@ -12,23 +13,34 @@ from measure import model_search, wave
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "model" / "ovecim_model.sv"
-TESTBENCH = ROOT / "benches" / "model" / "model_tb.sv"
+PARAMS = ROOT / "model" / "typical.params"
+DECKS = ROOT / "benches" / "model"
+TESTBENCH = DECKS / "model_tb.sv"
+KNOWN_PARAMS = DECKS / "known.params"
+KNOWN_ANSWERS = DECKS / "known_answers.txt"
 TREE8 = ROOT / "circuits" / "tree8.sp"
 STDCELL = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 OSDI = ["mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]
+GENERATOR = "python3 -m measure.model stimulus"
 
 # driver wires of the subtree bench
 LBL_WIRE = "25f"
 GBL_WIRE = "40f"
 
-# stimulus timing of the block decks, in ns
+# Arc slots, in ns: the inputs rise at their stagger steps within a slot and fall
+# together at its release.
 FALL_NS = 1.0
 EDGE_NS = 0.05
-STOP_NS = 6.0
 SLOT_NS = 6.5
 STAGGER_NS = 1.5
-ARC_STEP_PS = 5
-TREE_STEP_PS = 2
+SUBTREE_RELEASE_NS = 6.0
+LAST_RELEASE_NS = 4.5
+
+# Tree slots, in ns: GBL and GBLB change while the LBLs are high, the LBLs fall at
+# the start of the window and rise at its end, and the tree resets before the next.
+TREE_SLOT_NS = 8.0
+TREE_WINDOW_NS = 5.0
+TREE_SETUP_NS = 0.5
 
 # Cycle times that the block decks do not simulate. They are the slow budget of the
 # architecture (Budgets), and the controller bench needs only their order.
@@ -39,10 +51,10 @@ ARCS = ["sum_from_data", "sum_from_carry", "carry_from_data", "carry_from_pair",
 DELAYS = ["hfmc_ns", "buffer_ns"] + [f"{cell}_{arc}_ns" for cell in CLASSES for arc in ARCS]
 ENERGIES = ["hfmc_energy_fj", "tree_energy_fj", "buffer_energy_fj"]
 NAMES = list(BUDGET) + DELAYS + ENERGIES
+BITS = 5
 
 # Arc slots of the subtree: the products that rise in each slot with their stagger steps,
-# then each arc as (figure, slot, input, output). Carry nets are named as in the flat
-# extraction.
+# then each arc as (figure, slot, input, output). Nets are named as in the flat extraction.
 SUBTREE_SLOTS = [
     [("p0_0", 0)],
     [("p0_0", 0), ("p1_0", 1)],
@@ -61,21 +73,47 @@ SUBTREE_ARCS = [
     ("fa28_carry_from_carry_ns", 4, "xsub.x3_c1", "xsub.x3_c2"),
 ]
 
-# arc slots of the last adder, driven at its word inputs
+# Arc slots of the last adder, driven at its word inputs. The last slot raises the
+# two low bits, so that every sum bit and its buffer switch in some slot.
 LAST_SLOTS = [
     [("a2", 0), ("b2", 0)],
     [("a2", 0)],
     [("a2", 0), ("b2", 1)],
     [("a3", 0), ("a2", 1), ("b2", 2)],
+    [("a0", 0), ("a1", 0)],
 ]
 LAST_ARCS = [
     ("fa14_last_carry_from_pair_ns", 0, "b2", "xsum.c3"),
     ("fa14_last_sum_from_data_ns", 1, "a2", "t2"),
     ("fa14_last_carry_from_data_ns", 2, "b2", "xsum.c3"),
     ("fa14_last_sum_from_carry_ns", 2, "xsum.c3", "t3"),
-    ("buffer_ns", 2, "t3", "macv3"),
     ("fa14_last_carry_from_carry_ns", 3, "xsum.c3", "t4"),
 ]
+WORDS = [f"{side}{k}" for side in "ab" for k in range(4)]
+
+# Subtree nets that the model charges with tree_energy_fj: every sum and carry output.
+TREE_NETS = ["xsub.u0", "xsub.u1", "xsub.u2", "xsub.x01_c1", "xsub.v0", "xsub.v1", "xsub.v2", "xsub.x23_c1",
+             "s0", "s1", "s2", "s3", "xsub.x3_c1", "xsub.x3_c2"]
+
+# Product vectors run on transistors, channel 0 first. The first is the macro bench's
+# slowest compute (row 15), the others tie at the model's maximum at typical and fast
+# and cover the four slowest subtree halves in both subtrees and several orientations.
+TREE_VECTORS = [
+    [0, 1, 0, 3, 3, 3, 3, 3],
+    [0, 0, 0, 0, 0, 1, 0, 3],
+    [0, 1, 0, 3, 0, 0, 0, 0],
+    [3, 3, 3, 3, 0, 1, 1, 2],
+    [1, 0, 0, 3, 1, 1, 1, 1],
+    [3, 0, 1, 0, 1, 1, 1, 1],
+    [1, 2, 2, 3, 2, 2, 2, 2],
+    [2, 2, 2, 2, 0, 3, 2, 3],
+    [1, 2, 2, 3, 3, 3, 3, 3],
+    [3, 3, 3, 3, 1, 2, 2, 3],
+    [3, 3, 3, 3, 2, 1, 1, 0],
+]
+
+# model delays within this of each other tie, in ns (the model prints whole ps)
+TIE_NS = 0.0005
 
 ICARUS_TIMEOUT_S = 120
 NGSPICE_TIMEOUT_S = 600
@@ -147,72 +185,54 @@ def tree8_parts(text, bit):
             buffer.append(fields)
     if len(buffer) != 4:
         raise ModelError(f"tree8 has {len(buffer)} buffer devices on bit {bit}, expected 4")
-    needed = [f"t{k}" for k in range(5)] + [f"a{k}" for k in range(4)]
+    needed = [f"t{k}" for k in range(BITS)] + [f"{side}{k}" for side in "ab" for k in range(4)]
     missing = [net for net in needed if net not in routes]
     if missing:
         raise ModelError(f"tree8 has no route capacitor on {', '.join(missing)}")
     return routes, buffer
 
 
-# deck writing
+def tree8_include(tree8_text, caps):
+    """Subcircuits of tree8's routes and macv buffers, and the subtree's port wires, for the block decks.
 
-def spiceinit(pdk_root):
-    osdi = Path(pdk_root) / "ihp-sg13g2/libs.tech/ngspice/osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
-    lines += [f"osdi {osdi / name}" for name in OSDI]
+    The bench writes this file into each run, so that the decks follow tree8 and the extraction.
+    """
+    parts = [tree8_parts(tree8_text, bit) for bit in range(BITS)]
+    routes = parts[0][0]
+    lines = ["* tree8 parts of the model decks",
+             "* Generated by measure/model.py (python3 -m measure.model) in each run, from circuits/tree8.sp",
+             "* and the netlist under test; do not edit.", ""]
+
+    # subtree outputs to the last adder
+    lines += [".subckt subtree_routes s0 s1 s2 s3 vss"]
+    lines += [f"Xwa{k} s{k} vss cparasitic c={routes[f'a{k}']}" for k in range(4)]
+    lines += [".ends subtree_routes", ""]
+
+    # last adder inputs, as the subtree outputs with their routes
+    lines += [".subckt word_wires " + " ".join(WORDS) + " vss"]
+    for net in WORDS:
+        total = caps.get(f"s{net[1]}", 0.0) + spice_number(routes[net])
+        lines.append(f"Xw{net} {net} vss cparasitic c={total * 1e15:.4f}f")
+    lines += [".ends word_wires", ""]
+
+    # last adder outputs to the buffers
+    lines += [".subckt sum_routes " + " ".join(f"t{k}" for k in range(BITS)) + " vss"]
+    lines += [f"Xwt{k} t{k} vss cparasitic c={routes[f't{k}']}" for k in range(BITS)]
+    lines += [".ends sum_routes", ""]
+
+    # buffers, device for device
+    ports = [f"t{k}" for k in range(BITS)] + [f"macv{k}" for k in range(BITS)] + ["vddc", "vss"]
+    lines += [".subckt macv_buffers " + " ".join(ports)]
+    for _, devices in parts:
+        lines += [" ".join(fields) for fields in devices]
+    lines += [".ends macv_buffers"]
     return "\n".join(lines) + "\n"
 
 
-def preamble(title, header, netlist, pdk_root):
-    return [title, "",
-            f".include {header}",
-            f".include {netlist}",
-            f".include {Path(pdk_root) / STDCELL}",
-            ""]
+# generated stimulus
 
-
-def channel_lines(channel, product):
-    """LBL, GBL and GBLB drivers and the HFMC of one channel, as in the subtree bench."""
-    fall = f"{FALL_NS:.3f}n"
-    low = f"{FALL_NS + EDGE_NS:.3f}n"
-    lbl = f"pwl(0 {{vdd}} {fall} {{vdd}} {low} 0)"
-    gbl = "0" if product & 1 else "{vdd}"
-    gblb = "0" if product & 2 else "{vdd}"
-    c = channel
-    return [
-        f"* drive channel {c}",
-        f"Vlbl{c} lbl{c}_in 0 {lbl}",
-        f"Xdrive_lbl{c} lbl{c} lbl{c}_in bench 0 sg13g2_buf_2",
-        f"Xwire_lbl{c} lbl{c} 0 cparasitic c={LBL_WIRE}",
-        f"Vgbl{c} gbl{c}_in 0 {gbl}",
-        f"Xdrive_gbl{c} gbl{c} gbl{c}_in bench 0 sg13g2_buf_2",
-        f"Xwire_gbl{c} gbl{c} 0 cparasitic c={GBL_WIRE}",
-        f"Vgblb{c} gblb{c}_in 0 {gblb}",
-        f"Xdrive_gblb{c} gblb{c} gblb{c}_in bench 0 sg13g2_buf_2",
-        f"Xwire_gblb{c} gblb{c} 0 cparasitic c={GBL_WIRE}",
-        f"Xmul{c} lbl{c} vmul gbl{c} gblb{c} p{c}_0 p{c}_1 o{c}_0 o{c}_1 vmul 0 hfmc",
-        "",
-    ]
-
-
-def control(name, nets, stop_ns=STOP_NS, step_ps=ARC_STEP_PS):
-    vectors = " ".join(nets)
-    return [
-        f".tran {step_ps}p {stop_ns}n",
-        "",
-        ".control",
-        f"save {vectors}",
-        "run",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"wrdata {name}.dat {vectors}",
-        ".endc",
-        ".end",
-    ]
-
-
-def slot_sources(slots, inputs, invert=False):
-    """PWL text of each input: rising at its stagger step within its slot, low again before the next.
+def slot_sources(slots, inputs, release_ns, invert=False):
+    """PWL text of each input: rising at its stagger step within its slot, low again at the release.
 
     With invert, the levels are swapped, as for the GBL and GBLB drivers of a product.
     """
@@ -225,127 +245,133 @@ def slot_sources(slots, inputs, invert=False):
             for name, step in slot:
                 if name == net:
                     rise = begin + step * STAGGER_NS
-                    fall = begin + SLOT_NS - 0.5
+                    fall = begin + release_ns
                     points += [(rise, low), (rise + EDGE_NS, high), (fall, high), (fall + EDGE_NS, low)]
-        sources[net] = low if len(points) == 1 else "pwl(" + " ".join(f"{t:.3f}n {v}" for t, v in points) + ")"
+        sources[net] = pwl(points) if len(points) > 1 else low
     return sources
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.3f}n {level}" for time, level in points) + ")"
 
 
 def slot_stop(slots):
     return FALL_NS + len(slots) * SLOT_NS
 
 
-def driven_lines(sources, caps=None):
-    lines = []
-    for net, source in sources.items():
-        lines += [f"V{net} {net}_in 0 {source}", f"Xdrive_{net} {net} {net}_in bench 0 sg13g2_buf_2"]
-        if caps and caps.get(net):
-            lines.append(f"Xwire_{net} {net} 0 cparasitic c={caps[net] * 1e15:.4f}f")
-    return lines
+def header(title):
+    return [f"* {title}", f"* Generated by measure/model.py ({GENERATOR}); do not edit by hand.", ""]
 
 
-def probe(net, flat_names):
-    """Waveform name of a net, with subtree carries renamed for a schematic subtree."""
-    if not flat_names:
-        net = re.sub(r"^xsub\.(x01|x23|x3)_(c\d)$", r"xsub.\1.\2", net)
-    return f"v({net})"
-
-
-def subtree_load(routes):
-    lines = ["* load the subtree with the last adder"]
-    lines += [f"Xroute{k} s{k} 0 cparasitic c={routes[f'a{k}']}" for k in range(4)]
-    lines += ["Vlow low_in 0 0", "Xdrive_low low low_in bench 0 sg13g2_buf_2",
-              "Xnext s0 s1 s2 s3 low low low low n0 n1 n2 n3 n4 vload 0 add4_14t", ""]
-    return lines
-
-
-def hfmc_deck(header, netlist, pdk_root, flat_names, routes):
-    """Four HFMCs with all products at 3 into the drawn subtree."""
-    lines = preamble("model HFMC delay and energies", header, netlist, pdk_root)
-    lines += ["* power the drivers, HFMCs, subtree and load",
-              "Vbench bench 0 {vdd}", "Vmul vmul 0 {vdd}", "Vtree vtree 0 {vdd}", "Vload vload 0 {vdd}", ""]
-    for channel in range(4):
-        lines += channel_lines(channel, 3)
-    lines += ["* sum in the subtree", "Xsub p0_0 p0_1 p1_0 p1_1 p2_0 p2_1 p3_0 p3_1 s0 s1 s2 s3 vtree 0 subtree4", ""]
-    lines += subtree_load(routes)
-    nets = ["v(lbl0)"] + [f"v(p{c}_{b})" for c in range(4) for b in range(2)]
-    nets += ["v(xsub.u0)", "v(xsub.u1)", "v(xsub.u2)", "v(xsub.v0)", "v(xsub.v1)", "v(xsub.v2)"]
-    nets += [f"v(s{k})" for k in range(4)] + [probe("xsub.x01_c1", flat_names), probe("xsub.x3_c2", flat_names)]
-    nets += ["i(vmul)", "i(vtree)"]
-    lines += control("hfmc", nets, STOP_NS, TREE_STEP_PS)
-    return "\n".join(lines) + "\n"
-
-
-def subtree_arc_deck(header, netlist, pdk_root, flat_names, routes):
-    """The drawn subtree with its HFMCs, one full adder arc after another.
-
-    Every LBL stays low, so each product rises when its GBL or GBLB driver falls.
-    """
-    lines = preamble("model full adder arcs of the first and second levels", header, netlist, pdk_root)
-    lines += ["* power the drivers, HFMCs, subtree and load", "Vbench bench 0 {vdd}", "Vmul vmul 0 {vdd}",
-              "Vtree vtree 0 {vdd}", "Vload vload 0 {vdd}", ""]
+def subtree_arcs_stimulus():
+    lines = header("model subtree arc stimulus")
     products = [f"p{c}_{b}" for c in range(4) for b in range(2)]
-    sources = slot_sources(SUBTREE_SLOTS, products, invert=True)
+    sources = slot_sources(SUBTREE_SLOTS, products, SUBTREE_RELEASE_NS, invert=True)
+    low = pwl([(0.0, "{vdd}"), (FALL_NS / 2, "{vdd}"), (FALL_NS / 2 + EDGE_NS, "0")])
     for c in range(4):
-        low = f"pwl(0 {{vdd}} {FALL_NS / 2:.3f}n {{vdd}} {FALL_NS / 2 + EDGE_NS:.3f}n 0)"
-        lines += [f"* drive channel {c}",
-                  f"Vlbl{c} lbl{c}_in 0 {low}",
+        lines += [f"Vlbl{c} lbl{c}_in 0 {low}",
                   f"Xdrive_lbl{c} lbl{c} lbl{c}_in bench 0 sg13g2_buf_2",
                   f"Xwire_lbl{c} lbl{c} 0 cparasitic c={LBL_WIRE}"]
         for line, bit in (("gbl", 0), ("gblb", 1)):
             lines += [f"V{line}{c} {line}{c}_in 0 {sources[f'p{c}_{bit}']}",
                       f"Xdrive_{line}{c} {line}{c} {line}{c}_in bench 0 sg13g2_buf_2",
                       f"Xwire_{line}{c} {line}{c} 0 cparasitic c={GBL_WIRE}"]
-        lines += [f"Xmul{c} lbl{c} vmul gbl{c} gblb{c} p{c}_0 p{c}_1 o{c}_0 o{c}_1 vmul 0 hfmc", ""]
-    lines += ["* sum in the subtree", "Xsub p0_0 p0_1 p1_0 p1_1 p2_0 p2_1 p3_0 p3_1 s0 s1 s2 s3 vtree 0 subtree4", ""]
-    lines += subtree_load(routes)
-    nets = sorted({probe(net, flat_names) for _, _, a, b in SUBTREE_ARCS for net in (a, b)})
-    lines += control("subtree_arcs", nets, slot_stop(SUBTREE_SLOTS))
+        lines.append("")
+    lines.append(f".param tstop = {slot_stop(SUBTREE_SLOTS):g}n")
     return "\n".join(lines) + "\n"
 
 
-def last_arc_deck(header, netlist, pdk_root, caps, routes, buffers):
-    """add4_14t driven at its word inputs, one arc after another, into the macv buffers."""
-    lines = preamble("model full adder arcs of the last level and the macv buffer", header, netlist, pdk_root)
-    lines += ["* power the drivers, adder, buffers and loads",
-              "Vbench bench 0 {vdd}", "Vadd vadd 0 {vdd}", "Vbuf vbuf 0 {vdd}", "", "* drive the words"]
-    words = [f"{side}{k}" for side in "ab" for k in range(4)]
-    wires = {net: caps.get(f"s{net[1]}", 0.0) + spice_number(routes[f"a{net[1]}"]) for net in words}
-    lines += driven_lines(slot_sources(LAST_SLOTS, words), wires) + [""]
-    lines += ["* add the two words", "Xsum a0 a1 a2 a3 b0 b1 b2 b3 t0 t1 t2 t3 t4 vadd 0 add4_14t"]
-    lines += [f"Xroute{k} t{k} 0 cparasitic c={routes[f't{k}']}" for k in range(5)]
-    lines += ["", "* buffer every bit as in tree8"]
-    for bit, devices in enumerate(buffers):
-        rename = {"vddc": "vbuf", "vss": "0"}
-        for fields in devices:
-            nets = [rename.get(net.lower(), net) for net in fields[1:5]]
-            lines.append(" ".join([fields[0]] + nets + fields[5:]))
-        lines.append(f"Xload_macv{bit} load_macv{bit} macv{bit} bench 0 sg13g2_inv_1")
+def last_arcs_stimulus():
+    lines = header("model last adder arc stimulus")
+    for net, source in slot_sources(LAST_SLOTS, WORDS, LAST_RELEASE_NS).items():
+        lines += [f"V{net} {net}_in 0 {source}", f"Xdrive_{net} {net} {net}_in bench 0 sg13g2_buf_2"]
+    lines += ["", f".param tstop = {slot_stop(LAST_SLOTS):g}n"]
+    return "\n".join(lines) + "\n"
+
+
+def tree_begin(slot):
+    """LBL fall of a tree slot, in ns."""
+    return FALL_NS + slot * TREE_SLOT_NS
+
+
+def tree_stimulus(vectors=None):
+    vectors = TREE_VECTORS if vectors is None else vectors
+    lines = header("model tree vector stimulus")
+    lines.append("* vectors, channel 0 first: " + ", ".join("".join(str(p) for p in vector) for vector in vectors))
     lines.append("")
-    nets = sorted({f"v({net})" for _, _, a, b in LAST_ARCS for net in (a, b)})
-    nets += [f"v(macv{k})" for k in range(5) if f"v(macv{k})" not in nets] + ["i(vbuf)"]
-    lines += control("last_arcs", nets, slot_stop(LAST_SLOTS))
+    lbl = [(0.0, "{vdd}")]
+    for slot in range(len(vectors)):
+        begin = tree_begin(slot)
+        end = begin + TREE_WINDOW_NS
+        lbl += [(begin, "{vdd}"), (begin + EDGE_NS, "0"), (end, "0"), (end + EDGE_NS, "{vdd}")]
+    for c in range(8):
+        lines += [f"Vlbl{c} lbl{c}_in 0 {pwl(lbl)}",
+                  f"Xdrive_lbl{c} lbl{c} lbl{c}_in bench 0 sg13g2_buf_2",
+                  f"Xwire_lbl{c} lbl{c} 0 cparasitic c={LBL_WIRE}"]
+        for line, bit in (("gbl", 0), ("gblb", 1)):
+            levels = ["0" if (vector[c] >> bit) & 1 else "{vdd}" for vector in vectors]
+            points = [(0.0, levels[0])]
+            for slot in range(1, len(vectors)):
+                if levels[slot] != levels[slot - 1]:
+                    change = tree_begin(slot) - TREE_SETUP_NS
+                    points += [(change, levels[slot - 1]), (change + EDGE_NS, levels[slot])]
+            source = pwl(points) if len(points) > 1 else levels[0]
+            lines += [f"V{line}{c} {line}{c}_in 0 {source}",
+                      f"Xdrive_{line}{c} {line}{c} {line}{c}_in bench 0 sg13g2_buf_2",
+                      f"Xwire_{line}{c} {line}{c} 0 cparasitic c={GBL_WIRE}"]
+        lines.append("")
+    lines.append(f".param tstop = {tree_begin(len(vectors)):g}n")
     return "\n".join(lines) + "\n"
 
 
-def tree_deck(header, netlist, pdk_root, products):
-    """Eight HFMCs into tree8 on the critical vector, macv loaded by inv_1 inputs."""
-    lines = preamble("critical vector through the HFMCs and tree8", header, netlist, pdk_root)
-    lines += [f".include {TREE8}", "",
-              "* power the drivers, HFMCs, and the tree with its buffers",
-              "Vbench bench 0 {vdd}", "Vmul vmul 0 {vdd}", "Vtree vtree 0 {vdd}", ""]
-    for channel, product in enumerate(products):
-        lines += channel_lines(channel, product)
-    pins = " ".join(f"p{c}_{b}" for c in range(8) for b in range(2))
-    lines += ["* sum in the tree", f"Xtree {pins} macv0 macv1 macv2 macv3 macv4 vtree 0 tree8"]
-    lines += [f"Xload_macv{k} load_macv{k} macv{k} bench 0 sg13g2_inv_1" for k in range(5)]
-    lines.append("")
-    nets = [f"v(lbl{c})" for c in range(8)] + [f"v(macv{k})" for k in range(5)] + ["v(vtree)"]
-    lines += control("tree", nets, FALL_NS + 5.0, TREE_STEP_PS)
-    return "\n".join(lines) + "\n"
+STIMULI = {
+    "subtree_arcs_stimulus.inc": subtree_arcs_stimulus,
+    "last_arcs_stimulus.inc": last_arcs_stimulus,
+    "tree_stimulus.inc": tree_stimulus,
+}
+
+
+def write_stimuli(check=False):
+    """Write the generated includes, or with check, count those that differ from the generator."""
+    stale = 0
+    for name, make in STIMULI.items():
+        path = DECKS / name
+        text = make()
+        if check:
+            if not path.exists() or path.read_text() != text:
+                print(f"error: {path} is not the generator's output; run {GENERATOR}", file=sys.stderr)
+                stale += 1
+            else:
+                print(f"{name} is current")
+        else:
+            path.write_text(text)
+            print(f"wrote {path}")
+    return stale
 
 
 # simulation
+
+def spiceinit(pdk_root):
+    osdi = Path(pdk_root) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    lines += [f"osdi {osdi / name}" for name in OSDI]
+    return "\n".join(lines) + "\n"
+
+
+def prepare(folder, header_path, netlist_path, pdk_root, tree8_text, caps):
+    """Link the corner, netlist and kit cells under the names that the decks include."""
+    links = {"corner.spice": Path(header_path), "netlist.spice": Path(netlist_path),
+             "stdcell.spice": Path(pdk_root) / STDCELL}
+    for name, target in links.items():
+        if not target.resolve().is_file():
+            raise ModelError(f"{target} is missing")
+        link = folder / name
+        if link.is_symlink() or link.exists():
+            link.unlink()
+        link.symlink_to(target.resolve())
+    (folder / "tree8_parts.inc").write_text(tree8_include(tree8_text, caps))
+    (folder / ".spiceinit").write_text(spiceinit(pdk_root))
+
 
 def run(command, folder, timeout, what):
     print(f"running {what}", flush=True)
@@ -358,18 +384,22 @@ def run(command, folder, timeout, what):
     return done
 
 
-def ngspice(folder, name, deck):
+def ngspice(folder, name):
+    """Run the deck benches/model/NAME.sp in the run folder and read the waveforms that it writes."""
     folder = Path(folder).resolve()
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-    done = run(["ngspice", "-b", str(path)], folder, NGSPICE_TIMEOUT_S, f"ngspice on {path.name}")
+    deck = DECKS / f"{name}.sp"
+    if not deck.is_file():
+        raise ModelError(f"{deck} is missing")
+    data = folder / f"{name}.dat"
+    data.unlink(missing_ok=True)
+    done = run(["ngspice", "-b", str(deck)], folder, NGSPICE_TIMEOUT_S, f"ngspice on {deck.name}")
     (folder / f"{name}.log").write_text(done.stdout + done.stderr)
     fatal = [line for line in (done.stdout + done.stderr).splitlines()
-             if re.search(r"\berror\b|timestep too small|singular matrix", line, re.I)
+             if re.search(r"\berror\b|timestep too small|singular matrix|could not find", line, re.I)
              and not re.search(r"warning", line, re.I)]
     if done.returncode != 0 or fatal:
-        raise ModelError(f"ngspice failed on {path.name}: {(fatal or ['exit code ' + str(done.returncode)])[0]}")
-    return wave.load(folder / f"{name}.dat")
+        raise ModelError(f"ngspice failed on {deck.name}: {(fatal or ['exit code ' + str(done.returncode)])[0]}")
+    return wave.load(data)
 
 
 def column(waves, name):
@@ -379,9 +409,9 @@ def column(waves, name):
     return waves[key]
 
 
-def edge(waves, net, supply, direction="rise", start=None):
+def edge(waves, net, supply, direction="rise", start=None, stop=None):
     """Time of the last crossing of half the supply in one direction."""
-    times = wave.crossings(waves["time"], column(waves, net), supply / 2, start, None, direction)
+    times = wave.crossings(waves["time"], column(waves, net), supply / 2, start, stop, direction)
     if len(times) == 0:
         raise ModelError(f"{net} never crosses half the supply ({direction})")
     return float(times[-1])
@@ -399,41 +429,65 @@ def rises(waves, nets, supply, start):
     return sum(len(wave.crossings(waves["time"], column(waves, net), supply / 2, start, None, "rise")) for net in nets)
 
 
-def arcs(waves, supply, slots, arc_list, name=lambda net: f"v({net})"):
+def slot_window(slot):
+    begin = (FALL_NS + slot * SLOT_NS) * 1e-9
+    return begin, begin + SLOT_NS * 1e-9
+
+
+def arcs(waves, supply, arc_list):
     """Delay of every arc within its slot, from the input's rise to the output's last rise, in seconds."""
     found = {}
     for figure, slot, source, target in arc_list:
-        begin = (FALL_NS + slot * SLOT_NS) * 1e-9
-        end = begin + SLOT_NS * 1e-9
-        launch = wave.crossings(waves["time"], column(waves, name(source)), supply / 2, begin, end, "rise")
+        begin, end = slot_window(slot)
+        launch = wave.crossings(waves["time"], column(waves, f"v({source})"), supply / 2, begin, end, "rise")
         if len(launch) == 0:
             raise ModelError(f"{source} never rose in slot {slot}")
-        arrive = wave.crossings(waves["time"], column(waves, name(target)), supply / 2, launch[-1], end, "rise")
+        arrive = wave.crossings(waves["time"], column(waves, f"v({target})"), supply / 2, launch[-1], end, "rise")
         if len(arrive) == 0:
             raise ModelError(f"{target} did not rise after {source} in slot {slot}")
         found[figure] = float(arrive[-1] - launch[-1])
     return found
 
 
-def hfmc_figures(waves, supply, flat_names):
-    """HFMC delay, and the energy per rising product and per rising subtree net."""
+def buffer_delays(waves, supply, slots):
+    """Slowest rise or fall of each macv buffer over the slots, from its sum bit, in seconds."""
+    delays = []
+    for bit in range(BITS):
+        source, target = f"v(t{bit})", f"v(macv{bit})"
+        worst = None
+        for slot in range(slots):
+            begin, end = slot_window(slot)
+            for direction in ("rise", "fall"):
+                launch = wave.crossings(waves["time"], column(waves, source), supply / 2, begin, end, direction)
+                if len(launch) == 0:
+                    continue
+                arrive = wave.crossings(waves["time"], column(waves, target), supply / 2, launch[-1], end, direction)
+                if len(arrive) == 0:
+                    raise ModelError(f"macv{bit} did not {direction} after t{bit} in slot {slot}")
+                delay = float(arrive[-1] - launch[-1])
+                worst = delay if worst is None else max(worst, delay)
+        if worst is None:
+            raise ModelError(f"t{bit} never switched, so its buffer is not timed")
+        delays.append(worst)
+    return delays
+
+
+def hfmc_figures(waves, supply):
+    """HFMC delay, the two pair arcs, and the energy per rising product and per rising subtree net."""
     start = FALL_NS * 1e-9
     stop = waves["time"][-1]
     hfmc = edge(waves, "v(p0_0)", supply, "rise", start) - edge(waves, "v(lbl0)", supply, "fall", start)
     if hfmc <= 0:
         raise ModelError("the product rose before its LBL fell")
     products = rises(waves, [f"v(p{c}_{b})" for c in range(4) for b in range(2)], supply, start)
-    tree_nets = [name for name in waves if name.startswith("v(xsub.") or re.fullmatch(r"v\(s\d\)", name)]
-    toggles = rises(waves, tree_nets, supply, start)
+    toggles = rises(waves, [f"v({net})" for net in TREE_NETS], supply, start)
     if products == 0 or toggles == 0:
         raise ModelError("no product or subtree net rose")
-    first = probe("xsub.x01_c1", flat_names)
-    second = probe("xsub.x3_c2", flat_names)
     stages = {
         "hfmc_ns": hfmc,
-        "fa14_first_carry_from_pair_ns": edge(waves, first, supply, "rise", start)
+        "fa14_first_carry_from_pair_ns": edge(waves, "v(xsub.x01_c1)", supply, "rise", start)
         - max(edge(waves, "v(p0_0)", supply, "rise", start), edge(waves, "v(p1_0)", supply, "rise", start)),
-        "fa28_carry_from_pair_ns": edge(waves, second, supply, "rise", start)
+        "fa28_carry_from_pair_ns": edge(waves, "v(xsub.x3_c2)", supply, "rise", start)
         - max(edge(waves, "v(xsub.u1)", supply, "rise", start), edge(waves, "v(xsub.v1)", supply, "rise", start)),
     }
     for name in ("fa14_first_carry_from_pair_ns", "fa28_carry_from_pair_ns"):
@@ -447,25 +501,36 @@ def hfmc_figures(waves, supply, flat_names):
 
 def buffer_energy(waves, supply):
     start = FALL_NS * 1e-9
-    toggles = rises(waves, [f"v(macv{k})" for k in range(5)], supply, start)
+    toggles = rises(waves, [f"v(macv{k})" for k in range(BITS)], supply, start)
     if toggles == 0:
         raise ModelError("no macv bit rose")
     return supply_energy(waves, "i(vbuf)", supply, start, waves["time"][-1]) / toggles
 
 
-def tree_delay(waves, supply, expected):
-    """Latest LBL fall to the last macv crossing, in seconds, after checking the settled sum."""
-    start = FALL_NS * 1e-9
-    launch = max(edge(waves, f"v(lbl{c})", supply, "fall", start) for c in range(8))
-    stop = waves["time"][-1]
-    value = wave.bits_value([float(column(waves, f"v(macv{k})")[-1]) for k in range(5)], supply)
-    if value != expected:
-        raise ModelError(f"the transistor tree settled at {value}, expected {expected}")
-    last = [wave.crossings(waves["time"], column(waves, f"v(macv{k})"), supply / 2, launch, stop) for k in range(5)]
-    last = [times[-1] for times in last if len(times)]
-    if not last:
-        raise ModelError("no macv bit moved after the LBL fell")
-    return float(max(last)) - launch
+def tree_delays(waves, supply, vectors):
+    """Latest LBL fall to the last macv crossing of each slot, in seconds.
+
+    Each slot must start from a reset tree and end on its vector's sum.
+    """
+    time = waves["time"]
+    delays = []
+    for slot, vector in enumerate(vectors):
+        begin = tree_begin(slot) * 1e-9
+        end = begin + TREE_WINDOW_NS * 1e-9
+        before = wave.bits_value([float(wave.at(time, column(waves, f"v(macv{k})"), begin)) for k in range(BITS)],
+                                 supply)
+        if before != 0:
+            raise ModelError(f"the tree had not reset to 0 before slot {slot} (macv {before})")
+        value = wave.bits_value([float(wave.at(time, column(waves, f"v(macv{k})"), end)) for k in range(BITS)], supply)
+        if value != sum(vector):
+            raise ModelError(f"slot {slot}: the tree read {value} at the end of its window, expected {sum(vector)}")
+        launch = max(edge(waves, f"v(lbl{c})", supply, "fall", begin - TREE_SETUP_NS * 1e-9, end) for c in range(8))
+        last = [wave.crossings(time, column(waves, f"v(macv{k})"), supply / 2, launch, end) for k in range(BITS)]
+        last = [times[-1] for times in last if len(times)]
+        if not last:
+            raise ModelError(f"slot {slot}: no macv bit moved after the LBL fell")
+        delays.append(float(max(last)) - launch)
+    return delays
 
 
 # parameter file
@@ -496,6 +561,16 @@ def read_params(path):
         except ValueError:
             raise ModelError(f"{path}:{number}: {fields[1]!r} is not a number") from None
     return values
+
+
+def stale_params(measured, committed):
+    """Names whose committed value is missing or differs from the measured one beyond its six printed digits."""
+    stale = []
+    for name in NAMES:
+        printed = float(f"{measured[name]:.6g}")
+        if name not in committed or abs(committed[name] - printed) > 1e-9 * max(abs(printed), 1e-12):
+            stale.append(name)
+    return stale
 
 
 # model runs
@@ -535,6 +610,42 @@ def parse_model(text, returncode=0):
     return summary, delays
 
 
+def read_known_answers(path=KNOWN_ANSWERS):
+    """Known-answer cases as (products, offsets in ps, expected delay in ns)."""
+    cases = []
+    path = Path(path)
+    if not path.exists():
+        raise ModelError(f"{path} is missing")
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split("#")[0].split()
+        if not fields:
+            continue
+        if len(fields) != 4 or not re.fullmatch(r"[0-3]{2}", fields[0]):
+            raise ModelError(f"{path}:{number}: expected two products, two offsets in ps and a delay in ns")
+        try:
+            offsets = [int(fields[1]), int(fields[2])]
+            expected = float(fields[3])
+        except ValueError:
+            raise ModelError(f"{path}:{number}: unreadable offset or delay") from None
+        cases.append((fields[0], offsets, expected))
+    if not cases:
+        raise ModelError(f"{path} holds no case")
+    return cases
+
+
+def known_answer_misses(cases, delays):
+    """Cases whose model delay is more than 1 ps from the known answer."""
+    if len(delays) != len(cases):
+        raise ModelError(f"the model timed {len(delays)} of {len(cases)} known-answer cases")
+    misses = []
+    for (digits, offsets, expected), (printed, _, delay) in zip(cases, delays):
+        if printed != digits:
+            raise ModelError(f"the model answered {printed} for the known-answer case {digits}")
+        if abs(delay - expected) > 0.001:
+            misses.append((digits, offsets, expected, delay))
+    return misses
+
+
 def slowest(delays):
     """The vector with the longest model delay; ties go to the larger sum, then to the first."""
     if not delays:
@@ -558,39 +669,37 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
-def main():
+def bench():
     env = environment()
     folder = Path(env["SIGNOFF_DIR"]).resolve()
     supply = float(env["SIGNOFF_VDD"])
     pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    header, netlist = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
-    netlist_text = Path(netlist).read_text()
-    flat_names = extracted_names(netlist_text)
+    netlist_text = Path(env["SIGNOFF_NETLIST"]).read_text()
+    if not extracted_names(netlist_text):
+        raise ModelError("subtree4 is not the flat extraction, whose net names the decks probe; run without --schematic")
     caps = wire_caps(netlist_text)
-    tree8 = TREE8.read_text()
-    routes = tree8_parts(tree8, 0)[0]
-    buffers = [tree8_parts(tree8, bit)[1] for bit in range(5)]
-    print(f"subtree4 {'extracted' if flat_names else 'schematic'}, {len(caps)} nets with wire capacitance", flush=True)
-    (folder / ".spiceinit").write_text(spiceinit(pdk_root))
+    print(f"subtree4 extracted, {len(caps)} nets with wire capacitance", flush=True)
+    prepare(folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], pdk_root, TREE8.read_text(), caps)
 
-    # search the longest vectors in full adder units
-    vectors = model_search.all_vectors(8)
-    last, _ = model_search.settle_units(vectors, 8)
-    units = last.max(axis=1)
-    longest = vectors[units == units.max()]
-    classes = model_search.mirror_classes(longest)
-    print(f"{len(longest)} vectors in {len(classes)} mirror classes cross {units.max()} full adders", flush=True)
-    candidates = folder / "longest.txt"
-    candidates.write_text("".join("".join(str(p) for p in vector) + "\n" for vector in classes))
+    # check the model's scheduling on known answers
+    cases = read_known_answers()
+    known = folder / "known_vectors.txt"
+    known.write_text("".join(f"{digits} {offsets[0]} {offsets[1]}\n" for digits, offsets, _ in cases))
+    _, delays = model_run(folder, KNOWN_PARAMS, 2, vectors=known)
+    misses = known_answer_misses(cases, delays)
+    for digits, offsets, expected, delay in misses:
+        print(f"known answer {digits} at {offsets} ps: model {delay:.3f} ns, expected {expected:.3f} ns")
+    wave.figure("known_answer_misses", len(misses))
 
     # measure the stages
-    stages, energies = hfmc_figures(ngspice(folder, "hfmc", hfmc_deck(header, netlist, pdk_root, flat_names, routes)),
-                                    supply, flat_names)
-    deck = subtree_arc_deck(header, netlist, pdk_root, flat_names, routes)
-    stages.update(arcs(ngspice(folder, "subtree_arcs", deck), supply, SUBTREE_SLOTS, SUBTREE_ARCS,
-                       lambda net: probe(net, flat_names)))
-    waves = ngspice(folder, "last_arcs", last_arc_deck(header, netlist, pdk_root, caps, routes, buffers))
-    stages.update(arcs(waves, supply, LAST_SLOTS, LAST_ARCS))
+    stages, energies = hfmc_figures(ngspice(folder, "hfmc"), supply)
+    stages.update(arcs(ngspice(folder, "subtree_arcs"), supply, SUBTREE_ARCS))
+    waves = ngspice(folder, "last_arcs")
+    stages.update(arcs(waves, supply, LAST_ARCS))
+    buffers = buffer_delays(waves, supply, len(LAST_SLOTS))
+    for bit, delay in enumerate(buffers):
+        wave.figure(f"buffer{bit}_ns", delay * 1e9)
+    stages["buffer_ns"] = max(buffers)
     energies["buffer_energy_fj"] = buffer_energy(waves, supply)
 
     # write the parameters of this corner
@@ -602,17 +711,32 @@ def main():
                  os.environ.get("SIGNOFF_TEMP", "?"))
     for name in DELAYS + ENERGIES:
         wave.figure(name, values[name])
+    if env["SIGNOFF_CORNER"] == "typical":
+        stale = stale_params(values, read_params(PARAMS))
+        if stale:
+            print(f"{PARAMS.name} differs from this run in {', '.join(stale)}; copy {params} over it")
+        wave.figure("stale_params", len(stale))
 
-    # rank the longest vectors by the model's own timing
-    summary, delays = model_run(folder, params, 8, vectors=candidates)
+    # rank every mirror class of the 8-channel products by the model's own timing
+    classes = model_search.mirror_classes(model_search.all_vectors(8))
+    listed = [list(vector) for vector in classes] + TREE_VECTORS
+    candidates = folder / "vectors.txt"
+    candidates.write_text("".join("".join(str(p) for p in vector) + "\n" for vector in listed))
+    _, delays = model_run(folder, params, 8, vectors=candidates)
     vector, model_ns = slowest(delays)
-    print(f"critical vector {vector}", flush=True)
+    ranked = delays[:len(classes)]
+    ties = sum(1 for _, _, delay in ranked if delay >= model_ns - TIE_NS)
+    print(f"{len(classes)} mirror classes, {ties} at the model's maximum, slowest {vector}", flush=True)
 
-    # time the transistors on the same vector
-    waves = ngspice(folder, "tree", tree_deck(header, netlist, pdk_root, vector))
-    transistor_ns = tree_delay(waves, supply, sum(vector)) * 1e9
-    wave.figure("critical_units", units.max())
-    wave.figure("critical_sum", sum(vector))
+    # time the same vectors on transistors
+    transistor = tree_delays(ngspice(folder, "tree"), supply, TREE_VECTORS)
+    for (digits, _, model_delay), delay in zip(delays[len(classes):], transistor):
+        print(f"vector {digits}: model {model_delay:.3f} ns, transistors {delay * 1e9:.3f} ns", flush=True)
+    tied_run = sum(1 for _, _, delay in delays[len(classes):] if delay >= model_ns - TIE_NS)
+    transistor_ns = max(transistor) * 1e9
+    wave.figure("model_ties", ties)
+    wave.figure("transistor_vectors", len(TREE_VECTORS))
+    wave.figure("tied_vectors_run", tied_run)
     wave.figure("model_delay_ns", model_ns)
     wave.figure("transistor_delay_ns", transistor_ns)
     wave.figure("delay_error_pct", error_pct(model_ns, transistor_ns))
@@ -623,9 +747,20 @@ def main():
     wave.figure("all_threes_32ch", summary["macv"])
 
 
-if __name__ == "__main__":
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Run the model bench, or write the decks' generated stimulus.")
+    parser.add_argument("action", nargs="?", choices=["bench", "stimulus"], default="bench")
+    parser.add_argument("--check", action="store_true", help="with stimulus: fail if a committed include differs")
+    arguments = parser.parse_args(argv)
+    if arguments.action == "stimulus":
+        return 1 if write_stimuli(arguments.check) else 0
     try:
-        main()
+        bench()
     except (ModelError, wave.WaveError, model_search.SearchError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

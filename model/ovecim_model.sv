@@ -86,8 +86,8 @@ module ovecim_model #(
     return 1;
   endfunction
 
-  // A full adder output takes the arc of the input that moved last, and the slower
-  // arc when data and carry move together. Both data inputs moving at once leave the
+  // A full adder output takes the arc of the input that moved, and the slower arc
+  // when data and carry move together. Both data inputs moving at once leave the
   // 14T cell's XOR node still, so that carry takes its own faster pair arc.
   function automatic real arc_delay(input int level, input logic data_moved, input logic carry_moved,
                                     input int data_arc, input int carry_arc);
@@ -96,6 +96,10 @@ module ovecim_model #(
     carry_ns = arc_ns[cell_class(level)][carry_arc];
     if (data_moved && carry_moved) return (data_ns > carry_ns) ? data_ns : carry_ns;
     return data_moved ? data_ns : carry_ns;
+  endfunction
+
+  function automatic real latest(input real first, input real second);
+    return (first > second) ? first : second;
   endfunction
 
   // weights, command latches and phases
@@ -157,39 +161,53 @@ module ovecim_model #(
     for (genvar j = 0; j < (CHANNELS >> l); j++) begin : adder
       for (genvar k = 0; k <= l; k++) begin : bit_cell
         logic a, b, ci;
+        logic a_seen = 1'b0, b_seen = 1'b0, ci_seen = 1'b0;
         assign a = word[l-1][2*j][k];
         assign b = word[l-1][2*j+1][k];
         assign ci = (k == 0) ? 1'b0 : carry[l][j][k];
 
-        logic a_seen = 1'b0, b_seen = 1'b0, ci_seen = 1'b0;
+        logic a_before = 1'b0, b_before = 1'b0, ci_before = 1'b0;
         logic data_moved, pair_moved, carry_moved;
-        real sum_ns, carry_ns;
-        int generation = 0, sum_arrival = 0, carry_arrival = 0, sum_applied = 0, carry_applied = 0;
+        real step_ns = -1.0, sum_ns, carry_ns;
+        real sum_due = 0.0, carry_due = 0.0, sum_floor = 0.0, carry_floor = 0.0;
+        int generation = 0, sum_arrival = 0, carry_arrival = 0;
 
-        // Each evaluation travels as its generation and value, so that an arrival
-        // overtaken by a newer one on a faster arc is dropped instead of landing last.
+        // Compare the inputs with their values before this time step, so that two
+        // products landing in separate delta cycles still count as a pair.
         always @(a, b, ci) begin
-          data_moved = (a !== a_seen) || (b !== b_seen);
-          pair_moved = (a !== a_seen) && (b !== b_seen);
-          carry_moved = ci !== ci_seen;
+          if ($realtime != step_ns) begin
+            step_ns = $realtime;
+            sum_floor = sum_due;
+            carry_floor = carry_due;
+            {a_before, b_before, ci_before} = {a_seen, b_seen, ci_seen};
+          end
           {a_seen, b_seen, ci_seen} = {a, b, ci};
-          sum_ns = arc_delay(l, data_moved, carry_moved, SUM_FROM_DATA, SUM_FROM_CARRY);
-          carry_ns = arc_delay(l, data_moved, carry_moved, pair_moved ? CARRY_FROM_PAIR : CARRY_FROM_DATA,
-                               CARRY_FROM_CARRY);
+          data_moved = (a !== a_before) || (b !== b_before);
+          pair_moved = (a !== a_before) && (b !== b_before);
+          carry_moved = ci !== ci_before;
+          if (data_moved || carry_moved) begin
+            sum_ns = arc_delay(l, data_moved, carry_moved, SUM_FROM_DATA, SUM_FROM_CARRY);
+            carry_ns = arc_delay(l, data_moved, carry_moved, pair_moved ? CARRY_FROM_PAIR : CARRY_FROM_DATA,
+                                 CARRY_FROM_CARRY);
+          end else begin
+            sum_ns = 0.0;
+            carry_ns = 0.0;
+          end
+
+          // A new value lands no earlier than the one still in flight and replaces it,
+          // because the slower arc must still settle inside the cell.
+          sum_due = latest($realtime + sum_ns, sum_floor);
+          carry_due = latest($realtime + carry_ns, carry_floor);
           generation++;
-          sum_arrival <= #(sum_ns) 2 * generation + (a ^ b ^ ci);
-          carry_arrival <= #(carry_ns) 2 * generation + ((a & b) | (ci & (a ^ b)));
+          sum_arrival <= #(sum_due - $realtime) 2 * generation + (a ^ b ^ ci);
+          carry_arrival <= #(carry_due - $realtime) 2 * generation + ((a & b) | (ci & (a ^ b)));
         end
 
         always @(sum_arrival)
-          if (sum_arrival / 2 > sum_applied) begin
-            sum_applied = sum_arrival / 2;
-            word[l][j][k] = sum_arrival % 2;
-          end
+          if (sum_arrival / 2 == generation) word[l][j][k] = sum_arrival % 2;
 
         always @(carry_arrival)
-          if (carry_arrival / 2 > carry_applied) begin
-            carry_applied = carry_arrival / 2;
+          if (carry_arrival / 2 == generation) begin
             if (k == l) word[l][j][k+1] = carry_arrival % 2;
             else carry[l][j][k+1] = carry_arrival % 2;
           end

@@ -72,7 +72,6 @@ def test_nonzero_vvp_exit_fails(tmp_path, monkeypatch):
 
 
 def test_bench_without_checks_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(controller, "PARAMS", Path(__file__))
     monkeypatch.setattr(controller, "simulate", lambda *arguments, **options: "checks = 0\nfailures = 0\n")
     with pytest.raises(controller.ControllerError, match="no check"):
         controller.bench(tmp_path)
@@ -80,7 +79,6 @@ def test_bench_without_checks_fails(tmp_path, monkeypatch):
 
 def test_bench_reports_both_testbenches(tmp_path, monkeypatch):
     logs = iter(["checks = 120\nfailures = 3\n", "checks = 80\nunknown_outputs = 1\n"])
-    monkeypatch.setattr(controller, "PARAMS", Path(__file__))
     monkeypatch.setattr(controller, "simulate", lambda *arguments, **options: next(logs))
     assert controller.bench(tmp_path) == {"failures": 3, "checks": 120, "unknown_outputs": 1}
 
@@ -89,3 +87,22 @@ def test_missing_model_parameters_fail(tmp_path, monkeypatch):
     monkeypatch.setattr(controller, "PARAMS", tmp_path / "absent.params")
     with pytest.raises(controller.ControllerError, match="absent.params"):
         controller.bench(tmp_path)
+
+
+def test_committed_model_parameters_are_accepted():
+    controller.check_params(controller.PARAMS)
+
+
+def test_parameters_of_another_corner_fail(tmp_path):
+    path = tmp_path / "slow.params"
+    path.write_text(controller.PARAMS.read_text().replace("parameters at typical", "parameters at slow"))
+    with pytest.raises(controller.ControllerError, match="at typical"):
+        controller.check_params(path)
+
+
+@pytest.mark.parametrize("change", [("buffer_ns", "buffer_time_ns"), ("\nhfmc_ns 0.", "\nhfmc_ns x0.")])
+def test_incomplete_or_garbled_parameters_fail(tmp_path, change):
+    path = tmp_path / "typical.params"
+    path.write_text(controller.PARAMS.read_text().replace(*change))
+    with pytest.raises(controller.ControllerError):
+        controller.check_params(path)

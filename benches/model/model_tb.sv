@@ -27,9 +27,33 @@ module model_tb #(
   real last_change = -1.0;
   always @(macv) last_change = $realtime;
 
-  string digits, list;
+  string digits, list, line;
   int file, status, expected, wrong = 0, vectors = 0;
+  int offset_ps[CHANNELS];
+  int applied_ps, next_ps;
   real edge_ns, delay_ns, worst_ns = -1.0;
+
+  // split a vector line into its digits and the optional product offsets in ps
+  task automatic parse(input string text, output string found);
+    int fields = 0, start = -1, value;
+    string field;
+    found = "";
+    for (int c = 0; c < CHANNELS; c++) offset_ps[c] = 0;
+    for (int i = 0; i <= text.len(); i++) begin
+      if (i < text.len() && text[i] != " " && text[i] != "\t" && text[i] != "\n" && text[i] != "\r") begin
+        if (start < 0) start = i;
+      end else if (start >= 0) begin
+        field = text.substr(start, i - 1);
+        start = -1;
+        if (fields == 0) found = field;
+        else if (fields > CHANNELS) $fatal(1, "more than %0d offsets in: %s", CHANNELS, text);
+        else if ($sscanf(field, "%d", value) != 1 || value < 0) $fatal(1, "offset %s is not a whole ps count", field);
+        else offset_ps[fields-1] = value;
+        fields++;
+      end
+    end
+    if (fields != 1 && fields != CHANNELS + 1) $fatal(1, "expected %0d offsets or none in: %s", CHANNELS, text);
+  endtask
 
   // set x from one line of product digits, channel 0 first
   task automatic apply(input string text, output int total);
@@ -52,6 +76,25 @@ module model_tb #(
       ce = 1'b1;
       apply(text, expected);
     end
+
+    // hold back the late products, then apply them in order after LBL valid
+    for (int c = 0; c < CHANNELS; c++)
+      if (offset_ps[c] > 0) x[2*c+:2] = 2'b00;
+    #(dut.lbl_valid_ns - LAUNCH_NS);
+    applied_ps = 0;
+    forever begin
+      next_ps = 0;
+      for (int c = 0; c < CHANNELS; c++)
+        if (offset_ps[c] > applied_ps && (next_ps == 0 || offset_ps[c] < next_ps)) next_ps = offset_ps[c];
+      if (next_ps == 0) break;
+      #((next_ps - applied_ps) / 1000.0);
+      for (int c = 0; c < CHANNELS; c++)
+        if (offset_ps[c] == next_ps) begin
+          x[2*c] = (text[c] - "0") & 1;
+          x[2*c+1] = (text[c] - "0") >> 1;
+        end
+      applied_ps = next_ps;
+    end
     @(posedge clk);
     if (macv !== expected) begin
       $display("error: vector %s gave macv %0d, expected %0d", text, macv, expected);
@@ -70,13 +113,16 @@ module model_tb #(
     if ($value$plusargs("vectors=%s", list)) begin
       file = $fopen(list, "r");
       if (file == 0) $fatal(1, "cannot open the vector list %s", list);
-      while ($fscanf(file, "%s\n", digits) == 1) begin
+      while ($fgets(line, file)) begin
+        parse(line, digits);
+        if (digits.len() == 0) continue;
         compute(digits);
         $display("vector %s macv %0d delay_ns %.6f", digits, macv, delay_ns);
       end
       $fclose(file);
       if (vectors == 0) $fatal(1, "the vector list %s is empty", list);
     end else if ($value$plusargs("products=%s", digits)) begin
+      for (int c = 0; c < CHANNELS; c++) offset_ps[c] = 0;
       compute(digits);
       $display("macv = %0d", macv);
     end else
