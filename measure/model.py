@@ -449,22 +449,31 @@ def arcs(waves, supply, arc_list):
     return found
 
 
-def buffer_delays(waves, supply, slots):
-    """Slowest rise or fall of each macv buffer over the slots, from its sum bit, in seconds."""
+def buffer_delays(waves, supply, slots, release_ns=LAST_RELEASE_NS):
+    """Slowest rise or fall of each macv buffer over the slots, from its sum bit, in seconds.
+
+    A bit counts in a slot when it is high at the release. Its last rise before the release
+    and its first fall after it are timed, so that a glitch which the buffer filters is skipped.
+    """
+    time = waves["time"]
     delays = []
     for bit in range(BITS):
-        source, target = f"v(t{bit})", f"v(macv{bit})"
+        source, target = column(waves, f"v(t{bit})"), column(waves, f"v(macv{bit})")
         worst = None
         for slot in range(slots):
             begin, end = slot_window(slot)
-            for direction in ("rise", "fall"):
-                launch = wave.crossings(waves["time"], column(waves, source), supply / 2, begin, end, direction)
+            release = begin + release_ns * 1e-9
+            if float(wave.at(time, source, release)) < supply / 2:
+                continue
+            for direction, window in (("rise", (begin, release)), ("fall", (release, end))):
+                launch = wave.crossings(time, source, supply / 2, *window, direction)
                 if len(launch) == 0:
-                    continue
-                arrive = wave.crossings(waves["time"], column(waves, target), supply / 2, launch[-1], end, direction)
+                    raise ModelError(f"t{bit} did not {direction} in slot {slot}")
+                launch = launch[-1] if direction == "rise" else launch[0]
+                arrive = wave.crossings(time, target, supply / 2, launch, window[1], direction)
                 if len(arrive) == 0:
                     raise ModelError(f"macv{bit} did not {direction} after t{bit} in slot {slot}")
-                delay = float(arrive[-1] - launch[-1])
+                delay = float((arrive[-1] if direction == "rise" else arrive[0]) - launch)
                 worst = delay if worst is None else max(worst, delay)
         if worst is None:
             raise ModelError(f"t{bit} never switched, so its buffer is not timed")

@@ -10,7 +10,7 @@ from measure import model
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 SUPPLY = 1.2
-TIME = np.arange(0, 6e-9 + 1e-12, 2e-12)
+TIME = np.arange(0, 8e-9 + 1e-12, 2e-12)
 
 
 def ramp(start_ns, rising=True, edge_ns=0.05):
@@ -155,9 +155,10 @@ def buffer_waves(delays_ns, fall_delays_ns=None):
     fall_delays_ns = fall_delays_ns or delays_ns
     begin = model.FALL_NS
     waves = {"time": TIME}
+    release = begin + model.LAST_RELEASE_NS
     for bit, (rise, fall) in enumerate(zip(delays_ns, fall_delays_ns)):
-        waves[f"v(t{bit})"] = pulse(begin + 0.5, begin + 3.0)
-        waves[f"v(macv{bit})"] = pulse(begin + 0.5 + rise, begin + 3.0 + fall)
+        waves[f"v(t{bit})"] = pulse(begin + 0.5, release + 0.1)
+        waves[f"v(macv{bit})"] = pulse(begin + 0.5 + rise, release + 0.1 + fall)
     waves["i(vbuf)"] = np.full_like(TIME, -10e-6)
     return waves
 
@@ -176,6 +177,15 @@ def test_every_buffer_is_timed_and_the_slow_one_shows(slow):
 def test_buffer_delay_takes_the_slower_edge(rise, fall):
     found = model.buffer_delays(buffer_waves([rise] * 5, [fall] * 5), SUPPLY, 1)
     assert found == pytest.approx([0.3e-9] * 5, abs=2e-12)
+
+
+def test_buffer_skips_a_glitch_that_it_filters():
+    waves = buffer_waves([0.1] * 5)
+    begin = model.FALL_NS
+    waves["v(t2)"] = np.maximum(waves["v(t2)"], pulse(begin + 6.0, begin + 6.06))
+    waves["v(t2)"] = np.where(TIME < (begin + 0.4) * 1e-9, pulse(begin + 0.1, begin + 0.16), waves["v(t2)"])
+    found = model.buffer_delays(waves, SUPPLY, 1)
+    assert found[2] == pytest.approx(0.1e-9, abs=2e-12)
 
 
 def test_buffer_that_never_follows_fails():

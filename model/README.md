@@ -1,6 +1,6 @@
 # OVECIM real-number model
 
-ovecim_model.sv is a SystemVerilog model of the macro for Icarus (`iverilog -g2012`). It stores 16 rows of weights, forms each product as the HFMC does (p = w AND x), and sums the products in the same ripple tree as the transistors. Every tree bit is timed on its own. A full adder output changes after its latest input plus the delay of the arc that input takes through the cell, so the ripples of successive levels overlap as they do in silicon. All delays and energies are reals read at run time from a parameter file, so the same source serves every corner.
+ovecim_model.sv is a SystemVerilog model of the macro for Icarus (`iverilog -g2012`). It stores 16 rows of weights, forms each product as the HFMC does (p = w AND x), and sums the products in the same ripple tree as the transistors. Every tree bit is timed on its own, so the ripples of successive levels overlap as they do in silicon. All delays and energies are reals read at run time from a parameter file, so the same source serves every corner.
 
 ## Ports
 
@@ -27,6 +27,14 @@ The command pins (we, re, ce, addr, d) are sampled latch_ns after the rising edg
 
 The energy drawn since time 0 accumulates in the real `energy_fj`, and `compute_start_ns` holds the time at which the last compute's LBLs became valid. Both can be read hierarchically.
 
+## Full adder timing
+
+Each full adder output is scheduled when an input changes. It takes the arc of the input that moved (table below), and the slower arc when data and carry move in the same time step. Inputs are compared with their values before the time step, so two products that land in separate delta cycles still count as a pair.
+
+A new value lands no earlier than the value still in flight on the same output, and replaces it. A carry that arrives while the slow data arc is still settling inside the cell therefore cannot overtake it: the output is timed from its latest input plus its arc, or by the pending arc when that ends later. A pulse shorter than the arc in flight is not shown on the output, which is the usual inertial behaviour.
+
+At 2 channels with the round values of benches/model/known.params, products 1 and 3 settle 0.65 ns after LBL valid, because bit 1's carry waits for its own data arc (0.45 ns after the products) although the bit-0 carry reaches it after 0.05 ns. Letting the carry arc overtake the data arc would give 0.45 ns, sooner than products 1 and 0 (0.70 ns). The cases in benches/model/known_answers.txt, with the reasoning for each, hold both orders of arrival: a carry that arrives while the data arc is in flight, and one that arrives after it has landed.
+
 ## Parameter file
 
 The file holds one `name value` pair a line. Lines that start with `#` are comments. A missing file or a missing name stops the simulation with `$fatal`. Times are in ns and energies in fJ.
@@ -35,7 +43,7 @@ The file holds one `name value` pair a line. Lines that start with `#` are comme
 |---|---|
 | precharge_ns, latch_ns, lbl_valid_ns | edge to products cleared, pins latched and LBL valid (the architecture's slow budget) |
 | hfmc_ns | LBL fall to product rise |
-| buffer_ns | tree output to macv, also used for q |
+| buffer_ns | tree output to macv, the slowest edge of the slowest of the five buffers, also used for q |
 | CELL_sum_from_data_ns | sum after one data input moves |
 | CELL_sum_from_carry_ns | sum after the carry input moves |
 | CELL_carry_from_data_ns | carry after one data input moves |
@@ -43,9 +51,11 @@ The file holds one `name value` pair a line. Lines that start with `#` are comme
 | CELL_carry_from_carry_ns | carry after the carry input moves |
 | hfmc_energy_fj, tree_energy_fj, buffer_energy_fj | supply energy per rising product, tree net and macv bit |
 
-CELL is fa14_first (level 1), fa28 (the middle levels) or fa14_last (the last level). When data and carry move at the same time, the slower arc is taken. Both data inputs moving together leave the 14T cell's XOR node still, which makes its pair arc several times faster than its data arc.
+CELL is fa14_first (level 1), fa28 (the middle levels) or fa14_last (the last level). Both data inputs moving together leave the 14T cell's XOR node still, which makes its pair arc several times faster than its data arc. The tree nets that tree_energy_fj charges are every sum and carry output of a full adder, and the model bench divides the subtree's supply energy by the rises of exactly those nets.
 
-typical.params was written by the model bench at the typical corner and is the file that the controller bench uses. To write it again, run the bench at typical and copy ovecim.params from its run folder:
+The model uses one buffer_ns for every macv bit. The five buffers of tree8 are drawn alike, so the bench takes the slowest of them, which keeps the model on the safe side when their loads differ.
+
+typical.params holds the typical corner and is the file that the controller bench reads. The model bench at typical compares its own values with it and prints the count of names that differ beyond the six printed digits (row model_params, which allows none). After a change to the tree, its cells or the subtree layout, write the file again:
 
 ```
 signoff sim signoff/ovecim.toml model --corner typical
@@ -54,16 +64,31 @@ cp build/signoff/ovecim.sim.model/spec/model/typical/ovecim.params model/typical
 
 ## Model bench
 
-`python3 -m measure.model` is the model's command bench. At each corner it measures the arcs above on block decks of the drawn subtree with its HFMCs and of add4_14t with the macv buffers, writes ovecim.params in its run folder, and compares the model with the transistors on the critical vector.
+`python3 -m measure.model` is the model's command bench. It runs the plain decks of benches/model/ in its run folder, reads their waveforms, writes ovecim.params there, and runs the model in Icarus.
 
-The critical vector is found in two steps. A unit-delay search over all 65,536 product vectors, with one unit for every full adder output, finds the vectors that cross the most adders (six at 8 channels). The model then times one vector of each mirror class of these (vectors that differ only by swapping the two operands of an adder), and the slowest, with ties going to the larger sum, is run through eight HFMCs into tree8 on transistors. Both delays run from the LBL fall to the last macv crossing.
+| Deck | Circuit | Measures |
+|---|---|---|
+| hfmc.sp | four HFMCs with all products at 3 into the drawn subtree, loaded by its routes and add4_14t | hfmc_ns, both pair arcs, hfmc_energy_fj, tree_energy_fj |
+| subtree_arcs.sp | the drawn subtree with its HFMCs, one arc a slot | the fa14_first and fa28 arcs |
+| last_arcs.sp | add4_14t driven at its word inputs, with tree8's routes and macv buffers | the fa14_last arcs, each buffer's rise and fall, buffer_energy_fj |
+| tree.sp | eight HFMCs into tree8, one product vector a slot | delay from the latest LBL fall to the last macv crossing of each vector |
+
+The decks include the corner, the netlist under test and the kit's standard cells under the names corner.spice, netlist.spice and stdcell.spice, which the bench links into its run folder. It also writes tree8_parts.inc there, with tree8's routes and buffers copied device for device and the subtree's extracted port capacitance, so the decks follow tree8 and the drawn subtree. The slot stimuli (subtree_arcs_stimulus.inc, last_arcs_stimulus.inc, tree_stimulus.inc) are generated from measure/model.py and committed. After a change to the slots or the vector list, write them again with `python3 -m measure.model stimulus`. The tests fail when a committed file differs from the generator's output.
+
+The decks need the flat extraction of subtree4, whose inner nets they probe by name (x01_c1 and so on), so the bench stops under `--schematic`.
+
+The model first runs the 2-channel known answers with known.params, then every mirror class of the 8-channel products (1,540 vectors that differ from all others by more than a swap of an adder's two operands), with the corner's own parameters. The transistors run eleven vectors in slots of 8 ns on a 10 ns step: the macro bench's slowest compute (row 15, products 0, 1, 0, 3, 3, 3, 3, 3) and ten vectors that tie at the model's maximum at typical and fast. Both delays run from the LBL fall to the last macv crossing, and delay_error_pct compares the model's maximum over all classes with the transistors' maximum over the eleven. A slot fails when the tree has not reset to 0 before it or does not read its sum at the end of its 5 ns window.
 
 | Figure | Meaning |
 |---|---|
-| delay_error_pct | model against transistors on the critical vector, in % of the transistor delay |
-| model_delay_ns, transistor_delay_ns | the two delays |
-| critical_units, critical_sum | full adders crossed and MAC value of the critical vector |
+| delay_error_pct | model maximum against transistor maximum, in % of the transistor delay |
+| model_delay_ns, transistor_delay_ns | the two maxima |
+| model_ties | mirror classes within 0.5 ps of the model's maximum |
+| tied_vectors_run | transistor vectors among them |
+| known_answer_misses | 2-channel cases more than 1 ps from their known answer |
+| stale_params | names of typical.params that differ from this run (typical only) |
+| buffer0_ns to buffer4_ns | slowest edge of each macv buffer |
 | all_threes_32ch | MACV of the 32-channel model with every product at 3 |
 | model_energy_32ch_fj | energy of the 32-channel model over that run |
 
-The all-threes vector is among the longest in full adder units but not in time. Its 28T sums rise early while their carries form, and at fast that early value reaches macv before the carries arrive, which would compare the model with a hazard instead of a path.
+The all-threes vector is among the longest in full adder units but not in time. Its 28T sums rise early while their carries form, and at fast that early value reaches macv before the carries arrive.
