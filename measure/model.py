@@ -83,7 +83,7 @@ LAST_SLOTS = [
     [("a0", 0), ("a1", 0)],
 ]
 LAST_ARCS = [
-    ("fa14_last_carry_from_pair_ns", 0, "b2", "xsum.c3"),
+    ("fa14_last_carry_from_pair_ns", 0, "a2+b2", "xsum.c3"),
     ("fa14_last_sum_from_data_ns", 1, "a2", "t2"),
     ("fa14_last_carry_from_data_ns", 2, "b2", "xsum.c3"),
     ("fa14_last_sum_from_carry_ns", 2, "xsum.c3", "t3"),
@@ -435,17 +435,23 @@ def slot_window(slot):
 
 
 def arcs(waves, supply, arc_list):
-    """Delay of every arc within its slot, from the input's rise to the output's last rise, in seconds."""
+    """Delay of every arc within its slot, from the input's rise to the output's last rise, in seconds.
+
+    A pair of inputs written "a+b" launches at the later of their rises.
+    """
     found = {}
     for figure, slot, source, target in arc_list:
         begin, end = slot_window(slot)
-        launch = wave.crossings(waves["time"], column(waves, f"v({source})"), supply / 2, begin, end, "rise")
-        if len(launch) == 0:
-            raise ModelError(f"{source} never rose in slot {slot}")
-        arrive = wave.crossings(waves["time"], column(waves, f"v({target})"), supply / 2, launch[-1], end, "rise")
+        launch = None
+        for net in source.split("+"):
+            rises = wave.crossings(waves["time"], column(waves, f"v({net})"), supply / 2, begin, end, "rise")
+            if len(rises) == 0:
+                raise ModelError(f"{net} never rose in slot {slot}")
+            launch = rises[-1] if launch is None else max(launch, rises[-1])
+        arrive = wave.crossings(waves["time"], column(waves, f"v({target})"), supply / 2, launch, end, "rise")
         if len(arrive) == 0:
             raise ModelError(f"{target} did not rise after {source} in slot {slot}")
-        found[figure] = float(arrive[-1] - launch[-1])
+        found[figure] = float(arrive[-1] - launch)
     return found
 
 

@@ -132,6 +132,15 @@ def test_arc_runs_from_its_input_to_the_output_in_its_slot():
     assert found["y_ns"] == pytest.approx(0.3e-9, abs=2e-12)
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_pair_arc_runs_from_the_later_input_in_either_order(order):
+    begin = model.FALL_NS
+    first, second = (begin + 0.2, begin + 0.4)[::order]
+    waves = slot_waves({"a": first, "b": second, "y": begin + 0.7})
+    found = model.arcs(waves, SUPPLY, [("y_ns", 0, "a+b", "y")])
+    assert found["y_ns"] == pytest.approx(0.3e-9, abs=2e-12)
+
+
 def test_arc_with_an_early_output_fails():
     begin = model.FALL_NS
     waves = slot_waves({"a": begin + 0.5, "y": begin + 0.2})
