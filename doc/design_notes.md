@@ -72,3 +72,19 @@ fa14 at its first sizes gave 96.9 uW (-16%) but lost sums at slow, as described 
 **OpenROAD crashed on the fanout count.** Its fanout violation count stopped with signal 11 unless the check-type report ran first, so the flow script runs that report ahead of the counts. The slow slack is thin (0.036 ns), because clock-to-output and the port buffer of the mode pins nearly fill the 0.5 ns input window of the macro.
 
 **A planted fault lost its context.** Removing a constant from the layout script left the Metal2 spacing patch without its context lines, so it no longer applied and could not be caught. It was rebuilt against the current script, and every patch is now dry-run with `patch --dry-run -p1` after a change to the file that it touches.
+
+## Model timing and its bench
+
+**A fast carry arc overtook a slow data arc in flight.** Each full adder output used to take the arc of its newest input and drop any older scheduled value, so a carry that arrived 0.05 ns after the products replaced the 0.45 ns data arc still settling in the cell. At 2 channels products 1 and 3 then settled sooner than 1 and 0, and with the committed typical parameters 582 of the 1,540 mirror classes at 8 channels came out early, by up to 0.38 ns (model runs in Icarus). A new value now lands no earlier than the one in flight and replaces it. The model bench runs ten 2-channel known answers with round arc values (benches/model/known_answers.txt), and the earlier scheduling misses three of them (1 + 3 in both orders and 3 + 3).
+
+**Two products landing in separate delta cycles lost their pair arc.** Once a new value may not land before the pending one, a first evaluation that saw one product move pinned the slow data arc before the second product arrived in the same time step. Each cell now compares its inputs with their values before the time step.
+
+**Late products never reached the model.** Icarus 13 passed the loop index of a `fork ... join_none` inside a task by its final value, so products delayed after LBL valid were applied to the wrong channel. The testbench now applies the delayed products in order from one sequential loop.
+
+**One GBL driver for all HFMCs moved hfmc_ns.** Sharing a single static GBL driver among the four HFMCs of the HFMC deck gave 0.0978 ns at typical against 0.0943 ns with a driver for each GBL and GBLB, because the product gates couple back into the GBL. Each HFMC keeps its own drivers, as in the subtree bench.
+
+**A filtered glitch stopped the buffer timing at fast.** In the slot that raises the two low word bits, t2 glitches and its buffer does not follow, so the first version of the bench found no macv2 edge after the last t2 edge. A buffer is now timed only in the slots where its sum bit is high at the release, from the last rise before the release and the first fall after it.
+
+**The tree deck's step.** Eleven vectors in 8 ns slots took 121 s at a 5 ps step and 70 s at 10 ps. At typical the slowest vector read 1.8918 ns at 2 ps, 1.8925 ns at 5 ps and 1.8941 ns at 10 ps (extracted subtree), so the deck uses 10 ps.
+
+**A long-channel buffer device was too small a fault.** The bench gives the model the slowest of the five buffers for every bit, so a slow buffer that the transistor vectors never raise shows as model error. A 1.3 um channel on the first-stage PMOS of the macv0 buffer raised buffer0_ns from 0.086 to 0.42 ns but delay_error_pct only to 11.0% at typical and 7.9% at fs (model bench on a patched copy). The planted fault therefore swaps the width and length of the output PMOS (w=0.13u l=1.2u), which gives 0.84 ns at typical. A 40 fF slip on the b2 route was tried as well and stopped the bench instead, because the last adder's carry crossed half the supply before the slowed word bit did.
