@@ -463,3 +463,12 @@ def test_bench_refuses_to_run_outside_signoff(monkeypatch):
     with pytest.raises(model.ModelError, match="not set"):
         model.environment()
 
+
+
+def test_tree_vectors_start_with_the_macro_benchs_slowest_compute():
+    from measure import pattern
+    cycle = next(cycle for cycle in pattern.COMPUTES_AFTER_READ if cycle.row == 15)
+    weights = pattern.WEIGHTS[15]
+    products = [x * ((weights >> channel) & 1) for channel, x in enumerate(cycle.inputs)]
+    assert model.TREE_VECTORS[0] == products == [0, 1, 0, 3, 3, 3, 3, 3]
+    assert len({tuple(vector) for vector in model.TREE_VECTORS}) == len(model.TREE_VECTORS) == 11

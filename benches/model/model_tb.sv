@@ -13,6 +13,9 @@ module model_tb #(
   localparam real LAUNCH_NS = 0.4;
   localparam int ROW = 5;
 
+  // late products must settle well inside their cycle
+  localparam int MAX_OFFSET_PS = 3000;
+
   logic clk = 1'b0, we = 1'b0, re = 1'b0, ce = 1'b0;
   logic [3:0] addr = '0;
   logic [CHANNELS-1:0] d = '0;
@@ -47,12 +50,13 @@ module model_tb #(
         start = -1;
         if (fields == 0) found = field;
         else if (fields > CHANNELS) $fatal(1, "more than %0d offsets in: %s", CHANNELS, text);
-        else if ($sscanf(field, "%d", value) != 1 || value < 0) $fatal(1, "offset %s is not a whole ps count", field);
+        else if ($sscanf(field, "%d", value) != 1 || value < 0 || value > MAX_OFFSET_PS)
+          $fatal(1, "offset %s is not a whole ps count up to %0d", field, MAX_OFFSET_PS);
         else offset_ps[fields-1] = value;
         fields++;
       end
     end
-    if (fields != 1 && fields != CHANNELS + 1) $fatal(1, "expected %0d offsets or none in: %s", CHANNELS, text);
+    if (fields > 1 && fields != CHANNELS + 1) $fatal(1, "expected %0d offsets or none in: %s", CHANNELS, text);
   endtask
 
   // set x from one line of product digits, channel 0 first
