@@ -488,13 +488,18 @@ def buffer_delays(waves, supply, slots, release_ns=LAST_RELEASE_NS):
 
 
 def hfmc_figures(waves, supply):
-    """HFMC delay, the two pair arcs, and the energy per rising product and per rising subtree net."""
+    """HFMC delay, the two pair arcs, and the energy per rising product and per rising subtree net.
+
+    The HFMC delay runs to the latest of the eight products, because the subtree's
+    routes load the product nets unequally.
+    """
     start = FALL_NS * 1e-9
     stop = waves["time"][-1]
-    hfmc = edge(waves, "v(p0_0)", supply, "rise", start) - edge(waves, "v(lbl0)", supply, "fall", start)
+    nets = [f"v(p{c}_{b})" for c in range(4) for b in range(2)]
+    hfmc = max(edge(waves, net, supply, "rise", start) for net in nets) - edge(waves, "v(lbl0)", supply, "fall", start)
     if hfmc <= 0:
         raise ModelError("the product rose before its LBL fell")
-    products = rises(waves, [f"v(p{c}_{b})" for c in range(4) for b in range(2)], supply, start)
+    products = rises(waves, nets, supply, start)
     toggles = rises(waves, [f"v({net})" for net in TREE_NETS], supply, start)
     if products == 0 or toggles == 0:
         raise ModelError("no product or subtree net rose")

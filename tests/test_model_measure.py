@@ -259,9 +259,18 @@ def test_pair_arcs_run_from_the_later_input_in_either_order(order):
     products = (begin + 0.1, begin + 0.3)[::order]
     level1 = (begin + 0.8, begin + 1.1)[::order]
     stages, _ = model.hfmc_figures(hfmc_waves(*products, begin + 0.4, level1, begin + 1.6), SUPPLY)
-    assert stages["hfmc_ns"] == pytest.approx((products[0] - begin) * 1e-9, abs=2e-12)
+    assert stages["hfmc_ns"] == pytest.approx(0.3e-9, abs=2e-12)
     assert stages["fa14_first_carry_from_pair_ns"] == pytest.approx(0.1e-9, abs=2e-12)
     assert stages["fa28_carry_from_pair_ns"] == pytest.approx(0.5e-9, abs=2e-12)
+
+
+@pytest.mark.parametrize("late", ["p0_1", "p3_0"])
+def test_hfmc_delay_runs_to_the_latest_product(late):
+    begin = model.FALL_NS
+    waves = hfmc_waves(begin + 0.1, begin + 0.1, begin + 0.4, (begin + 0.8, begin + 0.8), begin + 1.6)
+    waves[f"v({late})"] = ramp(begin + 0.25)
+    stages, _ = model.hfmc_figures(waves, SUPPLY)
+    assert stages["hfmc_ns"] == pytest.approx(0.25e-9, abs=2e-12)
 
 
 def test_hfmc_energies_divide_by_the_rises_of_the_charged_nets():

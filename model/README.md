@@ -42,7 +42,7 @@ The file holds one `name value` pair a line. Lines that start with `#` are comme
 | Name | Meaning |
 |---|---|
 | precharge_ns, latch_ns, lbl_valid_ns | edge to products cleared, pins latched and LBL valid (the architecture's slow budget) |
-| hfmc_ns | LBL fall to product rise |
+| hfmc_ns | LBL fall to product rise, the latest of the four channels and both bits |
 | buffer_ns | tree output to macv, the slowest edge of the slowest of the five buffers, also used for q |
 | CELL_sum_from_data_ns | sum after one data input moves |
 | CELL_sum_from_carry_ns | sum after the carry input moves |
