@@ -83,6 +83,8 @@ fa14 at its first sizes gave 96.9 uW (-16%) but lost sums at slow, as described 
 
 **One GBL driver for all HFMCs moved hfmc_ns.** Sharing a single static GBL driver among the four HFMCs of the HFMC deck gave 0.0978 ns at typical against 0.0943 ns with a driver for each GBL and GBLB, because the product gates couple back into the GBL. Each HFMC keeps its own drivers, as in the subtree bench.
 
+**The HFMC was timed on its fastest product.** In the HFMC deck the products of channels 1 and 3 rose 25 to 40 ps after those of channels 0 and 2 (model bench at fast and sf, extracted subtree), because the drawn subtree loads their nets more. hfmc_ns was taken on p0_0 alone and now runs to the latest of the eight products.
+
 **A filtered glitch stopped the buffer timing at fast.** In the slot that raises the two low word bits, t2 glitches and its buffer does not follow, so the first version of the bench found no macv2 edge after the last t2 edge. A buffer is now timed only in the slots where its sum bit is high at the release, from the last rise before the release and the first fall after it.
 
 **The tree deck's step.** Eleven vectors in 8 ns slots took 121 s at a 5 ps step and 70 s at 10 ps. At typical the slowest vector read 1.8918 ns at 2 ps, 1.8925 ns at 5 ps and 1.8941 ns at 10 ps (extracted subtree), so the deck uses 10 ps.
