@@ -212,12 +212,13 @@ def test_buffer_whose_bit_never_switches_fails():
         model.buffer_delays(waves, SUPPLY, 1)
 
 
-def test_buffer_energy_is_shared_over_the_rising_bits():
+@pytest.mark.parametrize("still", [(0, 1), (3, 4)])
+def test_buffer_energy_is_shared_over_the_rising_bits(still):
     waves = buffer_waves([0.1] * 5)
     stop = TIME[-1]
     expected = 10e-6 * SUPPLY * (stop - model.FALL_NS * 1e-9) / 5
     assert model.buffer_energy(waves, SUPPLY) == pytest.approx(expected, rel=1e-3)
-    for bit in (0, 1):
+    for bit in still:
         waves[f"v(macv{bit})"] = np.zeros_like(TIME)
     assert model.buffer_energy(waves, SUPPLY) == pytest.approx(expected * 5 / 3, rel=1e-3)
 
