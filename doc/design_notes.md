@@ -90,3 +90,5 @@ fa14 at its first sizes gave 96.9 uW (-16%) but lost sums at slow, as described 
 **The tree deck's step.** Eleven vectors in 8 ns slots took 121 s at a 5 ps step and 70 s at 10 ps. At typical the slowest vector read 1.8918 ns at 2 ps, 1.8925 ns at 5 ps and 1.8941 ns at 10 ps (extracted subtree), so the deck uses 10 ps.
 
 **A long-channel buffer device was too small a fault.** The bench gives the model the slowest of the five buffers for every bit, so a slow buffer that the transistor vectors never raise shows as model error. A 1.3 um channel on the first-stage PMOS of the macv0 buffer raised buffer0_ns from 0.086 to 0.42 ns but delay_error_pct only to 11.0% at typical and 7.9% at fs (model bench on a patched copy). The planted fault therefore swaps the width and length of the output PMOS (w=0.13u l=1.2u), which gives 0.84 ns at typical. A 40 fF slip on the b2 route was tried as well and stopped the bench instead, because the last adder's carry crossed half the supply before the slowed word bit did.
+
+With these changes, `signoff sim signoff/ovecim.toml model` on the sources of commit 107a4a1 gives delay_error_pct of 2.8% at typical, 1.4% at slow, 4.4% at fast, 0.6% at sf and 2.4% at fs (model against the extracted subtree and the schematic tree8). The model's maximum sits below the transistors' at every corner, by at most 60 ps (fs). With the planted fault, `signoff run` limited to the faults gave 23.5% (sf) to 49.9% (fast) at commit af45fe5, and the bench of commit 107a4a1 on a patched copy gives 25.2% at sf, its closest corner.

@@ -77,7 +77,7 @@ The decks include the corner, the netlist under test and the kit's standard cell
 
 The decks need the flat extraction of subtree4, whose inner nets they probe by name (x01_c1 and so on), so the bench stops under `--schematic`.
 
-The model first runs the 2-channel known answers with known.params, then every mirror class of the 8-channel products (1,540 vectors that differ from all others by more than a swap of an adder's two operands), with the corner's own parameters. The transistors run eleven vectors in slots of 8 ns on a 10 ns step: the macro bench's slowest compute (row 15, products 0, 1, 0, 3, 3, 3, 3, 3) and ten vectors that tie at the model's maximum at typical and fast. Both delays run from the LBL fall to the last macv crossing, and delay_error_pct compares the model's maximum over all classes with the transistors' maximum over the eleven. A slot fails when the tree has not reset to 0 before it or does not read its sum at the end of its 5 ns window.
+The model first runs the 2-channel known answers with known.params, then every mirror class of the 8-channel products (1,540 vectors that differ from all others by more than a swap of an adder's two operands), with the corner's own parameters. The transistors run eleven vectors in slots of 8 ns on a 10 ps step: the macro bench's slowest compute (row 15, products 0, 1, 0, 3, 3, 3, 3, 3) and ten vectors that tie at the model's maximum at typical and fast. Both delays run from the LBL fall to the last macv crossing, and delay_error_pct compares the model's maximum over all classes with the transistors' maximum over the eleven. A slot fails when the tree has not reset to 0 before it or does not read its sum at the end of its 5 ns window.
 
 | Figure | Meaning |
 |---|---|
