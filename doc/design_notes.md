@@ -111,3 +111,23 @@ The comment beside the keeper claimed less than a tenth of the weakest read curr
 ## Macro bench step
 
 **The 50 ps step bounds the figures within 1%.** The macro bench caps its step at 50 ps to stay near 10 minutes a corner. A hand-run copy of its deck at typical with the first-release periphery, stopped after the first 8 computes (263 ns), was run once with the 50 ps step and once with a 5 ps maximum step (6,419 against 53,097 time points, 6 against 33 CPU minutes). Over those 8 computes the 50 ps run gave 2.604 pJ per compute cycle against 2.593 pJ (0.4% high), 1.750 pJ against 1.736 pJ on vdd (0.8% high), and 0.185 pJ from the bench's pin drivers in both. Each MACV settled 0.02 to 0.06 ns later with the 50 ps step, so its delays err on the slow side. Every MACV was right in both runs. The pin drivers (sg13g2_buf_2 on their own bench supply) draw 0.18 to 0.24 pJ per compute cycle, which charges the macro's input pins and is not counted in energy_pj. The macro bench prints it as pin_drive_pj.
+
+## Model timing and its bench
+
+**A fast carry arc overtook a slow data arc in flight.** Each full adder output used to take the arc of its newest input and drop any older scheduled value, so a carry that arrived 0.05 ns after the products replaced the 0.45 ns data arc still settling in the cell. At 2 channels products 1 and 3 then settled sooner than 1 and 0, and with the committed typical parameters 582 of the 1,540 mirror classes at 8 channels came out early, by up to 0.38 ns (model runs in Icarus). A new value now lands no earlier than the one in flight and replaces it. The model bench runs ten 2-channel known answers with round arc values (benches/model/known_answers.txt), and the earlier scheduling misses three of them (1 + 3 in both orders and 3 + 3).
+
+**Two products landing in separate delta cycles lost their pair arc.** Once a new value may not land before the pending one, a first evaluation that saw one product move pinned the slow data arc before the second product arrived in the same time step. Each cell now compares its inputs with their values before the time step.
+
+**Late products never reached the model.** Icarus 13 passed the loop index of a `fork ... join_none` inside a task by its final value, so products delayed after LBL valid were applied to the wrong channel. The testbench now applies the delayed products in order from one sequential loop.
+
+**One GBL driver for all HFMCs moved hfmc_ns.** Sharing a single static GBL driver among the four HFMCs of the HFMC deck gave 0.0978 ns at typical against 0.0943 ns with a driver for each GBL and GBLB, because the product gates couple back into the GBL. Each HFMC keeps its own drivers, as in the subtree bench.
+
+**The HFMC was timed on its fastest product.** In the HFMC deck the products of channels 1 and 3 rose 25 to 40 ps after those of channels 0 and 2 (model bench at fast and sf, extracted subtree), because the drawn subtree loads their nets more. hfmc_ns was taken on p0_0 alone and now runs to the latest of the eight products.
+
+**A filtered glitch stopped the buffer timing at fast.** In the slot that raises the two low word bits, t2 glitches and its buffer does not follow, so the first version of the bench found no macv2 edge after the last t2 edge. A buffer is now timed only in the slots where its sum bit is high at the release, from the last rise before the release and the first fall after it.
+
+**The tree deck's step.** Eleven vectors in 8 ns slots took 121 s at a 5 ps step and 70 s at 10 ps. At typical the slowest vector read 1.8918 ns at 2 ps, 1.8925 ns at 5 ps and 1.8941 ns at 10 ps (extracted subtree), so the deck uses 10 ps.
+
+**A long-channel buffer device was too small a fault.** The bench gives the model the slowest of the five buffers for every bit, so a slow buffer that the transistor vectors never raise shows as model error. A 1.3 um channel on the first-stage PMOS of the macv0 buffer raised buffer0_ns from 0.086 to 0.42 ns but delay_error_pct only to 11.0% at typical and 7.9% at fs (model bench on a patched copy). The planted fault therefore swaps the width and length of the output PMOS (w=0.13u l=1.2u), which gives 0.84 ns at typical. A 40 fF slip on the b2 route was tried as well and stopped the bench instead, because the last adder's carry crossed half the supply before the slowed word bit did.
+
+With these changes, `signoff sim signoff/ovecim.toml model` on the sources of commit 107a4a1 gives delay_error_pct of 2.8% at typical, 1.4% at slow, 4.4% at fast, 0.6% at sf and 2.4% at fs (model against the extracted subtree and the schematic tree8). The model's maximum sits below the transistors' at every corner, by at most 60 ps (fs). With the planted fault, `signoff run` limited to the faults gave 23.5% (sf) to 49.9% (fast) at commit af45fe5, and the bench of commit 107a4a1 on a patched copy gives 25.2% at sf, its closest corner.
