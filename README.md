@@ -97,12 +97,14 @@ Both commands install the Python packages they need first, and `make macro` draw
 
 | Bench | Circuit | Figures |
 |---|---|---|
-| macro | ovecim8 driven through sg13g2_buf_2 cells, pins switching 0.4 ns after each edge, macv and q loaded by sg13g2_inv_1 inputs, 16 writes, 8 computes, a read, 8 computes, a read, an idle cycle and 20 ns with clk stopped | wrong_macv, all_threes_macv, wrong_reads, lbl_to_macv_ns, lbl_valid_ns, energy_pj, standby_ua, macv_hold_ns, write_lbl_low_mv |
+| macro | ovecim8 driven through sg13g2_buf_2 cells, pins switching 0.4 ns after each edge, macv and q loaded by sg13g2_inv_1 inputs, 16 writes, 8 computes, a read, 8 computes, a read, 8 read-backs of the rows that the computes leave partly unseen, an idle cycle and 30 ns with clk stopped | wrong_macv, all_threes_macv, wrong_reads, lbl_to_macv_ns, lbl_valid_ns, energy_pj, energy_vdd_pj, pin_drive_pj, standby_ua (vddc), standby_vdd_ua, standby_total_ua, macv_hold_ns |
 | channel | one channel read through its own phase_gen, row_driver and gbl_io, the other seven channels as estimated loads, 11 cycles with the racing mode changes | wrong_products, lbl_valid_ns |
 | bitcell | two half-cell VTCs with both pass gates open and both write sides, DC | read_snm_mv, write_margin_mv |
+| fight | a write through gbl_io and the HWL switch into a cell whose old low node is held, on LBL and on LBLB, read before the cell could flip | write_fight_mv |
+| keeper | LBL forced from the supply down to half of it, with and without a reading cell, DC | keeper_share_pct |
 | subtree | four hfmc into subtree4 loaded by add4_14t, 8 vectors of 5 ns, with twin = 1 an all-28T subtree on the same drivers | wrong_sums, high_level_pct, low_level_pct, fom_ratio |
 | cells | fa14, fa28 and the three ripple adders through their truth tables | wrong_entries, worst_level_pct |
-| model (command) | block decks of the drawn subtree with its HFMCs and of add4_14t with the macv buffers, the model in Icarus, and the critical vector through tree8 on transistors | delay_error_pct, all_threes_32ch, every stage delay and energy |
+| model (command) | plain decks in benches/model of the drawn subtree with its HFMCs, add4_14t with the macv buffers, and tree8 on eleven vectors (the macro's slowest and ten tied at the model's maximum), the model in Icarus with 2-channel known answers | delay_error_pct, known_answer_misses, stale_params, all_threes_32ch, every stage delay and energy |
 | controller (command) | the controller around the model in Icarus, and a reset test from unknown inputs | failures, checks, unknown_outputs |
 | cosim | the controller in d_cosim (Icarus) around the transistor ovecim8, 13 cycles of write, compute and read | wrong_macv, wrong_reads |
 | flow (command) | the stock OpenROAD flow on ovecim_ctrl, timed at slow and fast one corner at a time with a 5% derate | violations, slack_slow_ns, slack_fast_ns |
@@ -120,7 +122,8 @@ Each fault is a patch that signoff applies to a copy of the project. Its first l
 | add3_carry_wrong_bit | the third full adder of add3_28t takes its carry from bit 0 instead of bit 1 | cells_truth (signoff/ovecim.toml) |
 | subtree_carry_wrong_bit | the same slip in the drawn subtree, in its schematic and its layout alike, so that LVS still matches | subtree_sums (signoff/subtree4.toml) |
 | subtree_metal2_spacing | the gate columns of the layout script move 0.15 um towards the drain columns | drc (signoff/subtree4.toml) |
-| tree8_macv4_long_channel | the two devices that raise macv4 are drawn with 1.3 um channels instead of 0.13 um | model_delay (signoff/ovecim.toml) |
+| fa14_xnor_partner_missing | the PMOS partner of the XNOR transmission gate in fa14 is left out | cells_levels (signoff/ovecim.toml) |
+| tree8_macv0_pmos_swapped | the PMOS that raises macv0 is drawn with its width and length swapped | model_delay (signoff/ovecim.toml) |
 | ctrl_capture_early | the controller captures macv at the edge that registers the compute, one cycle early | controller_bench (signoff/ovecim.toml) |
 
 ## Layout
