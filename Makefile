@@ -60,3 +60,10 @@ signoff: setup layout
 
 clean:
 	rm -rf build
+
+# measure the energy of each block at typical and write doc/energy.md from that run
+.PHONY: energy
+energy: setup layout
+	$(PYTHON) -m measure.energy netlist --check
+	signoff sim $(CONFIG) energy --corner typical
+	$(PYTHON) -m measure.energy doc build/signoff/ovecim.sim.energy/spec

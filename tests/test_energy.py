@@ -1,0 +1,190 @@
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure import energy
+from measure.pattern import Cycle
+
+SUPPLY = 1.2
+NS = 1e-9
+ROOT = Path(__file__).resolve().parent.parent
+
+NETLIST = """* small macro
+.subckt ovecim8 clk a b
++ vdd vddc vss
+
+* blocks
+Xphase clk p vdd vss phase_gen
+Xio0 p a
++ vdd vss gbl_io
+Xio1 p b vdd vss gbl_io
+Xch0 p a vddc vss channel $ on the array rail
+.ends ovecim8
+"""
+
+SUPPLIES = {
+    "vdd_phase": ("phase_gen", "vdd"),
+    "vdd_io0": ("gbl_io", "vdd"),
+    "vdd_io1": ("gbl_io", "vdd"),
+    "vdd_ch0": ("channel", "vddc"),
+}
+
+CYCLES = [
+    Cycle("idle"),
+    Cycle("write", 0, 1),
+    Cycle("compute", 0, 0, (3,)),
+    Cycle("compute", 1, 0, (1,)),
+    Cycle("read", 0),
+    Cycle("idle"),
+]
+
+
+def synthesize(active_ua, standby_ua, drift_ua=None, compute_extra_ua=None):
+    """Supply currents of an ideal run: a flat current per block while clocked, another in standby."""
+    drift_ua = drift_ua or {}
+    compute_extra_ua = compute_extra_ua or {}
+    stop = 2 + 10 * len(CYCLES) + 20
+    time = np.round(np.arange(0, stop + 0.005, 0.01), 3)
+    data = {"time": time * NS, "v(vdd_phase)": np.full_like(time, SUPPLY)}
+    clock = np.zeros_like(time)
+    for index in range(len(CYCLES)):
+        edge = 2 + 10 * index
+        share = np.clip((time - edge + 0.05) / 0.1, 0, 1) - np.clip((time - edge - 4.95) / 0.1, 0, 1)
+        clock += SUPPLY * share
+    data["v(clk)"] = clock
+    clocked = time < 2 + 10 * len(CYCLES)
+    computing = np.zeros_like(time, dtype=bool)
+    for index, cycle in enumerate(CYCLES):
+        if cycle.mode == "compute":
+            computing |= (time >= 2 + 10 * index) & (time < 12 + 10 * index)
+    standby_start = 2 + 10 * len(CYCLES)
+    for node in SUPPLIES:
+        current = np.where(clocked, active_ua[node], standby_ua[node])
+        current = current + np.where(computing, compute_extra_ua.get(node, 0.0), 0.0)
+        slope = drift_ua.get(node, 0.0) * (time - standby_start) / 20
+        current = current + np.where(clocked, 0.0, slope)
+        data[f"i(v{node})"] = -current * 1e-6
+    return data
+
+
+ACTIVE = {"vdd_phase": 50.0, "vdd_io0": 10.0, "vdd_io1": 20.0, "vdd_ch0": 100.0}
+STANDBY = {"vdd_phase": 0.2, "vdd_io0": 0.05, "vdd_io1": 0.07, "vdd_ch0": 0.5}
+
+
+def pj(microamps):
+    """Energy of one 10 ns cycle at a flat current."""
+    return microamps * 1e-6 * SUPPLY * 10e-9 / 1e-12
+
+
+def test_split_netlist_gives_each_block_its_own_supply():
+    print("splitting a three-block macro")
+    text, signals, supplies = energy.split_netlist(NETLIST)
+    assert signals == ["clk", "a", "b", "vss"]
+    assert supplies == [("vdd_phase", "vdd"), ("vdd_io0", "vdd"), ("vdd_io1", "vdd"), ("vdd_ch0", "vddc")]
+    assert "Xio0 p a vdd_io0 vss gbl_io" in text
+    assert "Xch0 p a vdd_ch0 vss channel" in text
+    assert "Xdut clk a b 0 vdd_phase vdd_io0 vdd_io1 vdd_ch0 ovecim8_split" in text
+    assert re.search(r"^Vvdd_ch0 vdd_ch0 0 \{vdd\}", text, re.M)
+    assert " vdd " not in text.split(".ends")[0]
+    assert energy.block_supplies(NETLIST) == SUPPLIES
+
+
+@pytest.mark.parametrize("broken", [
+    NETLIST.replace("Xphase clk p vdd vss", "Xphase clk p vdd vddc vss"),
+    NETLIST.replace(".ends ovecim8\n", ""),
+    NETLIST.replace("ovecim8", "ovecim4"),
+    NETLIST.replace("+ vdd vddc vss", "+ vdd vss"),
+    "+ continued\n" + NETLIST,
+])
+def test_garbled_netlist_fails(broken):
+    with pytest.raises(energy.EnergyError):
+        energy.split_netlist(broken)
+
+
+def test_block_energy_and_standby_have_known_values():
+    print("two compute cycles at flat block currents")
+    figures, _ = energy.analyse(synthesize(ACTIVE, STANDBY), CYCLES, SUPPLIES)
+    assert figures["compute_cycles"] == 2
+    assert figures["energy_phase_gen_pj"] == pytest.approx(pj(50), rel=1e-3)
+    assert figures["energy_gbl_io_pj"] == pytest.approx(pj(30), rel=1e-3)
+    assert figures["energy_vdd_pj"] == pytest.approx(pj(80), rel=1e-3)
+    assert figures["energy_vddc_pj"] == pytest.approx(pj(100), rel=1e-3)
+    assert figures["energy_total_pj"] == pytest.approx(pj(180), rel=1e-3)
+    assert figures["standby_phase_gen_ua"] == pytest.approx(0.2, rel=1e-3)
+    assert figures["standby_gbl_io_ua"] == pytest.approx(0.12, rel=1e-3)
+    assert figures["standby_vdd_ua"] == pytest.approx(0.32, rel=1e-3)
+    assert figures["standby_total_ua"] == pytest.approx(0.82, rel=1e-3)
+
+
+@pytest.mark.parametrize("node", ["vdd_io0", "vdd_io1"])
+def test_only_compute_cycles_count(node):
+    figures, _ = energy.analyse(synthesize(ACTIVE, STANDBY, compute_extra_ua={node: 30.0}), CYCLES, SUPPLIES)
+    assert figures["energy_gbl_io_pj"] == pytest.approx(pj(60), rel=1e-3)
+    assert figures["energy_phase_gen_pj"] == pytest.approx(pj(50), rel=1e-3)
+
+
+@pytest.mark.parametrize("node", ["vdd_io0", "vdd_ch0"])
+def test_standby_still_falling_fails(node):
+    with pytest.raises(energy.EnergyError, match="not settled"):
+        energy.analyse(synthesize(ACTIVE, STANDBY, drift_ua={node: -0.2}), CYCLES, SUPPLIES)
+
+
+def test_small_settled_drift_passes():
+    figures, _ = energy.analyse(synthesize(ACTIVE, STANDBY, drift_ua={"vdd_ch0": -0.01}), CYCLES, SUPPLIES)
+    # the window covers the last half of the standby, where the drift adds 0.0075 uA on average
+    assert figures["standby_channel_ua"] == pytest.approx(0.5 - 0.0075, rel=1e-3)
+
+
+def test_missing_or_garbled_waveforms_fail():
+    data = synthesize(ACTIVE, STANDBY)
+    del data["i(vvdd_io1)"]
+    with pytest.raises(energy.EnergyError, match="i\\(vvdd_io1\\)"):
+        energy.analyse(data, CYCLES, SUPPLIES)
+    with pytest.raises(energy.EnergyError):
+        energy.analyse(synthesize(ACTIVE, STANDBY), CYCLES[:-1], SUPPLIES)
+    short = synthesize(ACTIVE, STANDBY)
+    keep = short["time"] < 75 * NS
+    with pytest.raises(energy.EnergyError):
+        energy.analyse({name: values[keep] for name, values in short.items()}, CYCLES, SUPPLIES)
+    with pytest.raises(energy.EnergyError):
+        energy.analyse(synthesize(ACTIVE, STANDBY), [Cycle("idle")] * len(CYCLES), SUPPLIES)
+
+
+def test_figures_are_read_and_garbled_logs_fail(tmp_path):
+    log = tmp_path / "post.log"
+    log.write_text("reading energy.dat\nenergy_vdd_pj = 1.05\nstandby_vdd_ua = 0.61\n")
+    assert energy.read_figures(log) == {"energy_vdd_pj": 1.05, "standby_vdd_ua": 0.61}
+    log.write_text("energy_vdd_pj = 1.0x5\n")
+    with pytest.raises(energy.EnergyError):
+        energy.read_figures(log)
+    log.write_text("error: energy.dat is missing\n")
+    with pytest.raises(energy.EnergyError):
+        energy.read_figures(log)
+    with pytest.raises(energy.EnergyError):
+        energy.read_figures(tmp_path / "absent.log")
+
+
+def test_document_puts_budget_beside_measurement():
+    figures = {"energy_phase_gen_pj": 0.312, "energy_row_driver_pj": 0.201, "energy_gbl_io_pj": 0.487,
+               "energy_vdd_pj": 1.0, "energy_vddc_pj": 0.9, "energy_total_pj": 1.9, "compute_cycles": 16}
+    text = energy.document(figures, "build/run")
+    assert "| phase_gen | 0.40 | 0.312 |" in text
+    assert "| vdd in all | 1.10 | 1.000 |" in text
+    assert "make energy" in text
+    del figures["energy_gbl_io_pj"]
+    with pytest.raises(energy.EnergyError):
+        energy.document(figures, "build/run")
+
+
+def test_bench_saves_every_generated_supply():
+    print("comparing the bench's saved currents with circuits/ovecim8.sp")
+    bench = (ROOT / "benches" / "energy.sp").read_text()
+    written = set(re.findall(r"\bi\((vvdd_\w+)\)", bench))
+    expected = {f"v{node}" for node in energy.block_supplies(energy.MACRO.read_text())}
+    assert written == expected
+
+
+def test_committed_include_is_current():
+    assert energy.main(["netlist", "--check"]) == 0
