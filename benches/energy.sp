@@ -25,9 +25,10 @@ Xload_macv4 load_macv4 macv4 vbench 0 sg13g2_inv_1
 * pins, clock and start states of the macro bench
 .include $ROOT/benches/macro_stimulus.inc
 
-* same step and tolerance as the macro bench
+* Same step and tolerance as the macro bench, with 60 ns more of clk stopped so
+* that the leakage settles before the standby window.
 .option reltol=1e-3
-.tran 50p {tstop} uic
+.tran 50p {tstop + 60n} uic
 
 .control
 save v(clk) v(macv0) v(macv1) v(macv2) v(macv3) v(macv4) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(xdut.xch0.lbl) v(xdut.xch1.lbl) v(xdut.xch2.lbl) v(xdut.xch3.lbl) v(xdut.xch4.lbl) v(xdut.xch5.lbl) v(xdut.xch6.lbl) v(xdut.xch7.lbl) v(vdd_phase) vvdd_phase#branch vvdd_row#branch vvdd_io0#branch vvdd_io1#branch vvdd_io2#branch vvdd_io3#branch vvdd_io4#branch vvdd_io5#branch vvdd_io6#branch vvdd_io7#branch vvdd_ch0#branch vvdd_ch1#branch vvdd_ch2#branch vvdd_ch3#branch vvdd_ch4#branch vvdd_ch5#branch vvdd_ch6#branch vvdd_ch7#branch vvdd_tree#branch

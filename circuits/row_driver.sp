@@ -1,71 +1,73 @@
 * row driver
-.subckt row_driver addr0 addr1 addr2 addr3 we re ce pchb wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 hwl wm rm cm vdd vss
+.subckt row_driver addr0 addr1 addr2 addr3 we re ce pchb wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 hwl wm rm cm pch wlenb wlenl gpcb wml rml cml vdd vss
 
-* buffer the latch clocks
-Xn1 pch pchb vss vss sg13_lv_nmos w=0.6u l=0.13u $ clocks seven latches
+* invert the latch clock
+Xn1 pch pchb vss vss sg13_lv_nmos w=0.6u l=0.13u $ clocks the seven latches here and the eight d latches
 Xp1 pch pchb vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ twice the NMOS
-Xn2 pchl pch vss vss sg13_lv_nmos w=0.6u l=0.13u $ clocks seven latches
-Xp2 pchl pch vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ twice the NMOS
 
 * latch the address while pchb is low
 Xn3 addr0 pch a0 vss sg13_lv_nmos w=0.3u l=0.13u $ pass gate, minimum
-Xp3 addr0 pchl a0 vdd sg13_lv_pmos w=0.6u l=0.13u $ twice the NMOS to pass a full high
-Xn4 a0b a0 vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum, drives the feedback and its own gates
+Xp3 addr0 pchb a0 vdd sg13_lv_pmos w=0.6u l=0.13u $ twice the NMOS to pass a full high
+Xn4 a0b a0 vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum
 Xp4 a0b a0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ twice the NMOS
-Xp5 a0_fp a0b vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ feedback held off while open
-Xp6 a0 pch a0_fp vdd sg13_lv_pmos w=0.6u l=0.13u $ series clock device
-Xn5 a0 pchl a0_fn vss sg13_lv_nmos w=0.3u l=0.13u $ series clock device
-Xn6 a0_fn a0b vss vss sg13_lv_nmos w=0.3u l=0.13u $ feedback pull-down
+Xn5 a0 a0b vss vss sg13_lv_nmos w=0.15u l=0.5u $ unclocked feedback, weak enough for the pin buffer to overwrite
+Xp5 a0 a0b vdd vdd sg13_lv_pmos w=0.15u l=0.5u $ unclocked feedback
 Xn7 addr1 pch a1 vss sg13_lv_nmos w=0.3u l=0.13u $ pass gate, minimum
-Xp7 addr1 pchl a1 vdd sg13_lv_pmos w=0.6u l=0.13u $ twice the NMOS to pass a full high
-Xn8 a1b a1 vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum, drives the feedback and its own gates
+Xp7 addr1 pchb a1 vdd sg13_lv_pmos w=0.6u l=0.13u $ twice the NMOS to pass a full high
+Xn8 a1b a1 vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum
 Xp8 a1b a1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ twice the NMOS
-Xp9 a1_fp a1b vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ feedback held off while open
-Xp10 a1 pch a1_fp vdd sg13_lv_pmos w=0.6u l=0.13u $ series clock device
-Xn9 a1 pchl a1_fn vss sg13_lv_nmos w=0.3u l=0.13u $ series clock device
-Xn10 a1_fn a1b vss vss sg13_lv_nmos w=0.3u l=0.13u $ feedback pull-down
+Xn9 a1 a1b vss vss sg13_lv_nmos w=0.15u l=0.5u $ unclocked feedback, weak enough for the pin buffer to overwrite
+Xp9 a1 a1b vdd vdd sg13_lv_pmos w=0.15u l=0.5u $ unclocked feedback
 Xn11 addr2 pch a2 vss sg13_lv_nmos w=0.3u l=0.13u $ pass gate, minimum
-Xp11 addr2 pchl a2 vdd sg13_lv_pmos w=0.6u l=0.13u $ twice the NMOS to pass a full high
-Xn12 a2b a2 vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum, drives the feedback and its own gates
+Xp11 addr2 pchb a2 vdd sg13_lv_pmos w=0.6u l=0.13u $ twice the NMOS to pass a full high
+Xn12 a2b a2 vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum
 Xp12 a2b a2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ twice the NMOS
-Xp13 a2_fp a2b vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ feedback held off while open
-Xp14 a2 pch a2_fp vdd sg13_lv_pmos w=0.6u l=0.13u $ series clock device
-Xn13 a2 pchl a2_fn vss sg13_lv_nmos w=0.3u l=0.13u $ series clock device
-Xn14 a2_fn a2b vss vss sg13_lv_nmos w=0.3u l=0.13u $ feedback pull-down
+Xn13 a2 a2b vss vss sg13_lv_nmos w=0.15u l=0.5u $ unclocked feedback, weak enough for the pin buffer to overwrite
+Xp13 a2 a2b vdd vdd sg13_lv_pmos w=0.15u l=0.5u $ unclocked feedback
 Xn15 addr3 pch a3 vss sg13_lv_nmos w=0.3u l=0.13u $ pass gate, minimum
-Xp15 addr3 pchl a3 vdd sg13_lv_pmos w=0.6u l=0.13u $ twice the NMOS to pass a full high
-Xn16 a3b a3 vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum, drives the feedback and its own gates
+Xp15 addr3 pchb a3 vdd sg13_lv_pmos w=0.6u l=0.13u $ twice the NMOS to pass a full high
+Xn16 a3b a3 vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum
 Xp16 a3b a3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ twice the NMOS
-Xp17 a3_fp a3b vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ feedback held off while open
-Xp18 a3 pch a3_fp vdd sg13_lv_pmos w=0.6u l=0.13u $ series clock device
-Xn17 a3 pchl a3_fn vss sg13_lv_nmos w=0.3u l=0.13u $ series clock device
-Xn18 a3_fn a3b vss vss sg13_lv_nmos w=0.3u l=0.13u $ feedback pull-down
+Xn17 a3 a3b vss vss sg13_lv_nmos w=0.15u l=0.5u $ unclocked feedback, weak enough for the pin buffer to overwrite
+Xp17 a3 a3b vdd vdd sg13_lv_pmos w=0.15u l=0.5u $ unclocked feedback
 
 * latch the mode while pchb is low
-Xn19 we pch wm vss sg13_lv_nmos w=0.6u l=0.13u $ pass gate, wide, it charges the mode line to every gbl_io
-Xp19 we pchl wm vdd sg13_lv_pmos w=1.2u l=0.13u $ twice the NMOS to pass a full high
-Xn20 wmb wm vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum, drives the feedback and its own gates
+Xn19 we pch wm vss sg13_lv_nmos w=0.3u l=0.13u $ pass gate, minimum
+Xp19 we pchb wm vdd sg13_lv_pmos w=0.6u l=0.13u $ twice the NMOS to pass a full high
+Xn20 wmb wm vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum
 Xp20 wmb wm vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ twice the NMOS
-Xp21 wm_fp wmb vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ feedback held off while open
-Xp22 wm pch wm_fp vdd sg13_lv_pmos w=0.6u l=0.13u $ series clock device
-Xn21 wm pchl wm_fn vss sg13_lv_nmos w=0.3u l=0.13u $ series clock device
-Xn22 wm_fn wmb vss vss sg13_lv_nmos w=0.3u l=0.13u $ feedback pull-down
-Xn23 re pch rm vss sg13_lv_nmos w=0.6u l=0.13u $ pass gate, wide, it charges the mode line to every gbl_io
-Xp23 re pchl rm vdd sg13_lv_pmos w=1.2u l=0.13u $ twice the NMOS to pass a full high
-Xn24 rmb rm vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum, drives the feedback and its own gates
+Xn21 wm wmb vss vss sg13_lv_nmos w=0.15u l=0.5u $ unclocked feedback, weak enough for the pin buffer to overwrite
+Xp21 wm wmb vdd vdd sg13_lv_pmos w=0.15u l=0.5u $ unclocked feedback
+Xn23 re pch rm vss sg13_lv_nmos w=0.3u l=0.13u $ pass gate, minimum
+Xp23 re pchb rm vdd sg13_lv_pmos w=0.6u l=0.13u $ twice the NMOS to pass a full high
+Xn24 rmb rm vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum
 Xp24 rmb rm vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ twice the NMOS
-Xp25 rm_fp rmb vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ feedback held off while open
-Xp26 rm pch rm_fp vdd sg13_lv_pmos w=0.6u l=0.13u $ series clock device
-Xn25 rm pchl rm_fn vss sg13_lv_nmos w=0.3u l=0.13u $ series clock device
-Xn26 rm_fn rmb vss vss sg13_lv_nmos w=0.3u l=0.13u $ feedback pull-down
-Xn27 ce pch cm vss sg13_lv_nmos w=0.6u l=0.13u $ pass gate, wide, it charges the mode line to every gbl_io
-Xp27 ce pchl cm vdd sg13_lv_pmos w=1.2u l=0.13u $ twice the NMOS to pass a full high
-Xn28 cmb cm vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum, drives the feedback and its own gates
+Xn25 rm rmb vss vss sg13_lv_nmos w=0.15u l=0.5u $ unclocked feedback, weak enough for the pin buffer to overwrite
+Xp25 rm rmb vdd vdd sg13_lv_pmos w=0.15u l=0.5u $ unclocked feedback
+Xn27 ce pch cm vss sg13_lv_nmos w=0.3u l=0.13u $ pass gate, minimum
+Xp27 ce pchb cm vdd sg13_lv_pmos w=0.6u l=0.13u $ twice the NMOS to pass a full high
+Xn28 cmb cm vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum
 Xp28 cmb cm vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ twice the NMOS
-Xp29 cm_fp cmb vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ feedback held off while open
-Xp30 cm pch cm_fp vdd sg13_lv_pmos w=0.6u l=0.13u $ series clock device
-Xn29 cm pchl cm_fn vss sg13_lv_nmos w=0.3u l=0.13u $ series clock device
-Xn30 cm_fn cmb vss vss sg13_lv_nmos w=0.3u l=0.13u $ feedback pull-down
+Xn29 cm cmb vss vss sg13_lv_nmos w=0.15u l=0.5u $ unclocked feedback, weak enough for the pin buffer to overwrite
+Xp29 cm cmb vdd vdd sg13_lv_pmos w=0.15u l=0.5u $ unclocked feedback
+
+* drive the clock and mode lines of the eight gbl_io
+Xn192 wlenb wlen vss vss sg13_lv_nmos w=1u l=0.13u $ about 35 fF of driver gates and wire
+Xp192 wlenb wlen vdd vdd sg13_lv_pmos w=2u l=0.13u $ twice the NMOS
+Xn199 wlenl wlenb vss vss sg13_lv_nmos w=1u l=0.13u $ about 35 fF, keeps the gbl_io gates off wlen
+Xp199 wlenl wlenb vdd vdd sg13_lv_pmos w=2u l=0.13u $ twice the NMOS
+Xn193 gpc pchb vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum
+Xn194 gpc cm vss vss sg13_lv_nmos w=0.3u l=0.13u $ parallel pull-down
+Xp193 gpc_s0 pchb vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ two in series
+Xp194 gpc cm gpc_s0 vdd sg13_lv_pmos w=1.2u l=0.13u $ series stack
+Xn195 gpcb gpc vss vss sg13_lv_nmos w=0.8u l=0.13u $ sixteen GBL precharge gates and wire
+Xp195 gpcb gpc vdd vdd sg13_lv_pmos w=1.6u l=0.13u $ twice the NMOS, ends the precharge ahead of the drivers
+Xn196 wml wmb vss vss sg13_lv_nmos w=1.2u l=0.13u $ about 90 fF of gbl_io gates and wire
+Xp196 wml wmb vdd vdd sg13_lv_pmos w=2.4u l=0.13u $ twice the NMOS
+Xn197 rml rmb vss vss sg13_lv_nmos w=0.6u l=0.13u $ about 30 fF
+Xp197 rml rmb vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ twice the NMOS
+Xn198 cml cmb vss vss sg13_lv_nmos w=1.2u l=0.13u $ about 90 fF of gbl_io gates and wire
+Xp198 cml cmb vdd vdd sg13_lv_pmos w=2.4u l=0.13u $ twice the NMOS
 
 * decode the modes
 Xn31 act wmb act_s0 vss sg13_lv_nmos w=0.9u l=0.13u $ three in series

@@ -17,8 +17,12 @@ COMMAND = "make energy"
 NS = 1e-9
 SUPPLIES = ("vdd", "vddc")
 
-# Leave the recharge after the last cycle out of the standby figure
-SETTLE_NS = 10.0
+# The bench runs on with clk stopped well past the macro bench's standby, because
+# the leakage is still falling 20 ns after the last edge; the figure is the mean
+# over the last WINDOW_NS, which must start SETTLE_NS after that edge or later.
+EXTRA_STANDBY_NS = 60.0
+SETTLE_NS = 60.0
+WINDOW_NS = 10.0
 SETTLED_SHARE = 0.05
 SETTLED_FLOOR_UA = 0.002
 
@@ -65,10 +69,11 @@ def blocks_of(text):
     for line in lines[lines.index(header[0]) + 1:]:
         if line.lower().startswith(".ends"):
             break
-        fields = line.split()
+        fields = [field for field in line.split() if "=" not in field]
+        parameters = [field for field in line.split() if "=" in field]
         if not fields[0].lower().startswith("x") or len(fields) < 3:
             raise EnergyError(f"unexpected line in ovecim8: {line}")
-        instances.append((fields[0], fields[1:-1], fields[-1]))
+        instances.append((fields[0], fields[1:-1], " ".join([fields[-1]] + parameters)))
     else:
         raise EnergyError("ovecim8 has no .ends")
     if not instances:
@@ -86,6 +91,9 @@ def split_netlist(text):
     body, supplies = [], []
     for name, nodes, cell in instances:
         fed = [node for node in nodes if node in SUPPLIES]
+        if not fed and cell.split()[0].lower() == "cparasitic":
+            body.append(" ".join([name] + nodes + [cell]))
+            continue
         if len(set(fed)) != 1:
             raise EnergyError(f"{name} takes {len(set(fed))} supplies instead of one")
         node = supply_node(name)
@@ -116,8 +124,9 @@ def block_supplies(text):
     _, instances = blocks_of(text)
     groups = {}
     for name, nodes, cell in instances:
-        pin = next(node for node in nodes if node in SUPPLIES)
-        groups[supply_node(name)] = (cell, pin)
+        pins = [node for node in nodes if node in SUPPLIES]
+        if pins:
+            groups[supply_node(name)] = (cell, pins[0])
     return groups
 
 
@@ -125,7 +134,7 @@ def current_name(node):
     return f"i(v{node})"
 
 
-def analyse(data, cycles, supplies, standby_ns=pattern.STANDBY_NS, settle_ns=SETTLE_NS):
+def analyse(data, cycles, supplies, window_ns=WINDOW_NS, settle_ns=SETTLE_NS):
     """Energy per compute cycle and settled standby current of each block group and each pin."""
     required = ["time", "v(clk)"] + [current_name(node) for node in supplies]
     absent = [name for name in required if name not in data]
@@ -150,14 +159,11 @@ def analyse(data, cycles, supplies, standby_ns=pattern.STANDBY_NS, settle_ns=SET
     if not computes:
         raise EnergyError("the pattern holds no compute cycle")
 
-    # take the standby window after the recharge has settled
-    standby_start = ends[-1] + settle_ns * NS
-    standby_stop = ends[-1] + standby_ns * NS
-    if standby_stop <= standby_start:
-        raise EnergyError("the standby window is shorter than the settling time")
-    if time[-1] < standby_stop - 1e-3 * standby_ns * NS:
-        raise EnergyError("the waveform ends before the standby window does")
-    standby_stop = min(standby_stop, time[-1])
+    # take the last part of the standby, after the recharge has settled
+    standby_stop = time[-1]
+    standby_start = standby_stop - window_ns * NS
+    if standby_start < ends[-1] + (1 - 1e-3) * settle_ns * NS:
+        raise EnergyError(f"the standby after the last cycle is shorter than {settle_ns + window_ns:g} ns")
     middle = (standby_start + standby_stop) / 2
 
     energy, standby = {}, {}
@@ -277,10 +283,11 @@ def document(figures, run):
         "",
         "## Standby",
         "",
-        "The standby current is the mean over the last "
-        f"{pattern.STANDBY_NS - SETTLE_NS:g} ns of the {pattern.STANDBY_NS:g} ns with clk stopped. "
-        "The bench fails when the two halves of that window differ by more than "
-        f"{SETTLED_SHARE:.0%}, so the current has settled. Run the bench at fast "
+        "The energy bench keeps clk stopped for "
+        f"{EXTRA_STANDBY_NS:g} ns more than the macro bench, because the leakage is still falling "
+        "20 ns after the last edge. The standby current is the mean over the last "
+        f"{WINDOW_NS:g} ns, and the bench fails when the two halves of that window differ by more than "
+        f"{SETTLED_SHARE:.0%}. Run the bench at fast "
         "(`signoff sim signoff/ovecim.toml energy --corner fast`) for the leakage limit of "
         f"{VDD_STANDBY_LIMIT_UA} uA on vdd.",
         "",

@@ -21,6 +21,7 @@ Xio0 p a
 + vdd vss gbl_io
 Xio1 p b vdd vss gbl_io
 Xch0 p a vddc vss channel $ on the array rail
+Xwire p vss cparasitic c=2f
 .ends ovecim8
 """
 
@@ -45,7 +46,7 @@ def synthesize(active_ua, standby_ua, drift_ua=None, compute_extra_ua=None):
     """Supply currents of an ideal run: a flat current per block while clocked, another in standby."""
     drift_ua = drift_ua or {}
     compute_extra_ua = compute_extra_ua or {}
-    stop = 2 + 10 * len(CYCLES) + 20
+    stop = 2 + 10 * len(CYCLES) + 80
     time = np.round(np.arange(0, stop + 0.005, 0.01), 3)
     data = {"time": time * NS, "v(vdd_phase)": np.full_like(time, SUPPLY)}
     clock = np.zeros_like(time)
@@ -63,7 +64,7 @@ def synthesize(active_ua, standby_ua, drift_ua=None, compute_extra_ua=None):
     for node in SUPPLIES:
         current = np.where(clocked, active_ua[node], standby_ua[node])
         current = current + np.where(computing, compute_extra_ua.get(node, 0.0), 0.0)
-        slope = drift_ua.get(node, 0.0) * (time - standby_start) / 20
+        slope = drift_ua.get(node, 0.0) * (time - standby_start) / 80
         current = current + np.where(clocked, 0.0, slope)
         data[f"i(v{node})"] = -current * 1e-6
     return data
@@ -85,6 +86,7 @@ def test_split_netlist_gives_each_block_its_own_supply():
     assert supplies == [("vdd_phase", "vdd"), ("vdd_io0", "vdd"), ("vdd_io1", "vdd"), ("vdd_ch0", "vddc")]
     assert "Xio0 p a vdd_io0 vss gbl_io" in text
     assert "Xch0 p a vdd_ch0 vss channel" in text
+    assert "Xwire p vss cparasitic c=2f" in text
     assert "Xdut clk a b 0 vdd_phase vdd_io0 vdd_io1 vdd_ch0 ovecim8_split" in text
     assert re.search(r"^Vvdd_ch0 vdd_ch0 0 \{vdd\}", text, re.M)
     assert " vdd " not in text.split(".ends")[0]
@@ -93,6 +95,7 @@ def test_split_netlist_gives_each_block_its_own_supply():
 
 @pytest.mark.parametrize("broken", [
     NETLIST.replace("Xphase clk p vdd vss", "Xphase clk p vdd vddc vss"),
+    NETLIST.replace("Xphase clk p vdd vss", "Xphase clk p vss"),
     NETLIST.replace(".ends ovecim8\n", ""),
     NETLIST.replace("ovecim8", "ovecim4"),
     NETLIST.replace("+ vdd vddc vss", "+ vdd vss"),
@@ -128,13 +131,20 @@ def test_only_compute_cycles_count(node):
 @pytest.mark.parametrize("node", ["vdd_io0", "vdd_ch0"])
 def test_standby_still_falling_fails(node):
     with pytest.raises(energy.EnergyError, match="not settled"):
-        energy.analyse(synthesize(ACTIVE, STANDBY, drift_ua={node: -0.2}), CYCLES, SUPPLIES)
+        energy.analyse(synthesize(ACTIVE, STANDBY, drift_ua={node: -0.4}), CYCLES, SUPPLIES)
 
 
 def test_small_settled_drift_passes():
-    figures, _ = energy.analyse(synthesize(ACTIVE, STANDBY, drift_ua={"vdd_ch0": -0.01}), CYCLES, SUPPLIES)
-    # the window covers the last half of the standby, where the drift adds 0.0075 uA on average
-    assert figures["standby_channel_ua"] == pytest.approx(0.5 - 0.0075, rel=1e-3)
+    figures, _ = energy.analyse(synthesize(ACTIVE, STANDBY, drift_ua={"vdd_ch0": -0.04}), CYCLES, SUPPLIES)
+    # the window is the last 10 of the 80 ns, where the drift adds 0.0375 uA on average
+    assert figures["standby_channel_ua"] == pytest.approx(0.5 - 0.0375, rel=1e-3)
+
+
+def test_short_standby_fails():
+    data = synthesize(ACTIVE, STANDBY)
+    keep = data["time"] < (2 + 10 * len(CYCLES) + 65) * NS
+    with pytest.raises(energy.EnergyError, match="shorter"):
+        energy.analyse({name: values[keep] for name, values in data.items()}, CYCLES, SUPPLIES)
 
 
 def test_missing_or_garbled_waveforms_fail():
