@@ -10,10 +10,10 @@ Xphase clk pchb wlen vdd 0 phase_gen
 Xrow addr0 addr1 addr2 addr3 we re ce pchb wlen
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
-+ hwl wm rm cm pch wlenb wlenl gpcb wml rml cml vdd 0 row_driver
++ hwl wm rm cm pch wlenb gpcb den denb rd rdb wml rml cml vdd 0 row_driver
 
 * channel 0 as placed in ovecim8
-Xio gbl gblb d0 x0 x1 q0 pchb pch gpcb wlenl wlenb wml rml cml vdd 0 gbl_io
+Xio gbl gblb d0 x0 x1 q0 pchb pch gpcb wlen wlenb den denb rd rdb wml rml cml vdd 0 gbl_io
 Xch gbl gblb pchb hwl
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
@@ -56,12 +56,16 @@ Xload_rwl15 rwl15 0 cparasitic c=9f
 Xload_hwl hwl 0 cparasitic c=49f
 Xload_pchb pchb 0 cparasitic c=39f
 Xload_pch pch 0 cparasitic c=9f
-Xload_gpcb gpcb 0 cparasitic c=19f
-Xload_wlenl wlenl 0 cparasitic c=45f
-Xload_wlenb wlenb 0 cparasitic c=30f
-Xload_wml wml 0 cparasitic c=82f
-Xload_rml rml 0 cparasitic c=25f
-Xload_cml cml 0 cparasitic c=82f
+Xload_gpcb gpcb 0 cparasitic c=28f
+Xload_wlen wlen 0 cparasitic c=12f
+Xload_wlenb wlenb 0 cparasitic c=19f
+Xload_den den 0 cparasitic c=36f
+Xload_denb denb 0 cparasitic c=30f
+Xload_rd rd 0 cparasitic c=15f
+Xload_rdb rdb 0 cparasitic c=15f
+Xload_wml wml 0 cparasitic c=51f
+Xload_rml rml 0 cparasitic c=12f
+Xload_cml cml 0 cparasitic c=51f
 
 * tree and controller inputs as loads
 Xtree macv0 macv1 0 0 s0 s1 s2 vddc 0 add2_14t

@@ -1,5 +1,5 @@
 * global bitline driver and read latch
-.subckt gbl_io gbl gblb d x0 x1 q pchb pch gpcb wlen wlenb wm rm cm vdd vss
+.subckt gbl_io gbl gblb d x0 x1 q pchb pch gpcb wlen wlenb den denb rd rdb wm rm cm vdd vss
 
 * latch d while pchb is low
 Xn1 d pch dl vss sg13_lv_nmos w=0.3u l=0.13u $ pass gate, minimum
@@ -10,8 +10,8 @@ Xn3 dl dlb vss vss sg13_lv_nmos w=0.15u l=0.5u $ unclocked feedback, weak enough
 Xp3 dl dlb vdd vdd sg13_lv_pmos w=0.15u l=0.5u $ unclocked feedback
 
 * precharge the global bitlines outside compute
-Xp4 gbl gpcb vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ restores 40 fF well within the precharge at slow
-Xp5 gblb gpcb vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ restores 40 fF well within the precharge at slow
+Xp4 gbl gpcb vdd vdd sg13_lv_pmos w=1u l=0.13u $ lifts a low GBL above 98% before wlen rises at slow, in the shorter precharge after a compute
+Xp5 gblb gpcb vdd vdd sg13_lv_pmos w=1u l=0.13u $ same as GBL
 
 * hold the lines high in idle cycles and standby
 Xp6 gbl_k0 wm vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ three in series, on only with every mode line low
@@ -39,31 +39,37 @@ Xp17 lowb1_c dlb vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ parallel pair
 Xp18 lowb1 cm lowb1_c vdd sg13_lv_pmos w=1.2u l=0.13u $ series with the pair
 Xp19 lowb1 x1 lowb1_c vdd sg13_lv_pmos w=1.2u l=0.13u $ parallel pair
 
-* gate the drivers with wlen
-Xn12 gn0 wlenb vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum
-Xn13 gn0 lowb0 vss vss sg13_lv_nmos w=0.3u l=0.13u $ parallel pull-down
-Xp20 gn0_s0 wlenb vdd vdd sg13_lv_pmos w=0.8u l=0.13u $ two in series, drives the 1.0u pull-down
-Xp21 gn0 lowb0 gn0_s0 vdd sg13_lv_pmos w=0.8u l=0.13u $ series stack
-Xn14 gp0 wlen gp0_a vss sg13_lv_nmos w=0.6u l=0.13u $ three in series, drives the 2.0u pull-up
-Xn15 gp0_a lowb0 gp0_b vss sg13_lv_nmos w=0.6u l=0.13u $ series stack
-Xn16 gp0_b wm vss vss sg13_lv_nmos w=0.6u l=0.13u $ parallel pair in the stack
-Xn17 gp0_b cm vss vss sg13_lv_nmos w=0.6u l=0.13u $ parallel pair in the stack
-Xp22 gp0 wlen vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ minimum
-Xp23 gp0 lowb0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ parallel pull-up
-Xp24 gp0 wm gp0_c vdd sg13_lv_pmos w=0.8u l=0.13u $ two in series, only switches with the mode
-Xp25 gp0_c cm vdd vdd sg13_lv_pmos w=0.8u l=0.13u $ series stack
-Xn18 gn1 wlenb vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum
-Xn19 gn1 lowb1 vss vss sg13_lv_nmos w=0.3u l=0.13u $ parallel pull-down
-Xp26 gn1_s0 wlenb vdd vdd sg13_lv_pmos w=0.8u l=0.13u $ two in series, drives the 1.0u pull-down
-Xp27 gn1 lowb1 gn1_s0 vdd sg13_lv_pmos w=0.8u l=0.13u $ series stack
-Xn20 gp1 wlen gp1_a vss sg13_lv_nmos w=0.6u l=0.13u $ three in series, drives the 2.0u pull-up
-Xn21 gp1_a lowb1 gp1_b vss sg13_lv_nmos w=0.6u l=0.13u $ series stack
-Xn22 gp1_b wm vss vss sg13_lv_nmos w=0.6u l=0.13u $ parallel pair in the stack
-Xn23 gp1_b cm vss vss sg13_lv_nmos w=0.6u l=0.13u $ parallel pair in the stack
-Xp28 gp1 wlen vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ minimum
-Xp29 gp1 lowb1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ parallel pull-up
-Xp30 gp1 wm gp1_c vdd sg13_lv_pmos w=0.8u l=0.13u $ two in series, only switches with the mode
-Xp31 gp1_c cm vdd vdd sg13_lv_pmos w=0.8u l=0.13u $ series stack
+* hold the selection while wlen is low, so the drivers change only when wlen rises
+Xn12 lowb0 wlen lq0 vss sg13_lv_nmos w=0.3u l=0.13u $ pass gate, minimum
+Xp20 lowb0 wlenb lq0 vdd sg13_lv_pmos w=0.6u l=0.13u $ twice the NMOS to pass a full high
+Xn13 lq0b lq0 vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum
+Xp21 lq0b lq0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ twice the NMOS
+Xn14 lq0 lq0b vss vss sg13_lv_nmos w=0.15u l=0.5u $ weak feedback, as in the d latch
+Xp22 lq0 lq0b vdd vdd sg13_lv_pmos w=0.15u l=0.5u $ weak feedback
+Xn15 lowb1 wlen lq1 vss sg13_lv_nmos w=0.3u l=0.13u $ pass gate, minimum
+Xp23 lowb1 wlenb lq1 vdd sg13_lv_pmos w=0.6u l=0.13u $ twice the NMOS to pass a full high
+Xn16 lq1b lq1 vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum
+Xp24 lq1b lq1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ twice the NMOS
+Xn17 lq1 lq1b vss vss sg13_lv_nmos w=0.15u l=0.5u $ weak feedback
+Xp25 lq1 lq1b vdd vdd sg13_lv_pmos w=0.15u l=0.5u $ weak feedback
+
+* enable the drivers with den
+Xn18 gn0 denb vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum
+Xn19 gn0 lq0 vss vss sg13_lv_nmos w=0.3u l=0.13u $ parallel pull-down
+Xp26 gn0_s0 denb vdd vdd sg13_lv_pmos w=0.8u l=0.13u $ two in series, drives the 1.0u pull-down
+Xp27 gn0 lq0 gn0_s0 vdd sg13_lv_pmos w=0.8u l=0.13u $ series stack
+Xn20 gp0 den gp0_a vss sg13_lv_nmos w=0.8u l=0.13u $ two in series, drives the 2.0u pull-up
+Xn21 gp0_a lq0 vss vss sg13_lv_nmos w=0.8u l=0.13u $ series stack
+Xp28 gp0 den vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ minimum
+Xp29 gp0 lq0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ parallel pull-up
+Xn22 gn1 denb vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum
+Xn23 gn1 lq1 vss vss sg13_lv_nmos w=0.3u l=0.13u $ parallel pull-down
+Xp30 gn1_s0 denb vdd vdd sg13_lv_pmos w=0.8u l=0.13u $ two in series, drives the 1.0u pull-down
+Xp31 gn1 lq1 gn1_s0 vdd sg13_lv_pmos w=0.8u l=0.13u $ series stack
+Xn23a gp1 den gp1_a vss sg13_lv_nmos w=0.8u l=0.13u $ two in series, drives the 2.0u pull-up
+Xn23b gp1_a lq1 vss vss sg13_lv_nmos w=0.8u l=0.13u $ series stack
+Xp31a gp1 den vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ minimum
+Xp31b gp1 lq1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ parallel pull-up
 
 * drive the global bitlines
 Xn24 gbl gn0 vss vss sg13_lv_nmos w=1u l=0.13u $ holds a written LBL within 20 mV of ground through the switch
@@ -76,12 +82,6 @@ Xw2 gblb vss cparasitic c=20f
 * sense and latch in read
 Xn26 sense gbl vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum load on gbl
 Xp34 sense gbl vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ twice the NMOS
-Xn27 rdb wlen rdb_s0 vss sg13_lv_nmos w=0.6u l=0.13u $ two in series
-Xn28 rdb_s0 rm vss vss sg13_lv_nmos w=0.6u l=0.13u $ series stack
-Xp35 rdb wlen vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ minimum
-Xp36 rdb rm vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ parallel pull-up
-Xn29 rd rdb vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum
-Xp37 rd rdb vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ twice the NMOS
 Xn30 sense rd ql vss sg13_lv_nmos w=0.3u l=0.13u $ pass gate, minimum
 Xp38 sense rdb ql vdd sg13_lv_pmos w=0.6u l=0.13u $ twice the NMOS to pass a full high
 Xn31 qlb ql vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum, drives the feedback and its own gates

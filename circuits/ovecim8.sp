@@ -10,22 +10,25 @@ Xphase clk pchb wlen vdd vss phase_gen
 Xrow addr0 addr1 addr2 addr3 we re ce pchb wlen
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
-+ hwl wm rm cm pch wlenb wlenl gpcb wml rml cml vdd vss row_driver
++ hwl wm rm cm pch wlenb gpcb den denb rd rdb wml rml cml vdd vss row_driver
 
 * global bitline drivers and read sense
-Xio0 gbl0 gblb0 d0 x0 x1 q0 pchb pch gpcb wlenl wlenb wml rml cml vdd vss gbl_io
-Xio1 gbl1 gblb1 d1 x2 x3 q1 pchb pch gpcb wlenl wlenb wml rml cml vdd vss gbl_io
-Xio2 gbl2 gblb2 d2 x4 x5 q2 pchb pch gpcb wlenl wlenb wml rml cml vdd vss gbl_io
-Xio3 gbl3 gblb3 d3 x6 x7 q3 pchb pch gpcb wlenl wlenb wml rml cml vdd vss gbl_io
-Xio4 gbl4 gblb4 d4 x8 x9 q4 pchb pch gpcb wlenl wlenb wml rml cml vdd vss gbl_io
-Xio5 gbl5 gblb5 d5 x10 x11 q5 pchb pch gpcb wlenl wlenb wml rml cml vdd vss gbl_io
-Xio6 gbl6 gblb6 d6 x12 x13 q6 pchb pch gpcb wlenl wlenb wml rml cml vdd vss gbl_io
-Xio7 gbl7 gblb7 d7 x14 x15 q7 pchb pch gpcb wlenl wlenb wml rml cml vdd vss gbl_io
+Xio0 gbl0 gblb0 d0 x0 x1 q0 pchb pch gpcb wlen wlenb den denb rd rdb wml rml cml vdd vss gbl_io
+Xio1 gbl1 gblb1 d1 x2 x3 q1 pchb pch gpcb wlen wlenb den denb rd rdb wml rml cml vdd vss gbl_io
+Xio2 gbl2 gblb2 d2 x4 x5 q2 pchb pch gpcb wlen wlenb den denb rd rdb wml rml cml vdd vss gbl_io
+Xio3 gbl3 gblb3 d3 x6 x7 q3 pchb pch gpcb wlen wlenb den denb rd rdb wml rml cml vdd vss gbl_io
+Xio4 gbl4 gblb4 d4 x8 x9 q4 pchb pch gpcb wlen wlenb den denb rd rdb wml rml cml vdd vss gbl_io
+Xio5 gbl5 gblb5 d5 x10 x11 q5 pchb pch gpcb wlen wlenb den denb rd rdb wml rml cml vdd vss gbl_io
+Xio6 gbl6 gblb6 d6 x12 x13 q6 pchb pch gpcb wlen wlenb den denb rd rdb wml rml cml vdd vss gbl_io
+Xio7 gbl7 gblb7 d7 x14 x15 q7 pchb pch gpcb wlen wlenb den denb rd rdb wml rml cml vdd vss gbl_io
 
 * lines from the row driver to every gbl_io, 32 um each
 Xwpch pch vss cparasitic c=6.4f
 Xwwlenb wlenb vss cparasitic c=6.4f
-Xwwlenl wlenl vss cparasitic c=6.4f
+Xwden den vss cparasitic c=6.4f
+Xwdenb denb vss cparasitic c=6.4f
+Xwrd rd vss cparasitic c=6.4f
+Xwrdb rdb vss cparasitic c=6.4f
 Xwgpcb gpcb vss cparasitic c=6.4f
 Xwwml wml vss cparasitic c=6.4f
 Xwrml rml vss cparasitic c=6.4f

@@ -20,47 +20,45 @@ Xp6 wlen_n arm vdd vdd sg13_lv_pmos w=2u l=0.13u $ parallel pull-up
 Xp7 wlen_n rstb vdd vdd sg13_lv_pmos w=2u l=0.13u $ parallel pull-up
 Xn8 wlen_m wlen_n vss vss sg13_lv_nmos w=2u l=0.13u $ drives the 6u output PMOS for the rise
 Xp8 wlen_m wlen_n vdd vdd sg13_lv_pmos w=4.5u l=0.13u $ wide for the fall of wlen
-Xn9 wlen wlen_m vss vss sg13_lv_nmos w=7u l=0.13u $ about 60 fF on wlen, falls within 0.15 ns at slow
+Xn9 wlen wlen_m vss vss sg13_lv_nmos w=7u l=0.13u $ wlen falls 0.18 ns after the clock edge at slow
 Xp9 wlen wlen_m vdd vdd sg13_lv_pmos w=6u l=0.13u $ the rise is less urgent
 
-* replica of the wordline path
-Xn10 rep_n3 wlen rep_n3_s0 vss sg13_lv_nmos w=1.2u l=0.13u $ two in series, sized for the rise of the wordline
-Xn11 rep_n3_s0 vdd vss vss sg13_lv_nmos w=1.2u l=0.13u $ series stack
-Xp10 rep_n3 wlen vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ one PMOS lifts the node when wlen falls
-Xp11 rep_n3 vdd vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ parallel pull-up
-Xn12 rep_m rep_n3 vss vss sg13_lv_nmos w=1.2u l=0.13u $ fans out to four row gates
-Xp12 rep_m rep_n3 vdd vdd sg13_lv_pmos w=2.4u l=0.13u $ twice the NMOS
-Xn13 rep_n2 rep_m rep_n2_s0 vss sg13_lv_nmos w=1.6u l=0.13u $ two in series, sized for the rise of the wordline
-Xn14 rep_n2_s0 vdd vss vss sg13_lv_nmos w=1.6u l=0.13u $ series stack
-Xp13 rep_n2 rep_m vdd vdd sg13_lv_pmos w=1.6u l=0.13u $ drives the wordline driver input
-Xp14 rep_n2 vdd vdd vdd sg13_lv_pmos w=1.6u l=0.13u $ parallel pull-up
-Xn15 rep_d1 rep_m rep_d1_s0 vss sg13_lv_nmos w=1.6u l=0.13u $ two in series, sized for the rise of the wordline
-Xn16 rep_d1_s0 vss vss vss sg13_lv_nmos w=1.6u l=0.13u $ series stack
-Xp15 rep_d1 rep_m vdd vdd sg13_lv_pmos w=1.6u l=0.13u $ drives the wordline driver input
-Xp16 rep_d1 vss vdd vdd sg13_lv_pmos w=1.6u l=0.13u $ parallel pull-up
-Xn17 rep_d2 rep_m rep_d2_s0 vss sg13_lv_nmos w=1.6u l=0.13u $ two in series, sized for the rise of the wordline
-Xn18 rep_d2_s0 vss vss vss sg13_lv_nmos w=1.6u l=0.13u $ series stack
-Xp17 rep_d2 rep_m vdd vdd sg13_lv_pmos w=1.6u l=0.13u $ drives the wordline driver input
-Xp18 rep_d2 vss vdd vdd sg13_lv_pmos w=1.6u l=0.13u $ parallel pull-up
-Xn19 rep_d3 rep_m rep_d3_s0 vss sg13_lv_nmos w=1.6u l=0.13u $ two in series, sized for the rise of the wordline
-Xn20 rep_d3_s0 vss vss vss sg13_lv_nmos w=1.6u l=0.13u $ series stack
-Xp19 rep_d3 rep_m vdd vdd sg13_lv_pmos w=1.6u l=0.13u $ drives the wordline driver input
-Xp20 rep_d3 vss vdd vdd sg13_lv_pmos w=1.6u l=0.13u $ parallel pull-up
-Xn21 rep rep_n2 vss vss sg13_lv_nmos w=1.6u l=0.13u $ pulls the wordline below 10% fast when wlen falls
-Xp21 rep rep_n2 vdd vdd sg13_lv_pmos w=2.4u l=0.13u $ twice the NMOS for the rise
-Xn22 vss rep vss vss sg13_lv_nmos w=0.2u l=0.13u $ one bitcell pass gate, source and drain low as the heaviest case
-Xn23 vss rep vss vss sg13_lv_nmos w=0.2u l=0.13u $ one bitcell pass gate, source and drain low as the heaviest case
-Xn24 vss rep vss vss sg13_lv_nmos w=0.2u l=0.13u $ one bitcell pass gate, source and drain low as the heaviest case
-Xn25 vss rep vss vss sg13_lv_nmos w=0.2u l=0.13u $ one bitcell pass gate, source and drain low as the heaviest case
-Xn26 vss rep vss vss sg13_lv_nmos w=0.2u l=0.13u $ one bitcell pass gate, source and drain low as the heaviest case
-Xn27 vss rep vss vss sg13_lv_nmos w=0.2u l=0.13u $ one bitcell pass gate, source and drain low as the heaviest case
-Xn28 vss rep vss vss sg13_lv_nmos w=0.2u l=0.13u $ one bitcell pass gate, source and drain low as the heaviest case
-Xn29 vss rep vss vss sg13_lv_nmos w=0.2u l=0.13u $ one bitcell pass gate, source and drain low as the heaviest case
-Xw1 rep vss cparasitic c=6.4f
+* Replica of the wordline path at half scale: every device and the load are
+* halved, four pass gates on half the wire of a wordline, so it keeps the delay
+* of the real path at half its switching energy.
+Xn10 rep_n3 wlen rep_n3_s0 vss sg13_lv_nmos w=0.6u l=0.13u $ half the predecode gate
+Xn11 rep_n3_s0 vdd vss vss sg13_lv_nmos w=0.6u l=0.13u $ series stack
+Xp10 rep_n3 wlen vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ one PMOS lifts the node when wlen falls
+Xp11 rep_n3 vdd vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ parallel pull-up
+Xn12 rep_m rep_n3 vss vss sg13_lv_nmos w=0.6u l=0.13u $ half the predecode driver, fans out to four row gates
+Xp12 rep_m rep_n3 vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ twice the NMOS
+Xn13 rep_n2 rep_m rep_n2_s0 vss sg13_lv_nmos w=0.8u l=0.13u $ half the row gate
+Xn14 rep_n2_s0 vdd vss vss sg13_lv_nmos w=0.8u l=0.13u $ series stack
+Xp13 rep_n2 rep_m vdd vdd sg13_lv_pmos w=0.8u l=0.13u $ drives the wordline driver input
+Xp14 rep_n2 vdd vdd vdd sg13_lv_pmos w=0.8u l=0.13u $ parallel pull-up
+Xn15 rep_d1 rep_m rep_d1_s0 vss sg13_lv_nmos w=0.8u l=0.13u $ load of the other three row gates
+Xn16 rep_d1_s0 vss vss vss sg13_lv_nmos w=0.8u l=0.13u $ series stack
+Xp15 rep_d1 rep_m vdd vdd sg13_lv_pmos w=0.8u l=0.13u $ gate load only
+Xp16 rep_d1 vss vdd vdd sg13_lv_pmos w=0.8u l=0.13u $ parallel pull-up
+Xn17 rep_d2 rep_m rep_d2_s0 vss sg13_lv_nmos w=0.8u l=0.13u $ load of the other three row gates
+Xn18 rep_d2_s0 vss vss vss sg13_lv_nmos w=0.8u l=0.13u $ series stack
+Xp17 rep_d2 rep_m vdd vdd sg13_lv_pmos w=0.8u l=0.13u $ gate load only
+Xp18 rep_d2 vss vdd vdd sg13_lv_pmos w=0.8u l=0.13u $ parallel pull-up
+Xn19 rep_d3 rep_m rep_d3_s0 vss sg13_lv_nmos w=0.8u l=0.13u $ load of the other three row gates
+Xn20 rep_d3_s0 vss vss vss sg13_lv_nmos w=0.8u l=0.13u $ series stack
+Xp19 rep_d3 rep_m vdd vdd sg13_lv_pmos w=0.8u l=0.13u $ gate load only
+Xp20 rep_d3 vss vdd vdd sg13_lv_pmos w=0.8u l=0.13u $ parallel pull-up
+Xn21 rep rep_n2 vss vss sg13_lv_nmos w=0.8u l=0.13u $ half the wordline pull-down
+Xp21 rep rep_n2 vdd vdd sg13_lv_pmos w=1.6u l=0.18u $ half the wordline pull-up, same length
+Xn22 vss rep vss vss sg13_lv_nmos w=0.3u l=0.13u $ one bitcell pass gate, source and drain low as the heaviest case
+Xn23 vss rep vss vss sg13_lv_nmos w=0.3u l=0.13u $ one bitcell pass gate
+Xn24 vss rep vss vss sg13_lv_nmos w=0.3u l=0.13u $ one bitcell pass gate
+Xn25 vss rep vss vss sg13_lv_nmos w=0.3u l=0.13u $ one bitcell pass gate
+Xw1 rep vss cparasitic c=3.2f
 
 * detect the replica low
-Xn30 det rep vss vss sg13_lv_nmos w=0.4u l=0.13u $ wide, so the trip point sits low
-Xp22 det rep vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ weak, so det rises late
+Xn30 det rep vss vss sg13_lv_nmos w=0.4u l=0.13u $ narrow, det reaches half supply with rep at about 2% at slow
+Xp22 det rep vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ three times the NMOS
 
 * pulse pchb low from det
 Xn31 pchb_n det pchb_n_s0 vss sg13_lv_nmos w=1.6u l=0.13u $ two in series, sized for the fall
