@@ -66,30 +66,30 @@ Xn22 gn1 denb vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum
 Xn23 gn1 lq1 vss vss sg13_lv_nmos w=0.3u l=0.13u $ parallel pull-down
 Xp30 gn1_s0 denb vdd vdd sg13_lv_pmos w=0.8u l=0.13u $ two in series, drives the 1.0u pull-down
 Xp31 gn1 lq1 gn1_s0 vdd sg13_lv_pmos w=0.8u l=0.13u $ series stack
-Xn23a gp1 den gp1_a vss sg13_lv_nmos w=0.8u l=0.13u $ two in series, drives the 2.0u pull-up
-Xn23b gp1_a lq1 vss vss sg13_lv_nmos w=0.8u l=0.13u $ series stack
-Xp31a gp1 den vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ minimum
-Xp31b gp1 lq1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ parallel pull-up
+Xn24 gp1 den gp1_a vss sg13_lv_nmos w=0.8u l=0.13u $ two in series, drives the 2.0u pull-up
+Xn25 gp1_a lq1 vss vss sg13_lv_nmos w=0.8u l=0.13u $ series stack
+Xp32 gp1 den vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ minimum
+Xp33 gp1 lq1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ parallel pull-up
 
 * drive the global bitlines
-Xn24 gbl gn0 vss vss sg13_lv_nmos w=1u l=0.13u $ holds a written LBL within 20 mV of ground through the switch
-Xp32 gbl gp0 vdd vdd sg13_lv_pmos w=2u l=0.13u $ twice the NMOS
-Xn25 gblb gn1 vss vss sg13_lv_nmos w=1u l=0.13u $ holds a written LBLB within 20 mV of ground
-Xp33 gblb gp1 vdd vdd sg13_lv_pmos w=2u l=0.13u $ twice the NMOS
+Xn26 gbl gn0 vss vss sg13_lv_nmos w=1u l=0.13u $ holds a written LBL within 20 mV of ground through the switch
+Xp34 gbl gp0 vdd vdd sg13_lv_pmos w=2u l=0.13u $ twice the NMOS
+Xn27 gblb gn1 vss vss sg13_lv_nmos w=1u l=0.13u $ holds a written LBLB within 20 mV of ground
+Xp35 gblb gp1 vdd vdd sg13_lv_pmos w=2u l=0.13u $ twice the NMOS
 Xw1 gbl vss cparasitic c=20f
 Xw2 gblb vss cparasitic c=20f
 
 * sense and latch in read
-Xn26 sense gbl vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum load on gbl
-Xp34 sense gbl vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ twice the NMOS
-Xn30 sense rd ql vss sg13_lv_nmos w=0.3u l=0.13u $ pass gate, minimum
-Xp38 sense rdb ql vdd sg13_lv_pmos w=0.6u l=0.13u $ twice the NMOS to pass a full high
-Xn31 qlb ql vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum, drives the feedback and its own gates
-Xp39 qlb ql vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ twice the NMOS
-Xp40 ql_fp qlb vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ feedback held off while open
-Xp41 ql rd ql_fp vdd sg13_lv_pmos w=0.6u l=0.13u $ series clock device
-Xn32 ql rdb ql_fn vss sg13_lv_nmos w=0.3u l=0.13u $ series clock device
-Xn33 ql_fn qlb vss vss sg13_lv_nmos w=0.3u l=0.13u $ feedback pull-down
-Xn34 q qlb vss vss sg13_lv_nmos w=0.6u l=0.13u $ drives the q pin and its wire
-Xp42 q qlb vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ twice the NMOS
+Xn28 sense gbl vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum load on gbl
+Xp36 sense gbl vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ twice the NMOS
+Xn29 sense rd ql vss sg13_lv_nmos w=0.3u l=0.13u $ pass gate, minimum
+Xp37 sense rdb ql vdd sg13_lv_pmos w=0.6u l=0.13u $ twice the NMOS to pass a full high
+Xn30 qlb ql vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum, drives the feedback and its own gates
+Xp38 qlb ql vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ twice the NMOS
+Xp39 ql_fp qlb vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ feedback held off while open
+Xp40 ql rd ql_fp vdd sg13_lv_pmos w=0.6u l=0.13u $ series clock device
+Xn31 ql rdb ql_fn vss sg13_lv_nmos w=0.3u l=0.13u $ series clock device
+Xn32 ql_fn qlb vss vss sg13_lv_nmos w=0.3u l=0.13u $ feedback pull-down
+Xn33 q qlb vss vss sg13_lv_nmos w=0.6u l=0.13u $ drives the q pin and its wire
+Xp41 q qlb vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ twice the NMOS
 .ends gbl_io

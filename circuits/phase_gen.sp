@@ -57,32 +57,32 @@ Xn25 vss rep vss vss sg13_lv_nmos w=0.3u l=0.13u $ one bitcell pass gate
 Xw1 rep vss cparasitic c=3.2f
 
 * detect the replica low
-Xn30 det rep vss vss sg13_lv_nmos w=0.4u l=0.13u $ narrow, det reaches half supply with rep at about 2% at slow
+Xn26 det rep vss vss sg13_lv_nmos w=0.4u l=0.13u $ narrow, det reaches half supply with rep at about 2% at slow
 Xp22 det rep vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ three times the NMOS
 
 * pulse pchb low from det
-Xn31 pchb_n det pchb_n_s0 vss sg13_lv_nmos w=1.6u l=0.13u $ two in series, sized for the fall
-Xn32 pchb_n_s0 doneb vss vss sg13_lv_nmos w=1.6u l=0.13u $ series stack
+Xn27 pchb_n det pchb_n_s0 vss sg13_lv_nmos w=1.6u l=0.13u $ two in series, sized for the fall
+Xn28 pchb_n_s0 doneb vss vss sg13_lv_nmos w=1.6u l=0.13u $ series stack
 Xp23 pchb_n det vdd vdd sg13_lv_pmos w=1.6u l=0.13u $ lifts pchb_n quickly at the end of the precharge
 Xp24 pchb_n doneb vdd vdd sg13_lv_pmos w=1.6u l=0.13u $ parallel pull-up
-Xn33 pchb_m pchb_n vss vss sg13_lv_nmos w=2.4u l=0.13u $ drives the 10u output PMOS for the rise
+Xn29 pchb_m pchb_n vss vss sg13_lv_nmos w=2.4u l=0.13u $ drives the 10u output PMOS for the rise
 Xp25 pchb_m pchb_n vdd vdd sg13_lv_pmos w=4u l=0.13u $ wide for the fall of pchb
-Xn34 pchb pchb_m vss vss sg13_lv_nmos w=6u l=0.13u $ about 100 fF on pchb
+Xn30 pchb pchb_m vss vss sg13_lv_nmos w=6u l=0.13u $ about 100 fF on pchb
 Xp26 pchb pchb_m vdd vdd sg13_lv_pmos w=10u l=0.13u $ PMOS sets the rise and so the release of wlen
 
 * delay the end of the precharge
-Xn35 dly1 det vss vss sg13_lv_nmos w=0.15u l=0.55u $ long channel sets the precharge width
+Xn31 dly1 det vss vss sg13_lv_nmos w=0.15u l=0.55u $ long channel sets the precharge width
 Xp27 dly1 det vdd vdd sg13_lv_pmos w=0.3u l=0.55u $ long channel
-Xn36 dly2 dly1 vss vss sg13_lv_nmos w=0.15u l=0.55u $ long channel sets the precharge width
+Xn32 dly2 dly1 vss vss sg13_lv_nmos w=0.15u l=0.55u $ long channel sets the precharge width
 Xp28 dly2 dly1 vdd vdd sg13_lv_pmos w=0.3u l=0.55u $ long channel
-Xn37 doneb dly2 vss vss sg13_lv_nmos w=0.15u l=0.55u $ long channel sets the precharge width
+Xn33 doneb dly2 vss vss sg13_lv_nmos w=0.15u l=0.55u $ long channel sets the precharge width
 Xp29 doneb dly2 vdd vdd sg13_lv_pmos w=0.3u l=0.55u $ long channel
-Xn38 done doneb vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum
+Xn34 done doneb vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum
 Xp30 done doneb vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ twice the NMOS
 
 * release wlen only after pchb is back high
-Xn39 rstb pchb rstb_s0 vss sg13_lv_nmos w=1.2u l=0.13u $ two in series, pchb arrives last so it sits at the output
-Xn40 rstb_s0 done vss vss sg13_lv_nmos w=1.2u l=0.13u $ series stack
+Xn35 rstb pchb rstb_s0 vss sg13_lv_nmos w=1.2u l=0.13u $ two in series, pchb arrives last so it sits at the output
+Xn36 rstb_s0 done vss vss sg13_lv_nmos w=1.2u l=0.13u $ series stack
 Xp31 rstb pchb vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ minimum load on pchb
 Xp32 rstb done vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ parallel pull-up
 .ends phase_gen
