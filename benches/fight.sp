@@ -6,14 +6,14 @@ Vvddc vddc 0 {vdd}
 Vbench vbench 0 {vdd}
 
 * write a 1 on channel a into row 0, which holds a 0 (q high), so the fight is on LBL
-Xioa gbla gblba high low low qa pchb wlen wm rm cm vdd 0 gbl_io
+Xioa gbla gblba high low low qa pchb pch gpcb wlen wlenb den denb rd rdb wml rml cml vdd 0 gbl_io
 Xcha gbla gblba pchb hwl
 + wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff
 + rwlw wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff
 + pa0 pa1 vddc 0 channel
 
 * write a 0 on channel b into row 0, which holds a 1 (qb high), so the fight is on LBLB
-Xiob gblb gblbb low low low qb pchb wlen wm rm cm vdd 0 gbl_io
+Xiob gblb gblbb low low low qb pchb pch gpcb wlen wlenb den denb rd rdb wml rml cml vdd 0 gbl_io
 Xchb gblb gblbb pchb hwl
 + wlw wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff
 + wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff
@@ -26,6 +26,12 @@ Xchb gblb gblbb pchb hwl
 Vholda xcha.xd0.x0.qb 0 0
 Vholdb xchb.xd0.x0.q 0 0
 
+* latch the write and drive the gbl_io controls and hwl from the row driver
+Xrow low low low low high low low pchb wlen
++ rdwl0 rdwl1 rdwl2 rdwl3 rdwl4 rdwl5 rdwl6 rdwl7 rdwl8 rdwl9 rdwl10 rdwl11 rdwl12 rdwl13 rdwl14 rdwl15
++ rdrwl0 rdrwl1 rdrwl2 rdrwl3 rdrwl4 rdrwl5 rdrwl6 rdrwl7 rdrwl8 rdrwl9 rdrwl10 rdrwl11 rdrwl12 rdrwl13 rdrwl14 rdrwl15
++ hwl wm rm cm pch wlenb gpcb den denb rd rdb wml rml cml vdd 0 row_driver
+
 * tree and controller inputs as loads
 Xtreea pa0 pa1 0 0 sa0 sa1 sa2 vddc 0 add2_14t
 Xtreeb pb0 pb1 0 0 sb0 sb1 sb2 vddc 0 add2_14t
@@ -37,7 +43,6 @@ Vpchb pchb_in 0 pwl(0 0 1n 0 1.05n {vdd})
 Xpchb pchb pchb_in vbench 0 sg13g2_buf_2
 Vwrite write_in 0 pwl(0 0 1.3n 0 1.35n {vdd})
 Xwlen wlen write_in vbench 0 sg13g2_buf_2
-Xhwl hwl write_in vbench 0 sg13g2_buf_2
 Xwlw wlw write_in vbench 0 sg13g2_buf_2
 Xrwlw rwlw write_in vbench 0 sg13g2_buf_2
 
@@ -46,9 +51,6 @@ Vhigh high_in 0 {vdd}
 Vlow low_in 0 0
 Xhigh high high_in vbench 0 sg13g2_buf_2
 Xlow low low_in vbench 0 sg13g2_buf_2
-Xwm wm high_in vbench 0 sg13g2_buf_2
-Xrm rm low_in vbench 0 sg13g2_buf_2
-Xcm cm low_in vbench 0 sg13g2_buf_2
 Xwloff wloff low_in vbench 0 sg13g2_buf_2
 
 * Every other cell leaks into the low line, the worse case for the fight.
@@ -84,7 +86,7 @@ Xwloff wloff low_in vbench 0 sg13g2_buf_2
 .ic v(xchb.xd6.x1.q)=0 v(xchb.xd6.x1.qb)={vdd}
 .ic v(xchb.xd7.x0.q)=0 v(xchb.xd7.x0.qb)={vdd}
 .ic v(xchb.xd7.x1.q)=0 v(xchb.xd7.x1.qb)={vdd}
-.ic v(xioa.ql)=0 v(xiob.ql)=0
+.ic v(xioa.ql)=0 v(xiob.ql)=0 v(wm)=0 v(rm)=0 v(cm)=0
 
 * The settled level read the same at sf with the default reltol of 1e-4.
 .option reltol=1e-3
