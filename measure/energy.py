@@ -207,7 +207,7 @@ def function_figures(data, cycles, supplies):
     merged["v(vdd)"] = data[f"v({first})"]
     for pin in SUPPLIES:
         merged[f"i(v{pin})"] = sum(data[current_name(node)] for node, (_, own) in supplies.items() if own == pin)
-    found, missing = macro.analyse(merged, cycles, pattern.WEIGHTS)
+    found, missing = macro.analyse(merged, cycles, pattern.WEIGHTS, pins=None)
     return {"wrong_macv": found["wrong_macv"], "wrong_reads": found["wrong_reads"]}, missing
 
 

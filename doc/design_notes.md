@@ -131,3 +131,25 @@ The comment beside the keeper claimed less than a tenth of the weakest read curr
 **A long-channel buffer device was too small a fault.** The bench gives the model the slowest of the five buffers for every bit, so a slow buffer that the transistor vectors never raise shows as model error. A 1.3 um channel on the first-stage PMOS of the macv0 buffer raised buffer0_ns from 0.086 to 0.42 ns but delay_error_pct only to 11.0% at typical and 7.9% at fs (model bench on a patched copy). The planted fault therefore swaps the width and length of the output PMOS (w=0.13u l=1.2u), which gives 0.84 ns at typical. A 40 fF slip on the b2 route was tried as well and stopped the bench instead, because the last adder's carry crossed half the supply before the slowed word bit did.
 
 With these changes, `signoff sim signoff/ovecim.toml model` on the sources of commit 107a4a1 gives delay_error_pct of 2.8% at typical, 1.4% at slow, 4.4% at fast, 0.6% at sf and 2.4% at fs (model against the extracted subtree and the schematic tree8). The model's maximum sits below the transistors' at every corner, by at most 60 ps (fs). With the planted fault, `signoff run` limited to the faults gave 23.5% (sf) to 49.9% (fast) at commit af45fe5, and the bench of commit 107a4a1 on a patched copy gives 25.2% at sf, its closest corner.
+
+## Periphery energy and standby
+
+Figures below come from schematic runs of the energy bench (benches/energy.sp) and of the channel bench at its nominal sample.
+
+**Standby current still falling after 20 ns.** At typical the vdd current of the first release fell from 0.157 uA to 0.137 uA between the two halves of the last 10 ns with clk stopped, so the energy bench refused the figure. The energy bench now keeps clk stopped for 60 ns more and averages the last 10 ns, where it settles.
+
+**Shared gbl_io lines on wlen slowed the wordlines.** With the gbl_io gates moved straight onto wlen, wlen fell 0.20 ns after the edge at slow instead of 0.18 ns and LBL valid moved from 2.72 ns to 2.81 ns. The gbl_io now take only two pass-gate inputs each on wlen, and the row driver buffers wlenb.
+
+**GBL precharge late after a compute.** The driver enable den, decoded from the buffered mode line, fell only at the end of the precharge, so GBL was at 77% to 85% of the supply when wlen rose in a read at slow. den now takes the mode-latch nodes, its drivers were widened, gpcb is a single NAND of pch and denb, and GBL reaches 99.6% in that read.
+
+**Replica lighter than the wordlines.** With 0.2 um loads against the 0.3 um pass gate, the replica reached 10% 20 ps before the real wordlines at slow. The loads now match the cell, and the replica (at half of its former scale) follows them, with LBL valid at slow at 2.82 ns.
+
+**Writes develop later.** With the drivers enabled through den and the selection latch, the written LBL crosses 50% 3.4 ns after the edge at slow instead of 2.7 ns. The driver sizes are unchanged.
+
+**vdd energy above 1.1 pJ.** Three attempts, energy bench at typical: shared clock and mode buffers in the row driver with GBL held between computes, 1.34 pJ; the selection latch with den and a half-scale replica, 1.30 pJ (phase_gen 0.54, row_driver 0.29, gbl_io 0.47); a quarter-scale replica on top was drawn but not measured on the energy bench or run through the macro at every corner, so it is left out of this release. The first release drew 1.76 pJ. The rest sits in the pchb and wlen drivers of phase_gen, 0.55 pJ per cycle in all.
+
+**vdd standby above 0.8 uA.** With the 32 wordline pull-ups at 3.2/0.18 um, the energy bench at fast gives 0.86 uA on vdd (row_driver 0.41, gbl_io 0.31, phase_gen 0.14 uA), against 1.43 uA in the first release.
+
+**RWL late against the plan.** The addressed RWL reaches 50% 2.44 ns after the edge at slow in the first release and 2.53 ns now, against the 1.8 ns of the plan. LBL valid, the figure that is signed off, stays within 3.0 ns.
+
+On the sources of this release the macro bench gives 1.30 pJ on vdd and 2.33 pJ in all at typical, and at fast 0.90 uA on vdd, 0.73 uA on vddc and 1.63 uA in all with clk stopped (`signoff sim signoff/ovecim.toml macro`, extracted subtree). energy_vdd stays in signoff/pending with that figure. The energy bench's own standby window is longer than the macro bench's, which is why its vdd figure (0.86 uA) is lower.
