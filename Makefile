@@ -23,8 +23,10 @@ test: setup
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 layout: build/gds/subtree4.gds
 
+# The kit's PCell library writes fixed file names into the temporary folder, so
+# each run gets its own folder to keep parallel builds apart.
 build/gds/subtree4.gds: layout/subtree4.py
-	$(KLAYOUT) -r layout/subtree4.py -rd out=$@
+	TMPDIR=$$(mktemp -d) $(KLAYOUT) -r layout/subtree4.py -rd out=$@
 
 # render the subtree for the datasheet
 layout-png: build/gds/subtree4.gds
