@@ -158,4 +158,4 @@ CPU minutes of each bench in the sign-off run behind the results above, on the 8
 | controller | 1 | below 0.1 | a few seconds |
 | Total | 999 | 153.3 | |
 
-These are the wall times of the single-threaded runs with every core busy, so they stand for CPU time. The last `.ci/run`, on a clean clone of commit 3dea404 with an empty HOME, ran the tests, both sign-off configurations and all five planted faults in 29.2 minutes of wall time and 170 CPU minutes of simulator and tool runs, with the same figures, and exited 0. The whole `signoff run signoff/ovecim.toml`, with its three planted faults (226 s of wall time, 13.5 CPU minutes), took 28.9 minutes of wall time and 167 CPU minutes, and `signoff run signoff/subtree4.toml` took about 45 s. The plan's budget is 245 CPU minutes. On a 2-core machine the run would take about 80 minutes, inside CI's 120 minutes. The macro bench keeps minutes = 45 in its [[bench]] entry as a margin over its longest run.
+The table above is from the earlier release's sign-off run. The last `.ci/run`, on a clean clone of commit d22d3dd with an empty HOME, passed the tests, and `signoff run signoff/ovecim.toml` ended SIGNOFF OPEN (energy_vdd open) with its spec in 1,140 s and its four planted faults in 411 s of wall time on 8 cores. Its signoff/subtree4.toml run failed one layout fault build on a clash of the kit's PCell temporary files, which the Makefile now avoids, and that configuration then ended SIGNOFF PASS on its own. The macro bench now runs about 10 minutes a corner at fast and 13 at slow, with its read-backs and longer standby.

@@ -153,3 +153,7 @@ Figures below come from schematic runs of the energy bench (benches/energy.sp) a
 **RWL late against the plan.** The addressed RWL reaches 50% 2.44 ns after the edge at slow in the first release and 2.53 ns now, against the 1.8 ns of the plan. LBL valid, the figure that is signed off, stays within 3.0 ns.
 
 On the sources of this release the macro bench gives 1.30 pJ on vdd and 2.33 pJ in all at typical, and at fast 0.90 uA on vdd, 0.73 uA on vddc and 1.63 uA in all with clk stopped (`signoff sim signoff/ovecim.toml macro`, extracted subtree). energy_vdd stays in signoff/pending with that figure. The energy bench's own standby window is longer than the macro bench's, which is why its vdd figure (0.86 uA) is lower.
+
+## Build
+
+**Two layout faults built at once broke each other.** signoff builds the two layout faults of signoff/subtree4.toml in parallel copies, and the kit's PCell library writes and then deletes a file of a fixed name (via_stack_code_pre.py) in the temporary folder, so one build lost the file and failed. The layout rule now runs KLayout with a temporary folder of its own.
