@@ -68,14 +68,14 @@ Xp26 wlenb wlen vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ twice the NMOS
 * latch nodes wm and cm feed it directly, because den must fall early in the
 * precharge that follows the last compute.
 Xn27 denb_n cm den_a vss sg13_lv_nmos w=0.8u l=0.13u $ two in series
-Xn28 den_a wlen vss vss sg13_lv_nmos w=0.8u l=0.13u $ series stack
+Xn28 den_a wlen vss vss sg13_lv_nmos w=0.4u l=0.13u $ series stack, small gate load on wlen
 Xn29 den_a den vss vss sg13_lv_nmos w=0.8u l=0.13u $ holds den through the precharge between computes
 Xn30 denb_n wm den_b vss sg13_lv_nmos w=0.8u l=0.13u $ two in series
-Xn31 den_b wlen vss vss sg13_lv_nmos w=0.8u l=0.13u $ series stack
+Xn31 den_b wlen vss vss sg13_lv_nmos w=0.4u l=0.13u $ series stack
 Xp27 den_c wm vdd vdd sg13_lv_pmos w=1.6u l=0.13u $ keeps den_c high in a compute, so denb_n rises as soon as cm falls
-Xp28 den_c wlen vdd vdd sg13_lv_pmos w=1.6u l=0.13u $ parallel pair
+Xp28 den_c wlen vdd vdd sg13_lv_pmos w=0.8u l=0.13u $ parallel pair
 Xp29 denb_n cm den_c vdd sg13_lv_pmos w=1.6u l=0.13u $ series with the wm and wlen pair
-Xp30 den_d wlen den_c vdd sg13_lv_pmos w=1.6u l=0.13u $ parallel to cm through den
+Xp30 den_d wlen den_c vdd sg13_lv_pmos w=0.8u l=0.13u $ parallel to cm through den
 Xp31 denb_n den den_d vdd sg13_lv_pmos w=1.6u l=0.13u $ series stack
 Xn32 den denb_n vss vss sg13_lv_nmos w=3u l=0.13u $ about 40 fF, falls fast after the last compute
 Xp32 den denb_n vdd vdd sg13_lv_pmos w=2u l=0.13u $ the rise waits for wlen anyway
@@ -177,54 +177,54 @@ Xp75 hi3_s0 a2b vdd vdd sg13_lv_pmos w=1.6u l=0.13u $ two in series
 Xp76 hi3 a3b hi3_s0 vdd sg13_lv_pmos w=1.6u l=0.13u $ series stack
 
 * gate the low predecode with wlen
-Xn77 lwb0 wlen lwb0_s0 vss sg13_lv_nmos w=1.2u l=0.13u $ two in series, sized for the rise of the wordline
-Xn78 lwb0_s0 wlo0 vss vss sg13_lv_nmos w=1.2u l=0.13u $ series stack
-Xp77 lwb0 wlen vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ one PMOS lifts the node when wlen falls
-Xp78 lwb0 wlo0 vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ parallel pull-up
+Xn77 lwb0 wlen lwb0_s0 vss sg13_lv_nmos w=0.8u l=0.13u $ two in series, 0.8u keeps the eight gates light on wlen
+Xn78 lwb0_s0 wlo0 vss vss sg13_lv_nmos w=0.8u l=0.13u $ series stack
+Xp77 lwb0 wlen vdd vdd sg13_lv_pmos w=0.8u l=0.13u $ one PMOS lifts the node when wlen falls
+Xp78 lwb0 wlo0 vdd vdd sg13_lv_pmos w=0.8u l=0.13u $ parallel pull-up
 Xn79 lw0 lwb0 vss vss sg13_lv_nmos w=1.2u l=0.13u $ fans out to four row gates
-Xp79 lw0 lwb0 vdd vdd sg13_lv_pmos w=2.4u l=0.13u $ wide for the rise of the wordline
-Xn80 lrb0 wlen lrb0_s0 vss sg13_lv_nmos w=1.2u l=0.13u $ two in series, sized for the rise of the wordline
-Xn81 lrb0_s0 rlo0 vss vss sg13_lv_nmos w=1.2u l=0.13u $ series stack
-Xp80 lrb0 wlen vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ one PMOS lifts the node when wlen falls
+Xp79 lw0 lwb0 vdd vdd sg13_lv_pmos w=2.4u l=0.18u $ wide for the rise of the wordline, long channel as it is off in standby
+Xn80 lrb0 wlen lrb0_s0 vss sg13_lv_nmos w=0.8u l=0.13u $ two in series, sized for the rise of the wordline
+Xn81 lrb0_s0 rlo0 vss vss sg13_lv_nmos w=0.8u l=0.13u $ series stack
+Xp80 lrb0 wlen vdd vdd sg13_lv_pmos w=0.8u l=0.13u $ one PMOS lifts the node when wlen falls
 Xp81 lrb0 rlo0 vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ parallel pull-up
 Xn82 lr0 lrb0 vss vss sg13_lv_nmos w=1.2u l=0.13u $ fans out to four row gates
-Xp82 lr0 lrb0 vdd vdd sg13_lv_pmos w=2.4u l=0.13u $ wide for the rise of the wordline
-Xn83 lwb1 wlen lwb1_s0 vss sg13_lv_nmos w=1.2u l=0.13u $ two in series, sized for the rise of the wordline
-Xn84 lwb1_s0 wlo1 vss vss sg13_lv_nmos w=1.2u l=0.13u $ series stack
-Xp83 lwb1 wlen vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ one PMOS lifts the node when wlen falls
-Xp84 lwb1 wlo1 vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ parallel pull-up
+Xp82 lr0 lrb0 vdd vdd sg13_lv_pmos w=2.4u l=0.18u $ wide for the rise of the wordline
+Xn83 lwb1 wlen lwb1_s0 vss sg13_lv_nmos w=0.8u l=0.13u $ two in series, sized for the rise of the wordline
+Xn84 lwb1_s0 wlo1 vss vss sg13_lv_nmos w=0.8u l=0.13u $ series stack
+Xp83 lwb1 wlen vdd vdd sg13_lv_pmos w=0.8u l=0.13u $ one PMOS lifts the node when wlen falls
+Xp84 lwb1 wlo1 vdd vdd sg13_lv_pmos w=0.8u l=0.13u $ parallel pull-up
 Xn85 lw1 lwb1 vss vss sg13_lv_nmos w=1.2u l=0.13u $ fans out to four row gates
-Xp85 lw1 lwb1 vdd vdd sg13_lv_pmos w=2.4u l=0.13u $ wide for the rise of the wordline
-Xn86 lrb1 wlen lrb1_s0 vss sg13_lv_nmos w=1.2u l=0.13u $ two in series, sized for the rise of the wordline
-Xn87 lrb1_s0 rlo1 vss vss sg13_lv_nmos w=1.2u l=0.13u $ series stack
-Xp86 lrb1 wlen vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ one PMOS lifts the node when wlen falls
+Xp85 lw1 lwb1 vdd vdd sg13_lv_pmos w=2.4u l=0.18u $ wide for the rise of the wordline
+Xn86 lrb1 wlen lrb1_s0 vss sg13_lv_nmos w=0.8u l=0.13u $ two in series, sized for the rise of the wordline
+Xn87 lrb1_s0 rlo1 vss vss sg13_lv_nmos w=0.8u l=0.13u $ series stack
+Xp86 lrb1 wlen vdd vdd sg13_lv_pmos w=0.8u l=0.13u $ one PMOS lifts the node when wlen falls
 Xp87 lrb1 rlo1 vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ parallel pull-up
 Xn88 lr1 lrb1 vss vss sg13_lv_nmos w=1.2u l=0.13u $ fans out to four row gates
-Xp88 lr1 lrb1 vdd vdd sg13_lv_pmos w=2.4u l=0.13u $ wide for the rise of the wordline
-Xn89 lwb2 wlen lwb2_s0 vss sg13_lv_nmos w=1.2u l=0.13u $ two in series, sized for the rise of the wordline
-Xn90 lwb2_s0 wlo2 vss vss sg13_lv_nmos w=1.2u l=0.13u $ series stack
-Xp89 lwb2 wlen vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ one PMOS lifts the node when wlen falls
-Xp90 lwb2 wlo2 vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ parallel pull-up
+Xp88 lr1 lrb1 vdd vdd sg13_lv_pmos w=2.4u l=0.18u $ wide for the rise of the wordline
+Xn89 lwb2 wlen lwb2_s0 vss sg13_lv_nmos w=0.8u l=0.13u $ two in series, sized for the rise of the wordline
+Xn90 lwb2_s0 wlo2 vss vss sg13_lv_nmos w=0.8u l=0.13u $ series stack
+Xp89 lwb2 wlen vdd vdd sg13_lv_pmos w=0.8u l=0.13u $ one PMOS lifts the node when wlen falls
+Xp90 lwb2 wlo2 vdd vdd sg13_lv_pmos w=0.8u l=0.13u $ parallel pull-up
 Xn91 lw2 lwb2 vss vss sg13_lv_nmos w=1.2u l=0.13u $ fans out to four row gates
-Xp91 lw2 lwb2 vdd vdd sg13_lv_pmos w=2.4u l=0.13u $ wide for the rise of the wordline
-Xn92 lrb2 wlen lrb2_s0 vss sg13_lv_nmos w=1.2u l=0.13u $ two in series, sized for the rise of the wordline
-Xn93 lrb2_s0 rlo2 vss vss sg13_lv_nmos w=1.2u l=0.13u $ series stack
-Xp92 lrb2 wlen vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ one PMOS lifts the node when wlen falls
+Xp91 lw2 lwb2 vdd vdd sg13_lv_pmos w=2.4u l=0.18u $ wide for the rise of the wordline
+Xn92 lrb2 wlen lrb2_s0 vss sg13_lv_nmos w=0.8u l=0.13u $ two in series, sized for the rise of the wordline
+Xn93 lrb2_s0 rlo2 vss vss sg13_lv_nmos w=0.8u l=0.13u $ series stack
+Xp92 lrb2 wlen vdd vdd sg13_lv_pmos w=0.8u l=0.13u $ one PMOS lifts the node when wlen falls
 Xp93 lrb2 rlo2 vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ parallel pull-up
 Xn94 lr2 lrb2 vss vss sg13_lv_nmos w=1.2u l=0.13u $ fans out to four row gates
-Xp94 lr2 lrb2 vdd vdd sg13_lv_pmos w=2.4u l=0.13u $ wide for the rise of the wordline
-Xn95 lwb3 wlen lwb3_s0 vss sg13_lv_nmos w=1.2u l=0.13u $ two in series, sized for the rise of the wordline
-Xn96 lwb3_s0 wlo3 vss vss sg13_lv_nmos w=1.2u l=0.13u $ series stack
-Xp95 lwb3 wlen vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ one PMOS lifts the node when wlen falls
-Xp96 lwb3 wlo3 vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ parallel pull-up
+Xp94 lr2 lrb2 vdd vdd sg13_lv_pmos w=2.4u l=0.18u $ wide for the rise of the wordline
+Xn95 lwb3 wlen lwb3_s0 vss sg13_lv_nmos w=0.8u l=0.13u $ two in series, sized for the rise of the wordline
+Xn96 lwb3_s0 wlo3 vss vss sg13_lv_nmos w=0.8u l=0.13u $ series stack
+Xp95 lwb3 wlen vdd vdd sg13_lv_pmos w=0.8u l=0.13u $ one PMOS lifts the node when wlen falls
+Xp96 lwb3 wlo3 vdd vdd sg13_lv_pmos w=0.8u l=0.13u $ parallel pull-up
 Xn97 lw3 lwb3 vss vss sg13_lv_nmos w=1.2u l=0.13u $ fans out to four row gates
-Xp97 lw3 lwb3 vdd vdd sg13_lv_pmos w=2.4u l=0.13u $ wide for the rise of the wordline
-Xn98 lrb3 wlen lrb3_s0 vss sg13_lv_nmos w=1.2u l=0.13u $ two in series, sized for the rise of the wordline
-Xn99 lrb3_s0 rlo3 vss vss sg13_lv_nmos w=1.2u l=0.13u $ series stack
-Xp98 lrb3 wlen vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ one PMOS lifts the node when wlen falls
+Xp97 lw3 lwb3 vdd vdd sg13_lv_pmos w=2.4u l=0.18u $ wide for the rise of the wordline
+Xn98 lrb3 wlen lrb3_s0 vss sg13_lv_nmos w=0.8u l=0.13u $ two in series, sized for the rise of the wordline
+Xn99 lrb3_s0 rlo3 vss vss sg13_lv_nmos w=0.8u l=0.13u $ series stack
+Xp98 lrb3 wlen vdd vdd sg13_lv_pmos w=0.8u l=0.13u $ one PMOS lifts the node when wlen falls
 Xp99 lrb3 rlo3 vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ parallel pull-up
 Xn100 lr3 lrb3 vss vss sg13_lv_nmos w=1.2u l=0.13u $ fans out to four row gates
-Xp100 lr3 lrb3 vdd vdd sg13_lv_pmos w=2.4u l=0.13u $ wide for the rise of the wordline
+Xp100 lr3 lrb3 vdd vdd sg13_lv_pmos w=2.4u l=0.18u $ wide for the rise of the wordline
 
 * drive the wordlines
 Xn101 wlb0 lw0 wlb0_s0 vss sg13_lv_nmos w=1.6u l=0.13u $ two in series, sized for the rise of the wordline
@@ -232,193 +232,193 @@ Xn102 wlb0_s0 hi0 vss vss sg13_lv_nmos w=1.6u l=0.13u $ series stack
 Xp101 wlb0 lw0 vdd vdd sg13_lv_pmos w=1.6u l=0.13u $ drives the wordline driver input
 Xp102 wlb0 hi0 vdd vdd sg13_lv_pmos w=1.6u l=0.13u $ parallel pull-up
 Xn103 wl0 wlb0 vss vss sg13_lv_nmos w=1.6u l=0.13u $ pulls the wordline below 10% fast when wlen falls
-Xp103 wl0 wlb0 vdd vdd sg13_lv_pmos w=3.2u l=0.18u $ long channel leaks a third of a 0.13u device in standby at fast, 3.2u keeps the rise
+Xp103 wl0 wlb0 vdd vdd sg13_lv_pmos w=3.2u l=0.25u $ long channel for standby leakage at fast, 3.2u keeps LBL valid within 3.0 ns at slow
 Xn104 wlb1 lw1 wlb1_s0 vss sg13_lv_nmos w=1.6u l=0.13u $ two in series, sized for the rise of the wordline
 Xn105 wlb1_s0 hi0 vss vss sg13_lv_nmos w=1.6u l=0.13u $ series stack
 Xp104 wlb1 lw1 vdd vdd sg13_lv_pmos w=1.6u l=0.13u $ drives the wordline driver input
 Xp105 wlb1 hi0 vdd vdd sg13_lv_pmos w=1.6u l=0.13u $ parallel pull-up
 Xn106 wl1 wlb1 vss vss sg13_lv_nmos w=1.6u l=0.13u $ pulls the wordline below 10% fast when wlen falls
-Xp106 wl1 wlb1 vdd vdd sg13_lv_pmos w=3.2u l=0.18u $ long channel for standby leakage
+Xp106 wl1 wlb1 vdd vdd sg13_lv_pmos w=3.2u l=0.25u $ long channel for standby leakage
 Xn107 wlb2 lw2 wlb2_s0 vss sg13_lv_nmos w=1.6u l=0.13u $ two in series, sized for the rise of the wordline
 Xn108 wlb2_s0 hi0 vss vss sg13_lv_nmos w=1.6u l=0.13u $ series stack
 Xp107 wlb2 lw2 vdd vdd sg13_lv_pmos w=1.6u l=0.13u $ drives the wordline driver input
 Xp108 wlb2 hi0 vdd vdd sg13_lv_pmos w=1.6u l=0.13u $ parallel pull-up
 Xn109 wl2 wlb2 vss vss sg13_lv_nmos w=1.6u l=0.13u $ pulls the wordline below 10% fast when wlen falls
-Xp109 wl2 wlb2 vdd vdd sg13_lv_pmos w=3.2u l=0.18u $ long channel for standby leakage
+Xp109 wl2 wlb2 vdd vdd sg13_lv_pmos w=3.2u l=0.25u $ long channel for standby leakage
 Xn110 wlb3 lw3 wlb3_s0 vss sg13_lv_nmos w=1.6u l=0.13u $ two in series, sized for the rise of the wordline
 Xn111 wlb3_s0 hi0 vss vss sg13_lv_nmos w=1.6u l=0.13u $ series stack
 Xp110 wlb3 lw3 vdd vdd sg13_lv_pmos w=1.6u l=0.13u $ drives the wordline driver input
 Xp111 wlb3 hi0 vdd vdd sg13_lv_pmos w=1.6u l=0.13u $ parallel pull-up
 Xn112 wl3 wlb3 vss vss sg13_lv_nmos w=1.6u l=0.13u $ pulls the wordline below 10% fast when wlen falls
-Xp112 wl3 wlb3 vdd vdd sg13_lv_pmos w=3.2u l=0.18u $ long channel for standby leakage
+Xp112 wl3 wlb3 vdd vdd sg13_lv_pmos w=3.2u l=0.25u $ long channel for standby leakage
 Xn113 wlb4 lw0 wlb4_s0 vss sg13_lv_nmos w=1.6u l=0.13u $ two in series, sized for the rise of the wordline
 Xn114 wlb4_s0 hi1 vss vss sg13_lv_nmos w=1.6u l=0.13u $ series stack
 Xp113 wlb4 lw0 vdd vdd sg13_lv_pmos w=1.6u l=0.13u $ drives the wordline driver input
 Xp114 wlb4 hi1 vdd vdd sg13_lv_pmos w=1.6u l=0.13u $ parallel pull-up
 Xn115 wl4 wlb4 vss vss sg13_lv_nmos w=1.6u l=0.13u $ pulls the wordline below 10% fast when wlen falls
-Xp115 wl4 wlb4 vdd vdd sg13_lv_pmos w=3.2u l=0.18u $ long channel for standby leakage
+Xp115 wl4 wlb4 vdd vdd sg13_lv_pmos w=3.2u l=0.25u $ long channel for standby leakage
 Xn116 wlb5 lw1 wlb5_s0 vss sg13_lv_nmos w=1.6u l=0.13u $ two in series, sized for the rise of the wordline
 Xn117 wlb5_s0 hi1 vss vss sg13_lv_nmos w=1.6u l=0.13u $ series stack
 Xp116 wlb5 lw1 vdd vdd sg13_lv_pmos w=1.6u l=0.13u $ drives the wordline driver input
 Xp117 wlb5 hi1 vdd vdd sg13_lv_pmos w=1.6u l=0.13u $ parallel pull-up
 Xn118 wl5 wlb5 vss vss sg13_lv_nmos w=1.6u l=0.13u $ pulls the wordline below 10% fast when wlen falls
-Xp118 wl5 wlb5 vdd vdd sg13_lv_pmos w=3.2u l=0.18u $ long channel for standby leakage
+Xp118 wl5 wlb5 vdd vdd sg13_lv_pmos w=3.2u l=0.25u $ long channel for standby leakage
 Xn119 wlb6 lw2 wlb6_s0 vss sg13_lv_nmos w=1.6u l=0.13u $ two in series, sized for the rise of the wordline
 Xn120 wlb6_s0 hi1 vss vss sg13_lv_nmos w=1.6u l=0.13u $ series stack
 Xp119 wlb6 lw2 vdd vdd sg13_lv_pmos w=1.6u l=0.13u $ drives the wordline driver input
 Xp120 wlb6 hi1 vdd vdd sg13_lv_pmos w=1.6u l=0.13u $ parallel pull-up
 Xn121 wl6 wlb6 vss vss sg13_lv_nmos w=1.6u l=0.13u $ pulls the wordline below 10% fast when wlen falls
-Xp121 wl6 wlb6 vdd vdd sg13_lv_pmos w=3.2u l=0.18u $ long channel for standby leakage
+Xp121 wl6 wlb6 vdd vdd sg13_lv_pmos w=3.2u l=0.25u $ long channel for standby leakage
 Xn122 wlb7 lw3 wlb7_s0 vss sg13_lv_nmos w=1.6u l=0.13u $ two in series, sized for the rise of the wordline
 Xn123 wlb7_s0 hi1 vss vss sg13_lv_nmos w=1.6u l=0.13u $ series stack
 Xp122 wlb7 lw3 vdd vdd sg13_lv_pmos w=1.6u l=0.13u $ drives the wordline driver input
 Xp123 wlb7 hi1 vdd vdd sg13_lv_pmos w=1.6u l=0.13u $ parallel pull-up
 Xn124 wl7 wlb7 vss vss sg13_lv_nmos w=1.6u l=0.13u $ pulls the wordline below 10% fast when wlen falls
-Xp124 wl7 wlb7 vdd vdd sg13_lv_pmos w=3.2u l=0.18u $ long channel for standby leakage
+Xp124 wl7 wlb7 vdd vdd sg13_lv_pmos w=3.2u l=0.25u $ long channel for standby leakage
 Xn125 wlb8 lw0 wlb8_s0 vss sg13_lv_nmos w=1.6u l=0.13u $ two in series, sized for the rise of the wordline
 Xn126 wlb8_s0 hi2 vss vss sg13_lv_nmos w=1.6u l=0.13u $ series stack
 Xp125 wlb8 lw0 vdd vdd sg13_lv_pmos w=1.6u l=0.13u $ drives the wordline driver input
 Xp126 wlb8 hi2 vdd vdd sg13_lv_pmos w=1.6u l=0.13u $ parallel pull-up
 Xn127 wl8 wlb8 vss vss sg13_lv_nmos w=1.6u l=0.13u $ pulls the wordline below 10% fast when wlen falls
-Xp127 wl8 wlb8 vdd vdd sg13_lv_pmos w=3.2u l=0.18u $ long channel for standby leakage
+Xp127 wl8 wlb8 vdd vdd sg13_lv_pmos w=3.2u l=0.25u $ long channel for standby leakage
 Xn128 wlb9 lw1 wlb9_s0 vss sg13_lv_nmos w=1.6u l=0.13u $ two in series, sized for the rise of the wordline
 Xn129 wlb9_s0 hi2 vss vss sg13_lv_nmos w=1.6u l=0.13u $ series stack
 Xp128 wlb9 lw1 vdd vdd sg13_lv_pmos w=1.6u l=0.13u $ drives the wordline driver input
 Xp129 wlb9 hi2 vdd vdd sg13_lv_pmos w=1.6u l=0.13u $ parallel pull-up
 Xn130 wl9 wlb9 vss vss sg13_lv_nmos w=1.6u l=0.13u $ pulls the wordline below 10% fast when wlen falls
-Xp130 wl9 wlb9 vdd vdd sg13_lv_pmos w=3.2u l=0.18u $ long channel for standby leakage
+Xp130 wl9 wlb9 vdd vdd sg13_lv_pmos w=3.2u l=0.25u $ long channel for standby leakage
 Xn131 wlb10 lw2 wlb10_s0 vss sg13_lv_nmos w=1.6u l=0.13u $ two in series, sized for the rise of the wordline
 Xn132 wlb10_s0 hi2 vss vss sg13_lv_nmos w=1.6u l=0.13u $ series stack
 Xp131 wlb10 lw2 vdd vdd sg13_lv_pmos w=1.6u l=0.13u $ drives the wordline driver input
 Xp132 wlb10 hi2 vdd vdd sg13_lv_pmos w=1.6u l=0.13u $ parallel pull-up
 Xn133 wl10 wlb10 vss vss sg13_lv_nmos w=1.6u l=0.13u $ pulls the wordline below 10% fast when wlen falls
-Xp133 wl10 wlb10 vdd vdd sg13_lv_pmos w=3.2u l=0.18u $ long channel for standby leakage
+Xp133 wl10 wlb10 vdd vdd sg13_lv_pmos w=3.2u l=0.25u $ long channel for standby leakage
 Xn134 wlb11 lw3 wlb11_s0 vss sg13_lv_nmos w=1.6u l=0.13u $ two in series, sized for the rise of the wordline
 Xn135 wlb11_s0 hi2 vss vss sg13_lv_nmos w=1.6u l=0.13u $ series stack
 Xp134 wlb11 lw3 vdd vdd sg13_lv_pmos w=1.6u l=0.13u $ drives the wordline driver input
 Xp135 wlb11 hi2 vdd vdd sg13_lv_pmos w=1.6u l=0.13u $ parallel pull-up
 Xn136 wl11 wlb11 vss vss sg13_lv_nmos w=1.6u l=0.13u $ pulls the wordline below 10% fast when wlen falls
-Xp136 wl11 wlb11 vdd vdd sg13_lv_pmos w=3.2u l=0.18u $ long channel for standby leakage
+Xp136 wl11 wlb11 vdd vdd sg13_lv_pmos w=3.2u l=0.25u $ long channel for standby leakage
 Xn137 wlb12 lw0 wlb12_s0 vss sg13_lv_nmos w=1.6u l=0.13u $ two in series, sized for the rise of the wordline
 Xn138 wlb12_s0 hi3 vss vss sg13_lv_nmos w=1.6u l=0.13u $ series stack
 Xp137 wlb12 lw0 vdd vdd sg13_lv_pmos w=1.6u l=0.13u $ drives the wordline driver input
 Xp138 wlb12 hi3 vdd vdd sg13_lv_pmos w=1.6u l=0.13u $ parallel pull-up
 Xn139 wl12 wlb12 vss vss sg13_lv_nmos w=1.6u l=0.13u $ pulls the wordline below 10% fast when wlen falls
-Xp139 wl12 wlb12 vdd vdd sg13_lv_pmos w=3.2u l=0.18u $ long channel for standby leakage
+Xp139 wl12 wlb12 vdd vdd sg13_lv_pmos w=3.2u l=0.25u $ long channel for standby leakage
 Xn140 wlb13 lw1 wlb13_s0 vss sg13_lv_nmos w=1.6u l=0.13u $ two in series, sized for the rise of the wordline
 Xn141 wlb13_s0 hi3 vss vss sg13_lv_nmos w=1.6u l=0.13u $ series stack
 Xp140 wlb13 lw1 vdd vdd sg13_lv_pmos w=1.6u l=0.13u $ drives the wordline driver input
 Xp141 wlb13 hi3 vdd vdd sg13_lv_pmos w=1.6u l=0.13u $ parallel pull-up
 Xn142 wl13 wlb13 vss vss sg13_lv_nmos w=1.6u l=0.13u $ pulls the wordline below 10% fast when wlen falls
-Xp142 wl13 wlb13 vdd vdd sg13_lv_pmos w=3.2u l=0.18u $ long channel for standby leakage
+Xp142 wl13 wlb13 vdd vdd sg13_lv_pmos w=3.2u l=0.25u $ long channel for standby leakage
 Xn143 wlb14 lw2 wlb14_s0 vss sg13_lv_nmos w=1.6u l=0.13u $ two in series, sized for the rise of the wordline
 Xn144 wlb14_s0 hi3 vss vss sg13_lv_nmos w=1.6u l=0.13u $ series stack
 Xp143 wlb14 lw2 vdd vdd sg13_lv_pmos w=1.6u l=0.13u $ drives the wordline driver input
 Xp144 wlb14 hi3 vdd vdd sg13_lv_pmos w=1.6u l=0.13u $ parallel pull-up
 Xn145 wl14 wlb14 vss vss sg13_lv_nmos w=1.6u l=0.13u $ pulls the wordline below 10% fast when wlen falls
-Xp145 wl14 wlb14 vdd vdd sg13_lv_pmos w=3.2u l=0.18u $ long channel for standby leakage
+Xp145 wl14 wlb14 vdd vdd sg13_lv_pmos w=3.2u l=0.25u $ long channel for standby leakage
 Xn146 wlb15 lw3 wlb15_s0 vss sg13_lv_nmos w=1.6u l=0.13u $ two in series, sized for the rise of the wordline
 Xn147 wlb15_s0 hi3 vss vss sg13_lv_nmos w=1.6u l=0.13u $ series stack
 Xp146 wlb15 lw3 vdd vdd sg13_lv_pmos w=1.6u l=0.13u $ drives the wordline driver input
 Xp147 wlb15 hi3 vdd vdd sg13_lv_pmos w=1.6u l=0.13u $ parallel pull-up
 Xn148 wl15 wlb15 vss vss sg13_lv_nmos w=1.6u l=0.13u $ pulls the wordline below 10% fast when wlen falls
-Xp148 wl15 wlb15 vdd vdd sg13_lv_pmos w=3.2u l=0.18u $ long channel for standby leakage
+Xp148 wl15 wlb15 vdd vdd sg13_lv_pmos w=3.2u l=0.25u $ long channel for standby leakage
 Xn149 rwlb0 lr0 rwlb0_s0 vss sg13_lv_nmos w=1.6u l=0.13u $ two in series, sized for the rise of the wordline
 Xn150 rwlb0_s0 hi0 vss vss sg13_lv_nmos w=1.6u l=0.13u $ series stack
 Xp149 rwlb0 lr0 vdd vdd sg13_lv_pmos w=1.6u l=0.13u $ drives the wordline driver input
 Xp150 rwlb0 hi0 vdd vdd sg13_lv_pmos w=1.6u l=0.13u $ parallel pull-up
 Xn151 rwl0 rwlb0 vss vss sg13_lv_nmos w=1.6u l=0.13u $ pulls the wordline below 10% fast when wlen falls
-Xp151 rwl0 rwlb0 vdd vdd sg13_lv_pmos w=3.2u l=0.18u $ long channel for standby leakage
+Xp151 rwl0 rwlb0 vdd vdd sg13_lv_pmos w=3.2u l=0.25u $ long channel for standby leakage
 Xn152 rwlb1 lr1 rwlb1_s0 vss sg13_lv_nmos w=1.6u l=0.13u $ two in series, sized for the rise of the wordline
 Xn153 rwlb1_s0 hi0 vss vss sg13_lv_nmos w=1.6u l=0.13u $ series stack
 Xp152 rwlb1 lr1 vdd vdd sg13_lv_pmos w=1.6u l=0.13u $ drives the wordline driver input
 Xp153 rwlb1 hi0 vdd vdd sg13_lv_pmos w=1.6u l=0.13u $ parallel pull-up
 Xn154 rwl1 rwlb1 vss vss sg13_lv_nmos w=1.6u l=0.13u $ pulls the wordline below 10% fast when wlen falls
-Xp154 rwl1 rwlb1 vdd vdd sg13_lv_pmos w=3.2u l=0.18u $ long channel for standby leakage
+Xp154 rwl1 rwlb1 vdd vdd sg13_lv_pmos w=3.2u l=0.25u $ long channel for standby leakage
 Xn155 rwlb2 lr2 rwlb2_s0 vss sg13_lv_nmos w=1.6u l=0.13u $ two in series, sized for the rise of the wordline
 Xn156 rwlb2_s0 hi0 vss vss sg13_lv_nmos w=1.6u l=0.13u $ series stack
 Xp155 rwlb2 lr2 vdd vdd sg13_lv_pmos w=1.6u l=0.13u $ drives the wordline driver input
 Xp156 rwlb2 hi0 vdd vdd sg13_lv_pmos w=1.6u l=0.13u $ parallel pull-up
 Xn157 rwl2 rwlb2 vss vss sg13_lv_nmos w=1.6u l=0.13u $ pulls the wordline below 10% fast when wlen falls
-Xp157 rwl2 rwlb2 vdd vdd sg13_lv_pmos w=3.2u l=0.18u $ long channel for standby leakage
+Xp157 rwl2 rwlb2 vdd vdd sg13_lv_pmos w=3.2u l=0.25u $ long channel for standby leakage
 Xn158 rwlb3 lr3 rwlb3_s0 vss sg13_lv_nmos w=1.6u l=0.13u $ two in series, sized for the rise of the wordline
 Xn159 rwlb3_s0 hi0 vss vss sg13_lv_nmos w=1.6u l=0.13u $ series stack
 Xp158 rwlb3 lr3 vdd vdd sg13_lv_pmos w=1.6u l=0.13u $ drives the wordline driver input
 Xp159 rwlb3 hi0 vdd vdd sg13_lv_pmos w=1.6u l=0.13u $ parallel pull-up
 Xn160 rwl3 rwlb3 vss vss sg13_lv_nmos w=1.6u l=0.13u $ pulls the wordline below 10% fast when wlen falls
-Xp160 rwl3 rwlb3 vdd vdd sg13_lv_pmos w=3.2u l=0.18u $ long channel for standby leakage
+Xp160 rwl3 rwlb3 vdd vdd sg13_lv_pmos w=3.2u l=0.25u $ long channel for standby leakage
 Xn161 rwlb4 lr0 rwlb4_s0 vss sg13_lv_nmos w=1.6u l=0.13u $ two in series, sized for the rise of the wordline
 Xn162 rwlb4_s0 hi1 vss vss sg13_lv_nmos w=1.6u l=0.13u $ series stack
 Xp161 rwlb4 lr0 vdd vdd sg13_lv_pmos w=1.6u l=0.13u $ drives the wordline driver input
 Xp162 rwlb4 hi1 vdd vdd sg13_lv_pmos w=1.6u l=0.13u $ parallel pull-up
 Xn163 rwl4 rwlb4 vss vss sg13_lv_nmos w=1.6u l=0.13u $ pulls the wordline below 10% fast when wlen falls
-Xp163 rwl4 rwlb4 vdd vdd sg13_lv_pmos w=3.2u l=0.18u $ long channel for standby leakage
+Xp163 rwl4 rwlb4 vdd vdd sg13_lv_pmos w=3.2u l=0.25u $ long channel for standby leakage
 Xn164 rwlb5 lr1 rwlb5_s0 vss sg13_lv_nmos w=1.6u l=0.13u $ two in series, sized for the rise of the wordline
 Xn165 rwlb5_s0 hi1 vss vss sg13_lv_nmos w=1.6u l=0.13u $ series stack
 Xp164 rwlb5 lr1 vdd vdd sg13_lv_pmos w=1.6u l=0.13u $ drives the wordline driver input
 Xp165 rwlb5 hi1 vdd vdd sg13_lv_pmos w=1.6u l=0.13u $ parallel pull-up
 Xn166 rwl5 rwlb5 vss vss sg13_lv_nmos w=1.6u l=0.13u $ pulls the wordline below 10% fast when wlen falls
-Xp166 rwl5 rwlb5 vdd vdd sg13_lv_pmos w=3.2u l=0.18u $ long channel for standby leakage
+Xp166 rwl5 rwlb5 vdd vdd sg13_lv_pmos w=3.2u l=0.25u $ long channel for standby leakage
 Xn167 rwlb6 lr2 rwlb6_s0 vss sg13_lv_nmos w=1.6u l=0.13u $ two in series, sized for the rise of the wordline
 Xn168 rwlb6_s0 hi1 vss vss sg13_lv_nmos w=1.6u l=0.13u $ series stack
 Xp167 rwlb6 lr2 vdd vdd sg13_lv_pmos w=1.6u l=0.13u $ drives the wordline driver input
 Xp168 rwlb6 hi1 vdd vdd sg13_lv_pmos w=1.6u l=0.13u $ parallel pull-up
 Xn169 rwl6 rwlb6 vss vss sg13_lv_nmos w=1.6u l=0.13u $ pulls the wordline below 10% fast when wlen falls
-Xp169 rwl6 rwlb6 vdd vdd sg13_lv_pmos w=3.2u l=0.18u $ long channel for standby leakage
+Xp169 rwl6 rwlb6 vdd vdd sg13_lv_pmos w=3.2u l=0.25u $ long channel for standby leakage
 Xn170 rwlb7 lr3 rwlb7_s0 vss sg13_lv_nmos w=1.6u l=0.13u $ two in series, sized for the rise of the wordline
 Xn171 rwlb7_s0 hi1 vss vss sg13_lv_nmos w=1.6u l=0.13u $ series stack
 Xp170 rwlb7 lr3 vdd vdd sg13_lv_pmos w=1.6u l=0.13u $ drives the wordline driver input
 Xp171 rwlb7 hi1 vdd vdd sg13_lv_pmos w=1.6u l=0.13u $ parallel pull-up
 Xn172 rwl7 rwlb7 vss vss sg13_lv_nmos w=1.6u l=0.13u $ pulls the wordline below 10% fast when wlen falls
-Xp172 rwl7 rwlb7 vdd vdd sg13_lv_pmos w=3.2u l=0.18u $ long channel for standby leakage
+Xp172 rwl7 rwlb7 vdd vdd sg13_lv_pmos w=3.2u l=0.25u $ long channel for standby leakage
 Xn173 rwlb8 lr0 rwlb8_s0 vss sg13_lv_nmos w=1.6u l=0.13u $ two in series, sized for the rise of the wordline
 Xn174 rwlb8_s0 hi2 vss vss sg13_lv_nmos w=1.6u l=0.13u $ series stack
 Xp173 rwlb8 lr0 vdd vdd sg13_lv_pmos w=1.6u l=0.13u $ drives the wordline driver input
 Xp174 rwlb8 hi2 vdd vdd sg13_lv_pmos w=1.6u l=0.13u $ parallel pull-up
 Xn175 rwl8 rwlb8 vss vss sg13_lv_nmos w=1.6u l=0.13u $ pulls the wordline below 10% fast when wlen falls
-Xp175 rwl8 rwlb8 vdd vdd sg13_lv_pmos w=3.2u l=0.18u $ long channel for standby leakage
+Xp175 rwl8 rwlb8 vdd vdd sg13_lv_pmos w=3.2u l=0.25u $ long channel for standby leakage
 Xn176 rwlb9 lr1 rwlb9_s0 vss sg13_lv_nmos w=1.6u l=0.13u $ two in series, sized for the rise of the wordline
 Xn177 rwlb9_s0 hi2 vss vss sg13_lv_nmos w=1.6u l=0.13u $ series stack
 Xp176 rwlb9 lr1 vdd vdd sg13_lv_pmos w=1.6u l=0.13u $ drives the wordline driver input
 Xp177 rwlb9 hi2 vdd vdd sg13_lv_pmos w=1.6u l=0.13u $ parallel pull-up
 Xn178 rwl9 rwlb9 vss vss sg13_lv_nmos w=1.6u l=0.13u $ pulls the wordline below 10% fast when wlen falls
-Xp178 rwl9 rwlb9 vdd vdd sg13_lv_pmos w=3.2u l=0.18u $ long channel for standby leakage
+Xp178 rwl9 rwlb9 vdd vdd sg13_lv_pmos w=3.2u l=0.25u $ long channel for standby leakage
 Xn179 rwlb10 lr2 rwlb10_s0 vss sg13_lv_nmos w=1.6u l=0.13u $ two in series, sized for the rise of the wordline
 Xn180 rwlb10_s0 hi2 vss vss sg13_lv_nmos w=1.6u l=0.13u $ series stack
 Xp179 rwlb10 lr2 vdd vdd sg13_lv_pmos w=1.6u l=0.13u $ drives the wordline driver input
 Xp180 rwlb10 hi2 vdd vdd sg13_lv_pmos w=1.6u l=0.13u $ parallel pull-up
 Xn181 rwl10 rwlb10 vss vss sg13_lv_nmos w=1.6u l=0.13u $ pulls the wordline below 10% fast when wlen falls
-Xp181 rwl10 rwlb10 vdd vdd sg13_lv_pmos w=3.2u l=0.18u $ long channel for standby leakage
+Xp181 rwl10 rwlb10 vdd vdd sg13_lv_pmos w=3.2u l=0.25u $ long channel for standby leakage
 Xn182 rwlb11 lr3 rwlb11_s0 vss sg13_lv_nmos w=1.6u l=0.13u $ two in series, sized for the rise of the wordline
 Xn183 rwlb11_s0 hi2 vss vss sg13_lv_nmos w=1.6u l=0.13u $ series stack
 Xp182 rwlb11 lr3 vdd vdd sg13_lv_pmos w=1.6u l=0.13u $ drives the wordline driver input
 Xp183 rwlb11 hi2 vdd vdd sg13_lv_pmos w=1.6u l=0.13u $ parallel pull-up
 Xn184 rwl11 rwlb11 vss vss sg13_lv_nmos w=1.6u l=0.13u $ pulls the wordline below 10% fast when wlen falls
-Xp184 rwl11 rwlb11 vdd vdd sg13_lv_pmos w=3.2u l=0.18u $ long channel for standby leakage
+Xp184 rwl11 rwlb11 vdd vdd sg13_lv_pmos w=3.2u l=0.25u $ long channel for standby leakage
 Xn185 rwlb12 lr0 rwlb12_s0 vss sg13_lv_nmos w=1.6u l=0.13u $ two in series, sized for the rise of the wordline
 Xn186 rwlb12_s0 hi3 vss vss sg13_lv_nmos w=1.6u l=0.13u $ series stack
 Xp185 rwlb12 lr0 vdd vdd sg13_lv_pmos w=1.6u l=0.13u $ drives the wordline driver input
 Xp186 rwlb12 hi3 vdd vdd sg13_lv_pmos w=1.6u l=0.13u $ parallel pull-up
 Xn187 rwl12 rwlb12 vss vss sg13_lv_nmos w=1.6u l=0.13u $ pulls the wordline below 10% fast when wlen falls
-Xp187 rwl12 rwlb12 vdd vdd sg13_lv_pmos w=3.2u l=0.18u $ long channel for standby leakage
+Xp187 rwl12 rwlb12 vdd vdd sg13_lv_pmos w=3.2u l=0.25u $ long channel for standby leakage
 Xn188 rwlb13 lr1 rwlb13_s0 vss sg13_lv_nmos w=1.6u l=0.13u $ two in series, sized for the rise of the wordline
 Xn189 rwlb13_s0 hi3 vss vss sg13_lv_nmos w=1.6u l=0.13u $ series stack
 Xp188 rwlb13 lr1 vdd vdd sg13_lv_pmos w=1.6u l=0.13u $ drives the wordline driver input
 Xp189 rwlb13 hi3 vdd vdd sg13_lv_pmos w=1.6u l=0.13u $ parallel pull-up
 Xn190 rwl13 rwlb13 vss vss sg13_lv_nmos w=1.6u l=0.13u $ pulls the wordline below 10% fast when wlen falls
-Xp190 rwl13 rwlb13 vdd vdd sg13_lv_pmos w=3.2u l=0.18u $ long channel for standby leakage
+Xp190 rwl13 rwlb13 vdd vdd sg13_lv_pmos w=3.2u l=0.25u $ long channel for standby leakage
 Xn191 rwlb14 lr2 rwlb14_s0 vss sg13_lv_nmos w=1.6u l=0.13u $ two in series, sized for the rise of the wordline
 Xn192 rwlb14_s0 hi3 vss vss sg13_lv_nmos w=1.6u l=0.13u $ series stack
 Xp191 rwlb14 lr2 vdd vdd sg13_lv_pmos w=1.6u l=0.13u $ drives the wordline driver input
 Xp192 rwlb14 hi3 vdd vdd sg13_lv_pmos w=1.6u l=0.13u $ parallel pull-up
 Xn193 rwl14 rwlb14 vss vss sg13_lv_nmos w=1.6u l=0.13u $ pulls the wordline below 10% fast when wlen falls
-Xp193 rwl14 rwlb14 vdd vdd sg13_lv_pmos w=3.2u l=0.18u $ long channel for standby leakage
+Xp193 rwl14 rwlb14 vdd vdd sg13_lv_pmos w=3.2u l=0.25u $ long channel for standby leakage
 Xn194 rwlb15 lr3 rwlb15_s0 vss sg13_lv_nmos w=1.6u l=0.13u $ two in series, sized for the rise of the wordline
 Xn195 rwlb15_s0 hi3 vss vss sg13_lv_nmos w=1.6u l=0.13u $ series stack
 Xp194 rwlb15 lr3 vdd vdd sg13_lv_pmos w=1.6u l=0.13u $ drives the wordline driver input
 Xp195 rwlb15 hi3 vdd vdd sg13_lv_pmos w=1.6u l=0.13u $ parallel pull-up
 Xn196 rwl15 rwlb15 vss vss sg13_lv_nmos w=1.6u l=0.13u $ pulls the wordline below 10% fast when wlen falls
-Xp196 rwl15 rwlb15 vdd vdd sg13_lv_pmos w=3.2u l=0.18u $ long channel for standby leakage
+Xp196 rwl15 rwlb15 vdd vdd sg13_lv_pmos w=3.2u l=0.25u $ long channel for standby leakage
 
 * drive hwl in write and read
 Xn197 hwlb wlen hwlb_s0 vss sg13_lv_nmos w=0.8u l=0.13u $ two in series

@@ -9,7 +9,7 @@ from measure.wave import WaveError, figure, run_dir
 COLUMNS = ("v-sweep", "v(xcell.q)", "v(xcell.qb)", "v(lbl)", "v(lblb)", "v(vddc)")
 
 
-def load_sweep(path):
+def load_sweep(path, columns=COLUMNS):
     """Read the DC sweep that the bench wrote with wrdata into a dict of arrays."""
     path = Path(path)
     if not path.exists():
@@ -18,7 +18,7 @@ def load_sweep(path):
     if len(lines) < 3:
         raise WaveError(f"{path} holds no data")
     names = [name.lower() for name in lines[0].split()]
-    missing = [name for name in COLUMNS if name not in names]
+    missing = [name for name in columns if name not in names]
     if missing:
         raise WaveError(f"{path}: no column {', '.join(missing)}")
     try:
@@ -27,6 +27,8 @@ def load_sweep(path):
         raise WaveError(f"{path}: unreadable line ({error})") from None
     if data.ndim != 2 or data.shape[1] != len(names):
         raise WaveError(f"{path}: rows do not match the {len(names)} names")
+    if not np.all(np.isfinite(data)):
+        raise WaveError(f"{path}: a value is not finite")
     if np.any(np.diff(data[:, 0]) <= 0):
         raise WaveError(f"{path}: the sweep column does not rise")
     return {name: data[:, index] for index, name in enumerate(names)}

@@ -164,38 +164,33 @@ def analyse(data, cycles, supplies, window_ns=WINDOW_NS, settle_ns=SETTLE_NS):
     standby_start = standby_stop - window_ns * NS
     if standby_start < ends[-1] + (1 - 1e-3) * settle_ns * NS:
         raise EnergyError(f"the standby after the last cycle is shorter than {settle_ns + window_ns:g} ns")
-    middle = (standby_start + standby_stop) / 2
 
-    energy, standby = {}, {}
+    energy, drawn = {}, {}
     for node, (group, pin) in supplies.items():
         current = -data[current_name(node)]
-        power = current * supply
-        cycle_energy = np.mean([macro.window_integral(time, power, edges[index], ends[index])
+        cycle_energy = np.mean([macro.window_integral(time, current * supply, edges[index], ends[index])
                                 for index in computes])
-        halves = [macro.window_integral(time, current, start, stop) / (stop - start)
-                  for start, stop in ((standby_start, middle), (middle, standby_stop))]
-        for key, table, value in ((group, energy, cycle_energy), (pin, energy, cycle_energy)):
-            table[key] = table.get(key, 0.0) + value
         for key in (group, pin):
-            standby.setdefault(key, [0.0, 0.0])
-            standby[key][0] += halves[0]
-            standby[key][1] += halves[1]
+            energy[key] = energy.get(key, 0.0) + cycle_energy
+            drawn[key] = drawn.get(key, 0.0) + current
 
     # a current that still moves across the window is no standby figure
     notes = []
-    for key, (early, late) in standby.items():
-        change = abs(late - early)
-        if change > max(SETTLED_SHARE * abs(late), SETTLED_FLOOR_UA * 1e-6):
-            raise EnergyError(f"standby current of {key} has not settled "
-                              f"({early / 1e-6:.4g} uA, then {late / 1e-6:.4g} uA)")
+    standby = {}
+    for key, current in drawn.items():
+        mean, change = macro.standby(time, current, standby_start, standby_stop)
+        if not np.isfinite(change) or change * mean > max(SETTLED_SHARE * mean, SETTLED_FLOOR_UA * 1e-6):
+            raise EnergyError(f"standby current of {key} has not settled, or flows back "
+                              f"({mean / 1e-6:.4g} uA, moving {change:.0%} across the window)")
+        standby[key] = mean
 
     figures = {}
     for key, value in energy.items():
         figures[f"energy_{key}_pj"] = value / 1e-12
-    for key, (early, late) in standby.items():
-        figures[f"standby_{key}_ua"] = (early + late) / 2 / 1e-6
+    for key, value in standby.items():
+        figures[f"standby_{key}_ua"] = value / 1e-6
     figures["energy_total_pj"] = sum(energy[pin] for pin in SUPPLIES if pin in energy) / 1e-12
-    figures["standby_total_ua"] = sum(sum(standby[pin]) / 2 for pin in SUPPLIES if pin in standby) / 1e-6
+    figures["standby_total_ua"] = sum(standby[pin] for pin in SUPPLIES if pin in standby) / 1e-6
     figures["compute_cycles"] = len(computes)
     return figures, notes
 
@@ -286,7 +281,7 @@ def document(figures, run):
         "The energy bench keeps clk stopped for "
         f"{EXTRA_STANDBY_NS:g} ns more than the macro bench, because the leakage is still falling "
         "20 ns after the last edge. The standby current is the mean over the last "
-        f"{WINDOW_NS:g} ns, and the bench fails when the two halves of that window differ by more than "
+        f"{WINDOW_NS:g} ns, and the bench fails when the first and last fifths of that window differ by more than "
         f"{SETTLED_SHARE:.0%}. Run the bench at fast "
         "(`signoff sim signoff/ovecim.toml energy --corner fast`) for the leakage limit of "
         f"{VDD_STANDBY_LIMIT_UA} uA on vdd.",

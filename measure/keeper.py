@@ -1,11 +1,10 @@
 """Keeper share of the read current on LBL"""
 
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from measure.bitcell import segment
+from measure.bitcell import load_sweep as bitcell_sweep, segment
 from measure.wave import WaveError, figure, run_dir
 
 IDLE_CELLS = tuple(f"v(xch.xd{pair}.x{half}.q)" for pair in range(8) for half in range(2))[1:]
@@ -15,28 +14,8 @@ READING = (5, 6.001)
 
 
 def load_sweep(path):
-    """Read the DC sweep that the bench wrote with wrdata into a dict of arrays."""
-    path = Path(path)
-    if not path.exists():
-        raise WaveError(f"{path} is missing")
-    lines = [line for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 3:
-        raise WaveError(f"{path} holds no data")
-    names = [name.lower() for name in lines[0].split()]
-    missing = [name for name in COLUMNS if name not in names]
-    if missing:
-        raise WaveError(f"{path}: no column {', '.join(missing)}")
-    try:
-        data = np.array([[float(field) for field in line.split()] for line in lines[1:]])
-    except ValueError as error:
-        raise WaveError(f"{path}: unreadable line ({error})") from None
-    if data.ndim != 2 or data.shape[1] != len(names):
-        raise WaveError(f"{path}: rows do not match the {len(names)} names")
-    if not np.all(np.isfinite(data)):
-        raise WaveError(f"{path}: a value is not finite")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise WaveError(f"{path}: the sweep column does not rise")
-    return {name: data[:, index] for index, name in enumerate(names)}
+    """Read the keeper bench's DC sweep into a dict of arrays."""
+    return bitcell_sweep(path, COLUMNS)
 
 
 def currents(sweep):

@@ -146,13 +146,13 @@ Figures below come from schematic runs of the energy bench (benches/energy.sp) a
 
 **Writes develop later.** With the drivers enabled through den and the selection latch, the written LBL crosses 50% 3.4 ns after the edge at slow instead of 2.7 ns. The driver sizes are unchanged.
 
-**vdd energy above 1.1 pJ.** Three attempts, energy bench at typical: shared clock and mode buffers in the row driver with GBL held between computes, 1.34 pJ; the selection latch with den and a half-scale replica, 1.30 pJ (phase_gen 0.54, row_driver 0.29, gbl_io 0.47); a quarter-scale replica on top was drawn but not measured on the energy bench or run through the macro at every corner, so it is left out of this release. The first release drew 1.76 pJ. The rest sits in the pchb and wlen drivers of phase_gen, 0.55 pJ per cycle in all.
+**vdd energy above 1.1 pJ.** Energy bench at typical, vdd per compute cycle, first release 1.76 pJ. Attempt 1: the gbl_io clock and mode buffers shared in the row driver and GBL held between computes, 1.34 pJ. Attempt 2: the GBL selection latched with wlen, den from the mode latches and a half-scale replica, 1.30 pJ (phase_gen 0.54, row_driver 0.29, gbl_io 0.47). Attempt 3: a charge split of one channel's periphery by section (a copy of the channel bench with a supply per section, not a signed-off bench) put 335 of the 460 fC per cycle of phase_gen in the wlen and pchb driver chains, whose predrivers were about 2.5 times below their loads. The predrivers were cut by about 40%, the output stages to 5/4.5 um (wlen) and 4.5/8 um (pchb), the replica to a quarter of its scale, the eight wlen-gated predecode NANDs from 1.2 to 0.8 um and the LBL precharge devices from 1.0 to 0.6 um: 1.160 pJ (phase_gen 0.398, row_driver 0.287, gbl_io 0.475), with LBL valid at slow 35 ps later. The standby fix below (attempt 4 on the same sources) gives 1.155 pJ (phase_gen 0.393, row_driver 0.288, gbl_io 0.474). A fifth try on a side branch, the gbl_io selection gates from 1.2 to 0.8 um PMOS, the pch inverter and the pchb predriver smaller again, gave 1.146 pJ with gbl_io unchanged at 0.475 pJ and was not taken. What is left sits in the gbl_io, whose GBL lines (20 fF of wire each plus the HFMC gates) switch with the inputs, and in the pchb and wlen loads themselves (about 70 and 50 fF). energy_vdd stays in signoff/pending at 1.155 pJ.
 
-**vdd standby above 0.8 uA.** With the 32 wordline pull-ups at 3.2/0.18 um, the energy bench at fast gives 0.86 uA on vdd (row_driver 0.41, gbl_io 0.31, phase_gen 0.14 uA), against 1.43 uA in the first release.
+**vdd standby above 0.8 uA.** With the 32 wordline pull-ups at 3.2/0.18 um the macro bench at fast gave 0.90 uA on vdd (first release 1.43 uA). The split by section at fast put 0.20 uA in the wordline drivers and 0.10 uA in the eight wlen-gated predecode inverters, whose 2.4 um PMOS are off in standby. Lengthening the pull-ups to 0.25 um alone gave 0.805 uA on vdd in the macro bench at fast. With the predecode inverter PMOS at 0.18 um as well, and the den gates on wlen halved, it gives 0.755 uA on vdd, 0.736 uA on vddc and 1.49 uA in all, and the slowest LBL valid in the ten channel samples at slow moves from 2.87 to 2.90 ns.
 
-**RWL late against the plan.** The addressed RWL reaches 50% 2.44 ns after the edge at slow in the first release and 2.53 ns now, against the 1.8 ns of the plan. LBL valid, the figure that is signed off, stays within 3.0 ns.
+**RWL late against the plan.** The addressed RWL reaches 50% 2.44 ns after the edge at slow in the first release, 2.52 ns with the 0.18 um pull-ups and 2.57 ns with the 0.25 um pull-ups (a copy of the channel bench at its nominal sample, from the clk pin), against the 1.8 ns of the plan. The gap sits in the precharge, which ends 1.85 ns after the edge at slow instead of the plan's 1.5 ns. LBL valid, the figure that is signed off, stays within 3.0 ns.
 
-On the sources of this release the macro bench gives 1.30 pJ on vdd and 2.33 pJ in all at typical, and at fast 0.90 uA on vdd, 0.73 uA on vddc and 1.63 uA in all with clk stopped (`signoff sim signoff/ovecim.toml macro`, extracted subtree). energy_vdd stays in signoff/pending with that figure. The energy bench's own standby window is longer than the macro bench's, which is why its vdd figure (0.86 uA) is lower.
+Figures above come from `signoff sim signoff/ovecim.toml energy --corner typical` and `signoff sim signoff/ovecim.toml macro --corner fast` and `--corner slow` on these sources, with the subtree extracted, and from `signoff sim signoff/ovecim.toml channel --corner slow` with its ten samples.
 
 ## Build
 
