@@ -1,3 +1,5 @@
+"""Tests of the controller steps"""
+
 import subprocess
 from pathlib import Path
 

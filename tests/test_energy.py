@@ -1,3 +1,5 @@
+"""Tests of the energy bench measurement"""
+
 import re
 from pathlib import Path
 

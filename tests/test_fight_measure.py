@@ -1,8 +1,11 @@
+"""Tests of the write fight measurement"""
+
 import numpy as np
 import pytest
 
 from measure import fight
 from measure.wave import WaveError
+from tests.helpers import run_post, write_table
 
 NAMES = ("time", "v(xcha.lbl)", "v(xcha.lblb)", "v(xchb.lbl)", "v(xchb.lblb)", "v(xcha.xd0.x0.q)", "v(xchb.xd0.x0.qb)",
          "v(gbla)", "v(gblbb)", "v(vdd)")
@@ -33,17 +36,11 @@ def columns(level_lbl, level_lblb, supply=1.08, drift=0.0, old_high=0.055):
 
 
 def write(folder, data, names=NAMES):
-    path = folder / "fight.dat"
-    rows = np.column_stack([data[name] for name in names])
-    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.10e}" for value in row) for row in rows) + "\n")
-    return path
+    return write_table(folder / "fight.dat", data, names)
 
 
 def run_main(folder, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    assert fight.main() == 0
-    printed = capsys.readouterr().out
-    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in printed.splitlines() if " = " in line}
+    return run_post(fight, folder, monkeypatch, capsys)
 
 
 def test_the_worse_side_is_printed_in_both_orders(tmp_path, monkeypatch, capsys):

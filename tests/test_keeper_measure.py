@@ -1,8 +1,11 @@
+"""Tests of the keeper share measurement"""
+
 import numpy as np
 import pytest
 
 from measure import keeper
 from measure.wave import WaveError
+from tests.helpers import run_post, write_table
 
 IDLE = tuple(f"v(xch.xd{pair}.x{half}.q)" for pair in range(8) for half in range(2))[1:]
 NAMES = ("v-sweep", "v(xch.lbl)", "i(vmeter)", "v(rwl)", "v(xch.lblb)", "v(vddc)", "v(xch.xd0.x0.q)") + IDLE
@@ -34,17 +37,11 @@ def sweep_columns(keeper_slope, trip, read, supply=1.08, read_slope=0.0):
 
 
 def write(folder, data, names=NAMES):
-    path = folder / "keeper.dat"
-    rows = np.column_stack([data[name] for name in names])
-    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.10e}" for value in row) for row in rows) + "\n")
-    return path
+    return write_table(folder / "keeper.dat", data, names)
 
 
 def run_main(folder, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    assert keeper.main() == 0
-    printed = capsys.readouterr().out
-    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in printed.splitlines() if " = " in line}
+    return run_post(keeper, folder, monkeypatch, capsys)
 
 
 def test_share_peaks_just_above_the_trip(tmp_path, monkeypatch, capsys):
