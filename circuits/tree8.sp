@@ -30,29 +30,29 @@ Xwt4 t4 vss cparasitic c=2f
 Xn10 m0 t0 vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum width keeps the sum output load small
 Xp10 m0 t0 vddc vddc sg13_lv_pmos w=0.6u l=0.13u $ twice the NMOS for equal edges
 Xn20 macv0 m0 vss vss sg13_lv_nmos w=0.6u l=0.13u $ about 7 fF of inv_1 gate and 20 um of wire, a fanout of three
-Xp20 macv0 m0 vddc vddc sg13_lv_pmos w=1.2u l=0.13u $ twice the NMOS for equal edges
+Xp20 macv0 m0 vddc vddc sg13_lv_pmos w=1.2u l=0.13u $ twice the NMOS, as in the first stage
 
 * buffer bit 1
-Xn11 m1 t1 vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum width keeps the sum output load small
-Xp11 m1 t1 vddc vddc sg13_lv_pmos w=0.6u l=0.13u $ twice the NMOS for equal edges
-Xn21 macv1 m1 vss vss sg13_lv_nmos w=0.6u l=0.13u $ about 7 fF of inv_1 gate and 20 um of wire, a fanout of three
-Xp21 macv1 m1 vddc vddc sg13_lv_pmos w=1.2u l=0.13u $ twice the NMOS for equal edges
+Xn11 m1 t1 vss vss sg13_lv_nmos w=0.3u l=0.13u $ as bit 0
+Xp11 m1 t1 vddc vddc sg13_lv_pmos w=0.6u l=0.13u $ as bit 0
+Xn21 macv1 m1 vss vss sg13_lv_nmos w=0.6u l=0.13u $ as bit 0
+Xp21 macv1 m1 vddc vddc sg13_lv_pmos w=1.2u l=0.13u $ as bit 0
 
 * buffer bit 2
-Xn12 m2 t2 vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum width keeps the sum output load small
-Xp12 m2 t2 vddc vddc sg13_lv_pmos w=0.6u l=0.13u $ twice the NMOS for equal edges
-Xn22 macv2 m2 vss vss sg13_lv_nmos w=0.6u l=0.13u $ about 7 fF of inv_1 gate and 20 um of wire, a fanout of three
-Xp22 macv2 m2 vddc vddc sg13_lv_pmos w=1.2u l=0.13u $ twice the NMOS for equal edges
+Xn12 m2 t2 vss vss sg13_lv_nmos w=0.3u l=0.13u $ as bit 0
+Xp12 m2 t2 vddc vddc sg13_lv_pmos w=0.6u l=0.13u $ as bit 0
+Xn22 macv2 m2 vss vss sg13_lv_nmos w=0.6u l=0.13u $ as bit 0
+Xp22 macv2 m2 vddc vddc sg13_lv_pmos w=1.2u l=0.13u $ as bit 0
 
 * buffer bit 3
-Xn13 m3 t3 vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum width keeps the sum output load small
-Xp13 m3 t3 vddc vddc sg13_lv_pmos w=0.6u l=0.13u $ twice the NMOS for equal edges
-Xn23 macv3 m3 vss vss sg13_lv_nmos w=0.6u l=0.13u $ about 7 fF of inv_1 gate and 20 um of wire, a fanout of three
-Xp23 macv3 m3 vddc vddc sg13_lv_pmos w=1.2u l=0.13u $ twice the NMOS for equal edges
+Xn13 m3 t3 vss vss sg13_lv_nmos w=0.3u l=0.13u $ as bit 0
+Xp13 m3 t3 vddc vddc sg13_lv_pmos w=0.6u l=0.13u $ as bit 0
+Xn23 macv3 m3 vss vss sg13_lv_nmos w=0.6u l=0.13u $ as bit 0
+Xp23 macv3 m3 vddc vddc sg13_lv_pmos w=1.2u l=0.13u $ as bit 0
 
 * buffer bit 4
-Xn14 m4 t4 vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum width keeps the sum output load small
-Xp14 m4 t4 vddc vddc sg13_lv_pmos w=0.6u l=0.13u $ twice the NMOS for equal edges
-Xn24 macv4 m4 vss vss sg13_lv_nmos w=0.6u l=0.13u $ about 7 fF of inv_1 gate and 20 um of wire, a fanout of three
-Xp24 macv4 m4 vddc vddc sg13_lv_pmos w=1.2u l=0.13u $ twice the NMOS for equal edges
+Xn14 m4 t4 vss vss sg13_lv_nmos w=0.3u l=0.13u $ as bit 0
+Xp14 m4 t4 vddc vddc sg13_lv_pmos w=0.6u l=0.13u $ as bit 0
+Xn24 macv4 m4 vss vss sg13_lv_nmos w=0.6u l=0.13u $ as bit 0
+Xp24 macv4 m4 vddc vddc sg13_lv_pmos w=1.2u l=0.13u $ as bit 0
 .ends tree8
