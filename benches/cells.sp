@@ -44,6 +44,25 @@ Xdrive_add4_a3 add4_a3 add4_a3_pwl bench 0 sg13g2_buf_2
 Vadd4_b3 add4_b3_pwl 0 pwl(0 0 2.5n 0 2.55n {vdd} 8.5n {vdd} 8.55n 0 12.5n 0 12.55n {vdd})
 Xdrive_add4_b3 add4_b3 add4_b3_pwl bench 0 sg13g2_buf_2
 
+Vadd5_a0 add5_a0_pwl 0 pwl(0 0 2.5n 0 2.55n {vdd} 6.5n {vdd} 6.55n 0 8.5n 0 8.55n {vdd} 10.5n {vdd} 10.55n 0 12.5n 0 12.55n {vdd} 14.5n {vdd} 14.55n 0 16.5n 0 16.55n {vdd} 18.5n {vdd} 18.55n 0 20.5n 0 20.55n {vdd} 26.5n {vdd} 26.55n 0 28.5n 0 28.55n {vdd} 30.5n {vdd} 30.55n 0)
+Xdrive_add5_a0 add5_a0 add5_a0_pwl bench 0 sg13g2_buf_2
+Vadd5_a1 add5_a1_pwl 0 pwl(0 0 2.5n 0 2.55n {vdd} 6.5n {vdd} 6.55n 0 12.5n 0 12.55n {vdd} 16.5n {vdd} 16.55n 0 20.5n 0 20.55n {vdd} 28.5n {vdd} 28.55n 0 30.5n 0 30.55n {vdd})
+Xdrive_add5_a1 add5_a1 add5_a1_pwl bench 0 sg13g2_buf_2
+Vadd5_a2 add5_a2_pwl 0 pwl(0 0 2.5n 0 2.55n {vdd} 8.5n {vdd} 8.55n 0 12.5n 0 12.55n {vdd} 14.5n {vdd} 14.55n 0 16.5n 0 16.55n {vdd} 18.5n {vdd} 18.55n 0 20.5n 0 20.55n {vdd} 24.5n {vdd} 24.55n 0 26.5n 0 26.55n {vdd} 28.5n {vdd} 28.55n 0 30.5n 0 30.55n {vdd})
+Xdrive_add5_a2 add5_a2 add5_a2_pwl bench 0 sg13g2_buf_2
+Vadd5_a3 add5_a3_pwl 0 pwl(0 0 2.5n 0 2.55n {vdd} 8.5n {vdd} 8.55n 0 12.5n 0 12.55n {vdd} 16.5n {vdd} 16.55n 0 18.5n 0 18.55n {vdd} 22.5n {vdd} 22.55n 0 26.5n 0 26.55n {vdd} 30.5n {vdd} 30.55n 0)
+Xdrive_add5_a3 add5_a3 add5_a3_pwl bench 0 sg13g2_buf_2
+Vadd5_b0 add5_b0_pwl 0 pwl(0 0 2.5n 0 2.55n {vdd} 6.5n {vdd} 6.55n 0 8.5n 0 8.55n {vdd} 12.5n {vdd} 12.55n 0 14.5n 0 14.55n {vdd} 16.5n {vdd} 16.55n 0 20.5n 0 20.55n {vdd} 26.5n {vdd} 26.55n 0)
+Xdrive_add5_b0 add5_b0 add5_b0_pwl bench 0 sg13g2_buf_2
+Vadd5_b1 add5_b1_pwl 0 pwl(0 0 4.5n 0 4.55n {vdd} 6.5n {vdd} 6.55n 0 8.5n 0 8.55n {vdd} 12.5n {vdd} 12.55n 0 16.5n 0 16.55n {vdd} 18.5n {vdd} 18.55n 0 26.5n 0 26.55n {vdd})
+Xdrive_add5_b1 add5_b1 add5_b1_pwl bench 0 sg13g2_buf_2
+Vadd5_b2 add5_b2_pwl 0 pwl(0 0 4.5n 0 4.55n {vdd} 6.5n {vdd} 6.55n 0 8.5n 0 8.55n {vdd} 12.5n {vdd} 12.55n 0 14.5n 0 14.55n {vdd} 16.5n {vdd} 16.55n 0 24.5n 0 24.55n {vdd} 26.5n {vdd} 26.55n 0 28.5n 0 28.55n {vdd} 30.5n {vdd} 30.55n 0)
+Xdrive_add5_b2 add5_b2 add5_b2_pwl bench 0 sg13g2_buf_2
+Vadd5_b3 add5_b3_pwl 0 pwl(0 0 4.5n 0 4.55n {vdd} 12.5n {vdd} 12.55n 0 16.5n 0 16.55n {vdd} 20.5n {vdd} 20.55n 0 22.5n 0 22.55n {vdd} 26.5n {vdd} 26.55n 0 30.5n 0 30.55n {vdd})
+Xdrive_add5_b3 add5_b3 add5_b3_pwl bench 0 sg13g2_buf_2
+Vadd5_b4 add5_b4_pwl 0 pwl(0 0 4.5n 0 4.55n {vdd} 12.5n {vdd} 12.55n 0 14.5n 0 14.55n {vdd} 16.5n {vdd} 16.55n 0 20.5n 0 20.55n {vdd})
+Xdrive_add5_b4 add5_b4 add5_b4_pwl bench 0 sg13g2_buf_2
+
 * hold the fixed inputs
 Vlow low_in 0 0
 Xdrive_low low low_in bench 0 sg13g2_buf_2
@@ -100,15 +119,24 @@ Xload_add4_s2 add4_s2_y add4_s2 bench 0 sg13g2_inv_1
 Xload_add4_s3 add4_s3_y add4_s3 bench 0 sg13g2_inv_1
 Xload_add4_s4 add4_s4_y add4_s4 bench 0 sg13g2_inv_1
 
+* add the two sum trees of the 2-bit mode
+Xadd5 add5_a0 add5_a1 add5_a2 add5_a3 add5_b0 add5_b1 add5_b2 add5_b3 add5_b4 add5_s0 add5_s1 add5_s2 add5_s3 add5_s4 add5_s5 vddc 0 add5_28t
+Xload_add5_s0 add5_s0_y add5_s0 bench 0 sg13g2_inv_1
+Xload_add5_s1 add5_s1_y add5_s1 bench 0 sg13g2_inv_1
+Xload_add5_s2 add5_s2_y add5_s2 bench 0 sg13g2_inv_1
+Xload_add5_s3 add5_s3_y add5_s3 bench 0 sg13g2_inv_1
+Xload_add5_s4 add5_s4_y add5_s4 bench 0 sg13g2_inv_1
+Xload_add5_s5 add5_s5_y add5_s5 bench 0 sg13g2_inv_1
+
 .tran 50p 32.7n
 
 .control
-save v(vddc) v(low) v(high) v(fa_a) v(fa_b) v(fa_ci) v(add2_a0) v(add2_b0) v(add2_a1) v(add2_b1) v(add3_a0) v(add3_a1) v(add3_a2) v(add3_b0) v(add4_a0) v(add4_b0) v(add4_a1) v(add4_b1) v(add4_a2) v(add4_b2) v(add4_a3) v(add4_b3) v(fa14_s) v(fa14_co) v(fa28_s) v(fa28_co) v(add2_s0) v(add2_s1) v(add2_s2) v(add3_0_s0) v(add3_0_s1) v(add3_0_s2) v(add3_0_s3) v(add3_1_s0) v(add3_1_s1) v(add3_1_s2) v(add3_1_s3) v(add3_2_s0) v(add3_2_s1) v(add3_2_s2) v(add3_2_s3) v(add3_3_s0) v(add3_3_s1) v(add3_3_s2) v(add3_3_s3) v(add4_s0) v(add4_s1) v(add4_s2) v(add4_s3) v(add4_s4)
+save v(vddc) v(low) v(high) v(fa_a) v(fa_b) v(fa_ci) v(add2_a0) v(add2_b0) v(add2_a1) v(add2_b1) v(add3_a0) v(add3_a1) v(add3_a2) v(add3_b0) v(add4_a0) v(add4_b0) v(add4_a1) v(add4_b1) v(add4_a2) v(add4_b2) v(add4_a3) v(add4_b3) v(fa14_s) v(fa14_co) v(fa28_s) v(fa28_co) v(add2_s0) v(add2_s1) v(add2_s2) v(add3_0_s0) v(add3_0_s1) v(add3_0_s2) v(add3_0_s3) v(add3_1_s0) v(add3_1_s1) v(add3_1_s2) v(add3_1_s3) v(add3_2_s0) v(add3_2_s1) v(add3_2_s2) v(add3_2_s3) v(add3_3_s0) v(add3_3_s1) v(add3_3_s2) v(add3_3_s3) v(add4_s0) v(add4_s1) v(add4_s2) v(add4_s3) v(add4_s4) v(add5_a0) v(add5_a1) v(add5_a2) v(add5_a3) v(add5_b0) v(add5_b1) v(add5_b2) v(add5_b3) v(add5_b4) v(add5_s0) v(add5_s1) v(add5_s2) v(add5_s3) v(add5_s4) v(add5_s5)
 run
 
 * write the levels for the measurement
 set wr_singlescale
 set wr_vecnames
-wrdata cells.dat v(vddc) v(low) v(high) v(fa_a) v(fa_b) v(fa_ci) v(add2_a0) v(add2_b0) v(add2_a1) v(add2_b1) v(add3_a0) v(add3_a1) v(add3_a2) v(add3_b0) v(add4_a0) v(add4_b0) v(add4_a1) v(add4_b1) v(add4_a2) v(add4_b2) v(add4_a3) v(add4_b3) v(fa14_s) v(fa14_co) v(fa28_s) v(fa28_co) v(add2_s0) v(add2_s1) v(add2_s2) v(add3_0_s0) v(add3_0_s1) v(add3_0_s2) v(add3_0_s3) v(add3_1_s0) v(add3_1_s1) v(add3_1_s2) v(add3_1_s3) v(add3_2_s0) v(add3_2_s1) v(add3_2_s2) v(add3_2_s3) v(add3_3_s0) v(add3_3_s1) v(add3_3_s2) v(add3_3_s3) v(add4_s0) v(add4_s1) v(add4_s2) v(add4_s3) v(add4_s4)
+wrdata cells.dat v(vddc) v(low) v(high) v(fa_a) v(fa_b) v(fa_ci) v(add2_a0) v(add2_b0) v(add2_a1) v(add2_b1) v(add3_a0) v(add3_a1) v(add3_a2) v(add3_b0) v(add4_a0) v(add4_b0) v(add4_a1) v(add4_b1) v(add4_a2) v(add4_b2) v(add4_a3) v(add4_b3) v(fa14_s) v(fa14_co) v(fa28_s) v(fa28_co) v(add2_s0) v(add2_s1) v(add2_s2) v(add3_0_s0) v(add3_0_s1) v(add3_0_s2) v(add3_0_s3) v(add3_1_s0) v(add3_1_s1) v(add3_1_s2) v(add3_1_s3) v(add3_2_s0) v(add3_2_s1) v(add3_2_s2) v(add3_2_s3) v(add3_3_s0) v(add3_3_s1) v(add3_3_s2) v(add3_3_s3) v(add4_s0) v(add4_s1) v(add4_s2) v(add4_s3) v(add4_s4) v(add5_a0) v(add5_a1) v(add5_a2) v(add5_a3) v(add5_b0) v(add5_b1) v(add5_b2) v(add5_b3) v(add5_b4) v(add5_s0) v(add5_s1) v(add5_s2) v(add5_s3) v(add5_s4) v(add5_s5)
 .endc
 .end

@@ -18,6 +18,7 @@ INSTANCES = [
     ("add3_28t b 4-5", [["add3_a0", "add3_a1", "add3_a2"], ["add3_b0", "low", "high"]], [f"add3_2_s{bit}" for bit in range(4)], 16),
     ("add3_28t b 6-7", [["add3_a0", "add3_a1", "add3_a2"], ["add3_b0", "high", "high"]], [f"add3_3_s{bit}" for bit in range(4)], 16),
     ("add4_14t", [[f"add4_a{bit}" for bit in range(4)], [f"add4_b{bit}" for bit in range(4)]], [f"add4_s{bit}" for bit in range(5)], 10),
+    ("add5_28t", [[f"add5_a{bit}" for bit in range(4)], [f"add5_b{bit}" for bit in range(5)]], [f"add5_s{bit}" for bit in range(6)], 16),
 ]
 
 # share of the supply that a settled input may lie off its rail
