@@ -2,9 +2,9 @@
 .subckt lbl_periph lbl lblb gbl gblb pchb hwl vddc vss
 
 * precharge and equalize
-Xpc1 lbl pchb vddc vddc sg13_lv_pmos w=0.6u l=0.13u $ restores a discharged LBL to the supply within the 0.9 ns precharge at slow
-Xpc2 lblb pchb vddc vddc sg13_lv_pmos w=0.6u l=0.13u $ same as LBL
-Xeq lbl pchb lblb vddc sg13_lv_pmos w=0.3u l=0.13u $ half the precharge device
+Xpc1 lbl pchb vddc vddc sg13_lv_pmos w=1u l=0.13u $ restores a discharged LBL to 95% in about 0.35 ns at slow
+Xpc2 lblb pchb vddc vddc sg13_lv_pmos w=1u l=0.13u $ same as LBL
+Xeq lbl pchb lblb vddc sg13_lv_pmos w=0.5u l=0.13u $ half the precharge device
 
 * keep lbl high
 Xkn1 lblk lbl vss vss sg13_lv_nmos w=0.15u l=0.13u $ minimum load on LBL

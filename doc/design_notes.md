@@ -150,6 +150,8 @@ Figures below come from schematic runs of the energy bench (benches/energy.sp) a
 
 **vdd standby above 0.8 uA.** With the 32 wordline pull-ups at 3.2/0.18 um the macro bench at fast gave 0.90 uA on vdd (first release 1.43 uA). The split by section at fast put 0.20 uA in the wordline drivers and 0.10 uA in the eight wlen-gated predecode inverters, whose 2.4 um PMOS are off in standby. Lengthening the pull-ups to 0.25 um alone gave 0.805 uA on vdd in the macro bench at fast. With the predecode inverter PMOS at 0.18 um as well, and the den gates on wlen halved, it gives 0.755 uA on vdd, 0.736 uA on vddc and 1.49 uA in all, and the slowest LBL valid in the ten channel samples at slow moves from 2.87 to 2.90 ns.
 
+**LBLB lost in the keeper bench with smaller precharge devices.** With the LBL precharge devices at 0.6 um, the keeper bench at the crossing ff, 1.08 V, 85 C (`make crossings`) found LBLB at 0.47 V instead of held high, so the bench refused its figure. The off precharge PMOS is part of what holds an idle LBLB against the leakage of its cells there. With the devices back at 1.0 um the same run gives a keeper share of 5.1%. The 0.6 um devices had saved about 0.01 pJ per cycle of the pchb load.
+
 **RWL late against the plan.** The addressed RWL reaches 50% 2.44 ns after the edge at slow in the first release, 2.52 ns with the 0.18 um pull-ups and 2.57 ns with the 0.25 um pull-ups (a copy of the channel bench at its nominal sample, from the clk pin), against the 1.8 ns of the plan. The gap sits in the precharge, which ends 1.85 ns after the edge at slow instead of the plan's 1.5 ns. LBL valid, the figure that is signed off, stays within 3.0 ns.
 
 Figures above come from `signoff sim signoff/ovecim.toml energy --corner typical` and `signoff sim signoff/ovecim.toml macro --corner fast` and `--corner slow` on these sources, with the subtree extracted, and from `signoff sim signoff/ovecim.toml channel --corner slow` with its ten samples.
