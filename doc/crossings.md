@@ -13,18 +13,26 @@ Each block's shortest bench ran once, on its nominal sample, at each crossing be
 | bitcell | fast_hot_low (ff, 1.08 V, 85 C, passives at bcs) | 0 | bitcell fast_hot_low: read_snm_mv=176.26, write_margin_mv=479.14<br>row crossing_snm, met on the schematic: 176.263 mV (at least 135) at fast_hot_low<br>row crossing_write, met on the schematic: 479.144 mV (at least 190) at fast_hot_low |
 | bitcell | slow_fast_passives (ss, 1.08 V, 85 C, passives at bcs) | 0 | bitcell slow_fast_passives: read_snm_mv=243.89, write_margin_mv=401.34<br>row crossing_snm, met on the schematic: 243.892 mV (at least 135) at slow_fast_passives<br>row crossing_write, met on the schematic: 401.34 mV (at least 190) at slow_fast_passives |
 | bitcell | fast_slow_passives (ff, 1.32 V, 85 C, passives at wcs) | 0 | bitcell fast_slow_passives: read_snm_mv=185.65, write_margin_mv=631.86<br>row crossing_snm, met on the schematic: 185.65 mV (at least 135) at fast_slow_passives<br>row crossing_write, met on the schematic: 631.863 mV (at least 190) at fast_slow_passives |
-| cells | slow_cold (ss, 1.08 V, -20 C, passives at wcs) | 0 | cells slow_cold: wrong_entries=0, worst_level_pct=0.27381<br>row cells_truth, met on the schematic: 0 (at most 0) at slow_cold<br>row cells_levels, met on the schematic: 0.273808 % (at most 10) at slow_cold |
-| cells | fast_hot_low (ff, 1.08 V, 85 C, passives at bcs) | 0 | cells fast_hot_low: wrong_entries=0, worst_level_pct=0.014513<br>row cells_truth, met on the schematic: 0 (at most 0) at fast_hot_low<br>row cells_levels, met on the schematic: 0.0145128 % (at most 10) at fast_hot_low |
-| cells | slow_fast_passives (ss, 1.08 V, 85 C, passives at bcs) | 0 | cells slow_fast_passives: wrong_entries=0, worst_level_pct=0.4111<br>row cells_truth, met on the schematic: 0 (at most 0) at slow_fast_passives<br>row cells_levels, met on the schematic: 0.4111 % (at most 10) at slow_fast_passives |
+| cells | slow_cold (ss, 1.08 V, -20 C, passives at wcs) | 0 | cells slow_cold: wrong_entries=0, worst_level_pct=0.27413<br>row cells_truth, met on the schematic: 0 (at most 0) at slow_cold<br>row cells_levels, met on the schematic: 0.274131 % (at most 10) at slow_cold |
+| cells | fast_hot_low (ff, 1.08 V, 85 C, passives at bcs) | 0 | cells fast_hot_low: wrong_entries=0, worst_level_pct=0.014519<br>row cells_truth, met on the schematic: 0 (at most 0) at fast_hot_low<br>row cells_levels, met on the schematic: 0.0145195 % (at most 10) at fast_hot_low |
+| cells | slow_fast_passives (ss, 1.08 V, 85 C, passives at bcs) | 0 | cells slow_fast_passives: wrong_entries=0, worst_level_pct=0.41232<br>row cells_truth, met on the schematic: 0 (at most 0) at slow_fast_passives<br>row cells_levels, met on the schematic: 0.41232 % (at most 10) at slow_fast_passives |
 | cells | fast_slow_passives (ff, 1.32 V, 85 C, passives at wcs) | 0 | cells fast_slow_passives: wrong_entries=0, worst_level_pct=0.010355<br>row cells_truth, met on the schematic: 0 (at most 0) at fast_slow_passives<br>row cells_levels, met on the schematic: 0.0103552 % (at most 10) at fast_slow_passives |
 | subtree | slow_cold (ss, 1.08 V, -20 C, passives at wcs) | 0 | subtree slow_cold twin=1: wrong_sums=0, high_level_pct=99.521, low_level_pct=0.35663, tree_delay_ns=2.3542, tree_power_uw=62.593, twin_wrong_sums=0, twin_delay_ns=1.3559, twin_power_uw=61.441, fom_ratio=0.56532<br>subtree slow_cold: wrong_sums=0, high_level_pct=99.674, low_level_pct=0.21163, tree_delay_ns=2.3412, tree_power_uw=62.782<br>row interleave_fom, missed on the schematic: 0.565324 (at least 1) at slow_cold twin=1<br>row crossing_sums, met on the schematic: 0 (at most 0) at slow_cold<br>row crossing_high, met on the schematic: 99.6739 % (at least 80) at slow_cold<br>row crossing_low, met on the schematic: 0.211626 % (at most 20) at slow_cold |
 | subtree | fast_hot_low (ff, 1.08 V, 85 C, passives at bcs) | 0 | subtree fast_hot_low twin=1: wrong_sums=0, high_level_pct=99.97, low_level_pct=0.047278, tree_delay_ns=1.4197, tree_power_uw=71.885, twin_wrong_sums=0, twin_delay_ns=0.85862, twin_power_uw=73.808, fom_ratio=0.62098<br>subtree fast_hot_low: wrong_sums=0, high_level_pct=99.978, low_level_pct=0.038098, tree_delay_ns=1.427, tree_power_uw=71.329<br>row interleave_fom, missed on the schematic: 0.620976 (at least 1) at fast_hot_low twin=1<br>row crossing_sums, met on the schematic: 0 (at most 0) at fast_hot_low<br>row crossing_high, met on the schematic: 99.9778 % (at least 80) at fast_hot_low<br>row crossing_low, met on the schematic: 0.0380982 % (at most 20) at fast_hot_low |
 | subtree | slow_fast_passives (ss, 1.08 V, 85 C, passives at bcs) | 0 | subtree slow_fast_passives twin=1: wrong_sums=0, high_level_pct=99.362, low_level_pct=0.57209, tree_delay_ns=2.3247, tree_power_uw=64.73, twin_wrong_sums=0, twin_delay_ns=1.3479, twin_power_uw=63.341, fom_ratio=0.56736<br>subtree slow_fast_passives: wrong_sums=0, high_level_pct=99.546, low_level_pct=0.35873, tree_delay_ns=2.3192, tree_power_uw=64.66<br>row interleave_fom, missed on the schematic: 0.567362 (at least 1) at slow_fast_passives twin=1<br>row crossing_sums, met on the schematic: 0 (at most 0) at slow_fast_passives<br>row crossing_high, met on the schematic: 99.5455 % (at least 80) at slow_fast_passives<br>row crossing_low, met on the schematic: 0.358734 % (at most 20) at slow_fast_passives |
 | subtree | fast_slow_passives (ff, 1.32 V, 85 C, passives at wcs) | 0 | subtree fast_slow_passives twin=1: wrong_sums=0, high_level_pct=99.985, low_level_pct=0.013889, tree_delay_ns=0.98923, tree_power_uw=115.23, twin_wrong_sums=0, twin_delay_ns=0.5915, twin_power_uw=121.5, fom_ratio=0.63052<br>subtree fast_slow_passives: wrong_sums=0, high_level_pct=99.988, low_level_pct=0.015251, tree_delay_ns=0.99837, tree_power_uw=114.49<br>row interleave_fom, missed on the schematic: 0.63052 (at least 1) at fast_slow_passives twin=1<br>row crossing_sums, met on the schematic: 0 (at most 0) at fast_slow_passives<br>row crossing_high, met on the schematic: 99.988 % (at least 80) at fast_slow_passives<br>row crossing_low, met on the schematic: 0.0152515 % (at most 20) at fast_slow_passives |
-| channel | slow_cold (ss, 1.08 V, -20 C, passives at wcs) | 0 | channel slow_cold: wrong_products=0, lbl_valid_ns=2.5352<br>row crossing_channel, met on the schematic: 0 (at most 0) at slow_cold<br>row crossing_lbl_valid, met on the schematic: 2.5352 ns (at most 3) at slow_cold |
-| channel | fast_hot_low (ff, 1.08 V, 85 C, passives at bcs) | 0 | channel fast_hot_low: wrong_products=0, lbl_valid_ns=1.7934<br>row crossing_channel, met on the schematic: 0 (at most 0) at fast_hot_low<br>row crossing_lbl_valid, met on the schematic: 1.79337 ns (at most 3) at fast_hot_low |
-| channel | slow_fast_passives (ss, 1.08 V, 85 C, passives at bcs) | 0 | channel slow_fast_passives: wrong_products=0, lbl_valid_ns=2.6781<br>row crossing_channel, met on the schematic: 0 (at most 0) at slow_fast_passives<br>row crossing_lbl_valid, met on the schematic: 2.67811 ns (at most 3) at slow_fast_passives |
-| channel | fast_slow_passives (ff, 1.32 V, 85 C, passives at wcs) | 0 | channel fast_slow_passives: wrong_products=0, lbl_valid_ns=1.3676<br>row crossing_channel, met on the schematic: 0 (at most 0) at fast_slow_passives<br>row crossing_lbl_valid, met on the schematic: 1.36761 ns (at most 3) at fast_slow_passives |
+| channel | slow_cold (ss, 1.08 V, -20 C, passives at wcs) | 0 | channel slow_cold: wrong_products=0, lbl_valid_ns=2.6857<br>row crossing_channel, met on the schematic: 0 (at most 0) at slow_cold<br>row crossing_lbl_valid, met on the schematic: 2.68573 ns (at most 3) at slow_cold |
+| channel | fast_hot_low (ff, 1.08 V, 85 C, passives at bcs) | 0 | channel fast_hot_low: wrong_products=0, lbl_valid_ns=1.9022<br>row crossing_channel, met on the schematic: 0 (at most 0) at fast_hot_low<br>row crossing_lbl_valid, met on the schematic: 1.90219 ns (at most 3) at fast_hot_low |
+| channel | slow_fast_passives (ss, 1.08 V, 85 C, passives at bcs) | 0 | channel slow_fast_passives: wrong_products=0, lbl_valid_ns=2.8304<br>row crossing_channel, met on the schematic: 0 (at most 0) at slow_fast_passives<br>row crossing_lbl_valid, met on the schematic: 2.83039 ns (at most 3) at slow_fast_passives |
+| channel | fast_slow_passives (ff, 1.32 V, 85 C, passives at wcs) | 0 | channel fast_slow_passives: wrong_products=0, lbl_valid_ns=1.4444<br>row crossing_channel, met on the schematic: 0 (at most 0) at fast_slow_passives<br>row crossing_lbl_valid, met on the schematic: 1.44441 ns (at most 3) at fast_slow_passives |
+| fight | slow_cold (ss, 1.08 V, -20 C, passives at wcs) | 0 | fight slow_cold: write_fight_mv=11.715<br>row crossing_fight, met on the schematic: 11.7152 mV (at most 20) at slow_cold |
+| fight | fast_hot_low (ff, 1.08 V, 85 C, passives at bcs) | 0 | fight fast_hot_low: write_fight_mv=13.757<br>row crossing_fight, met on the schematic: 13.7571 mV (at most 20) at fast_hot_low |
+| fight | slow_fast_passives (ss, 1.08 V, 85 C, passives at bcs) | 0 | fight slow_fast_passives: write_fight_mv=10.451<br>row crossing_fight, met on the schematic: 10.4514 mV (at most 20) at slow_fast_passives |
+| fight | fast_slow_passives (ff, 1.32 V, 85 C, passives at wcs) | 0 | fight fast_slow_passives: write_fight_mv=17.69<br>row crossing_fight, met on the schematic: 17.6897 mV (at most 20) at fast_slow_passives |
+| keeper | slow_cold (ss, 1.08 V, -20 C, passives at wcs) | 0 | keeper slow_cold: keeper_share_pct=8.2148<br>row crossing_keeper, met on the schematic: 8.21478 % (at most 20) at slow_cold |
+| keeper | fast_hot_low (ff, 1.08 V, 85 C, passives at bcs) | 0 | keeper fast_hot_low: keeper_share_pct=5.0693<br>row crossing_keeper, met on the schematic: 5.06929 % (at most 20) at fast_hot_low |
+| keeper | slow_fast_passives (ss, 1.08 V, 85 C, passives at bcs) | 0 | keeper slow_fast_passives: keeper_share_pct=6.0091<br>row crossing_keeper, met on the schematic: 6.00914 % (at most 20) at slow_fast_passives |
+| keeper | fast_slow_passives (ff, 1.32 V, 85 C, passives at wcs) | 0 | keeper fast_slow_passives: keeper_share_pct=4.6922<br>row crossing_keeper, met on the schematic: 4.6922 % (at most 20) at fast_slow_passives |
 
 <!-- end crossings -->
 
@@ -35,8 +43,8 @@ The macro bench ran at slow, sf and fs on the first 3 fixed mismatch seeds of si
 
 | Bench | Corner | Exit | Output of signoff sim |
 |---|---|---|---|
-| macro | slow | 0 | macro slow: wrong_macv=0, wrong_reads=0, all_threes_macv=24, energy_pj=2.2224, standby_ua=0.038142, write_lbl_low_mv=-0.0017906, macv_hold_ns=2.2578, lbl_valid_ns=2.7191, lbl_to_macv_ns=3.2443<br>macro slow mismatch: wrong_macv=0, wrong_reads=0, all_threes_macv=24, energy_pj=2.2196..2.2266(sigma 0.00352), standby_ua=0.03727..0.038956(sigma 0.000953), write_lbl_low_mv=-0.0017775..-0.0016587(sigma 6.44e-05), macv_hold_ns=2.2638..2.2917(sigma 0.0155), lbl_valid_ns=2.759..2.7669(sigma 0.00398), lbl_to_macv_ns=3.2024..3.2761(sigma 0.0372)<br>row mac_typical, met on the schematic: 0 (at most 0) at slow<br>row all_threes, met on the schematic: 24 (at least 24, at most 24) at slow<br>row mac_corners, met on the schematic: 0 (at most 0) at slow<br>row memory_pattern, met on the schematic: 0 (at most 0) at slow<br>row mac_delay, met on the schematic: 3.24431 ns (at most 7) at slow<br>row mac_energy, met on the schematic: 2.22243 pJ (at most 3) at slow<br>row standby_leakage, met on the schematic: 0.0381415 uA (at most 2) at slow<br>row write_low, met on the schematic: -0.00179059 mV (at most 20) at slow<br>row macv_hold, met on the schematic: 2.2578 ns (at least 0.3) at slow |
-| macro | sf | 0 | macro sf: wrong_macv=0, wrong_reads=0, all_threes_macv=24, energy_pj=2.2221, standby_ua=0.026637, write_lbl_low_mv=-0.0014692, macv_hold_ns=1.7381, lbl_valid_ns=2.0684, lbl_to_macv_ns=2.5316<br>macro sf mismatch: wrong_macv=0, wrong_reads=0, all_threes_macv=24, energy_pj=2.2167..2.2285(sigma 0.00641), standby_ua=0.026667..0.027215(sigma 0.000301), write_lbl_low_mv=-0.0012656..-0.0012228(sigma 2.26e-05), macv_hold_ns=1.7425..1.7668(sigma 0.0137), lbl_valid_ns=2.1039..2.1108(sigma 0.0035), lbl_to_macv_ns=2.4867..2.5582(sigma 0.0359)<br>row mac_typical, met on the schematic: 0 (at most 0) at sf<br>row all_threes, met on the schematic: 24 (at least 24, at most 24) at sf<br>row mac_corners, met on the schematic: 0 (at most 0) at sf<br>row memory_pattern, met on the schematic: 0 (at most 0) at sf<br>row mac_delay, met on the schematic: 2.53163 ns (at most 7) at sf<br>row mac_energy, met on the schematic: 2.22207 pJ (at most 3) at sf<br>row standby_leakage, met on the schematic: 0.026637 uA (at most 2) at sf<br>row write_low, met on the schematic: -0.00146915 mV (at most 20) at sf<br>row macv_hold, met on the schematic: 1.73805 ns (at least 0.3) at sf |
-| macro | fs | 0 | macro fs: wrong_macv=0, wrong_reads=0, all_threes_macv=24, energy_pj=2.2036, standby_ua=0.027406, write_lbl_low_mv=-0.00099963, macv_hold_ns=1.7877, lbl_valid_ns=2.0243, lbl_to_macv_ns=2.567<br>macro fs mismatch: wrong_macv=0, wrong_reads=0, all_threes_macv=24, energy_pj=2.201..2.2063(sigma 0.0028), standby_ua=0.02682..0.027943(sigma 0.000583), write_lbl_low_mv=-0.0009844..-0.00095628(sigma 1.41e-05), macv_hold_ns=1.7938..1.8197(sigma 0.0134), lbl_valid_ns=2.0458..2.0572(sigma 0.00603), lbl_to_macv_ns=2.5406..2.5909(sigma 0.0256)<br>row mac_typical, met on the schematic: 0 (at most 0) at fs<br>row all_threes, met on the schematic: 24 (at least 24, at most 24) at fs<br>row mac_corners, met on the schematic: 0 (at most 0) at fs<br>row memory_pattern, met on the schematic: 0 (at most 0) at fs<br>row mac_delay, met on the schematic: 2.56702 ns (at most 7) at fs<br>row mac_energy, met on the schematic: 2.20356 pJ (at most 3) at fs<br>row standby_leakage, met on the schematic: 0.027406 uA (at most 2) at fs<br>row write_low, met on the schematic: -0.000999625 mV (at most 20) at fs<br>row macv_hold, met on the schematic: 1.78774 ns (at least 0.3) at fs |
+| macro | slow | 1 | macro slow: wrong_macv=0, wrong_reads=0, all_threes_macv=24, energy_pj=1.7586, energy_vdd_pj=0.93873, pin_drive_pj=0.14675, lbl_to_macv_ns=3.2421, macv_hold_ns=2.4623, lbl_valid_ns=2.8537<br>macro slow mismatch: wrong_macv=0, wrong_reads=0, all_threes_macv=24, energy_pj=1.7536..1.7664(sigma 0.0064), energy_vdd_pj=0.93856..0.94053(sigma 0.00108), pin_drive_pj=0.14454..0.14634(sigma 0.00095), lbl_to_macv_ns=3.1169..3.1982(sigma 0.0441), macv_hold_ns=2.4653..2.4861(sigma 0.0115), lbl_valid_ns=2.8886..2.9041(sigma 0.00842)<br>row mac_typical, met on the schematic: 0 (at most 0) at slow<br>row all_threes, met on the schematic: 24 (at least 24, at most 24) at slow<br>row mac_corners, met on the schematic: 0 (at most 0) at slow<br>row memory_pattern, met on the schematic: 0 (at most 0) at slow<br>row mac_delay, met on the schematic: 3.24211 ns (at most 7) at slow<br>row mac_energy, met on the schematic: 1.75862 pJ (at most 3) at slow<br>row standby_leakage, not measured: 1 of 1 runs gave no value: at slow, no line 'standby_ua = number' was printed (only: wrong_macv, wrong_reads, all_threes_macv, energy_pj, energy_vdd_pj, pin_drive_pj, lbl_to_macv_ns, macv_hold_ns and 1 more); see build/crossings/macro_slow/spec/macro/slow/run.log<br>row macv_hold, met on the schematic: 2.46233 ns (at least 0.3) at slow<br>row standby_total, not measured: 1 of 1 runs gave no value: at slow, no line 'standby_total_ua = number' was printed (only: wrong_macv, wrong_reads, all_threes_macv, energy_pj, energy_vdd_pj, pin_drive_pj, lbl_to_macv_ns, macv_hold_ns and 1 more); see build/crossings/macro_slow/spec/macro/slow/run.log<br>row energy_vdd, met on the schematic: 0.938726 pJ (at most 1.1) at slow |
+| macro | sf | 1 | macro sf: wrong_macv=0, wrong_reads=0, all_threes_macv=24, energy_pj=1.7601, energy_vdd_pj=0.94651, pin_drive_pj=0.14829, lbl_to_macv_ns=2.5267, macv_hold_ns=1.914, lbl_valid_ns=2.1957<br>macro sf mismatch: wrong_macv=0, wrong_reads=0, all_threes_macv=24, energy_pj=1.7597..1.767(sigma 0.00376), energy_vdd_pj=0.94301..0.94711(sigma 0.00214), pin_drive_pj=0.14798..0.1486(sigma 0.000319), lbl_to_macv_ns=2.4168..2.4918(sigma 0.0405), macv_hold_ns=1.9193..1.9397(sigma 0.0111), lbl_valid_ns=2.2273..2.2366(sigma 0.00533)<br>row mac_typical, met on the schematic: 0 (at most 0) at sf<br>row all_threes, met on the schematic: 24 (at least 24, at most 24) at sf<br>row mac_corners, met on the schematic: 0 (at most 0) at sf<br>row memory_pattern, met on the schematic: 0 (at most 0) at sf<br>row mac_delay, met on the schematic: 2.52673 ns (at most 7) at sf<br>row mac_energy, met on the schematic: 1.76006 pJ (at most 3) at sf<br>row standby_leakage, not measured: 1 of 1 runs gave no value: at sf, no line 'standby_ua = number' was printed (only: wrong_macv, wrong_reads, all_threes_macv, energy_pj, energy_vdd_pj, pin_drive_pj, lbl_to_macv_ns, macv_hold_ns and 1 more); see build/crossings/macro_sf/spec/macro/sf/run.log<br>row macv_hold, met on the schematic: 1.91402 ns (at least 0.3) at sf<br>row standby_total, not measured: 1 of 1 runs gave no value: at sf, no line 'standby_total_ua = number' was printed (only: wrong_macv, wrong_reads, all_threes_macv, energy_pj, energy_vdd_pj, pin_drive_pj, lbl_to_macv_ns, macv_hold_ns and 1 more); see build/crossings/macro_sf/spec/macro/sf/run.log<br>row energy_vdd, met on the schematic: 0.94651 pJ (at most 1.1) at sf |
+| macro | fs | 1 | macro fs: wrong_macv=0, wrong_reads=0, all_threes_macv=24, energy_pj=1.7805, energy_vdd_pj=0.96865, pin_drive_pj=0.15094, lbl_to_macv_ns=2.5631, macv_hold_ns=1.9393, lbl_valid_ns=2.1334<br>macro fs mismatch: wrong_macv=0, wrong_reads=0, all_threes_macv=24, energy_pj=1.7793..1.7851(sigma 0.00293), energy_vdd_pj=0.96749..0.96978(sigma 0.00121), pin_drive_pj=0.15033..0.15228(sigma 0.00103), lbl_to_macv_ns=2.4769..2.5397(sigma 0.0324), macv_hold_ns=1.9406..1.9643(sigma 0.0126), lbl_valid_ns=2.1543..2.1685(sigma 0.00726)<br>row mac_typical, met on the schematic: 0 (at most 0) at fs<br>row all_threes, met on the schematic: 24 (at least 24, at most 24) at fs<br>row mac_corners, met on the schematic: 0 (at most 0) at fs<br>row memory_pattern, met on the schematic: 0 (at most 0) at fs<br>row mac_delay, met on the schematic: 2.56315 ns (at most 7) at fs<br>row mac_energy, met on the schematic: 1.78048 pJ (at most 3) at fs<br>row standby_leakage, not measured: 1 of 1 runs gave no value: at fs, no line 'standby_ua = number' was printed (only: wrong_macv, wrong_reads, all_threes_macv, energy_pj, energy_vdd_pj, pin_drive_pj, lbl_to_macv_ns, macv_hold_ns and 1 more); see build/crossings/macro_fs/spec/macro/fs/run.log<br>row macv_hold, met on the schematic: 1.93931 ns (at least 0.3) at fs<br>row standby_total, not measured: 1 of 1 runs gave no value: at fs, no line 'standby_total_ua = number' was printed (only: wrong_macv, wrong_reads, all_threes_macv, energy_pj, energy_vdd_pj, pin_drive_pj, lbl_to_macv_ns, macv_hold_ns and 1 more); see build/crossings/macro_fs/spec/macro/fs/run.log<br>row energy_vdd, met on the schematic: 0.968646 pJ (at most 1.1) at fs |
 
 <!-- end seeds -->

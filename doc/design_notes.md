@@ -146,7 +146,7 @@ Figures below come from schematic runs of the energy bench (benches/energy.sp) a
 
 **Writes develop later.** With the drivers enabled through den and the selection latch, the written LBL crosses 50% 3.4 ns after the edge at slow instead of 2.7 ns. The driver sizes are unchanged.
 
-**vdd energy above 1.1 pJ.** Energy bench at typical, vdd per compute cycle, first release 1.76 pJ. Attempt 1: the gbl_io clock and mode buffers shared in the row driver and GBL held between computes, 1.34 pJ. Attempt 2: the GBL selection latched with wlen, den from the mode latches and a half-scale replica, 1.30 pJ (phase_gen 0.54, row_driver 0.29, gbl_io 0.47). Attempt 3: a charge split of one channel's periphery by section (a copy of the channel bench with a supply per section, not a signed-off bench) put 335 of the 460 fC per cycle of phase_gen in the wlen and pchb driver chains, whose predrivers were about 2.5 times below their loads. The predrivers were cut by about 40%, the output stages to 5/4.5 um (wlen) and 4.5/8 um (pchb), the replica to a quarter of its scale, the eight wlen-gated predecode NANDs from 1.2 to 0.8 um and the LBL precharge devices from 1.0 to 0.6 um: 1.160 pJ (phase_gen 0.398, row_driver 0.287, gbl_io 0.475), with LBL valid at slow 35 ps later. The standby fix below (attempt 4 on the same sources) gives 1.155 pJ (phase_gen 0.393, row_driver 0.288, gbl_io 0.474). A fifth try on a side branch, the gbl_io selection gates from 1.2 to 0.8 um PMOS, the pch inverter and the pchb predriver smaller again, gave 1.146 pJ with gbl_io unchanged at 0.475 pJ and was not taken. What is left sits in the gbl_io, whose GBL lines (20 fF of wire each plus the HFMC gates) switch with the inputs, and in the pchb and wlen loads themselves (about 70 and 50 fF). energy_vdd stays in signoff/pending at 1.155 pJ.
+**vdd energy above 1.1 pJ.** Energy bench at typical, vdd per compute cycle, first release 1.76 pJ. Attempt 1: the gbl_io clock and mode buffers shared in the row driver and GBL held between computes, 1.34 pJ. Attempt 2: the GBL selection latched with wlen, den from the mode latches and a half-scale replica, 1.30 pJ (phase_gen 0.54, row_driver 0.29, gbl_io 0.47). Attempt 3: a charge split of one channel's periphery by section (a copy of the channel bench with a supply per section, not a signed-off bench) put 335 of the 460 fC per cycle of phase_gen in the wlen and pchb driver chains, whose predrivers were about 2.5 times below their loads. The predrivers were cut by about 40%, the output stages to 5/4.5 um (wlen) and 4.5/8 um (pchb), the replica to a quarter of its scale, the eight wlen-gated predecode NANDs from 1.2 to 0.8 um and the LBL precharge devices from 1.0 to 0.6 um: 1.160 pJ (phase_gen 0.398, row_driver 0.287, gbl_io 0.475), with LBL valid at slow 35 ps later. The standby fix below (attempt 4 on the same sources) gives 1.155 pJ (phase_gen 0.393, row_driver 0.288, gbl_io 0.474). A fifth try on a side branch, the gbl_io selection gates from 1.2 to 0.8 um PMOS, the pch inverter and the pchb predriver smaller again, gave 1.146 pJ with gbl_io unchanged at 0.475 pJ and was not taken. The LBL precharge devices then went back to 1.0 um (below), and on the final sources `make energy` gives 1.174 pJ (phase_gen 0.413, row_driver 0.288, gbl_io 0.473; doc/energy.md). What is left sits in the gbl_io, whose GBL lines (20 fF of wire each plus the HFMC gates) switch with the inputs, and in the pchb and wlen loads themselves (about 70 and 50 fF). energy_vdd stays in signoff/pending.
 
 **vdd standby above 0.8 uA.** With the 32 wordline pull-ups at 3.2/0.18 um the macro bench at fast gave 0.90 uA on vdd (first release 1.43 uA). The split by section at fast put 0.20 uA in the wordline drivers and 0.10 uA in the eight wlen-gated predecode inverters, whose 2.4 um PMOS are off in standby. Lengthening the pull-ups to 0.25 um alone gave 0.805 uA on vdd in the macro bench at fast. With the predecode inverter PMOS at 0.18 um as well, and the den gates on wlen halved, it gives 0.755 uA on vdd, 0.736 uA on vddc and 1.49 uA in all, and the slowest LBL valid in the ten channel samples at slow moves from 2.87 to 2.90 ns.
 
