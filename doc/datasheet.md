@@ -69,7 +69,7 @@ The macro figures come from `signoff sim signoff/ovecim.toml macro --corner CORN
 | macv hold after the capturing edge (ns) | at least 0.3 at fast | 1.47 | 2.42 | 0.97 | 1.87 | 1.90 | extracted subtree |
 | Model against transistors, critical-vector delay (%) | at most 20 | 2.8 | 1.4 | 4.4 | 0.6 | 2.4 | model and extracted subtree |
 
-The energy per compute cycle at typical splits by block as phase_gen 0.54 pJ, row_driver 0.29 pJ and the eight gbl_io 0.47 pJ on vdd, from the energy bench (each block on its own supply) at typical on commit 84db9dc of the periphery. It was not run again on this release's sources, whose macro bench gives the same 1.30 pJ on vdd. The first release drew 0.60, 0.22 and 0.94 pJ.
+The energy per compute cycle at typical splits by block as phase_gen 0.413 pJ, row_driver 0.288 pJ and the eight gbl_io 0.473 pJ on vdd (1.174 pJ), and the eight channels 0.378 pJ and tree8 with its buffers 0.652 pJ on vddc, from the energy bench (each block on its own supply, `make energy`, doc/energy.md) at typical on this release's sources. The first release drew 0.60, 0.22 and 0.94 pJ on vdd.
 
 The other rows are judged at their worst case:
 

@@ -142,7 +142,7 @@ Figures below come from schematic runs of the energy bench (benches/energy.sp) a
 
 **GBL precharge late after a compute.** The driver enable den, decoded from the buffered mode line, fell only at the end of the precharge, so GBL was at 77% to 85% of the supply when wlen rose in a read at slow. den now takes the mode-latch nodes, its drivers were widened, gpcb is a single NAND of pch and denb, and GBL reaches 99.6% in that read.
 
-**Replica lighter than the wordlines.** With 0.2 um loads against the 0.3 um pass gate, the replica reached 10% 20 ps before the real wordlines at slow. The loads now match the cell, and the replica (at half of its former scale) follows them, with LBL valid at slow at 2.82 ns.
+**Replica lighter than the wordlines.** With 0.2 um loads against the 0.3 um pass gate, the replica reached 10% 20 ps before the real wordlines at slow. The loads now match the cell, and the replica (at half of its former scale) followed them, with LBL valid at slow at 2.82 ns. At a quarter of its scale, on the final sources, it reaches 10% about 5 ps after the addressed RWL at slow in a copy of the channel bench at its nominal sample, and pchb falls 260 ps after that, so the precharge starts well after the wordline is off even though the replica itself only just lags it; the channel bench's ten samples at slow, sf and fs check it under mismatch.
 
 **Writes develop later.** With the drivers enabled through den and the selection latch, the written LBL crosses 50% 3.4 ns after the edge at slow instead of 2.7 ns. The driver sizes are unchanged.
 
