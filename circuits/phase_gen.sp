@@ -18,7 +18,7 @@ Xn7 wlen_n_s1 rstb vss vss sg13_lv_nmos w=2u l=0.13u $ series stack
 Xp5 wlen_n clk vdd vdd sg13_lv_pmos w=1.4u l=0.13u $ clk low lifts wlen_n at the end of the cycle
 Xp6 wlen_n arm vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ minimum, holds wlen_n high once disarmed
 Xp7 wlen_n rstb vdd vdd sg13_lv_pmos w=1.4u l=0.13u $ lifts wlen_n once pchb is back
-Xn8 wlen_m wlen_n vss vss sg13_lv_nmos w=1.2u l=0.13u $ a third of the output NMOS, enough for the 4.5u PMOS
+Xn8 wlen_m wlen_n vss vss sg13_lv_nmos w=1.2u l=0.13u $ drives the 4.5u output PMOS for the rise, which is less urgent
 Xp8 wlen_m wlen_n vdd vdd sg13_lv_pmos w=2.8u l=0.13u $ drives the 5u output NMOS, the fall of wlen is the urgent edge
 Xn9 wlen wlen_m vss vss sg13_lv_nmos w=5u l=0.13u $ about 45 fF of gates on wlen, falls about 0.19 ns after the clock edge at slow
 Xp9 wlen wlen_m vdd vdd sg13_lv_pmos w=4.5u l=0.13u $ the rise is less urgent
