@@ -95,7 +95,7 @@ The plan was reviewed before any circuit existed, and a second reading of the sa
      - mac_energy has a 7% margin, and the level-3 routes of the tree are estimates
      - medium
      - Measure energy per block, cut vdd to at most 1.1 pJ against an itemised budget; the level-3 routes come with the drawn tree
-     - energy_vdd of the macro bench at typical (energy_vdd, mac_energy); make energy writes doc/energy.md
+     - energy_vdd of the macro bench at typical (energy_vdd, missed at 1.17 pJ and listed in signoff/pending; mac_energy, met at 2.20 pJ); make energy writes doc/energy.md
    * - R18
      - .ci/run installs Python packages into a Debian system python3, which refuses them
      - low

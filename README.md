@@ -28,11 +28,11 @@ OVECIM is an 8-channel digital-domain SRAM compute-in-memory column macro for th
 
 The whole macro runs on transistors. Every block of the plan is a hand-written subcircuit in circuits/, and the macro bench writes the 16-row pattern, computes 16 MACVs, reads two rows back and measures standby at all five sign-off corners with no wrong MACV and no wrong read. The four-channel subtree is drawn (layout/subtree4.py), passes DRC and LVS, and every macro, subtree and model bench simulates its extraction. Its own configuration, signoff/subtree4.toml, ends SIGNOFF PASS. The real-number model (model/ovecim_model.sv) follows the transistors within the specification's 20% at every corner, and the controller (rtl/ovecim_ctrl.sv) passes its self-checking bench, its reset test, one co-simulated macro run and the stock OpenROAD flow at slow and fast. The datasheet is doc/datasheet.md.
 
-Every binding row of the specification is met. One row of the project's own, energy_vdd (at most 1.1 pJ per compute cycle from vdd at typical), is missed at 1.30 pJ and stands in signoff/pending, so `signoff run signoff/ovecim.toml` is expected to end SIGNOFF OPEN and a release is not cut. The two stretch rows are missed (see below). signoff/pending also lists one part, which signoff does not judge because it is not a row. The full adder of levels 1 and 3 (fa14) has 16 devices, not the 14 of the specification. Three 14-device forms were simulated on the cells bench, and each gave wrong sums (the first at typical and slow, the second at fs and, once widened, at slow and -20 C, the third at sf). The design notes record each form and where it failed. Other 14-device forms were not tried.
+Every binding row of the specification is met. One row of the project's own, energy_vdd (at most 1.1 pJ per compute cycle from vdd at typical), is missed at 1.17 pJ and stands in signoff/pending, so `signoff run signoff/ovecim.toml` is expected to end SIGNOFF OPEN and a release is not cut. The two stretch rows are missed (see below). signoff/pending also lists one part, which signoff does not judge because it is not a row. The full adder of levels 1 and 3 (fa14) has 16 devices, not the 14 of the specification. Three 14-device forms were simulated on the cells bench, and each gave wrong sums (the first at typical and slow, the second at fs and, once widened, at slow and -20 C, the third at sf). The design notes record each form and where it failed. Other 14-device forms were not tried.
 
 ## Results
 
-The figures of the macro, channel, fight, keeper and model benches come from `signoff sim signoff/ovecim.toml BENCH --corner CORNER` runs on this release's sources. The bitcell, subtree and cells figures come from the earlier release's `signoff run`, whose circuits this release does not change. All runs use with the kit's models and fixed mismatch seeds. Every macro, subtree and model bench simulates the extracted layout of the drawn subtree (capacitance only) and the schematic of every other block with estimated wire loads, which the Netlist column calls "extracted subtree". The bitcell, channel and cells benches use no subtree and are schematic only. The `.ci/run` on a clean clone repeats both runs. The datasheet (doc/datasheet.md) gives the macro figures at every corner.
+Every figure below comes from the `.ci/run` on a clean clone of commit 18a13ba with an empty HOME, whose `signoff run signoff/ovecim.toml` ran every bench at every corner and sample that its row names, with the kit's models and fixed mismatch seeds. Every macro, subtree and model bench simulates the extracted layout of the drawn subtree (capacitance only) and the schematic of every other block with estimated wire loads, which the Netlist column calls "extracted subtree". The bitcell, channel, fight, keeper and cells benches use no subtree and are schematic only. The datasheet (doc/datasheet.md) gives the macro figures at every corner.
 
 | Row | Limit | Figure | Corner | Netlist |
 |---|---|---|---|---|
@@ -41,7 +41,7 @@ The figures of the macro, channel, fight, keeper and model benches come from `si
 | mac_corners | 0 wrong MACVs | 0 at every corner | all five | extracted subtree |
 | memory_pattern | 0 wrong reads | 0 at every corner | all five | extracted subtree |
 | mac_delay | at most 7 ns | 3.24 ns | slow | extracted subtree |
-| mac_energy | at most 3 pJ | 2.33 pJ | typical | extracted subtree |
+| mac_energy | at most 3 pJ | 2.20 pJ | typical | extracted subtree |
 | read_snm | at least 80 mV (mean minus 3 sigma) | 147.9 mV | worst of slow, fast, sf, fs at 1.08 V, -20 and 85 C (fast, 85 C), 100 samples | schematic |
 | write_margin | at least 100 mV (mean minus 3 sigma) | 286.0 mV | worst of the same (slow, -20 C), 100 samples | schematic |
 | tree_high | above 80% | 99.43% | slow, -20 and 85 C, 50 samples | extracted subtree |
@@ -67,14 +67,14 @@ signoff/subtree4.toml also passes DRC and LVS of the drawn subtree (3,289 um2). 
 |---|---|---|---|
 | cells_truth | 0 wrong adder output bits | 0 | all five |
 | cells_levels | settled adder outputs within 10% of a rail | 0.41% | all five (worst at slow) |
-| write_low | fight level of a written LBL or LBLB at most 20 mV | 16.8 mV (15.0 mV nominal, 17.7 mV nominal at fast) | sf, 100 samples |
-| keeper_share | keeper current at most 20% of the reading cell's | 8.7% nominal (10.7% worst of 100 samples in the bench's first run) | sf |
-| standby_total | vdd and vddc together at most 2 uA | 1.63 uA (vdd 0.90, vddc 0.73) | fast |
-| energy_vdd | vdd energy per compute cycle at most 1.1 pJ | 1.30 pJ, missed, in signoff/pending | typical |
+| write_low | fight level of a written LBL or LBLB at most 20 mV | 16.8 mV (worst of 100 samples) | sf |
+| keeper_share | keeper current at most 20% of the reading cell's | 10.7% (worst of 100 samples) | sf |
+| standby_total | vdd and vddc together at most 2 uA | 1.49 uA (vdd 0.75, vddc 0.73) | fast |
+| energy_vdd | vdd energy per compute cycle at most 1.1 pJ | 1.17 pJ, missed, in signoff/pending (phase_gen 0.41, row_driver 0.29, the eight gbl_io 0.47 pJ, from `make energy`, doc/energy.md) | typical |
 | model_known_answers | 0 misses | 0 | typical |
 | model_params | 0 stale values | 0 | typical |
-| macv_hold | macv holds at least 0.3 ns after the capturing edge | 0.97 ns | fast |
-| channel_lbl_valid | 1-weight LBL at 50% within 3.0 ns of the edge | 2.87 ns | slow, sf, fs, 10 samples (worst at slow) |
+| macv_hold | macv holds at least 0.3 ns after the capturing edge | 0.98 ns | fast |
+| channel_lbl_valid | 1-weight LBL at 50% within 3.0 ns of the edge | 2.91 ns | slow, sf, fs, 10 samples (worst at slow) |
 
 `signoff run signoff/ovecim.toml --release` was run on the same sources (commit 642bea2, which differs from this release only in documents and one comment) and ended `SIGNOFF PASS ovecim: 2 passed; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals`. signoff judges rows, so the fa14 item of signoff/pending, which is a part and not a row, does not enter its verdict.
 
@@ -158,4 +158,4 @@ CPU minutes of each bench in the sign-off run behind the results above, on the 8
 | controller | 1 | below 0.1 | a few seconds |
 | Total | 999 | 153.3 | |
 
-The table above is from the earlier release's sign-off run. The last `.ci/run`, on a clean clone of commit d22d3dd with an empty HOME, passed the tests, and `signoff run signoff/ovecim.toml` ended SIGNOFF OPEN (energy_vdd open) with its spec in 1,140 s and its four planted faults in 411 s of wall time on 8 cores. Its signoff/subtree4.toml run failed one layout fault build on a clash of the kit's PCell temporary files, which the Makefile now avoids, and that configuration then ended SIGNOFF PASS on its own. The macro bench now runs about 10 minutes a corner at fast and 13 at slow, with its read-backs and longer standby.
+The last `.ci/run`, on a clean clone of commit 18a13ba with an empty HOME and only the system's own tools on PATH, passed the 229 tests, and `signoff run signoff/ovecim.toml` ended SIGNOFF OPEN with energy_vdd open (its spec in 1,407 s and its four planted faults, all caught, in 496 s of wall time on 8 cores), and `signoff run signoff/subtree4.toml` ended SIGNOFF PASS. The commits after 18a13ba change comments of circuits/phase_gen.sp and documents only. The macro bench runs about 10 minutes a corner at fast and 13 at slow, with its read-backs and longer standby.

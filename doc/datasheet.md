@@ -54,19 +54,19 @@ The macro runs 1-bit weights. The double-bit cell also allows a later 2-bit weig
 
 ## Results
 
-The macro figures come from `signoff sim signoff/ovecim.toml macro --corner CORNER` at each corner on this release's sources, and the model figures from `signoff sim ... model` at each corner, with the kit's models. Every bench simulates the extracted layout of the four-channel subtree (capacitance only) and the schematic of every other block, with estimated wire loads. Standby is printed only where both supply currents have settled (they still fall at 27 C and below after 30 ns with clk stopped), so it is given at fast.
+The macro and model figures come from the `signoff run signoff/ovecim.toml` of the `.ci/run` on a clean clone of commit 18a13ba, at each corner, with the kit's models. Every bench simulates the extracted layout of the four-channel subtree (capacitance only) and the schematic of every other block, with estimated wire loads. Standby is printed only where both supply currents have settled (they still fall at 27 C and below after 30 ns with clk stopped), so it is given at fast.
 
 | Figure | Limit | typical | slow | fast | sf | fs | Netlist |
 |---|---|---|---|---|---|---|---|
 | Wrong MACVs over the 16 computes of the pattern | 0 at every corner | 0 | 0 | 0 | 0 | 0 | extracted subtree |
 | Wrong bits read back (ten reads) | 0 at every corner | 0 | 0 | 0 | 0 | 0 | extracted subtree |
 | MACV with every product at 3 | 24 | 24 | 24 | 24 | 24 | 24 | extracted subtree |
-| LBL valid to MACV settled (ns) | at most 7 at slow | 1.97 | 3.24 | 1.36 | 2.53 | 2.56 | extracted subtree |
-| Energy per compute cycle, both supplies (pJ) | at most 3 at typical | 2.33 | 1.86 | 3.03 | 1.86 | 1.88 | extracted subtree |
-| Energy per compute cycle, vdd (pJ) | at most 1.1 at typical, missed | 1.30 | 1.04 | 1.67 | 1.04 | 1.07 | extracted subtree |
+| LBL valid to MACV settled (ns) | at most 7 at slow | 1.97 | 3.24 | 1.35 | 2.53 | 2.56 | extracted subtree |
+| Energy per compute cycle, both supplies (pJ) | at most 3 at typical | 2.20 | 1.76 | 2.87 | 1.76 | 1.78 | extracted subtree |
+| Energy per compute cycle, vdd (pJ) | at most 1.1 at typical, missed | 1.17 | 0.94 | 1.51 | 0.95 | 0.97 | extracted subtree |
 | Energy from the bench's pin drivers, not counted above (pJ) | | 0.19 | 0.15 | 0.24 | 0.15 | 0.15 | extracted subtree |
-| Standby current, vddc, vdd and both (uA) | at most 2 for vddc and for both at fast | | | 0.73, 0.90, 1.63 | | | extracted subtree |
-| macv hold after the capturing edge (ns) | at least 0.3 at fast | 1.47 | 2.42 | 0.97 | 1.87 | 1.90 | extracted subtree |
+| Standby current, vddc, vdd and both (uA) | at most 2 for vddc and for both at fast | | | 0.73, 0.75, 1.49 | | | extracted subtree |
+| macv hold after the capturing edge (ns) | at least 0.3 at fast | 1.49 | 2.46 | 0.98 | 1.91 | 1.94 | extracted subtree |
 | Model against transistors, critical-vector delay (%) | at most 20 | 2.8 | 1.4 | 4.4 | 0.6 | 2.4 | model and extracted subtree |
 
 The energy per compute cycle at typical splits by block as phase_gen 0.413 pJ, row_driver 0.288 pJ and the eight gbl_io 0.473 pJ on vdd (1.174 pJ), and the eight channels 0.378 pJ and tree8 with its buffers 0.652 pJ on vddc, from the energy bench (each block on its own supply, `make energy`, doc/energy.md) at typical on this release's sources. The first release drew 0.60, 0.22 and 0.94 pJ on vdd.
