@@ -95,7 +95,7 @@ The corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 85 C), fast (ff, 1.
 
 ![MACV settling at slow](macv_settling_slow.png)
 
-The LBLs and MACV of four cycles of the macro bench at slow, on the extracted subtree. Each dot is the expected MACV at the capturing edge.
+The LBLs and MACV of four cycles of the macro bench at slow, on the extracted subtree, from the sign-off run of commit 18a13ba. Each dot is the expected MACV at the capturing edge.
 
 ![Read butterfly](read_butterfly.png)
 
@@ -103,7 +103,7 @@ The read butterfly of the bitcell with both pass gates open, at fast, 1.08 V, 85
 
 ![Energy per cycle](energy_per_cycle.png)
 
-The energy drawn from vdd and vddc in each cycle of the macro bench pattern at typical.
+The energy drawn from vdd and vddc in each cycle of the macro bench pattern at typical, from the sign-off run of commit 18a13ba (`make plots`).
 
 ![Subtree layout](subtree4_layout.png)
 
