@@ -142,19 +142,19 @@ Figures below come from schematic runs of the energy bench (benches/energy.sp) a
 
 **GBL precharge late after a compute.** The driver enable den, decoded from the buffered mode line, fell only at the end of the precharge, so GBL was at 77% to 85% of the supply when wlen rose in a read at slow. den now takes the mode-latch nodes, its drivers were widened, gpcb is a single NAND of pch and denb, and GBL reaches 99.6% in that read.
 
-**Replica lighter than the wordlines.** With 0.2 um loads against the 0.3 um pass gate, the replica reached 10% 20 ps before the real wordlines at slow. The loads now match the cell, and the replica (at half of its former scale) followed them, with LBL valid at slow at 2.82 ns. At a quarter of its scale, on the final sources, it reaches 10% about 5 ps after the addressed RWL at slow in a copy of the channel bench at its nominal sample, and pchb falls 260 ps after that, so the precharge starts well after the wordline is off even though the replica itself only just lags it; the channel bench's ten samples at slow, sf and fs check it under mismatch.
+**Replica lighter than the wordlines.** With 0.2 um loads against the 0.3 um pass gate, the replica reached 10% 20 ps before the real wordlines at slow. The loads now match the cell, and the replica (at half of its former scale) followed them, with LBL valid at slow at 2.82 ns. At a quarter of its scale it reaches 10% about 5 ps after the addressed RWL at slow in a copy of the channel bench at its nominal sample, and pchb falls 260 ps after that (run with the 0.6 um precharge devices below; the 1.0 um devices load pchb more, so it falls no earlier), so the precharge starts well after the wordline is off even though the replica itself only just lags it; the channel bench's ten samples at slow, sf and fs check it under mismatch.
 
 **Writes develop later.** With the drivers enabled through den and the selection latch, the written LBL crosses 50% 3.4 ns after the edge at slow instead of 2.7 ns. The driver sizes are unchanged.
 
 **vdd energy above 1.1 pJ.** Energy bench at typical, vdd per compute cycle, first release 1.76 pJ. Attempt 1: the gbl_io clock and mode buffers shared in the row driver and GBL held between computes, 1.34 pJ. Attempt 2: the GBL selection latched with wlen, den from the mode latches and a half-scale replica, 1.30 pJ (phase_gen 0.54, row_driver 0.29, gbl_io 0.47). Attempt 3: a charge split of one channel's periphery by section (a copy of the channel bench with a supply per section, not a signed-off bench) put 335 of the 460 fC per cycle of phase_gen in the wlen and pchb driver chains, whose predrivers were about 2.5 times below their loads. The predrivers were cut by about 40%, the output stages to 5/4.5 um (wlen) and 4.5/8 um (pchb), the replica to a quarter of its scale, the eight wlen-gated predecode NANDs from 1.2 to 0.8 um and the LBL precharge devices from 1.0 to 0.6 um: 1.160 pJ (phase_gen 0.398, row_driver 0.287, gbl_io 0.475), with LBL valid at slow 35 ps later. The standby fix below (attempt 4 on the same sources) gives 1.155 pJ (phase_gen 0.393, row_driver 0.288, gbl_io 0.474). A fifth try on a side branch, the gbl_io selection gates from 1.2 to 0.8 um PMOS, the pch inverter and the pchb predriver smaller again, gave 1.146 pJ with gbl_io unchanged at 0.475 pJ and was not taken. The LBL precharge devices then went back to 1.0 um (below), and on the final sources `make energy` gives 1.174 pJ (phase_gen 0.413, row_driver 0.288, gbl_io 0.473; doc/energy.md). What is left sits in the gbl_io, whose GBL lines (20 fF of wire each plus the HFMC gates) switch with the inputs, and in the pchb and wlen loads themselves (about 70 and 50 fF). energy_vdd stays in signoff/pending.
 
-**vdd standby above 0.8 uA.** With the 32 wordline pull-ups at 3.2/0.18 um the macro bench at fast gave 0.90 uA on vdd (first release 1.43 uA). The split by section at fast put 0.20 uA in the wordline drivers and 0.10 uA in the eight wlen-gated predecode inverters, whose 2.4 um PMOS are off in standby. Lengthening the pull-ups to 0.25 um alone gave 0.805 uA on vdd in the macro bench at fast. With the predecode inverter PMOS at 0.18 um as well, and the den gates on wlen halved, it gives 0.755 uA on vdd, 0.736 uA on vddc and 1.49 uA in all, and the slowest LBL valid in the ten channel samples at slow moves from 2.87 to 2.90 ns.
+**vdd standby above 0.8 uA.** With the 32 wordline pull-ups at 3.2/0.18 um the macro bench at fast gave 0.90 uA on vdd (first release 1.43 uA). The split by section at fast put 0.20 uA in the wordline drivers and 0.10 uA in the eight wlen-gated predecode inverters, whose 2.4 um PMOS are off in standby. Lengthening the pull-ups to 0.25 um alone gave 0.805 uA on vdd in the macro bench at fast. With the predecode inverter PMOS at 0.18 um as well, and the den gates on wlen halved, it gave 0.755 uA on vdd (with the 0.6 um precharge devices). On the final sources the sign-off run of commit 18a13ba gives 0.753 uA on vdd, 0.734 uA on vddc and 1.487 uA in all at fast, and the slowest LBL valid in the ten channel samples at slow is 2.91 ns (2.87 ns before these changes).
 
-**LBLB lost in the keeper bench with smaller precharge devices.** With the LBL precharge devices at 0.6 um, the keeper bench at the crossing ff, 1.08 V, 85 C (`make crossings`) found LBLB at 0.47 V instead of held high, so the bench refused its figure. The off precharge PMOS is part of what holds an idle LBLB against the leakage of its cells there. With the devices back at 1.0 um the same run gives a keeper share of 5.1%. The 0.6 um devices had saved about 0.01 pJ per cycle of the pchb load.
+**LBLB lost in the keeper bench with smaller precharge devices.** With the LBL precharge devices at 0.6 um, the keeper bench at the crossing ff, 1.08 V, 85 C (`make crossings`) found LBLB at 0.47 V instead of held high, so the bench refused its figure. The off precharge PMOS is part of what holds an idle LBLB against the leakage of its cells there. With the devices back at 1.0 um the same run gives a keeper share of 5.1%. The 0.6 um devices had saved about 0.02 pJ per cycle on vdd (1.155 against 1.174 pJ on the energy bench).
 
-**RWL late against the plan.** The addressed RWL reaches 50% 2.44 ns after the edge at slow in the first release, 2.52 ns with the 0.18 um pull-ups and 2.57 ns with the 0.25 um pull-ups (a copy of the channel bench at its nominal sample, from the clk pin), against the 1.8 ns of the plan. The gap sits in the precharge, which ends 1.85 ns after the edge at slow instead of the plan's 1.5 ns. LBL valid, the figure that is signed off, stays within 3.0 ns.
+**RWL late against the plan.** The addressed RWL reaches 50% 2.44 ns after the edge at slow in the first release, 2.52 ns with the 0.18 um pull-ups and 2.57 ns with the 0.25 um pull-ups (a copy of the channel bench at its nominal sample, from the clk pin, with the 0.6 um precharge devices), against the 1.8 ns of the plan. The gap sits in the precharge, which ends 1.85 ns after the edge at slow instead of the plan's 1.5 ns. LBL valid, the figure that is signed off, stays within 3.0 ns.
 
-Figures above come from `signoff sim signoff/ovecim.toml energy --corner typical` and `signoff sim signoff/ovecim.toml macro --corner fast` and `--corner slow` on these sources, with the subtree extracted, and from `signoff sim signoff/ovecim.toml channel --corner slow` with its ten samples.
+The energy and standby figures of each attempt come from `signoff sim signoff/ovecim.toml energy --corner typical` and `signoff sim signoff/ovecim.toml macro --corner fast` on that attempt's sources, and the LBL valid figures from `signoff sim signoff/ovecim.toml channel --corner slow` with its ten samples, all with the subtree extracted. The splits by section, the replica and RWL timings come from copies of the channel bench (schematic), which are not benches of the configuration. The final figures come from the sign-off run of commit 18a13ba.
 
 ## Build
 
