@@ -7,17 +7,17 @@ Vbench vbench 0 {vdd}
 
 * clock phases, row latches and drivers
 Xphase clk pchb wlen vdd 0 phase_gen
-Xrow addr0 addr1 addr2 addr3 we re ce pchb wlen
+Xrow addr0 addr1 addr2 addr3 we re ce wb2 pchb wlen
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
-+ hwl wm rm cm pch wlenb gpcb den denb rd rdb wml rml cml vdd 0 row_driver
++ hwl wm rm cm bm pch wlenb gpcb den denb rd rdb wml rml cml vdd 0 row_driver
 
 * channel 0 as placed in ovecim8
 Xio gbl gblb d0 x0 x1 q0 pchb pch gpcb wlen wlenb den denb rd rdb wml rml cml vdd 0 gbl_io
 Xch gbl gblb pchb hwl
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
-+ macv0 macv1 vddc 0 channel
++ macv0 macv1 macw0 macw1 vddc 0 channel
 
 * The other seven channels load the shared lines. Each size is seven times one
 * channel's gate load at 1.56 fF per um of gate width plus its 0.8 fF of wire.
@@ -69,6 +69,7 @@ Xload_cml cml 0 cparasitic c=51f
 
 * tree and controller inputs as loads
 Xtree macv0 macv1 0 0 s0 s1 s2 vddc 0 add2_14t
+Xtree1 macw0 macw1 0 0 w0 w1 w2 vddc 0 add2_14t
 Xload_q0 load_q0 q0 vbench 0 sg13g2_inv_1
 
 * pins, clock and start states
@@ -79,11 +80,11 @@ Xload_q0 load_q0 q0 vbench 0 sg13g2_inv_1
 .tran 50p {tstop} uic
 
 .control
-save v(clk) v(macv0) v(macv1) v(q0) v(xch.lbl) v(vdd) vvdd#branch vvddc#branch
+save v(clk) v(macv0) v(macv1) v(macw0) v(macw1) v(q0) v(xch.lbl) v(xch.lblb) v(vdd) vvdd#branch vvddc#branch
 run
 set wr_singlescale
 set wr_vecnames
-wrdata channel.dat v(clk) v(macv0) v(macv1) v(q0) v(xch.lbl) v(vdd) i(vvdd) i(vvddc)
+wrdata channel.dat v(clk) v(macv0) v(macv1) v(macw0) v(macw1) v(q0) v(xch.lbl) v(xch.lblb) v(vdd) i(vvdd) i(vvddc)
 .endc
 
 .end

@@ -10,14 +10,14 @@ Xioa gbla gblba high low low qa pchb pch gpcb wlen wlenb den denb rd rdb wml rml
 Xcha gbla gblba pchb hwl
 + wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff
 + rwlw wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff
-+ pa0 pa1 vddc 0 channel
++ pa0 pa1 oa0 oa1 vddc 0 channel
 
 * write a 0 on channel b into row 0, which holds a 1 (qb high), so the fight is on LBLB
 Xiob gblb gblbb low low low qb pchb pch gpcb wlen wlenb den denb rd rdb wml rml cml vdd 0 gbl_io
 Xchb gblb gblbb pchb hwl
 + wlw wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff
 + wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff
-+ pb0 pb1 vddc 0 channel
++ pb0 pb1 ob0 ob1 vddc 0 channel
 
 * Hold the old low node of each written cell at ground, and open only the pass
 * gate on the side of the fight. The cell then cannot flip, and its pull-up
@@ -27,14 +27,16 @@ Vholda xcha.xd0.x0.qb 0 0
 Vholdb xchb.xd0.x0.q 0 0
 
 * latch the write and drive the gbl_io controls and hwl from the row driver
-Xrow low low low low high low low pchb wlen
+Xrow low low low low high low low low pchb wlen
 + rdwl0 rdwl1 rdwl2 rdwl3 rdwl4 rdwl5 rdwl6 rdwl7 rdwl8 rdwl9 rdwl10 rdwl11 rdwl12 rdwl13 rdwl14 rdwl15
 + rdrwl0 rdrwl1 rdrwl2 rdrwl3 rdrwl4 rdrwl5 rdrwl6 rdrwl7 rdrwl8 rdrwl9 rdrwl10 rdrwl11 rdrwl12 rdrwl13 rdrwl14 rdrwl15
-+ hwl wm rm cm pch wlenb gpcb den denb rd rdb wml rml cml vdd 0 row_driver
++ hwl wm rm cm bm pch wlenb gpcb den denb rd rdb wml rml cml vdd 0 row_driver
 
 * tree and controller inputs as loads
 Xtreea pa0 pa1 0 0 sa0 sa1 sa2 vddc 0 add2_14t
 Xtreeb pb0 pb1 0 0 sb0 sb1 sb2 vddc 0 add2_14t
+Xtreeoa oa0 oa1 0 0 soa0 soa1 soa2 vddc 0 add2_14t
+Xtreeob ob0 ob1 0 0 sob0 sob1 sob2 vddc 0 add2_14t
 Xload_qa load_qa qa vbench 0 sg13g2_inv_1
 Xload_qb load_qb qb vbench 0 sg13g2_inv_1
 

@@ -8,8 +8,9 @@ Vbench vbench 0 {vdd}
 Xch gbl gblb pchb hwl
 + off wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl
 + rwl off off off off off off off off off off off off off off off
-+ p0 p1 vddc 0 channel
++ p0 p1 o0 o1 vddc 0 channel
 Xtree p0 p1 0 0 s0 s1 s2 vddc 0 add2_14t
+Xtreeo o0 o1 0 0 so0 so1 so2 vddc 0 add2_14t
 
 * One DC sweep of a path parameter runs every step in turn, each from the last,
 * so the cells keep the states that the first steps write.

@@ -9,8 +9,8 @@ Vload vload 0 {vdd}
 * macro, with the levels above the drawn subtree
 .include $ROOT/circuits/tree8.sp
 .include $ROOT/circuits/ovecim8.sp
-Xdut clk we re ce addr0 addr1 addr2 addr3 d0 d1 d2 d3 d4 d5 d6 d7 x0 x1 x2 x3 x4 x5 x6 x7
-+ x8 x9 x10 x11 x12 x13 x14 x15 q0 q1 q2 q3 q4 q5 q6 q7 macv0 macv1 macv2 macv3 macv4 vdd
+Xdut clk we re ce wb2 addr0 addr1 addr2 addr3 d0 d1 d2 d3 d4 d5 d6 d7 x0 x1 x2 x3 x4 x5 x6 x7
++ x8 x9 x10 x11 x12 x13 x14 x15 q0 q1 q2 q3 q4 q5 q6 q7 macv0 macv1 macv2 macv3 macv4 macv5 macv6 vdd
 + vddc 0 ovecim8
 
 * controller flip-flop inputs as loads
@@ -27,6 +27,8 @@ Xload_macv1 load_macv1 macv1 vload 0 sg13g2_inv_1
 Xload_macv2 load_macv2 macv2 vload 0 sg13g2_inv_1
 Xload_macv3 load_macv3 macv3 vload 0 sg13g2_inv_1
 Xload_macv4 load_macv4 macv4 vload 0 sg13g2_inv_1
+Xload_macv5 load_macv5 macv5 vload 0 sg13g2_inv_1
+Xload_macv6 load_macv6 macv6 vload 0 sg13g2_inv_1
 
 * pins, clock and start states
 .include $ROOT/benches/macro_stimulus.inc
@@ -38,11 +40,11 @@ Xload_macv4 load_macv4 macv4 vload 0 sg13g2_inv_1
 .tran 50p {tstop} uic
 
 .control
-save v(clk) v(macv0) v(macv1) v(macv2) v(macv3) v(macv4) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(xdut.xch0.lbl) v(xdut.xch1.lbl) v(xdut.xch2.lbl) v(xdut.xch3.lbl) v(xdut.xch4.lbl) v(xdut.xch5.lbl) v(xdut.xch6.lbl) v(xdut.xch7.lbl) v(vdd) vvdd#branch vvddc#branch vbench#branch
+save v(clk) v(macv0) v(macv1) v(macv2) v(macv3) v(macv4) v(macv5) v(macv6) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(xdut.xch0.lbl) v(xdut.xch1.lbl) v(xdut.xch2.lbl) v(xdut.xch3.lbl) v(xdut.xch4.lbl) v(xdut.xch5.lbl) v(xdut.xch6.lbl) v(xdut.xch7.lbl) v(xdut.xch0.lblb) v(xdut.xch1.lblb) v(xdut.xch2.lblb) v(xdut.xch3.lblb) v(xdut.xch4.lblb) v(xdut.xch5.lblb) v(xdut.xch6.lblb) v(xdut.xch7.lblb) v(vdd) vvdd#branch vvddc#branch vbench#branch
 run
 set wr_singlescale
 set wr_vecnames
-wrdata macro.dat v(clk) v(macv0) v(macv1) v(macv2) v(macv3) v(macv4) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(xdut.xch0.lbl) v(xdut.xch1.lbl) v(xdut.xch2.lbl) v(xdut.xch3.lbl) v(xdut.xch4.lbl) v(xdut.xch5.lbl) v(xdut.xch6.lbl) v(xdut.xch7.lbl) v(vdd) i(vvdd) i(vvddc) i(vbench)
+wrdata macro.dat v(clk) v(macv0) v(macv1) v(macv2) v(macv3) v(macv4) v(macv5) v(macv6) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(xdut.xch0.lbl) v(xdut.xch1.lbl) v(xdut.xch2.lbl) v(xdut.xch3.lbl) v(xdut.xch4.lbl) v(xdut.xch5.lbl) v(xdut.xch6.lbl) v(xdut.xch7.lbl) v(xdut.xch0.lblb) v(xdut.xch1.lblb) v(xdut.xch2.lblb) v(xdut.xch3.lblb) v(xdut.xch4.lblb) v(xdut.xch5.lblb) v(xdut.xch6.lblb) v(xdut.xch7.lblb) v(vdd) i(vvdd) i(vvddc) i(vbench)
 .endc
 
 .end

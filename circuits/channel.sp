@@ -1,5 +1,5 @@
 * channel one column of the array
-.subckt channel gbl gblb pchb hwl wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 p0 p1 vddc vss
+.subckt channel gbl gblb pchb hwl wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 p0 p1 o0 o1 vddc vss
 
 * rows 0 to 15 in pairs
 xd0 lbl lblb rwl0 wl0 rwl1 wl1 vddc vss dbcell
@@ -13,15 +13,11 @@ xd7 lbl lblb rwl14 wl14 rwl15 wl15 vddc vss dbcell
 
 * bitline periphery and multiplier
 xperiph lbl lblb gbl gblb pchb hwl vddc vss lbl_periph
-xmult lbl lblb gbl gblb p0 p1 o1_0 o1_1 vddc vss hfmc
+xmult lbl lblb gbl gblb p0 p1 o0 o1 vddc vss hfmc
 
 * local bitlines, 16 rows at 1.6 um plus 8 um of periphery
 Xwlbl lbl vss cparasitic c=6.8f
 Xwlblb lblb vss cparasitic c=6.8f
-
-* unused products of the 2-bit weight mode, a stub each
-Xwo0 o1_0 vss cparasitic c=0.4f
-Xwo1 o1_1 vss cparasitic c=0.4f
 
 * share of the lines that cross the 4 um channel pitch
 Xwwl0 wl0 vss cparasitic c=0.8f

@@ -13,13 +13,13 @@ Xp4 p1 gblb n2 vddc sg13_lv_pmos w=1.2u l=0.13u $ two in series
 Xn3 p1 lbl vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum width keeps the LBL load small
 Xn4 p1 gblb vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum width
 
-* products of lblb for the 2-bit weight mode
-Xp5 n3 lblb vddc vddc sg13_lv_pmos w=0.6u l=0.13u $ unloaded in 1-bit mode, so half the product gates
-Xp6 o1_0 gbl n3 vddc sg13_lv_pmos w=0.6u l=0.13u $ unloaded in 1-bit mode
-Xn5 o1_0 lblb vss vss sg13_lv_nmos w=0.15u l=0.13u $ minimum width
-Xn6 o1_0 gbl vss vss sg13_lv_nmos w=0.15u l=0.13u $ minimum width
-Xp7 n4 lblb vddc vddc sg13_lv_pmos w=0.6u l=0.13u $ unloaded in 1-bit mode
-Xp8 o1_1 gblb n4 vddc sg13_lv_pmos w=0.6u l=0.13u $ unloaded in 1-bit mode
-Xn7 o1_1 lblb vss vss sg13_lv_nmos w=0.15u l=0.13u $ minimum width
-Xn8 o1_1 gblb vss vss sg13_lv_nmos w=0.15u l=0.13u $ minimum width
+* products of lblb for the 2-bit weight mode, sized as the lbl products because they drive the second tree
+Xp5 n3 lblb vddc vddc sg13_lv_pmos w=1.2u l=0.13u $ as Xp1
+Xp6 o1_0 gbl n3 vddc sg13_lv_pmos w=1.2u l=0.13u $ as Xp2
+Xn5 o1_0 lblb vss vss sg13_lv_nmos w=0.3u l=0.13u $ as Xn1
+Xn6 o1_0 gbl vss vss sg13_lv_nmos w=0.3u l=0.13u $ as Xn2
+Xp7 n4 lblb vddc vddc sg13_lv_pmos w=1.2u l=0.13u $ as Xp3
+Xp8 o1_1 gblb n4 vddc sg13_lv_pmos w=1.2u l=0.13u $ as Xp4
+Xn7 o1_1 lblb vss vss sg13_lv_nmos w=0.3u l=0.13u $ as Xn3
+Xn8 o1_1 gblb vss vss sg13_lv_nmos w=0.3u l=0.13u $ as Xn4
 .ends hfmc

@@ -1,8 +1,8 @@
 * row driver
-.subckt row_driver addr0 addr1 addr2 addr3 we re ce pchb wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 hwl wm rm cm pch wlenb gpcb den denb rd rdb wml rml cml vdd vss
+.subckt row_driver addr0 addr1 addr2 addr3 we re ce wb2 pchb wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 hwl wm rm cm bm pch wlenb gpcb den denb rd rdb wml rml cml vdd vss
 
 * invert the latch clock
-Xn1 pch pchb vss vss sg13_lv_nmos w=1.2u l=0.13u $ clocks fifteen latches, and a late cm delays the GBL precharge after a compute
+Xn1 pch pchb vss vss sg13_lv_nmos w=1.2u l=0.13u $ clocks sixteen latches, and a late cm delays the GBL precharge after a compute
 Xp1 pch pchb vdd vdd sg13_lv_pmos w=2.4u l=0.13u $ twice the NMOS
 
 * latch the address while pchb is low
@@ -50,6 +50,43 @@ Xn21 cmb cm vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum
 Xp21 cmb cm vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ twice the NMOS
 Xn22 cm cmb vss vss sg13_lv_nmos w=0.15u l=0.5u $ weak feedback
 Xp22 cm cmb vdd vdd sg13_lv_pmos w=0.15u l=0.5u $ weak feedback
+
+* latch the weight mode while pchb is low
+Xn200 wb2 pch bm vss sg13_lv_nmos w=0.3u l=0.13u $ pass gate, minimum
+Xp200 wb2 pchb bm vdd sg13_lv_pmos w=0.6u l=0.13u $ twice the NMOS to pass a full high
+Xn201 bmb bm vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum
+Xp201 bmb bm vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ twice the NMOS
+Xn202 bm bmb vss vss sg13_lv_nmos w=0.15u l=0.5u $ weak feedback
+Xp202 bm bmb vdd vdd sg13_lv_pmos w=0.15u l=0.5u $ weak feedback
+
+* In a 2-bit compute (b2, the weight mode and the compute mode both latched) the
+* RWL decode sees addr0 low and the WL decode sees addr0 high and a write, so the
+* pair 2n, 2n+1 raises RWL of its even row and WL of its odd row. All of it
+* settles during the precharge, like the predecode it feeds.
+Xn203 b2b bm b2b_s0 vss sg13_lv_nmos w=0.6u l=0.13u $ two in series
+Xn204 b2b_s0 cm vss vss sg13_lv_nmos w=0.6u l=0.13u $ series stack
+Xp203 b2b bm vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ minimum
+Xp204 b2b cm vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ parallel pull-up
+Xn205 a0rb a0 a0rb_s0 vss sg13_lv_nmos w=0.6u l=0.13u $ two in series
+Xn206 a0rb_s0 b2b vss vss sg13_lv_nmos w=0.6u l=0.13u $ series stack
+Xp205 a0rb a0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ drives two predecode gates, about 7 fF
+Xp206 a0rb b2b vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ parallel pull-up
+Xn207 a0r a0rb vss vss sg13_lv_nmos w=0.3u l=0.13u $ two predecode gates, as the address latch inverter
+Xp207 a0r a0rb vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ twice the NMOS
+Xn208 a0wb a0 vss vss sg13_lv_nmos w=0.3u l=0.13u $ drives two predecode gates
+Xn209 a0wb bm a0wb_s0 vss sg13_lv_nmos w=0.6u l=0.13u $ two in series, parallel to a0
+Xn210 a0wb_s0 cm vss vss sg13_lv_nmos w=0.6u l=0.13u $ series stack
+Xp208 a0wb a0 a0wb_s1 vdd sg13_lv_pmos w=1.2u l=0.13u $ two in series
+Xp209 a0wb_s1 bm vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ parallel pair in series with a0
+Xp210 a0wb_s1 cm vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ parallel pair in series with a0
+Xn211 a0w a0wb vss vss sg13_lv_nmos w=0.3u l=0.13u $ two predecode gates
+Xp211 a0w a0wb vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ twice the NMOS
+Xn212 wenb wm vss vss sg13_lv_nmos w=0.3u l=0.13u $ four predecode gates, as wmb's latch inverter did
+Xn213 wenb bm wenb_s0 vss sg13_lv_nmos w=0.6u l=0.13u $ two in series, parallel to wm
+Xn214 wenb_s0 cm vss vss sg13_lv_nmos w=0.6u l=0.13u $ series stack
+Xp212 wenb wm wenb_s1 vdd sg13_lv_pmos w=1.2u l=0.13u $ two in series
+Xp213 wenb_s1 bm vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ parallel pair in series with wm
+Xp214 wenb_s1 cm vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ parallel pair in series with wm
 
 * drive the mode lines of the eight gbl_io
 Xn23 wml wmb vss vss sg13_lv_nmos w=0.8u l=0.13u $ about 60 fF of gbl_io gates and wire
@@ -111,53 +148,53 @@ Xp43 hen rmb vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ parallel pull-up
 * predecode the address
 Xn44 actb act vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum
 Xp44 actb act vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ twice the NMOS
-Xn45 wlo0 wmb vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum, settles during the precharge
-Xn46 wlo0 a0 vss vss sg13_lv_nmos w=0.3u l=0.13u $ parallel pull-down
+Xn45 wlo0 wenb vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum, settles during the precharge
+Xn46 wlo0 a0w vss vss sg13_lv_nmos w=0.3u l=0.13u $ parallel pull-down
 Xn47 wlo0 a1 vss vss sg13_lv_nmos w=0.3u l=0.13u $ parallel pull-down
-Xp45 wlo0_s0 wmb vdd vdd sg13_lv_pmos w=1.8u l=0.13u $ three in series, so three times 0.6u
-Xp46 wlo0_s1 a0 wlo0_s0 vdd sg13_lv_pmos w=1.8u l=0.13u $ series stack
+Xp45 wlo0_s0 wenb vdd vdd sg13_lv_pmos w=1.8u l=0.13u $ three in series, so three times 0.6u
+Xp46 wlo0_s1 a0w wlo0_s0 vdd sg13_lv_pmos w=1.8u l=0.13u $ series stack
 Xp47 wlo0 a1 wlo0_s1 vdd sg13_lv_pmos w=1.8u l=0.13u $ series stack
 Xn48 rlo0 actb vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum, settles during the precharge
-Xn49 rlo0 a0 vss vss sg13_lv_nmos w=0.3u l=0.13u $ parallel pull-down
+Xn49 rlo0 a0r vss vss sg13_lv_nmos w=0.3u l=0.13u $ parallel pull-down
 Xn50 rlo0 a1 vss vss sg13_lv_nmos w=0.3u l=0.13u $ parallel pull-down
 Xp48 rlo0_s0 actb vdd vdd sg13_lv_pmos w=1.8u l=0.13u $ three in series, so three times 0.6u
-Xp49 rlo0_s1 a0 rlo0_s0 vdd sg13_lv_pmos w=1.8u l=0.13u $ series stack
+Xp49 rlo0_s1 a0r rlo0_s0 vdd sg13_lv_pmos w=1.8u l=0.13u $ series stack
 Xp50 rlo0 a1 rlo0_s1 vdd sg13_lv_pmos w=1.8u l=0.13u $ series stack
-Xn51 wlo1 wmb vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum, settles during the precharge
-Xn52 wlo1 a0b vss vss sg13_lv_nmos w=0.3u l=0.13u $ parallel pull-down
+Xn51 wlo1 wenb vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum, settles during the precharge
+Xn52 wlo1 a0wb vss vss sg13_lv_nmos w=0.3u l=0.13u $ parallel pull-down
 Xn53 wlo1 a1 vss vss sg13_lv_nmos w=0.3u l=0.13u $ parallel pull-down
-Xp51 wlo1_s0 wmb vdd vdd sg13_lv_pmos w=1.8u l=0.13u $ three in series, so three times 0.6u
-Xp52 wlo1_s1 a0b wlo1_s0 vdd sg13_lv_pmos w=1.8u l=0.13u $ series stack
+Xp51 wlo1_s0 wenb vdd vdd sg13_lv_pmos w=1.8u l=0.13u $ three in series, so three times 0.6u
+Xp52 wlo1_s1 a0wb wlo1_s0 vdd sg13_lv_pmos w=1.8u l=0.13u $ series stack
 Xp53 wlo1 a1 wlo1_s1 vdd sg13_lv_pmos w=1.8u l=0.13u $ series stack
 Xn54 rlo1 actb vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum, settles during the precharge
-Xn55 rlo1 a0b vss vss sg13_lv_nmos w=0.3u l=0.13u $ parallel pull-down
+Xn55 rlo1 a0rb vss vss sg13_lv_nmos w=0.3u l=0.13u $ parallel pull-down
 Xn56 rlo1 a1 vss vss sg13_lv_nmos w=0.3u l=0.13u $ parallel pull-down
 Xp54 rlo1_s0 actb vdd vdd sg13_lv_pmos w=1.8u l=0.13u $ three in series, so three times 0.6u
-Xp55 rlo1_s1 a0b rlo1_s0 vdd sg13_lv_pmos w=1.8u l=0.13u $ series stack
+Xp55 rlo1_s1 a0rb rlo1_s0 vdd sg13_lv_pmos w=1.8u l=0.13u $ series stack
 Xp56 rlo1 a1 rlo1_s1 vdd sg13_lv_pmos w=1.8u l=0.13u $ series stack
-Xn57 wlo2 wmb vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum, settles during the precharge
-Xn58 wlo2 a0 vss vss sg13_lv_nmos w=0.3u l=0.13u $ parallel pull-down
+Xn57 wlo2 wenb vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum, settles during the precharge
+Xn58 wlo2 a0w vss vss sg13_lv_nmos w=0.3u l=0.13u $ parallel pull-down
 Xn59 wlo2 a1b vss vss sg13_lv_nmos w=0.3u l=0.13u $ parallel pull-down
-Xp57 wlo2_s0 wmb vdd vdd sg13_lv_pmos w=1.8u l=0.13u $ three in series, so three times 0.6u
-Xp58 wlo2_s1 a0 wlo2_s0 vdd sg13_lv_pmos w=1.8u l=0.13u $ series stack
+Xp57 wlo2_s0 wenb vdd vdd sg13_lv_pmos w=1.8u l=0.13u $ three in series, so three times 0.6u
+Xp58 wlo2_s1 a0w wlo2_s0 vdd sg13_lv_pmos w=1.8u l=0.13u $ series stack
 Xp59 wlo2 a1b wlo2_s1 vdd sg13_lv_pmos w=1.8u l=0.13u $ series stack
 Xn60 rlo2 actb vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum, settles during the precharge
-Xn61 rlo2 a0 vss vss sg13_lv_nmos w=0.3u l=0.13u $ parallel pull-down
+Xn61 rlo2 a0r vss vss sg13_lv_nmos w=0.3u l=0.13u $ parallel pull-down
 Xn62 rlo2 a1b vss vss sg13_lv_nmos w=0.3u l=0.13u $ parallel pull-down
 Xp60 rlo2_s0 actb vdd vdd sg13_lv_pmos w=1.8u l=0.13u $ three in series, so three times 0.6u
-Xp61 rlo2_s1 a0 rlo2_s0 vdd sg13_lv_pmos w=1.8u l=0.13u $ series stack
+Xp61 rlo2_s1 a0r rlo2_s0 vdd sg13_lv_pmos w=1.8u l=0.13u $ series stack
 Xp62 rlo2 a1b rlo2_s1 vdd sg13_lv_pmos w=1.8u l=0.13u $ series stack
-Xn63 wlo3 wmb vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum, settles during the precharge
-Xn64 wlo3 a0b vss vss sg13_lv_nmos w=0.3u l=0.13u $ parallel pull-down
+Xn63 wlo3 wenb vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum, settles during the precharge
+Xn64 wlo3 a0wb vss vss sg13_lv_nmos w=0.3u l=0.13u $ parallel pull-down
 Xn65 wlo3 a1b vss vss sg13_lv_nmos w=0.3u l=0.13u $ parallel pull-down
-Xp63 wlo3_s0 wmb vdd vdd sg13_lv_pmos w=1.8u l=0.13u $ three in series, so three times 0.6u
-Xp64 wlo3_s1 a0b wlo3_s0 vdd sg13_lv_pmos w=1.8u l=0.13u $ series stack
+Xp63 wlo3_s0 wenb vdd vdd sg13_lv_pmos w=1.8u l=0.13u $ three in series, so three times 0.6u
+Xp64 wlo3_s1 a0wb wlo3_s0 vdd sg13_lv_pmos w=1.8u l=0.13u $ series stack
 Xp65 wlo3 a1b wlo3_s1 vdd sg13_lv_pmos w=1.8u l=0.13u $ series stack
 Xn66 rlo3 actb vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum, settles during the precharge
-Xn67 rlo3 a0b vss vss sg13_lv_nmos w=0.3u l=0.13u $ parallel pull-down
+Xn67 rlo3 a0rb vss vss sg13_lv_nmos w=0.3u l=0.13u $ parallel pull-down
 Xn68 rlo3 a1b vss vss sg13_lv_nmos w=0.3u l=0.13u $ parallel pull-down
 Xp66 rlo3_s0 actb vdd vdd sg13_lv_pmos w=1.8u l=0.13u $ three in series, so three times 0.6u
-Xp67 rlo3_s1 a0b rlo3_s0 vdd sg13_lv_pmos w=1.8u l=0.13u $ series stack
+Xp67 rlo3_s1 a0rb rlo3_s0 vdd sg13_lv_pmos w=1.8u l=0.13u $ series stack
 Xp68 rlo3 a1b rlo3_s1 vdd sg13_lv_pmos w=1.8u l=0.13u $ series stack
 Xn69 hi0 a2 vss vss sg13_lv_nmos w=0.4u l=0.13u $ drives eight row gates
 Xn70 hi0 a3 vss vss sg13_lv_nmos w=0.4u l=0.13u $ parallel pull-down

@@ -8,10 +8,11 @@ from measure import macro, pattern
 def figures(data):
     """Wrong products and reads, and the slowest bitline, of one channel."""
     found, missing = macro.analyse(data, pattern.channel_sequence(), pattern.CHANNEL_WEIGHTS,
-                                   channels=1, bitline="v(xch.lbl)", pins=None,
+                                   channels=1, bitline="v(xch.lbl)", bitline_b="v(xch.lblb)", pins=None,
+                                   buses=(("macv", 1), ("macw", 2)),
                                    standby_ns=pattern.CHANNEL_STANDBY_NS)
     if "lbl_valid_ns" not in found:
-        raise macro.MacroError("no 1-weight bitline fell in a compute")
+        raise macro.MacroError("no bitline of a 1-weight fell in a compute")
     result = {"wrong_products": found["wrong_macv"] + found["wrong_reads"], "lbl_valid_ns": found["lbl_valid_ns"]}
     return result, missing
 

@@ -155,9 +155,9 @@ def analyse(data, cycles, supplies, window_ns=WINDOW_NS, settle_ns=SETTLE_NS):
         raise EnergyError(f"{len(edges)} rising clock edges for {len(cycles)} cycles")
     period = float(np.median(np.diff(edges))) if len(edges) > 1 else pattern.PERIOD_NS * NS
     ends = np.append(edges[1:], edges[-1] + period)
-    computes = [index for index, cycle in enumerate(cycles) if cycle.mode == "compute"]
+    computes = [index for index, cycle in enumerate(cycles) if cycle.mode == "compute" and not cycle.two_bit]
     if not computes:
-        raise EnergyError("the pattern holds no compute cycle")
+        raise EnergyError("the pattern holds no 1-bit compute cycle")
 
     # take the last part of the standby, after the recharge has settled
     standby_stop = time[-1]
@@ -244,7 +244,8 @@ def document(figures, run):
     for block, budget in BUDGET_PJ.items():
         rows.append(f"| {block} | {budget:.2f} | {figures[f'energy_{block}_pj']:.3f} |")
     rows.append(f"| vdd in all | {VDD_LIMIT_PJ:.2f} | {figures['energy_vdd_pj']:.3f} |")
-    others = [("channel", "the eight channels (array, lbl_periph, HFMC)"), ("tree8", "tree8 with the macv buffers")]
+    others = [("channel", "the eight channels (array, lbl_periph, HFMC)"), ("tree8", "the two tree8 sum trees"),
+              ("add5_28t", "the final adder add5_28t"), ("macv_buf", "the seven macv buffers")]
     lines = [
         "# Energy per block",
         "",
@@ -254,7 +255,7 @@ def document(figures, run):
         "",
         "The energy bench runs the macro bench's pattern on a copy of ovecim8 in which every block has its "
         "own supply source. Each figure is the mean energy drawn from a block's supply over the "
-        f"{int(figures['compute_cycles'])} compute cycles of the pattern, from one rising clock edge to the next.",
+        f"{int(figures['compute_cycles'])} 1-bit compute cycles of the pattern, from one rising clock edge to the next.",
         "",
         "## Periphery on vdd",
         "",
@@ -289,7 +290,7 @@ def document(figures, run):
         "| Block | Standby at typical (uA) |",
         "|---|---|",
     ]
-    for group in list(BUDGET_PJ) + ["channel", "tree8", "vdd", "vddc"]:
+    for group in list(BUDGET_PJ) + ["channel", "tree8", "add5_28t", "macv_buf", "vdd", "vddc"]:
         key = f"standby_{group}_ua"
         if key in figures:
             lines.append(f"| {group} | {figures[key]:.4f} |")

@@ -41,11 +41,18 @@ def standby(time, current, start, stop):
 
 
 def analyse(data, cycles, weights, channels=pattern.CHANNELS, standby_ns=pattern.STANDBY_NS,
-            bitline="v(xdut.xch{channel}.lbl)", pins="i(vbench)"):
-    """Every figure of the macro bench, as a dict, from waveforms and the cycle list that drove them."""
+            bitline="v(xdut.xch{channel}.lbl)", bitline_b="v(xdut.xch{channel}.lblb)", pins="i(vbench)",
+            buses=(("macv", 1),)):
+    """Every figure of the macro bench, as a dict, from waveforms and the cycle list that drove them.
+
+    The result of a compute is the sum of each bus in buses times its weight: macv alone for the
+    macro, the two product pairs of one HFMC for the channel bench.
+    """
     required = ["time", "v(clk)", "v(vdd)", "i(vvdd)", "i(vvddc)"] + ([pins] if pins else [])
     required += [f"v(q{bit})" for bit in range(channels)]
     required += [bitline.format(channel=channel) for channel in range(channels)]
+    if any(cycle.two_bit for cycle in cycles):
+        required += [bitline_b.format(channel=channel) for channel in range(channels)]
     absent = [name for name in required if name not in data]
     if absent:
         raise MacroError(f"waveforms missing: {', '.join(absent)}")
@@ -54,10 +61,14 @@ def analyse(data, cycles, weights, channels=pattern.CHANNELS, standby_ns=pattern
     if not 0.5 < supply < 2.0:
         raise MacroError(f"supply of {supply:.3g} V is not plausible")
     half = supply / 2
-    macv_bits = [key for key in data if key.startswith("v(macv")]
-    width = len(macv_bits)
-    if width == 0:
-        raise MacroError("no macv waveform was saved")
+    widths = {prefix: len([key for key in data if key.startswith(f"v({prefix}")]) for prefix, _ in buses}
+    for prefix, count in widths.items():
+        if count == 0:
+            raise MacroError(f"no {prefix} waveform was saved")
+    outputs = [f"v({prefix}{bit})" for prefix, _ in buses for bit in range(widths[prefix])]
+
+    def result(when):
+        return sum(scale * bus_value(data, prefix, widths[prefix], when, supply) for prefix, scale in buses)
 
     # find the clock edges at the pin
     edges = wave.crossings(time, data["v(clk)"], half, edge="rise")
@@ -67,7 +78,9 @@ def analyse(data, cycles, weights, channels=pattern.CHANNELS, standby_ns=pattern
     ends = np.append(edges[1:], edges[-1] + period)
 
     figures = {"wrong_macv": 0, "wrong_reads": 0}
-    delays, valid, holds, energies, vdd_energies, pin_energies = [], [], [], [], [], []
+    delays, valid, holds = [], [], []
+    energies = {False: [], True: []}
+    vdd_energies, pin_energies = [], []
     missing = []
     power = -(data["i(vvdd)"] + data["i(vvddc)"]) * supply
     vdd_power = -data["i(vvdd)"] * supply
@@ -79,31 +92,38 @@ def analyse(data, cycles, weights, channels=pattern.CHANNELS, standby_ns=pattern
 
         if cycle.mode == "compute":
             expected = cycle.expected_macv(weights)
-            value = bus_value(data, "macv", width, sample, supply)
+            value = result(sample)
             figures["wrong_macv"] += int(value != expected)
-            if all(x == 3 for x in cycle.inputs) and weights[cycle.row] == (1 << channels) - 1 \
-                    and "all_threes_macv" not in figures:
-                figures["all_threes_macv"] = value
-            energies.append(window_integral(time, power, start, stop))
+            if all(x == 3 for x in cycle.inputs) \
+                    and all(cycle.weight_bits(weights, channel) == (1, int(cycle.two_bit))
+                            for channel in range(channels)):
+                figures.setdefault("all_threes_2b_macv" if cycle.two_bit else "all_threes_macv", value)
+            energies[cycle.two_bit].append(window_integral(time, power, start, stop))
             vdd_energies.append(window_integral(time, vdd_power, start, stop))
-            if pins:
+            if pins and not cycle.two_bit:
                 pin_energies.append(window_integral(time, pin_power, start, stop))
 
-            # time the slowest product from its bitline to the settled sum
-            active = [channel for channel in range(channels)
-                      if (weights[cycle.row] >> channel) & 1 and cycle.inputs[channel]]
-            if not active:
+            # time the slowest product from its bitline to the settled sum: LBL where w0 is 1,
+            # and in a 2-bit compute LBLB where w1 is 1
+            lines = []
+            for channel in range(channels):
+                w0, w1 = cycle.weight_bits(weights, channel)
+                if cycle.inputs[channel] and w0:
+                    lines.append(("LBL", channel, bitline))
+                if cycle.inputs[channel] and w1:
+                    lines.append(("LBLB", channel, bitline_b))
+            if not lines:
                 continue
             falls = []
-            for channel in active:
-                crossing = wave.crossings(time, data[bitline.format(channel=channel)], half, start, stop, "fall")
+            for name, channel, line in lines:
+                crossing = wave.crossings(time, data[line.format(channel=channel)], half, start, stop, "fall")
                 if len(crossing) == 0:
-                    missing.append(f"LBL of channel {channel} never fell in cycle {index}")
+                    missing.append(f"{name} of channel {channel} never fell in cycle {index}")
                     break
                 falls.append(crossing[0])
-            settles = [wave.crossings(time, data[f"v(macv{bit})"], half, start, sample) for bit in range(width)]
+            settles = [wave.crossings(time, data[output], half, start, sample) for output in outputs]
             settles = [times[-1] for times in settles if len(times)]
-            if len(falls) != len(active) or not settles:
+            if len(falls) != len(lines) or not settles:
                 missing.append(f"no settled macv in cycle {index}")
                 continue
             delays.append(max(settles) - max(falls))
@@ -111,8 +131,7 @@ def analyse(data, cycles, weights, channels=pattern.CHANNELS, standby_ns=pattern
 
             # time the hold of the sum after the capturing edge
             if index + 1 < len(cycles):
-                following = [wave.crossings(time, data[f"v(macv{bit})"], half, stop, ends[index + 1])
-                             for bit in range(width)]
+                following = [wave.crossings(time, data[output], half, stop, ends[index + 1]) for output in outputs]
                 following = [times[0] for times in following if len(times)]
                 if following:
                     holds.append(min(following) - stop)
@@ -125,9 +144,11 @@ def analyse(data, cycles, weights, channels=pattern.CHANNELS, standby_ns=pattern
                 value = bus_value(data, "q", channels, ends[capture] - SETUP_NS * NS, supply)
                 figures["wrong_reads"] += bin(value ^ expected).count("1")
 
-    if not energies:
-        raise MacroError("the pattern holds no compute cycle")
-    figures["energy_pj"] = float(np.mean(energies)) / 1e-12
+    if not energies[False]:
+        raise MacroError("the pattern holds no 1-bit compute cycle")
+    figures["energy_pj"] = float(np.mean(energies[False])) / 1e-12
+    if energies[True]:
+        figures["energy_2b_pj"] = float(np.mean(energies[True])) / 1e-12
     figures["energy_vdd_pj"] = float(np.mean(vdd_energies)) / 1e-12
     if pins:
         figures["pin_drive_pj"] = float(np.mean(pin_energies)) / 1e-12

@@ -17,25 +17,68 @@ BENCHES = Path(__file__).resolve().parent.parent / "benches"
 STIMULUS = BENCHES / "macro_stimulus.inc"
 CHANNEL_STIMULUS = BENCHES / "channel_stimulus.inc"
 
-# Even rows; each odd row holds the complement of the row before it
-EVEN_ROWS = [0xFF, 0xA5, 0x3C, 0x0F, 0x81, 0x66, 0x96, 0x01]
-WEIGHTS = [value for even in EVEN_ROWS for value in (even, even ^ 0xFF)]
+# Rows 0 to 7: each odd row holds the complement of the row before it, so that
+# every write meets a neighbour of the opposite state.
+EVEN_ROWS = [0xFF, 0xA5, 0x3C, 0x0F]
+
+# Rows 8 to 15: 2-bit weights of pairs 4 to 7, channel 0 first. The even row
+# holds bit 0 and the odd row the complement of bit 1, as a user writes them.
+PAIR_WEIGHTS = [
+    [3, 3, 3, 3, 3, 3, 3, 3],
+    [0, 1, 2, 3, 3, 2, 1, 0],
+    [2, 3, 1, 0, 2, 1, 3, 0],
+    [3, 3, 3, 3, 3, 3, 2, 2],
+]
+
+
+def pair_rows(weights):
+    """Stored bytes of the even and the odd row of a pair that holds these 2-bit weights."""
+    low = sum((w & 1) << channel for channel, w in enumerate(weights))
+    high = sum((w >> 1) << channel for channel, w in enumerate(weights))
+    return [low, high ^ ((1 << len(weights)) - 1)]
+
+
+WEIGHTS = [value for even in EVEN_ROWS for value in (even, even ^ 0xFF)] + \
+    [value for weights in PAIR_WEIGHTS for value in pair_rows(weights)]
 
 
 @dataclass(frozen=True)
 class Cycle:
+    """One clocked cycle. A 2-bit compute (wb2) addresses the pair row // 2, whatever addr0 is."""
     mode: str
     row: int = 0
     data: int = 0
     inputs: tuple = (0,) * CHANNELS
+    wb2: bool = False
+
+    @property
+    def two_bit(self):
+        return self.mode == "compute" and self.wb2
+
+    def weight_bits(self, weights=None, channel=0):
+        """(w0, w1) of one channel as this cycle computes with it: w1 is 0 in 1-bit mode, and the
+        odd row of a pair holds the complement of w1."""
+        weights = weights or WEIGHTS
+        if self.two_bit:
+            even, odd = weights[self.row & ~1], weights[self.row | 1]
+            return (even >> channel) & 1, 1 - ((odd >> channel) & 1)
+        return (weights[self.row] >> channel) & 1, 0
 
     def expected_macv(self, weights=None):
-        row = (weights or WEIGHTS)[self.row]
-        return sum(x * ((row >> channel) & 1) for channel, x in enumerate(self.inputs))
+        total = 0
+        for channel, x in enumerate(self.inputs):
+            w0, w1 = self.weight_bits(weights, channel)
+            total += x * (w0 + 2 * w1)
+        return total
 
 
 def compute(row, inputs):
     return Cycle("compute", row, 0, tuple(inputs))
+
+
+def compute2(row, inputs):
+    """A 2-bit compute of the pair that holds row."""
+    return Cycle("compute", row, 0, tuple(inputs), True)
 
 
 COMPUTES_BEFORE_READ = [
@@ -49,14 +92,27 @@ COMPUTES_BEFORE_READ = [
     compute(5, [3, 1, 2, 1, 2, 1, 2, 1]),
 ]
 COMPUTES_AFTER_READ = [
-    compute(9, [0, 3, 0, 3, 0, 3, 0, 3]),
+    compute(14, [0, 3, 0, 3, 0, 3, 0, 3]),
     compute(6, [3, 3, 3, 3, 0, 0, 0, 0]),
     compute(7, [0, 0, 0, 0, 3, 3, 3, 3]),
     compute(8, [3, 1, 2, 3, 0, 1, 2, 3]),
-    compute(15, [3, 1, 0, 3, 3, 3, 3, 3]),
+    compute(10, [3, 1, 0, 3, 3, 3, 3, 3]),
     compute(12, [1] * 8),
     compute(10, [2, 3, 2, 3, 2, 3, 2, 3]),
-    compute(13, [0, 3, 1, 2, 3, 2, 1, 0]),
+    compute(12, [0, 3, 1, 2, 3, 2, 1, 0]),
+]
+
+# 2-bit computes, from a 1-bit compute and back to one: all threes (72), the
+# long carry through the final adder (T0 = 18, T1 = 23), a single channel, and
+# addr0 high, which the pair ignores.
+COMPUTES_2B = [
+    compute2(8, [3] * 8),
+    compute2(14, [3, 3, 3, 3, 3, 3, 3, 2]),
+    compute2(13, [0, 0, 0, 0, 0, 0, 3, 0]),
+    compute2(10, [1, 2, 3, 0, 3, 1, 2, 3]),
+    compute(8, [3, 2, 1, 3, 2, 1, 3, 2]),
+    compute2(11, [2, 1, 0, 3, 1, 2, 3, 1]),
+    compute2(12, [3, 3, 3, 3, 3, 3, 3, 3]),
 ]
 
 
@@ -66,6 +122,9 @@ def observed_bits(cycles):
     for cycle in cycles:
         if cycle.mode == "read":
             seen |= {(cycle.row, channel) for channel in range(CHANNELS)}
+        elif cycle.two_bit:
+            seen |= {(row, channel) for row in (cycle.row & ~1, cycle.row | 1)
+                     for channel, x in enumerate(cycle.inputs) if x}
         elif cycle.mode == "compute":
             seen |= {(cycle.row, channel) for channel, x in enumerate(cycle.inputs) if x}
     return seen
@@ -84,7 +143,9 @@ def sequence():
     cycles += COMPUTES_BEFORE_READ
     cycles.append(Cycle("read", 3))
     cycles += COMPUTES_AFTER_READ
-    cycles.append(Cycle("read", 13))
+    cycles += COMPUTES_2B
+    # a read with wb2 still high, which a read ignores
+    cycles.append(Cycle("read", 13, wb2=True))
 
     # read back every row that the computes leave partly unseen
     cycles += [Cycle("read", row) for row in sorted({row for row, _ in unobserved_bits(cycles)})]
@@ -92,8 +153,9 @@ def sequence():
     return cycles
 
 
-# One channel read through its own periphery; row 5 holds the 1 that the bench writes
-CHANNEL_WEIGHTS = [0, 1, 0, 1, 0, 1, 1, 0, 1, 0, 1, 0, 0, 1, 0, 1]
+# One channel read through its own periphery; row 5 holds the 1 that the bench
+# writes. The pairs hold the 2-bit weights 0, 0, 0, 3, 2, 3, 0 and 1.
+CHANNEL_WEIGHTS = [0, 1, 0, 1, 0, 1, 1, 0, 0, 0, 1, 0, 0, 1, 1, 1]
 
 
 def channel_sequence():
@@ -110,6 +172,14 @@ def channel_sequence():
         Cycle("read", 3, inputs=quiet),
         compute(3, [2]),
         compute(10, [1]),
+        # both bitlines fall, then LBLB holds high, then LBL holds high
+        compute2(10, [3]),
+        compute2(15, [2]),
+        compute2(8, [3]),
+        # a 1-bit compute and a read right after LBLB fell
+        compute(14, [3]),
+        compute2(8, [1]),
+        Cycle("read", 9, inputs=quiet),
         Cycle("idle", inputs=quiet),
     ]
 
@@ -124,7 +194,8 @@ def stop_ns(cycles=None, standby_ns=STANDBY_NS):
 
 def pin_levels(cycle):
     """Logic level of every input pin during one cycle."""
-    levels = {"we": cycle.mode == "write", "re": cycle.mode == "read", "ce": cycle.mode == "compute"}
+    levels = {"we": cycle.mode == "write", "re": cycle.mode == "read", "ce": cycle.mode == "compute",
+              "wb2": cycle.wb2 and cycle.mode != "idle"}
     for bit in range(4):
         levels[f"addr{bit}"] = bool((cycle.row >> bit) & 1) and cycle.mode != "idle"
     for channel in range(len(cycle.inputs)):
@@ -189,12 +260,12 @@ def stimulus(cycles, weights, channels, cell, latches, title, standby_ns=STANDBY
 
 def macro_stimulus():
     return stimulus(sequence(), WEIGHTS, CHANNELS, "xdut.xch{channel}.xd{pair}.x{side}",
-                    ["xdut.wm", "xdut.rm", "xdut.cm"], "macro bench stimulus")
+                    ["xdut.wm", "xdut.rm", "xdut.cm", "xdut.bm"], "macro bench stimulus")
 
 
 def channel_stimulus():
     return stimulus(channel_sequence(), CHANNEL_WEIGHTS, 1, "xch.xd{pair}.x{side}",
-                    ["wm", "rm", "cm"], "channel bench stimulus", CHANNEL_STANDBY_NS)
+                    ["wm", "rm", "cm", "bm"], "channel bench stimulus", CHANNEL_STANDBY_NS)
 
 
 def main(argv=None):
