@@ -12,16 +12,17 @@ module model_tb #(
   localparam real PERIOD_NS = 10.0;
   localparam real LAUNCH_NS = 0.4;
   localparam int ROW = 5;
+  localparam int PAIR_ROW = 6;
 
   // late products must settle well inside their cycle
   localparam int MAX_OFFSET_PS = 3000;
 
-  logic clk = 1'b0, we = 1'b0, re = 1'b0, ce = 1'b0;
+  logic clk = 1'b0, we = 1'b0, re = 1'b0, ce = 1'b0, wb2 = 1'b0;
   logic [3:0] addr = '0;
   logic [CHANNELS-1:0] d = '0;
   logic [2*CHANNELS-1:0] x = '0;
   logic [CHANNELS-1:0] q;
-  logic [$clog2(3*CHANNELS+1)-1:0] macv;
+  logic [$clog2(9*CHANNELS+1)-1:0] macv;
 
   ovecim_model #(.CHANNELS(CHANNELS), .PARAMS(`MODEL_PARAMS)) dut (.*);
 
@@ -59,26 +60,71 @@ module model_tb #(
     if (fields > 1 && fields != CHANNELS + 1) $fatal(1, "expected %0d offsets or none in: %s", CHANNELS, text);
   endtask
 
-  // set x from one line of product digits, channel 0 first
-  task automatic apply(input string text, output int total);
-    if (text.len() != CHANNELS) $fatal(1, "a vector of %0d digits for %0d channels", text.len(), CHANNELS);
+  // Split a vector into its inputs and weights. A 1-bit vector is one product digit a
+  // channel, channel 0 first. A 2-bit vector gives the Out0 digits, a colon and the Out1
+  // digits, and each channel's nonzero products must be equal, because both are its x.
+  string inputs;
+  logic [CHANNELS-1:0] weight0, weight1;
+  logic pair;
+
+  task automatic decode(input string text, output int total);
+    int first, second, input_digit;
+    pair = text.len() == 2 * CHANNELS + 1 && text[CHANNELS] == ":";
+    if (!pair && text.len() != CHANNELS)
+      $fatal(1, "a vector of %0d digits, or two such words joined by a colon, for %0d channels: %s", CHANNELS,
+             CHANNELS, text);
     total = 0;
+    inputs = text.substr(0, CHANNELS - 1);
     for (int c = 0; c < CHANNELS; c++) begin
-      if (text[c] < "0" || text[c] > "3") $fatal(1, "product %0d of %s is not 0 to 3", c, text);
-      x[2*c] = (text[c] - "0") & 1;
-      x[2*c+1] = (text[c] - "0") >> 1;
-      total += text[c] - "0";
+      first = text[c] - "0";
+      second = pair ? text[CHANNELS+1+c] - "0" : 0;
+      if (first < 0 || first > 3 || second < 0 || second > 3) $fatal(1, "product %0d of %s is not 0 to 3", c, text);
+      if (first != 0 && second != 0 && first != second)
+        $fatal(1, "channel %0d of %s has products %0d and %0d of different inputs", c, text, first, second);
+      input_digit = (first > second) ? first : second;
+      inputs[c] = "0" + input_digit;
+      weight0[c] = first != 0;
+      weight1[c] = second != 0;
+      total += first + 2 * second;
     end
   endtask
 
-  // compute one vector and time it from LBL valid to the last macv change
+  // set x from the input digits, channel 0 first
+  task automatic apply(input string digits);
+    for (int c = 0; c < CHANNELS; c++) begin
+      x[2*c] = (digits[c] - "0") & 1;
+      x[2*c+1] = (digits[c] - "0") >> 1;
+    end
+  endtask
+
+  // write one row
+  task automatic write(input int address, input logic [CHANNELS-1:0] data);
+    @(posedge clk);
+    #(LAUNCH_NS) begin
+      we = 1'b1;
+      ce = 1'b0;
+      wb2 = 1'b0;
+      addr = address;
+      d = data;
+    end
+  endtask
+
+  // compute one vector and time it from LBL valid to the last macv change. A 2-bit
+  // vector first writes its pair, the odd row complemented.
   task automatic compute(input string text);
+    decode(text, expected);
+    if (pair) begin
+      write(PAIR_ROW, weight0);
+      write(PAIR_ROW + 1, ~weight1);
+    end
     @(posedge clk);
     edge_ns = $realtime;
     #(LAUNCH_NS) begin
       we = 1'b0;
       ce = 1'b1;
-      apply(text, expected);
+      wb2 = pair;
+      addr = pair ? PAIR_ROW : ROW;
+      apply(inputs);
     end
 
     // hold back the late products, then apply them in order after LBL valid
@@ -94,8 +140,8 @@ module model_tb #(
       #((next_ps - applied_ps) / 1000.0);
       for (int c = 0; c < CHANNELS; c++)
         if (offset_ps[c] == next_ps) begin
-          x[2*c] = (text[c] - "0") & 1;
-          x[2*c+1] = (text[c] - "0") >> 1;
+          x[2*c] = (inputs[c] - "0") & 1;
+          x[2*c+1] = (inputs[c] - "0") >> 1;
         end
       applied_ps = next_ps;
     end

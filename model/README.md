@@ -1,6 +1,6 @@
 # OVECIM real-number model
 
-ovecim_model.sv is a SystemVerilog model of the macro for Icarus (`iverilog -g2012`). It stores 16 rows of weights, forms each product as the HFMC does (p = w AND x), and sums the products in the same ripple tree as the transistors. Every tree bit is timed on its own, so the ripples of successive levels overlap as they do in silicon. All delays and energies are reals read at run time from a parameter file, so the same source serves every corner.
+ovecim_model.sv is a SystemVerilog model of the macro for Icarus (`iverilog -g2012`). It stores 16 rows of weights, forms each product as the HFMC does (Out0 = x AND w0, Out1 = x AND w1), sums each product bit of the weight in its own ripple tree as the transistors do, and adds the two sums in the final adder (MACV = T0 + 2 T1). Every tree bit is timed on its own, so the ripples of successive levels overlap as they do in silicon. All delays and energies are reals read at run time from a parameter file, so the same source serves every corner.
 
 ## Ports
 
@@ -8,11 +8,12 @@ ovecim_model.sv is a SystemVerilog model of the macro for Icarus (`iverilog -g20
 |---|---|---|---|
 | clk | input | 1 | rising edge starts a cycle |
 | we, re, ce | input | 1 each | write, read and compute, at most one high |
+| wb2 | input | 1 | 2-bit weight mode of a compute, latched with we, re and ce |
 | addr | input | 4 | row address |
 | d | input | CHANNELS | write data |
 | x | input | 2 x CHANNELS | inputs, x[2c+1:2c] for channel c |
 | q | output | CHANNELS | read data, held until the next read |
-| macv | output | $clog2(3 x CHANNELS + 1) | MAC value (5 bits at 8 channels, 7 bits at 32) |
+| macv | output | $clog2(9 x CHANNELS + 1) | MAC value (7 bits at 8 channels, 9 bits at 32), macv[6:5] are 0 in 1-bit mode at 8 channels |
 
 | Parameter | Default | Description |
 |---|---|---|
