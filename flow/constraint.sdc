@@ -6,10 +6,10 @@ current_design ovecim_ctrl
 create_clock -name clk -period 10 [get_ports clk]
 
 # group the ports
-set commands [get_ports {rst cmd_*}]
-set macro_pins [get_ports {we re ce addr[*] d[*] x[*]}]
+set commands [get_ports {rst cmd_valid cmd_op[*] cmd_wb2 cmd_addr[*] cmd_data[*] cmd_x[*]}]
+set macro_pins [get_ports {we re ce wb2 addr[*] d[*] x[*]}]
 set macro_data [get_ports {macv[*] q[*]}]
-set results [get_ports {macv_valid macv_out[*] q_valid q_out[*]}]
+set results [get_ports {cmd_ready macv_valid macv_out[*] q_valid q_out[*] cmd_error}]
 
 # model drivers and loads
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [concat $commands $macro_data]

@@ -106,16 +106,19 @@ def bench(folder):
     check_params(PARAMS)
     log = simulate("tb_ovecim_ctrl", [BENCH, CONTROLLER, MODEL], folder, [f'MODEL_PARAMS="{PARAMS}"'])
     misses(log, "fail:")
-    result = figures(log, ["checks", "failures"])
+    result = figures(log, ["checks", "failures", "refusals"])
     if result["checks"] <= 0:
         raise ControllerError("the self-checking bench made no check")
+    if result["refusals"] <= 0:
+        raise ControllerError("the self-checking bench refused no command, so the error flag went untested")
 
     log = simulate("tb_ovecim_ctrl_reset", [RESET, CONTROLLER], folder)
     misses(log, "unknown:")
     reset = figures(log, ["checks", "unknown_outputs"])
     if reset["checks"] <= 0:
         raise ControllerError("the reset test looked at no output")
-    return {"failures": result["failures"], "checks": result["checks"], "unknown_outputs": reset["unknown_outputs"]}
+    return {"failures": result["failures"], "checks": result["checks"], "refusals": result["refusals"],
+            "unknown_outputs": reset["unknown_outputs"]}
 
 
 def main(argv=None):

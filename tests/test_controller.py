@@ -8,14 +8,16 @@ import pytest
 from measure import controller
 
 BENCH_LOG = """VCD info: nothing dumped
-checks = 3961
+refusals = 193
+checks = 8207
 failures = 2
 tb_ovecim_ctrl.sv:210: $finish called at 4440000 (1ps)
 """
 
 
 def test_figures_are_read_by_name():
-    assert controller.figures(BENCH_LOG, ["checks", "failures"]) == {"checks": 3961, "failures": 2}
+    assert controller.figures(BENCH_LOG, ["checks", "failures", "refusals"]) == \
+        {"checks": 8207, "failures": 2, "refusals": 193}
 
 
 def test_missing_figure_fails():
@@ -74,15 +76,29 @@ def test_nonzero_vvp_exit_fails(tmp_path, monkeypatch):
 
 
 def test_bench_without_checks_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(controller, "simulate", lambda *arguments, **options: "checks = 0\nfailures = 0\n")
+    monkeypatch.setattr(controller, "simulate",
+                        lambda *arguments, **options: "checks = 0\nfailures = 0\nrefusals = 4\n")
     with pytest.raises(controller.ControllerError, match="no check"):
         controller.bench(tmp_path)
 
 
+def test_bench_without_refusals_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(controller, "simulate",
+                        lambda *arguments, **options: "checks = 90\nfailures = 0\nrefusals = 0\n")
+    with pytest.raises(controller.ControllerError, match="error flag"):
+        controller.bench(tmp_path)
+
+
+def test_bench_without_refusal_count_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(controller, "simulate", lambda *arguments, **options: "checks = 90\nfailures = 0\n")
+    with pytest.raises(controller.ControllerError, match="refusals"):
+        controller.bench(tmp_path)
+
+
 def test_bench_reports_both_testbenches(tmp_path, monkeypatch):
-    logs = iter(["checks = 120\nfailures = 3\n", "checks = 80\nunknown_outputs = 1\n"])
+    logs = iter(["checks = 120\nfailures = 3\nrefusals = 7\n", "checks = 80\nunknown_outputs = 1\n"])
     monkeypatch.setattr(controller, "simulate", lambda *arguments, **options: next(logs))
-    assert controller.bench(tmp_path) == {"failures": 3, "checks": 120, "unknown_outputs": 1}
+    assert controller.bench(tmp_path) == {"failures": 3, "checks": 120, "refusals": 7, "unknown_outputs": 1}
 
 
 def test_missing_model_parameters_fail(tmp_path, monkeypatch):

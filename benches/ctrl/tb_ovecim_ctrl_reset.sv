@@ -6,26 +6,27 @@ module tb_ovecim_ctrl_reset;
 
     logic        clk;
     logic        rst;
-    logic        cmd_valid;
+    logic        cmd_valid, cmd_ready;
     logic [1:0]  cmd_op;
+    logic        cmd_wb2;
     logic [3:0]  cmd_addr;
-    logic [7:0]  cmd_data;
+    logic [15:0] cmd_data;
     logic [15:0] cmd_x;
-    logic [4:0]  macv;
+    logic [6:0]  macv;
     logic [7:0]  q;
 
-    logic        we, re, ce;
+    logic        we, re, ce, wb2;
     logic [3:0]  addr;
     logic [7:0]  d;
     logic [15:0] x;
-    logic        macv_valid, q_valid;
-    logic [4:0]  macv_out;
-    logic [7:0]  q_out;
+    logic        macv_valid, q_valid, cmd_error;
+    logic [6:0]  macv_out;
+    logic [15:0] q_out;
 
     ovecim_ctrl controller (
-        .clk, .rst, .cmd_valid, .cmd_op, .cmd_addr, .cmd_data, .cmd_x,
-        .we, .re, .ce, .addr, .d, .x, .macv, .q,
-        .macv_valid, .macv_out, .q_valid, .q_out
+        .clk, .rst, .cmd_valid, .cmd_ready, .cmd_op, .cmd_wb2, .cmd_addr, .cmd_data, .cmd_x,
+        .we, .re, .ce, .wb2, .addr, .d, .x, .macv, .q,
+        .macv_valid, .macv_out, .q_valid, .q_out, .cmd_error
     );
 
     int unknown = 0;
@@ -46,7 +47,7 @@ module tb_ovecim_ctrl_reset;
         // every input unknown, the clock too
         clk = 1'bx;
         rst = 1'bx;
-        {cmd_valid, cmd_op, cmd_addr, cmd_data, cmd_x, macv, q} = 'x;
+        {cmd_valid, cmd_op, cmd_wb2, cmd_addr, cmd_data, cmd_x, macv, q} = 'x;
         #7;
 
         // clock with reset unknown, then asserted
@@ -63,7 +64,8 @@ module tb_ovecim_ctrl_reset;
         end
         clk = 1'b0;
         #1;
-        count_unknown("after reset", {we, re, ce, addr, d, x, macv_valid, macv_out, q_valid, q_out}, 46);
+        count_unknown("after reset", {cmd_ready, we, re, ce, wb2, addr, d, x,
+                                      macv_valid, macv_out, q_valid, q_out, cmd_error}, 59);
 
         // release reset with only cmd_valid known: the modes and results must stay known.
         // addr and d follow cmd_addr and cmd_data in every cycle, so they are left out here.
@@ -73,7 +75,8 @@ module tb_ovecim_ctrl_reset;
             #4 clk = 1'b1;
             #5 clk = 1'b0;
             #1;
-            count_unknown("while idle", {we, re, ce, x, macv_valid, macv_out, q_valid, q_out}, 34);
+            count_unknown("while idle", {cmd_ready, we, re, ce, wb2, x,
+                                         macv_valid, macv_out, q_valid, q_out, cmd_error}, 47);
         end
 
         $display("checks = %0d", checks);
