@@ -6,22 +6,44 @@ import sys
 from pathlib import Path
 
 from measure import pattern, wave
-from measure.pattern import Cycle, compute
+from measure.pattern import Cycle, compute, compute2
 
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
+DECK = BENCHES / "cosim.sp"
 COMMANDS = BENCHES / "ctrl" / "cosim_commands.svh"
 STATES = BENCHES / "ctrl" / "cosim_states.inc"
 OPCODES = {"idle": 0, "write": 1, "read": 2, "compute": 3}
-CAPTURE = re.compile(r"^cosim capture cycle (-?\d+) (macv|q) (\S+)\s*$")
+CAPTURE = re.compile(r"^cosim capture cycle (-?\d+) (macv|q|error) (\S+)\s*$")
 END = re.compile(r"^cosim end cycle (\d+)\s*$")
+
+# 2-bit weights of pair 5, channel 0 first
+PAIR_WEIGHTS = (3, 3, 3, 3, 3, 3, 3, 2)
 
 
 class CosimError(RuntimeError):
     pass
 
 
+def pack(values):
+    """2-bit values of the eight channels as one word, channel c on bits 2c and 2c+1."""
+    return sum((value & 3) << (2 * channel) for channel, value in enumerate(values))
+
+
+def write2(row, weights):
+    """A 2-bit write of the pair that holds row."""
+    return Cycle("write", row, pack(weights), wb2=True)
+
+
+def read2(row):
+    """A 2-bit read of the pair that holds row."""
+    return Cycle("read", row, wb2=True)
+
+
 def sequence():
-    """Every clocked cycle of the run: write, compute and read in turn, with a read, compute, read run."""
+    """Every clocked command of the run: write, compute and read in turn, with a read, compute, read run,
+    then a 2-bit write, compute and read of pair 5, a refused 1-bit compute of its odd row, a 1-bit
+    compute of its even row and a 2-bit compute with addr0 high. The controller takes a 2-bit write or
+    read over two cycles, so each is presented again in the cycle after it, while cmd_ready is low."""
     return [
         Cycle("idle"),
         Cycle("write", 0, 0xFF),
@@ -35,8 +57,36 @@ def sequence():
         compute(6, [2, 3, 1, 3, 3, 1, 3, 2]),
         Cycle("read", 6),
         compute(1, [0] * 8),
+        write2(10, PAIR_WEIGHTS),
+        write2(10, PAIR_WEIGHTS),
+        compute2(10, [3] * 8),
+        read2(10),
+        read2(10),
+        compute(11, [3] * 8),
+        compute(10, [1, 2, 3, 0, 3, 2, 1, 3]),
+        compute2(11, [2, 1, 3, 0, 3, 2, 1, 3]),
         Cycle("idle"),
     ]
+
+
+def stored_rows(cycle):
+    """{row: stored byte} of a write: a 2-bit write stores bit 0 in the even row and the complement
+    of bit 1 in the odd row."""
+    if not cycle.wb2:
+        return {cycle.row: cycle.data}
+    low = sum(((cycle.data >> (2 * channel)) & 1) << channel for channel in range(pattern.CHANNELS))
+    high = sum(((cycle.data >> (2 * channel + 1)) & 1) << channel for channel in range(pattern.CHANNELS))
+    return {cycle.row & ~1: low, cycle.row | 1: high ^ 0xFF}
+
+
+def taken(cycles):
+    """Whether the controller takes each command: never in the cycle after a 2-bit write or read."""
+    result, busy = [], False
+    for cycle in cycles:
+        accepted = cycle.mode != "idle" and not busy
+        result.append(accepted)
+        busy = accepted and cycle.wb2 and cycle.mode in ("write", "read")
+    return result
 
 
 def start_weights(cycles):
@@ -44,34 +94,47 @@ def start_weights(cycles):
     weights = list(pattern.WEIGHTS)
     for cycle in reversed(cycles):
         if cycle.mode == "write":
-            weights[cycle.row] = cycle.data ^ 0xFF
+            for row, value in stored_rows(cycle).items():
+                weights[row] = value ^ 0xFF
     return weights
 
 
 def expected(cycles):
-    """{cycle index: ("macv" or "q", value)} for every compute and read, with the writes applied in order."""
+    """{capture cycle: ("macv", "q" or "error", value)} for every compute and read that the controller
+    takes, with the writes applied in order. A 2-bit read is captured one cycle later than a 1-bit one,
+    and a read or compute of a pair in the other mode than it was written in gives an error instead."""
     weights = start_weights(cycles)
+    two_bit = [False] * (pattern.ROWS // 2)
     results = {}
-    for index, cycle in enumerate(cycles):
+    for index, (cycle, accepted) in enumerate(zip(cycles, taken(cycles))):
+        if not accepted:
+            continue
+        pair = cycle.row // 2
         if cycle.mode == "write":
-            weights[cycle.row] = cycle.data
+            for row, value in stored_rows(cycle).items():
+                weights[row] = value
+            two_bit[pair] = cycle.wb2
+        elif cycle.wb2 != two_bit[pair] and (cycle.wb2 or cycle.row % 2):
+            results[index] = ("error", 1)
         elif cycle.mode == "compute":
             results[index] = ("macv", cycle.expected_macv(weights))
+        elif cycle.mode == "read" and cycle.wb2:
+            even, odd = weights[cycle.row & ~1], weights[cycle.row | 1] ^ 0xFF
+            results[index + 1] = ("q", sum((((even >> channel) & 1) | (((odd >> channel) & 1) << 1)) << (2 * channel)
+                                           for channel in range(pattern.CHANNELS)))
         elif cycle.mode == "read":
             results[index] = ("q", weights[cycle.row])
     return results
 
 
 def command_word(cycle):
-    """The wrapper's 31-bit command: valid, op, addr, data, x (channel c on bits 2c and 2c+1)."""
-    inputs = 0
-    if cycle.mode == "compute":
-        for channel, value in enumerate(cycle.inputs):
-            inputs |= (value & 3) << (2 * channel)
+    """The wrapper's 40-bit command: valid, op, wb2, addr, data, x (channel c on bits 2c and 2c+1)."""
+    inputs = pack(cycle.inputs) if cycle.mode == "compute" else 0
     valid = cycle.mode != "idle"
     data = cycle.data if cycle.mode == "write" else 0
     row = cycle.row if valid else 0
-    return (valid << 30) | (OPCODES[cycle.mode] << 28) | (row << 24) | (data << 16) | inputs
+    wb2 = int(cycle.wb2 and valid)
+    return (valid << 39) | (OPCODES[cycle.mode] << 37) | (wb2 << 36) | (row << 32) | (data << 16) | inputs
 
 
 def commands_text(cycles):
@@ -81,12 +144,15 @@ def commands_text(cycles):
         "",
         f"localparam int COMMANDS = {len(cycles)};",
         "",
-        "function automatic logic [30:0] command(input int index);",
+        "function automatic logic [39:0] command(input int index);",
         "    case (index)",
     ]
-    for index, cycle in enumerate(cycles):
-        label = cycle.mode if cycle.mode == "idle" else f"{cycle.mode} row {cycle.row}"
-        lines.append(f"        {index}: command = 31'h{command_word(cycle):08x};  // {label}")
+    for index, (cycle, accepted) in enumerate(zip(cycles, taken(cycles))):
+        label = cycle.mode if cycle.mode == "idle" else f"{cycle.mode} {'pair' if cycle.wb2 else 'row'} " \
+            f"{cycle.row // 2 if cycle.wb2 else cycle.row}"
+        if not accepted and cycle.mode != "idle":
+            label += ", held"
+        lines.append(f"        {index}: command = 40'h{command_word(cycle):010x};  // {label}")
     lines += [
         "        default: command = '0;",
         "    endcase",
@@ -107,12 +173,13 @@ def states_text(cycles):
             node = f"xdut.xch{channel}.xd{row // 2}.x{row % 2}"
             q, qb = ("0", "{vdd}") if (weights[row] >> channel) & 1 else ("{vdd}", "0")
             lines.append(f".ic v({node}.q)={q} v({node}.qb)={qb}")
-    lines.append(".ic v(xdut.wm)=0 v(xdut.rm)=0 v(xdut.cm)=0")
+    lines.append(".ic v(xdut.wm)=0 v(xdut.rm)=0 v(xdut.cm)=0 v(xdut.bm)=0")
     return "\n".join(lines) + "\n"
 
 
 def parse(text):
-    """Captures {(cycle, "macv" or "q"): value, None if unknown} and the last cycle that the wrapper reached."""
+    """Captures {(cycle, "macv", "q" or "error"): value, None if unknown} and the last cycle that the
+    wrapper reached."""
     captures, end = {}, None
     for line in text.splitlines():
         if match := CAPTURE.match(line.strip()):
@@ -126,13 +193,13 @@ def parse(text):
 
 
 def judge(captures, end, cycles):
-    """wrong_macv and wrong_reads: a missing, unknown, wrong or extra capture counts as one."""
+    """wrong_macv, wrong_reads and wrong_errors: a missing, unknown, wrong or extra capture counts as one."""
     if end is None:
         raise CosimError("the wrapper never reported its last cycle, so the co-simulation did not run through")
     if end != len(cycles) - 1:
         raise CosimError(f"the wrapper ended at cycle {end}, not at cycle {len(cycles) - 1}")
     wanted = {(index, kind): value for index, (kind, value) in expected(cycles).items()}
-    wrong = {"macv": 0, "q": 0}
+    wrong = {"macv": 0, "q": 0, "error": 0}
     for (index, kind), value in wanted.items():
         seen = captures.get((index, kind), "nothing")
         if seen != value:
@@ -141,7 +208,7 @@ def judge(captures, end, cycles):
     for index, kind in sorted(captures.keys() - wanted.keys()):
         wrong[kind] += 1
         print(f"cycle {index}: {kind} captured with no {kind} command")
-    return {"wrong_macv": wrong["macv"], "wrong_reads": wrong["q"]}
+    return {"wrong_macv": wrong["macv"], "wrong_reads": wrong["q"], "wrong_errors": wrong["error"]}
 
 
 def post():
