@@ -98,10 +98,12 @@ def analyse(data, cycles, weights, channels=pattern.CHANNELS, standby_ns=pattern
                     and all(cycle.weight_bits(weights, channel) == (1, int(cycle.two_bit))
                             for channel in range(channels)):
                 figures.setdefault("all_threes_2b_macv" if cycle.two_bit else "all_threes_macv", value)
+            # keep the periphery and pin figures to 1-bit computes, the scope of their budget
             energies[cycle.two_bit].append(window_integral(time, power, start, stop))
-            vdd_energies.append(window_integral(time, vdd_power, start, stop))
-            if pins and not cycle.two_bit:
-                pin_energies.append(window_integral(time, pin_power, start, stop))
+            if not cycle.two_bit:
+                vdd_energies.append(window_integral(time, vdd_power, start, stop))
+                if pins:
+                    pin_energies.append(window_integral(time, pin_power, start, stop))
 
             # time the slowest product from its bitline to the settled sum: LBL where w0 is 1,
             # and in a 2-bit compute LBLB where w1 is 1

@@ -13,35 +13,48 @@ def ramp(time, start, width=0.1):
     return np.clip((time - start) / width, 0, 1) * SUPPLY
 
 
-def synthesize(fall=2.0, wrong_cycle=None, late_cycle=None):
-    """An ideal channel run of the bench's own sequence, bitlines falling at fall ns after each edge."""
+def synthesize(fall=2.0, wrong_cycle=None, late_cycle=None, fall_b=None):
+    """An ideal channel run of the bench's own sequence, bitlines falling at fall ns after each edge.
+
+    LBLB falls at fall_b ns (fall when not given) in the 2-bit computes whose w1 is 1. The Out0
+    products are macv0 and macv1, the Out1 products macw0 and macw1.
+    """
+    fall_b = fall if fall_b is None else fall_b
     cycles = pattern.channel_sequence()
     weights = pattern.CHANNEL_WEIGHTS
     stop = 2 + 10 * len(cycles) + 21
     time = np.round(np.arange(0, stop + 0.005, 0.01), 3)
     data = {"time": time * NS, "v(vdd)": np.full_like(time, SUPPLY)}
     clock = np.zeros_like(time)
-    products = np.zeros((2, len(time)))
+    products = np.zeros((4, len(time)))
     bitline = np.full_like(time, SUPPLY)
+    bitline_b = np.full_like(time, SUPPLY)
     q = np.zeros_like(time)
     for index, cycle in enumerate(cycles):
         edge = 2 + 10 * index
         clock += ramp(time, edge - 0.05) - ramp(time, edge + 4.95)
         inside = (time >= edge) & (time < edge + 10)
         if cycle.mode == "compute":
-            value = cycle.expected_macv(weights) ^ (1 if index == wrong_cycle else 0)
-            settle = 9.8 if index == late_cycle else fall + 1.0
-            for bit in range(2):
-                if (value >> bit) & 1:
+            w0, w1 = cycle.weight_bits(weights)
+            x = cycle.inputs[0]
+            low, high = x * w0, x * w1
+            if index == wrong_cycle:
+                low ^= 1
+            settle = 9.8 if index == late_cycle else max(fall, fall_b) + 1.0
+            for bit, value in enumerate((low & 1, low >> 1, high & 1, high >> 1)):
+                if value:
                     products[bit] += ramp(time, edge + settle) - ramp(time, edge + 10.6)
-            if weights[cycle.row]:
+            if w0:
                 bitline[inside] = SUPPLY - ramp(time[inside], edge + fall)
+            if w1:
+                bitline_b[inside] = SUPPLY - ramp(time[inside], edge + fall_b)
         if cycle.mode == "read":
             q[time >= edge + 3] = SUPPLY * weights[cycle.row]
     data["v(clk)"] = clock
-    data["v(macv0)"], data["v(macv1)"] = products
+    data["v(macv0)"], data["v(macv1)"], data["v(macw0)"], data["v(macw1)"] = products
     data["v(q0)"] = q
     data["v(xch.lbl)"] = bitline
+    data["v(xch.lblb)"] = bitline_b
     data["i(vvdd)"] = np.full_like(time, -50e-6)
     data["i(vvddc)"] = np.full_like(time, -1e-6)
     return data
@@ -57,6 +70,29 @@ def test_clean_channel_has_no_wrong_product_and_known_bitline_time():
 def test_slower_bitline_is_reported():
     result, _ = channel.figures(synthesize(fall=2.6))
     assert result["lbl_valid_ns"] == pytest.approx(2.65, abs=0.02)
+
+
+def test_slower_lblb_of_a_2bit_compute_is_reported():
+    result, missing = channel.figures(synthesize(fall=2.0, fall_b=2.7))
+    assert missing == []
+    assert result["wrong_products"] == 0
+    assert result["lbl_valid_ns"] == pytest.approx(2.75, abs=0.02)
+
+
+def test_out1_products_count_twice():
+    data = synthesize()
+    data["v(macw1)"] = np.zeros_like(data["v(macw1)"])
+    result, _ = channel.figures(data)
+    two_bit = [cycle for cycle in pattern.channel_sequence() if cycle.two_bit
+               and (cycle.inputs[0] * cycle.weight_bits(pattern.CHANNEL_WEIGHTS)[1]) >> 1]
+    assert result["wrong_products"] == len(two_bit) > 0
+
+
+def test_lblb_that_never_falls_is_noted():
+    data = synthesize()
+    data["v(xch.lblb)"] = np.full_like(data["v(xch.lblb)"], SUPPLY)
+    _, missing = channel.figures(data)
+    assert any("LBLB of channel 0 never fell" in note for note in missing)
 
 
 def test_wrong_and_late_products_are_counted():

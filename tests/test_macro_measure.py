@@ -17,8 +17,12 @@ def ramp(time, start, level_from, level_to, width=0.1):
     return level_from + (level_to - level_from) * share
 
 
-def synthesize(cycles, settle=None, fall=None, hold=None, wrong=None):
-    """Waveforms of an ideal macro run with chosen timings (ns after each edge)."""
+def synthesize(cycles, settle=None, fall=None, hold=None, wrong=None, fall_b=None, weights=WEIGHTS):
+    """Waveforms of an ideal macro run with chosen timings (ns after each edge).
+
+    A 2-bit compute draws 50 uA more from vddc, and its LBLB falls at fall_b where w1 is 1.
+    """
+    fall_b = fall_b or {}
     settle = settle or {}
     fall = fall or {}
     hold = hold or {}
@@ -30,38 +34,46 @@ def synthesize(cycles, settle=None, fall=None, hold=None, wrong=None):
         edge = 2 + 10 * index
         clock += ramp(time, edge - 0.05, 0, SUPPLY) - ramp(time, edge + 4.95, 0, SUPPLY)
     data["v(clk)"] = clock
-    macv = np.zeros((5, len(time)))
+    macv = np.zeros((7, len(time)))
     lbl = np.full((2, len(time)), SUPPLY)
+    lblb = np.full((2, len(time)), SUPPLY)
+    extra = np.zeros_like(time)
     q = np.zeros((2, len(time)))
     for index, cycle in enumerate(cycles):
         edge = 2 + 10 * index
         inside = (time >= edge) & (time < edge + 10)
         if cycle.mode == "compute":
-            value = cycle.expected_macv(WEIGHTS) ^ (1 if wrong == index else 0)
+            value = cycle.expected_macv(weights) ^ (1 if wrong == index else 0)
             start = edge + settle.get(index, 4.0)
             end = edge + 10 + hold.get(index, 0.6)
-            for bit in range(5):
+            for bit in range(7):
                 if (value >> bit) & 1:
                     macv[bit] += ramp(time, start, 0, SUPPLY) - ramp(time, end, 0, SUPPLY)
             for channel in range(2):
-                if (WEIGHTS[cycle.row] >> channel) & 1:
+                w0, w1 = cycle.weight_bits(weights, channel)
+                if w0:
                     lbl[channel][inside] = ramp(time[inside], edge + fall.get(index, 2.0), SUPPLY, 0)
+                if w1:
+                    lblb[channel][inside] = ramp(time[inside], edge + fall_b.get(index, 2.0), SUPPLY, 0)
+            if cycle.two_bit:
+                extra[inside & (time > edge + 0.01)] = 50e-6
         if cycle.mode == "write":
             for channel in range(2):
                 if (cycle.data >> channel) & 1:
                     lbl[channel][inside] = ramp(time[inside], edge + 2.0, SUPPLY, 0.0)
         if cycle.mode == "read":
             for channel in range(2):
-                level = SUPPLY if (WEIGHTS[cycle.row] >> channel) & 1 else 0.0
+                level = SUPPLY if (weights[cycle.row] >> channel) & 1 else 0.0
                 q[channel][time >= edge + 3] = level
-    for bit in range(5):
+    for bit in range(7):
         data[f"v(macv{bit})"] = macv[bit]
     for channel in range(2):
         data[f"v(q{channel})"] = q[channel]
         data[f"v(xdut.xch{channel}.lbl)"] = lbl[channel]
+        data[f"v(xdut.xch{channel}.lblb)"] = lblb[channel]
     busy = time < 2 + 10 * len(cycles)
     data["i(vvdd)"] = np.where(busy, -100e-6, -0.5e-6)
-    data["i(vvddc)"] = np.full_like(time, -1e-6)
+    data["i(vvddc)"] = -1e-6 - extra
     data["i(vbench)"] = np.where(busy, -20e-6, 0.0)
     return data
 
@@ -93,6 +105,45 @@ def test_clean_run_has_known_figures():
     assert figures["standby_ua"] == pytest.approx(1.0, rel=1e-3)
     assert figures["standby_vdd_ua"] == pytest.approx(0.5, rel=1e-3)
     assert figures["standby_total_ua"] == pytest.approx(1.5, rel=1e-3)
+
+
+CYCLES_2B = [
+    Cycle("idle"),
+    Cycle("compute", 0, 0, (3, 3)),
+    Cycle("compute", 1, 0, (3, 3), True),
+    Cycle("compute", 0, 0, (2, 1), True),
+    Cycle("idle"),
+]
+WEIGHTS_2B = [0b11, 0b00]
+
+
+def test_2bit_computes_have_their_own_energy_and_all_threes():
+    data = synthesize(CYCLES_2B, weights=WEIGHTS_2B)
+    figures, missing = macro.analyse(data, CYCLES_2B, WEIGHTS_2B, channels=2, standby_ns=20)
+    assert missing == []
+    assert figures["wrong_macv"] == 0
+    assert figures["all_threes_macv"] == 6
+    assert figures["all_threes_2b_macv"] == 18
+    assert figures["energy_pj"] == pytest.approx(1.2 * 101e-6 * 10e-9 / 1e-12, rel=1e-3)
+    assert figures["energy_2b_pj"] == pytest.approx(1.2 * 151e-6 * 10e-9 / 1e-12, rel=1e-2)
+    assert figures["energy_vdd_pj"] == pytest.approx(1.2 * 100e-6 * 10e-9 / 1e-12, rel=1e-3)
+
+
+def test_late_lblb_sets_the_2bit_delay():
+    data = synthesize(CYCLES_2B, settle={2: 5.0}, fall={2: 1.0}, fall_b={2: 3.0}, weights=WEIGHTS_2B)
+    figures, missing = macro.analyse(data, CYCLES_2B, WEIGHTS_2B, channels=2, standby_ns=20)
+    assert missing == []
+    assert figures["lbl_valid_ns"] == pytest.approx(3.05, abs=0.02)
+    assert figures["lbl_to_macv_ns"] == pytest.approx(2.0, abs=0.02)
+
+
+def test_2bit_sum_that_drops_t1_is_wrong():
+    data = synthesize(CYCLES_2B, weights=WEIGHTS_2B)
+    for bit in range(1, 7):
+        data[f"v(macv{bit})"][(data["time"] > 22e-9) & (data["time"] < 32e-9)] = 0.0
+    data["v(macv1)"][(data["time"] > 26e-9) & (data["time"] < 32e-9)] = SUPPLY
+    figures, _ = macro.analyse(data, CYCLES_2B, WEIGHTS_2B, channels=2, standby_ns=20)
+    assert figures["wrong_macv"] == 1
 
 
 def test_delay_runs_from_last_bitline_to_last_bit():

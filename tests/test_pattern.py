@@ -6,9 +6,12 @@ from measure import pattern
 
 
 def test_sequence_follows_the_bench_plan():
-    modes = [cycle.mode for cycle in pattern.sequence()]
-    assert modes[:35] == ["idle"] + ["write"] * 16 + ["compute"] * 8 + ["read"] + ["compute"] * 8 + ["read"]
-    assert set(modes[35:-1]) == {"read"} and modes[-1] == "idle"
+    cycles = pattern.sequence()
+    modes = [cycle.mode for cycle in cycles]
+    plan = ["idle"] + ["write"] * 16 + ["compute"] * 8 + ["read"] + ["compute"] * 15 + ["read"]
+    assert modes[:len(plan)] == plan
+    assert set(modes[len(plan):-1]) == {"read"} and modes[-1] == "idle"
+    assert sum(cycle.two_bit for cycle in cycles) == 6
 
 
 def test_every_written_bit_is_observed():
@@ -26,21 +29,42 @@ def test_unobserved_bits_names_each_hidden_bit():
 def test_readback_covers_the_rows_the_computes_miss():
     reads = [cycle.row for cycle in pattern.sequence() if cycle.mode == "read"]
     assert reads[:2] == [3, 13]
-    assert {11, 14} <= set(reads[2:])
+    assert set(reads[2:]) == {2, 6, 7}
 
 
-def test_neighbouring_rows_are_complementary():
-    for row in range(0, 16, 2):
+def test_low_rows_are_complementary_and_pairs_hold_2bit_weights():
+    for row in range(0, 8, 2):
         assert pattern.WEIGHTS[row] ^ pattern.WEIGHTS[row + 1] == 0xFF
+    assert pattern.pair_rows([3, 0, 1, 2, 0, 0, 0, 0]) == [0b00000101, 0b11110110]
+    assert pattern.WEIGHTS[8:10] == [0xFF, 0x00]
 
 
 def test_vectors_cover_the_named_cases():
-    sums = [cycle.expected_macv() for cycle in pattern.sequence() if cycle.mode == "compute"]
-    assert len(sums) == 16
-    assert 24 in sums
-    assert 0 in sums
-    single = [cycle for cycle in pattern.sequence() if cycle.mode == "compute" and sum(map(bool, cycle.inputs)) == 1]
-    assert single
+    computes = [cycle for cycle in pattern.sequence() if cycle.mode == "compute"]
+    one_bit = [cycle.expected_macv() for cycle in computes if not cycle.two_bit]
+    two_bit = [cycle.expected_macv() for cycle in computes if cycle.two_bit]
+    assert len(one_bit) == 17
+    assert 24 in one_bit and 0 in one_bit
+    assert 72 in two_bit and 64 in two_bit
+    single = [cycle for cycle in computes if sum(map(bool, cycle.inputs)) == 1]
+    assert any(cycle.two_bit for cycle in single) and not all(cycle.two_bit for cycle in single)
+
+    # both mode changes, and a 2-bit compute with addr0 high
+    pairs = list(zip(computes, computes[1:]))
+    assert any(not a.two_bit and b.two_bit for a, b in pairs)
+    assert any(a.two_bit and not b.two_bit for a, b in pairs)
+    assert any(cycle.two_bit and cycle.row & 1 for cycle in computes)
+
+
+def test_2bit_sum_reads_the_odd_row_inverted():
+    weights = [0] * 16
+    weights[4], weights[5] = 0b00000011, 0b11111101
+    cycle = pattern.compute2(5, [3, 2, 0, 0, 0, 0, 0, 1])
+    assert cycle.weight_bits(weights, 0) == (1, 0)
+    assert cycle.weight_bits(weights, 1) == (1, 1)
+    assert cycle.weight_bits(weights, 7) == (0, 0)
+    assert cycle.expected_macv(weights) == 3 * 1 + 2 * 3
+    assert pattern.compute(5, [3, 2, 0, 0, 0, 0, 0, 1]).expected_macv(weights) == 3 + 1
 
 
 def test_expected_sum_uses_each_channel_weight():
@@ -57,6 +81,9 @@ def test_pin_levels_split_inputs_lsb_first():
     assert levels["x14"] and levels["x15"]
     assert levels["ce"] and not levels["we"] and not levels["re"]
     assert levels["addr0"] and not levels["addr1"] and levels["addr2"]
+    assert not levels["wb2"]
+    assert pattern.pin_levels(pattern.compute2(5, [0] * 8))["wb2"]
+    assert not pattern.pin_levels(pattern.Cycle("idle", wb2=True))["wb2"]
 
 
 def test_stimulus_times_rise_and_file_is_current():
