@@ -53,7 +53,7 @@ crossings: setup layout
 
 # run the macro on fixed seeds at slow, sf and fs, outside CI
 seeds: setup layout
-	$(PYTHON) -m measure.crossings seeds
+	$(PYTHON) -m measure.crossings seeds --jobs 3 --cores 2
 
 # run the whole sign-off
 signoff: setup layout

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, and a second reading of the same plan added R10. A review of the first release added R11 to R18, and a review of the plan for the next release added R19 to R23. The table keeps each finding, its fix, and the run that covers it. Every run named here is a bench of signoff/ovecim.toml, judged by ``signoff run signoff/ovecim.toml``. The benches simulate the schematic of every block but the four-channel subtree, whose extracted layout they simulate.
+The plan was reviewed before any circuit existed, and a second reading of the same plan added R10. A review of the first release added R11 to R18, and a review of the plan for the 2-bit weight mode added R19 to R23. The table keeps each finding, its fix, and the run that covers it. Every run named here is a bench of signoff/ovecim.toml, judged by ``signoff run signoff/ovecim.toml``. The benches simulate the schematic of every block but the four-channel subtree, whose extracted layout they simulate.
 
 .. list-table::
    :header-rows: 1
@@ -55,7 +55,7 @@ The plan was reviewed before any circuit existed, and a second reading of the sa
      - 2-bit mode multiplies by the inverted odd-row weight
      - low
      - Odd rows are written as (d, not d) in 2-bit mode
-     - 2-bit mode bench (a later release); the datasheet states the write polarity
+     - macro bench at all five corners, whose pairs 4 to 7 hold 2-bit weights with the odd rows written complemented, and its six 2-bit computes (mac_corners, all_threes_2b); channel bench at slow, sf and fs with 10 samples (channel_mismatch); the datasheet states the write polarity
    * - R10
      - At sf, -20 C a weak RWL pass gate against a strong keeper reads a product of 3 as 0, and no row runs the read path or the sums with mismatch
      - high
@@ -101,8 +101,28 @@ The plan was reviewed before any circuit existed, and a second reading of the sa
      - low
      - Install into a virtual environment under build/ and run every Python step from it
      - .ci/run on a clean clone with an empty HOME and only the system's python3 on PATH
-   * - R19 to R23
-     - Findings on the plan of the 2-bit weight mode, the 32-channel tree and the CPU budget of that release
-     - high and medium
-     - Carried by the plan of that release
-     - not yet covered: they come with the 2-bit weight mode and the drawn tree
+   * - R19
+     - The final adder's inputs and the level-3 routes return to 0 every cycle, 0.18 to 0.30 pJ in all, and the 1-bit energy had no itemised periphery cut behind it
+     - high
+     - Cut vdd against an itemised budget, and hold the 1-bit energy with the second tree and add5_28t in place to 2.5 pJ
+     - energy_pj of the macro bench at typical over its 17 1-bit computes (mac_energy, energy_1b); energy_vdd_pj over the same computes (energy_vdd, missed and listed in signoff/pending); energy_2b_pj printed; make energy writes doc/energy.md
+   * - R20
+     - The 2-bit mode in a bench of its own, tree32 and a longer macro bench reach 295 to 310 CPU minutes
+     - high
+     - Run the 2-bit computes in the macro bench on rows written for them, read back only unobserved rows, and budget 240 CPU minutes and 35 minutes on 8 cores
+     - CPU minutes of every bench recorded in the README from the sign-off run
+   * - R21
+     - With a second tree8 and the final adder, vddc grows towards 1.1 uA at fast, which leaves vdd 0.9 uA of the 2 uA for both
+     - medium
+     - Keep the sum of both supplies within 2 uA at fast, with the wordline PMOS lengthened first
+     - standby_ua, standby_vdd_ua and standby_total_ua of the macro bench at fast (standby_leakage, standby_total)
+   * - R22
+     - macv[6:1] leave through add5_28t, so the 2-bit path ends on a 28T level
+     - medium
+     - add5_28t merges two finished trees and is not a level of the channel-wise tree, which stays 14T, 28T, 14T; the datasheet lists it among the changes from the 65 nm design
+     - the datasheet's list of changes; circuits/tree8.sp and circuits/ovecim8.sp
+   * - R23
+     - A pair that holds 2-bit weights and is read as two 1-bit rows gives a complemented odd row
+     - medium
+     - The controller keeps one mode bit per pair and raises an error flag instead of a 1-bit compute or a plain read of a 2-bit pair's odd row
+     - controller bench in Icarus, with the error case (controller_bench)

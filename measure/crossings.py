@@ -33,10 +33,10 @@ INTRO = {
 }
 
 
-def simulate(bench, corner, samples):
+def simulate(bench, corner, samples, cores=None):
     """One signoff sim call; its output lines and exit status."""
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", str(samples),
-               "--out", str(OUT / f"{bench}_{corner}")]
+               "--out", str(OUT / f"{bench}_{corner}")] + (["-j", str(cores)] if cores else [])
     print(f"running {bench} at {corner}", flush=True)
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     lines = [line.strip() for line in (result.stdout + result.stderr).splitlines() if line.strip()]
@@ -77,15 +77,18 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Run the crossings or the macro seeds and record them.")
     parser.add_argument("part", choices=sorted(TITLES))
     parser.add_argument("--jobs", type=int, default=4, help="signoff sim calls at once")
+    parser.add_argument("--cores", type=int, help="cores of each signoff sim call (default: its own)")
     arguments = parser.parse_args(argv)
     if arguments.jobs < 1:
         parser.error("--jobs must be at least 1")
+    if arguments.cores is not None and arguments.cores < 1:
+        parser.error("--cores must be at least 1")
     if arguments.part == "crossings":
         jobs = [(bench, corner, 0) for bench in BENCHES for corner in CROSSINGS]
     else:
         jobs = [("macro", corner, SEEDS) for corner in SEED_CORNERS]
     with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-        results = list(pool.map(lambda job: simulate(*job), jobs))
+        results = list(pool.map(lambda job: simulate(*job, cores=arguments.cores), jobs))
     write(arguments.part, results)
     failed = [f"{bench} at {corner}" for bench, corner, status, _ in results if status != 0]
     for run in failed:

@@ -25,7 +25,7 @@ def test_each_part_keeps_the_other(tmp_path, monkeypatch):
 
 def test_failed_run_fails_the_target(monkeypatch, tmp_path):
     monkeypatch.setattr(crossings, "DOCUMENT", tmp_path / "crossings.md")
-    monkeypatch.setattr(crossings, "simulate", lambda bench, corner, samples: (bench, corner, 2, ["boom"]))
+    monkeypatch.setattr(crossings, "simulate", lambda bench, corner, samples, cores=None: (bench, corner, 2, ["boom"]))
     assert crossings.main(["seeds", "--jobs", "1"]) == 1
     assert "boom" in (tmp_path / "crossings.md").read_text()
 
@@ -35,3 +35,19 @@ def test_bad_arguments_fail():
         crossings.main(["nothing"])
     with pytest.raises(SystemExit):
         crossings.main(["seeds", "--jobs", "0"])
+    with pytest.raises(SystemExit):
+        crossings.main(["seeds", "--cores", "0"])
+
+
+def test_cores_reach_each_signoff_sim(monkeypatch):
+    calls = []
+
+    def run(command, **options):
+        calls.append(command)
+        return type("Result", (), {"stdout": "macro slow: wrong_macv=0\n", "stderr": "", "returncode": 0})()
+
+    monkeypatch.setattr(crossings.subprocess, "run", run)
+    assert crossings.simulate("macro", "slow", 3, cores=2)[2] == 0
+    assert calls[-1][-2:] == ["-j", "2"]
+    crossings.simulate("macro", "slow", 3)
+    assert "-j" not in calls[-1]

@@ -1,8 +1,8 @@
 # OVECIM datasheet
 
-OVECIM is an 8-channel digital-domain SRAM compute-in-memory column macro for the IHP SG13G2 PDK, built on sg13_lv devices at 1.2 V. It stores 16 rows of 1-bit weights, eight per row, in double-bit 6T cells with split wordlines. In one 100 MHz cycle it multiplies eight 2-bit inputs by the weights of the addressed row and returns their exact sum, the 5-bit MACV. It is meant for an always-on ECG classifier, where one macro holds the weights of a small layer and a controller streams input vectors through it.
+OVECIM is an 8-channel digital-domain SRAM compute-in-memory column macro for the IHP SG13G2 PDK, built on sg13_lv devices at 1.2 V. It stores 16 rows of 1-bit weights, eight per row, in double-bit 6T cells with split wordlines, or up to eight pairs of rows that hold 2-bit weights. In one 100 MHz cycle it multiplies eight 2-bit inputs by the weights of the addressed row or pair and returns their exact sum, the 7-bit MACV. It is meant for an always-on ECG classifier, where one macro holds the weights of a small layer and a controller streams input vectors through it.
 
-The sum is formed digitally. Each channel reads its weight onto a local bitline (LBL), a High-bit Full-precision Multiply Cell (HFMC) forms the 2-bit product, and a channel-wise adder tree adds the eight products. The tree interleaves full-swing GDI full adders of 16 devices (fa14, at the first and last levels) with static CMOS 28T full adders (the middle level), which restore full levels between them. The architecture follows A. Guo et al. (ISSCC 2023) as reproduced in "A 65nm In-Memory Computing Macro with Enhanced Channel-Wise Adder Tree Architecture" (sections 3.1 to 3.5).
+The sum is formed digitally. Each channel reads its weight onto a local bitline (LBL), a High-bit Full-precision Multiply Cell (HFMC) forms the 2-bit product, and a channel-wise adder tree adds the eight products. In the 2-bit weight mode the odd row of the pair is read onto LBLB as well, the HFMC forms a second product with it, and a second tree sums those products. The tree interleaves full-swing GDI full adders of 16 devices (fa14, at the first and last levels) with static CMOS 28T full adders (the middle level), which restore full levels between them. The architecture follows A. Guo et al. (ISSCC 2023) as reproduced in "A 65nm In-Memory Computing Macro with Enhanced Channel-Wise Adder Tree Architecture" (sections 3.1 to 3.5).
 
 ## Pins
 
@@ -10,47 +10,59 @@ The sum is formed digitally. Each channel reads its weight onto a local bitline 
 |---|---|---|---|
 | clk | input | 1 | 100 MHz clock, a rising edge starts a cycle |
 | we, re, ce | input | 3 | write, read and compute strobes, at most one high in a cycle |
-| addr | input | 4 | row address |
+| wb2 | input | 1 | 2-bit weight mode of a compute, ignored by writes and reads |
+| addr | input | 4 | row address, or in a 2-bit compute the pair addr[3:1] |
 | d | input | 8 | write data, d[c] is the weight of channel c |
 | x | input | 16 | inputs, x[2c+1:2c] is the 2-bit input of channel c |
 | q | output | 8 | read data, held until the next read |
-| macv | output | 5 | MAC value, 0 to 24 |
-| vdd | supply | 1 | periphery (phase generator, row driver, GBL drivers, output buffers) |
-| vddc | supply | 1 | array, LBL periphery, HFMCs and tree |
+| macv | output | 7 | MAC value, 0 to 24 with 1-bit weights and 0 to 72 with 2-bit weights |
+| vdd | supply | 1 | periphery (phase generator, row driver, GBL drivers and q latches) |
+| vddc | supply | 1 | array, LBL periphery, HFMCs, both trees, the final adder and the macv buffers |
 | vss | ground | 1 | common ground |
 
 Tie vdd and vddc to one 1.2 V rail. They are separate pins only so that the leakage of the array and tree can be measured alone.
 
 ## Operation
 
-Every cycle starts at the rising edge of clk. The macro first precharges and equalizes every local and global bitline while its address, mode and data latches are open, then closes the latches and drives the addressed row. The inputs must settle within 0.5 ns after the rising edge and hold until the next rising edge. Exactly one of we, re and ce may be high. With none of them high the macro idles, and with clk stopped as well it is in standby.
+Every cycle starts at the rising edge of clk. The macro first precharges and equalizes every local and global bitline while its address, mode (we, re, ce and wb2) and data latches are open, then closes the latches and drives the addressed row. The inputs must settle within 0.5 ns after the rising edge and hold until the next rising edge. Exactly one of we, re and ce may be high. With none of them high the macro idles, and with clk stopped as well it is in standby.
 
 | Mode | Strobe | What the macro does | Result |
 |---|---|---|---|
 | write | we | stores d into row addr | none |
 | read | re | reads row addr through the global bitlines | q, valid at the next rising edge and held until the next read |
-| compute | ce | forms MACV = sum over c of x_c * w[addr][c] | macv, valid at the next rising edge |
+| compute | ce, wb2 low | forms MACV = sum over c of x_c * w[addr][c] | macv, valid at the next rising edge |
+| 2-bit compute | ce, wb2 high | forms MACV = sum over c of x_c * (w[2n][c] + 2 * (1 - w[2n+1][c])) for the pair n = addr[3:1] | macv, valid at the next rising edge |
 | idle | none | holds every bitline precharged | none |
 
 Capture macv and q at the rising edge that ends the command's cycle. macv then holds for at least 0.3 ns, so a flip-flop clocked by the same edge samples it safely.
 
 ```
-clk      __/‾‾‾‾\____/‾‾‾‾\____/‾‾‾‾\____/‾‾‾‾\____/‾‾‾‾\__
-we       __/‾‾‾‾‾‾‾‾‾\_____________________________________
-re       ______________________/‾‾‾‾‾‾‾‾‾\_________________
-ce       ____________/‾‾‾‾‾‾‾‾‾\_________/‾‾‾‾‾‾‾‾‾\_______
-addr, d  --< row 5, d >< row 5  >< row 5   >< row 9  >-----
-x        ------------< x vector >----------< x vector >----
-macv     ----------------------< MACV(5)  >---------< MACV(9)
-q        ----------------------------------< row 5 >-------
-           write      compute    read       compute
+clk      __/‾‾‾‾\____/‾‾‾‾\____/‾‾‾‾\____/‾‾‾‾\____/‾‾‾‾\____/‾‾‾‾\__
+we       __/‾‾‾‾‾‾‾‾‾\_______________________________________________
+re       ______________________/‾‾‾‾‾‾‾‾‾\___________________________
+ce       ____________/‾‾‾‾‾‾‾‾‾\_________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_______
+wb2      ____________________________________________/‾‾‾‾‾‾‾‾‾\_______
+addr, d  --< row 5, d >< row 5  >< row 5   >< row 9  >< pair 4  >-----
+x        ------------< x vector >----------< x vector >< x vector >--
+macv     ----------------------< MACV(5)  >---------< MACV(9) >< MACV(4)
+q        ----------------------------------< row 5 >-----------------
+           write      compute    read       compute    2-bit compute
 ```
 
-Each cycle's result appears on macv or q during the following cycle and is captured at its end.
+Each cycle's result appears on macv or q during the following cycle and is captured at its end. Successive computes may change wb2 from one cycle to the next.
 
 ### 2-bit weight mode
 
-The macro runs 1-bit weights. The double-bit cell also allows a later 2-bit weight mode, in which the odd row of a pair is read through its qb side onto LBLB. In that mode the odd rows must be written as (d, not d), because LBLB discharges for a stored 0, and a plain write would multiply by the inverted odd-row weight.
+A compute with wb2 high uses the pair of rows 2n and 2n+1, with n = addr[3:1], and ignores addr0. The row driver raises RWL of the even row and WL of the odd row together, and HWL stays low. LBL then reads the even row from the q side of its cells, as in a 1-bit compute, and LBLB reads the odd row from the qb side. The HFMC multiplies each input by both bits, and the two trees sum the products into T0 (even row) and T1 (odd row). A final adder of five 28T cells forms MACV = T0 + 2 T1, so macv0 is bit 0 of T0 and macv[6:1] is the sum of T0[4:1] and T1. In a 1-bit compute LBLB stays precharged, T1 is 0 and macv[6:5] are 0.
+
+LBLB discharges when the odd cell stores 0, so bit 1 of a weight is stored inverted. Write a pair with 2-bit weights w as two row writes:
+
+| Row | d[c] |
+|---|---|
+| 2n (even) | bit 0 of w_c |
+| 2n+1 (odd) | NOT bit 1 of w_c |
+
+A read of the odd row returns the inverted bit 1, and a 1-bit compute of the odd row multiplies by it. Such a pair must therefore not be used as two 1-bit rows. The controller (rtl/ovecim_ctrl.sv) writes, reads and computes pairs this way, and keeps one mode bit per pair to refuse a 1-bit compute or a plain read of a 2-bit pair's odd row.
 
 ## Results
 
@@ -114,7 +126,8 @@ The drawn four-channel subtree, 229.8 um by 14.3 um (3,289 um2), with its seven 
 | Change | Reason |
 |---|---|
 | SG13G2 sg13_lv devices at 1.2 V, minimum length 0.13 um, in place of a 65 nm process | The macro is built on the SG13G2 PDK, whose core devices are 130 nm devices for 1.2 V. Every size was chosen again for them. |
-| An 8-channel column with a 5-bit MACV, in place of 32 channels with a 7-bit MACV | This change is not forced by SG13G2. The ECG classifier needs eight channels, and at 130 nm three tree levels fit the 7 ns after the LBL is valid with margin. The real-number model keeps the 32-channel tree. |
+| An 8-channel column with a 7-bit MACV (0 to 72), in place of 32 channels with a 7-bit MACV (0 to 96 with 1-bit weights) | This change is not forced by SG13G2. The ECG classifier needs eight channels, and at 130 nm three tree levels fit the 7 ns after the LBL is valid with margin. The real-number model keeps the 32-channel tree. |
+| A second tree8 and a final adder (add5_28t) for the 2-bit weight mode | The 65 nm design has no counterpart. add5_28t forms MACV = T0 + 2 T1 from two finished trees. It is not a level of the channel-wise tree, which stays 14T, 28T and 14T, and its 28T cells restore the levels that the last 14T level of each tree leaves. In a 1-bit compute no carry ripples through it, so it adds one sum delay. |
 | Full-swing GDI full adders of 16 devices (fa14) in place of the 14-device full-swing GDI adder | Three 14-device forms were simulated and each gave wrong sums (at typical and slow, at fs, and at sf). In each, six devices form the XOR and XNOR and one of their levels stops a threshold from its rail, and the device that must restore it has an overdrive of the supply less two thresholds at 1.08 V. An inverter on a lets a transmission gate and a GDI cell form the XNOR with full swing. |
 | GDI-style pass devices with their bodies tied to the rails | An sg13_lv NMOS sits in the common substrate unless an isolation box is drawn around it, so the tree takes the modified GDI form, with every NMOS body on vss and every PMOS body on vddc, which needs no isolated well. |
 | Keepers on the local bitlines | A precharged LBL must hold its level for up to 7 ns at 85 C against the leakage of its 16 cells, so each LBL has a keeper, sized to stay below a fifth of the weakest cell's read current in every mismatch sample. |
