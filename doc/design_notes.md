@@ -156,6 +156,14 @@ Figures below come from schematic runs of the energy bench (benches/energy.sp) a
 
 The energy and standby figures of each attempt come from `signoff sim signoff/ovecim.toml energy --corner typical` and `signoff sim signoff/ovecim.toml macro --corner fast` on that attempt's sources, and the LBL valid figures from `signoff sim signoff/ovecim.toml channel --corner slow` with its ten samples, all with the subtree extracted. The splits by section, the replica and RWL timings come from copies of the channel bench (schematic), which are not benches of the configuration. The final figures come from the sign-off run of commit 18a13ba.
 
+## 2-bit weight mode
+
+**The buffers became a cell of their own.** The plan moves the macv buffers out of tree8 to the top level. Placed there as bare devices, they broke the energy bench's split netlist, which gives every instance of ovecim8 its own supply and found transistors that touch no supply pin but vss. Each bit is therefore one instance of macv_buf, which keeps the old sizes, and the energy bench reports the seven buffers together.
+
+**Pair gating in the predecode.** The 2-bit select (b2, the weight-mode and compute latches both set) steers addr0 into two copies. The RWL predecode takes addr0 AND NOT b2, so the even row's RWL rises, and the WL predecode takes addr0 OR b2 with its write enable widened to wm OR b2, so the odd row's WL rises. In 1-bit cycles both copies equal addr0, so the 1-bit paths see only one more gate before the predecode, which settles during the precharge. The planted fault row_driver_pair_swapped connects the two copies to each other's predecode. The channel bench at slow on a patched copy then reads 0 instead of 9 for the pair that holds 3, while its other three 2-bit computes read right, because their rows hold the same bit or none that discharges.
+
+**Figures on the first complete circuit.** `signoff sim signoff/ovecim.toml macro` on commit 2af3094 gave no wrong MACV and no wrong read at typical, slow and fast, MACV 72 for the 2-bit all-threes compute, LBL valid to MACV settled 3.82 ns at slow (3.24 ns in the first release, the long carry of T0 = 18 and T1 = 23 through add5_28t), 2.43 pJ per 1-bit compute cycle and 3.91 pJ per 2-bit compute cycle at typical, and at fast 1.19 uA on vddc, 0.75 uA on vdd and 1.94 uA in all with clk stopped (extracted subtree, schematic of every other block). The 1-bit energy grew from 2.20 pJ, of which part is the new pattern, whose 1-bit computes of rows 8 to 15 changed with their weights. The channel bench at its nominal sample gave LBL and LBLB valid at 2.88 ns at slow, with both lines of a 2-bit compute within 10 ps of each other.
+
 ## Build
 
 **Two layout faults built at once broke each other.** signoff builds the two layout faults of signoff/subtree4.toml in parallel copies, and the kit's PCell library writes and then deletes a file of a fixed name (via_stack_code_pre.py) in the temporary folder, so one build lost the file and failed. The layout rule now runs KLayout with a temporary folder of its own.
