@@ -19,6 +19,8 @@ TESTBENCH = DECKS / "model_tb.sv"
 KNOWN_PARAMS = DECKS / "known.params"
 KNOWN_ANSWERS = DECKS / "known_answers.txt"
 TREE8 = ROOT / "circuits" / "tree8.sp"
+OVECIM8 = ROOT / "circuits" / "ovecim8.sp"
+MACV_BUF = ROOT / "circuits" / "macv_buf.sp"
 STDCELL = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 OSDI = ["mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]
 GENERATOR = "python3 -m measure.model stimulus"
@@ -37,21 +39,29 @@ SUBTREE_RELEASE_NS = 6.0
 LAST_RELEASE_NS = 4.5
 
 # Tree slots, in ns: GBL and GBLB change while the LBLs are high, the LBLs fall at
-# the start of the window and rise at its end, and the tree resets before the next.
-TREE_SLOT_NS = 8.0
+# the start of the window and rise at its end, and the trees reset before the next.
+# A 2-bit slot has a longer window for the carry through the final adder.
 TREE_WINDOW_NS = 5.0
+PAIR_WINDOW_NS = 7.0
+TREE_RESET_NS = 3.0
 TREE_SETUP_NS = 0.5
 
 # Cycle times that the block decks do not simulate. They are the slow budget of the
 # architecture (Budgets), and the controller bench needs only their order.
 BUDGET = {"precharge_ns": 0.6, "latch_ns": 1.5, "lbl_valid_ns": 3.0}
 
-CLASSES = ["fa14_first", "fa28", "fa14_last"]
+CLASSES = ["fa14_first", "fa28", "fa14_last", "fa28_final"]
 ARCS = ["sum_from_data", "sum_from_carry", "carry_from_data", "carry_from_pair", "carry_from_carry"]
 DELAYS = ["hfmc_ns", "buffer_ns"] + [f"{cell}_{arc}_ns" for cell in CLASSES for arc in ARCS]
-ENERGIES = ["hfmc_energy_fj", "tree_energy_fj", "buffer_energy_fj"]
+ENERGIES = ["hfmc_energy_fj", "tree_energy_fj", "final_energy_fj", "buffer_energy_fj"]
 NAMES = list(BUDGET) + DELAYS + ENERGIES
-BITS = 5
+
+# tree outputs, final adder sums and macv bits at 8 channels
+TREE_BITS = 5
+SUMS = [f"f{k}" for k in range(1, TREE_BITS + 2)]
+BITS = TREE_BITS + 2
+BUFFER_INPUTS = ["t0_0"] + SUMS
+LEVEL3 = [f"t{tree}_{k}" for tree in range(2) for k in range(TREE_BITS)]
 
 # Arc slots of the subtree: the products that rise in each slot with their stagger steps,
 # then each arc as (figure, slot, input, output). Nets are named as in the flat extraction.
@@ -73,31 +83,47 @@ SUBTREE_ARCS = [
     ("fa28_carry_from_carry_ns", 4, "xsub.x3_c1", "xsub.x3_c2"),
 ]
 
-# Arc slots of the last adder, driven at its word inputs. The last slot raises the
-# two low bits, so that every sum bit and its buffer switch in some slot.
+# Arc slots of the last adders and the final adder, driven at the words of both trees
+# (a and b for tree 0, c and d for tree 1). Slot 4 raises the low bits, slot 8 carries
+# T0 = 18 and T1 = 23 through the whole final adder (MACV 64) and slot 9 gives MACV 32,
+# so that every sum bit and its buffer switch in some slot.
 LAST_SLOTS = [
     [("a2", 0), ("b2", 0)],
     [("a2", 0)],
     [("a2", 0), ("b2", 1)],
     [("a3", 0), ("a2", 1), ("b2", 2)],
     [("a0", 0), ("a1", 0)],
+    [("c0", 0), ("a1", 1)],
+    [("c0", 0), ("a1", 0)],
+    [("c1", 0), ("c0", 1), ("a1", 1)],
+    [("a3", 0), ("a0", 0), ("b3", 0), ("b0", 0), ("c3", 0), ("c2", 0), ("d3", 0), ("d1", 0), ("d0", 0)],
+    [("c3", 0), ("d3", 0)],
 ]
 LAST_ARCS = [
-    ("fa14_last_carry_from_pair_ns", 0, "a2+b2", "xsum.c3"),
-    ("fa14_last_sum_from_data_ns", 1, "a2", "t2"),
-    ("fa14_last_carry_from_data_ns", 2, "b2", "xsum.c3"),
-    ("fa14_last_sum_from_carry_ns", 2, "xsum.c3", "t3"),
-    ("fa14_last_carry_from_carry_ns", 3, "xsum.c3", "t4"),
+    ("fa14_last_carry_from_pair_ns", 0, "a2+b2", "xsum0.c3"),
+    ("fa14_last_sum_from_data_ns", 1, "a2", "t0_2"),
+    ("fa14_last_carry_from_data_ns", 2, "b2", "xsum0.c3"),
+    ("fa14_last_sum_from_carry_ns", 2, "xsum0.c3", "t0_3"),
+    ("fa14_last_carry_from_carry_ns", 3, "xsum0.c3", "t0_4"),
+    ("fa28_final_sum_from_data_ns", 1, "t0_2", "f2"),
+    ("fa28_final_carry_from_data_ns", 5, "t0_1", "xfinal.c1"),
+    ("fa28_final_sum_from_carry_ns", 5, "xfinal.c1", "f2"),
+    ("fa28_final_carry_from_pair_ns", 6, "t0_1+t1_0", "xfinal.c1"),
+    ("fa28_final_carry_from_carry_ns", 7, "xfinal.c1", "xfinal.c2"),
 ]
-WORDS = [f"{side}{k}" for side in "ab" for k in range(4)]
+WORDS = [f"{side}{k}" for side in "abcd" for k in range(4)]
+
+# final adder nets that the model charges with final_energy_fj: every sum and carry output
+FINAL_NETS = SUMS + [f"xfinal.c{k}" for k in range(1, TREE_BITS)]
 
 # Subtree nets that the model charges with tree_energy_fj: every sum and carry output.
 TREE_NETS = ["xsub.u0", "xsub.u1", "xsub.u2", "xsub.x01_c1", "xsub.v0", "xsub.v1", "xsub.v2", "xsub.x23_c1",
              "s0", "s1", "s2", "s3", "xsub.x3_c1", "xsub.x3_c2"]
 
-# Product vectors run on transistors, channel 0 first. The first is the macro bench's
-# slowest compute (row 15), the others tie at the model's maximum at typical and fast
-# and cover the four slowest subtree halves in both subtrees and several orientations.
+# Product vectors run on transistors, channel 0 first. The first is the slowest compute
+# of the first release's macro bench, the others tie at the model's maximum at typical
+# and fast and cover the four slowest subtree halves in both subtrees and several
+# orientations.
 TREE_VECTORS = [
     [0, 1, 0, 3, 3, 3, 3, 3],
     [0, 0, 0, 0, 0, 1, 0, 3],
@@ -111,6 +137,19 @@ TREE_VECTORS = [
     [3, 3, 3, 3, 1, 2, 2, 3],
     [3, 3, 3, 3, 2, 1, 1, 0],
 ]
+
+# 2-bit vectors run on transistors, as (Out0, Out1): the unit-delay critical vector
+# (T0 = 23, T1 = 21), the model's slowest at typical (T0 = 18, T1 = 23), which carries
+# through all five cells of the final adder, and the macro bench's compute of the same
+# sums in another orientation.
+TREE_VECTORS_2B = [
+    ([2, 3, 3, 3, 3, 3, 3, 3], [0, 3, 3, 3, 3, 3, 3, 3]),
+    ([0, 3, 0, 3, 3, 3, 3, 3], [2, 3, 3, 3, 3, 3, 3, 3]),
+    ([3, 3, 3, 3, 3, 3, 0, 0], [3, 3, 3, 3, 3, 3, 3, 2]),
+]
+
+# unit-delay ties of 2-bit computes that the model ranks, longest final carry first
+RANKED_PAIRS = 2000
 
 # model delays within this of each other tie, in ns (the model prints whole ps)
 TIE_NS = 0.0005
@@ -168,63 +207,95 @@ def extracted_names(netlist_text):
     return bool(re.search(r"\bx01_c1\b", body.group(1)))
 
 
-def tree8_parts(text, bit):
-    """Route capacitors by net, and the four macv buffer devices of one bit, as written in tree8."""
+def route_caps(text, where):
+    """Route capacitors by net, as written in a circuit file."""
     routes = {}
-    buffer = []
     for line in text.splitlines():
         fields = line.split("$")[0].split()
-        if len(fields) < 4 or not fields[0].lower().startswith("x"):
+        if len(fields) < 4 or not fields[0].lower().startswith("x") or fields[3].lower() != "cparasitic":
             continue
-        if fields[3].lower() == "cparasitic":
-            value = [field for field in fields if field.lower().startswith("c=")]
-            if not value:
-                raise ModelError(f"tree8 route without a value: {line}")
-            routes[fields[1].lower()] = value[0][2:]
-        elif f"m{bit}" in [net.lower() for net in fields[1:5]] and any(f.startswith("sg13_lv_") for f in fields):
-            buffer.append(fields)
-    if len(buffer) != 4:
-        raise ModelError(f"tree8 has {len(buffer)} buffer devices on bit {bit}, expected 4")
-    needed = [f"t{k}" for k in range(BITS)] + [f"{side}{k}" for side in "ab" for k in range(4)]
+        value = [field for field in fields if field.lower().startswith("c=")]
+        if not value:
+            raise ModelError(f"{where} route without a value: {line}")
+        routes[fields[1].lower()] = value[0][2:]
+    return routes
+
+
+def buffer_devices(text):
+    """Ports and the four devices of the macv buffer, as written in macv_buf."""
+    body = re.search(r"^\.subckt\s+macv_buf\s+([^\n]*)\n(.*?)^\.ends", text, re.S | re.M | re.I)
+    if not body:
+        raise ModelError("macv_buf.sp holds no macv_buf subcircuit")
+    ports = body.group(1).split()
+    if ports != ["t", "macv", "vddc", "vss"]:
+        raise ModelError(f"macv_buf has the ports {' '.join(ports)}, expected t macv vddc vss")
+    devices = []
+    for line in body.group(2).splitlines():
+        fields = line.split("$")[0].split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        if not fields[0].lower().startswith("x") or len(fields) < 6 or not fields[5].startswith("sg13_lv_"):
+            raise ModelError(f"macv_buf line is not a kit MOS device: {line}")
+        devices.append(fields)
+    if len(devices) != 4:
+        raise ModelError(f"macv_buf has {len(devices)} devices, expected 4")
+    return devices
+
+
+def tree8_parts(tree8_text, ovecim8_text, buffer_text):
+    """Route capacitors by net from tree8 and ovecim8, and the devices of the macv buffer."""
+    routes = route_caps(tree8_text, "tree8")
+    top = route_caps(ovecim8_text, "ovecim8")
+    routes.update({net: top[net] for net in LEVEL3 + SUMS if net in top})
+    needed = [f"{side}{k}" for side in "ab" for k in range(4)] + LEVEL3 + SUMS
     missing = [net for net in needed if net not in routes]
     if missing:
-        raise ModelError(f"tree8 has no route capacitor on {', '.join(missing)}")
-    return routes, buffer
+        raise ModelError(f"tree8 and ovecim8 have no route capacitor on {', '.join(missing)}")
+    return routes, buffer_devices(buffer_text)
 
 
-def tree8_include(tree8_text, caps):
-    """Subcircuits of tree8's routes and macv buffers, and the subtree's port wires, for the block decks.
+def tree8_include(tree8_text, ovecim8_text, buffer_text, caps):
+    """Subcircuits of the tree routes, the macv buffers and the subtree's port wires, for the block decks.
 
-    The bench writes this file into each run, so that the decks follow tree8 and the extraction.
+    The bench writes this file into each run, so that the decks follow tree8, ovecim8,
+    macv_buf and the extraction.
     """
-    parts = [tree8_parts(tree8_text, bit) for bit in range(BITS)]
-    routes = parts[0][0]
+    routes, devices = tree8_parts(tree8_text, ovecim8_text, buffer_text)
     lines = ["* tree8 parts of the model decks",
-             "* Generated by measure/model.py (python3 -m measure.model) in each run, from circuits/tree8.sp",
-             "* and the netlist under test; do not edit.", ""]
+             "* Generated by measure/model.py (python3 -m measure.model) in each run, from circuits/tree8.sp,",
+             "* circuits/ovecim8.sp, circuits/macv_buf.sp and the netlist under test; do not edit.", ""]
 
     # subtree outputs to the last adder
     lines += [".subckt subtree_routes s0 s1 s2 s3 vss"]
     lines += [f"Xwa{k} s{k} vss cparasitic c={routes[f'a{k}']}" for k in range(4)]
     lines += [".ends subtree_routes", ""]
 
-    # last adder inputs, as the subtree outputs with their routes
+    # last adder inputs of both trees, as the subtree outputs with their routes
     lines += [".subckt word_wires " + " ".join(WORDS) + " vss"]
     for net in WORDS:
-        total = caps.get(f"s{net[1]}", 0.0) + spice_number(routes[net])
+        route = routes[("a" if net[0] in "ac" else "b") + net[1]]
+        total = caps.get(f"s{net[1]}", 0.0) + spice_number(route)
         lines.append(f"Xw{net} {net} vss cparasitic c={total * 1e15:.4f}f")
     lines += [".ends word_wires", ""]
 
-    # last adder outputs to the buffers
-    lines += [".subckt sum_routes " + " ".join(f"t{k}" for k in range(BITS)) + " vss"]
-    lines += [f"Xwt{k} t{k} vss cparasitic c={routes[f't{k}']}" for k in range(BITS)]
-    lines += [".ends sum_routes", ""]
+    # tree outputs to the final adder and the bit-0 buffer
+    lines += [".subckt level3_routes " + " ".join(LEVEL3) + " vss"]
+    lines += [f"Xw{net} {net} vss cparasitic c={routes[net]}" for net in LEVEL3]
+    lines += [".ends level3_routes", ""]
 
-    # buffers, device for device
-    ports = [f"t{k}" for k in range(BITS)] + [f"macv{k}" for k in range(BITS)] + ["vddc", "vss"]
+    # final adder outputs to the buffers
+    lines += [".subckt final_routes " + " ".join(SUMS) + " vss"]
+    lines += [f"Xw{net} {net} vss cparasitic c={routes[net]}" for net in SUMS]
+    lines += [".ends final_routes", ""]
+
+    # buffers, device for device, bit 0 from T0 bit 0
+    ports = BUFFER_INPUTS + [f"macv{k}" for k in range(BITS)] + ["vddc", "vss"]
     lines += [".subckt macv_buffers " + " ".join(ports)]
-    for _, devices in parts:
-        lines += [" ".join(fields) for fields in devices]
+    for bit, source in enumerate(BUFFER_INPUTS):
+        rename = {"t": source, "macv": f"macv{bit}", "vddc": "vddc", "vss": "vss"}
+        for fields in devices:
+            nodes = [rename.get(node, f"{node}{bit}") for node in fields[1:5]]
+            lines.append(" ".join([f"{fields[0]}_{bit}"] + nodes + fields[5:]))
     lines += [".ends macv_buffers"]
     return "\n".join(lines) + "\n"
 
@@ -289,38 +360,72 @@ def last_arcs_stimulus():
     return "\n".join(lines) + "\n"
 
 
-def tree_begin(slot):
-    """LBL fall of a tree slot, in ns."""
-    return FALL_NS + slot * TREE_SLOT_NS
+def vector_text(vector):
+    """Digits of a vector as the model testbench reads them, Out0 and Out1 joined by a colon."""
+    if isinstance(vector, tuple):
+        return ":".join("".join(str(p) for p in word) for word in vector)
+    return "".join(str(p) for p in vector)
+
+
+def vector_drive(vector):
+    """Inputs x, the channels whose LBL and LBLB fall, the MACV and the window of a tree vector.
+
+    A 1-bit vector is a list of products with every weight at 1. A 2-bit vector is a pair of
+    Out0 and Out1 lists, whose nonzero products in a channel are both its x.
+    """
+    if not isinstance(vector, tuple):
+        return list(vector), [True] * len(vector), [False] * len(vector), sum(vector), TREE_WINDOW_NS
+    first, second = vector
+    if len(first) != len(second):
+        raise ModelError(f"vector {vector_text(vector)} has Out0 and Out1 of different lengths")
+    for c, (low, high) in enumerate(zip(first, second)):
+        if low and high and low != high:
+            raise ModelError(f"channel {c} of {vector_text(vector)} has two different inputs")
+    inputs = [max(low, high) for low, high in zip(first, second)]
+    return (inputs, [low > 0 for low in first], [high > 0 for high in second], sum(first) + 2 * sum(second),
+            PAIR_WINDOW_NS)
+
+
+def tree_begins(vectors):
+    """LBL fall of every tree slot, and the end of the last, in ns."""
+    begins = [FALL_NS]
+    for vector in vectors:
+        begins.append(begins[-1] + vector_drive(vector)[4] + TREE_RESET_NS)
+    return begins
 
 
 def tree_stimulus(vectors=None):
-    vectors = TREE_VECTORS if vectors is None else vectors
+    vectors = TREE_VECTORS + TREE_VECTORS_2B if vectors is None else vectors
+    drives = [vector_drive(vector) for vector in vectors]
+    begins = tree_begins(vectors)
     lines = header("model tree vector stimulus")
-    lines.append("* vectors, channel 0 first: " + ", ".join("".join(str(p) for p in vector) for vector in vectors))
+    lines.append("* vectors, channel 0 first, 2-bit ones as Out0:Out1: " + ", ".join(map(vector_text, vectors)))
     lines.append("")
-    lbl = [(0.0, "{vdd}")]
-    for slot in range(len(vectors)):
-        begin = tree_begin(slot)
-        end = begin + TREE_WINDOW_NS
-        lbl += [(begin, "{vdd}"), (begin + EDGE_NS, "0"), (end, "0"), (end + EDGE_NS, "{vdd}")]
     for c in range(8):
-        lines += [f"Vlbl{c} lbl{c}_in 0 {pwl(lbl)}",
-                  f"Xdrive_lbl{c} lbl{c} lbl{c}_in bench 0 sg13g2_buf_2",
-                  f"Xwire_lbl{c} lbl{c} 0 cparasitic c={LBL_WIRE}"]
+        for line, index in (("lbl", 1), ("lblb", 2)):
+            points = [(0.0, "{vdd}")]
+            for slot, drive in enumerate(drives):
+                if drive[index][c]:
+                    end = begins[slot] + drive[4]
+                    points += [(begins[slot], "{vdd}"), (begins[slot] + EDGE_NS, "0"), (end, "0"),
+                               (end + EDGE_NS, "{vdd}")]
+            source = pwl(points) if len(points) > 1 else "{vdd}"
+            lines += [f"V{line}{c} {line}{c}_in 0 {source}",
+                      f"Xdrive_{line}{c} {line}{c} {line}{c}_in bench 0 sg13g2_buf_2",
+                      f"Xwire_{line}{c} {line}{c} 0 cparasitic c={LBL_WIRE}"]
         for line, bit in (("gbl", 0), ("gblb", 1)):
-            levels = ["0" if (vector[c] >> bit) & 1 else "{vdd}" for vector in vectors]
+            levels = ["0" if (drive[0][c] >> bit) & 1 else "{vdd}" for drive in drives]
             points = [(0.0, levels[0])]
             for slot in range(1, len(vectors)):
                 if levels[slot] != levels[slot - 1]:
-                    change = tree_begin(slot) - TREE_SETUP_NS
+                    change = begins[slot] - TREE_SETUP_NS
                     points += [(change, levels[slot - 1]), (change + EDGE_NS, levels[slot])]
             source = pwl(points) if len(points) > 1 else levels[0]
             lines += [f"V{line}{c} {line}{c}_in 0 {source}",
                       f"Xdrive_{line}{c} {line}{c} {line}{c}_in bench 0 sg13g2_buf_2",
                       f"Xwire_{line}{c} {line}{c} 0 cparasitic c={GBL_WIRE}"]
         lines.append("")
-    lines.append(f".param tstop = {tree_begin(len(vectors)):g}n")
+    lines.append(f".param tstop = {begins[-1]:g}n")
     return "\n".join(lines) + "\n"
 
 
@@ -358,7 +463,7 @@ def spiceinit(pdk_root):
     return "\n".join(lines) + "\n"
 
 
-def prepare(folder, header_path, netlist_path, pdk_root, tree8_text, caps):
+def prepare(folder, header_path, netlist_path, pdk_root, parts):
     """Link the corner, netlist and kit cells under the names that the decks include."""
     links = {"corner.spice": Path(header_path), "netlist.spice": Path(netlist_path),
              "stdcell.spice": Path(pdk_root) / STDCELL}
@@ -369,7 +474,7 @@ def prepare(folder, header_path, netlist_path, pdk_root, tree8_text, caps):
         if link.is_symlink() or link.exists():
             link.unlink()
         link.symlink_to(target.resolve())
-    (folder / "tree8_parts.inc").write_text(tree8_include(tree8_text, caps))
+    (folder / "tree8_parts.inc").write_text(parts)
     (folder / ".spiceinit").write_text(spiceinit(pdk_root))
 
 
@@ -463,8 +568,8 @@ def buffer_delays(waves, supply, slots, release_ns=LAST_RELEASE_NS):
     """
     time = waves["time"]
     delays = []
-    for bit in range(BITS):
-        source, target = column(waves, f"v(t{bit})"), column(waves, f"v(macv{bit})")
+    for bit, net in enumerate(BUFFER_INPUTS):
+        source, target = column(waves, f"v({net})"), column(waves, f"v(macv{bit})")
         worst = None
         for slot in range(slots):
             begin, end = slot_window(slot)
@@ -474,15 +579,15 @@ def buffer_delays(waves, supply, slots, release_ns=LAST_RELEASE_NS):
             for direction, window in (("rise", (begin, release)), ("fall", (release, end))):
                 launch = wave.crossings(time, source, supply / 2, *window, direction)
                 if len(launch) == 0:
-                    raise ModelError(f"t{bit} did not {direction} in slot {slot}")
+                    raise ModelError(f"{net} did not {direction} in slot {slot}")
                 launch = launch[-1] if direction == "rise" else launch[0]
                 arrive = wave.crossings(time, target, supply / 2, launch, window[1], direction)
                 if len(arrive) == 0:
-                    raise ModelError(f"macv{bit} did not {direction} after t{bit} in slot {slot}")
+                    raise ModelError(f"macv{bit} did not {direction} after {net} in slot {slot}")
                 delay = float((arrive[-1] if direction == "rise" else arrive[0]) - launch)
                 worst = delay if worst is None else max(worst, delay)
         if worst is None:
-            raise ModelError(f"t{bit} never switched, so its buffer is not timed")
+            raise ModelError(f"{net} never switched, so its buffer is not timed")
         delays.append(worst)
     return delays
 
@@ -527,28 +632,42 @@ def buffer_energy(waves, supply):
     return supply_energy(waves, "i(vbuf)", supply, start, waves["time"][-1]) / toggles
 
 
-def tree_delays(waves, supply, vectors):
-    """Latest LBL fall to the last macv crossing of each slot, in seconds.
+def final_energy(waves, supply):
+    """Supply energy of the final adder per rise of one of its sum or carry outputs."""
+    start = FALL_NS * 1e-9
+    toggles = rises(waves, [f"v({net})" for net in FINAL_NETS], supply, start)
+    if toggles == 0:
+        raise ModelError("no final adder net rose")
+    return supply_energy(waves, "i(vfinal)", supply, start, waves["time"][-1]) / toggles
 
-    Each slot must start from a reset tree and end on its vector's sum.
+
+def tree_delays(waves, supply, vectors):
+    """Latest LBL or LBLB fall to the last macv crossing of each slot, in seconds.
+
+    Each slot must start from reset trees and end on its vector's MACV.
     """
     time = waves["time"]
+    begins = tree_begins(vectors)
+    bits = [column(waves, f"v(macv{k})") for k in range(BITS)]
     delays = []
     for slot, vector in enumerate(vectors):
-        begin = tree_begin(slot) * 1e-9
-        end = begin + TREE_WINDOW_NS * 1e-9
-        before = wave.bits_value([float(wave.at(time, column(waves, f"v(macv{k})"), begin)) for k in range(BITS)],
-                                 supply)
+        _, lbl, lblb, expected, window = vector_drive(vector)
+        begin = begins[slot] * 1e-9
+        end = begin + window * 1e-9
+        before = wave.bits_value([float(wave.at(time, bit, begin)) for bit in bits], supply)
         if before != 0:
-            raise ModelError(f"the tree had not reset to 0 before slot {slot} (macv {before})")
-        value = wave.bits_value([float(wave.at(time, column(waves, f"v(macv{k})"), end)) for k in range(BITS)], supply)
-        if value != sum(vector):
-            raise ModelError(f"slot {slot}: the tree read {value} at the end of its window, expected {sum(vector)}")
-        launch = max(edge(waves, f"v(lbl{c})", supply, "fall", begin - TREE_SETUP_NS * 1e-9, end) for c in range(8))
-        last = [wave.crossings(time, column(waves, f"v(macv{k})"), supply / 2, launch, end) for k in range(BITS)]
+            raise ModelError(f"the trees had not reset to 0 before slot {slot} (macv {before})")
+        value = wave.bits_value([float(wave.at(time, bit, end)) for bit in bits], supply)
+        if value != expected:
+            raise ModelError(f"slot {slot}: the trees read {value} at the end of the window, expected {expected}")
+        falling = [f"v(lbl{c})" for c in range(len(lbl)) if lbl[c]] + [f"v(lblb{c})" for c in range(len(lblb)) if lblb[c]]
+        if not falling:
+            raise ModelError(f"slot {slot}: no LBL or LBLB falls")
+        launch = max(edge(waves, net, supply, "fall", begin - TREE_SETUP_NS * 1e-9, end) for net in falling)
+        last = [wave.crossings(time, bit, supply / 2, launch, end) for bit in bits]
         last = [times[-1] for times in last if len(times)]
         if not last:
-            raise ModelError(f"slot {slot}: no macv bit moved after the LBL fell")
+            raise ModelError(f"slot {slot}: no macv bit moved after the LBLs fell")
         delays.append(float(max(last)) - launch)
     return delays
 
@@ -624,7 +743,7 @@ def parse_model(text, returncode=0):
     if summary["wrong_macv"] != 0:
         raise ModelError(f"the model returned {summary['wrong_macv']:.0f} wrong sums")
     delays = [(digits, int(macv), float(value)) for digits, macv, value in
-              re.findall(r"^vector (\d+) macv (\d+) delay_ns ([-+0-9.eE]+)\s*$", text, re.M)]
+              re.findall(r"^vector ([0-3]+(?::[0-3]+)?) macv (\d+) delay_ns ([-+0-9.eE]+)\s*$", text, re.M)]
     if "macv" not in summary and len(delays) != summary["vectors"]:
         raise ModelError(f"the model printed {len(delays)} vector lines for {summary['vectors']:.0f} vectors")
     return summary, delays
@@ -640,8 +759,8 @@ def read_known_answers(path=KNOWN_ANSWERS):
         fields = line.split("#")[0].split()
         if not fields:
             continue
-        if len(fields) != 4 or not re.fullmatch(r"[0-3]{2}", fields[0]):
-            raise ModelError(f"{path}:{number}: expected two products, two offsets in ps and a delay in ns")
+        if len(fields) != 4 or not re.fullmatch(r"[0-3]{2}(?::[0-3]{2})?", fields[0]):
+            raise ModelError(f"{path}:{number}: expected two products or two pairs, two offsets in ps and a delay in ns")
         try:
             offsets = [int(fields[1]), int(fields[2])]
             expected = float(fields[3])
@@ -672,7 +791,16 @@ def slowest(delays):
         raise ModelError("no vector delays to rank")
     best = max(range(len(delays)), key=lambda index: (delays[index][2], delays[index][1], -index))
     digits, _, value = delays[best]
-    return [int(digit) for digit in digits], value
+    return parse_vector(digits), value
+
+
+def parse_vector(digits):
+    """A vector from its testbench digits: a list of products, or a pair of Out0 and Out1 lists."""
+    words = digits.split(":")
+    if len(words) > 2 or not all(re.fullmatch(r"[0-3]+", word) for word in words):
+        raise ModelError(f"unreadable vector {digits!r}")
+    lists = [[int(digit) for digit in word] for word in words]
+    return tuple(lists) if len(lists) == 2 else lists[0]
 
 
 def error_pct(model, transistor):
@@ -699,7 +827,8 @@ def bench():
         raise ModelError("subtree4 is not the flat extraction, whose net names the decks probe; run without --schematic")
     caps = wire_caps(netlist_text)
     print(f"subtree4 extracted, {len(caps)} nets with wire capacitance", flush=True)
-    prepare(folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], pdk_root, TREE8.read_text(), caps)
+    parts = tree8_include(TREE8.read_text(), OVECIM8.read_text(), MACV_BUF.read_text(), caps)
+    prepare(folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], pdk_root, parts)
 
     # check the model's scheduling on known answers
     cases = read_known_answers()
@@ -721,6 +850,7 @@ def bench():
         wave.figure(f"buffer{bit}_ns", delay * 1e9)
     stages["buffer_ns"] = max(buffers)
     energies["buffer_energy_fj"] = buffer_energy(waves, supply)
+    energies["final_energy_fj"] = final_energy(waves, supply)
 
     # write the parameters of this corner
     values = dict(BUDGET)
@@ -737,29 +867,48 @@ def bench():
             print(f"{PARAMS.name} differs from this run in {', '.join(stale)}; copy {params} over it")
         wave.figure("stale_params", len(stale))
 
-    # rank every mirror class of the 8-channel products by the model's own timing
+    # rank every mirror class of the 8-channel products, and the longest 2-bit computes, by the model
     classes = model_search.mirror_classes(model_search.all_vectors(8))
-    listed = [list(vector) for vector in classes] + TREE_VECTORS
+    (first, second), units, ties = model_search.critical_pair(8)
+    first_all, second_all = model_search.pair_classes(8)
+    chained = np.nonzero(model_search.carry_chain(first_all, second_all) == TREE_BITS)[0]
+    pairs = ties[:RANKED_PAIRS] + [(list(first_all[i]), list(second_all[i])) for i in chained]
+    print(f"2-bit unit-delay search: {units} units, {len(ties)} ties, critical {vector_text((first, second))}; "
+          f"{len(chained)} classes carry through the whole final adder", flush=True)
+    listed = [list(vector) for vector in classes] + TREE_VECTORS + [tuple(pair) for pair in pairs] + TREE_VECTORS_2B
     candidates = folder / "vectors.txt"
-    candidates.write_text("".join("".join(str(p) for p in vector) + "\n" for vector in listed))
+    candidates.write_text("".join(vector_text(vector) + "\n" for vector in listed))
     _, delays = model_run(folder, params, 8, vectors=candidates)
-    vector, model_ns = slowest(delays)
-    ranked = delays[:len(classes)]
-    ties = sum(1 for _, _, delay in ranked if delay >= model_ns - TIE_NS)
-    print(f"{len(classes)} mirror classes, {ties} at the model's maximum, slowest {vector}", flush=True)
+    if len(delays) != len(listed):
+        raise ModelError(f"the model timed {len(delays)} of {len(listed)} vectors")
+    single = delays[:len(classes) + len(TREE_VECTORS)]
+    double = delays[len(single):]
+    vector, model_ns = slowest(single)
+    ranked = single[:len(classes)]
+    ties_1b = sum(1 for _, _, delay in ranked if delay >= model_ns - TIE_NS)
+    print(f"{len(classes)} mirror classes, {ties_1b} at the model's maximum, slowest {vector}", flush=True)
+    pair, pair_ns = slowest(double)
+    print(f"{len(double)} 2-bit vectors, slowest {vector_text(pair)} at {pair_ns:.3f} ns", flush=True)
 
-    # time the same vectors on transistors
-    transistor = tree_delays(ngspice(folder, "tree"), supply, TREE_VECTORS)
-    for (digits, _, model_delay), delay in zip(delays[len(classes):], transistor):
+    # time the listed vectors on transistors
+    run_vectors = TREE_VECTORS + TREE_VECTORS_2B
+    transistor = tree_delays(ngspice(folder, "tree"), supply, run_vectors)
+    model_listed = delays[len(classes):len(single)] + delays[-len(TREE_VECTORS_2B):]
+    for (digits, _, model_delay), delay in zip(model_listed, transistor):
         print(f"vector {digits}: model {model_delay:.3f} ns, transistors {delay * 1e9:.3f} ns", flush=True)
-    tied_run = sum(1 for _, _, delay in delays[len(classes):] if delay >= model_ns - TIE_NS)
-    transistor_ns = max(transistor) * 1e9
-    wave.figure("model_ties", ties)
-    wave.figure("transistor_vectors", len(TREE_VECTORS))
+    tied_run = sum(1 for _, _, delay in delays[len(classes):len(single)] if delay >= model_ns - TIE_NS)
+    transistor_ns = max(transistor[:len(TREE_VECTORS)]) * 1e9
+    transistor_2b_ns = max(transistor[len(TREE_VECTORS):]) * 1e9
+    wave.figure("model_ties", ties_1b)
+    wave.figure("transistor_vectors", len(run_vectors))
     wave.figure("tied_vectors_run", tied_run)
     wave.figure("model_delay_ns", model_ns)
     wave.figure("transistor_delay_ns", transistor_ns)
     wave.figure("delay_error_pct", error_pct(model_ns, transistor_ns))
+    wave.figure("unit_delay_2b", units)
+    wave.figure("model_delay_2b_ns", pair_ns)
+    wave.figure("transistor_delay_2b_ns", transistor_2b_ns)
+    wave.figure("delay_error_2b_pct", error_pct(pair_ns, transistor_2b_ns))
 
     # add all threes at 32 channels
     summary, _ = model_run(folder, params, 32, products=[3] * 32)
