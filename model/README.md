@@ -24,7 +24,14 @@ Icarus accepts only a string literal for PARAMS in an instance, so pass the file
 
 ## Cycle
 
-The command pins (we, re, ce, addr, d) are sampled latch_ns after the rising edge. The products return to 0 at precharge_ns, which resets the tree and, after its delays, macv. At lbl_valid_ns a write stores d, a read drives q buffer_ns later, and a compute applies the row's weights, after which the products follow x with hfmc_ns of delay. The tree is 14T at its first and last levels and 28T between, which gives one 28T level at 8 channels and three at 32. macv settles well before the next edge at every corner and holds after it until the tree resets.
+The command pins (we, re, ce, wb2, addr, d) are sampled latch_ns after the rising edge. The products return to 0 at precharge_ns, which resets both trees and, after their delays, macv. At lbl_valid_ns a write stores d, a read drives q buffer_ns later, and a compute applies its weights, after which the products follow x with hfmc_ns of delay. Each tree is 14T at its first and last levels and 28T between, which gives one 28T level at 8 channels and three at 32. The final adder is a ripple of fa28 cells with its own arcs. macv settles well before the next edge at every corner and holds after it until the trees reset.
+
+| Compute | Weight bit 0 (Out0, T0) | Weight bit 1 (Out1, T1) | macv |
+|---|---|---|---|
+| wb2 low | row addr | 0 | T0 |
+| wb2 high | row 2n, n = addr[3:1] | complement of row 2n + 1 | T0 + 2 T1 |
+
+In a 2-bit compute the odd row is read on LBLB from the qb side of its cells, so a stored 0 gives weight bit 1. A pair that holds 2-bit weights therefore stores its odd row complemented. macv0 is T0 bit 0, which passes the final adder, and the final adder adds T0 bits 1 and up to T1. In 1-bit mode T1 is 0, so each T0 bit crosses the final adder on its sum from data arc and no carry ripples.
 
 The energy drawn since time 0 accumulates in the real `energy_fj`, and `compute_start_ns` holds the time at which the last compute's LBLs became valid. Both can be read hierarchically.
 
@@ -34,7 +41,7 @@ Each full adder output is scheduled when an input changes. It takes the arc of t
 
 A new value lands no earlier than the value still in flight on the same output, and replaces it. A carry that arrives while the slow data arc is still settling inside the cell therefore cannot overtake it: the output is timed from its latest input plus its arc, or by the pending arc when that ends later. A pulse shorter than the arc in flight is not shown on the output, which is the usual inertial behaviour.
 
-At 2 channels with the round values of benches/model/known.params, products 1 and 3 settle 0.65 ns after LBL valid, because bit 1's carry waits for its own data arc (0.45 ns after the products) although the bit-0 carry reaches it after 0.05 ns. Letting the carry arc overtake the data arc would give 0.45 ns, sooner than products 1 and 0 (0.70 ns). The cases in benches/model/known_answers.txt, with the reasoning for each, hold both orders of arrival: a carry that arrives while the data arc is in flight, and one that arrives after it has landed.
+At 2 channels with the round values of benches/model/known.params, products 1 and 3 raise T0 bit 2 0.55 ns after LBL valid, because bit 1's carry waits for its own data arc (0.45 ns after the products) although the bit-0 carry reaches it after 0.05 ns. Letting the carry arc overtake the data arc would give 0.35 ns. The cases in benches/model/known_answers.txt, with the reasoning for each, hold both orders of arrival: a carry that arrives while the data arc is in flight, and one that arrives after it has landed.
 
 ## Parameter file
 
@@ -50,11 +57,11 @@ The file holds one `name value` pair a line. Lines that start with `#` are comme
 | CELL_carry_from_data_ns | carry after one data input moves |
 | CELL_carry_from_pair_ns | carry after both data inputs move together |
 | CELL_carry_from_carry_ns | carry after the carry input moves |
-| hfmc_energy_fj, tree_energy_fj, buffer_energy_fj | supply energy per rising product, tree net and macv bit |
+| hfmc_energy_fj, tree_energy_fj, final_energy_fj, buffer_energy_fj | supply energy per rising product, tree net, final adder net and macv bit |
 
-CELL is fa14_first (level 1), fa28 (the middle levels) or fa14_last (the last level). Both data inputs moving together leave the 14T cell's XOR node still, which makes its pair arc several times faster than its data arc. The tree nets that tree_energy_fj charges are every sum and carry output of a full adder, and the model bench divides the subtree's supply energy by the rises of exactly those nets.
+CELL is fa14_first (level 1), fa28 (the middle levels), fa14_last (the last level) or fa28_final (the final adder). Both data inputs moving together leave the 14T cell's XOR node still, which makes its pair arc several times faster than its data arc. The tree nets that tree_energy_fj charges are every sum and carry output of a full adder, and the model bench divides the subtree's supply energy by the rises of exactly those nets. final_energy_fj is found in the same way from the final adder's supply and its six sums and four inner carries. The second tree idles in 1-bit mode and draws no energy in the model.
 
-The model uses one buffer_ns for every macv bit. The five buffers of tree8 are drawn alike, so the bench takes the slowest of them, which keeps the model on the safe side when their loads differ.
+The model uses one buffer_ns for every macv bit. The seven macv_buf instances are alike, so the bench takes the slowest of them, which keeps the model on the safe side when their loads differ (bit 0 is driven from T0 through its level-3 route, the others from the final adder).
 
 typical.params holds the typical corner and is the file that the controller bench reads. The model bench at typical compares its own values with it and prints the count of names that differ beyond the six printed digits (row model_params, which allows none). After a change to the tree, its cells or the subtree layout, write the file again:
 
@@ -71,24 +78,28 @@ cp build/signoff/ovecim.sim.model/spec/model/typical/ovecim.params model/typical
 |---|---|---|
 | hfmc.sp | four HFMCs with all products at 3 into the drawn subtree, loaded by its routes and add4_14t | hfmc_ns, both pair arcs, hfmc_energy_fj, tree_energy_fj |
 | subtree_arcs.sp | the drawn subtree with its HFMCs, one arc a slot | the fa14_first and fa28 arcs |
-| last_arcs.sp | add4_14t driven at its word inputs, with tree8's routes and macv buffers | the fa14_last arcs, each buffer's rise and fall, buffer_energy_fj |
-| tree.sp | eight HFMCs into tree8, one product vector a slot | delay from the latest LBL fall to the last macv crossing of each vector |
+| last_arcs.sp | the add4_14t of each tree driven at its word inputs, with the level-3 routes, add5_28t and the macv buffers | the fa14_last and fa28_final arcs, each buffer's rise and fall, final_energy_fj, buffer_energy_fj |
+| tree.sp | eight HFMCs into both tree8, add5_28t and the macv buffers, one vector a slot | delay from the latest LBL or LBLB fall to the last macv crossing of each vector |
 
-The decks include the corner, the netlist under test and the kit's standard cells under the names corner.spice, netlist.spice and stdcell.spice, which the bench links into its run folder. It also writes tree8_parts.inc there, with tree8's routes and buffers copied device for device and the subtree's extracted port capacitance, so the decks follow tree8 and the drawn subtree. The slot stimuli (subtree_arcs_stimulus.inc, last_arcs_stimulus.inc, tree_stimulus.inc) are generated from measure/model.py and committed. After a change to the slots or the vector list, write them again with `python3 -m measure.model stimulus`. The tests fail when a committed file differs from the generator's output.
+The decks include the corner, the netlist under test and the kit's standard cells under the names corner.spice, netlist.spice and stdcell.spice, which the bench links into its run folder. It also writes tree8_parts.inc there, with the level-2 routes of tree8, the level-3 and final adder routes of ovecim8, the devices of macv_buf copied once a bit and the subtree's extracted port capacitance, so the decks follow the circuit files and the drawn subtree. The slot stimuli (subtree_arcs_stimulus.inc, last_arcs_stimulus.inc, tree_stimulus.inc) are generated from measure/model.py and committed. After a change to the slots or the vector list, write them again with `python3 -m measure.model stimulus`. The tests fail when a committed file differs from the generator's output.
 
 The decks need the flat extraction of subtree4, whose inner nets they probe by name (x01_c1 and so on), so the bench stops under `--schematic`.
 
-The model first runs the 2-channel known answers with known.params, then every mirror class of the 8-channel products (1,540 vectors that differ from all others by more than a swap of an adder's two operands), with the corner's own parameters. The transistors run eleven vectors in slots of 8 ns on a 10 ps step: the macro bench's slowest compute (row 15, products 0, 1, 0, 3, 3, 3, 3, 3) and ten vectors that tie at the model's maximum at typical and fast. Both delays run from the LBL fall to the last macv crossing, and delay_error_pct compares the model's maximum over all classes with the transistors' maximum over the eleven. A slot fails when the tree has not reset to 0 before it or does not read its sum at the end of its 5 ns window.
+The model first runs the 2-channel known answers with known.params, then every mirror class of the 8-channel products (1,540 vectors that differ from all others by more than a swap of an adder's two operands), with the corner's own parameters. The transistors run eleven 1-bit vectors in slots of 8 ns on a 10 ps step: the slowest compute of the first release's macro bench (products 0, 1, 0, 3, 3, 3, 3, 3) and ten vectors that tie at the model's maximum at typical and fast. Both delays run from the LBL fall to the last macv crossing, and delay_error_pct compares the model's maximum over all classes with the transistors' maximum over the eleven. A slot fails when the trees have not reset to 0 before it or do not read its MACV at the end of its window (5 ns, or 7 ns for a 2-bit vector).
+
+For 2-bit computes, measure/model_search.py steps both trees and the final adder in unit delays over all 1,186,570 mirror classes of (Out0, Out1) vectors. The longest settle in 9 units, and 167,607 classes tie. The model ranks the first 2,000 of them, ordered by the longest carry through the final adder and then by the largest MACV, together with the five classes whose carry crosses all five final cells (T0 = 18, T1 = 23 and T0 = 22 or 23, T1 = 21). The transistors run three 2-bit vectors in slots of 10 ns: the unit-delay critical vector, the model's slowest at typical and the macro bench's long-carry compute. delay_error_2b_pct compares the model's maximum over the ranked vectors with the transistors' maximum over the three.
 
 | Figure | Meaning |
 |---|---|
-| delay_error_pct | model maximum against transistor maximum, in % of the transistor delay |
-| model_delay_ns, transistor_delay_ns | the two maxima |
+| delay_error_pct | model maximum against transistor maximum, in % of the transistor delay, 1-bit |
+| model_delay_ns, transistor_delay_ns | the two maxima, 1-bit |
+| delay_error_2b_pct, model_delay_2b_ns, transistor_delay_2b_ns | the same for 2-bit computes |
+| unit_delay_2b | unit-delay length of the 2-bit critical vector |
 | model_ties | mirror classes within 0.5 ps of the model's maximum |
 | tied_vectors_run | transistor vectors among them |
 | known_answer_misses | 2-channel cases more than 1 ps from their known answer |
 | stale_params | names of typical.params that differ from this run (typical only) |
-| buffer0_ns to buffer4_ns | slowest edge of each macv buffer |
+| buffer0_ns to buffer6_ns | slowest edge of each macv buffer |
 | all_threes_32ch | MACV of the 32-channel model with every product at 3 |
 | model_energy_32ch_fj | energy of the 32-channel model over that run |
 
