@@ -43,8 +43,8 @@ The macro bench ran at slow, sf and fs on the first 3 fixed mismatch seeds of si
 
 | Bench | Corner | Exit | Output of signoff sim |
 |---|---|---|---|
-| macro | slow | 1 | macro slow: wrong_macv=0, wrong_reads=0, all_threes_macv=24, energy_pj=1.7586, energy_vdd_pj=0.93873, pin_drive_pj=0.14675, lbl_to_macv_ns=3.2421, macv_hold_ns=2.4623, lbl_valid_ns=2.8537<br>macro slow mismatch: wrong_macv=0, wrong_reads=0, all_threes_macv=24, energy_pj=1.7536..1.7664(sigma 0.0064), energy_vdd_pj=0.93856..0.94053(sigma 0.00108), pin_drive_pj=0.14454..0.14634(sigma 0.00095), lbl_to_macv_ns=3.1169..3.1982(sigma 0.0441), macv_hold_ns=2.4653..2.4861(sigma 0.0115), lbl_valid_ns=2.8886..2.9041(sigma 0.00842)<br>row mac_typical, met on the schematic: 0 (at most 0) at slow<br>row all_threes, met on the schematic: 24 (at least 24, at most 24) at slow<br>row mac_corners, met on the schematic: 0 (at most 0) at slow<br>row memory_pattern, met on the schematic: 0 (at most 0) at slow<br>row mac_delay, met on the schematic: 3.24211 ns (at most 7) at slow<br>row mac_energy, met on the schematic: 1.75862 pJ (at most 3) at slow<br>row standby_leakage, not measured: 1 of 1 runs gave no value: at slow, no line 'standby_ua = number' was printed (only: wrong_macv, wrong_reads, all_threes_macv, energy_pj, energy_vdd_pj, pin_drive_pj, lbl_to_macv_ns, macv_hold_ns and 1 more); see build/crossings/macro_slow/spec/macro/slow/run.log<br>row macv_hold, met on the schematic: 2.46233 ns (at least 0.3) at slow<br>row standby_total, not measured: 1 of 1 runs gave no value: at slow, no line 'standby_total_ua = number' was printed (only: wrong_macv, wrong_reads, all_threes_macv, energy_pj, energy_vdd_pj, pin_drive_pj, lbl_to_macv_ns, macv_hold_ns and 1 more); see build/crossings/macro_slow/spec/macro/slow/run.log<br>row energy_vdd, met on the schematic: 0.938726 pJ (at most 1.1) at slow |
-| macro | sf | 1 | macro sf: wrong_macv=0, wrong_reads=0, all_threes_macv=24, energy_pj=1.7601, energy_vdd_pj=0.94651, pin_drive_pj=0.14829, lbl_to_macv_ns=2.5267, macv_hold_ns=1.914, lbl_valid_ns=2.1957<br>macro sf mismatch: wrong_macv=0, wrong_reads=0, all_threes_macv=24, energy_pj=1.7597..1.767(sigma 0.00376), energy_vdd_pj=0.94301..0.94711(sigma 0.00214), pin_drive_pj=0.14798..0.1486(sigma 0.000319), lbl_to_macv_ns=2.4168..2.4918(sigma 0.0405), macv_hold_ns=1.9193..1.9397(sigma 0.0111), lbl_valid_ns=2.2273..2.2366(sigma 0.00533)<br>row mac_typical, met on the schematic: 0 (at most 0) at sf<br>row all_threes, met on the schematic: 24 (at least 24, at most 24) at sf<br>row mac_corners, met on the schematic: 0 (at most 0) at sf<br>row memory_pattern, met on the schematic: 0 (at most 0) at sf<br>row mac_delay, met on the schematic: 2.52673 ns (at most 7) at sf<br>row mac_energy, met on the schematic: 1.76006 pJ (at most 3) at sf<br>row standby_leakage, not measured: 1 of 1 runs gave no value: at sf, no line 'standby_ua = number' was printed (only: wrong_macv, wrong_reads, all_threes_macv, energy_pj, energy_vdd_pj, pin_drive_pj, lbl_to_macv_ns, macv_hold_ns and 1 more); see build/crossings/macro_sf/spec/macro/sf/run.log<br>row macv_hold, met on the schematic: 1.91402 ns (at least 0.3) at sf<br>row standby_total, not measured: 1 of 1 runs gave no value: at sf, no line 'standby_total_ua = number' was printed (only: wrong_macv, wrong_reads, all_threes_macv, energy_pj, energy_vdd_pj, pin_drive_pj, lbl_to_macv_ns, macv_hold_ns and 1 more); see build/crossings/macro_sf/spec/macro/sf/run.log<br>row energy_vdd, met on the schematic: 0.94651 pJ (at most 1.1) at sf |
-| macro | fs | 1 | macro fs: wrong_macv=0, wrong_reads=0, all_threes_macv=24, energy_pj=1.7805, energy_vdd_pj=0.96865, pin_drive_pj=0.15094, lbl_to_macv_ns=2.5631, macv_hold_ns=1.9393, lbl_valid_ns=2.1334<br>macro fs mismatch: wrong_macv=0, wrong_reads=0, all_threes_macv=24, energy_pj=1.7793..1.7851(sigma 0.00293), energy_vdd_pj=0.96749..0.96978(sigma 0.00121), pin_drive_pj=0.15033..0.15228(sigma 0.00103), lbl_to_macv_ns=2.4769..2.5397(sigma 0.0324), macv_hold_ns=1.9406..1.9643(sigma 0.0126), lbl_valid_ns=2.1543..2.1685(sigma 0.00726)<br>row mac_typical, met on the schematic: 0 (at most 0) at fs<br>row all_threes, met on the schematic: 24 (at least 24, at most 24) at fs<br>row mac_corners, met on the schematic: 0 (at most 0) at fs<br>row memory_pattern, met on the schematic: 0 (at most 0) at fs<br>row mac_delay, met on the schematic: 2.56315 ns (at most 7) at fs<br>row mac_energy, met on the schematic: 1.78048 pJ (at most 3) at fs<br>row standby_leakage, not measured: 1 of 1 runs gave no value: at fs, no line 'standby_ua = number' was printed (only: wrong_macv, wrong_reads, all_threes_macv, energy_pj, energy_vdd_pj, pin_drive_pj, lbl_to_macv_ns, macv_hold_ns and 1 more); see build/crossings/macro_fs/spec/macro/fs/run.log<br>row macv_hold, met on the schematic: 1.93931 ns (at least 0.3) at fs<br>row standby_total, not measured: 1 of 1 runs gave no value: at fs, no line 'standby_total_ua = number' was printed (only: wrong_macv, wrong_reads, all_threes_macv, energy_pj, energy_vdd_pj, pin_drive_pj, lbl_to_macv_ns, macv_hold_ns and 1 more); see build/crossings/macro_fs/spec/macro/fs/run.log<br>row energy_vdd, met on the schematic: 0.968646 pJ (at most 1.1) at fs |
+| macro | slow | 1 | macro slow: wrong_macv=0, wrong_reads=0, all_threes_macv=24, all_threes_2b_macv=72, energy_pj=1.9364, energy_2b_pj=3.1117, energy_vdd_pj=0.93184, pin_drive_pj=0.13362, lbl_to_macv_ns=3.8203, macv_hold_ns=2.649, lbl_valid_ns=2.8571<br>macro slow mismatch: wrong_macv=0, wrong_reads=0, all_threes_macv=24, all_threes_2b_macv=72, energy_pj=1.9333..1.9423(sigma 0.00476), energy_2b_pj=3.1111..3.1206(sigma 0.00494), energy_vdd_pj=0.93216..0.93332(sigma 0.000633), pin_drive_pj=0.13229..0.1334(sigma 0.000555), lbl_to_macv_ns=3.8229..3.8978(sigma 0.0377), macv_hold_ns=2.6397..2.6574(sigma 0.00922), lbl_valid_ns=2.8961..2.9053(sigma 0.00457)<br>row mac_typical, met on the schematic: 0 (at most 0) at slow<br>row all_threes, met on the schematic: 24 (at least 24, at most 24) at slow<br>row mac_corners, met on the schematic: 0 (at most 0) at slow<br>row memory_pattern, met on the schematic: 0 (at most 0) at slow<br>row mac_delay, met on the schematic: 3.82028 ns (at most 7) at slow<br>row mac_energy, met on the schematic: 1.93638 pJ (at most 3) at slow<br>row standby_leakage, not measured: 1 of 1 runs gave no value: at slow, no line 'standby_ua = number' was printed (only: wrong_macv, wrong_reads, all_threes_macv, all_threes_2b_macv, energy_pj, energy_2b_pj, energy_vdd_pj, pin_drive_pj and 3 more); see build/crossings/macro_slow/spec/macro/slow/run.log<br>row macv_hold, met on the schematic: 2.64901 ns (at least 0.3) at slow<br>row standby_total, not measured: 1 of 1 runs gave no value: at slow, no line 'standby_total_ua = number' was printed (only: wrong_macv, wrong_reads, all_threes_macv, all_threes_2b_macv, energy_pj, energy_2b_pj, energy_vdd_pj, pin_drive_pj and 3 more); see build/crossings/macro_slow/spec/macro/slow/run.log<br>row energy_vdd, met on the schematic: 0.931844 pJ (at most 1.1) at slow<br>row all_threes_2b, met on the schematic: 72 (at least 72, at most 72) at slow<br>row energy_1b, met on the schematic: 1.93638 pJ (at most 2.5) at slow |
+| macro | sf | 1 | macro sf: wrong_macv=0, wrong_reads=0, all_threes_macv=24, all_threes_2b_macv=72, energy_pj=1.9442, energy_2b_pj=3.1284, energy_vdd_pj=0.94111, pin_drive_pj=0.13499, lbl_to_macv_ns=3.0353, macv_hold_ns=2.0272, lbl_valid_ns=2.1961<br>macro sf mismatch: wrong_macv=0, wrong_reads=0, all_threes_macv=24, all_threes_2b_macv=72, energy_pj=1.9398..1.953(sigma 0.00681), energy_2b_pj=3.1289..3.14(sigma 0.00617), energy_vdd_pj=0.93974..0.94328(sigma 0.00196), pin_drive_pj=0.13441..0.13533(sigma 0.000466), lbl_to_macv_ns=3.0356..3.134(sigma 0.0527), macv_hold_ns=2.0179..2.0393(sigma 0.011), lbl_valid_ns=2.2365..2.2418(sigma 0.00265)<br>row mac_typical, met on the schematic: 0 (at most 0) at sf<br>row all_threes, met on the schematic: 24 (at least 24, at most 24) at sf<br>row mac_corners, met on the schematic: 0 (at most 0) at sf<br>row memory_pattern, met on the schematic: 0 (at most 0) at sf<br>row mac_delay, met on the schematic: 3.03532 ns (at most 7) at sf<br>row mac_energy, met on the schematic: 1.94416 pJ (at most 3) at sf<br>row standby_leakage, not measured: 1 of 1 runs gave no value: at sf, no line 'standby_ua = number' was printed (only: wrong_macv, wrong_reads, all_threes_macv, all_threes_2b_macv, energy_pj, energy_2b_pj, energy_vdd_pj, pin_drive_pj and 3 more); see build/crossings/macro_sf/spec/macro/sf/run.log<br>row macv_hold, met on the schematic: 2.0272 ns (at least 0.3) at sf<br>row standby_total, not measured: 1 of 1 runs gave no value: at sf, no line 'standby_total_ua = number' was printed (only: wrong_macv, wrong_reads, all_threes_macv, all_threes_2b_macv, energy_pj, energy_2b_pj, energy_vdd_pj, pin_drive_pj and 3 more); see build/crossings/macro_sf/spec/macro/sf/run.log<br>row energy_vdd, met on the schematic: 0.941111 pJ (at most 1.1) at sf<br>row all_threes_2b, met on the schematic: 72 (at least 72, at most 72) at sf<br>row energy_1b, met on the schematic: 1.94416 pJ (at most 2.5) at sf |
+| macro | fs | 1 | macro fs: wrong_macv=0, wrong_reads=0, all_threes_macv=24, all_threes_2b_macv=72, energy_pj=1.9554, energy_2b_pj=3.1078, energy_vdd_pj=0.96267, pin_drive_pj=0.13643, lbl_to_macv_ns=3.0323, macv_hold_ns=2.127, lbl_valid_ns=2.1388<br>macro fs mismatch: wrong_macv=0, wrong_reads=0, all_threes_macv=24, all_threes_2b_macv=72, energy_pj=1.9536..1.9674(sigma 0.00699), energy_2b_pj=3.1033..3.1231(sigma 0.00999), energy_vdd_pj=0.96249..0.96609(sigma 0.002), pin_drive_pj=0.13655..0.13781(sigma 0.000639), lbl_to_macv_ns=3.0357..3.0774(sigma 0.0224), macv_hold_ns=2.1191..2.1326(sigma 0.00687), lbl_valid_ns=2.1644..2.1749(sigma 0.00604)<br>row mac_typical, met on the schematic: 0 (at most 0) at fs<br>row all_threes, met on the schematic: 24 (at least 24, at most 24) at fs<br>row mac_corners, met on the schematic: 0 (at most 0) at fs<br>row memory_pattern, met on the schematic: 0 (at most 0) at fs<br>row mac_delay, met on the schematic: 3.03234 ns (at most 7) at fs<br>row mac_energy, met on the schematic: 1.95537 pJ (at most 3) at fs<br>row standby_leakage, not measured: 1 of 1 runs gave no value: at fs, no line 'standby_ua = number' was printed (only: wrong_macv, wrong_reads, all_threes_macv, all_threes_2b_macv, energy_pj, energy_2b_pj, energy_vdd_pj, pin_drive_pj and 3 more); see build/crossings/macro_fs/spec/macro/fs/run.log<br>row macv_hold, met on the schematic: 2.12702 ns (at least 0.3) at fs<br>row standby_total, not measured: 1 of 1 runs gave no value: at fs, no line 'standby_total_ua = number' was printed (only: wrong_macv, wrong_reads, all_threes_macv, all_threes_2b_macv, energy_pj, energy_2b_pj, energy_vdd_pj, pin_drive_pj and 3 more); see build/crossings/macro_fs/spec/macro/fs/run.log<br>row energy_vdd, met on the schematic: 0.962673 pJ (at most 1.1) at fs<br>row all_threes_2b, met on the schematic: 72 (at least 72, at most 72) at fs<br>row energy_1b, met on the schematic: 1.95537 pJ (at most 2.5) at fs |
 
 <!-- end seeds -->
