@@ -62,7 +62,7 @@ LBLB discharges when the odd cell stores 0, so bit 1 of a weight is stored inver
 | 2n (even) | bit 0 of w_c |
 | 2n+1 (odd) | NOT bit 1 of w_c |
 
-A read of the odd row returns the inverted bit 1, and a 1-bit compute of the odd row multiplies by it. Such a pair must therefore not be used as two 1-bit rows. The controller (rtl/ovecim_ctrl.sv) writes, reads and computes pairs this way, and keeps one mode bit per pair to refuse a 1-bit compute or a plain read of a 2-bit pair's odd row.
+A read of the odd row returns the inverted bit 1, and a 1-bit compute of the odd row multiplies by it. Such a pair must therefore not be used as two 1-bit rows. The controller writes, reads and computes pairs this way, and keeps one mode bit per pair. It refuses a read or compute that would take a pair's odd row in the other mode than the pair was written in, and raises cmd_error in place of the result (OVECIM controller, section 2-bit weights).
 
 ## Results
 
