@@ -1,9 +1,9 @@
 # OVECIM
 
-OVECIM is an 8-channel digital-domain SRAM compute-in-memory column macro for the IHP SG13G2 PDK at 1.2 V. It stores 16 rows of 1-bit weights in double-bit 6T cells with split wordlines (WL, RWL, HWL). In one 100 MHz cycle it multiplies eight 2-bit inputs by the weights of one row in High-bit Full-precision Multiply Cells (HFMC) and sums the products in a channel-wise adder tree, returning an exact 5-bit MACV. The tree interleaves full-swing GDI full adders of 16 devices (fa14, first and last levels) with static CMOS 28T full adders (middle level). The architecture follows A. Guo et al., "A 28nm 64-kb 31.6-TFLOPS/W Digital-Domain Floating-Point-Computing-Unit and Double-Bit 6T-SRAM Computing-in-Memory Macro for Floating-Point CNNs" (ISSCC 2023), as reproduced in "A 65nm In-Memory Computing Macro with Enhanced Channel-Wise Adder Tree Architecture" (sections 3.1 to 3.5).
+OVECIM is an 8-channel digital-domain SRAM compute-in-memory column macro for the IHP SG13G2 PDK at 1.2 V. It stores 16 rows of 1-bit weights in double-bit 6T cells with split wordlines (WL, RWL, HWL), or pairs of rows that hold 2-bit weights. In one 100 MHz cycle it multiplies eight 2-bit inputs by the weights of one row or pair in High-bit Full-precision Multiply Cells (HFMC) and sums the products in channel-wise adder trees, returning an exact 7-bit MACV. The tree interleaves full-swing GDI full adders of 16 devices (fa14, first and last levels) with static CMOS 28T full adders (middle level). The architecture follows A. Guo et al., "A 28nm 64-kb 31.6-TFLOPS/W Digital-Domain Floating-Point-Computing-Unit and Double-Bit 6T-SRAM Computing-in-Memory Macro for Floating-Point CNNs" (ISSCC 2023), as reproduced in "A 65nm In-Memory Computing Macro with Enhanced Channel-Wise Adder Tree Architecture" (sections 3.1 to 3.5).
 
 ```
-            addr[3:0] we re ce         clk
+          addr[3:0] we re ce wb2       clk
                  |                      |
           +------v------+        +------v------+
           | row_driver  |<-wlen--|  phase_gen  |--pchb--+
@@ -13,15 +13,18 @@ OVECIM is an 8-channel digital-domain SRAM compute-in-memory column macro for th
    +---------v------v-----------------------------------v------+
    | channel 0 ... channel 7                                   |
    |   8 dbcells (16 rows) on LBL/LBLB, lbl_periph, hfmc       |
-   +----+---------------------------------------------+--------+
-        | GBL/GBLB                                    | p (2 bits x 8)
-   +----v-----------------------+          +----------v-----------------+
-   | gbl_io x8                  |          | tree8                      |
-   | precharge, write and input |          |  subtree4 x2               |
-   | drivers, read sense -> q   |          |   add2_14t x2 -> add3_28t  |
-   +----^-----------------+-----+          |  add4_14t, output buffers  |
-        | d[7:0] x[15:0]  | q[7:0]         +------------+---------------+
-                                                        | macv[4:0]
+   +----+---------------------------------------+--------+-----+
+        | GBL/GBLB                   Out0 (2x8) |        | Out1 (2x8)
+   +----v-----------------------+   +-----------v--+  +--v-----------+
+   | gbl_io x8                  |   | tree8 (T0)   |  | tree8 (T1)   |
+   | precharge, write and input |   | subtree4 x2, |  | subtree4 x2, |
+   | drivers, read sense -> q   |   | add4_14t     |  | add4_14t     |
+   +----^-----------------+-----+   +------+-------+  +--+-----------+
+        | d[7:0] x[15:0]  | q[7:0]         |  add5_28t   |
+                                           +----->+<-----+
+                                                  | T0 + 2 T1
+                                            macv_buf x7
+                                                  | macv[6:0]
 ```
 
 ## Status
@@ -128,7 +131,8 @@ Each fault is a patch that signoff applies to a copy of the project. Its first l
 | subtree_carry_wrong_bit | the same slip in the drawn subtree, in its schematic and its layout alike, so that LVS still matches | subtree_sums (signoff/subtree4.toml) |
 | subtree_metal2_spacing | the gate columns of the layout script move 0.15 um towards the drain columns | drc (signoff/subtree4.toml) |
 | fa14_xnor_partner_missing | the PMOS partner of the XNOR transmission gate in fa14 is left out | cells_levels (signoff/ovecim.toml) |
-| tree8_macv0_pmos_swapped | the PMOS that raises macv0 is drawn with its width and length swapped | model_delay (signoff/ovecim.toml) |
+| macv_buf_output_gate_on_input | the gates of the macv buffer's output stage are written on the buffer input instead of its inner node, so every macv bit is inverted | model_delay (signoff/ovecim.toml), whose bench then finds no buffer edge and gives no figure |
+| row_driver_pair_swapped | the two gate chains that steer addr0 in a 2-bit compute drive each other's predecode, so a pair raises RWL of its odd row and WL of its even row | channel_mismatch (signoff/ovecim.toml) |
 | ctrl_capture_early | the controller captures macv at the edge that registers the compute, one cycle early | controller_bench (signoff/ovecim.toml) |
 
 ## Layout

@@ -17,18 +17,18 @@ Each block's shortest bench ran once, on its nominal sample, at each crossing be
 | cells | fast_hot_low (ff, 1.08 V, 85 C, passives at bcs) | 0 | cells fast_hot_low: wrong_entries=0, worst_level_pct=0.014519<br>row cells_truth, met on the schematic: 0 (at most 0) at fast_hot_low<br>row cells_levels, met on the schematic: 0.0145195 % (at most 10) at fast_hot_low |
 | cells | slow_fast_passives (ss, 1.08 V, 85 C, passives at bcs) | 0 | cells slow_fast_passives: wrong_entries=0, worst_level_pct=0.41232<br>row cells_truth, met on the schematic: 0 (at most 0) at slow_fast_passives<br>row cells_levels, met on the schematic: 0.41232 % (at most 10) at slow_fast_passives |
 | cells | fast_slow_passives (ff, 1.32 V, 85 C, passives at wcs) | 0 | cells fast_slow_passives: wrong_entries=0, worst_level_pct=0.010355<br>row cells_truth, met on the schematic: 0 (at most 0) at fast_slow_passives<br>row cells_levels, met on the schematic: 0.0103552 % (at most 10) at fast_slow_passives |
-| subtree | slow_cold (ss, 1.08 V, -20 C, passives at wcs) | 0 | subtree slow_cold twin=1: wrong_sums=0, high_level_pct=99.521, low_level_pct=0.35663, tree_delay_ns=2.3542, tree_power_uw=62.593, twin_wrong_sums=0, twin_delay_ns=1.3559, twin_power_uw=61.441, fom_ratio=0.56532<br>subtree slow_cold: wrong_sums=0, high_level_pct=99.674, low_level_pct=0.21163, tree_delay_ns=2.3412, tree_power_uw=62.782<br>row interleave_fom, missed on the schematic: 0.565324 (at least 1) at slow_cold twin=1<br>row crossing_sums, met on the schematic: 0 (at most 0) at slow_cold<br>row crossing_high, met on the schematic: 99.6739 % (at least 80) at slow_cold<br>row crossing_low, met on the schematic: 0.211626 % (at most 20) at slow_cold |
-| subtree | fast_hot_low (ff, 1.08 V, 85 C, passives at bcs) | 0 | subtree fast_hot_low twin=1: wrong_sums=0, high_level_pct=99.97, low_level_pct=0.047278, tree_delay_ns=1.4197, tree_power_uw=71.885, twin_wrong_sums=0, twin_delay_ns=0.85862, twin_power_uw=73.808, fom_ratio=0.62098<br>subtree fast_hot_low: wrong_sums=0, high_level_pct=99.978, low_level_pct=0.038098, tree_delay_ns=1.427, tree_power_uw=71.329<br>row interleave_fom, missed on the schematic: 0.620976 (at least 1) at fast_hot_low twin=1<br>row crossing_sums, met on the schematic: 0 (at most 0) at fast_hot_low<br>row crossing_high, met on the schematic: 99.9778 % (at least 80) at fast_hot_low<br>row crossing_low, met on the schematic: 0.0380982 % (at most 20) at fast_hot_low |
-| subtree | slow_fast_passives (ss, 1.08 V, 85 C, passives at bcs) | 0 | subtree slow_fast_passives twin=1: wrong_sums=0, high_level_pct=99.362, low_level_pct=0.57209, tree_delay_ns=2.3247, tree_power_uw=64.73, twin_wrong_sums=0, twin_delay_ns=1.3479, twin_power_uw=63.341, fom_ratio=0.56736<br>subtree slow_fast_passives: wrong_sums=0, high_level_pct=99.546, low_level_pct=0.35873, tree_delay_ns=2.3192, tree_power_uw=64.66<br>row interleave_fom, missed on the schematic: 0.567362 (at least 1) at slow_fast_passives twin=1<br>row crossing_sums, met on the schematic: 0 (at most 0) at slow_fast_passives<br>row crossing_high, met on the schematic: 99.5455 % (at least 80) at slow_fast_passives<br>row crossing_low, met on the schematic: 0.358734 % (at most 20) at slow_fast_passives |
-| subtree | fast_slow_passives (ff, 1.32 V, 85 C, passives at wcs) | 0 | subtree fast_slow_passives twin=1: wrong_sums=0, high_level_pct=99.985, low_level_pct=0.013889, tree_delay_ns=0.98923, tree_power_uw=115.23, twin_wrong_sums=0, twin_delay_ns=0.5915, twin_power_uw=121.5, fom_ratio=0.63052<br>subtree fast_slow_passives: wrong_sums=0, high_level_pct=99.988, low_level_pct=0.015251, tree_delay_ns=0.99837, tree_power_uw=114.49<br>row interleave_fom, missed on the schematic: 0.63052 (at least 1) at fast_slow_passives twin=1<br>row crossing_sums, met on the schematic: 0 (at most 0) at fast_slow_passives<br>row crossing_high, met on the schematic: 99.988 % (at least 80) at fast_slow_passives<br>row crossing_low, met on the schematic: 0.0152515 % (at most 20) at fast_slow_passives |
-| channel | slow_cold (ss, 1.08 V, -20 C, passives at wcs) | 0 | channel slow_cold: wrong_products=0, lbl_valid_ns=2.6857<br>row crossing_channel, met on the schematic: 0 (at most 0) at slow_cold<br>row crossing_lbl_valid, met on the schematic: 2.68573 ns (at most 3) at slow_cold |
-| channel | fast_hot_low (ff, 1.08 V, 85 C, passives at bcs) | 0 | channel fast_hot_low: wrong_products=0, lbl_valid_ns=1.9022<br>row crossing_channel, met on the schematic: 0 (at most 0) at fast_hot_low<br>row crossing_lbl_valid, met on the schematic: 1.90219 ns (at most 3) at fast_hot_low |
-| channel | slow_fast_passives (ss, 1.08 V, 85 C, passives at bcs) | 0 | channel slow_fast_passives: wrong_products=0, lbl_valid_ns=2.8304<br>row crossing_channel, met on the schematic: 0 (at most 0) at slow_fast_passives<br>row crossing_lbl_valid, met on the schematic: 2.83039 ns (at most 3) at slow_fast_passives |
-| channel | fast_slow_passives (ff, 1.32 V, 85 C, passives at wcs) | 0 | channel fast_slow_passives: wrong_products=0, lbl_valid_ns=1.4444<br>row crossing_channel, met on the schematic: 0 (at most 0) at fast_slow_passives<br>row crossing_lbl_valid, met on the schematic: 1.44441 ns (at most 3) at fast_slow_passives |
-| fight | slow_cold (ss, 1.08 V, -20 C, passives at wcs) | 0 | fight slow_cold: write_fight_mv=11.715<br>row crossing_fight, met on the schematic: 11.7152 mV (at most 20) at slow_cold |
-| fight | fast_hot_low (ff, 1.08 V, 85 C, passives at bcs) | 0 | fight fast_hot_low: write_fight_mv=13.757<br>row crossing_fight, met on the schematic: 13.7571 mV (at most 20) at fast_hot_low |
-| fight | slow_fast_passives (ss, 1.08 V, 85 C, passives at bcs) | 0 | fight slow_fast_passives: write_fight_mv=10.451<br>row crossing_fight, met on the schematic: 10.4514 mV (at most 20) at slow_fast_passives |
-| fight | fast_slow_passives (ff, 1.32 V, 85 C, passives at wcs) | 0 | fight fast_slow_passives: write_fight_mv=17.69<br>row crossing_fight, met on the schematic: 17.6897 mV (at most 20) at fast_slow_passives |
+| subtree | slow_cold (ss, 1.08 V, -20 C, passives at wcs) | 0 | subtree slow_cold twin=1: wrong_sums=0, high_level_pct=99.518, low_level_pct=0.35885, tree_delay_ns=2.3542, tree_power_uw=62.593, twin_wrong_sums=0, twin_delay_ns=1.3558, twin_power_uw=61.44, fom_ratio=0.56529<br>subtree slow_cold: wrong_sums=0, high_level_pct=99.672, low_level_pct=0.21297, tree_delay_ns=2.3412, tree_power_uw=62.779<br>row interleave_fom, missed on the schematic: 0.565291 (at least 1) at slow_cold twin=1<br>row crossing_sums, met on the schematic: 0 (at most 0) at slow_cold<br>row crossing_high, met on the schematic: 99.6721 % (at least 80) at slow_cold<br>row crossing_low, met on the schematic: 0.212975 % (at most 20) at slow_cold |
+| subtree | fast_hot_low (ff, 1.08 V, 85 C, passives at bcs) | 0 | subtree fast_hot_low twin=1: wrong_sums=0, high_level_pct=99.97, low_level_pct=0.047389, tree_delay_ns=1.4197, tree_power_uw=71.891, twin_wrong_sums=0, twin_delay_ns=0.85869, twin_power_uw=73.814, fom_ratio=0.62102<br>subtree fast_hot_low: wrong_sums=0, high_level_pct=99.978, low_level_pct=0.038171, tree_delay_ns=1.4269, tree_power_uw=71.328<br>row interleave_fom, missed on the schematic: 0.621023 (at least 1) at fast_hot_low twin=1<br>row crossing_sums, met on the schematic: 0 (at most 0) at fast_hot_low<br>row crossing_high, met on the schematic: 99.9777 % (at least 80) at fast_hot_low<br>row crossing_low, met on the schematic: 0.0381711 % (at most 20) at fast_hot_low |
+| subtree | slow_fast_passives (ss, 1.08 V, 85 C, passives at bcs) | 0 | subtree slow_fast_passives twin=1: wrong_sums=0, high_level_pct=99.359, low_level_pct=0.57514, tree_delay_ns=2.3247, tree_power_uw=64.73, twin_wrong_sums=0, twin_delay_ns=1.3479, twin_power_uw=63.341, fom_ratio=0.56736<br>subtree slow_fast_passives: wrong_sums=0, high_level_pct=99.544, low_level_pct=0.36047, tree_delay_ns=2.3192, tree_power_uw=64.658<br>row interleave_fom, missed on the schematic: 0.567355 (at least 1) at slow_fast_passives twin=1<br>row crossing_sums, met on the schematic: 0 (at most 0) at slow_fast_passives<br>row crossing_high, met on the schematic: 99.5436 % (at least 80) at slow_fast_passives<br>row crossing_low, met on the schematic: 0.360475 % (at most 20) at slow_fast_passives |
+| subtree | fast_slow_passives (ff, 1.32 V, 85 C, passives at wcs) | 0 | subtree fast_slow_passives twin=1: wrong_sums=0, high_level_pct=99.985, low_level_pct=0.013891, tree_delay_ns=0.98906, tree_power_uw=115.23, twin_wrong_sums=0, twin_delay_ns=0.59169, twin_power_uw=121.54, fom_ratio=0.63099<br>subtree fast_slow_passives: wrong_sums=0, high_level_pct=99.988, low_level_pct=0.015256, tree_delay_ns=0.99841, tree_power_uw=114.48<br>row interleave_fom, missed on the schematic: 0.630986 (at least 1) at fast_slow_passives twin=1<br>row crossing_sums, met on the schematic: 0 (at most 0) at fast_slow_passives<br>row crossing_high, met on the schematic: 99.988 % (at least 80) at fast_slow_passives<br>row crossing_low, met on the schematic: 0.0152562 % (at most 20) at fast_slow_passives |
+| channel | slow_cold (ss, 1.08 V, -20 C, passives at wcs) | 0 | channel slow_cold: wrong_products=0, lbl_valid_ns=2.6894<br>row crossing_channel, met on the schematic: 0 (at most 0) at slow_cold<br>row crossing_lbl_valid, met on the schematic: 2.68942 ns (at most 3) at slow_cold |
+| channel | fast_hot_low (ff, 1.08 V, 85 C, passives at bcs) | 0 | channel fast_hot_low: wrong_products=0, lbl_valid_ns=1.9052<br>row crossing_channel, met on the schematic: 0 (at most 0) at fast_hot_low<br>row crossing_lbl_valid, met on the schematic: 1.90524 ns (at most 3) at fast_hot_low |
+| channel | slow_fast_passives (ss, 1.08 V, 85 C, passives at bcs) | 0 | channel slow_fast_passives: wrong_products=0, lbl_valid_ns=2.836<br>row crossing_channel, met on the schematic: 0 (at most 0) at slow_fast_passives<br>row crossing_lbl_valid, met on the schematic: 2.83602 ns (at most 3) at slow_fast_passives |
+| channel | fast_slow_passives (ff, 1.32 V, 85 C, passives at wcs) | 0 | channel fast_slow_passives: wrong_products=0, lbl_valid_ns=1.4483<br>row crossing_channel, met on the schematic: 0 (at most 0) at fast_slow_passives<br>row crossing_lbl_valid, met on the schematic: 1.44831 ns (at most 3) at fast_slow_passives |
+| fight | slow_cold (ss, 1.08 V, -20 C, passives at wcs) | 0 | fight slow_cold: write_fight_mv=11.709<br>row crossing_fight, met on the schematic: 11.7092 mV (at most 20) at slow_cold |
+| fight | fast_hot_low (ff, 1.08 V, 85 C, passives at bcs) | 0 | fight fast_hot_low: write_fight_mv=13.751<br>row crossing_fight, met on the schematic: 13.7507 mV (at most 20) at fast_hot_low |
+| fight | slow_fast_passives (ss, 1.08 V, 85 C, passives at bcs) | 0 | fight slow_fast_passives: write_fight_mv=10.442<br>row crossing_fight, met on the schematic: 10.4423 mV (at most 20) at slow_fast_passives |
+| fight | fast_slow_passives (ff, 1.32 V, 85 C, passives at wcs) | 0 | fight fast_slow_passives: write_fight_mv=17.685<br>row crossing_fight, met on the schematic: 17.6854 mV (at most 20) at fast_slow_passives |
 | keeper | slow_cold (ss, 1.08 V, -20 C, passives at wcs) | 0 | keeper slow_cold: keeper_share_pct=8.2148<br>row crossing_keeper, met on the schematic: 8.21478 % (at most 20) at slow_cold |
 | keeper | fast_hot_low (ff, 1.08 V, 85 C, passives at bcs) | 0 | keeper fast_hot_low: keeper_share_pct=5.0693<br>row crossing_keeper, met on the schematic: 5.06929 % (at most 20) at fast_hot_low |
 | keeper | slow_fast_passives (ss, 1.08 V, 85 C, passives at bcs) | 0 | keeper slow_fast_passives: keeper_share_pct=6.0091<br>row crossing_keeper, met on the schematic: 6.00914 % (at most 20) at slow_fast_passives |
