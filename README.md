@@ -105,16 +105,16 @@ Both commands install the Python packages they need first, and `make macro` draw
 
 | Bench | Circuit | Figures |
 |---|---|---|
-| macro | ovecim8 driven through sg13g2_buf_2 cells, pins switching 0.4 ns after each edge, macv and q loaded by sg13g2_inv_1 inputs, 16 writes, 8 computes, a read, 8 computes, a read, 8 read-backs of the rows that the computes leave partly unseen, an idle cycle and 30 ns with clk stopped | wrong_macv, all_threes_macv, wrong_reads, lbl_to_macv_ns, lbl_valid_ns, energy_pj, energy_vdd_pj, pin_drive_pj, standby_ua (vddc), standby_vdd_ua, standby_total_ua, macv_hold_ns |
-| channel | one channel read through its own phase_gen, row_driver and gbl_io, the other seven channels as estimated loads, 11 cycles with the racing mode changes | wrong_products, lbl_valid_ns |
+| macro | ovecim8 driven through sg13g2_buf_2 cells, pins switching 0.4 ns after each edge, macv and q loaded by sg13g2_inv_1 inputs, 16 writes (pairs 4 to 7 hold 2-bit weights, odd rows complemented), 8 computes, a read, 8 computes, 7 computes with the changes to 2-bit and back (6 in 2-bit mode, one with addr0 high), a read with wb2 high, 3 read-backs of the rows that the computes leave partly unseen, an idle cycle and 30 ns with clk stopped | wrong_macv (both modes), all_threes_macv, all_threes_2b_macv, wrong_reads, lbl_to_macv_ns (both modes, from the latest LBL or LBLB), lbl_valid_ns, energy_pj and energy_vdd_pj (1-bit computes), energy_2b_pj, pin_drive_pj, standby_ua (vddc), standby_vdd_ua, standby_total_ua, macv_hold_ns |
+| channel | one channel read through its own phase_gen, row_driver and gbl_io, the other seven channels as estimated loads, 17 cycles with the racing mode changes and five 2-bit computes (both lines falling, each line held high, a 1-bit compute and a read right after LBLB fell) | wrong_products (Out0 plus twice Out1), lbl_valid_ns (LBL and LBLB) |
 | bitcell | two half-cell VTCs with both pass gates open and both write sides, DC | read_snm_mv, write_margin_mv |
 | fight | a write through gbl_io and the HWL switch into a cell whose old low node is held, on LBL and on LBLB, read before the cell could flip | write_fight_mv |
 | keeper | LBL forced from the supply down to half of it, with and without a reading cell, DC | keeper_share_pct |
 | subtree | four hfmc into subtree4 loaded by add4_14t, 8 vectors of 5 ns, with twin = 1 an all-28T subtree on the same drivers | wrong_sums, high_level_pct, low_level_pct, fom_ratio |
 | cells | fa14, fa28 and the three ripple adders through their truth tables | wrong_entries, worst_level_pct |
-| model (command) | plain decks in benches/model of the drawn subtree with its HFMCs, add4_14t with the macv buffers, and tree8 on eleven vectors (the macro's slowest and ten tied at the model's maximum), the model in Icarus with 2-channel known answers | delay_error_pct, known_answer_misses, stale_params, all_threes_32ch, every stage delay and energy |
-| controller (command) | the controller around the model in Icarus, and a reset test from unknown inputs | failures, checks, unknown_outputs |
-| cosim | the controller in d_cosim (Icarus) around the transistor ovecim8, 13 cycles of write, compute and read | wrong_macv, wrong_reads |
+| model (command) | plain decks in benches/model of the drawn subtree with its HFMCs, the last adders, add5_28t and macv_buf, and eight HFMCs into both tree8, add5_28t and the buffers on eleven 1-bit vectors and three 2-bit vectors (the unit-delay critical one, the model's slowest and the macro's long carry), the model in Icarus with 2-channel known answers | delay_error_pct, delay_error_2b_pct, known_answer_misses, stale_params, all_threes_32ch, every stage delay and energy |
+| controller (command) | the controller around the model in Icarus with 1-bit and 2-bit commands and refused ones, and a reset test from unknown inputs | failures, checks, refusals, unknown_outputs |
+| cosim | the controller in d_cosim (Icarus) around the transistor ovecim8, 21 cycles of write, compute and read in both modes, with one refused compute | wrong_macv, wrong_reads, wrong_errors |
 | flow (command) | the stock OpenROAD flow on ovecim_ctrl, timed at slow and fast one corner at a time with a 5% derate | violations, slack_slow_ns, slack_fast_ns |
 
 signoff/subtree4.toml runs the subtree bench alone on the extracted subtree at typical, slow and fast, after DRC and LVS.
@@ -132,7 +132,7 @@ Each fault is a patch that signoff applies to a copy of the project. Its first l
 | subtree_metal2_spacing | the gate columns of the layout script move 0.15 um towards the drain columns | drc (signoff/subtree4.toml) |
 | fa14_xnor_partner_missing | the PMOS partner of the XNOR transmission gate in fa14 is left out | cells_levels (signoff/ovecim.toml) |
 | macv_buf_output_gate_on_input | the gates of the macv buffer's output stage are written on the buffer input instead of its inner node, so every macv bit is inverted | model_delay (signoff/ovecim.toml), whose bench then finds no buffer edge and gives no figure |
-| row_driver_pair_swapped | the two gate chains that steer addr0 in a 2-bit compute drive each other's predecode, so a pair raises RWL of its odd row and WL of its even row | channel_mismatch (signoff/ovecim.toml) |
+| row_driver_pair_swapped | the two gate chains that steer addr0 in a 2-bit compute drive each other's predecode, so a pair raises RWL of its odd row and WL of its even row | channel_typical (signoff/ovecim.toml) |
 | ctrl_capture_early | the controller captures macv at the edge that registers the compute, one cycle early | controller_bench (signoff/ovecim.toml) |
 
 ## Layout

@@ -164,6 +164,8 @@ The energy and standby figures of each attempt come from `signoff sim signoff/ov
 
 **A slow buffer no longer shows as model error.** The old planted fault swapped the width and length of one bit's buffer PMOS, and the model bench caught it because that bit differed from the rest. With every bit an instance of one macv_buf cell, the same swap in the cell slows the transistors and the model's measured buffer arc together. On patched copies at typical the model bench gave delay_error_pct of 4.59% with the first-stage PMOS swapped and 0.84% with the output PMOS swapped, both within the row. The planted fault now writes the output stage's gates on the buffer input, which inverts every macv bit, and the model bench stops because no macv bit follows its sum bit.
 
+**The pair fault ran for 40 minutes.** Planted against channel_mismatch, the pair-gating fault made signoff run that row's 33 channel runs (slow, sf and fs, ten samples each and the nominal) one after another in the faults phase, about 70 s each, after every other fault had finished. The fault now fails channel_typical, one nominal channel run at typical, which reads 1 wrong product on a patched copy (the pair that holds 3 reads 0).
+
 **Figures on the first complete circuit.** `signoff sim signoff/ovecim.toml macro` on commit 2af3094 gave no wrong MACV and no wrong read at typical, slow and fast, MACV 72 for the 2-bit all-threes compute, LBL valid to MACV settled 3.82 ns at slow (3.24 ns in the first release, the long carry of T0 = 18 and T1 = 23 through add5_28t), 2.43 pJ per 1-bit compute cycle and 3.91 pJ per 2-bit compute cycle at typical, and at fast 1.19 uA on vddc, 0.75 uA on vdd and 1.94 uA in all with clk stopped (extracted subtree, schematic of every other block). The 1-bit energy grew from 2.20 pJ, of which part is the new pattern, whose 1-bit computes of rows 8 to 15 changed with their weights. The channel bench at its nominal sample gave LBL and LBLB valid at 2.88 ns at slow, with both lines of a 2-bit compute within 10 ps of each other.
 
 ## Build
