@@ -9,7 +9,12 @@ import numpy as np
 from measure import bitcell, pattern, wave
 from measure.macro import NS, window_integral
 
-MODE_COLOURS = {"idle": "#9e9e9e", "write": "#1f77b4", "read": "#2ca02c", "compute": "#d62728"}
+MODE_COLOURS = {"idle": "#9e9e9e", "write": "#1f77b4", "read": "#2ca02c", "compute": "#d62728",
+                "2-bit compute": "#ff7f0e"}
+
+
+def mode_name(cycle):
+    return "2-bit compute" if cycle.two_bit else cycle.mode
 
 
 def cycle_energies(data, cycles):
@@ -25,7 +30,7 @@ def cycle_energies(data, cycles):
     period = float(np.median(np.diff(edges))) if len(edges) > 1 else pattern.PERIOD_NS * NS
     ends = np.append(edges[1:], edges[-1] + period)
     power = -(data["i(vvdd)"] + data["i(vvddc)"]) * supply
-    return [(cycle.mode, window_integral(time, power, start, stop))
+    return [(mode_name(cycle), window_integral(time, power, start, stop))
             for cycle, start, stop in zip(cycles, edges, ends)]
 
 
@@ -37,7 +42,7 @@ def macv_values(data, supply):
     return sum((data[key] > supply / 2).astype(int) << bit for bit, key in enumerate(bits))
 
 
-def plot_settling(plt, data, cycles, out, first=17, count=4):
+def plot_settling(plt, data, cycles, out, first=33, count=4):
     time = data["time"]
     supply = float(np.median(data["v(vdd)"]))
     start = pattern.edge_ns(first) * NS
@@ -86,10 +91,11 @@ def plot_energy(plt, patches, energies, out):
     figure, axes = plt.subplots(figsize=(7, 3))
     for index, (mode, energy) in enumerate(energies):
         axes.bar(index, energy / 1e-12, color=MODE_COLOURS[mode], width=0.8)
+    axes.set_ylim(0, 1.25 * max(energy for _, energy in energies) / 1e-12)
     handles = [patches.Patch(color=colour, label=mode) for mode, colour in MODE_COLOURS.items()]
     axes.set_xlabel("cycle of the macro bench pattern")
     axes.set_ylabel("energy per cycle (pJ)")
-    axes.legend(handles=handles, fontsize=8, ncol=4, loc="lower center")
+    axes.legend(handles=handles, fontsize=8, ncol=5, loc="upper left")
     figure.tight_layout()
     figure.savefig(out, dpi=110)
     plt.close(figure)

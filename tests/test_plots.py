@@ -31,6 +31,13 @@ def test_energy_of_each_cycle():
     assert energies[1][1] == pytest.approx(200e-6 * SUPPLY * 10 * NS, rel=0.02)
 
 
+def test_2bit_computes_are_named_apart():
+    cycles = [Cycle("compute", 0, inputs=[3] * 8), Cycle("compute", 0, inputs=[3] * 8, wb2=True)]
+    energies = plots.cycle_energies(clocked([100e-6, 200e-6]), cycles)
+    assert [mode for mode, _ in energies] == ["compute", "2-bit compute"]
+    assert set(mode for mode, _ in energies) <= set(plots.MODE_COLOURS)
+
+
 def test_energy_keeps_the_order_of_the_cycles():
     cycles = [Cycle("idle"), Cycle("read", 0)]
     low, high = plots.cycle_energies(clocked([300e-6, 50e-6]), cycles)

@@ -29,38 +29,38 @@ OVECIM is an 8-channel digital-domain SRAM compute-in-memory column macro for th
 
 ## Status
 
-The whole macro runs on transistors. Every block of the plan is a hand-written subcircuit in circuits/, and the macro bench writes the 16-row pattern, computes 16 MACVs, reads two rows back and measures standby at all five sign-off corners with no wrong MACV and no wrong read. The four-channel subtree is drawn (layout/subtree4.py), passes DRC and LVS, and every macro, subtree and model bench simulates its extraction. Its own configuration, signoff/subtree4.toml, ends SIGNOFF PASS. The real-number model (model/ovecim_model.sv) follows the transistors within the specification's 20% at every corner, and the controller (rtl/ovecim_ctrl.sv) passes its self-checking bench, its reset test, one co-simulated macro run and the stock OpenROAD flow at slow and fast. The datasheet is doc/datasheet.md.
+The whole macro runs on transistors in both weight modes. Every block of the plan is a hand-written subcircuit in circuits/, and the macro bench writes the 16-row pattern (rows 8 to 15 as four pairs of 2-bit weights), computes 17 MACVs with 1-bit weights and 6 with 2-bit weights, reads two rows back and measures standby at all five sign-off corners with no wrong MACV and no wrong read. The four-channel subtree is drawn (layout/subtree4.py), passes DRC and LVS, and every macro, subtree and model bench simulates its extraction. Its own configuration, signoff/subtree4.toml, ends SIGNOFF PASS. The real-number model (model/ovecim_model.sv) follows the transistors within the specification's 20% at every corner in both modes, and the controller (rtl/ovecim_ctrl.sv, described in rtl/README.md) passes its self-checking bench with 1-bit, 2-bit and refused commands, its reset test, one co-simulated macro run with a 2-bit compute and the stock OpenROAD flow at slow and fast. The datasheet is doc/datasheet.md.
 
-Every binding row of the specification is met. One row of the project's own, energy_vdd (at most 1.1 pJ per compute cycle from vdd at typical), is missed at 1.17 pJ and stands in signoff/pending, so `signoff run signoff/ovecim.toml` is expected to end SIGNOFF OPEN and a release is not cut. The two stretch rows are missed (see below). signoff/pending also lists one part, which signoff does not judge because it is not a row. The full adder of levels 1 and 3 (fa14) has 16 devices, not the 14 of the specification. Three 14-device forms were simulated on the cells bench, and each gave wrong sums (the first at typical and slow, the second at fs and, once widened, at slow and -20 C, the third at sf). The design notes record each form and where it failed. Other 14-device forms were not tried.
+Every binding row of the specification is met. One row of the project's own, energy_vdd (at most 1.1 pJ per compute cycle from vdd at typical), is missed at 1.165 pJ and stands in signoff/pending, so `signoff run signoff/ovecim.toml` is expected to end SIGNOFF OPEN and a release is not cut. The two stretch rows are missed (see below). signoff/pending also lists two items that signoff does not judge because they are not rows. The whole sign-off run is over the plan's CPU budget (see CPU time). The full adder of levels 1 and 3 (fa14) has 16 devices, not the 14 of the specification. Three 14-device forms were simulated on the cells bench, and each gave wrong sums (the first at typical and slow, the second at fs and, once widened, at slow and -20 C, the third at sf). The design notes record each form and where it failed. Other 14-device forms were not tried. The drawn tree8, the drawn all-28T twin of the subtree and the 32-channel tree on transistors are not built yet.
 
 ## Results
 
-Every figure below comes from the `.ci/run` on a clean clone of commit 18a13ba with an empty HOME, whose `signoff run signoff/ovecim.toml` ran every bench at every corner and sample that its row names, with the kit's models and fixed mismatch seeds. Every macro, subtree and model bench simulates the extracted layout of the drawn subtree (capacitance only) and the schematic of every other block with estimated wire loads, which the Netlist column calls "extracted subtree". The bitcell, channel, fight, keeper and cells benches use no subtree and are schematic only. The datasheet (doc/datasheet.md) gives the macro figures at every corner.
+Every figure below comes from the `.ci/run` on a clean clone of commit b516d2d with an empty HOME, whose `signoff run signoff/ovecim.toml` ran every bench at every corner and sample that its row names, with the kit's models and fixed mismatch seeds. Every macro, subtree and model bench simulates the extracted layout of the drawn subtree (capacitance only) and the schematic of every other block with estimated wire loads, which the Netlist column calls "extracted subtree". The bitcell, channel, fight, keeper and cells benches use no subtree and are schematic only. The datasheet (doc/datasheet.md) gives the macro figures at every corner.
 
 | Row | Limit | Figure | Corner | Netlist |
 |---|---|---|---|---|
-| mac_typical | 0 wrong MACVs | 0 | typical | extracted subtree |
+| mac_typical | 0 wrong MACVs | 0 (both modes) | typical | extracted subtree |
 | all_threes | MACV = 24 | 24 | typical | extracted subtree |
-| mac_corners | 0 wrong MACVs | 0 at every corner | all five | extracted subtree |
+| mac_corners | 0 wrong MACVs | 0 at every corner (both modes) | all five | extracted subtree |
 | memory_pattern | 0 wrong reads | 0 at every corner | all five | extracted subtree |
-| mac_delay | at most 7 ns | 3.24 ns | slow | extracted subtree |
-| mac_energy | at most 3 pJ | 2.20 pJ | typical | extracted subtree |
+| mac_delay | at most 7 ns | 3.82 ns (2-bit long carry) | slow | extracted subtree |
+| mac_energy | at most 3 pJ | 2.43 pJ (1-bit computes) | typical | extracted subtree |
 | read_snm | at least 80 mV (mean minus 3 sigma) | 147.9 mV | worst of slow, fast, sf, fs at 1.08 V, -20 and 85 C (fast, 85 C), 100 samples | schematic |
 | write_margin | at least 100 mV (mean minus 3 sigma) | 286.0 mV | worst of the same (slow, -20 C), 100 samples | schematic |
-| tree_high | above 80% | 99.43% | slow, -20 and 85 C, 50 samples | extracted subtree |
+| tree_high | above 80% | 99.42% | slow, -20 and 85 C, 50 samples | extracted subtree |
 | tree_low | below 20% | 0.53% | slow, -20 and 85 C, 50 samples | extracted subtree |
 | tree_sums | 0 wrong sums | 0 | slow, -20 and 85 C, 50 samples | extracted subtree |
-| channel_mismatch | 0 wrong products | 0 | slow, sf, fs, 10 samples | schematic |
-| standby_leakage | at most 2 uA | 0.73 uA (vddc) | fast | extracted subtree |
+| channel_mismatch | 0 wrong products | 0 (both modes) | slow, sf, fs, 10 samples | schematic |
+| standby_leakage | at most 2 uA | 1.19 uA (vddc) | fast | extracted subtree |
 | subtree_sums (signoff/subtree4.toml) | 0 wrong sums | 0 | typical, slow, fast | extracted subtree |
-| model_delay | within 20% | 4.4% | worst of all five (fast) | model against the extracted subtree |
+| model_delay | within 20% | 7.4% | worst of all five (fast) | model against the extracted subtree |
 | model_32 | MACV = 96 | 96 | typical | model |
-| controller_bench | 0 failures | 0 (3,957 checks) | Icarus | RTL and model |
+| controller_bench | 0 failures | 0 (8,207 checks, 193 refused commands) | Icarus | RTL and model |
 | controller_reset | 0 unknown outputs | 0 | Icarus | RTL |
-| cosim | 0 wrong MACVs | 0 | typical | RTL in d_cosim around the extracted subtree |
+| cosim | 0 wrong MACVs | 0 (and 0 wrong reads, 0 wrong error flags) | typical | RTL in d_cosim around the extracted subtree |
 | flow_violations | 0 | 0 | stock flow | routed controller |
-| flow_slack_slow | at least 0 ns | 0.036 ns | slow Liberty, 5% derate | routed controller |
-| flow_slack_fast | at least 0 ns | 0.155 ns | fast Liberty, 5% derate | routed controller |
+| flow_slack_slow | at least 0 ns | 0.050 ns | slow Liberty, 5% derate | routed controller |
+| flow_slack_fast | at least 0 ns | 0.151 ns | fast Liberty, 5% derate | routed controller |
 | mac_0v9 (stretch) | 0 wrong sums | 2, missed | typical at 0.9 V, 50 samples | extracted subtree |
 | interleave_fom (stretch) | at least 1 | 0.60, missed | typical | extracted subtree against an all-28T schematic twin with 2 fF wire estimates |
 
@@ -72,14 +72,18 @@ signoff/subtree4.toml also passes DRC and LVS of the drawn subtree (3,289 um2). 
 | cells_levels | settled adder outputs within 10% of a rail | 0.41% | all five (worst at slow) |
 | write_low | fight level of a written LBL or LBLB at most 20 mV | 16.8 mV (worst of 100 samples) | sf |
 | keeper_share | keeper current at most 20% of the reading cell's | 10.7% (worst of 100 samples) | sf |
-| standby_total | vdd and vddc together at most 2 uA | 1.49 uA (vdd 0.75, vddc 0.73) | fast |
-| energy_vdd | vdd energy per compute cycle at most 1.1 pJ | 1.17 pJ, missed, in signoff/pending (phase_gen 0.41, row_driver 0.29, the eight gbl_io 0.47 pJ, from `make energy`, doc/energy.md) | typical |
+| standby_total | vdd and vddc together at most 2 uA | 1.94 uA (vdd 0.75, vddc 1.19) | fast |
+| energy_vdd | vdd energy per 1-bit compute cycle at most 1.1 pJ | 1.165 pJ, missed, in signoff/pending (phase_gen 0.41, row_driver 0.29, the eight gbl_io 0.46 pJ, from `make energy`, doc/energy.md) | typical |
+| all_threes_2b | MACV = 72 for a 2-bit compute with every weight and input at 3 | 72 | typical |
+| energy_1b | energy per 1-bit compute cycle with both trees and add5_28t at most 2.5 pJ | 2.43 pJ | typical |
+| channel_typical | 0 wrong products of one channel in both modes, nominal sample | 0 | typical |
 | model_known_answers | 0 misses | 0 | typical |
 | model_params | 0 stale values | 0 | typical |
-| macv_hold | macv holds at least 0.3 ns after the capturing edge | 0.98 ns | fast |
-| channel_lbl_valid | 1-weight LBL at 50% within 3.0 ns of the edge | 2.91 ns | slow, sf, fs, 10 samples (worst at slow) |
+| model_delay_2b | model within 20% of the transistors on the slowest 2-bit vectors | 12.0% | worst of all five (sf) |
+| macv_hold | macv holds at least 0.3 ns after the capturing edge | 1.12 ns | fast |
+| channel_lbl_valid | 1-weight LBL or LBLB at 50% within 3.0 ns of the edge | 2.92 ns | slow, sf, fs, 10 samples (worst at slow) |
 
-`signoff run signoff/ovecim.toml --release` was run on the same sources (commit 642bea2, which differs from this release only in documents and one comment) and ended `SIGNOFF PASS ovecim: 2 passed; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals`. signoff judges rows, so the fa14 item of signoff/pending, which is a part and not a row, does not enter its verdict.
+The macro bench also prints the energy of a 2-bit compute cycle, 3.91 pJ at typical (energy_2b_pj, no row). signoff judges rows, so the fa14 and cpu_budget items of signoff/pending, which are not rows, do not enter its verdict.
 
 ## Tools
 
@@ -131,7 +135,7 @@ Each fault is a patch that signoff applies to a copy of the project. Its first l
 | subtree_carry_wrong_bit | the same slip in the drawn subtree, in its schematic and its layout alike, so that LVS still matches | subtree_sums (signoff/subtree4.toml) |
 | subtree_metal2_spacing | the gate columns of the layout script move 0.15 um towards the drain columns | drc (signoff/subtree4.toml) |
 | fa14_xnor_partner_missing | the PMOS partner of the XNOR transmission gate in fa14 is left out | cells_levels (signoff/ovecim.toml) |
-| macv_buf_output_gate_on_input | the gates of the macv buffer's output stage are written on the buffer input instead of its inner node, so every macv bit is inverted | model_delay (signoff/ovecim.toml), whose bench then finds no buffer edge and gives no figure |
+| macv_buf_output_gate_on_input | the gates of the macv buffer's output stage are written on the buffer input instead of its inner node, so every macv bit is inverted | not caught, listed in signoff/pending: the model bench finds no buffer edge and stops with an error, which signoff does not count as model_delay failing |
 | row_driver_pair_swapped | the two gate chains that steer addr0 in a 2-bit compute drive each other's predecode, so a pair raises RWL of its odd row and WL of its even row | channel_typical (signoff/ovecim.toml) |
 | ctrl_capture_early | the controller captures macv at the edge that registers the compute, one cycle early | controller_bench (signoff/ovecim.toml) |
 

@@ -66,22 +66,25 @@ A read of the odd row returns the inverted bit 1, and a 1-bit compute of the odd
 
 ## Results
 
-The macro and model figures come from the `signoff run signoff/ovecim.toml` of the `.ci/run` on a clean clone of commit 18a13ba, at each corner, with the kit's models. Every bench simulates the extracted layout of the four-channel subtree (capacitance only) and the schematic of every other block, with estimated wire loads. Standby is printed only where both supply currents have settled (they still fall at 27 C and below after 30 ns with clk stopped), so it is given at fast.
+The macro and model figures come from the `signoff run signoff/ovecim.toml` of the `.ci/run` on a clean clone of commit b516d2d, at each corner, with the kit's models. Every bench simulates the extracted layout of the four-channel subtree (capacitance only) and the schematic of every other block, with estimated wire loads. Standby is printed only where both supply currents have settled (they still fall at 27 C and below after 30 ns with clk stopped), so it is given at fast. The pattern holds 17 computes with 1-bit weights and 6 with 2-bit weights.
 
 | Figure | Limit | typical | slow | fast | sf | fs | Netlist |
 |---|---|---|---|---|---|---|---|
-| Wrong MACVs over the 16 computes of the pattern | 0 at every corner | 0 | 0 | 0 | 0 | 0 | extracted subtree |
-| Wrong bits read back (ten reads) | 0 at every corner | 0 | 0 | 0 | 0 | 0 | extracted subtree |
-| MACV with every product at 3 | 24 | 24 | 24 | 24 | 24 | 24 | extracted subtree |
-| LBL valid to MACV settled (ns) | at most 7 at slow | 1.97 | 3.24 | 1.35 | 2.53 | 2.56 | extracted subtree |
-| Energy per compute cycle, both supplies (pJ) | at most 3 at typical | 2.20 | 1.76 | 2.87 | 1.76 | 1.78 | extracted subtree |
-| Energy per compute cycle, vdd (pJ) | at most 1.1 at typical, missed | 1.17 | 0.94 | 1.51 | 0.95 | 0.97 | extracted subtree |
-| Energy from the bench's pin drivers, not counted above (pJ) | | 0.19 | 0.15 | 0.24 | 0.15 | 0.15 | extracted subtree |
-| Standby current, vddc, vdd and both (uA) | at most 2 for vddc and for both at fast | | | 0.73, 0.75, 1.49 | | | extracted subtree |
-| macv hold after the capturing edge (ns) | at least 0.3 at fast | 1.49 | 2.46 | 0.98 | 1.91 | 1.94 | extracted subtree |
-| Model against transistors, critical-vector delay (%) | at most 20 | 2.8 | 1.4 | 4.4 | 0.6 | 2.4 | model and extracted subtree |
+| Wrong MACVs over the 23 computes of both modes | 0 at every corner | 0 | 0 | 0 | 0 | 0 | extracted subtree |
+| Wrong bits read back (five reads) | 0 at every corner | 0 | 0 | 0 | 0 | 0 | extracted subtree |
+| MACV with every product at 3, 1-bit weights | 24 | 24 | 24 | 24 | 24 | 24 | extracted subtree |
+| MACV with every weight and input at 3, 2-bit weights | 72 | 72 | 72 | 72 | 72 | 72 | extracted subtree |
+| LBL or LBLB valid to MACV settled, both modes (ns) | at most 7 at slow | 2.33 | 3.82 | 1.64 | 3.04 | 3.03 | extracted subtree |
+| Energy per 1-bit compute cycle, both supplies (pJ) | at most 3 at typical (2.5 with both trees) | 2.43 | 1.94 | 3.18 | 1.94 | 1.96 | extracted subtree |
+| Energy per 2-bit compute cycle, both supplies (pJ) | | 3.91 | 3.11 | 5.17 | 3.13 | 3.11 | extracted subtree |
+| Energy per 1-bit compute cycle, vdd (pJ) | at most 1.1 at typical, missed | 1.17 | 0.93 | 1.50 | 0.94 | 0.96 | extracted subtree |
+| Energy from the bench's pin drivers, not counted above (pJ) | | 0.17 | 0.13 | 0.22 | 0.13 | 0.14 | extracted subtree |
+| Standby current, vddc, vdd and both (uA) | at most 2 for vddc and for both at fast | | | 1.19, 0.75, 1.94 | | | extracted subtree |
+| macv hold after the capturing edge (ns) | at least 0.3 at fast | 1.62 | 2.65 | 1.12 | 2.03 | 2.13 | extracted subtree |
+| Model against transistors, 1-bit critical-vector delay (%) | at most 20 | 4.7 | 2.4 | 7.4 | 1.9 | 2.8 | model and extracted subtree |
+| Model against transistors, slowest 2-bit vectors (%) | at most 20 | 8.1 | 9.7 | 9.6 | 12.0 | 7.5 | model and extracted subtree |
 
-The energy per compute cycle at typical splits by block as phase_gen 0.413 pJ, row_driver 0.288 pJ and the eight gbl_io 0.473 pJ on vdd (1.174 pJ), and the eight channels 0.378 pJ and tree8 with its buffers 0.652 pJ on vddc, from the energy bench (each block on its own supply, `make energy`, doc/energy.md) at typical on this release's sources. The first release drew 0.60, 0.22 and 0.94 pJ on vdd.
+The slowest compute at slow is the 2-bit one with T0 = 18 and T1 = 23, whose carry runs through all five cells of add5_28t. The energy per 1-bit compute cycle at typical splits by block as phase_gen 0.414 pJ, row_driver 0.291 pJ and the eight gbl_io 0.460 pJ on vdd (1.165 pJ), and the eight channels 0.416 pJ, the two tree8 0.742 pJ, add5_28t 0.069 pJ and the seven macv buffers 0.035 pJ on vddc, from the energy bench (each block on its own supply, `make energy`, doc/energy.md) at typical on the sources of this release. In a 1-bit compute the second tree idles and no carry ripples through add5_28t.
 
 The other rows are judged at their worst case:
 
@@ -89,15 +92,15 @@ The other rows are judged at their worst case:
 |---|---|---|---|---|
 | Read SNM, mean minus 3 sigma | at least 80 mV | 147.9 mV | fast, 1.08 V, 85 C, 100 samples | schematic |
 | Write margin, mean minus 3 sigma, smaller side | at least 100 mV | 286.0 mV | slow, 1.08 V, -20 C, 100 samples | schematic |
-| Lowest high at a 28T input | at least 80% | 99.43% | slow, 85 C, 50 samples | extracted subtree |
+| Lowest high at a 28T input | at least 80% | 99.42% | slow, 85 C, 50 samples | extracted subtree |
 | Highest low at a 28T input | at most 20% | 0.53% | slow, 85 C, 50 samples | extracted subtree |
 | Wrong sums of the subtree with HFMC drivers | 0 | 0 | slow, -20 and 85 C, 50 samples; typical, slow and fast alone | extracted subtree |
-| Wrong products of one channel through its own periphery | 0 | 0 | slow, sf and fs, 10 samples | schematic |
-| Slowest 1-weight LBL after the edge | at most 3.0 ns (plan budget) | 2.77 ns | slow, 10 samples | schematic |
+| Wrong products of one channel through its own periphery, both modes | 0 | 0 | slow, sf and fs, 10 samples | schematic |
+| Slowest 1-weight LBL or LBLB after the edge | at most 3.0 ns (plan budget) | 2.92 ns | slow, 10 samples | schematic |
 | 32-channel model with every product at 3 | 96 | 96 | | model |
-| Controller bench failures (3,957 checks) and unknown outputs after reset | 0 | 0 and 0 | Icarus | RTL and model |
-| Wrong MACVs with the controller co-simulated | 0 | 0 | typical | RTL and extracted subtree |
-| Controller flow violations, worst slack at slow and fast | 0, at least 0 ns | 0, 0.036 ns, 0.155 ns | stock OpenROAD flow, 5% derate | routed netlist |
+| Controller bench failures (8,207 checks, 193 refused commands) and unknown outputs after reset | 0 | 0 and 0 | Icarus | RTL and model |
+| Wrong MACVs with the controller co-simulated, with a 2-bit compute | 0 | 0 | typical | RTL and extracted subtree |
+| Controller flow violations, worst slack at slow and fast | 0, at least 0 ns | 0, 0.050 ns, 0.151 ns | stock OpenROAD flow, 5% derate | routed netlist |
 | Wrong sums at 0.9 V (stretch) | 0 | 2 (missed) | typical, 50 samples | extracted subtree |
 | 1/(delay x power) over an all-28T subtree (stretch) | at least 1 | 0.60 (missed) | typical | extracted subtree against a schematic twin |
 
@@ -107,7 +110,7 @@ The corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 85 C), fast (ff, 1.
 
 ![MACV settling at slow](macv_settling_slow.png)
 
-The LBLs and MACV of four cycles of the macro bench at slow, on the extracted subtree, from the sign-off run of commit 18a13ba. Each dot is the expected MACV at the capturing edge.
+The LBLs and MACV of four cycles of the macro bench at slow, a 1-bit compute and the first three 2-bit computes (MACV 72, the long carry to 64, and one channel at 9), on the extracted subtree, from the sign-off run of commit b516d2d. Each dot is the expected MACV at the capturing edge.
 
 ![Read butterfly](read_butterfly.png)
 
@@ -115,7 +118,7 @@ The read butterfly of the bitcell with both pass gates open, at fast, 1.08 V, 85
 
 ![Energy per cycle](energy_per_cycle.png)
 
-The energy drawn from vdd and vddc in each cycle of the macro bench pattern at typical, from the sign-off run of commit 18a13ba (`make plots`).
+The energy drawn from vdd and vddc in each cycle of the macro bench pattern at typical, from the sign-off run of commit b516d2d (`make plots`).
 
 ![Subtree layout](subtree4_layout.png)
 

@@ -162,7 +162,7 @@ The energy and standby figures of each attempt come from `signoff sim signoff/ov
 
 **Pair gating in the predecode.** The 2-bit select (b2, the weight-mode and compute latches both set) steers addr0 into two copies. The RWL predecode takes addr0 AND NOT b2, so the even row's RWL rises, and the WL predecode takes addr0 OR b2 with its write enable widened to wm OR b2, so the odd row's WL rises. In 1-bit cycles both copies equal addr0, so the 1-bit paths see only one more gate before the predecode, which settles during the precharge. The planted fault row_driver_pair_swapped connects the two copies to each other's predecode. The channel bench at slow on a patched copy then reads 0 instead of 9 for the pair that holds 3, while its other three 2-bit computes read right, because their rows hold the same bit or none that discharges.
 
-**A slow buffer no longer shows as model error.** The old planted fault swapped the width and length of one bit's buffer PMOS, and the model bench caught it because that bit differed from the rest. With every bit an instance of one macv_buf cell, the same swap in the cell slows the transistors and the model's measured buffer arc together. On patched copies at typical the model bench gave delay_error_pct of 4.59% with the first-stage PMOS swapped and 0.84% with the output PMOS swapped, both within the row. The planted fault now writes the output stage's gates on the buffer input, which inverts every macv bit, and the model bench stops because no macv bit follows its sum bit.
+**A slow buffer no longer shows as model error.** The old planted fault swapped the width and length of one bit's buffer PMOS, and the model bench caught it because that bit differed from the rest. With every bit an instance of one macv_buf cell, the same swap in the cell slows the transistors and the model's measured buffer arc together. On patched copies at typical the model bench gave delay_error_pct of 4.59% with the first-stage PMOS swapped and 0.84% with the output PMOS swapped, both within the row. The planted fault now writes the output stage's gates on the buffer input, which inverts every macv bit, and the model bench stops because no macv bit follows its sum bit. In the sign-off run of commit b516d2d signoff did not count that error as model_delay failing, so the fault is not caught and stands in signoff/pending.
 
 **The pair fault ran for 40 minutes.** Planted against channel_mismatch, the pair-gating fault made signoff run that row's 33 channel runs (slow, sf and fs, ten samples each and the nominal) one after another in the faults phase, about 70 s each, after every other fault had finished. The fault now fails channel_typical, one nominal channel run at typical, which reads 1 wrong product on a patched copy (the pair that holds 3 reads 0).
 
