@@ -110,7 +110,7 @@ The plan was reviewed before any circuit existed, and a second reading of the sa
      - The 2-bit mode in a bench of its own, tree32 and a longer macro bench reach 295 to 310 CPU minutes
      - high
      - Run the 2-bit computes in the macro bench on rows written for them, read back only unobserved rows, and budget 240 CPU minutes and 35 minutes on 8 cores
-     - CPU minutes of every bench recorded in the README from the sign-off run
+     - CPU minutes of every bench recorded in the README from the sign-off run, which is over the budget (cpu_budget in signoff/pending)
    * - R21
      - With a second tree8 and the final adder, vddc grows towards 1.1 uA at fast, which leaves vdd 0.9 uA of the 2 uA for both
      - medium

@@ -147,7 +147,7 @@ The subtree (two add2_14t and one add3_28t, 148 devices) is drawn by layout/subt
 
 ## Crossings and seeds
 
-`make crossings` ran the bitcell, cells, subtree, channel, fight and keeper benches at slow and cold (ss, 1.08 V, -20 C), fast and hot at low supply (ff, 1.08 V, 85 C) and with the passives against the transistors (ss with res and cap at bcs, ff at 1.32 V with them at wcs) on the final periphery of this release. Every row of crossings/ovecim.toml but the stretch row interleave_fom was met there. An earlier run of it, with the LBL precharge devices at 0.6 um, lost LBLB in the keeper bench at ff, 1.08 V, 85 C; the devices went back to 1.0 um (design notes). `make seeds` ran the macro at slow, sf and fs on three fixed mismatch seeds with no wrong MACV and no wrong read. Its signoff sim calls exit with 1, because the standby rows (judged at fast) are not measured at those corners, where the macro bench prints no standby figure until both currents have settled. Both records are in doc/crossings.md. `make energy` runs the energy bench at typical and writes doc/energy.md, which now holds the split of this release.
+`make crossings` ran the bitcell, cells, subtree, channel, fight and keeper benches at slow and cold (ss, 1.08 V, -20 C), fast and hot at low supply (ff, 1.08 V, 85 C) and with the passives against the transistors (ss with res and cap at bcs, ff at 1.32 V with them at wcs) on the circuits of this release, with the channel bench's 2-bit computes. Every row of crossings/ovecim.toml but the stretch row interleave_fom was met there. `make seeds` ran the macro at slow, sf and fs on three fixed mismatch seeds, with its 1-bit and 2-bit computes, with no wrong MACV and no wrong read (LBL or LBLB valid to MACV settled at most 3.90 ns, at slow). Its signoff sim calls exit with 1, because the standby rows (judged at fast) are not measured at those corners, where the macro bench prints no standby figure until both currents have settled. Both records are in doc/crossings.md. `make energy` runs the energy bench at typical and writes doc/energy.md, which holds the split of this release.
 
 ## CPU time
 
