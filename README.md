@@ -35,7 +35,7 @@ Every binding row of the specification is met. One row of the project's own, ene
 
 ## Results
 
-Every figure below comes from the `.ci/run` on a clean clone of commit b516d2d with an empty HOME, whose `signoff run signoff/ovecim.toml` ran every bench at every corner and sample that its row names, with the kit's models and fixed mismatch seeds. Every macro, subtree and model bench simulates the extracted layout of the drawn subtree (capacitance only) and the schematic of every other block with estimated wire loads, which the Netlist column calls "extracted subtree". The bitcell, channel, fight, keeper and cells benches use no subtree and are schematic only. The datasheet (doc/datasheet.md) gives the macro figures at every corner.
+Every figure below comes from the `.ci/run` on a clean clone of commit 8c3aba8 with an empty HOME, whose `signoff run signoff/ovecim.toml` ran every bench at every corner and sample that its row names, with the kit's models and fixed mismatch seeds. Every macro, subtree and model bench simulates the extracted layout of the drawn subtree (capacitance only) and the schematic of every other block with estimated wire loads, which the Netlist column calls "extracted subtree". The bitcell, channel, fight, keeper and cells benches use no subtree and are schematic only. The datasheet (doc/datasheet.md) gives the macro figures at every corner.
 
 | Row | Limit | Figure | Corner | Netlist |
 |---|---|---|---|---|
@@ -151,19 +151,23 @@ The subtree (two add2_14t and one add3_28t, 148 devices) is drawn by layout/subt
 
 ## CPU time
 
-CPU minutes of each bench in the sign-off run behind the results above, on the 8-core build machine with every core busy:
+CPU minutes of each bench in the spec phase of the sign-off run behind the results above, on the 8-core build machine with every core busy, taken from the start and end times of each run's files:
 
 | Bench | Runs | CPU minutes | Longest run |
 |---|---|---|---|
-| macro | 5 | 60.2 | 12.5 min |
-| subtree | 151 | 38.0 | 34 s |
-| channel | 30 | 28.0 | 70 s |
-| bitcell | 800 | 8.4 | 1 s |
-| model | 5 | 7.6 | 94 s |
-| cosim | 1 | 7.5 | 7.5 min |
-| cells | 5 | 2.3 | 32 s |
-| flow | 1 | 1.2 | 74 s |
+| macro | 5 | 83.9 | 17.5 min |
+| channel | 31 | 43.0 | 1.8 min |
+| subtree | 151 | 37.0 | 0.5 min |
+| model | 5 | 33.5 | 7.0 min |
+| fight | 100 | 15.3 | 0.2 min |
+| cosim | 1 | 13.0 | 13.0 min |
+| bitcell | 800 | 10.3 | below 0.1 min |
+| keeper | 100 | 7.4 | 0.1 min |
+| cells | 5 | 3.7 | 0.8 min |
+| flow | 1 | 1.7 | 1.7 min |
 | controller | 1 | below 0.1 | a few seconds |
-| Total | 999 | 153.3 | |
+| Total | 1,200 | 248.7 | |
 
-The last `.ci/run`, on a clean clone of commit 18a13ba with an empty HOME and only the system's own tools on PATH, passed the 229 tests, and `signoff run signoff/ovecim.toml` ended SIGNOFF OPEN with energy_vdd open (its spec in 1,407 s and its four planted faults, all caught, in 496 s of wall time on 8 cores), and `signoff run signoff/subtree4.toml` ended SIGNOFF PASS. The commits after 18a13ba change comments of circuits/phase_gen.sp and documents only. The macro bench runs about 10 minutes a corner at fast and 13 at slow, with its read-backs and longer standby.
+The spec phase is over the plan's budget of 240 CPU minutes for the whole run, and the faults phase and signoff/subtree4.toml add to it, so cpu_budget stands in signoff/pending. The macro bench runs about 17 minutes a corner, with two trees and 46 cycles.
+
+The last `.ci/run`, on a clean clone of commit 8c3aba8 with an empty HOME and only the system's own tools on PATH, passed the 295 tests, and `signoff run signoff/ovecim.toml` ended SIGNOFF OPEN with energy_vdd open in its spec phase (2,088 s of wall time on 8 cores) and the fault macv_buf_output_gate_on_input open among its five planted faults (456 s, about 25 CPU minutes), and `signoff run signoff/subtree4.toml` ended SIGNOFF PASS. The whole run took 43 minutes. The commits after 8c3aba8 change documents only.

@@ -66,7 +66,7 @@ A read of the odd row returns the inverted bit 1, and a 1-bit compute of the odd
 
 ## Results
 
-The macro and model figures come from the `signoff run signoff/ovecim.toml` of the `.ci/run` on a clean clone of commit b516d2d, at each corner, with the kit's models. Every bench simulates the extracted layout of the four-channel subtree (capacitance only) and the schematic of every other block, with estimated wire loads. Standby is printed only where both supply currents have settled (they still fall at 27 C and below after 30 ns with clk stopped), so it is given at fast. The pattern holds 17 computes with 1-bit weights and 6 with 2-bit weights.
+The macro and model figures come from the `signoff run signoff/ovecim.toml` of the `.ci/run` on a clean clone of commit 8c3aba8, at each corner, with the kit's models. Every bench simulates the extracted layout of the four-channel subtree (capacitance only) and the schematic of every other block, with estimated wire loads. Standby is printed only where both supply currents have settled (they still fall at 27 C and below after 30 ns with clk stopped), so it is given at fast. The pattern holds 17 computes with 1-bit weights and 6 with 2-bit weights.
 
 | Figure | Limit | typical | slow | fast | sf | fs | Netlist |
 |---|---|---|---|---|---|---|---|
@@ -110,7 +110,7 @@ The corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 85 C), fast (ff, 1.
 
 ![MACV settling at slow](macv_settling_slow.png)
 
-The LBLs and MACV of four cycles of the macro bench at slow, a 1-bit compute and the first three 2-bit computes (MACV 72, the long carry to 64, and one channel at 9), on the extracted subtree, from the sign-off run of commit b516d2d. Each dot is the expected MACV at the capturing edge.
+The LBLs and MACV of four cycles of the macro bench at slow, a 1-bit compute and the first three 2-bit computes (MACV 72, the long carry to 64, and one channel at 9), on the extracted subtree, from the sign-off run of commit 8c3aba8. Each dot is the expected MACV at the capturing edge.
 
 ![Read butterfly](read_butterfly.png)
 
@@ -118,7 +118,7 @@ The read butterfly of the bitcell with both pass gates open, at fast, 1.08 V, 85
 
 ![Energy per cycle](energy_per_cycle.png)
 
-The energy drawn from vdd and vddc in each cycle of the macro bench pattern at typical, from the sign-off run of commit b516d2d (`make plots`).
+The energy drawn from vdd and vddc in each cycle of the macro bench pattern at typical, from the sign-off run of commit 8c3aba8 (`make plots`).
 
 ![Subtree layout](subtree4_layout.png)
 
