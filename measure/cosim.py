@@ -74,9 +74,8 @@ def stored_rows(cycle):
     of bit 1 in the odd row."""
     if not cycle.wb2:
         return {cycle.row: cycle.data}
-    low = sum(((cycle.data >> (2 * channel)) & 1) << channel for channel in range(pattern.CHANNELS))
-    high = sum(((cycle.data >> (2 * channel + 1)) & 1) << channel for channel in range(pattern.CHANNELS))
-    return {cycle.row & ~1: low, cycle.row | 1: high ^ 0xFF}
+    even, odd = pattern.pair_rows([(cycle.data >> (2 * channel)) & 3 for channel in range(pattern.CHANNELS)])
+    return {cycle.row & ~1: even, cycle.row | 1: odd}
 
 
 def taken(cycles):

@@ -170,4 +170,4 @@ CPU minutes of each bench in the spec phase of the sign-off run behind the resul
 
 The spec phase is over the plan's budget of 240 CPU minutes for the whole run, and the faults phase and signoff/subtree4.toml add to it, so cpu_budget stands in signoff/pending. The macro bench runs about 17 minutes a corner, with two trees and 46 cycles.
 
-The last `.ci/run`, on a clean clone of commit 8c3aba8 with an empty HOME and only the system's own tools on PATH, passed the 295 tests, and `signoff run signoff/ovecim.toml` ended SIGNOFF OPEN with energy_vdd open in its spec phase (2,088 s of wall time on 8 cores) and the fault macv_buf_output_gate_on_input open among its five planted faults (456 s, about 25 CPU minutes), and `signoff run signoff/subtree4.toml` ended SIGNOFF PASS. The whole run took 43 minutes. The commits after 8c3aba8 change documents only.
+The last `.ci/run`, on a clean clone of commit 8c3aba8 with an empty HOME and only the system's own tools on PATH, passed the 295 tests, and `signoff run signoff/ovecim.toml` ended SIGNOFF OPEN with energy_vdd open in its spec phase (2,088 s of wall time on 8 cores) and the fault macv_buf_output_gate_on_input open among its five planted faults (456 s, about 25 CPU minutes), and `signoff run signoff/subtree4.toml` ended SIGNOFF PASS. The whole run took 43 minutes. The commits after 8c3aba8 change documents, the first lines of the buffer fault patch and one function of measure/cosim.py, which now splits a 2-bit write with the pattern's own pair_rows (its generated files are unchanged and the 295 tests pass).
