@@ -31,7 +31,7 @@ OVECIM is an 8-channel digital-domain SRAM compute-in-memory column macro for th
 
 The whole macro runs on transistors in both weight modes. Every block of the plan is a hand-written subcircuit in circuits/, and the macro bench writes the 16-row pattern (rows 8 to 15 as four pairs of 2-bit weights), computes 17 MACVs with 1-bit weights and 6 with 2-bit weights, reads two rows back and measures standby at all five sign-off corners with no wrong MACV and no wrong read. The four-channel subtree is drawn (layout/subtree4.py), passes DRC and LVS, and every macro, subtree and model bench simulates its extraction. Its own configuration, signoff/subtree4.toml, ends SIGNOFF PASS. The real-number model (model/ovecim_model.sv) follows the transistors within the specification's 20% at every corner in both modes, and the controller (rtl/ovecim_ctrl.sv, described in rtl/README.md) passes its self-checking bench with 1-bit, 2-bit and refused commands, its reset test, one co-simulated macro run with a 2-bit compute and the stock OpenROAD flow at slow and fast. The datasheet is doc/datasheet.md.
 
-Every binding row of the specification is met. One row of the project's own, energy_vdd (at most 1.1 pJ per compute cycle from vdd at typical), is missed at 1.165 pJ and stands in signoff/pending, so `signoff run signoff/ovecim.toml` is expected to end SIGNOFF OPEN and a release is not cut. The two stretch rows are missed (see below). signoff/pending also lists two items that signoff does not judge because they are not rows. The whole sign-off run is over the plan's CPU budget (see CPU time). The full adder of levels 1 and 3 (fa14) has 16 devices, not the 14 of the specification. Three 14-device forms were simulated on the cells bench, and each gave wrong sums (the first at typical and slow, the second at fs and, once widened, at slow and -20 C, the third at sf). The design notes record each form and where it failed. Other 14-device forms were not tried. The drawn tree8, the drawn all-28T twin of the subtree and the 32-channel tree on transistors are not built yet.
+Every binding row of the specification is met. One row of the project's own, energy_vdd (at most 1.1 pJ per compute cycle from vdd at typical), is missed at 1.165 pJ and stands in signoff/pending, so `signoff run signoff/ovecim.toml` is expected to end SIGNOFF OPEN and a release is not cut. The two stretch rows are missed (see below). signoff/pending also lists four items that signoff does not judge because they are not rows (fa14, cpu_budget, tree8_drawn and tree32). The whole sign-off run is over the plan's CPU budget (see CPU time). The full adder of levels 1 and 3 (fa14) has 16 devices, not the 14 of the specification. Three 14-device forms were simulated on the cells bench, and each gave wrong sums (the first at typical and slow, the second at fs and, once widened, at slow and -20 C, the third at sf). The design notes record each form and where it failed. Other 14-device forms were not tried. The drawn tree8, the drawn all-28T twin of the subtree and the 32-channel tree on transistors are not built yet.
 
 ## Results
 
@@ -83,7 +83,7 @@ signoff/subtree4.toml also passes DRC and LVS of the drawn subtree (3,289 um2). 
 | macv_hold | macv holds at least 0.3 ns after the capturing edge | 1.12 ns | fast |
 | channel_lbl_valid | 1-weight LBL or LBLB at 50% within 3.0 ns of the edge | 2.92 ns | slow, sf, fs, 10 samples (worst at slow) |
 
-The macro bench also prints the energy of a 2-bit compute cycle, 3.91 pJ at typical (energy_2b_pj, no row). signoff judges rows, so the fa14 and cpu_budget items of signoff/pending, which are not rows, do not enter its verdict.
+The macro bench also prints the energy of a 2-bit compute cycle, 3.91 pJ at typical (energy_2b_pj, no row). signoff judges rows, so the fa14, cpu_budget, tree8_drawn and tree32 items of signoff/pending, which are not rows, do not enter its verdict.
 
 ## Tools
 
