@@ -46,7 +46,8 @@ def analyse(data, cycles, weights, channels=pattern.CHANNELS, standby_ns=pattern
     """Every figure of the macro bench, as a dict, from waveforms and the cycle list that drove them.
 
     The result of a compute is the sum of each bus in buses times its weight: macv alone for the
-    macro, the two product pairs of one HFMC for the channel bench.
+    macro, the two product pairs of one HFMC for the channel bench. A standby_ns of 0 asks for no
+    standby window, and then no standby figure is printed.
     """
     required = ["time", "v(clk)", "v(vdd)", "i(vvdd)", "i(vvddc)"] + ([pins] if pins else [])
     required += [f"v(q{bit})" for bit in range(channels)]
@@ -76,6 +77,8 @@ def analyse(data, cycles, weights, channels=pattern.CHANNELS, standby_ns=pattern
         raise MacroError(f"{len(edges)} rising clock edges for {len(cycles)} cycles")
     period = float(np.median(np.diff(edges))) if len(edges) > 1 else pattern.PERIOD_NS * NS
     ends = np.append(edges[1:], edges[-1] + period)
+    if time[-1] < ends[-1] + 0.999 * (standby_ns or 0.0) * NS:
+        raise MacroError("the waveform ends before the last cycle or its standby window does")
 
     figures = {"wrong_macv": 0, "wrong_reads": 0}
     delays, valid, holds = [], [], []
@@ -89,6 +92,7 @@ def analyse(data, cycles, weights, channels=pattern.CHANNELS, standby_ns=pattern
     for index, cycle in enumerate(cycles):
         start, stop = edges[index], ends[index]
         sample = stop - SETUP_NS * NS
+        slot = stop - start
 
         if cycle.mode == "compute":
             expected = cycle.expected_macv(weights)
@@ -98,6 +102,7 @@ def analyse(data, cycles, weights, channels=pattern.CHANNELS, standby_ns=pattern
                     and all(cycle.weight_bits(weights, channel) == (1, int(cycle.two_bit))
                             for channel in range(channels)):
                 figures.setdefault("all_threes_2b_macv" if cycle.two_bit else "all_threes_macv", value)
+
             # keep the periphery and pin figures to 1-bit computes, the scope of their budget
             energies[cycle.two_bit].append(window_integral(time, power, start, stop))
             if not cycle.two_bit:
@@ -105,8 +110,15 @@ def analyse(data, cycles, weights, channels=pattern.CHANNELS, standby_ns=pattern
                 if pins:
                     pin_energies.append(window_integral(time, pin_power, start, stop))
 
-            # time the slowest product from its bitline to the settled sum: LBL where w0 is 1,
-            # and in a 2-bit compute LBLB where w1 is 1
+            # Search the hold from the setup point, because a bit that moves inside the
+            # setup window is as unsafe as one that moves after the capture edge.
+            if index + 1 < len(cycles):
+                following = [wave.crossings(time, data[output], half, sample, ends[index + 1]) for output in outputs]
+                following = [times[0] for times in following if len(times)]
+                if following:
+                    holds.append(min(following) - stop)
+
+            # find the bitlines of the 1-weights: LBL where w0 is 1, and in a 2-bit compute LBLB where w1 is 1
             lines = []
             for channel in range(channels):
                 w0, w1 = cycle.weight_bits(weights, channel)
@@ -116,6 +128,8 @@ def analyse(data, cycles, weights, channels=pattern.CHANNELS, standby_ns=pattern
                     lines.append(("LBLB", channel, bitline_b))
             if not lines:
                 continue
+
+            # time the slowest of them, and take the whole cycle for one that never falls
             falls = []
             for name, channel, line in lines:
                 crossing = wave.crossings(time, data[line.format(channel=channel)], half, start, stop, "fall")
@@ -123,20 +137,25 @@ def analyse(data, cycles, weights, channels=pattern.CHANNELS, standby_ns=pattern
                     missing.append(f"{name} of channel {channel} never fell in cycle {index}")
                     break
                 falls.append(crossing[0])
-            settles = [wave.crossings(time, data[output], half, start, sample) for output in outputs]
-            settles = [times[-1] for times in settles if len(times)]
-            if len(falls) != len(lines) or not settles:
-                missing.append(f"no settled macv in cycle {index}")
+            if len(falls) != len(lines):
+                valid.append(slot)
+                delays.append(slot)
                 continue
-            delays.append(max(settles) - max(falls))
             valid.append(max(falls) - start)
 
-            # time the hold of the sum after the capturing edge
-            if index + 1 < len(cycles):
-                following = [wave.crossings(time, data[output], half, stop, ends[index + 1]) for output in outputs]
-                following = [times[0] for times in following if len(times)]
-                if following:
-                    holds.append(min(following) - stop)
+            # time the sum to the last crossing of any bit before the capture edge, and take
+            # the whole slot for a sum that is wrong there or never moved
+            settles = [wave.crossings(time, data[output], half, start, stop) for output in outputs]
+            settles = [times[-1] for times in settles if len(times)]
+            captured = result(stop)
+            if captured != expected:
+                missing.append(f"macv is {captured} at the capture edge of cycle {index}, not {expected}")
+                delays.append(slot)
+            elif not settles:
+                missing.append(f"no settled macv in cycle {index}")
+                delays.append(slot)
+            else:
+                delays.append(max(settles) - max(falls))
 
         elif cycle.mode == "read":
             # q must hold through the next cycle unless that cycle reads again
@@ -146,32 +165,33 @@ def analyse(data, cycles, weights, channels=pattern.CHANNELS, standby_ns=pattern
                 value = bus_value(data, "q", channels, ends[capture] - SETUP_NS * NS, supply)
                 figures["wrong_reads"] += bin(value ^ expected).count("1")
 
+    # average the energy over every compute of both modes
     if not energies[False]:
         raise MacroError("the pattern holds no 1-bit compute cycle")
-    figures["energy_pj"] = float(np.mean(energies[False])) / 1e-12
+    figures["energy_pj"] = float(np.mean(energies[False] + energies[True])) / 1e-12
+    figures["energy_1b_pj"] = float(np.mean(energies[False])) / 1e-12
     if energies[True]:
         figures["energy_2b_pj"] = float(np.mean(energies[True])) / 1e-12
     figures["energy_vdd_pj"] = float(np.mean(vdd_energies)) / 1e-12
     if pins:
         figures["pin_drive_pj"] = float(np.mean(pin_energies)) / 1e-12
-    if delays and not missing:
+    if delays:
         figures["lbl_to_macv_ns"] = max(delays) / NS
 
     # average both supplies over the end of the stopped-clock time, once the recharge has settled
-    if time[-1] < ends[-1] + 0.999 * standby_ns * NS:
-        raise MacroError("the waveform ends before the standby window does")
-    standby_stop = min(time[-1], ends[-1] + standby_ns * NS)
-    standby_start = standby_stop - min(STANDBY_WINDOW_NS, standby_ns) * NS
-    currents, settled = {}, True
-    for name, column in (("standby_ua", "i(vvddc)"), ("standby_vdd_ua", "i(vvdd)")):
-        mean, change = standby(time, -data[column], standby_start, standby_stop)
-        if change > SETTLED:
-            missing.append(f"{column} changes by {change:.1%} across the standby window, so it has not settled")
-            settled = False
-        currents[name] = mean / 1e-6
-    if settled:
-        figures.update(currents)
-        figures["standby_total_ua"] = currents["standby_ua"] + currents["standby_vdd_ua"]
+    if standby_ns:
+        standby_stop = min(time[-1], ends[-1] + standby_ns * NS)
+        standby_start = standby_stop - min(STANDBY_WINDOW_NS, standby_ns) * NS
+        currents, settled = {}, True
+        for name, column in (("standby_ua", "i(vvddc)"), ("standby_vdd_ua", "i(vvdd)")):
+            mean, change = standby(time, -data[column], standby_start, standby_stop)
+            if change > SETTLED:
+                missing.append(f"{column} changes by {change:.1%} across the standby window, so it has not settled")
+                settled = False
+            currents[name] = mean / 1e-6
+        if settled:
+            figures.update(currents)
+            figures["standby_total_ua"] = currents["standby_ua"] + currents["standby_vdd_ua"]
 
     if holds:
         figures["macv_hold_ns"] = min(holds) / NS

@@ -124,9 +124,27 @@ def test_2bit_computes_have_their_own_energy_and_all_threes():
     assert figures["wrong_macv"] == 0
     assert figures["all_threes_macv"] == 6
     assert figures["all_threes_2b_macv"] == 18
-    assert figures["energy_pj"] == pytest.approx(1.2 * 101e-6 * 10e-9 / 1e-12, rel=1e-3)
+    assert figures["energy_1b_pj"] == pytest.approx(1.2 * 101e-6 * 10e-9 / 1e-12, rel=1e-3)
     assert figures["energy_2b_pj"] == pytest.approx(1.2 * 151e-6 * 10e-9 / 1e-12, rel=1e-2)
     assert figures["energy_vdd_pj"] == pytest.approx(1.2 * 100e-6 * 10e-9 / 1e-12, rel=1e-3)
+
+
+def test_energy_is_the_mean_over_every_compute_of_both_modes():
+    print("one 1-bit compute at 101 uA and two 2-bit computes at 151 uA")
+    data = synthesize(CYCLES_2B, weights=WEIGHTS_2B)
+    figures, _ = macro.analyse(data, CYCLES_2B, WEIGHTS_2B, channels=2, standby_ns=20)
+    # the mean over the three cycles, not the mean of the two modes' means (126 uA)
+    assert figures["energy_pj"] == pytest.approx(1.2 * (101e-6 + 2 * 151e-6) / 3 * 10e-9 / 1e-12, rel=1e-2)
+    assert figures["energy_1b_pj"] == pytest.approx(1.2 * 101e-6 * 10e-9 / 1e-12, rel=1e-3)
+    assert figures["energy_pj"] > figures["energy_1b_pj"] * 1.2
+    assert figures["energy_vdd_pj"] == pytest.approx(1.2 * 100e-6 * 10e-9 / 1e-12, rel=1e-3)
+
+    # the same computes in the other order
+    cycles = [CYCLES_2B[0], CYCLES_2B[2], CYCLES_2B[1], CYCLES_2B[3], CYCLES_2B[4]]
+    data = synthesize(cycles, weights=WEIGHTS_2B)
+    figures, _ = macro.analyse(data, cycles, WEIGHTS_2B, channels=2, standby_ns=20)
+    assert figures["energy_pj"] == pytest.approx(1.2 * (101e-6 + 2 * 151e-6) / 3 * 10e-9 / 1e-12, rel=1e-2)
+    assert figures["energy_1b_pj"] == pytest.approx(1.2 * 101e-6 * 10e-9 / 1e-12, rel=1e-3)
 
 
 def test_late_lblb_sets_the_2bit_delay():
@@ -175,17 +193,75 @@ def test_wrong_read_bits_are_counted():
     assert figures["wrong_reads"] == 2
 
 
-def test_late_sum_misses_its_sample():
-    figures, _ = run(synthesize(CYCLES, settle={2: 9.8}))
+def test_sum_settling_after_the_setup_point_is_timed_and_wrong():
+    print("a sum that rises 9.8 ns after the edge")
+    figures, missing = run(synthesize(CYCLES, settle={2: 9.8}))
+    # the bit crosses half the supply at 9.85 ns and the bitline at 2.05 ns
+    assert figures["lbl_to_macv_ns"] == pytest.approx(7.8, abs=0.02)
     assert figures["wrong_macv"] == 1
+    assert figures["macv_hold_ns"] == pytest.approx(-0.15, abs=0.02)
+    assert missing == []
 
 
-def test_bitline_that_never_falls_withholds_delay():
-    data = synthesize(CYCLES)
-    data["v(xdut.xch1.lbl)"] = np.full_like(data["time"], SUPPLY)
+@pytest.mark.parametrize("case", ["late", "wrong"])
+def test_sum_wrong_at_the_capture_edge_takes_the_slot(case):
+    print(f"a sum that is {case} at the capture edge")
+    data = synthesize(CYCLES, settle={3: 10.3}) if case == "late" else synthesize(CYCLES, wrong=3)
     figures, missing = run(data)
-    assert missing
-    assert "lbl_to_macv_ns" not in figures
+    assert figures["lbl_to_macv_ns"] == pytest.approx(10.0, abs=0.01)
+    assert figures["wrong_macv"] == 1
+    assert any("capture edge of cycle 3" in problem for problem in missing)
+
+
+def test_late_change_inside_the_setup_window_makes_the_hold_negative():
+    print("a glitch on macv6 0.2 ns before the capture edge")
+    data = synthesize(CYCLES)
+    edge = 2 + 10 * 2
+    data["v(macv6)"] = data["v(macv6)"] + ramp(data["time"] / NS, edge + 9.75, 0, SUPPLY) \
+        - ramp(data["time"] / NS, edge + 9.85, 0, SUPPLY)
+    figures, _ = run(data)
+    assert figures["macv_hold_ns"] == pytest.approx(-0.2, abs=0.02)
+    assert figures["wrong_macv"] == 0
+    assert figures["lbl_to_macv_ns"] == pytest.approx(9.9 - 2.05, abs=0.02)
+
+
+@pytest.mark.parametrize("channel", [0, 1])
+def test_bitline_that_never_falls_takes_the_whole_cycle(channel):
+    print(f"LBL of channel {channel} stalled at 0.62 V in cycle 2")
+    data = synthesize(CYCLES)
+    edge = 2 + 10 * 2
+    time = data["time"] / NS
+    inside = (time >= edge) & (time < edge + 10)
+    data[f"v(xdut.xch{channel}.lbl)"][inside] = ramp(time[inside], edge + 2.0, SUPPLY, 0.62)
+    figures, missing = run(data)
+    assert figures["lbl_valid_ns"] == pytest.approx(10.0, abs=0.01)
+    assert figures["lbl_to_macv_ns"] == pytest.approx(10.0, abs=0.01)
+    assert figures["wrong_macv"] == 0
+    assert any(f"LBL of channel {channel} never fell in cycle 2" in problem for problem in missing)
+
+
+def test_lblb_that_never_falls_takes_the_whole_cycle():
+    data = synthesize(CYCLES_2B, weights=WEIGHTS_2B)
+    data["v(xdut.xch0.lblb)"] = np.full_like(data["time"], SUPPLY)
+    figures, missing = macro.analyse(data, CYCLES_2B, WEIGHTS_2B, channels=2, standby_ns=20)
+    assert figures["lbl_valid_ns"] == pytest.approx(10.0, abs=0.01)
+    assert any("LBLB of channel 0" in problem for problem in missing)
+
+
+def test_run_without_standby_window_prints_no_standby_figure():
+    print("a run that stops 1 ns after the last cycle")
+    data = synthesize(CYCLES)
+    keep = data["time"] < (2 + 10 * len(CYCLES) + 1) * NS
+    data = {name: values[keep] for name, values in data.items()}
+    figures, missing = macro.analyse(data, CYCLES, WEIGHTS, channels=2, standby_ns=0)
+    assert missing == []
+    assert figures["wrong_reads"] == 0
+    assert not any(name.startswith("standby") for name in figures)
+    with pytest.raises(macro.MacroError):
+        macro.analyse(data, CYCLES, WEIGHTS, channels=2, standby_ns=20)
+    cut = data["time"] < (2 + 10 * len(CYCLES) - 1) * NS
+    with pytest.raises(macro.MacroError):
+        macro.analyse({name: values[cut] for name, values in data.items()}, CYCLES, WEIGHTS, channels=2, standby_ns=0)
 
 
 def test_missing_or_garbled_input_fails():
