@@ -12,7 +12,10 @@ FIRST_EDGE_NS = 2.0
 PIN_SWITCH_NS = 0.4
 RAMP_NS = 0.05
 STANDBY_NS = 30.0
-CHANNEL_STANDBY_NS = 20.0
+
+# No channel figure reads standby, so the channel bench stops 1 ns after the
+# end of its last cycle, where the last read is captured.
+CHANNEL_STANDBY_NS = 0.0
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
 STIMULUS = BENCHES / "macro_stimulus.inc"
 CHANNEL_STIMULUS = BENCHES / "channel_stimulus.inc"

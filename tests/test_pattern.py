@@ -14,6 +14,55 @@ def test_sequence_follows_the_bench_plan():
     assert sum(cycle.two_bit for cycle in cycles) == 6
 
 
+# Every compute of the macro pattern as (cycle index, row, inputs, mode). The
+# energy figures average over these cycles, and each window carries the recharge
+# of the cycle before it, so the list is fixed here to keep them comparable.
+COMPUTES = [
+    (17, 0, (3, 3, 3, 3, 3, 3, 3, 3), "1b"),
+    (18, 1, (3, 3, 3, 3, 3, 3, 3, 3), "1b"),
+    (19, 0, (0, 0, 0, 0, 0, 0, 0, 0), "1b"),
+    (20, 0, (0, 0, 0, 0, 0, 3, 0, 0), "1b"),
+    (21, 2, (3, 0, 3, 0, 3, 0, 3, 0), "1b"),
+    (22, 3, (0, 3, 0, 3, 0, 3, 0, 3), "1b"),
+    (23, 4, (1, 2, 1, 2, 1, 2, 1, 2), "1b"),
+    (24, 5, (3, 1, 2, 1, 2, 1, 2, 1), "1b"),
+    (26, 14, (0, 3, 0, 3, 0, 3, 0, 3), "1b"),
+    (27, 6, (3, 3, 3, 3, 0, 0, 0, 0), "1b"),
+    (28, 7, (0, 0, 0, 0, 3, 3, 3, 3), "1b"),
+    (29, 8, (3, 1, 2, 3, 0, 1, 2, 3), "1b"),
+    (30, 10, (3, 1, 0, 3, 3, 3, 3, 3), "1b"),
+    (31, 12, (1, 1, 1, 1, 1, 1, 1, 1), "1b"),
+    (32, 10, (2, 3, 2, 3, 2, 3, 2, 3), "1b"),
+    (33, 12, (0, 3, 1, 2, 3, 2, 1, 0), "1b"),
+    (34, 8, (3, 3, 3, 3, 3, 3, 3, 3), "2b"),
+    (35, 14, (3, 3, 3, 3, 3, 3, 3, 2), "2b"),
+    (36, 13, (0, 0, 0, 0, 0, 0, 3, 0), "2b"),
+    (37, 10, (1, 2, 3, 0, 3, 1, 2, 3), "2b"),
+    (38, 8, (3, 2, 1, 3, 2, 1, 3, 2), "1b"),
+    (39, 11, (2, 1, 0, 3, 1, 2, 3, 1), "2b"),
+    (40, 12, (3, 3, 3, 3, 3, 3, 3, 3), "2b"),
+]
+
+
+def test_computes_their_modes_and_order_are_fixed():
+    print("comparing every compute of the pattern with the fixed list")
+    cycles = pattern.sequence()
+    found = [(index, cycle.row, tuple(cycle.inputs), "2b" if cycle.two_bit else "1b")
+             for index, cycle in enumerate(cycles) if cycle.mode == "compute"]
+    assert found == COMPUTES
+    assert [cycle.mode for cycle in cycles[16:18]] == ["write", "compute"]
+    assert cycles[25].mode == "read" and cycles[41].mode == "read"
+
+
+def test_channel_bench_stops_after_its_last_capture():
+    cycles = pattern.channel_sequence()
+    assert cycles[-1].mode == "idle" and cycles[-2].mode == "read"
+    assert pattern.CHANNEL_STANDBY_NS == 0
+    # the read is captured again at the end of the idle cycle, 0.5 ns before the stop edge
+    assert pattern.stop_ns(cycles, pattern.CHANNEL_STANDBY_NS) == pattern.edge_ns(len(cycles)) + 1.0
+    assert "tstop = 173n" in pattern.channel_stimulus()
+
+
 def test_every_written_bit_is_observed():
     assert pattern.unobserved_bits(pattern.sequence()) == []
 
