@@ -35,6 +35,18 @@ BUDGET_PJ = {
 VDD_LIMIT_PJ = 1.1
 VDD_STANDBY_LIMIT_UA = 0.8
 
+# Kinds of cycle, each averaged on its own
+KINDS = {
+    "1b": "1-bit compute",
+    "2b": "2-bit compute",
+    "write": "write",
+    "read": "read",
+    "idle": "idle, clk running",
+}
+
+# Cells whose instances are reported one by one, because they do different work
+SEPARATE = ("tree8",)
+
 
 class EnergyError(macro.MacroError):
     pass
@@ -126,8 +138,15 @@ def block_supplies(text):
     for name, nodes, cell in instances:
         pins = [node for node in nodes if node in SUPPLIES]
         if pins:
-            groups[supply_node(name)] = (cell, pins[0])
+            group = name.lower()[1:] if cell in SEPARATE else cell
+            groups[supply_node(name)] = (group, pins[0])
     return groups
+
+
+def cycle_kind(cycle):
+    if cycle.mode == "compute":
+        return "2b" if cycle.two_bit else "1b"
+    return cycle.mode
 
 
 def current_name(node):
@@ -135,7 +154,7 @@ def current_name(node):
 
 
 def analyse(data, cycles, supplies, window_ns=WINDOW_NS, settle_ns=SETTLE_NS):
-    """Energy per compute cycle and settled standby current of each block group and each pin."""
+    """Energy per cycle of each kind and settled standby current of each block group and each pin."""
     required = ["time", "v(clk)"] + [current_name(node) for node in supplies]
     absent = [name for name in required if name not in data]
     if absent:
@@ -149,14 +168,22 @@ def analyse(data, cycles, supplies, window_ns=WINDOW_NS, settle_ns=SETTLE_NS):
     if not 0.5 < supply < 2.0:
         raise EnergyError(f"supply of {supply:.3g} V is not plausible")
 
-    # find the clock edges and the compute cycles
+    # find the clock edges
     edges = wave.crossings(time, data["v(clk)"], supply / 2, edge="rise")
     if len(edges) != len(cycles):
         raise EnergyError(f"{len(edges)} rising clock edges for {len(cycles)} cycles")
     period = float(np.median(np.diff(edges))) if len(edges) > 1 else pattern.PERIOD_NS * NS
     ends = np.append(edges[1:], edges[-1] + period)
-    computes = [index for index, cycle in enumerate(cycles) if cycle.mode == "compute" and not cycle.two_bit]
-    if not computes:
+
+    # Sort the cycles by kind. The first cycle starts from the bench's initial
+    # states rather than from a cycle before it, so no figure takes it.
+    windows = {kind: [] for kind in KINDS}
+    for index, cycle in enumerate(cycles[1:], start=1):
+        if cycle_kind(cycle) not in windows:
+            raise EnergyError(f"cycle {index} has the unknown mode {cycle.mode!r}")
+        windows[cycle_kind(cycle)].append(index)
+    windows = {kind: indices for kind, indices in windows.items() if indices}
+    if "1b" not in windows:
         raise EnergyError("the pattern holds no 1-bit compute cycle")
 
     # take the last part of the standby, after the recharge has settled
@@ -168,10 +195,12 @@ def analyse(data, cycles, supplies, window_ns=WINDOW_NS, settle_ns=SETTLE_NS):
     energy, drawn = {}, {}
     for node, (group, pin) in supplies.items():
         current = -data[current_name(node)]
-        cycle_energy = np.mean([macro.window_integral(time, current * supply, edges[index], ends[index])
-                                for index in computes])
+        for kind, indices in windows.items():
+            cycle_energy = np.mean([macro.window_integral(time, current * supply, edges[index], ends[index])
+                                    for index in indices])
+            for key in (group, pin):
+                energy[key, kind] = energy.get((key, kind), 0.0) + cycle_energy
         for key in (group, pin):
-            energy[key] = energy.get(key, 0.0) + cycle_energy
             drawn[key] = drawn.get(key, 0.0) + current
 
     # a current that still moves across the window is no standby figure
@@ -184,14 +213,16 @@ def analyse(data, cycles, supplies, window_ns=WINDOW_NS, settle_ns=SETTLE_NS):
                               f"({mean / 1e-6:.4g} uA, moving {change:.0%} across the window)")
         standby[key] = mean
 
-    figures = {}
-    for key, value in energy.items():
-        figures[f"energy_{key}_pj"] = value / 1e-12
+    figures = {f"cycles_{kind}": len(indices) for kind, indices in windows.items()}
+    for (key, kind), value in energy.items():
+        figures[f"energy_{key}_{kind}_pj"] = value / 1e-12
+    for kind in windows:
+        figures[f"energy_total_{kind}_pj"] = sum(energy.get((pin, kind), 0.0) for pin in SUPPLIES) / 1e-12
+    if ("tree1", "1b") in energy:
+        figures["tree1_share_1b_pct"] = 100 * energy["tree1", "1b"] / 1e-12 / figures["energy_total_1b_pj"]
     for key, value in standby.items():
         figures[f"standby_{key}_ua"] = value / 1e-6
-    figures["energy_total_pj"] = sum(energy[pin] for pin in SUPPLIES if pin in energy) / 1e-12
     figures["standby_total_ua"] = sum(standby[pin] for pin in SUPPLIES if pin in standby) / 1e-6
-    figures["compute_cycles"] = len(computes)
     return figures, notes
 
 
@@ -233,19 +264,32 @@ def find_log(folder):
     return logs[0]
 
 
+VDD_BLOCKS = [("phase_gen", "phase_gen"), ("row_driver", "row_driver"), ("gbl_io", "the eight gbl_io")]
+VDDC_BLOCKS = [("channel", "the eight channels (array, lbl_periph, HFMC)"), ("tree0", "the tree of T0"),
+               ("tree1", "the tree of T1"), ("add5_28t", "the final adder add5_28t"),
+               ("macv_buf", "the seven macv buffers")]
+
+
 def document(figures, run):
     """doc/energy.md from the figures of one typical run."""
-    needed = [f"energy_{block}_pj" for block in BUDGET_PJ] + ["energy_vdd_pj", "energy_vddc_pj",
-                                                               "compute_cycles"]
+    kinds = [kind for kind in KINDS if f"cycles_{kind}" in figures]
+    needed = [f"energy_{block}_{kind}_pj" for block, _ in VDD_BLOCKS for kind in kinds]
+    needed += [f"energy_{pin}_{kind}_pj" for pin in SUPPLIES + ("total",) for kind in kinds]
     absent = [name for name in needed if name not in figures]
+    if "1b" not in kinds:
+        absent.append("cycles_1b")
     if absent:
         raise EnergyError(f"figures missing: {', '.join(absent)}")
-    rows = []
-    for block, budget in BUDGET_PJ.items():
-        rows.append(f"| {block} | {budget:.2f} | {figures[f'energy_{block}_pj']:.3f} |")
-    rows.append(f"| vdd in all | {VDD_LIMIT_PJ:.2f} | {figures['energy_vdd_pj']:.3f} |")
-    others = [("channel", "the eight channels (array, lbl_periph, HFMC)"), ("tree8", "the two tree8 sum trees"),
-              ("add5_28t", "the final adder add5_28t"), ("macv_buf", "the seven macv buffers")]
+
+    def row(words, key, budget=None):
+        cells = [f"{figures[f'energy_{key}_{kind}_pj']:.3f}" for kind in kinds]
+        if budget is not None:
+            cells.insert(0, f"{budget:.2f}")
+        return f"| {words} | " + " | ".join(cells) + " |"
+
+    counts = [f"{int(figures[f'cycles_{kind}'])} {KINDS[kind]}" for kind in kinds]
+    heading = " | ".join(KINDS[kind] for kind in kinds)
+    rule = "|---" * (len(kinds) + 1) + "|"
     lines = [
         "# Energy per block",
         "",
@@ -254,29 +298,39 @@ def document(figures, run):
         f"The figures come from `{run}`, a schematic run of the macro with the drawn subtree extracted.",
         "",
         "The energy bench runs the macro bench's pattern on a copy of ovecim8 in which every block has its "
-        "own supply source. Each figure is the mean energy drawn from a block's supply over the "
-        f"{int(figures['compute_cycles'])} 1-bit compute cycles of the pattern, from one rising clock edge to the next.",
+        "own supply source. Each figure is the mean energy drawn from a block's supply over the cycles of one "
+        "kind, each from its own rising clock edge to the next, so that a cycle carries the recharge of the "
+        f"cycle before it. The pattern gives {', '.join(counts[:-1])} and {counts[-1]} cycles. The first cycle "
+        "of the run starts from the bench's initial states and is left out. The budgets are per 1-bit compute "
+        "cycle.",
         "",
         "## Periphery on vdd",
         "",
-        "| Block | Budget (pJ) | Measured (pJ) |",
-        "|---|---|---|",
-    ] + rows + [
+        f"| Block | Budget (pJ) | {heading} |",
+        "|---" + rule,
+    ]
+    lines += [row(words, block, BUDGET_PJ[block]) for block, words in VDD_BLOCKS]
+    lines += [
+        row("vdd in all", "vdd", VDD_LIMIT_PJ),
         "",
         "## Array and tree on vddc",
         "",
-        "| Block | Measured (pJ) |",
-        "|---|---|",
+        f"| Block | {heading} |",
+        rule,
     ]
-    for group, words in others:
-        key = f"energy_{group}_pj"
-        if key in figures:
-            lines.append(f"| {words} | {figures[key]:.3f} |")
+    lines += [row(words, block) for block, words in VDDC_BLOCKS if f"energy_{block}_1b_pj" in figures]
     lines += [
-        f"| vddc in all | {figures['energy_vddc_pj']:.3f} |",
+        row("vddc in all", "vddc"),
+        row("both pins", "total"),
         "",
-        f"Both pins together draw {figures['energy_total_pj']:.3f} pJ per compute cycle.",
-        "",
+    ]
+    if "tree1_share_1b_pct" in figures:
+        lines += [
+            f"The tree of T1 draws {figures['energy_tree1_1b_pj']:.3f} pJ of a 1-bit compute cycle, "
+            f"{figures['tree1_share_1b_pct']:.1f}% of the cycle's energy on both pins.",
+            "",
+        ]
+    lines += [
         "## Standby",
         "",
         "The energy bench keeps clk stopped for "
@@ -290,7 +344,7 @@ def document(figures, run):
         "| Block | Standby at typical (uA) |",
         "|---|---|",
     ]
-    for group in list(BUDGET_PJ) + ["channel", "tree8", "add5_28t", "macv_buf", "vdd", "vddc"]:
+    for group in [block for block, _ in VDD_BLOCKS + VDDC_BLOCKS] + list(SUPPLIES):
         key = f"standby_{group}_ua"
         if key in figures:
             lines.append(f"| {group} | {figures[key]:.4f} |")

@@ -23,6 +23,8 @@ Xio0 p a
 + vdd vss gbl_io
 Xio1 p b vdd vss gbl_io
 Xch0 p a vddc vss channel $ on the array rail
+Xtree0 a p vddc vss tree8
+Xtree1 b p vddc vss tree8
 Xwire p vss cparasitic c=2f
 .ends ovecim8
 """
@@ -32,6 +34,8 @@ SUPPLIES = {
     "vdd_io0": ("gbl_io", "vdd"),
     "vdd_io1": ("gbl_io", "vdd"),
     "vdd_ch0": ("channel", "vddc"),
+    "vdd_tree0": ("tree0", "vddc"),
+    "vdd_tree1": ("tree1", "vddc"),
 }
 
 CYCLES = [
@@ -39,15 +43,20 @@ CYCLES = [
     Cycle("write", 0, 1),
     Cycle("compute", 0, 0, (3,)),
     Cycle("compute", 1, 0, (1,)),
+    Cycle("compute", 0, 0, (2,), True),
     Cycle("read", 0),
     Cycle("idle"),
 ]
 
 
-def synthesize(active_ua, standby_ua, drift_ua=None, compute_extra_ua=None):
-    """Supply currents of an ideal run: a flat current per block while clocked, another in standby."""
+def synthesize(active_ua, standby_ua, drift_ua=None, compute_extra_ua=None, kind_extra_ua=None):
+    """Supply currents of an ideal run: a flat current per block while clocked, another in standby.
+
+    compute_extra_ua adds to every compute cycle, and kind_extra_ua {cycle index: {node: uA}} to one cycle.
+    """
     drift_ua = drift_ua or {}
     compute_extra_ua = compute_extra_ua or {}
+    kind_extra_ua = kind_extra_ua or {}
     stop = 2 + 10 * len(CYCLES) + 80
     time = np.round(np.arange(0, stop + 0.005, 0.01), 3)
     data = {"time": time * NS, "v(vdd_phase)": np.full_like(time, SUPPLY)}
@@ -66,14 +75,19 @@ def synthesize(active_ua, standby_ua, drift_ua=None, compute_extra_ua=None):
     for node in SUPPLIES:
         current = np.where(clocked, active_ua[node], standby_ua[node])
         current = current + np.where(computing, compute_extra_ua.get(node, 0.0), 0.0)
+        for index, extra in kind_extra_ua.items():
+            inside = (time >= 2 + 10 * index) & (time < 12 + 10 * index)
+            current = current + np.where(inside, extra.get(node, 0.0), 0.0)
         slope = drift_ua.get(node, 0.0) * (time - standby_start) / 80
         current = current + np.where(clocked, 0.0, slope)
         data[f"i(v{node})"] = -current * 1e-6
     return data
 
 
-ACTIVE = {"vdd_phase": 50.0, "vdd_io0": 10.0, "vdd_io1": 20.0, "vdd_ch0": 100.0}
-STANDBY = {"vdd_phase": 0.2, "vdd_io0": 0.05, "vdd_io1": 0.07, "vdd_ch0": 0.5}
+ACTIVE = {"vdd_phase": 50.0, "vdd_io0": 10.0, "vdd_io1": 20.0, "vdd_ch0": 100.0, "vdd_tree0": 40.0,
+          "vdd_tree1": 4.0}
+STANDBY = {"vdd_phase": 0.2, "vdd_io0": 0.05, "vdd_io1": 0.07, "vdd_ch0": 0.5, "vdd_tree0": 0.01,
+           "vdd_tree1": 0.02}
 
 
 def pj(microamps):
@@ -85,11 +99,13 @@ def test_split_netlist_gives_each_block_its_own_supply():
     print("splitting a three-block macro")
     text, signals, supplies = energy.split_netlist(NETLIST)
     assert signals == ["clk", "a", "b", "vss"]
-    assert supplies == [("vdd_phase", "vdd"), ("vdd_io0", "vdd"), ("vdd_io1", "vdd"), ("vdd_ch0", "vddc")]
+    assert supplies == [("vdd_phase", "vdd"), ("vdd_io0", "vdd"), ("vdd_io1", "vdd"), ("vdd_ch0", "vddc"),
+                        ("vdd_tree0", "vddc"), ("vdd_tree1", "vddc")]
     assert "Xio0 p a vdd_io0 vss gbl_io" in text
     assert "Xch0 p a vdd_ch0 vss channel" in text
+    assert "Xtree1 b p vdd_tree1 vss tree8" in text
     assert "Xwire p vss cparasitic c=2f" in text
-    assert "Xdut clk a b 0 vdd_phase vdd_io0 vdd_io1 vdd_ch0 ovecim8_split" in text
+    assert "Xdut clk a b 0 vdd_phase vdd_io0 vdd_io1 vdd_ch0 vdd_tree0 vdd_tree1 ovecim8_split" in text
     assert re.search(r"^Vvdd_ch0 vdd_ch0 0 \{vdd\}", text, re.M)
     assert " vdd " not in text.split(".ends")[0]
     assert energy.block_supplies(NETLIST) == SUPPLIES
@@ -109,25 +125,57 @@ def test_garbled_netlist_fails(broken):
 
 
 def test_block_energy_and_standby_have_known_values():
-    print("two compute cycles at flat block currents")
+    print("computes, a write, a read and an idle cycle at flat block currents")
     figures, _ = energy.analyse(synthesize(ACTIVE, STANDBY), CYCLES, SUPPLIES)
-    assert figures["compute_cycles"] == 2
-    assert figures["energy_phase_gen_pj"] == pytest.approx(pj(50), rel=1e-3)
-    assert figures["energy_gbl_io_pj"] == pytest.approx(pj(30), rel=1e-3)
-    assert figures["energy_vdd_pj"] == pytest.approx(pj(80), rel=1e-3)
-    assert figures["energy_vddc_pj"] == pytest.approx(pj(100), rel=1e-3)
-    assert figures["energy_total_pj"] == pytest.approx(pj(180), rel=1e-3)
+    assert figures["cycles_1b"] == 2 and figures["cycles_2b"] == 1
+    assert figures["cycles_write"] == 1 and figures["cycles_read"] == 1 and figures["cycles_idle"] == 1
+    for kind in energy.KINDS:
+        assert figures[f"energy_phase_gen_{kind}_pj"] == pytest.approx(pj(50), rel=1e-3)
+        assert figures[f"energy_gbl_io_{kind}_pj"] == pytest.approx(pj(30), rel=1e-3)
+        assert figures[f"energy_vdd_{kind}_pj"] == pytest.approx(pj(80), rel=1e-3)
+        assert figures[f"energy_vddc_{kind}_pj"] == pytest.approx(pj(144), rel=1e-3)
+        assert figures[f"energy_total_{kind}_pj"] == pytest.approx(pj(224), rel=1e-3)
+    assert figures["energy_tree0_1b_pj"] == pytest.approx(pj(40), rel=1e-3)
+    assert figures["energy_tree1_1b_pj"] == pytest.approx(pj(4), rel=1e-3)
+    assert figures["tree1_share_1b_pct"] == pytest.approx(100 * 4 / 224, rel=1e-3)
     assert figures["standby_phase_gen_ua"] == pytest.approx(0.2, rel=1e-3)
     assert figures["standby_gbl_io_ua"] == pytest.approx(0.12, rel=1e-3)
     assert figures["standby_vdd_ua"] == pytest.approx(0.32, rel=1e-3)
-    assert figures["standby_total_ua"] == pytest.approx(0.82, rel=1e-3)
+    assert figures["standby_tree1_ua"] == pytest.approx(0.02, rel=1e-3)
+    assert figures["standby_total_ua"] == pytest.approx(0.85, rel=1e-3)
+
+
+def test_each_kind_of_cycle_takes_its_own_cycles():
+    print("extra current in one cycle of each kind")
+    extra = {
+        0: {"vdd_phase": 500.0},
+        1: {"vdd_io0": 30.0},
+        2: {"vdd_tree1": 2.0},
+        3: {"vdd_tree1": 6.0},
+        4: {"vdd_tree1": 60.0, "vdd_ch0": 20.0},
+        5: {"vdd_io1": 10.0},
+        6: {"vdd_phase": 5.0},
+    }
+    figures, _ = energy.analyse(synthesize(ACTIVE, STANDBY, kind_extra_ua=extra), CYCLES, SUPPLIES)
+    # the steps between cycles fall on a 10 ps grid, which moves each figure by up to 0.3%
+    assert figures["energy_gbl_io_write_pj"] == pytest.approx(pj(60), rel=5e-3)
+    assert figures["energy_gbl_io_read_pj"] == pytest.approx(pj(40), rel=5e-3)
+    assert figures["energy_gbl_io_1b_pj"] == pytest.approx(pj(30), rel=5e-3)
+    assert figures["energy_tree1_1b_pj"] == pytest.approx(pj(8), rel=5e-3)
+    assert figures["energy_tree1_2b_pj"] == pytest.approx(pj(64), rel=5e-3)
+    assert figures["energy_channel_2b_pj"] == pytest.approx(pj(120), rel=5e-3)
+    assert figures["energy_total_2b_pj"] == pytest.approx(pj(304), rel=5e-3)
+    assert figures["tree1_share_1b_pct"] == pytest.approx(100 * 8 / 228, rel=5e-3)
+    # the first cycle starts from the initial states, so the idle figure takes the last one alone
+    assert figures["energy_phase_gen_idle_pj"] == pytest.approx(pj(55), rel=5e-3)
 
 
 @pytest.mark.parametrize("node", ["vdd_io0", "vdd_io1"])
 def test_only_compute_cycles_count(node):
     figures, _ = energy.analyse(synthesize(ACTIVE, STANDBY, compute_extra_ua={node: 30.0}), CYCLES, SUPPLIES)
-    assert figures["energy_gbl_io_pj"] == pytest.approx(pj(60), rel=1e-3)
-    assert figures["energy_phase_gen_pj"] == pytest.approx(pj(50), rel=1e-3)
+    assert figures["energy_gbl_io_1b_pj"] == pytest.approx(pj(60), rel=1e-3)
+    assert figures["energy_gbl_io_write_pj"] == pytest.approx(pj(30), rel=1e-3)
+    assert figures["energy_phase_gen_1b_pj"] == pytest.approx(pj(50), rel=1e-3)
 
 
 @pytest.mark.parametrize("node", ["vdd_io0", "vdd_ch0"])
@@ -179,13 +227,23 @@ def test_figures_are_read_and_garbled_logs_fail(tmp_path):
 
 
 def test_document_puts_budget_beside_measurement():
-    figures = {"energy_phase_gen_pj": 0.312, "energy_row_driver_pj": 0.201, "energy_gbl_io_pj": 0.487,
-               "energy_vdd_pj": 1.0, "energy_vddc_pj": 0.9, "energy_total_pj": 1.9, "compute_cycles": 16}
+    figures, _ = energy.analyse(synthesize(ACTIVE, STANDBY), CYCLES, SUPPLIES)
+    figures["energy_phase_gen_1b_pj"] = 0.312
+    figures.update({f"energy_row_driver_{kind}_pj": 0.2 for kind in energy.KINDS})
     text = energy.document(figures, "build/run")
-    assert "| phase_gen | 0.40 | 0.312 |" in text
-    assert "| vdd in all | 1.10 | 1.000 |" in text
-    assert "make energy" in text
-    del figures["energy_gbl_io_pj"]
+    print(text)
+    assert "| Block | Budget (pJ) | 1-bit compute | 2-bit compute | write | read | idle, clk running |" in text
+    assert f"| phase_gen | 0.40 | 0.312 | {pj(50):.3f} |" in text
+    assert f"| vdd in all | 1.10 | {pj(80):.3f} |" in text
+    assert f"| the tree of T1 | {pj(4):.3f} |" in text
+    assert "The tree of T1 draws 0.048 pJ of a 1-bit compute cycle, 1.8% of" in text
+    assert "2 1-bit compute, 1 2-bit compute" in text
+    assert "make energy" in text and "`build/run`" in text
+
+    # a run without idle cycles leaves that column out
+    del figures["cycles_idle"]
+    assert "idle" not in energy.document(figures, "build/run").split("## Standby")[0].split("| Block")[1]
+    del figures["energy_gbl_io_2b_pj"]
     with pytest.raises(energy.EnergyError):
         energy.document(figures, "build/run")
 
