@@ -237,7 +237,7 @@ def test_document_puts_budget_beside_measurement():
     assert f"| vdd in all | 1.10 | {pj(80):.3f} |" in text
     assert f"| the tree of T1 | {pj(4):.3f} |" in text
     assert "The tree of T1 draws 0.048 pJ of a 1-bit compute cycle, 1.8% of" in text
-    assert "2 1-bit compute, 1 2-bit compute" in text
+    assert "2 1-bit computes, 1 2-bit compute, 1 write, 1 read and 1 idle cycle with clk running." in text
     assert "make energy" in text and "`build/run`" in text
 
     # a run without idle cycles leaves that column out
