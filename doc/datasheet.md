@@ -26,6 +26,8 @@ Tie vdd and vddc to one 1.2 V rail. They are separate pins only so that the leak
 
 Every cycle starts at the rising edge of clk. The macro first precharges and equalizes every local and global bitline while its address, mode (we, re, ce and wb2) and data latches are open, then closes the latches and drives the addressed row. The inputs must settle within 0.5 ns after the rising edge and hold until the next rising edge. Exactly one of we, re and ce may be high. With none of them high the macro idles, and with clk stopped as well it is in standby.
 
+The last cycle before you stop clk must be idle. The internal wordline enable (wlen) stays high while clk is stopped, so after a write, read or compute the wordlines of that command would stay on.
+
 | Mode | Strobe | What the macro does | Result |
 |---|---|---|---|
 | write | we | stores d into row addr | none |
@@ -75,16 +77,35 @@ The macro and model figures come from the `signoff run signoff/ovecim.toml` of t
 | MACV with every product at 3, 1-bit weights | 24 | 24 | 24 | 24 | 24 | 24 | extracted subtree |
 | MACV with every weight and input at 3, 2-bit weights | 72 | 72 | 72 | 72 | 72 | 72 | extracted subtree |
 | LBL or LBLB valid to MACV settled, both modes (ns) | at most 7 at slow | 2.33 | 3.82 | 1.64 | 3.04 | 3.03 | extracted subtree |
-| Energy per 1-bit compute cycle, both supplies (pJ) | at most 3 at typical (2.5 with both trees) | 2.43 | 1.94 | 3.18 | 1.94 | 1.96 | extracted subtree |
+| Energy per compute cycle, mean over the 23 computes of both modes, both supplies (pJ) | at most 3 at typical | 2.81 | 2.25 | 3.70 | 2.25 | 2.26 | extracted subtree |
+| Energy per 1-bit compute cycle, both supplies (pJ) | at most 2.5 at typical | 2.43 | 1.94 | 3.18 | 1.94 | 1.96 | extracted subtree |
 | Energy per 2-bit compute cycle, both supplies (pJ) | | 3.91 | 3.11 | 5.17 | 3.13 | 3.11 | extracted subtree |
 | Energy per 1-bit compute cycle, vdd (pJ) | at most 1.1 at typical, missed | 1.17 | 0.93 | 1.50 | 0.94 | 0.96 | extracted subtree |
-| Energy from the bench's pin drivers, not counted above (pJ) | | 0.17 | 0.13 | 0.22 | 0.13 | 0.14 | extracted subtree |
+| Energy of the bench's pin buffers per 1-bit compute cycle, not counted above (pJ) | | 0.17 | 0.13 | 0.22 | 0.13 | 0.14 | extracted subtree |
 | Standby current, vddc, vdd and both (uA) | at most 2 for vddc and for both at fast | | | 1.19, 0.75, 1.94 | | | extracted subtree |
 | macv hold after the capturing edge (ns) | at least 0.3 at fast | 1.62 | 2.65 | 1.12 | 2.03 | 2.13 | extracted subtree |
 | Model against transistors, 1-bit critical-vector delay (%) | at most 20 | 4.7 | 2.4 | 7.4 | 1.9 | 2.8 | model and extracted subtree |
 | Model against transistors, slowest 2-bit vectors (%) | at most 20 | 8.1 | 9.7 | 9.6 | 12.0 | 7.5 | model and extracted subtree |
 
-The slowest compute at slow is the 2-bit one with T0 = 18 and T1 = 23, whose carry runs through all five cells of add5_28t. The energy per 1-bit compute cycle at typical splits by block as phase_gen 0.414 pJ, row_driver 0.291 pJ and the eight gbl_io 0.460 pJ on vdd (1.165 pJ), and the eight channels 0.416 pJ, the two tree8 0.742 pJ, add5_28t 0.069 pJ and the seven macv buffers 0.035 pJ on vddc, from the energy bench (each block on its own supply, `make energy`, doc/energy.md) at typical on the sources of this release. In a 1-bit compute the second tree idles and no carry ripples through add5_28t.
+The slowest compute at slow is the 2-bit one with T0 = 18 and T1 = 23, whose carry runs through all five cells of add5_28t.
+
+The energy of a cycle is taken from its own rising edge of clk to the next, so it carries the recharge of the cycle before it. The mean over both modes, the figure of the specification's energy limit, weighs the 17 1-bit and 6 2-bit computes of the pattern. At typical it is 2.81 pJ in `signoff sim signoff/ovecim.toml macro --corner typical` on commit 4022f2f, whose circuits are those of commit 8c3aba8 (1-bit 2.43 pJ, 2-bit 3.91 pJ). At the other corners it is the mean of the 1-bit and 2-bit rows of the sign-off run, weighted 17 and 6. The pin buffer row is the whole energy drawn from the bench supply of the sg13g2_buf_2 cells that drive the macro's inputs, which is their internal energy and the charge they put into the macro's pins.
+
+The energy bench gives every block its own supply (`make energy`, Energy per block). At typical, on commit 4022f2f, it splits the cycles as follows (pJ):
+
+| Block | 1-bit compute | 2-bit compute | write | read | idle, clk running |
+|---|---|---|---|---|---|
+| phase_gen | 0.414 | 0.423 | 0.421 | 0.412 | 0.406 |
+| row_driver | 0.291 | 0.346 | 0.737 | 0.526 | 0.399 |
+| the eight gbl_io | 0.460 | 0.360 | 1.026 | 0.585 | 0.192 |
+| the eight channels | 0.416 | 0.970 | 0.887 | 0.330 | 0.129 |
+| the tree of T0 | 0.713 | 0.894 | 0.392 | 0.603 | 0.163 |
+| the tree of T1 | 0.029 | 0.632 | 0.357 | 0.096 | 0.000 |
+| add5_28t | 0.069 | 0.216 | 0.066 | 0.070 | 0.026 |
+| the seven macv buffers | 0.035 | 0.068 | 0.030 | 0.024 | 0.007 |
+| Both pins | 2.428 | 3.909 | 3.916 | 2.646 | 1.322 |
+
+In a 1-bit compute the tree of T1 idles and draws 0.029 pJ (1.2% of the cycle), and no carry ripples through add5_28t. Both trees also switch in writes and reads, because the HFMC gates follow the bitlines, which then carry the data. The idle cycle of the pattern follows a read and carries its recharge. Stop clk between bursts of commands rather than run idle cycles.
 
 The other rows are judged at their worst case:
 

@@ -168,6 +168,20 @@ The energy and standby figures of each attempt come from `signoff sim signoff/ov
 
 **Figures on the first complete circuit.** `signoff sim signoff/ovecim.toml macro` on commit 2af3094 gave no wrong MACV and no wrong read at typical, slow and fast, MACV 72 for the 2-bit all-threes compute, LBL valid to MACV settled 3.82 ns at slow (3.24 ns in the first release, the long carry of T0 = 18 and T1 = 23 through add5_28t), 2.43 pJ per 1-bit compute cycle and 3.91 pJ per 2-bit compute cycle at typical, and at fast 1.19 uA on vddc, 0.75 uA on vdd and 1.94 uA in all with clk stopped (extracted subtree, schematic of every other block). The 1-bit energy grew from 2.20 pJ, of which part is the new pattern, whose 1-bit computes of rows 8 to 15 changed with their weights. The channel bench at its nominal sample gave LBL and LBLB valid at 2.88 ns at slow, with both lines of a 2-bit compute within 10 ps of each other.
 
+## Figures of both modes
+
+**The energy limit was judged on 1-bit computes alone.** energy_pj averaged the 17 1-bit computes of the pattern and left out its 6 2-bit computes, so mac_energy read 2.43 pJ where the pattern draws more. energy_pj is now the mean over every compute of both modes, energy_1b_pj the 1-bit mean that energy_1b reads, and energy_vdd_pj stays the 1-bit mean of vdd. A test of the pattern lists every compute with its cycle, row, inputs and mode, because each energy window carries the recharge of the cycle before it and a reordered pattern would move the figures without a change in the circuit. The macro bench at typical on commit 4022f2f gives 2.814 pJ over both modes, 2.428 pJ per 1-bit and 3.909 pJ per 2-bit compute.
+
+**The delay figure could not fail.** The search for the last macv crossing ended 0.5 ns before the capture edge, and a bit that never crossed was left out, so at slow the figure could not exceed about 6.6 ns against its 7 ns limit and only wrong_macv guarded a late sum. Each bit is now searched up to the capture edge. A sum that is wrong at the capture edge, or that never moved, gives the whole slot (the period). A synthetic bit that rises 9.8 ns after the edge now reads 7.8 ns after a bitline at 2.05 ns, and it also counts as a wrong MACV because it moves after the setup point.
+
+**The hold missed the setup window.** macv_hold was searched from the capture edge, so a bit that moved in the last 0.5 ns before it was seen by nothing. The hold is now the first crossing after the setup point less the capture edge, which is negative for such a bit.
+
+**A stalled bitline passed with a note.** A 1-weight LBL that stalled at 0.62 V was dropped from lbl_valid_ns while the HFMC still switched, so the channel bench printed a passing figure beside the note. A 1-weight LBL, or LBLB in a 2-bit compute, that never falls through half the supply now makes lbl_valid_ns and lbl_to_macv_ns the whole cycle, in the macro and channel benches alike.
+
+**The channel bench ran 20 ns that no figure read.** Its stopped-clock tail served a standby window, but no channel figure reads standby. The bench now stops 1 ns after its last cycle, which still covers the capture of its last read, and prints no standby figure. Its nominal run at typical took 67 s of CPU (`signoff sim signoff/ovecim.toml channel --corner typical --samples 0`, schematic).
+
+**The energy split hid the second tree.** The energy bench reported both tree8 together, over the 1-bit computes only. It now reports each tree on its own and averages 1-bit computes, 2-bit computes, writes, reads and idle cycles with clk running separately (Energy per block). The tree of T1 draws 0.029 pJ of a 1-bit compute cycle at typical (1.2%).
+
 ## Build
 
 **Two layout faults built at once broke each other.** signoff builds the two layout faults of signoff/subtree4.toml in parallel copies, and the kit's PCell library writes and then deletes a file of a fixed name (via_stack_code_pre.py) in the temporary folder, so one build lost the file and failed. The layout rule now runs KLayout with a temporary folder of its own.
