@@ -83,7 +83,7 @@ fa14 at its first sizes gave 96.9 uW (-16%) but lost sums at slow, as described 
 
 ## Bitline margins
 
-The write fight level and the keeper's share of the read current each have a bench of their own, and the rows write_low and keeper_share judge them over 100 fixed-seed samples at sf, 1.08 V, -20 C. Every figure in this section comes from the schematic. You can judge either row alone with `signoff run signoff/ovecim.toml --only spec --items write_low` (or `keeper_share`), which takes about 5 CPU minutes each.
+The write fight level and the keeper's share of the read current each have a bench of their own, and the rows write_low and keeper_share judge them over 100 fixed-seed samples at sf, 1.08 V, -20 C. Every figure in this section comes from the schematic. You can judge either row alone with `signoff run signoff/ovecim.toml --only spec --items write_low` (or `keeper_share`), which takes about 13 and 12 CPU minutes.
 
 **Write fight level.** The fight bench (benches/fight.sp) writes through the real gbl_io driver and HWL switch into row 0 of a channel whose cell stores the opposite value. The old low node of that cell is held at ground and only the pass gate on the side of the fight is open, so the cell cannot flip and its pull-up drives its full current into the low line. The bench writes a 1 on one channel (LBL, through the RWL gate) and a 0 on another (LBLB, through the WL gate), and reads both lines 2.7 ns after the wordline rises, once they have settled. write_low holds the worse side. A real cell fights with less current, because its low node starts to rise as soon as the pass gate opens, so the figure bounds the fight from above. The row used to read the macro bench's LBL 9.5 ns after the edge, after the cell had flipped, where it gave -0.0015 mV at sf and could not fail. With the earlier pull-up length of 0.13 um the fight bench gives 49.2 mV at sf in its nominal sample, close to the 49 mV of the Bitcell note above.
 
@@ -95,7 +95,7 @@ The write fight level and the keeper's share of the read current each have a ben
 
 About a third of the level lies across the HWL switch (4.8 mV at sf) and the rest across the GBL driver NMOS (10.2 mV). Note that fast (ff, 1.32 V, 85 C), not sf, gives the highest level, because the higher supply raises the cell's pull-up current more than the conductance of the driver and switch. Its worst sample leaves only 0.5 mV to the 20 mV rule, so a smaller GBL driver NMOS in gbl_io must also be run at fast.
 
-**Keeper share.** The keeper bench (benches/keeper.sp) forces LBL from a source and sweeps it from the supply down to half of it twice in one DC sweep, first with every wordline low and then with rwl0 high on a cell that stores q low. The first sweep gives the keeper's current, and the difference between the two gives the reading cell's current. keeper_share holds the largest ratio over the whole span, because LBL must pass every level on its way to the valid crossing at half the supply. The ratio peaks just above the trip of the keeper's inverter (0.59 to 0.66 V at sf), and the keeper turns off below that trip, so the ratio at half the supply alone reads almost zero at sf and would hide the keeper.
+**Keeper share.** The keeper bench (benches/keeper.sp) forces LBL from a source and sweeps it from the supply down to half of it twice in one DC sweep, first with every wordline low and then with rwl0 high on a cell that stores q low. The first sweep gives the keeper's current, and the difference between the two gives the reading cell's current. keeper_share holds the largest ratio over the whole span, because LBL must pass every level on its way to the valid crossing at half the supply. The ratio peaks just above the trip of the keeper's inverter (0.59 to 0.66 V at sf), and the keeper turns off below that trip, so the ratio at half the supply alone reads almost zero at sf and would hide the keeper. A 2-bit compute also reads LBLB through the WL pass gate of the odd row, so a second DC sweep of the same sample writes qb low in row 1 and q low in every other row and sweeps LBLB in the same way with wl1 reading, while LBL floats on its keeper. keeper_share holds the larger of the two shares. In the 100 samples at sf (`signoff sim signoff/ovecim.toml keeper --corner sf`, schematic) the worst LBL share is 10.69% and the worst LBLB share 10.71%, and the weakest reading cell draws 41.5 uA on LBL and 41.7 uA on LBLB at half the supply.
 
 | Corner | Nominal sample | Worst of 100 samples |
 |---|---|---|
@@ -107,6 +107,8 @@ The comment beside the keeper claimed less than a tenth of the weakest read curr
 **Both pass gates open pulled the other line low.** In the first fight bench both gates of the written cell were open, as in a real write. The held low node then drew the opposite line through its pass gate down to 0.36 V at sf, which a real cell does not do, because its low node rises with that line. Only the pass gate on the side of the fight is opened now.
 
 **The keeper sweep lost its cell states.** `.nodeset` did not survive the DC sweep's gmin stepping, and the operating point left every cell at its metastable level near 0.5 V. The states are therefore written through the wordlines in the first steps of the sweep. LBLB was first raised through HWL and the GBL, and once HWL fell it floated on its keeper alone. When that keeper snapped, the solver started again from a fresh operating point and the cells fell back to 0.5 V, in 41 of 100 samples at sf, and still in 3 after a precharge pulse was added. LBLB is now forced through 1 S while the cells are written and released at the supply, and all 100 samples pass. The post script fails a run in which the reading cell, an idle cell or LBLB leaves its state.
+
+**One sweep could not serve both sides.** The LBLB reader needs every other cell with qb high, the LBL reader every other cell with q high. Writing rows 2 to 15 again halfway through one sweep flipped fourteen cells at once, the solver started again from a fresh operating point, and rows 0 and 1 fell back to 0.5 V in the nominal sample at sf. Each side therefore has its own sweep, and each writes its states from the metastable operating point. A path step of 0.01 instead of 0.005 halved the CPU of a run (5.0 against 8.6 s in the nominal sample), but in 7 of the 100 samples the LBLB reader flipped in its read, so the step stays at 0.005. A run takes 7.3 s of CPU (732 s for the 100 samples and the nominal, against about 4.4 s a run for LBL alone).
 
 ## Macro bench step
 
