@@ -128,15 +128,22 @@ Xload_add5_s3 add5_s3_y add5_s3 bench 0 sg13g2_inv_1
 Xload_add5_s4 add5_s4_y add5_s4 bench 0 sg13g2_inv_1
 Xload_add5_s5 add5_s5_y add5_s5 bench 0 sg13g2_inv_1
 
+* buffer one macv bit into the load of the macro pin: 20 um of wire and an inv_1 input
+Xdrive_buf buf_t fa_ci_pwl bench 0 sg13g2_buf_2
+Xwire_buf_t buf_t 0 cparasitic c=2f
+Xbuf buf_t buf_macv vddc 0 macv_buf
+Xwire_buf_macv buf_macv 0 cparasitic c=4f
+Xload_buf_macv buf_macv_y buf_macv bench 0 sg13g2_inv_1
+
 .tran 50p 32.7n
 
 .control
-save v(vddc) v(low) v(high) v(fa_a) v(fa_b) v(fa_ci) v(add2_a0) v(add2_b0) v(add2_a1) v(add2_b1) v(add3_a0) v(add3_a1) v(add3_a2) v(add3_b0) v(add4_a0) v(add4_b0) v(add4_a1) v(add4_b1) v(add4_a2) v(add4_b2) v(add4_a3) v(add4_b3) v(fa14_s) v(fa14_co) v(fa28_s) v(fa28_co) v(add2_s0) v(add2_s1) v(add2_s2) v(add3_0_s0) v(add3_0_s1) v(add3_0_s2) v(add3_0_s3) v(add3_1_s0) v(add3_1_s1) v(add3_1_s2) v(add3_1_s3) v(add3_2_s0) v(add3_2_s1) v(add3_2_s2) v(add3_2_s3) v(add3_3_s0) v(add3_3_s1) v(add3_3_s2) v(add3_3_s3) v(add4_s0) v(add4_s1) v(add4_s2) v(add4_s3) v(add4_s4) v(add5_a0) v(add5_a1) v(add5_a2) v(add5_a3) v(add5_b0) v(add5_b1) v(add5_b2) v(add5_b3) v(add5_b4) v(add5_s0) v(add5_s1) v(add5_s2) v(add5_s3) v(add5_s4) v(add5_s5)
+save v(vddc) v(low) v(high) v(fa_a) v(fa_b) v(fa_ci) v(add2_a0) v(add2_b0) v(add2_a1) v(add2_b1) v(add3_a0) v(add3_a1) v(add3_a2) v(add3_b0) v(add4_a0) v(add4_b0) v(add4_a1) v(add4_b1) v(add4_a2) v(add4_b2) v(add4_a3) v(add4_b3) v(fa14_s) v(fa14_co) v(fa28_s) v(fa28_co) v(add2_s0) v(add2_s1) v(add2_s2) v(add3_0_s0) v(add3_0_s1) v(add3_0_s2) v(add3_0_s3) v(add3_1_s0) v(add3_1_s1) v(add3_1_s2) v(add3_1_s3) v(add3_2_s0) v(add3_2_s1) v(add3_2_s2) v(add3_2_s3) v(add3_3_s0) v(add3_3_s1) v(add3_3_s2) v(add3_3_s3) v(add4_s0) v(add4_s1) v(add4_s2) v(add4_s3) v(add4_s4) v(add5_a0) v(add5_a1) v(add5_a2) v(add5_a3) v(add5_b0) v(add5_b1) v(add5_b2) v(add5_b3) v(add5_b4) v(add5_s0) v(add5_s1) v(add5_s2) v(add5_s3) v(add5_s4) v(add5_s5) v(buf_t) v(buf_macv)
 run
 
 * write the levels for the measurement
 set wr_singlescale
 set wr_vecnames
-wrdata cells.dat v(vddc) v(low) v(high) v(fa_a) v(fa_b) v(fa_ci) v(add2_a0) v(add2_b0) v(add2_a1) v(add2_b1) v(add3_a0) v(add3_a1) v(add3_a2) v(add3_b0) v(add4_a0) v(add4_b0) v(add4_a1) v(add4_b1) v(add4_a2) v(add4_b2) v(add4_a3) v(add4_b3) v(fa14_s) v(fa14_co) v(fa28_s) v(fa28_co) v(add2_s0) v(add2_s1) v(add2_s2) v(add3_0_s0) v(add3_0_s1) v(add3_0_s2) v(add3_0_s3) v(add3_1_s0) v(add3_1_s1) v(add3_1_s2) v(add3_1_s3) v(add3_2_s0) v(add3_2_s1) v(add3_2_s2) v(add3_2_s3) v(add3_3_s0) v(add3_3_s1) v(add3_3_s2) v(add3_3_s3) v(add4_s0) v(add4_s1) v(add4_s2) v(add4_s3) v(add4_s4) v(add5_a0) v(add5_a1) v(add5_a2) v(add5_a3) v(add5_b0) v(add5_b1) v(add5_b2) v(add5_b3) v(add5_b4) v(add5_s0) v(add5_s1) v(add5_s2) v(add5_s3) v(add5_s4) v(add5_s5)
+wrdata cells.dat v(vddc) v(low) v(high) v(fa_a) v(fa_b) v(fa_ci) v(add2_a0) v(add2_b0) v(add2_a1) v(add2_b1) v(add3_a0) v(add3_a1) v(add3_a2) v(add3_b0) v(add4_a0) v(add4_b0) v(add4_a1) v(add4_b1) v(add4_a2) v(add4_b2) v(add4_a3) v(add4_b3) v(fa14_s) v(fa14_co) v(fa28_s) v(fa28_co) v(add2_s0) v(add2_s1) v(add2_s2) v(add3_0_s0) v(add3_0_s1) v(add3_0_s2) v(add3_0_s3) v(add3_1_s0) v(add3_1_s1) v(add3_1_s2) v(add3_1_s3) v(add3_2_s0) v(add3_2_s1) v(add3_2_s2) v(add3_2_s3) v(add3_3_s0) v(add3_3_s1) v(add3_3_s2) v(add3_3_s3) v(add4_s0) v(add4_s1) v(add4_s2) v(add4_s3) v(add4_s4) v(add5_a0) v(add5_a1) v(add5_a2) v(add5_a3) v(add5_b0) v(add5_b1) v(add5_b2) v(add5_b3) v(add5_b4) v(add5_s0) v(add5_s1) v(add5_s2) v(add5_s3) v(add5_s4) v(add5_s5) v(buf_t) v(buf_macv)
 .endc
 .end

@@ -19,7 +19,12 @@ INSTANCES = [
     ("add3_28t b 6-7", [["add3_a0", "add3_a1", "add3_a2"], ["add3_b0", "high", "high"]], [f"add3_3_s{bit}" for bit in range(4)], 16),
     ("add4_14t", [[f"add4_a{bit}" for bit in range(4)], [f"add4_b{bit}" for bit in range(4)]], [f"add4_s{bit}" for bit in range(5)], 10),
     ("add5_28t", [[f"add5_a{bit}" for bit in range(4)], [f"add5_b{bit}" for bit in range(5)]], [f"add5_s{bit}" for bit in range(6)], 16),
+    ("macv_buf", [["buf_t"]], ["buf_macv"], 2),
 ]
+
+# buffer timed from its input to its output, both at half the supply
+BUFFER_INPUT = "buf_t"
+BUFFER_OUTPUT = "buf_macv"
 
 # share of the supply that a settled input may lie off its rail
 INPUT_TOLERANCE = 0.1
@@ -83,11 +88,37 @@ def check(waves, instances=INSTANCES, times=None):
     return wrong, worst
 
 
+def buffer_delay(waves, source=BUFFER_INPUT, load=BUFFER_OUTPUT):
+    """Slowest delay of the buffer over every input edge, in ns.
+
+    Each input edge must be followed by an output edge of the same direction before the
+    next input edge, or the delay counts as that whole span.
+    """
+    time = waves["time"]
+    half = float(min(column(waves, "vddc"))) / 2
+    source_wave, load_wave = column(waves, source), column(waves, load)
+    edges = sorted([(when, "rise") for when in wave.crossings(time, source_wave, half, edge="rise")]
+                   + [(when, "fall") for when in wave.crossings(time, source_wave, half, edge="fall")])
+    if not edges:
+        raise wave.WaveError(f"{source} never crosses half the supply")
+    worst = 0.0
+    for index, (when, direction) in enumerate(edges):
+        until = edges[index + 1][0] if index + 1 < len(edges) else time[-1]
+        follows = wave.crossings(time, load_wave, half, when, until, direction)
+        delay = follows[0] - when if len(follows) else until - when
+        if not len(follows):
+            print(f"{load} does not {direction} after {source} at {when * 1e9:.2f} ns", flush=True)
+        worst = max(worst, delay)
+    print(f"{load}: {len(edges)} edges, slowest {worst * 1e9:.3f} ns", flush=True)
+    return worst * 1e9
+
+
 def main():
     waves = wave.load(wave.run_dir() / "cells.dat")
     wrong, worst = check(waves)
     wave.figure("wrong_entries", wrong)
     wave.figure("worst_level_pct", worst)
+    wave.figure("buffer_delay_ns", buffer_delay(waves))
 
 
 if __name__ == "__main__":

@@ -93,3 +93,47 @@ def test_missing_and_garbled_files_fail(tmp_path, monkeypatch):
     (tmp_path / "cells.dat").write_text("time v(vddc)\n0 1.2\n1e-9 x\n2e-9 1.2\n")
     with pytest.raises(wave.WaveError, match="unreadable"):
         cells.main()
+
+
+def buffer_waves(delay_rise_ns, delay_fall_ns, invert=False, drop_last=False):
+    """A buffer input toggling every 2 ns and an output that follows each edge after its delay."""
+    time = np.arange(0, 16e-9, 5e-12)
+    edges = [2.5e-9 + 2e-9 * index for index in range(5)]
+    source = np.zeros_like(time)
+    load = np.zeros_like(time)
+    for index, when in enumerate(edges):
+        level = SUPPLY if index % 2 == 0 else 0.0
+        source = np.where(time >= when, level, source)
+        if drop_last and index == len(edges) - 1:
+            continue
+        delay = (delay_rise_ns if level else delay_fall_ns) * 1e-9
+        out = (SUPPLY - level) if invert else level
+        load = np.where(time >= when + delay, out, load)
+    if invert:
+        load = np.where(time < edges[0], SUPPLY, load)
+    return {"time": time, "v(vddc)": np.full_like(time, SUPPLY), "v(buf_t)": source, "v(buf_macv)": load}
+
+
+def test_buffer_delay_takes_the_slower_edge_in_both_orders():
+    print("buffer with a 0.10 ns rise and 0.25 ns fall, then the other way round")
+    assert cells.buffer_delay(buffer_waves(0.10, 0.25)) == pytest.approx(0.25, abs=0.01)
+    assert cells.buffer_delay(buffer_waves(0.25, 0.10)) == pytest.approx(0.25, abs=0.01)
+    assert cells.buffer_delay(buffer_waves(0.05, 0.05)) == pytest.approx(0.05, abs=0.01)
+
+
+def test_an_inverted_or_stuck_buffer_takes_the_whole_span():
+    print("inverted buffer and a buffer that misses its last edge")
+    assert cells.buffer_delay(buffer_waves(0.1, 0.1, invert=True)) >= 1.9
+    assert cells.buffer_delay(buffer_waves(0.1, 0.1, drop_last=True)) > 5
+
+
+def test_buffer_delay_needs_its_waves():
+    print("missing buffer columns and an input that never moves")
+    waves = buffer_waves(0.1, 0.1)
+    del waves["v(buf_macv)"]
+    with pytest.raises(wave.WaveError):
+        cells.buffer_delay(waves)
+    waves = buffer_waves(0.1, 0.1)
+    waves["v(buf_t)"] = np.zeros_like(waves["time"])
+    with pytest.raises(wave.WaveError):
+        cells.buffer_delay(waves)

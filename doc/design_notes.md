@@ -148,7 +148,7 @@ Figures below come from schematic runs of the energy bench (benches/energy.sp) a
 
 **Writes develop later.** With the drivers enabled through den and the selection latch, the written LBL crosses 50% 3.4 ns after the edge at slow instead of 2.7 ns. The driver sizes are unchanged.
 
-**vdd energy above 1.1 pJ.** Energy bench at typical, vdd per compute cycle, first release 1.76 pJ. Attempt 1: the gbl_io clock and mode buffers shared in the row driver and GBL held between computes, 1.34 pJ. Attempt 2: the GBL selection latched with wlen, den from the mode latches and a half-scale replica, 1.30 pJ (phase_gen 0.54, row_driver 0.29, gbl_io 0.47). Attempt 3: a charge split of one channel's periphery by section (a copy of the channel bench with a supply per section, not a signed-off bench) put 335 of the 460 fC per cycle of phase_gen in the wlen and pchb driver chains, whose predrivers were about 2.5 times below their loads. The predrivers were cut by about 40%, the output stages to 5/4.5 um (wlen) and 4.5/8 um (pchb), the replica to a quarter of its scale, the eight wlen-gated predecode NANDs from 1.2 to 0.8 um and the LBL precharge devices from 1.0 to 0.6 um: 1.160 pJ (phase_gen 0.398, row_driver 0.287, gbl_io 0.475), with LBL valid at slow 35 ps later. The standby fix below (attempt 4 on the same sources) gives 1.155 pJ (phase_gen 0.393, row_driver 0.288, gbl_io 0.474). A fifth try on a side branch, the gbl_io selection gates from 1.2 to 0.8 um PMOS, the pch inverter and the pchb predriver smaller again, gave 1.146 pJ with gbl_io unchanged at 0.475 pJ and was not taken. The LBL precharge devices then went back to 1.0 um (below), and on the final sources `make energy` gives 1.174 pJ (phase_gen 0.413, row_driver 0.288, gbl_io 0.473; doc/energy.md). What is left sits in the gbl_io, whose GBL lines (20 fF of wire each plus the HFMC gates) switch with the inputs, and in the pchb and wlen loads themselves (about 70 and 50 fF). energy_vdd stays in signoff/pending.
+**vdd energy above 1.1 pJ.** Energy bench at typical, vdd per compute cycle, first release 1.76 pJ. Attempt 1: the gbl_io clock and mode buffers shared in the row driver and GBL held between computes, 1.34 pJ. Attempt 2: the GBL selection latched with wlen, den from the mode latches and a half-scale replica, 1.30 pJ (phase_gen 0.54, row_driver 0.29, gbl_io 0.47). Attempt 3: a charge split of one channel's periphery by section (a copy of the channel bench with a supply per section, not a signed-off bench) put 335 of the 460 fC per cycle of phase_gen in the wlen and pchb driver chains, whose predrivers were about 2.5 times below their loads. The predrivers were cut by about 40%, the output stages to 5/4.5 um (wlen) and 4.5/8 um (pchb), the replica to a quarter of its scale, the eight wlen-gated predecode NANDs from 1.2 to 0.8 um and the LBL precharge devices from 1.0 to 0.6 um: 1.160 pJ (phase_gen 0.398, row_driver 0.287, gbl_io 0.475), with LBL valid at slow 35 ps later. The standby fix below (attempt 4 on the same sources) gives 1.155 pJ (phase_gen 0.393, row_driver 0.288, gbl_io 0.474). A fifth try on a side branch, the gbl_io selection gates from 1.2 to 0.8 um PMOS, the pch inverter and the pchb predriver smaller again, gave 1.146 pJ with gbl_io unchanged at 0.475 pJ and was not taken. The LBL precharge devices then went back to 1.0 um (below), and on the final sources of the first release `make energy` gave 1.174 pJ (phase_gen 0.413, row_driver 0.288, gbl_io 0.473). On the 2-bit release the energy bench gives 1.165 pJ per 1-bit compute cycle (doc/energy.md). What is left sits in the gbl_io, whose GBL lines (20 fF of wire each plus the HFMC gates) switch with the inputs, and in the pchb and wlen loads themselves (about 70 and 50 fF). energy_vdd stays in signoff/pending.
 
 **vdd standby above 0.8 uA.** With the 32 wordline pull-ups at 3.2/0.18 um the macro bench at fast gave 0.90 uA on vdd (first release 1.43 uA). The split by section at fast put 0.20 uA in the wordline drivers and 0.10 uA in the eight wlen-gated predecode inverters, whose 2.4 um PMOS are off in standby. Lengthening the pull-ups to 0.25 um alone gave 0.805 uA on vdd in the macro bench at fast. With the predecode inverter PMOS at 0.18 um as well, and the den gates on wlen halved, it gave 0.755 uA on vdd (with the 0.6 um precharge devices). On the final sources the sign-off run of commit 18a13ba gives 0.753 uA on vdd, 0.734 uA on vddc and 1.487 uA in all at fast, and the slowest LBL valid in the ten channel samples at slow is 2.91 ns (2.87 ns before these changes).
 
@@ -165,6 +165,8 @@ The energy and standby figures of each attempt come from `signoff sim signoff/ov
 **Pair gating in the predecode.** The 2-bit select (b2, the weight-mode and compute latches both set) steers addr0 into two copies. The RWL predecode takes addr0 AND NOT b2, so the even row's RWL rises, and the WL predecode takes addr0 OR b2 with its write enable widened to wm OR b2, so the odd row's WL rises. In 1-bit cycles both copies equal addr0, so the 1-bit paths see only one more gate before the predecode, which settles during the precharge. The planted fault row_driver_pair_swapped connects the two copies to each other's predecode. The channel bench at slow on a patched copy then reads 0 instead of 9 for the pair that holds 3, while its other three 2-bit computes read right, because their rows hold the same bit or none that discharges.
 
 **A slow buffer no longer shows as model error.** The old planted fault swapped the width and length of one bit's buffer PMOS, and the model bench caught it because that bit differed from the rest. With every bit an instance of one macv_buf cell, the same swap in the cell slows the transistors and the model's measured buffer arc together. On patched copies at typical the model bench gave delay_error_pct of 4.59% with the first-stage PMOS swapped and 0.84% with the output PMOS swapped, both within the row. The planted fault now writes the output stage's gates on the buffer input, which inverts every macv bit, and the model bench stops because no macv bit follows its sum bit. In the sign-off run of commit b516d2d signoff did not count that error as model_delay failing, so the fault is not caught and stands in signoff/pending.
+
+**The buffer faults are caught on the cells bench.** No row held the buffer delay, so a slow macv_buf moved the model and the transistors together and escaped. The cells bench now drives one macv_buf through 20 um of wire (4 fF) into an inv_1 input, as the macro pin loads it, and times every edge from its input to its output. buffer_delay holds the slowest edge to the 0.3 ns of the timing budget at every corner, and cells_truth reads the buffer's truth table. On the sources of this change `signoff sim signoff/ovecim.toml cells` gives 0.128 ns at slow and 0.056 ns at fast (schematic). A patched copy with the first-stage PMOS at 0.13/0.6 um gives 0.49 ns at typical and 0.43 ns at fast, and one with the output stage gated from the buffer input gives 16 wrong entries at typical, so both faults now rerun the 30-second cells deck instead of the model bench.
 
 **The pair fault ran for 40 minutes.** Planted against channel_mismatch, the pair-gating fault made signoff run that row's 33 channel runs (slow, sf and fs, ten samples each and the nominal) one after another in the faults phase, about 70 s each, after every other fault had finished. The fault now fails channel_typical, one nominal channel run at typical, which reads 1 wrong product on a patched copy (the pair that holds 3 reads 0).
 
