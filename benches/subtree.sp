@@ -89,7 +89,8 @@ Xtwin_next t0 t1 t2 t3 low low low low tn0 tn1 tn2 tn3 tn4 vload 0 add4_14t
 
 * Start from the precharge levels without an operating point, which converges only
 * through ngspice's transient fallback here. The first 1.5 ns settle every node.
-.tran 20p 40n uic
+* The 50 ps step reads every figure within 10 ps or 0.03% of a 5 ps run.
+.tran 50p 40n uic
 
 .control
 save v(vddc) v(lbl0) v(gbl0) v(gblb0) v(lbl1) v(gbl1) v(gblb1) v(lbl2) v(gbl2) v(gblb2) v(lbl3) v(gbl3) v(gblb3) v(p0_0) v(p0_1) v(p1_0) v(p1_1) v(p2_0) v(p2_1) v(p3_0) v(p3_1) v(xsub.u0) v(xsub.u1) v(xsub.u2) v(xsub.v0) v(xsub.v1) v(xsub.v2) v(s0) v(s1) v(s2) v(s3) i(vtree)

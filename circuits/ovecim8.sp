@@ -76,7 +76,8 @@ Xtree1 o0_0 o0_1 o1_0 o1_1 o2_0 o2_1 o3_0 o3_1
 + o4_0 o4_1 o5_0 o5_1 o6_0 o6_1 o7_0 o7_1
 + t1_0 t1_1 t1_2 t1_3 t1_4 vddc vss tree8
 
-* estimate level-3 routes from each tree to the final adder at 40 um each
+* Estimate each level-3 route from a tree to the final adder as 40 um at
+* 0.2 fF/um. No layout backs this yet.
 Xwt00 t0_0 vss cparasitic c=8f
 Xwt01 t0_1 vss cparasitic c=8f
 Xwt02 t0_2 vss cparasitic c=8f
@@ -91,7 +92,8 @@ Xwt14 t1_4 vss cparasitic c=8f
 * MACV = T0 + 2 T1: bit 0 is T0 bit 0, bits 1 to 6 the 5-bit sum
 Xfinal t0_1 t0_2 t0_3 t0_4 t1_0 t1_1 t1_2 t1_3 t1_4 f1 f2 f3 f4 f5 f6 vddc vss add5_28t
 
-* estimate routes from the final adder to the buffers at 10 um each
+* Estimate each route from the final adder to its buffer as 10 um at 0.2 fF/um.
+* No layout backs this yet.
 Xwf1 f1 vss cparasitic c=2f
 Xwf2 f2 vss cparasitic c=2f
 Xwf3 f3 vss cparasitic c=2f
