@@ -46,9 +46,9 @@ Xload_macv4 load_macv4 macv4 bench 0 sg13g2_inv_1
 Xload_macv5 load_macv5 macv5 bench 0 sg13g2_inv_1
 Xload_macv6 load_macv6 macv6 bench 0 sg13g2_inv_1
 
-* The 10 ps step keeps the slots near a minute on one thread at typical. At typical
-* the slowest 1-bit vector moved by 2 ps (0.1%) against a 2 ps step.
-.tran 10p {tstop}
+* At the 50 ps step every vector at typical settles at most 11 ps (0.5%) later
+* than at a 5 ps step, in 40% of the CPU time.
+.tran 50p {tstop}
 
 .control
 save v(lbl0) v(lbl1) v(lbl2) v(lbl3) v(lbl4) v(lbl5) v(lbl6) v(lbl7) v(lblb0) v(lblb1) v(lblb2) v(lblb3) v(lblb4) v(lblb5) v(lblb6) v(lblb7) v(macv0) v(macv1) v(macv2) v(macv3) v(macv4) v(macv5) v(macv6)
