@@ -25,9 +25,9 @@ Xp9 wlen wlen_m vdd vdd sg13_lv_pmos w=4.5u l=0.13u $ the rise is less urgent
 
 * Replica of the wordline path at a quarter of its scale: every device and the
 * load are quartered, two pass gates on a quarter of the wire of a wordline, for
-* a quarter of the switching energy. Only its fall is timed: at slow it reaches
-* 10% about 5 ps after the addressed RWL (channel bench, nominal sample), and
-* pchb falls about 260 ps after that.
+* a quarter of the switching energy. Only its fall is timed, and it carries no
+* extra load, because each picosecond of lag moves LBL valid by as much. The
+* channel bench prints its lag behind the last wordline and pchb's margin.
 Xn10 rep_n3 wlen rep_n3_s0 vss sg13_lv_nmos w=0.3u l=0.13u $ minimum width, the predecode gate is 0.8u
 Xn11 rep_n3_s0 vdd vss vss sg13_lv_nmos w=0.3u l=0.13u $ series stack
 Xp10 rep_n3 wlen vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ one PMOS lifts the node when wlen falls
@@ -51,7 +51,7 @@ Xn20 rep_d3_s0 vss vss vss sg13_lv_nmos w=0.4u l=0.13u $ series stack
 Xp19 rep_d3 rep_m vdd vdd sg13_lv_pmos w=0.4u l=0.13u $ gate load only
 Xp20 rep_d3 vss vdd vdd sg13_lv_pmos w=0.4u l=0.13u $ parallel pull-up
 Xn21 rep rep_n2 vss vss sg13_lv_nmos w=0.4u l=0.13u $ a quarter of the wordline pull-down
-Xp21 rep rep_n2 vdd vdd sg13_lv_pmos w=0.8u l=0.18u $ a quarter of the wordline pull-up width, its rise only resets the delay chain
+Xp21 rep rep_n2 vdd vdd sg13_lv_pmos w=0.8u l=0.25u $ a quarter of the 3.2/0.25 um wordline pull-up
 Xn22 vss rep vss vss sg13_lv_nmos w=0.3u l=0.13u $ one bitcell pass gate, source and drain low as the heaviest case
 Xn23 vss rep vss vss sg13_lv_nmos w=0.3u l=0.13u $ one bitcell pass gate
 Xw1 rep vss cparasitic c=1.6f
