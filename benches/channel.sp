@@ -81,10 +81,13 @@ Xload_q0 load_q0 q0 vbench 0 sg13g2_inv_1
 
 .control
 save v(clk) v(macv0) v(macv1) v(macw0) v(macw1) v(q0) v(xch.lbl) v(xch.lblb) v(vdd) vvdd#branch vvddc#branch
+save v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7) v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15)
+save v(rwl0) v(rwl1) v(rwl2) v(rwl3) v(rwl4) v(rwl5) v(rwl6) v(rwl7) v(rwl8) v(rwl9) v(rwl10) v(rwl11) v(rwl12) v(rwl13) v(rwl14) v(rwl15)
+save v(hwl) v(pchb) v(xphase.rep)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata channel.dat v(clk) v(macv0) v(macv1) v(macw0) v(macw1) v(q0) v(xch.lbl) v(xch.lblb) v(vdd) i(vvdd) i(vvddc)
+wrdata channel.dat v(clk) v(macv0) v(macv1) v(macw0) v(macw1) v(q0) v(xch.lbl) v(xch.lblb) v(vdd) i(vvdd) i(vvddc) v(pchb) v(xphase.rep) v(hwl) v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7) v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15) v(rwl0) v(rwl1) v(rwl2) v(rwl3) v(rwl4) v(rwl5) v(rwl6) v(rwl7) v(rwl8) v(rwl9) v(rwl10) v(rwl11) v(rwl12) v(rwl13) v(rwl14) v(rwl15)
 .endc
 
 .end
