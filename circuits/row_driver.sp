@@ -69,7 +69,7 @@ Xp203 b2b bm vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ minimum
 Xp204 b2b cm vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ parallel pull-up
 Xn205 a0rb a0 a0rb_s0 vss sg13_lv_nmos w=0.6u l=0.13u $ two in series
 Xn206 a0rb_s0 b2b vss vss sg13_lv_nmos w=0.6u l=0.13u $ series stack
-Xp205 a0rb a0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ drives two predecode gates, about 7 fF
+Xp205 a0rb a0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ drives two predecode gates and the a0r inverter, 5.1 um of gate
 Xp206 a0rb b2b vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ parallel pull-up
 Xn207 a0r a0rb vss vss sg13_lv_nmos w=0.3u l=0.13u $ two predecode gates, as the address latch inverter
 Xp207 a0r a0rb vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ twice the NMOS
@@ -91,7 +91,7 @@ Xp214 wenb_s1 cm vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ parallel pair in series w
 * drive the mode lines of the eight gbl_io
 Xn23 wml wmb vss vss sg13_lv_nmos w=0.8u l=0.13u $ about 60 fF of gbl_io gates and wire
 Xp23 wml wmb vdd vdd sg13_lv_pmos w=1.6u l=0.13u $ twice the NMOS
-Xn24 rml rmb vss vss sg13_lv_nmos w=0.3u l=0.13u $ six keeper gates and wire, about 15 fF
+Xn24 rml rmb vss vss sg13_lv_nmos w=0.3u l=0.13u $ sixteen keeper gates, the rdb gate and wire, about 16 fF
 Xp24 rml rmb vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ twice the NMOS
 Xn25 cml cmb vss vss sg13_lv_nmos w=0.8u l=0.13u $ about 60 fF of gbl_io gates and wire
 Xp25 cml cmb vdd vdd sg13_lv_pmos w=1.6u l=0.13u $ twice the NMOS
@@ -462,6 +462,6 @@ Xn197 hwlb wlen hwlb_s0 vss sg13_lv_nmos w=0.8u l=0.13u $ two in series
 Xn198 hwlb_s0 hen vss vss sg13_lv_nmos w=0.8u l=0.13u $ series stack
 Xp197 hwlb wlen vdd vdd sg13_lv_pmos w=0.8u l=0.13u $ drives the large hwl driver
 Xp198 hwlb hen vdd vdd sg13_lv_pmos w=0.8u l=0.13u $ parallel pull-up
-Xn199 hwl hwlb vss vss sg13_lv_nmos w=2u l=0.13u $ about 45 fF of switch gates and wire
+Xn199 hwl hwlb vss vss sg13_lv_nmos w=2u l=0.13u $ sixteen 2 um switch gates and wire, about 56 fF, still falls ahead of every WL and RWL
 Xp199 hwl hwlb vdd vdd sg13_lv_pmos w=4u l=0.13u $ twice the NMOS
 .ends row_driver
