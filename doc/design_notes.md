@@ -142,7 +142,7 @@ Figures below come from schematic runs of the energy bench (benches/energy.sp) a
 
 **GBL precharge late after a compute.** The driver enable den, decoded from the buffered mode line, fell only at the end of the precharge, so GBL was at 77% to 85% of the supply when wlen rose in a read at slow. den now takes the mode-latch nodes, its drivers were widened, gpcb is a single NAND of pch and denb, and GBL reaches 99.6% in that read.
 
-**Replica lighter than the wordlines.** With 0.2 um loads against the 0.3 um pass gate, the replica reached 10% 20 ps before the real wordlines at slow. The loads now match the cell, and the replica (at half of its former scale) followed them, with LBL valid at slow at 2.82 ns. At a quarter of its scale it reaches 10% about 5 ps after the addressed RWL at slow in a copy of the channel bench at its nominal sample, and pchb falls 260 ps after that (run with the 0.6 um precharge devices below; the 1.0 um devices load pchb more, so it falls no earlier), so the precharge starts well after the wordline is off even though the replica itself only just lags it; the channel bench's ten samples at slow, sf and fs check it under mismatch.
+**Replica lighter than the wordlines.** With 0.2 um loads against the 0.3 um pass gate, the replica reached 10% 20 ps before the real wordlines at slow. The loads now match the cell, and the replica (at half of its former scale) followed them, with LBL valid at slow at 2.82 ns. At a quarter of its scale it reaches 10% about 5 ps after the addressed RWL at slow in a copy of the channel bench at its nominal sample, and pchb falls 260 ps after that (run with the 0.6 um precharge devices below; the 1.0 um devices load pchb more, so it falls no earlier), so the precharge starts well after the wordline is off even though the replica itself only just lags it. No figure of the channel samples checked this under mismatch at the time. The channel bench now prints pchb_margin_ps and replica_lag_ps in every sample, and the row pchb_margin_channel judges the margin (section Precharge after the wordlines).
 
 **Writes develop later.** With the drivers enabled through den and the selection latch, the written LBL crosses 50% 3.4 ns after the edge at slow instead of 2.7 ns. The driver sizes are unchanged.
 
@@ -167,6 +167,55 @@ The energy and standby figures of each attempt come from `signoff sim signoff/ov
 **The pair fault ran for 40 minutes.** Planted against channel_mismatch, the pair-gating fault made signoff run that row's 33 channel runs (slow, sf and fs, ten samples each and the nominal) one after another in the faults phase, about 70 s each, after every other fault had finished. The fault now fails channel_typical, one nominal channel run at typical, which reads 1 wrong product on a patched copy (the pair that holds 3 reads 0).
 
 **Figures on the first complete circuit.** `signoff sim signoff/ovecim.toml macro` on commit 2af3094 gave no wrong MACV and no wrong read at typical, slow and fast, MACV 72 for the 2-bit all-threes compute, LBL valid to MACV settled 3.82 ns at slow (3.24 ns in the first release, the long carry of T0 = 18 and T1 = 23 through add5_28t), 2.43 pJ per 1-bit compute cycle and 3.91 pJ per 2-bit compute cycle at typical, and at fast 1.19 uA on vddc, 0.75 uA on vdd and 1.94 uA in all with clk stopped (extracted subtree, schematic of every other block). The 1-bit energy grew from 2.20 pJ, of which part is the new pattern, whose 1-bit computes of rows 8 to 15 changed with their weights. The channel bench at its nominal sample gave LBL and LBLB valid at 2.88 ns at slow, with both lines of a 2-bit compute within 10 ps of each other.
+
+## Precharge after the wordlines
+
+pchb must fall only once every WL, RWL and HWL is below 10% of the supply. phase_gen starts pchb from a quarter-scale replica of the wordline path through a detector and the pchb driver chain, and the channel bench checks the rule in every cycle. measure/precharge.py reads the clock edges, the 33 lines, pchb and the replica output (xphase.rep) and gives two figures, which the macro bench can take from the same function:
+
+| Figure | Meaning |
+|---|---|
+| pchb_margin_ps | Smallest time over every cycle from the last of the 33 lines falling through 10% of the supply to pchb falling through 50%. A line still above 10% when pchb falls gives a negative value, and a cycle in which pchb or a line never falls counts as the whole cycle, negative. |
+| replica_lag_ps | Smallest time over the same cycles from that last line to the replica's own fall through 10%. It is printed and not judged. |
+
+Every cycle that follows an access is timed, including write to compute, read to compute and the 2-bit computes. The row pchb_margin_channel, a row of the project's own, holds the margin at no less than 100 ps in the ten samples and the nominal sample of the channel bench at slow, sf and fs.
+
+**The replica's pull-up was shorter than the wordline pull-up.** It was 0.8/0.18 um, while a quarter of the real 3.2/0.25 um pull-up is 0.8/0.25 um. The shorter device loads the replica's driver less, and at fs the replica reached 10% 12 ps before the last line in the nominal sample. The pull-up is now 0.8/0.25 um. No load was added, because every picosecond of replica lag moves pchb, wlen, RWL and LBL valid together. The nominal sample of the channel bench (schematic, 50 ps step, `signoff sim signoff/ovecim.toml channel --corner CORNER --samples 0`) gave:
+
+| Corner | replica_lag_ps, 0.18 um | replica_lag_ps, 0.25 um | pchb_margin_ps, 0.18 um | pchb_margin_ps, 0.25 um | lbl_valid_ns, 0.18 um | lbl_valid_ns, 0.25 um |
+|---|---|---|---|---|---|---|
+| slow | 3.9 | 18.8 | 259.5 | 274.4 | 2.880 | 2.897 |
+| sf | 6.0 | 15.1 | 205.4 | 216.9 | 2.195 | 2.208 |
+| fs | -12.4 | 1.5 | 201.0 | 213.4 | 2.134 | 2.146 |
+| typical | -4.3 | 6.2 | 157.3 | 167.1 | 1.819 | 1.829 |
+| fast | 0.7 | 7.2 | 106.6 | 114.4 | 1.425 | 1.433 |
+
+The replica still leads the last line in some mismatch samples at fs, by up to 13 ps, so the rule rests on the detector and the pchb chain, which add 107 ps (fast) to 256 ps (slow) after the replica in the nominal sample (read from its saved waveforms), and it is held by pchb_margin_ps rather than by the replica alone. Note that fast has the smallest margin, 114 ps in the nominal sample, and no channel row runs there. The macro bench is the place to hold it at every corner.
+
+**HWL falls first.** HWL carries about 56 fF (sixteen 2 um switch gates at the 1.56 fF per um of gate width from which the channel bench's loads are computed, and 0.8 fF of wire per channel) behind a 2 um pull-down. Its driver is two stages from wlen, where WL and RWL are four. In every cycle of every run in the table below (read from the waveforms that the runs saved, not a printed figure) it reached 10% ahead of the first WL or RWL of the same cycle, by at least 29.7 ps at slow, 22.6 ps at sf, 36.2 ps at fs, 30.6 ps at typical and 23.7 ps at fast. Its pull-down and predriver therefore keep their sizes.
+
+**Figures with the corrected replica.** `signoff sim signoff/ovecim.toml channel --corner CORNER -j 3` on the sources of this section (schematic, 100 ps step, ten samples and the nominal one at slow, sf and fs, the nominal one alone at typical and fast):
+
+| Corner | lbl_valid_ns, worst | pchb_margin_ps, smallest | replica_lag_ps, smallest | Wrong products | CPU of the run |
+|---|---|---|---|---|---|
+| slow | 2.940 (sample 3) | 255.7 (sample 5) | -0.3 | 0 | 714 s |
+| sf | 2.247 (sample 1) | 201.1 (sample 5) | 0.7 | 0 | 682 s |
+| fs | 2.178 (sample 3) | 200.8 (sample 5) | -13.1 | 0 | 739 s |
+| typical | 1.829 | 167.0 | 6.0 | 0 | 73 s |
+| fast | 1.433 | 114.1 | 7.4 | 0 | 61 s |
+
+The slowest LBL at slow is 2.94 ns, against 2.92 ns in the release's sign-off run and 2.93 ns for the same samples at a 50 ps step, which leaves 60 ps of the 3.0 ns in channel_lbl_valid.
+
+**Step of the channel bench.** The channel bench was run at slow, the corner where channel_lbl_valid is judged, on its nominal sample with the .tran step changed for each run (`signoff sim signoff/ovecim.toml channel --corner slow --samples 0 -j 1`, schematic). CPU is the user time of the whole command on one thread.
+
+| Step | Time points | CPU | lbl_valid_ns | pchb_margin_ps | replica_lag_ps | Wrong products |
+|---|---|---|---|---|---|---|
+| 5 ps | 38,918 | 418 s | 2.841 | 273.1 | 19.5 | 0 |
+| 50 ps | 4,507 | 67 s | 2.897 | 274.4 | 18.8 | 0 |
+| 100 ps | 3,089 | 60 s | 2.899 | 273.9 | 15.4 | 0 |
+
+Both coarse steps read LBL valid later than the 5 ps run (56 and 58 ps, the safe side) and the margin within 1.3 ps, so the bench runs at 100 ps. Each 100 ps run behind the figures above took 3,025 to 3,307 time points. The gain is small, about 11% of CPU per run, as the tool notes found for the macro bench. The runs of slow, sf and fs took 2,358 CPU seconds at 50 ps and 2,135 s at 100 ps on this shared machine. The bench saves only the nodes that its figures read.
+
+**Row driver loads.** The comments on rml, a0rb and HWL give loads computed from the netlist, not from a run. rml drives sixteen keeper gates of 0.3 um and the 1.2 um rdb gate, 9.4 fF at 1.56 fF per um, plus 6.4 fF of wire in ovecim8, about 16 fF. a0rb drives two predecode gates and the a0r inverter, 5.1 um of gate.
 
 ## Build
 
