@@ -215,7 +215,7 @@ The slowest LBL at slow is 2.94 ns, against 2.92 ns in the release's sign-off ru
 
 Both coarse steps read LBL valid later than the 5 ps run (56 and 58 ps, the safe side) and the margin within 1.3 ps, so the bench runs at 100 ps. Each 100 ps run behind the figures above took 3,025 to 3,307 time points. The gain is small, about 11% of CPU per run, as the tool notes found for the macro bench. The runs of slow, sf and fs took 2,358 CPU seconds at 50 ps and 2,135 s at 100 ps on this shared machine. The bench saves only the nodes that its figures read.
 
-**Row driver loads.** The comments on rml, a0rb and HWL give loads computed from the netlist, not from a run. rml drives sixteen keeper gates of 0.3 um and the 1.2 um rdb gate, 9.4 fF at 1.56 fF per um, plus 6.4 fF of wire in ovecim8, about 16 fF. a0rb drives two predecode gates and the a0r inverter, 5.1 um of gate.
+**Row driver loads.** The comments on rml and HWL give loads computed from the netlist, not from a run. rml drives sixteen keeper gates of 0.3 um and the 1.2 um rdb gate, 9.4 fF at 1.56 fF per um, plus 6.4 fF of wire in ovecim8, about 16 fF. The comment beside Xp205 still reads about 7 fF on a0rb, which no run backs, because the patch of the planted fault row_driver_pair_swapped quotes that line and would no longer apply. a0rb drives two predecode gates and the a0r inverter, 5.1 um of gate or 8.0 fF at 1.56 fF per um before the drains, so the comment is low and is still to be corrected together with that patch.
 
 ## Build
 
