@@ -103,10 +103,10 @@ Xx15 x15 x15_in vbench 0 sg13g2_buf_2
 * bitcell and mode-latch start states
 .include $ROOT/benches/ctrl/cosim_states.inc
 
-* Skip the operating point and start from the .ic states, as the macro bench
-* does. Twenty-one cycles at the 50 ps step take about a quarter of an hour.
+* Skip the operating point and start from the .ic states, and cap the step at
+* 100 ps, as the macro bench does. Twenty-one cycles take about 12 minutes.
 .option reltol=1e-3
-.tran 50p 210n uic
+.tran 50p 210n 0 100p uic
 
 .control
 * compile the wrapper and the controller

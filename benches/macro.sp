@@ -34,17 +34,19 @@ Xload_macv6 load_macv6 macv6 vload 0 sg13g2_inv_1
 .include $ROOT/benches/macro_stimulus.inc
 
 * Skip the operating point, which took longer than 60 ns of transient, and start
-* from the .ic states. The default reltol and the 50 ps step keep the run near
-* 11 minutes at every corner; the delays are read by interpolation.
+* from the .ic states. The 100 ps maximum step reads the delays later and the
+* energy within 1% of a 5 ps run; the delays are read by interpolation.
 .option reltol=1e-3
-.tran 50p {tstop} uic
+.tran 50p {tstop} 0 100p uic
 
 .control
 save v(clk) v(macv0) v(macv1) v(macv2) v(macv3) v(macv4) v(macv5) v(macv6) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(xdut.xch0.lbl) v(xdut.xch1.lbl) v(xdut.xch2.lbl) v(xdut.xch3.lbl) v(xdut.xch4.lbl) v(xdut.xch5.lbl) v(xdut.xch6.lbl) v(xdut.xch7.lbl) v(xdut.xch0.lblb) v(xdut.xch1.lblb) v(xdut.xch2.lblb) v(xdut.xch3.lblb) v(xdut.xch4.lblb) v(xdut.xch5.lblb) v(xdut.xch6.lblb) v(xdut.xch7.lblb) v(vdd) vvdd#branch vvddc#branch vbench#branch
+save v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6) v(xdut.wl7) v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13) v(xdut.wl14) v(xdut.wl15) v(xdut.rwl0) v(xdut.rwl1) v(xdut.rwl2) v(xdut.rwl3) v(xdut.rwl4) v(xdut.rwl5) v(xdut.rwl6) v(xdut.rwl7) v(xdut.rwl8) v(xdut.rwl9) v(xdut.rwl10) v(xdut.rwl11) v(xdut.rwl12) v(xdut.rwl13) v(xdut.rwl14) v(xdut.rwl15) v(xdut.hwl) v(xdut.pchb) v(xdut.xphase.rep)
 run
 set wr_singlescale
 set wr_vecnames
 wrdata macro.dat v(clk) v(macv0) v(macv1) v(macv2) v(macv3) v(macv4) v(macv5) v(macv6) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(xdut.xch0.lbl) v(xdut.xch1.lbl) v(xdut.xch2.lbl) v(xdut.xch3.lbl) v(xdut.xch4.lbl) v(xdut.xch5.lbl) v(xdut.xch6.lbl) v(xdut.xch7.lbl) v(xdut.xch0.lblb) v(xdut.xch1.lblb) v(xdut.xch2.lblb) v(xdut.xch3.lblb) v(xdut.xch4.lblb) v(xdut.xch5.lblb) v(xdut.xch6.lblb) v(xdut.xch7.lblb) v(vdd) i(vvdd) i(vvddc) i(vbench)
++ v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6) v(xdut.wl7) v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13) v(xdut.wl14) v(xdut.wl15) v(xdut.rwl0) v(xdut.rwl1) v(xdut.rwl2) v(xdut.rwl3) v(xdut.rwl4) v(xdut.rwl5) v(xdut.rwl6) v(xdut.rwl7) v(xdut.rwl8) v(xdut.rwl9) v(xdut.rwl10) v(xdut.rwl11) v(xdut.rwl12) v(xdut.rwl13) v(xdut.rwl14) v(xdut.rwl15) v(xdut.hwl) v(xdut.pchb) v(xdut.xphase.rep)
 .endc
 
 .end

@@ -69,7 +69,7 @@ Xp203 b2b bm vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ minimum
 Xp204 b2b cm vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ parallel pull-up
 Xn205 a0rb a0 a0rb_s0 vss sg13_lv_nmos w=0.6u l=0.13u $ two in series
 Xn206 a0rb_s0 b2b vss vss sg13_lv_nmos w=0.6u l=0.13u $ series stack
-Xp205 a0rb a0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ drives two predecode gates, about 7 fF
+Xp205 a0rb a0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ drives two predecode gates and the a0r inverter, about 8 fF of gate
 Xp206 a0rb b2b vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ parallel pull-up
 Xn207 a0r a0rb vss vss sg13_lv_nmos w=0.3u l=0.13u $ two predecode gates, as the address latch inverter
 Xp207 a0r a0rb vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ twice the NMOS

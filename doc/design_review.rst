@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, and a second reading of the same plan added R10. A review of the first release added R11 to R18, and a review of the plan for the 2-bit weight mode added R19 to R23. The table keeps each finding, its fix, and the run that covers it. Every run named here is a bench of signoff/ovecim.toml, judged by ``signoff run signoff/ovecim.toml``. The benches simulate the schematic of every block but the four-channel subtree, whose extracted layout they simulate.
+The plan was reviewed before any circuit existed, and a second reading of the same plan added R10. A review of the first release added R11 to R18, a review of the plan for the 2-bit weight mode added R19 to R23, a review of the 2-bit release added R24 to R34, and a review of the plan that repairs it added R35 to R39. The table keeps each finding, its fix, and the run that covers it. Every run named here is a bench of signoff/ovecim.toml, judged by ``signoff run signoff/ovecim.toml``. The benches simulate the schematic of every block but the four-channel subtree, whose extracted layout they simulate.
 
 .. list-table::
    :header-rows: 1
@@ -105,7 +105,7 @@ The plan was reviewed before any circuit existed, and a second reading of the sa
      - The final adder's inputs and the level-3 routes return to 0 every cycle, 0.18 to 0.30 pJ in all, and the 1-bit energy had no itemised periphery cut behind it
      - high
      - Cut vdd against an itemised budget, and hold the 1-bit energy with the second tree and add5_28t in place to 2.5 pJ
-     - energy_pj of the macro bench at typical over its 17 1-bit computes (mac_energy, energy_1b); energy_vdd_pj over the same computes (energy_vdd, missed and listed in signoff/pending); energy_2b_pj printed; make energy writes doc/energy.md
+     - energy_1b_pj of the macro bench at typical over its 17 1-bit computes (energy_1b) and energy_pj over all 23 computes (mac_energy); energy_vdd_pj over the 1-bit computes (energy_vdd, missed and listed in signoff/pending); energy_2b_pj printed; make energy writes doc/energy.md
    * - R20
      - The 2-bit mode in a bench of its own, tree32 and a longer macro bench reach 295 to 310 CPU minutes
      - high
@@ -126,3 +126,83 @@ The plan was reviewed before any circuit existed, and a second reading of the sa
      - medium
      - The controller keeps one mode bit per pair and raises an error flag instead of a 1-bit compute or a plain read of a 2-bit pair's odd row
      - controller bench in Icarus, with the error case (controller_bench)
+   * - R24
+     - mac_energy averages the 17 1-bit computes of the pattern and leaves out its 6 2-bit computes; the mean over all 23 is about 2.81 pJ at typical where the row read 2.43 pJ
+     - high
+     - energy_pj is the mean over every compute of the pattern in both modes, energy_1b_pj holds the 1-bit mean for energy_1b, energy_2b_pj is printed, and a test fixes the pattern's computes, their modes and their order; the energy bench splits both kinds of compute cycle by block
+     - macro bench at typical (mac_energy, energy_1b); tests of measure/pattern.py and measure/macro.py; make energy writes doc/energy.md
+   * - R25
+     - The macro's delay figure searches a bit only up to 0.5 ns before the capture edge and drops a bit that has not crossed, so it cannot exceed about 6.6 ns at slow
+     - medium
+     - Search every macv bit up to the capture edge, give the whole slot to a bit that is not at its expected value there, and search macv_hold from the setup point so that a change in the last 0.5 ns counts
+     - macro bench at slow (mac_delay) and fast (macv_hold); tests of measure/macro.py with a bit that rises 9.8 ns after the edge, a bit still wrong at the capture edge and a late change before the edge
+   * - R26
+     - A stalled LBL at 0.62 V printed lbl_valid_ns = 2.05 beside a note
+     - medium
+     - A bitline of a 1-weight that never falls makes lbl_valid_ns the whole cycle, in the macro and channel benches
+     - channel bench at slow, sf and fs with 10 samples (channel_lbl_valid); a test of measure/macro.py with an LBL stalled at 0.62 V
+   * - R27
+     - The keeper share was measured on LBL only, while a 2-bit compute reads LBLB through the WL pass gate
+     - medium
+     - A second DC sweep of each sample reads LBLB with a WL reader of the odd row, and keeper_share holds the larger share
+     - keeper bench at sf, 1.08 V, -20 C, 100 samples (keeper_share); tests of measure/keeper.py with either side the larger
+   * - R28
+     - At fs, -20 C the wordline replica reaches 10% of the supply 9 ps before the addressed RWL, and no figure checks its lag
+     - medium
+     - The replica's pull-up scales the real one (0.8/0.25 um), HWL gets a stronger pull-down, and pchb_margin_ps times pchb against the last of the 33 lines in every cycle
+     - channel bench at slow, sf and fs with 10 samples (pchb_margin_channel) and macro bench at all five corners (pchb_margin_macro); tests of measure/precharge.py
+   * - R29
+     - model_delay_2b compares the model's maximum with three fixed transistor vectors that miss the model's own slowest classes
+     - high
+     - Bound every class from above with the corner's own arcs, time each class that can reach the model's maximum, and run the slowest vectors of the model and of rankings with the arcs scaled by plus and minus 20% on transistors
+     - not yet covered: the model bench still runs its fixed vectors; this comes with the model's worst case
+   * - R30
+     - The planted buffer fault escapes, because no row holds the buffer delay to its budget
+     - medium
+     - macv_buf joins the cells bench, buffer_delay holds every edge to 0.3 ns at every corner, and both buffer faults run on the cells deck
+     - cells bench at all five corners (buffer_delay, cells_truth); faults macv_buf_first_pmos_swapped and macv_buf_output_gate_on_input
+   * - R31
+     - The controller clears a pair's mode on a 1-bit write of its even row, so the odd row's complement is computed as a 1-bit weight
+     - medium
+     - The mode flag belongs to the odd row and only a 1-bit write of that row clears it
+     - not yet covered: comes with the controller's mode per odd row
+   * - R32
+     - The controller bench takes its refusals from the controller's own expression
+     - medium
+     - The bench keeps its own record of each row's bits and the mode of its last write
+     - not yet covered: comes with the controller's mode per odd row
+   * - R33
+     - The co-simulated run prints wrong reads and wrong error flags, and no row reads them
+     - low
+     - Rows on both figures of the same run
+     - not yet covered: comes with the controller's mode per odd row
+   * - R34
+     - The whole sign-off run takes about 275 CPU minutes, past CI's 120 minutes on a 2-core machine
+     - high
+     - Compare each transient bench's step with a 5 ps run and take the largest step that agrees, cut simulated time that no row reads, and move the buffer faults off the model bench
+     - CPU_TABLE
+   * - R35
+     - The energy targets before and after the drawn tree contradicted each other
+     - high
+     - The limits with the tree drawn come first (mean 2.8, 1-bit 2.45, 2-bit 3.7 pJ) and the targets before drawing follow from them
+     - not yet covered: comes with the energy of both modes
+   * - R36
+     - Extra load on the wordline replica would spend the slow bitline budget
+     - high
+     - No load is added to the replica, whose pull-up is only corrected to scale the real one, and HWL is made to fall no later than WL and RWL
+     - channel bench at slow with 10 samples (channel_lbl_valid, pchb_margin_channel)
+   * - R37
+     - Holding the products through the precharge would make every delay depend on the previous vector
+     - high
+     - The tree keeps resetting in every precharge; holding the products is a separate design
+     - not yet covered: recorded with the energy of both modes
+   * - R38
+     - A worst-case row picked from the model's own ranking cannot fail, and 32 channels cannot be enumerated
+     - medium
+     - The filter is a proven upper bound, a row counts the classes above the model's maximum that were not timed, and 32 channels are built from each tree8's outcome sets
+     - not yet covered: comes with the model's worst case
+   * - R39
+     - The larger .tran step alone cannot bring the run to 200 CPU minutes
+     - high
+     - Move the buffer figure and its faults to the cells bench, cut time that no row reads, take each bench's step from a comparison with 5 ps, and count every rerun
+     - CPU_TABLE

@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from measure import pattern, wave
+from measure import pattern, precharge, wave
 
 SETUP_NS = 0.5
 NS = 1e-9
@@ -206,7 +206,7 @@ def report(filename, figures_of):
         folder = wave.run_dir()
         print(f"reading {folder / filename}", flush=True)
         figures, missing = figures_of(wave.load(folder / filename))
-    except (wave.WaveError, MacroError) as error:
+    except (wave.WaveError, MacroError, precharge.PrechargeError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     for problem in missing:
@@ -216,8 +216,16 @@ def report(filename, figures_of):
     return 0
 
 
+def figures(data):
+    """Every figure of the macro bench, with the pchb margin after the macro's own wordlines."""
+    found, missing = analyse(data, pattern.sequence(), pattern.WEIGHTS)
+    margins, notes = precharge.figures(data, "xdut.")
+    found.update(margins)
+    return found, missing + notes
+
+
 def main():
-    return report("macro.dat", lambda data: analyse(data, pattern.sequence(), pattern.WEIGHTS))
+    return report("macro.dat", figures)
 
 
 if __name__ == "__main__":

@@ -102,3 +102,28 @@ def margins(time, lines, pchb, replica, edges, supply):
         result[name] = value
         result[name.replace("_ps", "_cycle")] = index
     return result
+
+
+def figures(data, prefix=""):
+    """pchb_margin_ps and replica_lag_ps from a bench's waveforms, with notes, for the row driver
+    and phase generator whose nets carry the prefix (xdut. in the macro)."""
+    lines = [f"v({prefix}wl{row})" for row in range(16)] + [f"v({prefix}rwl{row})" for row in range(16)]
+    lines.append(f"v({prefix}hwl)")
+    pchb, replica = f"v({prefix}pchb)", f"v({prefix}xphase.rep)"
+    absent = [name for name in lines + [pchb, replica, "time", "v(clk)", "v(vdd)"] if name not in data]
+    if absent:
+        raise PrechargeError(f"waveforms missing: {', '.join(absent)}")
+    time = data["time"]
+    supply = float(np.median(data["v(vdd)"]))
+    edges = wave.crossings(time, data["v(clk)"], supply / 2, edge="rise")
+    found = margins(time, {name: data[name] for name in lines}, data[pchb], data[replica], edges, supply)
+    for name in ("pchb_margin", "replica_lag"):
+        if f"{name}_cycle" in found:
+            print(f"smallest {name.replace('_', ' ')} in cycle {found[f'{name}_cycle']}", flush=True)
+    result = {"pchb_margin_ps": found["pchb_margin_ps"]}
+    notes = []
+    if "replica_lag_ps" in found:
+        result["replica_lag_ps"] = found["replica_lag_ps"]
+    else:
+        notes.append("no cycle timed the replica, because pchb never fell after a line")
+    return result, notes

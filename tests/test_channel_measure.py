@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from measure import channel, macro, pattern
+from measure import channel, macro, pattern, precharge
 
 SUPPLY = 1.2
 NS = 1e-9
@@ -120,7 +120,7 @@ def test_pchb_that_stays_high_in_one_cycle_fails_the_margin():
 def test_missing_line_fails():
     data = synthesize()
     del data["v(hwl)"]
-    with pytest.raises(macro.MacroError, match="v\\(hwl\\)"):
+    with pytest.raises(precharge.PrechargeError, match="v\\(hwl\\)"):
         channel.figures(data)
 
 

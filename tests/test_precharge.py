@@ -128,3 +128,20 @@ def test_garbled_input_fails():
         precharge.margins(TIME[::-1], {"wl0": line}, pchb_pulses([2.65]), replica_falls([2.55]), EDGES, SUPPLY)
     with pytest.raises(precharge.PrechargeError):
         precharge.margins(TIME, {"wl0": line}, pchb_pulses([2.65]), replica_falls([2.55]), EDGES, 0.0)
+
+
+def test_figures_read_the_macro_nets_under_their_prefix():
+    print("checking the macro's xdut. nets against the channel's known margin")
+    from tests.test_channel_measure import synthesize
+    data = synthesize()
+    renamed = {}
+    for name, values in data.items():
+        inner = name[2:-1] if name.startswith("v(") else None
+        if inner and (inner.startswith(("wl", "rwl", "hwl", "pchb", "xphase."))):
+            renamed[f"v(xdut.{inner})"] = values
+        else:
+            renamed[name] = values
+    found, notes = precharge.figures(renamed, "xdut.")
+    assert found["pchb_margin_ps"] == pytest.approx(150, abs=2)
+    with pytest.raises(precharge.PrechargeError, match="xdut.hwl"):
+        precharge.figures(data, "xdut.")

@@ -128,7 +128,7 @@ The comment beside the keeper claimed less than a tenth of the weakest read curr
 
 **A filtered glitch stopped the buffer timing at fast.** In the slot that raises the two low word bits, t2 glitches and its buffer does not follow, so the first version of the bench found no macv2 edge after the last t2 edge. A buffer is now timed only in the slots where its sum bit is high at the release, from the last rise before the release and the first fall after it.
 
-**The tree deck's step.** Eleven vectors in 8 ns slots took 121 s at a 5 ps step and 70 s at 10 ps. At typical the slowest vector read 1.8918 ns at 2 ps, 1.8925 ns at 5 ps and 1.8941 ns at 10 ps (extracted subtree), so the deck uses 10 ps.
+**The tree deck's step.** Eleven vectors in 8 ns slots took 121 s at a 5 ps step and 70 s at 10 ps. At typical the slowest vector read 1.8918 ns at 2 ps, 1.8925 ns at 5 ps and 1.8941 ns at 10 ps (extracted subtree), so the deck uses 10 ps. With both trees, the final adder and fourteen vectors the deck took 494 s at 5 ps, 204 s at 20 ps and 187 s at 50 ps on one thread at typical, and every vector settled at most 11 ps (0.5%) later at 50 ps than at 5 ps (2,240 against 2,231 ps for the slowest 1-bit vector, 2,391 against 2,383 ps for the slowest 2-bit one). The deck now uses 50 ps, which errs on the slow side.
 
 **A long-channel buffer device was too small a fault.** The bench gives the model the slowest of the five buffers for every bit, so a slow buffer that the transistor vectors never raise shows as model error. A 1.3 um channel on the first-stage PMOS of the macv0 buffer raised buffer0_ns from 0.086 to 0.42 ns but delay_error_pct only to 11.0% at typical and 7.9% at fs (model bench on a patched copy). The planted fault therefore swaps the width and length of the output PMOS (w=0.13u l=1.2u), which gives 0.84 ns at typical. A 40 fF slip on the b2 route was tried as well and stopped the bench instead, because the last adder's carry crossed half the supply before the slowed word bit did.
 
@@ -233,7 +233,7 @@ The slowest LBL at slow is 2.94 ns, against 2.92 ns in the release's sign-off ru
 
 Both coarse steps read LBL valid later than the 5 ps run (56 and 58 ps, the safe side) and the margin within 1.3 ps, so the bench runs at 100 ps. Each 100 ps run behind the figures above took 3,025 to 3,307 time points. The gain is small, about 11% of CPU per run, as the tool notes found for the macro bench. The runs of slow, sf and fs took 2,358 CPU seconds at 50 ps and 2,135 s at 100 ps on this shared machine. The bench saves only the nodes that its figures read.
 
-**Row driver loads.** The comments on rml and HWL give loads computed from the netlist, not from a run. rml drives sixteen keeper gates of 0.3 um and the 1.2 um rdb gate, 9.4 fF at 1.56 fF per um, plus 6.4 fF of wire in ovecim8, about 16 fF. The comment beside Xp205 still reads about 7 fF on a0rb, which no run backs, because the patch of the planted fault row_driver_pair_swapped quotes that line and would no longer apply. a0rb drives two predecode gates and the a0r inverter, 5.1 um of gate or 8.0 fF at 1.56 fF per um before the drains, so the comment is low and is still to be corrected together with that patch.
+**Row driver loads.** The comments on rml and HWL give loads computed from the netlist, not from a run. rml drives sixteen keeper gates of 0.3 um and the 1.2 um rdb gate, 9.4 fF at 1.56 fF per um, plus 6.4 fF of wire in ovecim8, about 16 fF. a0rb drives two predecode gates and the a0r inverter, 5.1 um of gate or 8.0 fF at 1.56 fF per um before the drains, and the comment beside Xp205 now says so. The patch of the planted fault row_driver_pair_swapped quotes that line, so it changed with it.
 
 ## Build
 
