@@ -114,6 +114,20 @@ The comment beside the keeper claimed less than a tenth of the weakest read curr
 
 **The 50 ps step bounds the figures within 1%.** The macro bench caps its step at 50 ps to stay near 10 minutes a corner. A hand-run copy of its deck at typical with the first-release periphery, stopped after the first 8 computes (263 ns), was run once with the 50 ps step and once with a 5 ps maximum step (6,419 against 53,097 time points, 6 against 33 CPU minutes). Over those 8 computes the 50 ps run gave 2.604 pJ per compute cycle against 2.593 pJ (0.4% high), 1.750 pJ against 1.736 pJ on vdd (0.8% high), and 0.185 pJ from the bench's pin drivers in both. Each MACV settled 0.02 to 0.06 ns later with the 50 ps step, so its delays err on the slow side. Every MACV was right in both runs. The pin drivers (sg13g2_buf_2 on their own bench supply) draw 0.18 to 0.24 pJ per compute cycle, which charges the macro's input pins and is not counted in energy_pj. The macro bench prints it as pin_drive_pj.
 
+## Bench steps and CPU
+
+The whole sign-off run must fit 200 CPU minutes, so that a 2-core machine finishes inside CI's 120 minutes, and each transient bench takes the largest maximum step whose figures agree with a 5 ps run of the same deck within 1% for energies and 50 ps for delays, or differ only on the safe side (a late macv is safe for a delay and unsafe for the hold). The comparisons below ran through `signoff sim` on copies of the decks in which only the .tran line differs, on the sources of this release (extracted subtree, schematic of the rest). CPU is the user time of one ngspice run on a machine whose other cores were busy.
+
+**Macro bench.** A cut of the deck that stops after its first 24 cycles (an idle cycle, 16 writes and 8 computes, 244 ns) was run at slow, typical and fast. Against the 5 ps run, the 100 ps maximum step reads LBL valid to MACV settled 37 ps later at slow (3.048 against 3.011 ns), 13 ps later at typical and 1 ps earlier at fast (1.227 against 1.229 ns), LBL valid 42 to 82 ps later, the energy per compute cycle 0.4% lower at typical (2.067 against 2.076 pJ), 0.6% lower at slow and 0.3% higher at fast, and macv_hold 34 ps longer at fast (1.118 against 1.084 ns) and 43 ps longer at typical, inside the 50 ps allowed on the unsafe side. Every MACV was right in every run. The cut took 2,802 s at 5 ps, 486 s at the old 50 ps step and 379 s at 100 ps at slow. A tolerance of reltol = 2e-3 at 50 ps saved only 9% (441 s) with the same errors, and was not taken. The macro and cosim decks now cap their step at 100 ps. The cosim deck runs the same macro with the same options, so the macro's comparison stands for it, and at 100 ps the co-simulated run still reads no wrong MACV, read or error flag (712 s at typical).
+
+**Subtree bench.** At slow the nominal sample read the tree delay 2.3165 ns at 5 ps, 2.3191 ns at 20 ps and 2.3255 ns at 50 ps, the highest low level 0.388%, 0.386% and 0.382% of the supply and the lowest high level 99.515%, 99.517% and 99.522%, with no wrong sum. At typical and 0.9 V both 5 ps and 50 ps give the two wrong sums of mac_0v9 and a tree delay of 2.799 and 2.802 ns. One run takes 35 s at 5 ps, 12.7 s at 20 ps and 10.7 s at 50 ps, so the deck now runs at 50 ps. A 100 ps step saved nothing more.
+
+**Channel bench and the model's transistor vectors.** The channel bench runs at 100 ps (section Precharge after the wordlines), and the model bench's tree deck at 50 ps (section Model timing and its bench).
+
+**Buffer faults.** Both planted buffer faults used to rerun the model bench at every corner, about 5 CPU minutes each time. They now rerun the cells deck, about 35 s a corner (section 2-bit weight mode).
+
+**What was not cut.** The fight bench spends 2.7 s of its 7.2 s on parsing the netlist and about 3 s on the operating point of the row driver's latches, and only 2 s on its 4 ns transient, so its step was left alone. The keeper bench is DC. Its second sweep for LBLB raised a run from about 4.4 to 7.3 s, and a coarser path step lost the reading cell in 7 of 100 samples (section Bitline margins). The bitcell bench is DC and takes under a second a run.
+
 ## Model timing and its bench
 
 **A fast carry arc overtook a slow data arc in flight.** Each full adder output used to take the arc of its newest input and drop any older scheduled value, so a carry that arrived 0.05 ns after the products replaced the 0.45 ns data arc still settling in the cell. At 2 channels products 1 and 3 then settled sooner than 1 and 0, and with the committed typical parameters 582 of the 1,540 mirror classes at 8 channels came out early, by up to 0.38 ns (model runs in Icarus). A new value now lands no earlier than the one in flight and replaces it. The model bench runs ten 2-channel known answers with round arc values (benches/model/known_answers.txt), and the earlier scheduling misses three of them (1 + 3 in both orders and 3 + 3).
