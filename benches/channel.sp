@@ -76,10 +76,11 @@ Xload_q0 load_q0 q0 vbench 0 sg13g2_inv_1
 .include $ROOT/benches/channel_stimulus.inc
 
 * Start from the .ic states without an operating point, as the macro bench does.
-* The 100 ps step reads LBL valid about 60 ps later than a 5 ps step at slow, on
-* the safe side, and the pchb margin within 1 ps.
+* The 50 ps step reads LBL valid about 60 ps later than a 5 ps step at slow, on
+* the safe side, and the pchb margin within 1.3 ps. A 100 ps step saved 10% but
+* stopped with a time step too small in the arm latch at ss, 1.08 V, -20 C.
 .option reltol=1e-3
-.tran 100p {tstop} uic
+.tran 50p {tstop} uic
 
 .control
 save v(clk) v(macv0) v(macv1) v(macw0) v(macw1) v(q0) v(xch.lbl) v(xch.lblb) v(vdd) vvdd#branch vvddc#branch

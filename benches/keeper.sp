@@ -27,10 +27,11 @@ vside side 0 0
 * LBLB side (side 1): write qb low in row 1 through its wl gate and q low in
 * the other rows through their rwl gates over [0,1.5), then sweep LBLB in the
 * same way with wl1 reading
-* Each line is forced through 1 S. The line that is not swept is released at
-* the supply over [2.5,2.8), so that its keeper alone holds it against the
-* leakage of its cells.
-blbl 0 lbl_force i = (1 - v(side) * pwl(v(path), 0, 0, 2.5, 0, 2.8, 1, 6, 1))
+* Each line is forced through 1 S. In the LBL sweep LBLB is released at the
+* supply over [2.5,2.8), so that its keeper alone holds it against the leakage
+* of its cells. LBL stays forced in the LBLB sweep, because its release made
+* the solver start again from a fresh operating point at ff, 1.08 V, 85 C.
+blbl 0 lbl_force i = 1
 + * ({vdd} * ((1 - v(side)) * pwl(v(path), 0, 0, 2, 0, 2.5, 1, 3, 1, 4, 0.5, 5, 0.5, 6, 1)
 + + v(side) * pwl(v(path), 0, 0, 2, 0, 2.5, 1, 6, 1)) - v(lbl_force))
 vmeter lbl_force xch.lbl 0

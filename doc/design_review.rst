@@ -180,7 +180,7 @@ The plan was reviewed before any circuit existed, and a second reading of the sa
      - The whole sign-off run takes about 275 CPU minutes, past CI's 120 minutes on a 2-core machine
      - high
      - Compare each transient bench's step with a 5 ps run and take the largest step that agrees, cut simulated time that no row reads, and move the buffer faults off the model bench
-     - CPU_TABLE
+     - the README's CPU table from the .ci/run of commit eaec585: 248.6 CPU minutes and 39.6 minutes on 8 cores, longest run 16.5 minutes; still over 200, so cpu_budget stays in signoff/pending with its attempts
    * - R35
      - The energy targets before and after the drawn tree contradicted each other
      - high
@@ -205,4 +205,4 @@ The plan was reviewed before any circuit existed, and a second reading of the sa
      - The larger .tran step alone cannot bring the run to 200 CPU minutes
      - high
      - Move the buffer figure and its faults to the cells bench, cut time that no row reads, take each bench's step from a comparison with 5 ps, and count every rerun
-     - CPU_TABLE
+     - the step comparisons in the design notes (Bench steps and CPU); the faults phase of the same run, in which the buffer faults rerun the cells deck; cpu_budget in signoff/pending

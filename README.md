@@ -29,13 +29,13 @@ OVECIM is an 8-channel digital-domain SRAM compute-in-memory column macro for th
 
 ## Status
 
-The whole macro runs on transistors in both weight modes. Every block of the plan is a hand-written subcircuit in circuits/, and the macro bench writes the 16-row pattern (rows 8 to 15 as four pairs of 2-bit weights), computes 17 MACVs with 1-bit weights and 6 with 2-bit weights, reads two rows back and measures standby at all five sign-off corners with no wrong MACV and no wrong read. The four-channel subtree is drawn (layout/subtree4.py), passes DRC and LVS, and every macro, subtree and model bench simulates its extraction. Its own configuration, signoff/subtree4.toml, ends SIGNOFF PASS. The real-number model (model/ovecim_model.sv) follows the transistors within the specification's 20% at every corner in both modes, and the controller (rtl/ovecim_ctrl.sv, described in rtl/README.md) passes its self-checking bench with 1-bit, 2-bit and refused commands, its reset test, one co-simulated macro run with a 2-bit compute and the stock OpenROAD flow at slow and fast. The datasheet is doc/datasheet.md.
+The whole macro runs on transistors in both weight modes. Every block of the plan is a hand-written subcircuit in circuits/, and the macro bench writes the 16-row pattern (rows 8 to 15 as four pairs of 2-bit weights), computes 17 MACVs with 1-bit weights and 6 with 2-bit weights, reads two rows back and measures standby at all five sign-off corners with no wrong MACV and no wrong read. The four-channel subtree is drawn (layout/subtree4.py), passes DRC and LVS, and every macro, subtree and model bench simulates its extraction. The precharge is shown to wait for the wordlines: the channel and macro benches time pchb against the last of the 33 WL, RWL and HWL lines in every cycle. The keeper's share of the read current is held on both local bitlines, the energy figure of the specification averages every compute of both modes, and each macv buffer is timed against its 0.3 ns budget. Its own configuration, signoff/subtree4.toml, ends SIGNOFF PASS. The real-number model (model/ovecim_model.sv) follows the transistors within the specification's 20% at every corner in both modes, and the controller (rtl/ovecim_ctrl.sv, described in rtl/README.md) passes its self-checking bench with 1-bit, 2-bit and refused commands, its reset test, one co-simulated macro run with a 2-bit compute and the stock OpenROAD flow at slow and fast. The datasheet is doc/datasheet.md.
 
-Every binding row of the specification is met. One row of the project's own, energy_vdd (at most 1.1 pJ per compute cycle from vdd at typical), is missed at 1.165 pJ and stands in signoff/pending, so `signoff run signoff/ovecim.toml` is expected to end SIGNOFF OPEN and a release is not cut. The two stretch rows are missed (see below). signoff/pending also lists four items that signoff does not judge because they are not rows (fa14, cpu_budget, tree8_drawn and tree32). The whole sign-off run is over the plan's CPU budget (see CPU time). The full adder of levels 1 and 3 (fa14) has 16 devices, not the 14 of the specification. Three 14-device forms were simulated on the cells bench, and each gave wrong sums (the first at typical and slow, the second at fs and, once widened, at slow and -20 C, the third at sf). The design notes record each form and where it failed. Other 14-device forms were not tried. The drawn tree8, the drawn all-28T twin of the subtree and the 32-channel tree on transistors are not built yet.
+Every binding row of the specification is met. One row of the project's own, energy_vdd (at most 1.1 pJ per compute cycle from vdd at typical), is missed at 1.166 pJ and stands in signoff/pending, so `signoff run signoff/ovecim.toml` is expected to end SIGNOFF OPEN and a release is not cut. The two stretch rows are missed (see below). signoff/pending also lists four items that signoff does not judge because they are not rows (fa14, cpu_budget, tree8_drawn and tree32). The whole sign-off run is over the plan's CPU budget (see CPU time). The full adder of levels 1 and 3 (fa14) has 16 devices, not the 14 of the specification. Three 14-device forms were simulated on the cells bench, and each gave wrong sums (the first at typical and slow, the second at fs and, once widened, at slow and -20 C, the third at sf). The design notes record each form and where it failed. Other 14-device forms were not tried. The drawn tree8, the drawn all-28T twin of the subtree and the 32-channel tree on transistors are not built yet.
 
 ## Results
 
-Every figure below comes from the `.ci/run` on a clean clone of commit 8c3aba8 with an empty HOME, whose `signoff run signoff/ovecim.toml` ran every bench at every corner and sample that its row names, with the kit's models and fixed mismatch seeds. Every macro, subtree and model bench simulates the extracted layout of the drawn subtree (capacitance only) and the schematic of every other block with estimated wire loads, which the Netlist column calls "extracted subtree". The bitcell, channel, fight, keeper and cells benches use no subtree and are schematic only. The datasheet (doc/datasheet.md) gives the macro figures at every corner.
+Every figure below comes from the `.ci/run` on a clean clone of commit eaec585 with an empty HOME (the commits after it change documents only), whose `signoff run signoff/ovecim.toml` ran every bench at every corner and sample that its row names, with the kit's models and fixed mismatch seeds. Every macro, subtree and model bench simulates the extracted layout of the drawn subtree (capacitance only) and the schematic of every other block with estimated wire loads, which the Netlist column calls "extracted subtree". The bitcell, channel, fight, keeper and cells benches use no subtree and are schematic only. The datasheet (doc/datasheet.md) gives the macro figures at every corner.
 
 | Row | Limit | Figure | Corner | Netlist |
 |---|---|---|---|---|
@@ -43,17 +43,17 @@ Every figure below comes from the `.ci/run` on a clean clone of commit 8c3aba8 w
 | all_threes | MACV = 24 | 24 | typical | extracted subtree |
 | mac_corners | 0 wrong MACVs | 0 at every corner (both modes) | all five | extracted subtree |
 | memory_pattern | 0 wrong reads | 0 at every corner | all five | extracted subtree |
-| mac_delay | at most 7 ns | 3.82 ns (2-bit long carry) | slow | extracted subtree |
-| mac_energy | at most 3 pJ | 2.43 pJ (1-bit computes) | typical | extracted subtree |
+| mac_delay | at most 7 ns | 3.85 ns (2-bit long carry) | slow | extracted subtree |
+| mac_energy | at most 3 pJ | 2.80 pJ (mean over the 17 1-bit and 6 2-bit computes) | typical | extracted subtree |
 | read_snm | at least 80 mV (mean minus 3 sigma) | 147.9 mV | worst of slow, fast, sf, fs at 1.08 V, -20 and 85 C (fast, 85 C), 100 samples | schematic |
 | write_margin | at least 100 mV (mean minus 3 sigma) | 286.0 mV | worst of the same (slow, -20 C), 100 samples | schematic |
-| tree_high | above 80% | 99.42% | slow, -20 and 85 C, 50 samples | extracted subtree |
+| tree_high | above 80% | 99.43% | slow, -20 and 85 C, 50 samples | extracted subtree |
 | tree_low | below 20% | 0.53% | slow, -20 and 85 C, 50 samples | extracted subtree |
 | tree_sums | 0 wrong sums | 0 | slow, -20 and 85 C, 50 samples | extracted subtree |
 | channel_mismatch | 0 wrong products | 0 (both modes) | slow, sf, fs, 10 samples | schematic |
 | standby_leakage | at most 2 uA | 1.19 uA (vddc) | fast | extracted subtree |
 | subtree_sums (signoff/subtree4.toml) | 0 wrong sums | 0 | typical, slow, fast | extracted subtree |
-| model_delay | within 20% | 7.4% | worst of all five (fast) | model against the extracted subtree |
+| model_delay | within 20% | 7.6% | worst of all five (fast) | model against the extracted subtree |
 | model_32 | MACV = 96 | 96 | typical | model |
 | controller_bench | 0 failures | 0 (8,207 checks, 193 refused commands) | Icarus | RTL and model |
 | controller_reset | 0 unknown outputs | 0 | Icarus | RTL |
@@ -70,20 +70,23 @@ signoff/subtree4.toml also passes DRC and LVS of the drawn subtree (3,289 um2). 
 |---|---|---|---|
 | cells_truth | 0 wrong adder output bits | 0 | all five |
 | cells_levels | settled adder outputs within 10% of a rail | 0.41% | all five (worst at slow) |
-| write_low | fight level of a written LBL or LBLB at most 20 mV | 16.8 mV (worst of 100 samples) | sf |
-| keeper_share | keeper current at most 20% of the reading cell's | 10.7% (worst of 100 samples) | sf |
+| write_low | fight level of a written LBL or LBLB at most 20 mV, a static bound with the old low node held | 16.8 mV (worst of 100 samples) | sf |
+| keeper_share | keeper current at most 20% of the reading cell's, on LBL and on LBLB | 10.71% (LBLB; LBL 10.69%, worst of 100 samples) | sf |
 | standby_total | vdd and vddc together at most 2 uA | 1.94 uA (vdd 0.75, vddc 1.19) | fast |
-| energy_vdd | vdd energy per 1-bit compute cycle at most 1.1 pJ | 1.165 pJ, missed, in signoff/pending (phase_gen 0.41, row_driver 0.29, the eight gbl_io 0.46 pJ, from `make energy`, doc/energy.md) | typical |
+| energy_vdd | vdd energy per 1-bit compute cycle at most 1.1 pJ | 1.166 pJ, missed, in signoff/pending (phase_gen 0.42, row_driver 0.29, the eight gbl_io 0.46 pJ, from `make energy`, doc/energy.md) | typical |
 | all_threes_2b | MACV = 72 for a 2-bit compute with every weight and input at 3 | 72 | typical |
-| energy_1b | energy per 1-bit compute cycle with both trees and add5_28t at most 2.5 pJ | 2.43 pJ | typical |
+| energy_1b | energy per 1-bit compute cycle with both trees and add5_28t at most 2.5 pJ | 2.42 pJ | typical |
+| buffer_delay | slowest macv_buf edge into the macro pin's load at most 0.3 ns | 0.128 ns | all five (worst at slow) |
 | channel_typical | 0 wrong products of one channel in both modes, nominal sample | 0 | typical |
 | model_known_answers | 0 misses | 0 | typical |
 | model_params | 0 stale values | 0 | typical |
-| model_delay_2b | model within 20% of the transistors on the slowest 2-bit vectors | 12.0% | worst of all five (sf) |
+| model_delay_2b | model within 20% of the transistors on the slowest 2-bit vectors | 11.9% | worst of all five (sf) |
 | macv_hold | macv holds at least 0.3 ns after the capturing edge | 1.12 ns | fast |
-| channel_lbl_valid | 1-weight LBL or LBLB at 50% within 3.0 ns of the edge | 2.92 ns | slow, sf, fs, 10 samples (worst at slow) |
+| channel_lbl_valid | 1-weight LBL or LBLB at 50% within 3.0 ns of the edge | 2.94 ns | slow, sf, fs, 10 samples (worst at slow) |
+| pchb_margin_channel | the last of the 33 WL, RWL and HWL lines at 10% of the supply at least 100 ps before pchb at half of it, every cycle | 200.8 ps | slow, sf, fs, 10 samples (worst at fs) |
+| pchb_margin_macro | the same margin over every cycle of the macro pattern | 105.8 ps | all five (worst at fast) |
 
-The macro bench also prints the energy of a 2-bit compute cycle, 3.91 pJ at typical (energy_2b_pj, no row). signoff judges rows, so the fa14, cpu_budget, tree8_drawn and tree32 items of signoff/pending, which are not rows, do not enter its verdict.
+The macro bench also prints the energy of a 2-bit compute cycle, 3.89 pJ at typical (energy_2b_pj, no row). signoff judges rows, so the fa14, cpu_budget, tree8_drawn and tree32 items of signoff/pending, which are not rows, do not enter its verdict.
 
 ## Tools
 
@@ -97,7 +100,7 @@ Run the tests of the measurement code:
 make test
 ```
 
-Run the macro bench at typical and print its figures (about 11 minutes on one core):
+Run the macro bench at typical and print its figures (about 15 minutes on one core):
 
 ```
 make macro
@@ -109,13 +112,13 @@ Both commands install the Python packages they need first, and `make macro` draw
 
 | Bench | Circuit | Figures |
 |---|---|---|
-| macro | ovecim8 driven through sg13g2_buf_2 cells, pins switching 0.4 ns after each edge, macv and q loaded by sg13g2_inv_1 inputs, 16 writes (pairs 4 to 7 hold 2-bit weights, odd rows complemented), 8 computes, a read, 8 computes, 7 computes with the changes to 2-bit and back (6 in 2-bit mode, one with addr0 high), a read with wb2 high, 3 read-backs of the rows that the computes leave partly unseen, an idle cycle and 30 ns with clk stopped | wrong_macv (both modes), all_threes_macv, all_threes_2b_macv, wrong_reads, lbl_to_macv_ns (both modes, from the latest LBL or LBLB), lbl_valid_ns, energy_pj and energy_vdd_pj (1-bit computes), energy_2b_pj, pin_drive_pj, standby_ua (vddc), standby_vdd_ua, standby_total_ua, macv_hold_ns |
-| channel | one channel read through its own phase_gen, row_driver and gbl_io, the other seven channels as estimated loads, 17 cycles with the racing mode changes and five 2-bit computes (both lines falling, each line held high, a 1-bit compute and a read right after LBLB fell) | wrong_products (Out0 plus twice Out1), lbl_valid_ns (LBL and LBLB) |
+| macro | ovecim8 driven through sg13g2_buf_2 cells, pins switching 0.4 ns after each edge, macv and q loaded by sg13g2_inv_1 inputs, 16 writes (pairs 4 to 7 hold 2-bit weights, odd rows complemented), 8 computes, a read, 8 computes, 7 computes with the changes to 2-bit and back (6 in 2-bit mode, one with addr0 high), a read with wb2 high, 3 read-backs of the rows that the computes leave partly unseen, an idle cycle and 30 ns with clk stopped | wrong_macv (both modes), all_threes_macv, all_threes_2b_macv, wrong_reads, lbl_to_macv_ns (both modes, from the latest LBL or LBLB to the last crossing of any macv bit before the capture edge, the whole slot for a sum that is wrong there), lbl_valid_ns (the whole cycle for a 1-weight bitline that never falls), energy_pj (every compute of both modes), energy_1b_pj, energy_2b_pj, energy_vdd_pj (1-bit computes), pin_drive_pj (the whole bench-supply energy of the pin buffers), standby_ua (vddc), standby_vdd_ua, standby_total_ua, macv_hold_ns (from the setup point, 0.5 ns before the capture edge), pchb_margin_ps, replica_lag_ps |
+| channel | one channel read through its own phase_gen, row_driver and gbl_io, the other seven channels as estimated loads, 17 cycles with the racing mode changes and five 2-bit computes (both lines falling, each line held high, a 1-bit compute and a read right after LBLB fell), ending at the last capture edge | wrong_products (Out0 plus twice Out1), lbl_valid_ns (LBL and LBLB, the whole cycle for one that never falls), pchb_margin_ps (the last of the 33 WL, RWL and HWL lines at 10% of the supply to pchb at half of it, smallest over every cycle), replica_lag_ps |
 | bitcell | two half-cell VTCs with both pass gates open and both write sides, DC | read_snm_mv, write_margin_mv |
-| fight | a write through gbl_io and the HWL switch into a cell whose old low node is held, on LBL and on LBLB, read before the cell could flip | write_fight_mv |
-| keeper | LBL forced from the supply down to half of it, with and without a reading cell, DC | keeper_share_pct |
+| fight | a write through gbl_io and the HWL switch into a cell whose old low node is held, on LBL and on LBLB, read before the cell could flip, so the figure is a static bound | write_fight_mv |
+| keeper | LBL forced from the supply down to half of it, with and without a cell reading through its RWL gate, then in a second sweep of the same sample LBLB with and without the odd row reading through its WL gate, DC | keeper_share_pct (the larger side), keeper_share_lbl_pct, keeper_share_lblb_pct, read_lbl_ua, read_lblb_ua |
 | subtree | four hfmc into subtree4 loaded by add4_14t, 8 vectors of 5 ns, with twin = 1 an all-28T subtree on the same drivers | wrong_sums, high_level_pct, low_level_pct, fom_ratio |
-| cells | fa14, fa28 and the three ripple adders through their truth tables | wrong_entries, worst_level_pct |
+| cells | fa14, fa28, the ripple adders and one macv_buf into the macro pin's load through their truth tables | wrong_entries, worst_level_pct, buffer_delay_ns |
 | model (command) | plain decks in benches/model of the drawn subtree with its HFMCs, the last adders, add5_28t and macv_buf, and eight HFMCs into both tree8, add5_28t and the buffers on eleven 1-bit vectors and three 2-bit vectors (the unit-delay critical one, the model's slowest and the macro's long carry), the model in Icarus with 2-channel known answers | delay_error_pct, delay_error_2b_pct, known_answer_misses, stale_params, all_threes_32ch, every stage delay and energy |
 | controller (command) | the controller around the model in Icarus with 1-bit and 2-bit commands and refused ones, and a reset test from unknown inputs | failures, checks, refusals, unknown_outputs |
 | cosim | the controller in d_cosim (Icarus) around the transistor ovecim8, 21 cycles of write, compute and read in both modes, with one refused compute | wrong_macv, wrong_reads, wrong_errors |
@@ -135,7 +138,8 @@ Each fault is a patch that signoff applies to a copy of the project. Its first l
 | subtree_carry_wrong_bit | the same slip in the drawn subtree, in its schematic and its layout alike, so that LVS still matches | subtree_sums (signoff/subtree4.toml) |
 | subtree_metal2_spacing | the gate columns of the layout script move 0.15 um towards the drain columns | drc (signoff/subtree4.toml) |
 | fa14_xnor_partner_missing | the PMOS partner of the XNOR transmission gate in fa14 is left out | cells_levels (signoff/ovecim.toml) |
-| macv_buf_output_gate_on_input | the gates of the macv buffer's output stage are written on the buffer input instead of its inner node, so every macv bit is inverted | not caught, listed in signoff/pending: the model bench finds no buffer edge and stops with an error, which signoff does not count as model_delay failing |
+| macv_buf_output_gate_on_input | the gates of the macv buffer's output stage are written on the buffer input instead of its inner node, so every macv bit is inverted | cells_truth (signoff/ovecim.toml), on the cells deck |
+| macv_buf_first_pmos_swapped | the width and length of the macv buffer's first-stage PMOS are swapped, so every falling macv edge is late | buffer_delay (signoff/ovecim.toml), on the cells deck |
 | row_driver_pair_swapped | the two gate chains that steer addr0 in a 2-bit compute drive each other's predecode, so a pair raises RWL of its odd row and WL of its even row | channel_typical (signoff/ovecim.toml) |
 | ctrl_capture_early | the controller captures macv at the edge that registers the compute, one cycle early | controller_bench (signoff/ovecim.toml) |
 
@@ -151,23 +155,23 @@ The subtree (two add2_14t and one add3_28t, 148 devices) is drawn by layout/subt
 
 ## CPU time
 
-CPU minutes of each bench in the spec phase of the sign-off run behind the results above, on the 8-core build machine with every core busy, taken from the start and end times of each run's files:
+The last `.ci/run`, on a clean clone of commit eaec585 with an empty HOME and only the system's own tools on PATH, took 248.6 CPU minutes (14,794 s of user and 124 s of system time of the whole run, from `/usr/bin/time`) and 39.6 minutes of wall time on 8 cores. It passed the 325 tests, `signoff run signoff/ovecim.toml` ended SIGNOFF OPEN with energy_vdd open in its spec phase (2,069 s of wall time) and all six planted faults caught (251 s), and `signoff run signoff/subtree4.toml` ended SIGNOFF PASS.
 
-| Bench | Runs | CPU minutes | Longest run |
+The table splits the spec phase of that run by bench. Each figure is the sum of the runs' wall times, taken from the start and end times of each run's files, with every core busy, so it is higher than the CPU that the same run takes on an idle core (the subtree bench takes 10.7 s a run alone against 12.7 s here).
+
+| Bench | Runs | Minutes | Longest run |
 |---|---|---|---|
-| macro | 5 | 83.9 | 17.5 min |
-| channel | 31 | 43.0 | 1.8 min |
-| subtree | 151 | 37.0 | 0.5 min |
-| model | 5 | 33.5 | 7.0 min |
-| fight | 100 | 15.3 | 0.2 min |
-| cosim | 1 | 13.0 | 13.0 min |
-| bitcell | 800 | 10.3 | below 0.1 min |
-| keeper | 100 | 7.4 | 0.1 min |
-| cells | 5 | 3.7 | 0.8 min |
-| flow | 1 | 1.7 | 1.7 min |
+| macro | 5 | 80.3 | 16.5 min |
+| channel | 31 | 37.5 | 1.4 min |
+| model | 5 | 32.9 | 6.9 min |
+| subtree | 151 | 32.0 | 0.6 min |
+| fight | 100 | 17.5 | 0.2 min |
+| keeper | 100 | 17.4 | 0.3 min |
+| cosim | 1 | 14.5 | 14.5 min |
+| bitcell | 800 | 10.0 | below 0.1 min |
+| cells | 5 | 4.3 | 1.0 min |
+| flow | 1 | 2.2 | 2.2 min |
 | controller | 1 | below 0.1 | a few seconds |
-| Total | 1,200 | 248.7 | |
+| Total | 1,200 | 248.6 | |
 
-The spec phase is over the plan's budget of 240 CPU minutes for the whole run, and the faults phase and signoff/subtree4.toml add to it, so cpu_budget stands in signoff/pending. The macro bench runs about 17 minutes a corner, with two trees and 46 cycles.
-
-The last `.ci/run`, on a clean clone of commit 8c3aba8 with an empty HOME and only the system's own tools on PATH, passed the 295 tests, and `signoff run signoff/ovecim.toml` ended SIGNOFF OPEN with energy_vdd open in its spec phase (2,088 s of wall time on 8 cores) and the fault macv_buf_output_gate_on_input open among its five planted faults (456 s, about 25 CPU minutes), and `signoff run signoff/subtree4.toml` ended SIGNOFF PASS. The whole run took 43 minutes. The commits after 8c3aba8 change documents, the first lines of the buffer fault patch and one function of measure/cosim.py, which now splits a 2-bit write with the pattern's own pair_rows (its generated files are unchanged and the 295 tests pass).
+The faults phase reran the cells deck at every corner for four faults and the channel deck once, with 20 runs of the cells deck sharing the 8 cores. The whole run is over the plan's budget of 200 CPU minutes, so cpu_budget stands in signoff/pending. The steps of the transient benches now follow a comparison with 5 ps runs (design notes, Bench steps and CPU), the channel bench ends at its last capture edge, and the buffer faults rerun the cells deck instead of the model bench. The keeper bench's second sweep for LBLB doubled the time of that bench.

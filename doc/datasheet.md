@@ -68,7 +68,7 @@ A read of the odd row returns the inverted bit 1, and a 1-bit compute of the odd
 
 ## Results
 
-The macro and model figures come from the `signoff run signoff/ovecim.toml` of the `.ci/run` on a clean clone of commit 8c3aba8, at each corner, with the kit's models. Every bench simulates the extracted layout of the four-channel subtree (capacitance only) and the schematic of every other block, with estimated wire loads. Standby is printed only where both supply currents have settled (they still fall at 27 C and below after 30 ns with clk stopped), so it is given at fast. The pattern holds 17 computes with 1-bit weights and 6 with 2-bit weights.
+The macro and model figures come from the `signoff run signoff/ovecim.toml` of the `.ci/run` on a clean clone of commit eaec585, at each corner, with the kit's models. Every bench simulates the extracted layout of the four-channel subtree (capacitance only) and the schematic of every other block, with estimated wire loads. Standby is printed only where both supply currents have settled (they still fall at 27 C and below after 30 ns with clk stopped), so it is given at fast. The pattern holds 17 computes with 1-bit weights and 6 with 2-bit weights.
 
 | Figure | Limit | typical | slow | fast | sf | fs | Netlist |
 |---|---|---|---|---|---|---|---|
@@ -76,34 +76,35 @@ The macro and model figures come from the `signoff run signoff/ovecim.toml` of t
 | Wrong bits read back (five reads) | 0 at every corner | 0 | 0 | 0 | 0 | 0 | extracted subtree |
 | MACV with every product at 3, 1-bit weights | 24 | 24 | 24 | 24 | 24 | 24 | extracted subtree |
 | MACV with every weight and input at 3, 2-bit weights | 72 | 72 | 72 | 72 | 72 | 72 | extracted subtree |
-| LBL or LBLB valid to MACV settled, both modes (ns) | at most 7 at slow | 2.33 | 3.82 | 1.64 | 3.04 | 3.03 | extracted subtree |
-| Energy per compute cycle, mean over the 23 computes of both modes, both supplies (pJ) | at most 3 at typical | 2.81 | 2.25 | 3.70 | 2.25 | 2.26 | extracted subtree |
-| Energy per 1-bit compute cycle, both supplies (pJ) | at most 2.5 at typical | 2.43 | 1.94 | 3.18 | 1.94 | 1.96 | extracted subtree |
-| Energy per 2-bit compute cycle, both supplies (pJ) | | 3.91 | 3.11 | 5.17 | 3.13 | 3.11 | extracted subtree |
+| LBL or LBLB valid to MACV settled, both modes (ns) | at most 7 at slow | 2.32 | 3.85 | 1.63 | 3.04 | 3.03 | extracted subtree |
+| Energy per compute cycle, mean over the 23 computes of both modes, both supplies (pJ) | at most 3 at typical | 2.80 | 2.23 | 3.69 | 2.24 | 2.24 | extracted subtree |
+| Energy per 1-bit compute cycle, both supplies (pJ) | at most 2.5 at typical | 2.42 | 1.92 | 3.17 | 1.93 | 1.94 | extracted subtree |
+| Energy per 2-bit compute cycle, both supplies (pJ) | | 3.89 | 3.09 | 5.17 | 3.12 | 3.08 | extracted subtree |
 | Energy per 1-bit compute cycle, vdd (pJ) | at most 1.1 at typical, missed | 1.17 | 0.93 | 1.50 | 0.94 | 0.96 | extracted subtree |
-| Energy of the bench's pin buffers per 1-bit compute cycle, not counted above (pJ) | | 0.17 | 0.13 | 0.22 | 0.13 | 0.14 | extracted subtree |
+| Energy of the bench's pin buffers per 1-bit compute cycle, not counted above (pJ) | | 0.17 | 0.13 | 0.21 | 0.13 | 0.14 | extracted subtree |
 | Standby current, vddc, vdd and both (uA) | at most 2 for vddc and for both at fast | | | 1.19, 0.75, 1.94 | | | extracted subtree |
-| macv hold after the capturing edge (ns) | at least 0.3 at fast | 1.62 | 2.65 | 1.12 | 2.03 | 2.13 | extracted subtree |
-| Model against transistors, 1-bit critical-vector delay (%) | at most 20 | 4.7 | 2.4 | 7.4 | 1.9 | 2.8 | model and extracted subtree |
-| Model against transistors, slowest 2-bit vectors (%) | at most 20 | 8.1 | 9.7 | 9.6 | 12.0 | 7.5 | model and extracted subtree |
+| macv hold after the capturing edge (ns) | at least 0.3 at fast | 1.64 | 2.68 | 1.13 | 2.04 | 2.14 | extracted subtree |
+| Last WL, RWL or HWL at 10% of the supply to pchb at half of it, smallest over every cycle (ps) | at least 100 | 162 | 260 | 106 | 212 | 211 | extracted subtree |
+| Model against transistors, 1-bit critical-vector delay (%) | at most 20 | 4.9 | 2.7 | 7.6 | 2.1 | 3.1 | model and extracted subtree |
+| Model against transistors, slowest 2-bit vectors (%) | at most 20 | 8.0 | 9.4 | 9.5 | 11.9 | 7.2 | model and extracted subtree |
 
 The slowest compute at slow is the 2-bit one with T0 = 18 and T1 = 23, whose carry runs through all five cells of add5_28t.
 
-The energy of a cycle is taken from its own rising edge of clk to the next, so it carries the recharge of the cycle before it. The mean over both modes, the figure of the specification's energy limit, weighs the 17 1-bit and 6 2-bit computes of the pattern. At typical it is 2.81 pJ in `signoff sim signoff/ovecim.toml macro --corner typical` on commit 4022f2f, whose circuits are those of commit 8c3aba8 (1-bit 2.43 pJ, 2-bit 3.91 pJ). At the other corners it is the mean of the 1-bit and 2-bit rows of the sign-off run, weighted 17 and 6. The pin buffer row is the whole energy drawn from the bench supply of the sg13g2_buf_2 cells that drive the macro's inputs, which is their internal energy and the charge they put into the macro's pins.
+The energy of a cycle is taken from its own rising edge of clk to the next, so it carries the recharge of the cycle before it. The mean over both modes, the figure of the specification's energy limit, weighs the 17 1-bit and 6 2-bit computes of the pattern. At typical it is 2.80 pJ (1-bit 2.42 pJ, 2-bit 3.89 pJ), and the table gives it at every corner from the same sign-off run. The pin buffer row is the whole energy drawn from the bench supply of the sg13g2_buf_2 cells that drive the macro's inputs, which is their internal energy and the charge they put into the macro's pins.
 
-The energy bench gives every block its own supply (`make energy`, Energy per block). At typical, on commit 4022f2f, it splits the cycles as follows (pJ):
+The energy bench gives every block its own supply (`make energy`, Energy per block). At typical, on the sources of commit eaec585 at the bench's own 50 ps step, it splits the cycles as follows (pJ):
 
 | Block | 1-bit compute | 2-bit compute | write | read | idle, clk running |
 |---|---|---|---|---|---|
-| phase_gen | 0.414 | 0.423 | 0.421 | 0.412 | 0.406 |
-| row_driver | 0.291 | 0.346 | 0.737 | 0.526 | 0.399 |
-| the eight gbl_io | 0.460 | 0.360 | 1.026 | 0.585 | 0.192 |
+| phase_gen | 0.415 | 0.423 | 0.423 | 0.414 | 0.409 |
+| row_driver | 0.290 | 0.345 | 0.737 | 0.525 | 0.399 |
+| the eight gbl_io | 0.461 | 0.360 | 1.026 | 0.585 | 0.192 |
 | the eight channels | 0.416 | 0.970 | 0.887 | 0.330 | 0.129 |
-| the tree of T0 | 0.713 | 0.894 | 0.392 | 0.603 | 0.163 |
+| the tree of T0 | 0.713 | 0.893 | 0.392 | 0.603 | 0.163 |
 | the tree of T1 | 0.029 | 0.632 | 0.357 | 0.096 | 0.000 |
-| add5_28t | 0.069 | 0.216 | 0.066 | 0.070 | 0.026 |
-| the seven macv buffers | 0.035 | 0.068 | 0.030 | 0.024 | 0.007 |
-| Both pins | 2.428 | 3.909 | 3.916 | 2.646 | 1.322 |
+| add5_28t | 0.069 | 0.217 | 0.066 | 0.070 | 0.026 |
+| the seven macv buffers | 0.035 | 0.068 | 0.030 | 0.023 | 0.006 |
+| Both pins | 2.429 | 3.909 | 3.918 | 2.647 | 1.323 |
 
 In a 1-bit compute the tree of T1 idles and draws 0.029 pJ (1.2% of the cycle), and no carry ripples through add5_28t. Both trees also switch in writes and reads, because the HFMC gates follow the bitlines, which then carry the data. The idle cycle of the pattern follows a read and carries its recharge. Stop clk between bursts of commands rather than run idle cycles.
 
@@ -117,7 +118,10 @@ The other rows are judged at their worst case:
 | Highest low at a 28T input | at most 20% | 0.53% | slow, 85 C, 50 samples | extracted subtree |
 | Wrong sums of the subtree with HFMC drivers | 0 | 0 | slow, -20 and 85 C, 50 samples; typical, slow and fast alone | extracted subtree |
 | Wrong products of one channel through its own periphery, both modes | 0 | 0 | slow, sf and fs, 10 samples | schematic |
-| Slowest 1-weight LBL or LBLB after the edge | at most 3.0 ns (plan budget) | 2.92 ns | slow, 10 samples | schematic |
+| Slowest 1-weight LBL or LBLB after the edge | at most 3.0 ns (plan budget) | 2.94 ns | slow, 10 samples | schematic |
+| Last WL, RWL or HWL at 10% of the supply to pchb at half of it, one channel | at least 100 ps | 200.8 ps | fs, 10 samples (slow, sf and fs) | schematic |
+| Keeper current as a share of the weakest read current, LBL with an RWL reader and LBLB with a WL reader | at most 20% | 10.71% (LBLB), 10.69% (LBL) | sf, 1.08 V, -20 C, 100 samples | schematic |
+| Slowest macv buffer edge into the macro pin's load | at most 0.3 ns | 0.128 ns | slow | schematic |
 | 32-channel model with every product at 3 | 96 | 96 | | model |
 | Controller bench failures (8,207 checks, 193 refused commands) and unknown outputs after reset | 0 | 0 and 0 | Icarus | RTL and model |
 | Wrong MACVs with the controller co-simulated, with a 2-bit compute | 0 | 0 | typical | RTL and extracted subtree |

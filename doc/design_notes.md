@@ -95,7 +95,7 @@ The write fight level and the keeper's share of the read current each have a ben
 
 About a third of the level lies across the HWL switch (4.8 mV at sf) and the rest across the GBL driver NMOS (10.2 mV). Note that fast (ff, 1.32 V, 85 C), not sf, gives the highest level, because the higher supply raises the cell's pull-up current more than the conductance of the driver and switch. Its worst sample leaves only 0.5 mV to the 20 mV rule, so a smaller GBL driver NMOS in gbl_io must also be run at fast.
 
-**Keeper share.** The keeper bench (benches/keeper.sp) forces LBL from a source and sweeps it from the supply down to half of it twice in one DC sweep, first with every wordline low and then with rwl0 high on a cell that stores q low. The first sweep gives the keeper's current, and the difference between the two gives the reading cell's current. keeper_share holds the largest ratio over the whole span, because LBL must pass every level on its way to the valid crossing at half the supply. The ratio peaks just above the trip of the keeper's inverter (0.59 to 0.66 V at sf), and the keeper turns off below that trip, so the ratio at half the supply alone reads almost zero at sf and would hide the keeper. A 2-bit compute also reads LBLB through the WL pass gate of the odd row, so a second DC sweep of the same sample writes qb low in row 1 and q low in every other row and sweeps LBLB in the same way with wl1 reading, while LBL floats on its keeper. keeper_share holds the larger of the two shares. In the 100 samples at sf (`signoff sim signoff/ovecim.toml keeper --corner sf`, schematic) the worst LBL share is 10.69% and the worst LBLB share 10.71%, and the weakest reading cell draws 41.5 uA on LBL and 41.7 uA on LBLB at half the supply.
+**Keeper share.** The keeper bench (benches/keeper.sp) forces LBL from a source and sweeps it from the supply down to half of it twice in one DC sweep, first with every wordline low and then with rwl0 high on a cell that stores q low. The first sweep gives the keeper's current, and the difference between the two gives the reading cell's current. keeper_share holds the largest ratio over the whole span, because LBL must pass every level on its way to the valid crossing at half the supply. The ratio peaks just above the trip of the keeper's inverter (0.59 to 0.66 V at sf), and the keeper turns off below that trip, so the ratio at half the supply alone reads almost zero at sf and would hide the keeper. A 2-bit compute also reads LBLB through the WL pass gate of the odd row, so a second DC sweep of the same sample writes qb low in row 1 and q low in every other row and sweeps LBLB in the same way with wl1 reading, while LBL stays forced at the supply. Releasing LBL there, as the LBL sweep releases LBLB, made the solver start again from a fresh operating point at the crossing ff, 1.08 V, 85 C (`make crossings`), and every cell fell back to its metastable level. keeper_share holds the larger of the two shares. In the 100 samples at sf (`signoff sim signoff/ovecim.toml keeper --corner sf`, schematic) the worst LBL share is 10.69% and the worst LBLB share 10.71%, and the weakest reading cell draws 41.5 uA on LBL and 41.7 uA on LBLB at half the supply.
 
 | Corner | Nominal sample | Worst of 100 samples |
 |---|---|---|
@@ -118,11 +118,11 @@ The comment beside the keeper claimed less than a tenth of the weakest read curr
 
 The whole sign-off run must fit 200 CPU minutes, so that a 2-core machine finishes inside CI's 120 minutes, and each transient bench takes the largest maximum step whose figures agree with a 5 ps run of the same deck within 1% for energies and 50 ps for delays, or differ only on the safe side (a late macv is safe for a delay and unsafe for the hold). The comparisons below ran through `signoff sim` on copies of the decks in which only the .tran line differs, on the sources of this release (extracted subtree, schematic of the rest). CPU is the user time of one ngspice run on a machine whose other cores were busy.
 
-**Macro bench.** A cut of the deck that stops after its first 24 cycles (an idle cycle, 16 writes and 8 computes, 244 ns) was run at slow, typical and fast. Against the 5 ps run, the 100 ps maximum step reads LBL valid to MACV settled 37 ps later at slow (3.048 against 3.011 ns), 13 ps later at typical and 1 ps earlier at fast (1.227 against 1.229 ns), LBL valid 42 to 82 ps later, the energy per compute cycle 0.4% lower at typical (2.067 against 2.076 pJ), 0.6% lower at slow and 0.3% higher at fast, and macv_hold 34 ps longer at fast (1.118 against 1.084 ns) and 43 ps longer at typical, inside the 50 ps allowed on the unsafe side. Every MACV was right in every run. The cut took 2,802 s at 5 ps, 486 s at the old 50 ps step and 379 s at 100 ps at slow. A tolerance of reltol = 2e-3 at 50 ps saved only 9% (441 s) with the same errors, and was not taken. The macro and cosim decks now cap their step at 100 ps. The cosim deck runs the same macro with the same options, so the macro's comparison stands for it, and at 100 ps the co-simulated run still reads no wrong MACV, read or error flag (712 s at typical).
+**Macro bench.** A cut of the deck that stops after its first 24 cycles (an idle cycle, 16 writes and 8 computes, 244 ns) was run at slow, typical and fast. Against the 5 ps run, the 100 ps maximum step reads LBL valid to MACV settled 37 ps later at slow (3.048 against 3.011 ns), 13 ps later at typical and 1 ps earlier at fast (1.227 against 1.229 ns), LBL valid 42 to 82 ps later, the energy per compute cycle 0.4% lower at typical (2.067 against 2.076 pJ), 0.6% lower at slow and 0.3% higher at fast, and macv_hold 34 ps longer at fast (1.118 against 1.084 ns) and 43 ps longer at typical, inside the 50 ps allowed on the unsafe side. Every MACV was right in every run. The cut took 2,802 s at 5 ps, 486 s at the old 50 ps step and 379 s at 100 ps at slow. A tolerance of reltol = 2e-3 at 50 ps saved 9% (441 s) with errors like those of the 50 ps step at slow (macv_hold 62 ps late). It was not taken, because the 100 ps step already reads macv_hold at fast 34 of the 50 ps allowed on the unsafe side. The macro and cosim decks now cap their step at 100 ps. The cosim deck runs the same macro with the same options, so the macro's comparison stands for it, and at 100 ps the co-simulated run still reads no wrong MACV, read or error flag (712 s at typical).
 
 **Subtree bench.** At slow the nominal sample read the tree delay 2.3165 ns at 5 ps, 2.3191 ns at 20 ps and 2.3255 ns at 50 ps, the highest low level 0.388%, 0.386% and 0.382% of the supply and the lowest high level 99.515%, 99.517% and 99.522%, with no wrong sum. At typical and 0.9 V both 5 ps and 50 ps give the two wrong sums of mac_0v9 and a tree delay of 2.799 and 2.802 ns. One run takes 35 s at 5 ps, 12.7 s at 20 ps and 10.7 s at 50 ps, so the deck now runs at 50 ps. A 100 ps step saved nothing more.
 
-**Channel bench and the model's transistor vectors.** The channel bench runs at 100 ps (section Precharge after the wordlines), and the model bench's tree deck at 50 ps (section Model timing and its bench).
+**Channel bench and the model's transistor vectors.** The channel bench runs at 50 ps, because its 100 ps step failed at a crossing (section Precharge after the wordlines), and the model bench's tree deck at 50 ps (section Model timing and its bench).
 
 **Buffer faults.** Both planted buffer faults used to rerun the model bench at every corner, about 5 CPU minutes each time. They now rerun the cells deck, about 35 s a corner (section 2-bit weight mode).
 
@@ -245,7 +245,9 @@ The slowest LBL at slow is 2.94 ns, against 2.92 ns in the release's sign-off ru
 | 50 ps | 4,507 | 67 s | 2.897 | 274.4 | 18.8 | 0 |
 | 100 ps | 3,089 | 60 s | 2.899 | 273.9 | 15.4 | 0 |
 
-Both coarse steps read LBL valid later than the 5 ps run (56 and 58 ps, the safe side) and the margin within 1.3 ps, so the bench runs at 100 ps. Each 100 ps run behind the figures above took 3,025 to 3,307 time points. The gain is small, about 11% of CPU per run, as the tool notes found for the macro bench. The runs of slow, sf and fs took 2,358 CPU seconds at 50 ps and 2,135 s at 100 ps on this shared machine. The bench saves only the nodes that its figures read.
+Both coarse steps read LBL valid later than the 5 ps run (56 and 58 ps, the safe side) and the margin within 1.3 ps, so the bench first ran at 100 ps. Each 100 ps run behind the figures above took 3,025 to 3,307 time points. The gain is small, about 11% of CPU per run, as the tool notes found for the macro bench. The runs of slow, sf and fs took 2,358 CPU seconds at 50 ps and 2,135 s at 100 ps on this shared machine. The bench saves only the nodes that its figures read.
+
+**The 100 ps step failed at a crossing.** `make crossings` on those sources stopped the channel bench at ss, 1.08 V, -20 C with a time step too small at 45 ns in phase_gen's arm latch, while the same deck at 50 ps read no wrong product, LBL valid at 2.704 ns and a pchb margin of 280 ps there. The bench therefore runs at 50 ps again. The macro and cosim decks keep their 100 ps cap, which ran through all five sign-off corners in the sign-off run of commit eaec585, but the seeds and crossings have not run them at 100 ps.
 
 **Row driver loads.** The comments on rml and HWL give loads computed from the netlist, not from a run. rml drives sixteen keeper gates of 0.3 um and the 1.2 um rdb gate, 9.4 fF at 1.56 fF per um, plus 6.4 fF of wire in ovecim8, about 16 fF. a0rb drives two predecode gates and the a0r inverter, 5.1 um of gate or 8.0 fF at 1.56 fF per um before the drains, and the comment beside Xp205 now says so. The patch of the planted fault row_driver_pair_swapped quotes that line, so it changed with it.
 
