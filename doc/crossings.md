@@ -13,26 +13,26 @@ Each block's shortest bench ran once, on its nominal sample, at each crossing be
 | bitcell | fast_hot_low (ff, 1.08 V, 85 C, passives at bcs) | 0 | bitcell fast_hot_low: read_snm_mv=176.26, write_margin_mv=479.14<br>row crossing_snm, met on the schematic: 176.263 mV (at least 135) at fast_hot_low<br>row crossing_write, met on the schematic: 479.144 mV (at least 190) at fast_hot_low |
 | bitcell | slow_fast_passives (ss, 1.08 V, 85 C, passives at bcs) | 0 | bitcell slow_fast_passives: read_snm_mv=243.89, write_margin_mv=401.34<br>row crossing_snm, met on the schematic: 243.892 mV (at least 135) at slow_fast_passives<br>row crossing_write, met on the schematic: 401.34 mV (at least 190) at slow_fast_passives |
 | bitcell | fast_slow_passives (ff, 1.32 V, 85 C, passives at wcs) | 0 | bitcell fast_slow_passives: read_snm_mv=185.65, write_margin_mv=631.86<br>row crossing_snm, met on the schematic: 185.65 mV (at least 135) at fast_slow_passives<br>row crossing_write, met on the schematic: 631.863 mV (at least 190) at fast_slow_passives |
-| cells | slow_cold (ss, 1.08 V, -20 C, passives at wcs) | 0 | cells slow_cold: wrong_entries=0, worst_level_pct=0.27413<br>row cells_truth, met on the schematic: 0 (at most 0) at slow_cold<br>row cells_levels, met on the schematic: 0.274131 % (at most 10) at slow_cold |
-| cells | fast_hot_low (ff, 1.08 V, 85 C, passives at bcs) | 0 | cells fast_hot_low: wrong_entries=0, worst_level_pct=0.014519<br>row cells_truth, met on the schematic: 0 (at most 0) at fast_hot_low<br>row cells_levels, met on the schematic: 0.0145195 % (at most 10) at fast_hot_low |
-| cells | slow_fast_passives (ss, 1.08 V, 85 C, passives at bcs) | 0 | cells slow_fast_passives: wrong_entries=0, worst_level_pct=0.41232<br>row cells_truth, met on the schematic: 0 (at most 0) at slow_fast_passives<br>row cells_levels, met on the schematic: 0.41232 % (at most 10) at slow_fast_passives |
-| cells | fast_slow_passives (ff, 1.32 V, 85 C, passives at wcs) | 0 | cells fast_slow_passives: wrong_entries=0, worst_level_pct=0.010355<br>row cells_truth, met on the schematic: 0 (at most 0) at fast_slow_passives<br>row cells_levels, met on the schematic: 0.0103552 % (at most 10) at fast_slow_passives |
-| subtree | slow_cold (ss, 1.08 V, -20 C, passives at wcs) | 0 | subtree slow_cold twin=1: wrong_sums=0, high_level_pct=99.518, low_level_pct=0.35885, tree_delay_ns=2.3542, tree_power_uw=62.593, twin_wrong_sums=0, twin_delay_ns=1.3558, twin_power_uw=61.44, fom_ratio=0.56529<br>subtree slow_cold: wrong_sums=0, high_level_pct=99.672, low_level_pct=0.21297, tree_delay_ns=2.3412, tree_power_uw=62.779<br>row interleave_fom, missed on the schematic: 0.565291 (at least 1) at slow_cold twin=1<br>row crossing_sums, met on the schematic: 0 (at most 0) at slow_cold<br>row crossing_high, met on the schematic: 99.6721 % (at least 80) at slow_cold<br>row crossing_low, met on the schematic: 0.212975 % (at most 20) at slow_cold |
-| subtree | fast_hot_low (ff, 1.08 V, 85 C, passives at bcs) | 0 | subtree fast_hot_low twin=1: wrong_sums=0, high_level_pct=99.97, low_level_pct=0.047389, tree_delay_ns=1.4197, tree_power_uw=71.891, twin_wrong_sums=0, twin_delay_ns=0.85869, twin_power_uw=73.814, fom_ratio=0.62102<br>subtree fast_hot_low: wrong_sums=0, high_level_pct=99.978, low_level_pct=0.038171, tree_delay_ns=1.4269, tree_power_uw=71.328<br>row interleave_fom, missed on the schematic: 0.621023 (at least 1) at fast_hot_low twin=1<br>row crossing_sums, met on the schematic: 0 (at most 0) at fast_hot_low<br>row crossing_high, met on the schematic: 99.9777 % (at least 80) at fast_hot_low<br>row crossing_low, met on the schematic: 0.0381711 % (at most 20) at fast_hot_low |
-| subtree | slow_fast_passives (ss, 1.08 V, 85 C, passives at bcs) | 0 | subtree slow_fast_passives twin=1: wrong_sums=0, high_level_pct=99.359, low_level_pct=0.57514, tree_delay_ns=2.3247, tree_power_uw=64.73, twin_wrong_sums=0, twin_delay_ns=1.3479, twin_power_uw=63.341, fom_ratio=0.56736<br>subtree slow_fast_passives: wrong_sums=0, high_level_pct=99.544, low_level_pct=0.36047, tree_delay_ns=2.3192, tree_power_uw=64.658<br>row interleave_fom, missed on the schematic: 0.567355 (at least 1) at slow_fast_passives twin=1<br>row crossing_sums, met on the schematic: 0 (at most 0) at slow_fast_passives<br>row crossing_high, met on the schematic: 99.5436 % (at least 80) at slow_fast_passives<br>row crossing_low, met on the schematic: 0.360475 % (at most 20) at slow_fast_passives |
-| subtree | fast_slow_passives (ff, 1.32 V, 85 C, passives at wcs) | 0 | subtree fast_slow_passives twin=1: wrong_sums=0, high_level_pct=99.985, low_level_pct=0.013891, tree_delay_ns=0.98906, tree_power_uw=115.23, twin_wrong_sums=0, twin_delay_ns=0.59169, twin_power_uw=121.54, fom_ratio=0.63099<br>subtree fast_slow_passives: wrong_sums=0, high_level_pct=99.988, low_level_pct=0.015256, tree_delay_ns=0.99841, tree_power_uw=114.48<br>row interleave_fom, missed on the schematic: 0.630986 (at least 1) at fast_slow_passives twin=1<br>row crossing_sums, met on the schematic: 0 (at most 0) at fast_slow_passives<br>row crossing_high, met on the schematic: 99.988 % (at least 80) at fast_slow_passives<br>row crossing_low, met on the schematic: 0.0152562 % (at most 20) at fast_slow_passives |
-| channel | slow_cold (ss, 1.08 V, -20 C, passives at wcs) | 0 | channel slow_cold: wrong_products=0, lbl_valid_ns=2.6894<br>row crossing_channel, met on the schematic: 0 (at most 0) at slow_cold<br>row crossing_lbl_valid, met on the schematic: 2.68942 ns (at most 3) at slow_cold |
-| channel | fast_hot_low (ff, 1.08 V, 85 C, passives at bcs) | 0 | channel fast_hot_low: wrong_products=0, lbl_valid_ns=1.9052<br>row crossing_channel, met on the schematic: 0 (at most 0) at fast_hot_low<br>row crossing_lbl_valid, met on the schematic: 1.90524 ns (at most 3) at fast_hot_low |
-| channel | slow_fast_passives (ss, 1.08 V, 85 C, passives at bcs) | 0 | channel slow_fast_passives: wrong_products=0, lbl_valid_ns=2.836<br>row crossing_channel, met on the schematic: 0 (at most 0) at slow_fast_passives<br>row crossing_lbl_valid, met on the schematic: 2.83602 ns (at most 3) at slow_fast_passives |
-| channel | fast_slow_passives (ff, 1.32 V, 85 C, passives at wcs) | 0 | channel fast_slow_passives: wrong_products=0, lbl_valid_ns=1.4483<br>row crossing_channel, met on the schematic: 0 (at most 0) at fast_slow_passives<br>row crossing_lbl_valid, met on the schematic: 1.44831 ns (at most 3) at fast_slow_passives |
+| cells | slow_cold (ss, 1.08 V, -20 C, passives at wcs) | 0 | cells slow_cold: wrong_entries=0, worst_level_pct=0.2735, buffer_delay_ns=0.12739<br>row cells_truth, met on the schematic: 0 (at most 0) at slow_cold<br>row cells_levels, met on the schematic: 0.273498 % (at most 10) at slow_cold<br>row buffer_delay, met on the schematic: 0.127387 ns (at most 0.3) at slow_cold |
+| cells | fast_hot_low (ff, 1.08 V, 85 C, passives at bcs) | 0 | cells fast_hot_low: wrong_entries=0, worst_level_pct=0.014516, buffer_delay_ns=0.077516<br>row cells_truth, met on the schematic: 0 (at most 0) at fast_hot_low<br>row cells_levels, met on the schematic: 0.0145155 % (at most 10) at fast_hot_low<br>row buffer_delay, met on the schematic: 0.0775155 ns (at most 0.3) at fast_hot_low |
+| cells | slow_fast_passives (ss, 1.08 V, 85 C, passives at bcs) | 0 | cells slow_fast_passives: wrong_entries=0, worst_level_pct=0.41202, buffer_delay_ns=0.12386<br>row cells_truth, met on the schematic: 0 (at most 0) at slow_fast_passives<br>row cells_levels, met on the schematic: 0.412024 % (at most 10) at slow_fast_passives<br>row buffer_delay, met on the schematic: 0.123856 ns (at most 0.3) at slow_fast_passives |
+| cells | fast_slow_passives (ff, 1.32 V, 85 C, passives at wcs) | 0 | cells fast_slow_passives: wrong_entries=0, worst_level_pct=0.010355, buffer_delay_ns=0.057635<br>row cells_truth, met on the schematic: 0 (at most 0) at fast_slow_passives<br>row cells_levels, met on the schematic: 0.0103552 % (at most 10) at fast_slow_passives<br>row buffer_delay, met on the schematic: 0.0576353 ns (at most 0.3) at fast_slow_passives |
+| subtree | slow_cold (ss, 1.08 V, -20 C, passives at wcs) | 0 | subtree slow_cold twin=1: wrong_sums=0, high_level_pct=99.526, low_level_pct=0.352, tree_delay_ns=2.3564, tree_power_uw=62.456, twin_wrong_sums=0, twin_delay_ns=1.3611, twin_power_uw=60.637, fom_ratio=0.5608<br>subtree slow_cold: wrong_sums=0, high_level_pct=99.678, low_level_pct=0.20919, tree_delay_ns=2.3466, tree_power_uw=62.489<br>row interleave_fom, missed on the schematic: 0.560804 (at least 1) at slow_cold twin=1<br>row crossing_sums, met on the schematic: 0 (at most 0) at slow_cold<br>row crossing_high, met on the schematic: 99.6778 % (at least 80) at slow_cold<br>row crossing_low, met on the schematic: 0.209188 % (at most 20) at slow_cold |
+| subtree | fast_hot_low (ff, 1.08 V, 85 C, passives at bcs) | 0 | subtree fast_hot_low twin=1: wrong_sums=0, high_level_pct=99.97, low_level_pct=0.046265, tree_delay_ns=1.4205, tree_power_uw=71.832, twin_wrong_sums=0, twin_delay_ns=0.86031, twin_power_uw=73.407, fom_ratio=0.61894<br>subtree fast_hot_low: wrong_sums=0, high_level_pct=99.978, low_level_pct=0.037533, tree_delay_ns=1.429, tree_power_uw=71.243<br>row interleave_fom, missed on the schematic: 0.618939 (at least 1) at fast_hot_low twin=1<br>row crossing_sums, met on the schematic: 0 (at most 0) at fast_hot_low<br>row crossing_high, met on the schematic: 99.9783 % (at least 80) at fast_hot_low<br>row crossing_low, met on the schematic: 0.0375332 % (at most 20) at fast_hot_low |
+| subtree | slow_fast_passives (ss, 1.08 V, 85 C, passives at bcs) | 0 | subtree slow_fast_passives twin=1: wrong_sums=0, high_level_pct=99.364, low_level_pct=0.57066, tree_delay_ns=2.3275, tree_power_uw=64.637, twin_wrong_sums=0, twin_delay_ns=1.3522, twin_power_uw=62.835, fom_ratio=0.56475<br>subtree slow_fast_passives: wrong_sums=0, high_level_pct=99.547, low_level_pct=0.35752, tree_delay_ns=2.3257, tree_power_uw=64.432<br>row interleave_fom, missed on the schematic: 0.564753 (at least 1) at slow_fast_passives twin=1<br>row crossing_sums, met on the schematic: 0 (at most 0) at slow_fast_passives<br>row crossing_high, met on the schematic: 99.5475 % (at least 80) at slow_fast_passives<br>row crossing_low, met on the schematic: 0.357516 % (at most 20) at slow_fast_passives |
+| subtree | fast_slow_passives (ff, 1.32 V, 85 C, passives at wcs) | 0 | subtree fast_slow_passives twin=1: wrong_sums=0, high_level_pct=99.986, low_level_pct=0.013747, tree_delay_ns=0.98904, tree_power_uw=115.12, twin_wrong_sums=0, twin_delay_ns=0.59154, twin_power_uw=121.36, fom_ratio=0.63054<br>subtree fast_slow_passives: wrong_sums=0, high_level_pct=99.988, low_level_pct=0.015171, tree_delay_ns=0.99939, tree_power_uw=114.42<br>row interleave_fom, missed on the schematic: 0.630537 (at least 1) at fast_slow_passives twin=1<br>row crossing_sums, met on the schematic: 0 (at most 0) at fast_slow_passives<br>row crossing_high, met on the schematic: 99.988 % (at least 80) at fast_slow_passives<br>row crossing_low, met on the schematic: 0.0151708 % (at most 20) at fast_slow_passives |
+| channel | slow_cold (ss, 1.08 V, -20 C, passives at wcs) | 0 | channel slow_cold: wrong_products=0, lbl_valid_ns=2.7042, pchb_margin_ps=280.02, replica_lag_ps=17.736<br>row channel_typical, met on the schematic: 0 (at most 0) at slow_cold<br>row crossing_channel, met on the schematic: 0 (at most 0) at slow_cold<br>row crossing_lbl_valid, met on the schematic: 2.70419 ns (at most 3) at slow_cold |
+| channel | fast_hot_low (ff, 1.08 V, 85 C, passives at bcs) | 0 | channel fast_hot_low: wrong_products=0, lbl_valid_ns=1.9161, pchb_margin_ps=165.81, replica_lag_ps=8.2373<br>row channel_typical, met on the schematic: 0 (at most 0) at fast_hot_low<br>row crossing_channel, met on the schematic: 0 (at most 0) at fast_hot_low<br>row crossing_lbl_valid, met on the schematic: 1.91606 ns (at most 3) at fast_hot_low |
+| channel | slow_fast_passives (ss, 1.08 V, 85 C, passives at bcs) | 0 | channel slow_fast_passives: wrong_products=0, lbl_valid_ns=2.8465, pchb_margin_ps=271.25, replica_lag_ps=16.852<br>row channel_typical, met on the schematic: 0 (at most 0) at slow_fast_passives<br>row crossing_channel, met on the schematic: 0 (at most 0) at slow_fast_passives<br>row crossing_lbl_valid, met on the schematic: 2.8465 ns (at most 3) at slow_fast_passives |
+| channel | fast_slow_passives (ff, 1.32 V, 85 C, passives at wcs) | 0 | channel fast_slow_passives: wrong_products=0, lbl_valid_ns=1.4549, pchb_margin_ps=114.17, replica_lag_ps=6.6545<br>row channel_typical, met on the schematic: 0 (at most 0) at fast_slow_passives<br>row crossing_channel, met on the schematic: 0 (at most 0) at fast_slow_passives<br>row crossing_lbl_valid, met on the schematic: 1.4549 ns (at most 3) at fast_slow_passives |
 | fight | slow_cold (ss, 1.08 V, -20 C, passives at wcs) | 0 | fight slow_cold: write_fight_mv=11.709<br>row crossing_fight, met on the schematic: 11.7092 mV (at most 20) at slow_cold |
 | fight | fast_hot_low (ff, 1.08 V, 85 C, passives at bcs) | 0 | fight fast_hot_low: write_fight_mv=13.751<br>row crossing_fight, met on the schematic: 13.7507 mV (at most 20) at fast_hot_low |
 | fight | slow_fast_passives (ss, 1.08 V, 85 C, passives at bcs) | 0 | fight slow_fast_passives: write_fight_mv=10.442<br>row crossing_fight, met on the schematic: 10.4423 mV (at most 20) at slow_fast_passives |
 | fight | fast_slow_passives (ff, 1.32 V, 85 C, passives at wcs) | 0 | fight fast_slow_passives: write_fight_mv=17.685<br>row crossing_fight, met on the schematic: 17.6854 mV (at most 20) at fast_slow_passives |
-| keeper | slow_cold (ss, 1.08 V, -20 C, passives at wcs) | 0 | keeper slow_cold: keeper_share_pct=8.2148<br>row crossing_keeper, met on the schematic: 8.21478 % (at most 20) at slow_cold |
-| keeper | fast_hot_low (ff, 1.08 V, 85 C, passives at bcs) | 0 | keeper fast_hot_low: keeper_share_pct=5.0693<br>row crossing_keeper, met on the schematic: 5.06929 % (at most 20) at fast_hot_low |
-| keeper | slow_fast_passives (ss, 1.08 V, 85 C, passives at bcs) | 0 | keeper slow_fast_passives: keeper_share_pct=6.0091<br>row crossing_keeper, met on the schematic: 6.00914 % (at most 20) at slow_fast_passives |
-| keeper | fast_slow_passives (ff, 1.32 V, 85 C, passives at wcs) | 0 | keeper fast_slow_passives: keeper_share_pct=4.6922<br>row crossing_keeper, met on the schematic: 4.6922 % (at most 20) at fast_slow_passives |
+| keeper | slow_cold (ss, 1.08 V, -20 C, passives at wcs) | 0 | keeper slow_cold: read_lbl_ua=45.079, keeper_share_lbl_pct=8.2148, read_lblb_ua=45.079, keeper_share_lblb_pct=8.2148, keeper_share_pct=8.2148<br>row crossing_keeper, met on the schematic: 8.21478 % (at most 20) at slow_cold |
+| keeper | fast_hot_low (ff, 1.08 V, 85 C, passives at bcs) | 0 | keeper fast_hot_low: read_lbl_ua=67.579, keeper_share_lbl_pct=5.0693, read_lblb_ua=67.579, keeper_share_lblb_pct=5.0693, keeper_share_pct=5.0693<br>row crossing_keeper, met on the schematic: 5.06931 % (at most 20) at fast_hot_low |
+| keeper | slow_fast_passives (ss, 1.08 V, 85 C, passives at bcs) | 0 | keeper slow_fast_passives: read_lbl_ua=43.759, keeper_share_lbl_pct=6.0091, read_lblb_ua=43.759, keeper_share_lblb_pct=6.0091, keeper_share_pct=6.0091<br>row crossing_keeper, met on the schematic: 6.00912 % (at most 20) at slow_fast_passives |
+| keeper | fast_slow_passives (ff, 1.32 V, 85 C, passives at wcs) | 0 | keeper fast_slow_passives: read_lbl_ua=113.48, keeper_share_lbl_pct=4.6922, read_lblb_ua=113.48, keeper_share_lblb_pct=4.6922, keeper_share_pct=4.6922<br>row crossing_keeper, met on the schematic: 4.69221 % (at most 20) at fast_slow_passives |
 
 <!-- end crossings -->
 
