@@ -151,7 +151,7 @@ The subtree (two add2_14t and one add3_28t, 148 devices) is drawn by layout/subt
 
 ## Crossings and seeds
 
-`make crossings` ran the bitcell, cells, subtree, channel, fight and keeper benches at slow and cold (ss, 1.08 V, -20 C), fast and hot at low supply (ff, 1.08 V, 85 C) and with the passives against the transistors (ss with res and cap at bcs, ff at 1.32 V with them at wcs) on the sources of commit 25248b2, with the channel bench's 2-bit computes and pchb margin and the keeper bench's LBLB sweep. Every row of crossings/ovecim.toml but the stretch row interleave_fom was met there. An earlier run on the same benches found two failures, which the design notes record: the channel bench at a 100 ps step stopped at ss, 1.08 V, -20 C, and the keeper bench lost its cells when it released LBL at ff, 1.08 V, 85 C. `make seeds` ran the macro on the circuits of the 2-bit release (commit 8c3aba8), before the wordline replica's pull-up changed, and was not run again at slow, sf and fs on three fixed mismatch seeds, with its 1-bit and 2-bit computes, with no wrong MACV and no wrong read (LBL or LBLB valid to MACV settled at most 3.90 ns, at slow). Its signoff sim calls exit with 1, because the standby rows (judged at fast) are not measured at those corners, where the macro bench prints no standby figure until both currents have settled. Both records are in doc/crossings.md. `make energy` runs the energy bench at typical and writes doc/energy.md, which holds the split of this release.
+`make crossings` ran the bitcell, cells, subtree, channel, fight and keeper benches at slow and cold (ss, 1.08 V, -20 C), fast and hot at low supply (ff, 1.08 V, 85 C) and with the passives against the transistors (ss with res and cap at bcs, ff at 1.32 V with them at wcs) on the sources of commit 25248b2, with the channel bench's 2-bit computes and pchb margin and the keeper bench's LBLB sweep. Every row of crossings/ovecim.toml but the stretch row interleave_fom was met there. An earlier run on the same benches found two failures, which the design notes record: the channel bench at a 100 ps step stopped at ss, 1.08 V, -20 C, and the keeper bench lost its cells when it released LBL at ff, 1.08 V, 85 C. `make seeds` ran the macro at slow, sf and fs on three fixed mismatch seeds, with its 1-bit and 2-bit computes, with no wrong MACV and no wrong read (LBL or LBLB valid to MACV settled at most 3.90 ns, at slow). That run was on the circuits of the 2-bit release (commit 8c3aba8) at the macro's old 50 ps step, and it was not repeated after the wordline replica's pull-up changed. Its signoff sim calls exit with 1, because the standby rows (judged at fast) are not measured at those corners, where the macro bench prints no standby figure until both currents have settled. Both records are in doc/crossings.md. `make energy` runs the energy bench at typical and writes doc/energy.md, which holds the split of this release.
 
 ## CPU time
 
