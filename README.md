@@ -35,7 +35,7 @@ Every binding row of the specification is met. One row of the project's own, ene
 
 ## Results
 
-Every figure below comes from the `.ci/run` on a clean clone of commit eaec585 with an empty HOME (the commits after it change documents only), whose `signoff run signoff/ovecim.toml` ran every bench at every corner and sample that its row names, with the kit's models and fixed mismatch seeds. Every macro, subtree and model bench simulates the extracted layout of the drawn subtree (capacitance only) and the schematic of every other block with estimated wire loads, which the Netlist column calls "extracted subtree". The bitcell, channel, fight, keeper and cells benches use no subtree and are schematic only. The datasheet (doc/datasheet.md) gives the macro figures at every corner.
+Every figure below comes from the `.ci/run` on a clean clone of commit 3bad2bb with an empty HOME, whose `signoff run signoff/ovecim.toml` ran every bench at every corner and sample that its row names, with the kit's models and fixed mismatch seeds. Every macro, subtree and model bench simulates the extracted layout of the drawn subtree (capacitance only) and the schematic of every other block with estimated wire loads, which the Netlist column calls "extracted subtree". The bitcell, channel, fight, keeper and cells benches use no subtree and are schematic only. The datasheet (doc/datasheet.md) gives the macro figures at every corner.
 
 | Row | Limit | Figure | Corner | Netlist |
 |---|---|---|---|---|
@@ -82,8 +82,8 @@ signoff/subtree4.toml also passes DRC and LVS of the drawn subtree (3,289 um2). 
 | model_params | 0 stale values | 0 | typical |
 | model_delay_2b | model within 20% of the transistors on the slowest 2-bit vectors | 11.9% | worst of all five (sf) |
 | macv_hold | macv holds at least 0.3 ns after the capturing edge | 1.12 ns | fast |
-| channel_lbl_valid | 1-weight LBL or LBLB at 50% within 3.0 ns of the edge | 2.94 ns | slow, sf, fs, 10 samples (worst at slow) |
-| pchb_margin_channel | the last of the 33 WL, RWL and HWL lines at 10% of the supply at least 100 ps before pchb at half of it, every cycle | 200.8 ps | slow, sf, fs, 10 samples (worst at fs) |
+| channel_lbl_valid | 1-weight LBL or LBLB at 50% within 3.0 ns of the edge | 2.93 ns | slow, sf, fs, 10 samples (worst at slow) |
+| pchb_margin_channel | the last of the 33 WL, RWL and HWL lines at 10% of the supply at least 100 ps before pchb at half of it, every cycle | 196.9 ps | slow, sf, fs, 10 samples (worst at fs) |
 | pchb_margin_macro | the same margin over every cycle of the macro pattern | 105.8 ps | all five (worst at fast) |
 
 The macro bench also prints the energy of a 2-bit compute cycle, 3.89 pJ at typical (energy_2b_pj, no row). signoff judges rows, so the fa14, cpu_budget, tree8_drawn and tree32 items of signoff/pending, which are not rows, do not enter its verdict.
@@ -155,23 +155,23 @@ The subtree (two add2_14t and one add3_28t, 148 devices) is drawn by layout/subt
 
 ## CPU time
 
-The last `.ci/run`, on a clean clone of commit eaec585 with an empty HOME and only the system's own tools on PATH, took 248.6 CPU minutes (14,794 s of user and 124 s of system time of the whole run, from `/usr/bin/time`) and 39.6 minutes of wall time on 8 cores. It passed the 325 tests, `signoff run signoff/ovecim.toml` ended SIGNOFF OPEN with energy_vdd open in its spec phase (2,069 s of wall time) and all six planted faults caught (251 s), and `signoff run signoff/subtree4.toml` ended SIGNOFF PASS.
+The last `.ci/run`, on a clean clone of commit 3bad2bb with an empty HOME and only the system's own tools on PATH, took 291.6 CPU minutes (17,361 s of user and 136 s of system time of the whole run, from `/usr/bin/time`) and 43.1 minutes of wall time on 8 cores. It passed the 325 tests, `signoff run signoff/ovecim.toml` ended SIGNOFF OPEN with energy_vdd open in its spec phase (2,278 s of wall time) and all six planted faults caught (251 s), and `signoff run signoff/subtree4.toml` ended SIGNOFF PASS. A run of commit eaec585 an hour earlier, whose channel bench ran at a 100 ps step and which shared the machine with other simulations for part of its time, took 248.6 CPU minutes, so the CPU of a run on a busy machine varies by more than the steps saved.
 
-The table splits the spec phase of that run by bench. Each figure is the sum of the runs' wall times, taken from the start and end times of each run's files, with every core busy, so it is higher than the CPU that the same run takes on an idle core (the subtree bench takes 10.7 s a run alone against 12.7 s here).
+The table splits the spec phase of the last run by bench. Each figure is the sum of the runs' wall times, taken from the start and end times of each run's files, with every core busy, so it is higher than the CPU that the same runs take on an idle core (the subtree bench takes 10.7 s a run alone against 13.1 s here).
 
 | Bench | Runs | Minutes | Longest run |
 |---|---|---|---|
-| macro | 5 | 80.3 | 16.5 min |
-| channel | 31 | 37.5 | 1.4 min |
-| model | 5 | 32.9 | 6.9 min |
-| subtree | 151 | 32.0 | 0.6 min |
-| fight | 100 | 17.5 | 0.2 min |
-| keeper | 100 | 17.4 | 0.3 min |
-| cosim | 1 | 14.5 | 14.5 min |
-| bitcell | 800 | 10.0 | below 0.1 min |
-| cells | 5 | 4.3 | 1.0 min |
-| flow | 1 | 2.2 | 2.2 min |
+| macro | 5 | 85.2 | 18.1 min |
+| channel | 31 | 50.5 | 1.9 min |
+| model | 5 | 35.5 | 7.7 min |
+| subtree | 151 | 33.0 | 0.7 min |
+| fight | 100 | 19.3 | 0.3 min |
+| keeper | 100 | 16.5 | 0.3 min |
+| cosim | 1 | 15.7 | 15.7 min |
+| bitcell | 800 | 10.3 | below 0.1 min |
+| cells | 5 | 4.4 | 1.0 min |
+| flow | 1 | 2.1 | 2.1 min |
 | controller | 1 | below 0.1 | a few seconds |
-| Total | 1,200 | 248.6 | |
+| Total | 1,200 | 272.5 | |
 
-The faults phase reran the cells deck at every corner for four faults and the channel deck once, with 20 runs of the cells deck sharing the 8 cores. The whole run is over the plan's budget of 200 CPU minutes, so cpu_budget stands in signoff/pending. The steps of the transient benches now follow a comparison with 5 ps runs (design notes, Bench steps and CPU), the channel bench ends at its last capture edge, and the buffer faults rerun the cells deck instead of the model bench. The keeper bench's second sweep for LBLB doubled the time of that bench.
+The faults phase reran the cells deck at every corner for four faults and the channel deck once, with 20 runs of the cells deck sharing the 8 cores (31.5 minutes by the same count). The whole run is over the plan's budget of 200 CPU minutes, so cpu_budget stands in signoff/pending. The steps of the transient benches now follow a comparison with 5 ps runs (design notes, Bench steps and CPU), the channel bench ends at its last capture edge, and the buffer faults rerun the cells deck instead of the model bench. The keeper bench's second sweep for LBLB doubled the time of that bench.

@@ -68,7 +68,7 @@ A read of the odd row returns the inverted bit 1, and a 1-bit compute of the odd
 
 ## Results
 
-The macro and model figures come from the `signoff run signoff/ovecim.toml` of the `.ci/run` on a clean clone of commit eaec585, at each corner, with the kit's models. Every bench simulates the extracted layout of the four-channel subtree (capacitance only) and the schematic of every other block, with estimated wire loads. Standby is printed only where both supply currents have settled (they still fall at 27 C and below after 30 ns with clk stopped), so it is given at fast. The pattern holds 17 computes with 1-bit weights and 6 with 2-bit weights.
+The macro and model figures come from the `signoff run signoff/ovecim.toml` of the `.ci/run` on a clean clone of commit 3bad2bb, at each corner, with the kit's models. Every bench simulates the extracted layout of the four-channel subtree (capacitance only) and the schematic of every other block, with estimated wire loads. Standby is printed only where both supply currents have settled (they still fall at 27 C and below after 30 ns with clk stopped), so it is given at fast. The pattern holds 17 computes with 1-bit weights and 6 with 2-bit weights.
 
 | Figure | Limit | typical | slow | fast | sf | fs | Netlist |
 |---|---|---|---|---|---|---|---|
@@ -92,7 +92,7 @@ The slowest compute at slow is the 2-bit one with T0 = 18 and T1 = 23, whose car
 
 The energy of a cycle is taken from its own rising edge of clk to the next, so it carries the recharge of the cycle before it. The mean over both modes, the figure of the specification's energy limit, weighs the 17 1-bit and 6 2-bit computes of the pattern. At typical it is 2.80 pJ (1-bit 2.42 pJ, 2-bit 3.89 pJ), and the table gives it at every corner from the same sign-off run. The pin buffer row is the whole energy drawn from the bench supply of the sg13g2_buf_2 cells that drive the macro's inputs, which is their internal energy and the charge they put into the macro's pins.
 
-The energy bench gives every block its own supply (`make energy`, Energy per block). At typical, on the sources of commit eaec585 at the bench's own 50 ps step, it splits the cycles as follows (pJ):
+The energy bench gives every block its own supply (`make energy`, Energy per block). At typical, on the sources of commit eaec585 (the circuits of commit 3bad2bb) at the bench's own 50 ps step, it splits the cycles as follows (pJ):
 
 | Block | 1-bit compute | 2-bit compute | write | read | idle, clk running |
 |---|---|---|---|---|---|
@@ -118,8 +118,8 @@ The other rows are judged at their worst case:
 | Highest low at a 28T input | at most 20% | 0.53% | slow, 85 C, 50 samples | extracted subtree |
 | Wrong sums of the subtree with HFMC drivers | 0 | 0 | slow, -20 and 85 C, 50 samples; typical, slow and fast alone | extracted subtree |
 | Wrong products of one channel through its own periphery, both modes | 0 | 0 | slow, sf and fs, 10 samples | schematic |
-| Slowest 1-weight LBL or LBLB after the edge | at most 3.0 ns (plan budget) | 2.94 ns | slow, 10 samples | schematic |
-| Last WL, RWL or HWL at 10% of the supply to pchb at half of it, one channel | at least 100 ps | 200.8 ps | fs, 10 samples (slow, sf and fs) | schematic |
+| Slowest 1-weight LBL or LBLB after the edge | at most 3.0 ns (plan budget) | 2.93 ns | slow, 10 samples | schematic |
+| Last WL, RWL or HWL at 10% of the supply to pchb at half of it, one channel | at least 100 ps | 196.9 ps | fs, 10 samples (slow, sf and fs) | schematic |
 | Keeper current as a share of the weakest read current, LBL with an RWL reader and LBLB with a WL reader | at most 20% | 10.71% (LBLB), 10.69% (LBL) | sf, 1.08 V, -20 C, 100 samples | schematic |
 | Slowest macv buffer edge into the macro pin's load | at most 0.3 ns | 0.128 ns | slow | schematic |
 | 32-channel model with every product at 3 | 96 | 96 | | model |
