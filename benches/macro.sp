@@ -34,8 +34,8 @@ Xload_macv6 load_macv6 macv6 vload 0 sg13g2_inv_1
 .include $ROOT/benches/macro_stimulus.inc
 
 * Skip the operating point, which took longer than 60 ns of transient, and start
-* from the .ic states. The 100 ps maximum step reads the delays later and the
-* energy within 1% of a 5 ps run; the delays are read by interpolation.
+* from the .ic states. The 100 ps maximum step reads every delay within 50 ps
+* and the energy within 1% of a 5 ps run; the delays are read by interpolation.
 .option reltol=1e-3
 .tran 50p {tstop} 0 100p uic
 
