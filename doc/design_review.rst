@@ -155,7 +155,7 @@ The plan was reviewed before any circuit existed, and a second reading of the sa
      - model_delay_2b compares the model's maximum with three fixed transistor vectors that miss the model's own slowest classes
      - high
      - Bound every class from above with the corner's own arcs, time each class that can reach the model's maximum, and run the slowest vectors of the model and of rankings with the arcs scaled by plus and minus 20% on transistors
-     - not yet covered: the model bench still runs its fixed vectors; this comes with the model's worst case
+     - model bench at all five corners (model_delay_2b, model_delay, model_untimed_1b, model_untimed_2b, model_bound): every class of both modes bounded, every class whose bound reaches the model's maximum timed, and the model's ties, the unit-delay critical vector and the slowest of eight scaled rankings run on transistors; tests of measure/model_bound.py
    * - R30
      - The planted buffer fault escapes, because no row holds the buffer delay to its budget
      - medium
@@ -175,7 +175,7 @@ The plan was reviewed before any circuit existed, and a second reading of the sa
      - The co-simulated run prints wrong reads and wrong error flags, and no row reads them
      - low
      - Rows on both figures of the same run
-     - not yet covered: comes with the controller's mode per odd row
+     - cosim run at typical (cosim_reads, cosim_errors, beside cosim)
    * - R34
      - The whole sign-off run takes about 275 CPU minutes, past CI's 120 minutes on a 2-core machine
      - high
@@ -200,7 +200,7 @@ The plan was reviewed before any circuit existed, and a second reading of the sa
      - A worst-case row picked from the model's own ranking cannot fail, and 32 channels cannot be enumerated
      - medium
      - The filter is a proven upper bound, a row counts the classes above the model's maximum that were not timed, and 32 channels are built from each tree8's outcome sets
-     - not yet covered: comes with the model's worst case
+     - model bench at all five corners (model_untimed_1b, model_untimed_2b, model_bound, model_known_answers with cases at 8 and 32 channels); the 32-channel worst case comes with tree32 and stays in signoff/pending
    * - R39
      - The larger .tran step alone cannot bring the run to 200 CPU minutes
      - high

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import model_search, wave
+from measure import model_bound, model_search, wave
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "model" / "ovecim_model.sv"
@@ -120,39 +120,23 @@ FINAL_NETS = SUMS + [f"xfinal.c{k}" for k in range(1, TREE_BITS)]
 TREE_NETS = ["xsub.u0", "xsub.u1", "xsub.u2", "xsub.x01_c1", "xsub.v0", "xsub.v1", "xsub.v2", "xsub.x23_c1",
              "s0", "s1", "s2", "s3", "xsub.x3_c1", "xsub.x3_c2"]
 
-# Product vectors run on transistors, channel 0 first. The first is the slowest compute
-# of the first release's macro bench, the others tie at the model's maximum at typical
-# and fast and cover the four slowest subtree halves in both subtrees and several
-# orientations.
-TREE_VECTORS = [
-    [0, 1, 0, 3, 3, 3, 3, 3],
-    [0, 0, 0, 0, 0, 1, 0, 3],
-    [0, 1, 0, 3, 0, 0, 0, 0],
-    [3, 3, 3, 3, 0, 1, 1, 2],
-    [1, 0, 0, 3, 1, 1, 1, 1],
-    [3, 0, 1, 0, 1, 1, 1, 1],
-    [1, 2, 2, 3, 2, 2, 2, 2],
-    [2, 2, 2, 2, 0, 3, 2, 3],
-    [1, 2, 2, 3, 3, 3, 3, 3],
-    [3, 3, 3, 3, 1, 2, 2, 3],
-    [3, 3, 3, 3, 2, 1, 1, 0],
-]
-
-# 2-bit vectors run on transistors, as (Out0, Out1): the unit-delay critical vector
-# (T0 = 23, T1 = 21), the model's slowest at typical (T0 = 18, T1 = 23), which carries
-# through all five cells of the final adder, and the macro bench's compute of the same
-# sums in another orientation.
-TREE_VECTORS_2B = [
-    ([2, 3, 3, 3, 3, 3, 3, 3], [0, 3, 3, 3, 3, 3, 3, 3]),
-    ([0, 3, 0, 3, 3, 3, 3, 3], [2, 3, 3, 3, 3, 3, 3, 3]),
-    ([3, 3, 3, 3, 3, 3, 0, 0], [3, 3, 3, 3, 3, 3, 3, 2]),
-]
-
-# unit-delay ties of 2-bit computes that the model ranks, longest final carry first
-RANKED_PAIRS = 2000
-
-# model delays within this of each other tie, in ns (the model prints whole ps)
+# Model delays within this of each other tie, in ns (the model prints whole ps).
 TIE_NS = 0.0005
+
+# Vectors of each mode run on transistors: the model's slowest, ties in order of MACV up to
+# this count, then the unit-delay critical vector and the slowest of each scaled ranking.
+TIES_RUN = 10
+
+# Each ranking with one arc class scaled times this many of its highest bounds in the model.
+SCALES = [0.8, 1.2]
+SCALED_TIMED = 20
+
+# 2-bit classes whose bound reaches the best model delay are timed in batches up to a cap,
+# and a fixed random sample of classes checks the bound against the model.
+BATCH = 5000
+TIMED_CAP = 60000
+SAMPLE = 3000
+SEED = 20
 
 ICARUS_TIMEOUT_S = 120
 NGSPICE_TIMEOUT_S = 600
@@ -394,8 +378,7 @@ def tree_begins(vectors):
     return begins
 
 
-def tree_stimulus(vectors=None):
-    vectors = TREE_VECTORS + TREE_VECTORS_2B if vectors is None else vectors
+def tree_stimulus(vectors):
     drives = [vector_drive(vector) for vector in vectors]
     begins = tree_begins(vectors)
     lines = header("model tree vector stimulus")
@@ -432,7 +415,6 @@ def tree_stimulus(vectors=None):
 STIMULI = {
     "subtree_arcs_stimulus.inc": subtree_arcs_stimulus,
     "last_arcs_stimulus.inc": last_arcs_stimulus,
-    "tree_stimulus.inc": tree_stimulus,
 }
 
 
@@ -750,7 +732,10 @@ def parse_model(text, returncode=0):
 
 
 def read_known_answers(path=KNOWN_ANSWERS):
-    """Known-answer cases as (products, offsets in ps, expected delay in ns)."""
+    """Known-answer cases as (vector digits, offsets in ps, expected delay in ns).
+
+    A line holds the vector, then no offset or one per channel, then the delay.
+    """
     cases = []
     path = Path(path)
     if not path.exists():
@@ -759,17 +744,38 @@ def read_known_answers(path=KNOWN_ANSWERS):
         fields = line.split("#")[0].split()
         if not fields:
             continue
-        if len(fields) != 4 or not re.fullmatch(r"[0-3]{2}(?::[0-3]{2})?", fields[0]):
-            raise ModelError(f"{path}:{number}: expected two products or two pairs, two offsets in ps and a delay in ns")
+        words = fields[0].split(":")
+        channels = len(words[0])
+        if (len(words) > 2 or not all(re.fullmatch(r"[0-3]+", word) for word in words)
+                or any(len(word) != channels for word in words) or channels < 2 or channels & (channels - 1)):
+            raise ModelError(f"{path}:{number}: expected products of a power-of-two channel count, "
+                             "or two such words joined by a colon")
+        if len(fields) not in (2, channels + 2):
+            raise ModelError(f"{path}:{number}: expected the vector, no offset or one per channel in ps, and a delay in ns")
         try:
-            offsets = [int(fields[1]), int(fields[2])]
-            expected = float(fields[3])
+            offsets = [int(field) for field in fields[1:-1]] or [0] * channels
+            expected = float(fields[-1])
         except ValueError:
             raise ModelError(f"{path}:{number}: unreadable offset or delay") from None
         cases.append((fields[0], offsets, expected))
     if not cases:
         raise ModelError(f"{path} holds no case")
     return cases
+
+
+def known_answer_delays(folder, cases):
+    """Model delays of the known-answer cases with known.params, run at each case's channel count."""
+    delays = [None] * len(cases)
+    for channels in sorted({len(digits.split(":")[0]) for digits, _, _ in cases}):
+        chosen = [index for index, (digits, _, _) in enumerate(cases) if len(digits.split(":")[0]) == channels]
+        path = Path(folder) / f"known_vectors_{channels}.txt"
+        path.write_text("".join(f"{cases[index][0]} {' '.join(map(str, cases[index][1]))}\n" for index in chosen))
+        _, found = model_run(folder, KNOWN_PARAMS, channels, vectors=path)
+        if len(found) != len(chosen):
+            raise ModelError(f"the model timed {len(found)} of {len(chosen)} known-answer cases at {channels} channels")
+        for index, delay in zip(chosen, found):
+            delays[index] = delay
+    return delays
 
 
 def known_answer_misses(cases, delays):
@@ -785,28 +791,100 @@ def known_answer_misses(cases, delays):
     return misses
 
 
-def slowest(delays):
-    """The vector with the longest model delay; ties go to the larger sum, then to the first."""
-    if not delays:
-        raise ModelError("no vector delays to rank")
-    best = max(range(len(delays)), key=lambda index: (delays[index][2], delays[index][1], -index))
-    digits, _, value = delays[best]
-    return parse_vector(digits), value
-
-
-def parse_vector(digits):
-    """A vector from its testbench digits: a list of products, or a pair of Out0 and Out1 lists."""
-    words = digits.split(":")
-    if len(words) > 2 or not all(re.fullmatch(r"[0-3]+", word) for word in words):
-        raise ModelError(f"unreadable vector {digits!r}")
-    lists = [[int(digit) for digit in word] for word in words]
-    return tuple(lists) if len(lists) == 2 else lists[0]
-
-
 def error_pct(model, transistor):
     if not transistor > 0:
         raise ModelError("the transistor delay is not positive")
     return abs(model - transistor) / transistor * 100
+
+
+def class_vectors(first, second, indices, pair):
+    """Vectors of the listed classes: product lists in 1-bit mode, (Out0, Out1) pairs in 2-bit mode."""
+    if pair:
+        return [([int(p) for p in first[index]], [int(p) for p in second[index]]) for index in indices]
+    return [[int(p) for p in first[index]] for index in indices]
+
+
+def time_vectors(folder, params, vectors, name):
+    """Model delays of the vectors, in ns and in their order."""
+    path = Path(folder) / f"{name}.txt"
+    path.write_text("".join(vector_text(vector) + "\n" for vector in vectors))
+    _, delays = model_run(folder, params, 8, vectors=path)
+    if len(delays) != len(vectors):
+        raise ModelError(f"the model timed {len(delays)} of {len(vectors)} vectors")
+    for vector, (digits, _, _) in zip(vectors, delays):
+        if digits != vector_text(vector):
+            raise ModelError(f"the model answered {digits} for {vector_text(vector)}")
+    return np.array([delay for _, _, delay in delays])
+
+
+def in_order(delays, macv):
+    """Indices from the slowest down, ties to the larger MACV and then to the first."""
+    return np.lexsort((np.arange(len(delays)), -macv, -delays))
+
+
+def rank_mode(folder, params, values, first, second, everything=False):
+    """Bound every class of one mode and time in the model each class whose bound reaches the best delay.
+
+    Classes are timed from the highest bound down, in batches, up to TIMED_CAP. A fixed sample
+    is timed as well, to check that no bound lies below the model. With everything, every
+    class is timed.
+    """
+    pair = bool(np.any(second))
+    bounds = model_bound.class_bound(first, second, values)
+    macv = first.sum(axis=1) + 2 * second.sum(axis=1)
+    delays = np.full(len(bounds), np.nan)
+    label = "2-bit" if pair else "1-bit"
+
+    def measure(indices, name):
+        delays[indices] = time_vectors(folder, params, class_vectors(first, second, indices, pair), name)
+
+    if everything:
+        measure(np.arange(len(bounds)), f"classes_{label}")
+    else:
+        sample = np.random.default_rng(SEED).choice(len(bounds), min(SAMPLE, len(bounds)), replace=False)
+        measure(np.sort(sample), f"sample_{label}")
+    batch = 0
+    while True:
+        timed = ~np.isnan(delays)
+        waiting = model_bound.ranked(bounds, timed, np.nanmax(delays))
+        room = TIMED_CAP - int(timed.sum())
+        if not len(waiting) or room <= 0:
+            break
+        batch += 1
+        measure(waiting[:min(BATCH, room)], f"ranked_{label}_{batch}")
+
+    timed = ~np.isnan(delays)
+    best = float(np.nanmax(delays))
+    below = timed & (bounds < delays - TIE_NS)
+    order = [index for index in in_order(np.where(timed, delays, -np.inf), macv) if timed[index]]
+    ties = [index for index in order if delays[index] >= best - TIE_NS]
+    result = {
+        "pair": pair, "first": first, "second": second, "bounds": bounds, "macv": macv, "max": best,
+        "misses": int(below.sum()), "untimed": model_bound.untimed(bounds, timed, best), "timed": int(timed.sum()),
+        "ties": class_vectors(first, second, ties, pair), "tie_count": len(ties),
+    }
+    print(f"{label}: {len(bounds)} classes, bound up to {bounds.max():.3f} ns, {result['timed']} timed in the model, "
+          f"slowest {vector_text(result['ties'][0])} at {best:.3f} ns with {len(ties)} ties, "
+          f"{result['untimed']} untimed above it, {result['misses']} bounds below the model", flush=True)
+    return result
+
+
+def scaled_picks(folder, values, mode):
+    """The model's slowest vector of each ranking with one arc class scaled, among its highest bounds."""
+    label = "2-bit" if mode["pair"] else "1-bit"
+    picks = []
+    for cell in model_bound.CLASSES:
+        for factor in SCALES:
+            changed = model_bound.scaled(values, cell, factor)
+            path = Path(folder) / f"scaled_{cell}_{factor:g}.params"
+            write_params(path, changed, f"{cell} arcs times {factor:g}", "-", "-", "-")
+            bounds = model_bound.class_bound(mode["first"], mode["second"], changed)
+            top = in_order(bounds, mode["macv"])[:SCALED_TIMED]
+            vectors = class_vectors(mode["first"], mode["second"], top, mode["pair"])
+            delays = time_vectors(folder, path, vectors, f"scaled_{label}_{cell}_{factor:g}")
+            slowest_index = int(in_order(delays, mode["macv"][top])[0])
+            picks.append((vectors[slowest_index], f"{cell} times {factor:g}"))
+    return picks
 
 
 def environment():
@@ -832,10 +910,7 @@ def bench():
 
     # check the model's scheduling on known answers
     cases = read_known_answers()
-    known = folder / "known_vectors.txt"
-    known.write_text("".join(f"{digits} {offsets[0]} {offsets[1]}\n" for digits, offsets, _ in cases))
-    _, delays = model_run(folder, KNOWN_PARAMS, 2, vectors=known)
-    misses = known_answer_misses(cases, delays)
+    misses = known_answer_misses(cases, known_answer_delays(folder, cases))
     for digits, offsets, expected, delay in misses:
         print(f"known answer {digits} at {offsets} ps: model {delay:.3f} ns, expected {expected:.3f} ns")
     wave.figure("known_answer_misses", len(misses))
@@ -867,48 +942,51 @@ def bench():
             print(f"{PARAMS.name} differs from this run in {', '.join(stale)}; copy {params} over it")
         wave.figure("stale_params", len(stale))
 
-    # rank every mirror class of the 8-channel products, and the longest 2-bit computes, by the model
-    classes = model_search.mirror_classes(model_search.all_vectors(8))
-    (first, second), units, ties = model_search.critical_pair(8)
-    first_all, second_all = model_search.pair_classes(8)
-    chained = np.nonzero(model_search.carry_chain(first_all, second_all) == TREE_BITS)[0]
-    pairs = ties[:RANKED_PAIRS] + [(list(first_all[i]), list(second_all[i])) for i in chained]
-    print(f"2-bit unit-delay search: {units} units, {len(ties)} ties, critical {vector_text((first, second))}; "
-          f"{len(chained)} classes carry through the whole final adder", flush=True)
-    listed = [list(vector) for vector in classes] + TREE_VECTORS + [tuple(pair) for pair in pairs] + TREE_VECTORS_2B
-    candidates = folder / "vectors.txt"
-    candidates.write_text("".join(vector_text(vector) + "\n" for vector in listed))
-    _, delays = model_run(folder, params, 8, vectors=candidates)
-    if len(delays) != len(listed):
-        raise ModelError(f"the model timed {len(delays)} of {len(listed)} vectors")
-    single = delays[:len(classes) + len(TREE_VECTORS)]
-    double = delays[len(single):]
-    vector, model_ns = slowest(single)
-    ranked = single[:len(classes)]
-    ties_1b = sum(1 for _, _, delay in ranked if delay >= model_ns - TIE_NS)
-    print(f"{len(classes)} mirror classes, {ties_1b} at the model's maximum, slowest {vector}", flush=True)
-    pair, pair_ns = slowest(double)
-    print(f"{len(double)} 2-bit vectors, slowest {vector_text(pair)} at {pair_ns:.3f} ns", flush=True)
+    # rank both modes by the class bound and time the slowest classes in the model
+    single = model_search.mirror_classes(model_search.all_vectors(8))
+    first, second = model_search.pair_classes(8)
+    modes = {
+        "1b": rank_mode(folder, params, values, single, np.zeros_like(single), everything=True),
+        "2b": rank_mode(folder, params, values, first, second),
+    }
+    misses = sum(mode["misses"] for mode in modes.values())
+    wave.figure("bound_misses", misses)
+    for name, mode in modes.items():
+        wave.figure(f"model_untimed_{name}", mode["untimed"])
+        wave.figure(f"model_timed_{name}", mode["timed"])
 
-    # time the listed vectors on transistors
-    run_vectors = TREE_VECTORS + TREE_VECTORS_2B
-    transistor = tree_delays(ngspice(folder, "tree"), supply, run_vectors)
-    model_listed = delays[len(classes):len(single)] + delays[-len(TREE_VECTORS_2B):]
-    for (digits, _, model_delay), delay in zip(model_listed, transistor):
-        print(f"vector {digits}: model {model_delay:.3f} ns, transistors {delay * 1e9:.3f} ns", flush=True)
-    tied_run = sum(1 for _, _, delay in delays[len(classes):len(single)] if delay >= model_ns - TIE_NS)
-    transistor_ns = max(transistor[:len(TREE_VECTORS)]) * 1e9
-    transistor_2b_ns = max(transistor[len(TREE_VECTORS):]) * 1e9
-    wave.figure("model_ties", ties_1b)
-    wave.figure("transistor_vectors", len(run_vectors))
-    wave.figure("tied_vectors_run", tied_run)
-    wave.figure("model_delay_ns", model_ns)
-    wave.figure("transistor_delay_ns", transistor_ns)
-    wave.figure("delay_error_pct", error_pct(model_ns, transistor_ns))
+    # pick each mode's transistor vectors: model ties, the unit-delay critical vector, scaled rankings
+    critical_pair, units, _ = model_search.critical_pair(8)
+    critical = {"1b": model_search.critical_vector(8, single)[0], "2b": critical_pair}
     wave.figure("unit_delay_2b", units)
-    wave.figure("model_delay_2b_ns", pair_ns)
-    wave.figure("transistor_delay_2b_ns", transistor_2b_ns)
-    wave.figure("delay_error_2b_pct", error_pct(pair_ns, transistor_2b_ns))
+    run_vectors, reasons = [], []
+    for name, mode in modes.items():
+        picks = [(vector, "model tie") for vector in mode["ties"][:TIES_RUN]]
+        picks.append((critical[name], "unit-delay critical"))
+        picks += scaled_picks(folder, values, mode)
+        for vector, reason in picks:
+            if vector_text(vector) not in [vector_text(listed) for listed in run_vectors]:
+                run_vectors.append(vector)
+                reasons.append(reason)
+
+    # time them in the model and on transistors
+    model_listed = time_vectors(folder, params, run_vectors, "run_vectors")
+    (folder / "tree_stimulus.inc").write_text(tree_stimulus(run_vectors))
+    transistor = np.array(tree_delays(ngspice(folder, "tree"), supply, run_vectors)) * 1e9
+    for vector, reason, model_delay, delay in zip(run_vectors, reasons, model_listed, transistor):
+        print(f"vector {vector_text(vector)} ({reason}): model {model_delay:.3f} ns, transistors {delay:.3f} ns",
+              flush=True)
+    pair = np.array([isinstance(vector, tuple) for vector in run_vectors])
+    tied = sum(int(np.sum((pair == (name == "2b")) & (model_listed >= mode["max"] - TIE_NS)))
+               for name, mode in modes.items())
+    wave.figure("transistor_vectors", len(run_vectors))
+    wave.figure("tied_vectors_run", tied)
+    for name, suffix, chosen in (("1b", "", ~pair), ("2b", "_2b", pair)):
+        transistor_ns = float(transistor[chosen].max())
+        wave.figure(f"model_ties{suffix}", modes[name]["tie_count"])
+        wave.figure(f"model_delay{suffix}_ns", modes[name]["max"])
+        wave.figure(f"transistor_delay{suffix}_ns", transistor_ns)
+        wave.figure(f"delay_error{suffix}_pct", error_pct(modes[name]["max"], transistor_ns))
 
     # add all threes at 32 channels
     summary, _ = model_run(folder, params, 32, products=[3] * 32)

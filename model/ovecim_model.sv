@@ -148,10 +148,10 @@ module ovecim_model #(
     end
   end
 
-  // add each product bit in its own tree of ripple adders, 14T at the first and last levels
+  // add each product bit in its own tree of ripple adders, 14T and 28T levels in turn
   for (genvar t = 0; t < 2; t++) begin : tree
     for (genvar l = 1; l <= LEVELS; l++) begin : level
-      localparam int CLASS = (l == 1) ? 0 : (l == LEVELS) ? 2 : 1;
+      localparam int CLASS = (l == 1) ? 0 : (l % 2 == 0) ? 1 : 2;
       for (genvar j = 0; j < (CHANNELS >> l); j++) begin : adder
         for (genvar k = 0; k <= l; k++) begin : bit_cell
           logic a, b, ci, sum, carry_out;
@@ -221,8 +221,10 @@ module ovecim_full_adder (
   logic a_seen = 1'b0, b_seen = 1'b0, ci_seen = 1'b0;
   logic a_before = 1'b0, b_before = 1'b0, ci_before = 1'b0;
   logic data_moved, pair_moved, carry_moved;
-  real step_ns = -1.0, sum_ns, carry_ns;
-  real sum_due = 0.0, carry_due = 0.0, sum_floor = 0.0, carry_floor = 0.0;
+  logic sum_next = 1'b0, carry_next = 1'b0;
+  real sum_ns, carry_ns;
+  longint now_ps, step_ps = -1;
+  longint sum_due = 0, carry_due = 0, sum_floor = 0, carry_floor = 0;
   int generation = 0, sum_arrival = 0, carry_arrival = 0;
 
   initial {sum, carry} = 2'b00;
@@ -235,15 +237,26 @@ module ovecim_full_adder (
     return data ? data_ns : carry_in_ns;
   endfunction
 
-  function automatic real latest(input real first, input real second);
+  function automatic longint latest(input longint first, input longint second);
     return (first > second) ? first : second;
+  endfunction
+
+  // Times are kept in whole ps, the precision at which Icarus schedules the delays.
+  function automatic longint picoseconds(input real ns);
+    return longint'($rtoi(ns * 1000.0 + 0.5));
   endfunction
 
   // Compare the inputs with their values before this time step, so that two
   // products landing in separate delta cycles still count as a pair.
   always @(a, b, ci) begin
-    if ($realtime != step_ns) begin
-      step_ns = $realtime;
+    now_ps = picoseconds($realtime);
+    if (now_ps != step_ps) begin
+      step_ps = now_ps;
+
+      // Land a value due at this very time before the step replaces it, so that
+      // the result does not hang on the simulator's event order.
+      if (sum_due == now_ps) sum = sum_next;
+      if (carry_due == now_ps) carry = carry_next;
       sum_floor = sum_due;
       carry_floor = carry_due;
       {a_before, b_before, ci_before} = {a_seen, b_seen, ci_seen};
@@ -263,11 +276,13 @@ module ovecim_full_adder (
 
     // A new value lands no earlier than the one still in flight and replaces it,
     // because the slower arc must still settle inside the cell.
-    sum_due = latest($realtime + sum_ns, sum_floor);
-    carry_due = latest($realtime + carry_ns, carry_floor);
+    sum_due = latest(now_ps + picoseconds(sum_ns), sum_floor);
+    carry_due = latest(now_ps + picoseconds(carry_ns), carry_floor);
+    sum_next = a ^ b ^ ci;
+    carry_next = (a & b) | (ci & (a ^ b));
     generation++;
-    sum_arrival <= #(sum_due - $realtime) 2 * generation + (a ^ b ^ ci);
-    carry_arrival <= #(carry_due - $realtime) 2 * generation + ((a & b) | (ci & (a ^ b)));
+    sum_arrival <= #((sum_due - now_ps) / 1000.0) 2 * generation + sum_next;
+    carry_arrival <= #((carry_due - now_ps) / 1000.0) 2 * generation + carry_next;
   end
 
   always @(sum_arrival)

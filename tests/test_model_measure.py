@@ -149,7 +149,6 @@ def test_pair_slot_drops_the_lines_of_its_weights_for_a_longer_window():
     assert fall not in lines["Vlblb0"] and fall in lines["Vlblb1"] and fall in lines["Vlblb2"]
     rise = begins[1] + model.PAIR_WINDOW_NS
     assert f"{rise:.3f}n 0 {rise + model.EDGE_NS:.3f}n {{vdd}}" in lines["Vlblb1"]
-    assert "23333333:03333333" in model.tree_stimulus()
 
 
 def test_vector_drive_of_both_modes():
@@ -171,7 +170,8 @@ def test_committed_stimuli_are_current():
 
 
 def test_decks_include_only_what_the_bench_provides():
-    provided = {"corner.spice", "netlist.spice", "stdcell.spice", "tree8_parts.inc", "../../circuits/tree8.sp"}
+    provided = {"corner.spice", "netlist.spice", "stdcell.spice", "tree8_parts.inc", "../../circuits/tree8.sp",
+                "tree_stimulus.inc"}
     provided |= set(model.STIMULI)
     for name in ("hfmc", "subtree_arcs", "last_arcs", "tree"):
         deck = (model.DECKS / f"{name}.sp").read_text()
@@ -539,6 +539,7 @@ def test_known_answers_are_read_and_compared(tmp_path):
     cases = model.read_known_answers()
     assert ("13", [0, 0], 0.95) in cases and ("31", [1000, 0], 2.15) in cases
     assert ("20:01", [0, 200], 1.45) in cases and ("33:33", [0, 0], 1.30) in cases
+    assert ("11110000", [0] * 8, 1.52) in cases and ("1" * 16 + "0" * 16, [0] * 32, 2.22) in cases
     delays = [(digits, 0, expected) for digits, _, expected in cases]
     assert model.known_answer_misses(cases, delays) == []
     delays[3] = (delays[3][0], 0, delays[3][2] - 0.2)
@@ -547,7 +548,8 @@ def test_known_answers_are_read_and_compared(tmp_path):
         model.known_answer_misses(cases, delays[:-1])
 
 
-@pytest.mark.parametrize("line", ["13 0 0", "1 0 0 0.5", "13 0 x 0.5", "14 0 0 0.5", "13:3 0 0 0.5", "13:01:01 0 0 1"])
+@pytest.mark.parametrize("line", ["13 0 0", "1 0 0 0.5", "13 0 x 0.5", "14 0 0 0.5", "13:3 0 0 0.5", "13:01:01 0 0 1",
+                                  "131 0 0 0 1", "1311 0 0 1", "13", "13 0 0 0 0.5"])
 def test_garbled_known_answer_fails(tmp_path, line):
     path = tmp_path / "known.txt"
     path.write_text("# header\n" + line + "\n")
@@ -562,37 +564,24 @@ def test_model_output_is_read():
                       ("33333010", 16, pytest.approx(1.855)), ("00333333:23333333", 64, pytest.approx(3.102))]
 
 
-def test_slowest_vector_wins_and_ties_go_to_the_larger_sum():
-    delays = [("0103", 4, 1.0), ("3333", 12, 1.5), ("1100", 2, 1.5), ("3330", 9, 0.5)]
-    assert model.slowest(delays) == ([3, 3, 3, 3], 1.5)
-    assert model.slowest(delays[::-1]) == ([3, 3, 3, 3], 1.5)
-    assert model.slowest([("0103", 4, 2.0), ("3333", 12, 1.5)]) == ([0, 1, 0, 3], 2.0)
-
-
 @pytest.mark.parametrize("order", [1, -1])
-def test_slowest_pair_is_read_back_as_out0_and_out1(order):
-    delays = [("00333333:23333333", 64, 3.1), ("23333333:03333333", 65, 2.9)][::order]
-    assert model.slowest(delays) == (([0, 0, 3, 3, 3, 3, 3, 3], [2, 3, 3, 3, 3, 3, 3, 3]), 3.1)
+def test_slowest_first_with_ties_to_the_larger_macv(order):
+    delays = np.array([1.0, 1.5, 1.5, 0.5])[::order]
+    macv = np.array([4, 12, 2, 9])[::order]
+    ranked = [int(delays[index] * 10) * 100 + int(macv[index]) for index in model.in_order(delays, macv)]
+    assert ranked == [1512, 1502, 1004, 509]
 
 
-@pytest.mark.parametrize("digits", ["0103:", "01:02:03", "0143", ""])
-def test_garbled_vector_fails(digits):
-    with pytest.raises(model.ModelError):
-        model.parse_vector(digits)
+def test_equal_vectors_keep_their_order():
+    assert list(model.in_order(np.array([1.0, 1.0, 1.0]), np.array([3, 3, 3]))) == [0, 1, 2]
 
 
-def test_vector_text_round_trip():
-    for vector in ([0, 1, 0, 3], ([2, 3], [0, 3])):
-        assert model.parse_vector(model.vector_text(vector)) == vector
-
-
-def test_first_of_equal_vectors_wins():
-    assert model.slowest([("0111", 3, 1.0), ("1110", 3, 1.0)])[0] == [0, 1, 1, 1]
-
-
-def test_no_vectors_to_rank_fails():
-    with pytest.raises(model.ModelError):
-        model.slowest([])
+def test_class_vectors_of_both_modes():
+    first = np.array([[0, 1], [2, 3]])
+    second = np.array([[1, 0], [0, 3]])
+    assert model.class_vectors(first, second, [1], pair=False) == [[2, 3]]
+    assert model.class_vectors(first, second, [0, 1], pair=True) == [([0, 1], [1, 0]), ([2, 3], [0, 3])]
+    assert model.vector_text(model.class_vectors(first, second, [1], pair=True)[0]) == "23:03"
 
 
 SUMMARY = "vectors = 1\nwrong_macv = 0\nmac_delay_ns = 1\nenergy_fj = 1\n"
@@ -616,16 +605,3 @@ def test_bench_refuses_to_run_outside_signoff(monkeypatch):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(model.ModelError, match="not set"):
         model.environment()
-
-
-
-def test_tree_vectors_hold_the_macro_benchs_long_carry():
-    from measure import pattern
-    cycle = next(cycle for cycle in pattern.COMPUTES_2B if cycle.expected_macv() == 64)
-    bits = [cycle.weight_bits(None, channel) for channel in range(8)]
-    first = [x * w0 for x, (w0, _) in zip(cycle.inputs, bits)]
-    second = [x * w1 for x, (_, w1) in zip(cycle.inputs, bits)]
-    assert (first, second) in model.TREE_VECTORS_2B
-    assert model.vector_drive((first, second))[3] == 64
-    assert len({tuple(vector) for vector in model.TREE_VECTORS}) == len(model.TREE_VECTORS) == 11
-    assert model.TREE_VECTORS[0] == [0, 1, 0, 3, 3, 3, 3, 3]

@@ -153,6 +153,9 @@ module model_tb #(
     delay_ns = (last_change > dut.compute_start_ns) ? last_change - dut.compute_start_ns : 0.0;
     if (delay_ns > worst_ns) worst_ns = delay_ns;
     vectors++;
+
+    // idle for a cycle, so that the trees reset before the next vector
+    #(LAUNCH_NS) ce = 1'b0;
   endtask
 
   initial begin

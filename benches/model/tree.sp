@@ -14,7 +14,8 @@ Vtree vtree 0 {vdd}
 
 * Each slot sets GBL and GBLB to one vector while the LBLs and LBLBs are high,
 * then drops those of the weights at 1 and raises them again, which resets the
-* trees to 0. LBLB stays high in 1-bit slots.
+* trees to 0. LBLB stays high in 1-bit slots. The model bench writes the slots
+* of its chosen vectors into the run folder.
 .include tree_stimulus.inc
 
 * multiply in eight HFMCs

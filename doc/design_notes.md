@@ -251,6 +251,18 @@ Both coarse steps read LBL valid later than the 5 ps run (56 and 58 ps, the safe
 
 **Row driver loads.** The comments on rml and HWL give loads computed from the netlist, not from a run. rml drives sixteen keeper gates of 0.3 um and the 1.2 um rdb gate, 9.4 fF at 1.56 fF per um, plus 6.4 fF of wire in ovecim8, about 16 fF. a0rb drives two predecode gates and the a0r inverter, 5.1 um of gate or 8.0 fF at 1.56 fF per um before the drains, and the comment beside Xp205 now says so. The patch of the planted fault row_driver_pair_swapped quotes that line, so it changed with it.
 
+## The model's worst case
+
+**The 2-bit comparison missed the model's own slowest classes.** The bench timed in the model 2,000 of the 167,607 classes that tie in unit delays, and ran three fixed 2-bit vectors on transistors. The model bench now ranks every class of both modes with the corner's own arcs, times every class whose bound reaches the slowest delay found, and runs on transistors the model's slowest classes, the unit-delay critical vector and the slowest of eight rankings with one arc class scaled by 0.8 or 1.2. At typical the model's 2-bit maximum is 2.658 ns, shared by 13,998 classes (2.581 ns before), and the ranking with the fa28 arcs at 1.2 found 03233333:23233333, which the transistors settle in 2.799 ns against 2.29 to 2.45 ns for the ten ties run (`signoff sim signoff/ovecim.toml model --corner typical`, extracted subtree).
+
+**A bound with the slowest arc of every stage was too loose.** Taking at each full adder the slowest arc that its moving inputs allow, from their last changes, put 739,585 of the 1,186,570 2-bit classes at or above the model's maximum at typical, about 25 minutes of Icarus a corner at 2 ms a class. The bound now follows each net's changes in whole ps through every adder with the model's own rules, which is exact for every class at typical, and falls back to that arrival bound for a net with more than six changes. Every 1-bit class and a fixed sample of 3,000 2-bit classes are timed against it (bound_misses). The trees are bounded once for each of the 65,536 product vectors, and the final adder once for each of the 146,979 distinct pairs of tree outcomes, about 4 s a ranking.
+
+**The model's result hung on the simulator's event order.** When a cell's value fell due at the very time that one of its inputs changed, Icarus either landed it or replaced it, depending on which event it took first. In products 0, 0, 0, 0, 0, 0, 3, 3 the level-1 bit-1 carry is due at 217 ps, when the bit-0 carry reaches it on the same pair arc, and the carry landed at 217 ps or 418 ps. The model now keeps its times in whole ps, as Icarus schedules them, and lands a value due at a new step before the step replaces it.
+
+**Each vector started while the last one was still resetting.** The testbench left ce high for the cycle after each compute, so every 1-bit vector was computed twice, and the second reset began at the precharge of the next vector's own cycle. At slow a long reset ripple could still be in flight when the next products rose. The testbench now idles for a cycle after every vector.
+
+**The 32-channel model had three 28T levels in a row.** The levels were ordered 14T, 28T, 28T, 28T, 14T, while tree32 alternates them. They now alternate from a 14T first level, and known answers at 8 and 32 channels hold only when every level takes the arcs of its class.
+
 ## Build
 
 **Two layout faults built at once broke each other.** signoff builds the two layout faults of signoff/subtree4.toml in parallel copies, and the kit's PCell library writes and then deletes a file of a fixed name (via_stack_code_pre.py) in the temporary folder, so one build lost the file and failed. The layout rule now runs KLayout with a temporary folder of its own.

@@ -24,7 +24,7 @@ Icarus accepts only a string literal for PARAMS in an instance, so pass the file
 
 ## Cycle
 
-The command pins (we, re, ce, wb2, addr, d) are sampled latch_ns after the rising edge. The products return to 0 at precharge_ns, which resets both trees and, after their delays, macv. At lbl_valid_ns a write stores d, a read drives q buffer_ns later, and a compute applies its weights, after which the products follow x with hfmc_ns of delay. Each tree is 14T at its first and last levels and 28T between, which gives one 28T level at 8 channels and three at 32. The final adder is a ripple of fa28 cells with its own arcs. macv settles well before the next edge at every corner and holds after it until the trees reset.
+The command pins (we, re, ce, wb2, addr, d) are sampled latch_ns after the rising edge. The products return to 0 at precharge_ns, which resets both trees and, after their delays, macv. At lbl_valid_ns a write stores d, a read drives q buffer_ns later, and a compute applies its weights, after which the products follow x with hfmc_ns of delay. Each tree alternates 14T and 28T levels from a 14T first level, so the levels at 8 channels are 14T, 28T and 14T, and at 32 channels 14T, 28T, 14T, 28T and 14T. The final adder is a ripple of fa28 cells with its own arcs. macv settles well before the next edge at every corner and holds after it until the trees reset.
 
 | Compute | Weight bit 0 (Out0, T0) | Weight bit 1 (Out1, T1) | macv |
 |---|---|---|---|
@@ -39,7 +39,7 @@ The energy drawn since time 0 accumulates in the real `energy_fj`, and `compute_
 
 Each full adder output is scheduled when an input changes. It takes the arc of the input that moved (table below), and the slower arc when data and carry move in the same time step. Inputs are compared with their values before the time step, so two products that land in separate delta cycles still count as a pair.
 
-A new value lands no earlier than the value still in flight on the same output, and replaces it. A carry that arrives while the slow data arc is still settling inside the cell therefore cannot overtake it: the output is timed from its latest input plus its arc, or by the pending arc when that ends later. A pulse shorter than the arc in flight is not shown on the output, which is the usual inertial behaviour.
+A new value lands no earlier than the value still in flight on the same output, and replaces it. A carry that arrives while the slow data arc is still settling inside the cell therefore cannot overtake it: the output is timed from its latest input plus its arc, or by the pending arc when that ends later. A pulse shorter than the arc in flight is not shown on the output, which is the usual inertial behaviour. A value due at the very time that an input changes lands before the new step replaces it, so the result never depends on the simulator's event order. The model keeps these times in whole ps, the precision at which Icarus schedules its delays.
 
 At 2 channels with the round values of benches/model/known.params, products 1 and 3 raise T0 bit 2 0.55 ns after LBL valid, because bit 1's carry waits for its own data arc (0.45 ns after the products) although the bit-0 carry reaches it after 0.05 ns. Letting the carry arc overtake the data arc would give 0.35 ns. The cases in benches/model/known_answers.txt, with the reasoning for each, hold both orders of arrival: a carry that arrives while the data arc is in flight, and one that arrives after it has landed.
 
@@ -81,13 +81,15 @@ cp build/signoff/ovecim.sim.model/spec/model/typical/ovecim.params model/typical
 | last_arcs.sp | the add4_14t of each tree driven at its word inputs, with the level-3 routes, add5_28t and the macv buffers | the fa14_last and fa28_final arcs, each buffer's rise and fall, final_energy_fj, buffer_energy_fj |
 | tree.sp | eight HFMCs into both tree8, add5_28t and the macv buffers, one vector a slot | delay from the latest LBL or LBLB fall to the last macv crossing of each vector |
 
-The decks include the corner, the netlist under test and the kit's standard cells under the names corner.spice, netlist.spice and stdcell.spice, which the bench links into its run folder. It also writes tree8_parts.inc there, with the level-2 routes of tree8, the level-3 and final adder routes of ovecim8, the devices of macv_buf copied once a bit and the subtree's extracted port capacitance, so the decks follow the circuit files and the drawn subtree. The slot stimuli (subtree_arcs_stimulus.inc, last_arcs_stimulus.inc, tree_stimulus.inc) are generated from measure/model.py and committed. After a change to the slots or the vector list, write them again with `python3 -m measure.model stimulus`. The tests fail when a committed file differs from the generator's output.
+The decks include the corner, the netlist under test and the kit's standard cells under the names corner.spice, netlist.spice and stdcell.spice, which the bench links into its run folder. It also writes tree8_parts.inc there, with the level-2 routes of tree8, the level-3 and final adder routes of ovecim8, the devices of macv_buf copied once a bit and the subtree's extracted port capacitance, so the decks follow the circuit files and the drawn subtree. The arc slot stimuli (subtree_arcs_stimulus.inc, last_arcs_stimulus.inc) are generated from measure/model.py and committed. After a change to the slots, write them again with `python3 -m measure.model stimulus`. The tree deck's stimulus follows the vectors that each run chooses, so the bench writes it into the run folder. The tests fail when a committed file differs from the generator's output.
 
 The decks need the flat extraction of subtree4, whose inner nets they probe by name (x01_c1 and so on), so the bench stops under `--schematic`.
 
-The model first runs the 2-channel known answers with known.params, then every mirror class of the 8-channel products (1,540 vectors that differ from all others by more than a swap of an adder's two operands), with the corner's own parameters. The transistors run eleven 1-bit vectors in slots of 8 ns on a 10 ps step: the slowest compute of the first release's macro bench (products 0, 1, 0, 3, 3, 3, 3, 3) and ten vectors that tie at the model's maximum at typical and fast. Both delays run from the LBL fall to the last macv crossing, and delay_error_pct compares the model's maximum over all classes with the transistors' maximum over the eleven. A slot fails when the trees have not reset to 0 before it or do not read its MACV at the end of its window (5 ns, or 7 ns for a 2-bit vector).
+The model first runs the known answers with known.params: 2-channel cases for each order of arrival, and one case each at 8 and 32 channels whose delay holds only when every level takes the arcs of its own class. It then ranks the vector classes of both modes with the corner's own parameters. A class is one vector of each set that differs only by swapping an adder's two operands, which the model times alike: 1,540 classes of 1-bit products and 1,186,570 classes of (Out0, Out1) pairs. The testbench times each vector from LBL valid to the last macv change, with an idle cycle after it so that the trees reset before the next.
 
-For 2-bit computes, measure/model_search.py steps both trees and the final adder in unit delays over all 1,186,570 mirror classes of (Out0, Out1) vectors. The longest settle in 9 units, and 167,607 classes tie. The model ranks the first 2,000 of them, ordered by the longest carry through the final adder and then by the largest MACV, together with the five classes whose carry crosses all five final cells (T0 = 18, T1 = 23 and T0 = 22 or 23, T1 = 21). The transistors run three 2-bit vectors in slots of 10 ns: the unit-delay critical vector, the model's slowest at typical and the macro bench's long-carry compute. delay_error_2b_pct compares the model's maximum over the ranked vectors with the transistors' maximum over the three.
+measure/model_bound.py bounds the delay of every class from above. It follows each net's changes in whole ps through every full adder, with the model's own scheduling rules, and a net with more than six changes falls back to an arrival bound that takes the slowest arc of every stage from its inputs' last changes. The model times every 1-bit class, and the 2-bit classes from the highest bound down, 5,000 at a time, until no class left has a bound that reaches the slowest delay found (up to 60,000 classes). A fixed random sample of 3,000 2-bit classes is timed as well, and the bench counts every timed class whose bound lies below the model (bound_misses) and every class whose bound exceeds the model's maximum but which was not timed (model_untimed_1b, model_untimed_2b). At typical 13,998 2-bit classes tie at the maximum of 2.658 ns, and 16,959 are timed.
+
+For each mode the transistors run the model's slowest classes (ties in order of MACV, up to ten), the unit-delay critical vector of measure/model_search.py, and the model's slowest of the 20 highest bounds of eight more rankings, each with the arcs of one class (fa14_first, fa28, fa14_last, fa28_final) scaled by 0.8 or 1.2, so that the transistors' own critical path is run even where the model's arcs are off. The bench writes their slots into the run folder (tree_stimulus.inc), 8 ns for a 1-bit and 10 ns for a 2-bit vector. Both delays run from the latest LBL or LBLB fall to the last macv crossing, and delay_error_pct and delay_error_2b_pct compare the model's maximum with the transistors' maximum over those vectors. A slot fails when the trees have not reset to 0 before it or do not read its MACV at the end of its window (5 ns, or 7 ns for a 2-bit vector).
 
 | Figure | Meaning |
 |---|---|
@@ -95,9 +97,13 @@ For 2-bit computes, measure/model_search.py steps both trees and the final adder
 | model_delay_ns, transistor_delay_ns | the two maxima, 1-bit |
 | delay_error_2b_pct, model_delay_2b_ns, transistor_delay_2b_ns | the same for 2-bit computes |
 | unit_delay_2b | unit-delay length of the 2-bit critical vector |
-| model_ties | mirror classes within 0.5 ps of the model's maximum |
-| tied_vectors_run | transistor vectors among them |
-| known_answer_misses | 2-channel cases more than 1 ps from their known answer |
+| model_ties, model_ties_2b | classes within 0.5 ps of the model's maximum |
+| transistor_vectors | vectors run on transistors, both modes |
+| tied_vectors_run | transistor vectors among the ties |
+| model_timed_1b, model_timed_2b | classes timed in the model |
+| model_untimed_1b, model_untimed_2b | classes whose bound exceeds the model's maximum but which were not timed |
+| bound_misses | timed classes whose bound lies below the model's delay |
+| known_answer_misses | known-answer cases more than 1 ps from their answer |
 | stale_params | names of typical.params that differ from this run (typical only) |
 | buffer0_ns to buffer6_ns | slowest edge of each macv buffer |
 | all_threes_32ch | MACV of the 32-channel model with every product at 3 |
