@@ -135,6 +135,9 @@ Xbuf buf_t buf_macv vddc 0 macv_buf
 Xwire_buf_macv buf_macv 0 cparasitic c=4f
 Xload_buf_macv buf_macv_y buf_macv bench 0 sg13g2_inv_1
 
+* At slow a reltol of 1e-3 reads every entry and level as the default 1e-4 does,
+* and the buffer 10 ps later than a 5 ps run, in less than half the CPU.
+.option reltol=1e-3
 .tran 50p 32.7n
 
 .control

@@ -97,6 +97,11 @@ save v(vddc) v(lbl0) v(gbl0) v(gblb0) v(lbl1) v(gbl1) v(gblb1) v(lbl2) v(gbl2) v
 if twin_run = 1
   save v(t0) v(t1) v(t2) v(t3) i(vtwin)
 end
+
+* Loosen reltol to 1e-3 except in the twin run, whose supply power then reads 3% low.
+if twin_run = 0
+  option reltol=1e-3
+end
 run
 
 * write the levels for the measurement

@@ -128,6 +128,23 @@ The whole sign-off run must fit 200 CPU minutes, so that a 2-core machine finish
 
 **What was not cut.** The fight bench spends 2.7 s of its 7.2 s on parsing the netlist and about 3 s on the operating point of the row driver's latches, and only 2 s on its 4 ns transient, so its step was left alone. The keeper bench is DC. Its second sweep for LBLB raised a run from about 4.4 to 7.3 s, and a coarser path step lost the reading cell in 7 of 100 samples (section Bitline margins). The bitcell bench is DC and takes under a second a run.
 
+**numpy's BLAS threads.** Every post-processing run imported numpy, whose BLAS library started a spinning thread on each of the machine's eight cores. One import took 0.73 s of CPU against 0.08 s on one thread, in each of the some 1,200 runs of a sign-off (800 of them bitcell samples, whose ngspice run takes 0.56 s). The measure package now sets OPENBLAS_NUM_THREADS to 1 before numpy loads, about 11 CPU minutes a sign-off.
+
+**reltol of the subtree and cells decks.** The macro, channel, cosim and fight decks already run at reltol = 1e-3, while the subtree and cells decks kept the configuration's 1e-4. Copies of sign-off runs of commit 3bad2bb were run again with ngspice alone on one thread, with only the tolerance or the step changed:
+
+| Deck, corner | Figure | 5 ps, 1e-4 | 50 ps, 1e-4 | 50 ps, 1e-3 |
+|---|---|---|---|---|
+| subtree, slow, -20 C, sample 1 | tree delay | 2.347 ns | 2.356 ns | 2.361 ns |
+| | tree power | 63.10 uW | 62.68 uW | 62.54 uW |
+| | lowest high, highest low level | 99.653%, 0.236% | 99.661%, 0.230% | 99.662%, 0.227% |
+| subtree, typical, 0.9 V, sample 1 | wrong sums | | 2 | 2 |
+| subtree twin, typical | twin power | 85.60 uW | 84.79 uW | 82.83 uW |
+| | fom_ratio | 0.6004 | 0.5986 | 0.5939 |
+| cells, slow | buffer delay | 0.1264 ns | 0.1279 ns | 0.1361 ns |
+| | worst level, wrong entries | 0.435%, 0 | 0.412%, 0 | 0.441%, 0 |
+
+A mismatch run of the subtree fell from about 10 s to 6 s and the cells deck from 37 s to 16 s. Every figure of the mismatch runs stays within the rules above, the buffer reads 10 ps late (the safe side of a delay), and the four planted faults on the cells deck are still caught on patched copies (cells_truth 24 and 16 wrong entries, cells_levels 100.6% at slow, buffer_delay 0.50 ns). The twin's power reads 3.2% low at 1e-3, past the 1% allowed, so the subtree deck loosens the tolerance only when the twin is off, about 11 CPU minutes over its 150 mismatch runs, and the cells deck about 9 over its 25 runs in a sign-off with its faults. The model bench's tree deck at 1e-3 took 97 s against 230 s at typical, but read its vectors up to 52 ps later, so it keeps 1e-4.
+
 ## Model timing and its bench
 
 **A fast carry arc overtook a slow data arc in flight.** Each full adder output used to take the arc of its newest input and drop any older scheduled value, so a carry that arrived 0.05 ns after the products replaced the 0.45 ns data arc still settling in the cell. At 2 channels products 1 and 3 then settled sooner than 1 and 0, and with the committed typical parameters 582 of the 1,540 mirror classes at 8 channels came out early, by up to 0.38 ns (model runs in Icarus). A new value now lands no earlier than the one in flight and replaces it. The model bench runs ten 2-channel known answers with round arc values (benches/model/known_answers.txt), and the earlier scheduling misses three of them (1 + 3 in both orders and 3 + 3).
