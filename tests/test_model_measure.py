@@ -605,3 +605,41 @@ def test_bench_refuses_to_run_outside_signoff(monkeypatch):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(model.ModelError, match="not set"):
         model.environment()
+
+
+def fake_ranking(monkeypatch, bounds, delays):
+    """rank_mode over classes with the given bounds, and a model that answers the given delays."""
+    bounds, delays = np.array(bounds), np.array(delays)
+    first = np.array([[index % 4, index // 4 % 4] for index in range(len(bounds))])
+    rows = {model.vector_text(list(vector)): index for index, vector in enumerate(first)}
+    timed = []
+
+    def answer(folder, params, vectors, name):
+        timed.extend(rows[model.vector_text(vector)] for vector in vectors)
+        return delays[[rows[model.vector_text(vector)] for vector in vectors]]
+
+    monkeypatch.setattr(model.model_bound, "class_bound", lambda *arguments, **keywords: bounds)
+    monkeypatch.setattr(model, "time_vectors", answer)
+    monkeypatch.setattr(model, "BATCH", 2)
+    return model.rank_mode("unused", "unused", {}, first, np.zeros_like(first), everything=False), timed
+
+
+def test_ranking_times_every_bound_that_reaches_the_slowest(monkeypatch):
+    monkeypatch.setattr(model, "SAMPLE", 1)
+    result, timed = fake_ranking(monkeypatch, [1.0, 3.0, 2.9, 2.8, 0.5, 2.95], [0.9, 2.5, 2.9, 2.8, 0.5, 2.0])
+    assert result["max"] == 2.9 and result["untimed"] == 0 and result["misses"] == 0
+    assert {1, 2, 5} <= set(timed) and 0 not in timed[1:] and 4 not in timed[1:]
+    assert model.vector_text(result["ties"][0]) == "20"
+
+
+def test_a_bound_below_the_model_is_counted(monkeypatch):
+    monkeypatch.setattr(model, "SAMPLE", 6)
+    result, _ = fake_ranking(monkeypatch, [1.0, 3.0, 2.0, 2.8], [1.2, 2.5, 2.0, 2.8])
+    assert result["misses"] == 1 and result["max"] == 2.8
+
+
+def test_classes_past_the_cap_stay_untimed(monkeypatch):
+    monkeypatch.setattr(model, "SAMPLE", 1)
+    monkeypatch.setattr(model, "TIMED_CAP", 3)
+    result, timed = fake_ranking(monkeypatch, [3.0, 2.9, 2.8, 2.7, 2.6, 2.5], [1.0, 1.0, 1.0, 1.0, 1.0, 1.0])
+    assert result["timed"] == 3 and result["untimed"] == 3
