@@ -100,10 +100,11 @@ def start_weights(cycles):
 
 def expected(cycles):
     """{capture cycle: ("macv", "q" or "error", value)} for every compute and read that the controller
-    takes, with the writes applied in order. A 2-bit read is captured one cycle later than a 1-bit one,
-    and a read or compute of a pair in the other mode than it was written in gives an error instead."""
+    takes, with the writes applied in order. A 2-bit read is captured one cycle later than a 1-bit one.
+    A read or compute in the other mode than the last write of its pair's odd row gives an error
+    instead: a 2-bit write sets that row's flag, and only a 1-bit write of the odd row clears it."""
     weights = start_weights(cycles)
-    two_bit = [False] * (pattern.ROWS // 2)
+    odd_two_bit = [False] * (pattern.ROWS // 2)
     results = {}
     for index, (cycle, accepted) in enumerate(zip(cycles, taken(cycles))):
         if not accepted:
@@ -112,8 +113,9 @@ def expected(cycles):
         if cycle.mode == "write":
             for row, value in stored_rows(cycle).items():
                 weights[row] = value
-            two_bit[pair] = cycle.wb2
-        elif cycle.wb2 != two_bit[pair] and (cycle.wb2 or cycle.row % 2):
+            if cycle.wb2 or cycle.row % 2:
+                odd_two_bit[pair] = cycle.wb2
+        elif cycle.wb2 != odd_two_bit[pair] and (cycle.wb2 or cycle.row % 2):
             results[index] = ("error", 1)
         elif cycle.mode == "compute":
             results[index] = ("macv", cycle.expected_macv(weights))

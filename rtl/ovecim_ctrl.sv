@@ -36,8 +36,8 @@ module ovecim_ctrl (
 
     logic [1:0] op;
     logic [2:0] pair;
-    logic [7:0] pair_mode;
-    logic       refused, pair_write, pair_read;
+    logic [7:0] odd_two_bit;
+    logic       refused, issued, pair_write, pair_read;
     logic [7:0] bit0, bit1;
 
     // odd row of a pair command, sent in the cycle after the even row
@@ -53,9 +53,11 @@ module ovecim_ctrl (
     assign pair = cmd_addr[3:1];
 
     // A read or compute that would take a pair's odd row in the other mode than
-    // it was written in is refused, because that row holds the complement of bit 1.
+    // that row was written in is refused, because a 2-bit write stores the
+    // complement of bit 1 there. The even row holds plain bits in both modes.
     assign refused = (op == OP_READ || op == OP_COMPUTE)
-                  && (cmd_wb2 ? !pair_mode[pair] : pair_mode[pair] && cmd_addr[0]);
+                  && (cmd_wb2 ? !odd_two_bit[pair] : odd_two_bit[pair] && cmd_addr[0]);
+    assign issued     = op != OP_IDLE && !refused;
     assign pair_write = op == OP_WRITE && cmd_wb2;
     assign pair_read  = op == OP_READ && cmd_wb2 && !refused;
     assign cmd_ready  = !second;
@@ -67,12 +69,14 @@ module ovecim_ctrl (
             bit1[channel] = cmd_data[2 * channel + 1];
         end
 
-    // track the mode of each pair
+    // flag each odd row written in 2-bit mode
     always_ff @(posedge clk)
         if (rst)
-            pair_mode <= '0;
-        else if (op == OP_WRITE)
-            pair_mode[pair] <= cmd_wb2;
+            odd_two_bit <= '0;
+        else if (pair_write)
+            odd_two_bit[pair] <= 1'b1;
+        else if (op == OP_WRITE && cmd_addr[0])
+            odd_two_bit[pair] <= 1'b0;
 
     // hold the odd row of a pair command
     always_ff @(posedge clk) begin
@@ -88,6 +92,8 @@ module ovecim_ctrl (
     end
 
     // drive the macro pins for one cycle
+    // addr changes only with an issued command and d only with a write, so both
+    // hold while the controller idles and never follow an unknown command input.
     always_ff @(posedge clk) begin
         if (rst) begin
             we   <= 1'b0;
@@ -103,15 +109,18 @@ module ovecim_ctrl (
             ce   <= 1'b0;
             wb2  <= 1'b0;
             addr <= {second_pair, 1'b1};
-            d    <= second_data;
+            if (!second_read)
+                d <= second_data;
             x    <= '0;
         end else begin
             we   <= op == OP_WRITE;
             re   <= op == OP_READ && !refused;
             ce   <= op == OP_COMPUTE && !refused;
             wb2  <= op == OP_COMPUTE && cmd_wb2 && !refused;
-            addr <= cmd_wb2 && op != OP_IDLE ? {pair, 1'b0} : cmd_addr;
-            d    <= pair_write ? bit0 : cmd_data[7:0];
+            if (issued)
+                addr <= cmd_wb2 ? {pair, 1'b0} : cmd_addr;
+            if (op == OP_WRITE)
+                d <= pair_write ? bit0 : cmd_data[7:0];
             x    <= op == OP_COMPUTE && !refused ? cmd_x : '0;
         end
     end

@@ -65,6 +65,17 @@ def test_refusals_follow_the_pair_mode():
     assert results[7] == ("macv", 12)
 
 
+def test_even_row_write_keeps_the_odd_row_flag():
+    # pair 0 of threes, then row 0 rewritten in 1-bit mode: row 1 still holds 0x00
+    cycles = [cosim.write2(0, [3] * 8), cosim.write2(0, [3] * 8), cosim.Cycle("write", 0, 0xA5),
+              cosim.compute(1, [3] * 8), cosim.Cycle("read", 1), cosim.compute2(0, [3] * 8),
+              cosim.Cycle("write", 1, 0x0F), cosim.compute(1, [3] * 8), cosim.compute2(1, [3] * 8)]
+    results = cosim.expected(cycles)
+    assert results[3] == results[4] == results[8] == ("error", 1)
+    assert results[5] == ("macv", 60)
+    assert results[7] == ("macv", 12)
+
+
 def test_written_rows_start_at_their_complement():
     weights = cosim.start_weights(cosim.sequence())
     assert weights[0] == 0x00

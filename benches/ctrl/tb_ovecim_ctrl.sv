@@ -63,7 +63,6 @@ module tb_ovecim_ctrl;
     // one macro cycle on the pins, and the results seen in a cycle
     typedef struct packed {
         logic        we, re, ce, wb2;
-        logic        addr_known;
         logic [3:0]  addr;
         logic [7:0]  d;
         logic [15:0] x;
@@ -74,8 +73,6 @@ module tb_ovecim_ctrl;
     int         checks = 0;
     int         cycle = 0;
     int         seed = SEED;
-    logic [7:0] stored [16];
-    logic [7:0] pair_mode = '0;
     pins_t      pins_due [CYCLES];
     logic       macv_due [CYCLES], q_due [CYCLES], error_due [CYCLES];
     logic [6:0] macv_value [CYCLES];
@@ -83,7 +80,20 @@ module tb_ovecim_ctrl;
     logic       ready_due [CYCLES];
     logic [6:0] held_macv = '0;
     logic [15:0] held_q = '0;
+    logic [3:0] held_addr = '0;
+    logic [7:0] held_d = '0;
     int         refusals = 0;
+
+    // The record holds each row's bits as the cells store them and whether the
+    // write that stored them was a 2-bit one. The bits alone cannot tell an odd
+    // row written as 0xFF in 1-bit mode from one with every bit 1 at 0. A reset
+    // clears the mode of every row, because the controller forgets it.
+    logic [7:0] stored [16];
+    logic       stored_two_bit [16];
+
+    initial
+        for (int row = 0; row < 16; row++)
+            stored_two_bit[row] = 1'b0;
 
     initial
         for (int n = 0; n < CYCLES; n++) begin
@@ -121,11 +131,20 @@ module tb_ovecim_ctrl;
         return bits;
     endfunction
 
+    // A read or compute is refused when its mode differs from that of the write
+    // that last stored the pair's odd row. An even row holds plain bits in both modes.
+    function automatic logic refused_by_record(input logic [1:0] op, input logic two_bit, input logic [3:0] row);
+        logic odd_two_bit;
+        odd_two_bit = stored_two_bit[{row[3:1], 1'b1}];
+        if (op != OP_READ && op != OP_COMPUTE)
+            return 1'b0;
+        return two_bit ? !odd_two_bit : row[0] && odd_two_bit;
+    endfunction
+
     function automatic pins_t on_pins(input logic [3:0] strobes, input logic [3:0] row, input logic [7:0] data,
                                       input logic [15:0] inputs);
         pins_t pins;
         {pins.we, pins.re, pins.ce, pins.wb2} = strobes;
-        pins.addr_known = 1'b1;
         pins.addr = row;
         pins.d = data;
         pins.x = inputs;
@@ -141,18 +160,21 @@ module tb_ovecim_ctrl;
     endtask
 
     // compare the pins and the captured results at the falling edge
+    // addr holds outside the cycles that issue a macro command and d outside writes.
     task automatic check_cycle();
         pins_t pins;
         pins = pins_due[cycle];
+        if (pins.we || pins.re || pins.ce)
+            held_addr = pins.addr;
+        if (pins.we)
+            held_d = pins.d;
         expect_bits("cmd_ready", cmd_ready, ready_due[cycle]);
         expect_bits("we", we, pins.we);
         expect_bits("re", re, pins.re);
         expect_bits("ce", ce, pins.ce);
         expect_bits("wb2", wb2, pins.wb2);
-        if (pins.addr_known)
-            expect_bits("addr", addr, pins.addr);
-        if (pins.we)
-            expect_bits("d", d, pins.d);
+        expect_bits("addr", addr, held_addr);
+        expect_bits("d", d, held_d);
         expect_bits("x", x, pins.x);
 
         expect_bits("macv_valid", macv_valid, macv_due[cycle]);
@@ -172,7 +194,7 @@ module tb_ovecim_ctrl;
         logic [2:0] pair;
         logic       refuse;
         pair = row[3:1];
-        refuse = (op == OP_READ || op == OP_COMPUTE) && (two_bit ? !pair_mode[pair] : pair_mode[pair] && row[0]);
+        refuse = refused_by_record(op, two_bit, row);
 
         if (op == OP_IDLE)
             return;
@@ -186,7 +208,7 @@ module tb_ovecim_ctrl;
             {OP_WRITE, 1'b0}: begin
                 pins_due[cycle] = on_pins(4'b1000, row, data[7:0], 16'h0);
                 stored[row] = data[7:0];
-                pair_mode[pair] = 1'b0;
+                stored_two_bit[row] = 1'b0;
             end
             {OP_WRITE, 1'b1}: begin
                 pins_due[cycle] = on_pins(4'b1000, {pair, 1'b0}, plane(data, 0), 16'h0);
@@ -194,7 +216,8 @@ module tb_ovecim_ctrl;
                 ready_due[cycle] = 1'b0;
                 stored[{pair, 1'b0}] = plane(data, 0);
                 stored[{pair, 1'b1}] = ~plane(data, 1);
-                pair_mode[pair] = 1'b1;
+                stored_two_bit[{pair, 1'b0}] = 1'b1;
+                stored_two_bit[{pair, 1'b1}] = 1'b1;
             end
             {OP_READ, 1'b0}: begin
                 pins_due[cycle] = on_pins(4'b0100, row, 8'h0, 16'h0);
@@ -216,6 +239,16 @@ module tb_ovecim_ctrl;
         endcase
     endtask
 
+    // clear the modes and the held outputs at a reset edge
+    task automatic reset_record();
+        for (int row = 0; row < 16; row++)
+            stored_two_bit[row] = 1'b0;
+        held_macv = '0;
+        held_q    = '0;
+        held_addr = '0;
+        held_d    = '0;
+    endtask
+
     // present one command, clock it in and check the cycle
     task automatic issue(input logic valid, input logic [1:0] op, input logic two_bit, input logic [3:0] row,
                          input logic [15:0] data, input logic [15:0] inputs);
@@ -232,6 +265,8 @@ module tb_ovecim_ctrl;
         if (cycle + 2 >= CYCLES)
             $fatal(1, "the bench ran past its %0d reference cycles", CYCLES);
 
+        if (rst)
+            reset_record();
         if (taken)
             accept(op, two_bit, row, data, inputs);
 
@@ -352,7 +387,7 @@ module tb_ovecim_ctrl;
         compute_row(4'd13, 16'hFFFF);
         expect_bits("refusals", refusals - refused_before, 7);
 
-        // clear a pair's mode by writing one of its rows in 1-bit mode
+        // write one row of a 2-bit pair in 1-bit mode: only the odd row clears the mode
         write_row(4'd2, 8'hC3);
         compute_row(4'd3, 16'hFFFF);
         read_row(4'd3);
@@ -360,6 +395,34 @@ module tb_ovecim_ctrl;
         write_row(4'd7, 8'h81);
         compute_row(4'd7, 16'hFFFF);
         compute_pair(4'd7, 16'hFFFF);
+
+        // Rewrite the even row of a pair of threes. Its odd row still holds 0x00,
+        // so a 1-bit compute of it must be refused and the pair computes
+        // 3 x (4 + 2 x 8) = 60 with every input at 3.
+        refused_before = refusals;
+        write_pair(3'd0, 16'hFFFF);
+        write_row(4'd0, 8'hA5);
+        compute_row(4'd1, 16'hFFFF);
+        expect_bits("refusals after the even row's write", refusals - refused_before, 1);
+        expect_bits("record of pair 0", product_sum(4'd0, 1'b1, 16'hFFFF), 60);
+        compute_pair(4'd0, 16'hFFFF);
+        read_pair(3'd0);
+
+        // reset with 2-bit pairs stored, which clears every mode
+        idle();
+        idle();
+        rst = 1'b1;
+        idle();
+        idle();
+        rst = 1'b0;
+        idle();
+        compute_pair(4'd8, 16'hFFFF);
+        compute_row(4'd9, 16'hFFFF);
+        read_row(4'd9);
+        read_pair(3'd6);
+        write_pair(3'd6, 16'h9C36);
+        compute_row(4'd13, 16'hFFFF);
+        compute_pair(4'd13, 16'hFFFF);
 
         // run random commands, mostly computes; some carry an op with valid low
         for (int n = 0; n < RANDOM_COMMANDS; n++) begin

@@ -67,16 +67,15 @@ module tb_ovecim_ctrl_reset;
         count_unknown("after reset", {cmd_ready, we, re, ce, wb2, addr, d, x,
                                       macv_valid, macv_out, q_valid, q_out, cmd_error}, 59);
 
-        // release reset with only cmd_valid known: the modes and results must stay known.
-        // addr and d follow cmd_addr and cmd_data in every cycle, so they are left out here.
+        // release reset with only cmd_valid known, and check every output while idle
         rst = 1'b0;
         cmd_valid = 1'b0;
         repeat (3) begin
             #4 clk = 1'b1;
             #5 clk = 1'b0;
             #1;
-            count_unknown("while idle", {cmd_ready, we, re, ce, wb2, x,
-                                         macv_valid, macv_out, q_valid, q_out, cmd_error}, 47);
+            count_unknown("while idle", {cmd_ready, we, re, ce, wb2, addr, d, x,
+                                         macv_valid, macv_out, q_valid, q_out, cmd_error}, 59);
         end
 
         $display("checks = %0d", checks);

@@ -16,8 +16,8 @@ ovecim_ctrl.sv sequences the macro's write, read and compute cycles. It takes on
 | cmd_data | input | 16 | write data: with cmd_wb2 low, cmd_data[c] is the weight of channel c and cmd_data[15:8] is ignored; with cmd_wb2 high, cmd_data[2c+1:2c] is the 2-bit weight of channel c |
 | cmd_x | input | 16 | inputs, cmd_x[2c+1:2c] is the input of channel c |
 | we, re, ce, wb2 | output | 1 each | macro strobes and weight mode |
-| addr | output | 4 | macro row address |
-| d | output | 8 | macro write data |
+| addr | output | 4 | macro row address, held from the last issued read, write or compute |
+| d | output | 8 | macro write data, held from the last write |
 | x | output | 16 | macro inputs, 0 outside a compute |
 | macv | input | 7 | macro MAC value |
 | q | input | 8 | macro read data |
@@ -28,6 +28,8 @@ ovecim_ctrl.sv sequences the macro's write, read and compute cycles. It takes on
 | cmd_error | output | 1 | a read or compute was refused and not issued to the macro (timing below) |
 
 A command is taken at a rising edge where cmd_valid, cmd_ready and not rst are all high. A command presented while cmd_ready is low is not taken, so it must be held until cmd_ready returns.
+
+The macro pins are registered. we, re, ce and wb2 are high only in the cycles of an issued command, and x is 0 outside a compute. addr changes only when a read, write or compute is issued, and d only with a write, so both hold their last value while the controller idles or refuses a command. Every output is therefore known after reset even while cmd_op, cmd_wb2, cmd_addr, cmd_data, cmd_x, macv and q are unknown, as long as cmd_valid is known.
 
 ## Commands
 
@@ -51,4 +53,21 @@ A command is taken at a rising edge where cmd_valid, cmd_ready and not rst are a
 
 The macro reads the odd row of a pair through the qb side of its cells, so a stored 0 there gives a weight bit of 1. A 2-bit write therefore stores bit 0 of each weight in the even row 2n and the complement of bit 1 in the odd row 2n+1. A 2-bit read inverts the odd row again, so q_out returns the weights as they were written. The macro itself never inverts data.
 
-The controller keeps one mode bit per pair. A 2-bit write sets it, a 1-bit write of either row clears it, and reset clears all eight. A read or compute is refused when it would take a pair's odd row in the other mode than the pair was written in. That is a 1-bit read or compute of the odd row of a 2-bit pair, and a 2-bit read or compute of a pair that holds 1-bit weights. The even row holds plain bits in both modes, so a 1-bit read or compute of it is always issued. A refused command leaves we, re, ce and wb2 low and x at 0 for its cycle, and raises cmd_error in place of its result.
+The controller keeps a mode flag for the odd row of each pair, because only that row holds different bits in the two modes. The flags change as follows:
+
+| Event | Flag of odd row 2n+1 |
+|---|---|
+| 2-bit write of pair n | set |
+| 1-bit write of row 2n+1 | cleared |
+| 1-bit write of row 2n | unchanged |
+| reset | cleared, for all eight pairs |
+
+A read or compute is issued or refused by the flag of the odd row that it would take:
+
+| Command | Issued when |
+|---|---|
+| 2-bit read or compute of pair n | the flag of row 2n+1 is set |
+| 1-bit read or compute of odd row 2n+1 | the flag of row 2n+1 is clear |
+| 1-bit read or compute of even row 2n | always |
+
+A 1-bit write of the even row therefore leaves the pair usable in 2-bit mode, with the new bits as bit 0 of its weights. Because reset clears every flag, you must write a 2-bit pair again after a reset before you read or compute it in 2-bit mode. A refused command leaves we, re, ce and wb2 low, x at 0 and addr and d unchanged for its cycle, and raises cmd_error in place of its result.
