@@ -8,11 +8,12 @@ create_clock -name clk -period 10 [get_ports clk]
 # group the ports
 set commands [get_ports {rst cmd_valid cmd_op[*] cmd_wb2 cmd_addr[*] cmd_data[*] cmd_x[*]}]
 set macro_pins [get_ports {we re ce wb2 addr[*] d[*] x[*]}]
-set macro_data [get_ports {macv[*] q[*]}]
+set macro_sum [get_ports {macv[*]}]
+set macro_read [get_ports {q[*]}]
 set results [get_ports {cmd_ready macv_valid macv_out[*] q_valid q_out[*] cmd_error}]
 
 # model drivers and loads
-set_driving_cell -lib_cell sg13g2_buf_4 -pin X [concat $commands $macro_data]
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X [concat $commands $macro_sum $macro_read]
 set_load 0.010 [concat $macro_pins $results]
 
 # The mode pins charge a mode line that runs to all eight gbl_io, so they
@@ -32,9 +33,15 @@ set_input_delay {*}$outside -min 0.1 $commands
 set_output_delay {*}$outside -max 9.5 $macro_pins
 set_output_delay {*}$outside -min 0.0 $macro_pins
 
-# take macv and q at 6.4 ns, held 0.3 ns past the edge
-set_input_delay {*}$outside -max 6.4 $macro_data
-set_input_delay {*}$outside -min 0.3 $macro_data
+# take macv at 6.7 ns, held 0.3 ns past the edge
+# The 2-bit carry through the final adder settles macv 6.68 ns after the edge
+# at slow (LBL valid 2.86 ns plus 3.82 ns), past the 6.4 ns of the budget.
+set_input_delay {*}$outside -max 6.7 $macro_sum
+set_input_delay {*}$outside -min 0.3 $macro_sum
+
+# take q at 6.4 ns, held 0.3 ns past the edge
+set_input_delay {*}$outside -max 6.4 $macro_read
+set_input_delay {*}$outside -min 0.3 $macro_read
 
 # send results to the system's flip-flops
 set_output_delay {*}$outside -max 2.0 $results
