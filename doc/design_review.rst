@@ -124,8 +124,8 @@ The plan was reviewed before any circuit existed, and a second reading of the sa
    * - R23
      - A pair that holds 2-bit weights and is read as two 1-bit rows gives a complemented odd row
      - medium
-     - The controller keeps one mode bit per pair and raises an error flag instead of a 1-bit compute or a plain read of a 2-bit pair's odd row
-     - controller bench in Icarus, with the error case (controller_bench)
+     - The controller keeps a mode flag per odd row (R31) and raises an error flag instead of a 1-bit compute or a plain read of a 2-bit pair's odd row
+     - controller bench in Icarus, with the error case (controller_bench); cosim run with a refused 1-bit compute of a 2-bit pair's odd row (cosim_errors)
    * - R24
      - mac_energy averages the 17 1-bit computes of the pattern and leaves out its 6 2-bit computes; the mean over all 23 is about 2.81 pJ at typical where the row read 2.43 pJ
      - high
@@ -165,12 +165,12 @@ The plan was reviewed before any circuit existed, and a second reading of the sa
      - The controller clears a pair's mode on a 1-bit write of its even row, so the odd row's complement is computed as a 1-bit weight
      - medium
      - The mode flag belongs to the odd row and only a 1-bit write of that row clears it
-     - not yet covered: comes with the controller's mode per odd row
+     - controller bench in Icarus with R31's sequence as a directed case (controller_bench); fault ctrl_even_write_clears_flag, caught by controller_bench
    * - R32
      - The controller bench takes its refusals from the controller's own expression
      - medium
      - The bench keeps its own record of each row's bits and the mode of its last write
-     - not yet covered: comes with the controller's mode per odd row
+     - controller bench in Icarus, whose expected MACVs, reads and refusals come from that record (controller_bench); run against the controller of the 2-bit release it fails 1,191 of its 9,337 checks
    * - R33
      - The co-simulated run prints wrong reads and wrong error flags, and no row reads them
      - low

@@ -64,7 +64,7 @@ LBLB discharges when the odd cell stores 0, so bit 1 of a weight is stored inver
 | 2n (even) | bit 0 of w_c |
 | 2n+1 (odd) | NOT bit 1 of w_c |
 
-A read of the odd row returns the inverted bit 1, and a 1-bit compute of the odd row multiplies by it. Such a pair must therefore not be used as two 1-bit rows. The controller writes, reads and computes pairs this way, and keeps one mode bit per pair. It refuses a read or compute that would take a pair's odd row in the other mode than the pair was written in, and raises cmd_error in place of the result (OVECIM controller, section 2-bit weights).
+A read of the odd row returns the inverted bit 1, and a 1-bit compute of the odd row multiplies by it. Such a pair must therefore not be used as two 1-bit rows. The controller writes, reads and computes pairs this way. It keeps a mode flag for each odd row, which a 2-bit write of the pair sets and only a 1-bit write of that odd row clears, so a 1-bit write of the even row leaves the odd row marked as holding an inverted bit 1. A 2-bit read or compute of a pair is refused unless its flag is set, and a 1-bit read or compute of an odd row is refused while its flag is set. A 1-bit read or compute of an even row is always issued. A refused command raises cmd_error in place of its result (OVECIM controller, section 2-bit weights).
 
 ## Results
 

@@ -280,6 +280,14 @@ Both coarse steps read LBL valid later than the 5 ps run (56 and 58 ps, the safe
 
 **The 32-channel model had three 28T levels in a row.** The levels were ordered 14T, 28T, 28T, 28T, 14T, while tree32 alternates them. They now alternate from a 14T first level, and known answers at 8 and 32 channels hold only when every level takes the arcs of its class.
 
+## The controller's mode per odd row
+
+**A 1-bit write of the even row released the odd row.** The 2-bit release kept one mode bit per pair and cleared it on a 1-bit write of either row. After a 2-bit write of pair 0 with every weight 3 and a 1-bit write of row 0, a 1-bit compute of row 1 was issued and returned 0 with no error, because row 1 still held the complement of bit 1. The controller bench did not see it, because it copied the controller's own refusal expression. The flag now belongs to the odd row. A 2-bit write of the pair sets it, only a 1-bit write of the odd row clears it, and reset clears all eight. The bench keeps its own record of each row's stored bits and of the mode of the write that stored them, and takes every expected MACV, read and refusal from that record. Run against the controller of the 2-bit release it fails 1,191 of its 9,337 checks, and against the new one none (`signoff sim signoff/ovecim.toml controller`).
+
+**addr and d followed unknown command inputs.** While the controller idled, addr and d took the command pins, so the reset test left them out. They now change only with an issued command (d only with a write), and the reset test checks all 59 output bits with every command input unknown. The old controller gave 36 unknown bits there.
+
+**macv was taken at the budget, not the measured time.** The flow took macv at 6.4 ns, the budget figure, while the slowest macv bit at slow settles 6.68 ns after the edge (LBL valid 2.86 ns plus 3.82 ns). It is now taken at 6.7 ns, with q kept at 6.4 ns. The routed controller still has no violation. Its worst slack at slow (0.041 ns) is on the window of the macro pins, not on macv.
+
 ## Build
 
 **Two layout faults built at once broke each other.** signoff builds the two layout faults of signoff/subtree4.toml in parallel copies, and the kit's PCell library writes and then deletes a file of a fixed name (via_stack_code_pre.py) in the temporary folder, so one build lost the file and failed. The layout rule now runs KLayout with a temporary folder of its own.
