@@ -180,7 +180,7 @@ The plan was reviewed before any circuit existed, and a second reading of the sa
      - The whole sign-off run takes about 275 CPU minutes, past CI's 120 minutes on a 2-core machine
      - high
      - Compare each transient bench's step with a 5 ps run and take the largest step that agrees, cut simulated time that no row reads, and move the buffer faults off the model bench
-     - the README's CPU table from the .ci/run of commit 3bad2bb: 291.6 CPU minutes and 43.1 minutes on 8 cores (248.6 and 39.6 for commit eaec585), longest run 18.1 minutes; still over 200, so cpu_budget stays in signoff/pending with its attempts
+     - the README's CPU table from the .ci/run of commit a4611e1: 231.6 CPU minutes and 35.0 minutes on 8 cores (291.6 and 43.1 for commit 3bad2bb), longest run the macro at slow, 15.8 minutes; still over 200, so cpu_budget stays in signoff/pending with its attempts
    * - R35
      - The energy targets before and after the drawn tree contradicted each other
      - high

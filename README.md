@@ -35,7 +35,7 @@ Every binding row of the specification is met. One row of the project's own, ene
 
 ## Results
 
-Every figure below comes from the `.ci/run` on a clean clone of commit 3bad2bb with an empty HOME (the commits after it change documents and a two-line comment of the macro deck only), whose `signoff run signoff/ovecim.toml` ran every bench at every corner and sample that its row names, with the kit's models and fixed mismatch seeds. Every macro, subtree and model bench simulates the extracted layout of the drawn subtree (capacitance only) and the schematic of every other block with estimated wire loads, which the Netlist column calls "extracted subtree". The bitcell, channel, fight, keeper and cells benches use no subtree and are schematic only. The datasheet (doc/datasheet.md) gives the macro figures at every corner.
+Every figure below comes from the `.ci/run` on a clean clone of commit a4611e1 with an empty HOME, whose `signoff run signoff/ovecim.toml` ran every bench at every corner and sample that its row names, with the kit's models and fixed mismatch seeds. Every macro, subtree and model bench simulates the extracted layout of the drawn subtree (capacitance only) and the schematic of every other block with estimated wire loads, which the Netlist column calls "extracted subtree". The bitcell, channel, fight, keeper and cells benches use no subtree and are schematic only. The datasheet (doc/datasheet.md) gives the macro figures at every corner.
 
 | Row | Limit | Figure | Corner | Netlist |
 |---|---|---|---|---|
@@ -53,13 +53,13 @@ Every figure below comes from the `.ci/run` on a clean clone of commit 3bad2bb w
 | channel_mismatch | 0 wrong products | 0 (both modes) | slow, sf, fs, 10 samples | schematic |
 | standby_leakage | at most 2 uA | 1.19 uA (vddc) | fast | extracted subtree |
 | subtree_sums (signoff/subtree4.toml) | 0 wrong sums | 0 | typical, slow, fast | extracted subtree |
-| model_delay | within 20% | 7.6% | worst of all five (fast) | model against the extracted subtree |
+| model_delay | within 20% | 6.48% (the model's maximum over every 1-bit class against the transistors' maximum over its slowest, tied, unit-delay and scaled vectors) | worst of all five (fast) | model against the extracted subtree |
 | model_32 | MACV = 96 | 96 | typical | model |
-| controller_bench | 0 failures | 0 (8,207 checks, 193 refused commands) | Icarus | RTL and model |
+| controller_bench | 0 failures | 0 (9,337 checks, 201 refused commands) | Icarus | RTL and model |
 | controller_reset | 0 unknown outputs | 0 | Icarus | RTL |
 | cosim | 0 wrong MACVs | 0 (and 0 wrong reads, 0 wrong error flags) | typical | RTL in d_cosim around the extracted subtree |
 | flow_violations | 0 | 0 | stock flow | routed controller |
-| flow_slack_slow | at least 0 ns | 0.050 ns | slow Liberty, 5% derate | routed controller |
+| flow_slack_slow | at least 0 ns | 0.041 ns | slow Liberty, 5% derate | routed controller |
 | flow_slack_fast | at least 0 ns | 0.151 ns | fast Liberty, 5% derate | routed controller |
 | mac_0v9 (stretch) | 0 wrong sums | 2, missed | typical at 0.9 V, 50 samples | extracted subtree |
 | interleave_fom (stretch) | at least 1 | 0.60, missed | typical | extracted subtree against an all-28T schematic twin with 2 fF wire estimates |
@@ -69,18 +69,21 @@ signoff/subtree4.toml also passes DRC and LVS of the drawn subtree (3,289 um2). 
 | Row | Limit | Figure | Corner |
 |---|---|---|---|
 | cells_truth | 0 wrong adder output bits | 0 | all five |
-| cells_levels | settled adder outputs within 10% of a rail | 0.41% | all five (worst at slow) |
+| cells_levels | settled adder outputs within 10% of a rail | 0.44% | all five (worst at slow) |
 | write_low | fight level of a written LBL or LBLB at most 20 mV, a static bound with the old low node held | 16.8 mV (worst of 100 samples) | sf |
 | keeper_share | keeper current at most 20% of the reading cell's, on LBL and on LBLB | 10.71% (LBLB; LBL 10.69%, worst of 100 samples) | sf |
 | standby_total | vdd and vddc together at most 2 uA | 1.94 uA (vdd 0.75, vddc 1.19) | fast |
 | energy_vdd | vdd energy per 1-bit compute cycle at most 1.1 pJ | 1.166 pJ, missed, in signoff/pending (phase_gen 0.42, row_driver 0.29, the eight gbl_io 0.46 pJ, from `make energy`, doc/energy.md) | typical |
 | all_threes_2b | MACV = 72 for a 2-bit compute with every weight and input at 3 | 72 | typical |
 | energy_1b | energy per 1-bit compute cycle with both trees and add5_28t at most 2.5 pJ | 2.42 pJ | typical |
-| buffer_delay | slowest macv_buf edge into the macro pin's load at most 0.3 ns | 0.128 ns | all five (worst at slow) |
+| buffer_delay | slowest macv_buf edge into the macro pin's load at most 0.3 ns | 0.136 ns | all five (worst at slow) |
 | channel_typical | 0 wrong products of one channel in both modes, nominal sample | 0 | typical |
 | model_known_answers | 0 misses | 0 | typical |
 | model_params | 0 stale values | 0 | typical |
-| model_delay_2b | model within 20% of the transistors on the slowest 2-bit vectors | 11.9% | worst of all five (sf) |
+| model_delay_2b | model within 20% of the transistors on the slowest 2-bit vectors | 6.30% (the model's maximum over every 2-bit class whose bound reaches it, against the transistors' maximum over the same kinds of vectors) | worst of all five (fast) |
+| model_untimed_1b, model_untimed_2b | classes whose bound exceeds the model's maximum but which the model did not time, 0 | 0 and 0 | all five |
+| model_bound | sampled classes whose bound falls below the model's own delay, 0 | 0 | all five |
+| cosim_reads, cosim_errors | wrong reads and wrong error flags of the co-simulated run, 0 | 0 and 0 | typical |
 | macv_hold | macv holds at least 0.3 ns after the capturing edge | 1.12 ns | fast |
 | channel_lbl_valid | 1-weight LBL or LBLB at 50% within 3.0 ns of the edge | 2.93 ns | slow, sf, fs, 10 samples (worst at slow) |
 | pchb_margin_channel | the last of the 33 WL, RWL and HWL lines at 10% of the supply at least 100 ps before pchb at half of it, every cycle | 196.9 ps | slow, sf, fs, 10 samples (worst at fs) |
@@ -119,8 +122,8 @@ Both commands install the Python packages they need first, and `make macro` draw
 | keeper | LBL forced from the supply down to half of it, with and without a cell reading through its RWL gate, then in a second sweep of the same sample LBLB with and without the odd row reading through its WL gate, DC | keeper_share_pct (the larger side), keeper_share_lbl_pct, keeper_share_lblb_pct, read_lbl_ua, read_lblb_ua |
 | subtree | four hfmc into subtree4 loaded by add4_14t, 8 vectors of 5 ns, with twin = 1 an all-28T subtree on the same drivers | wrong_sums, high_level_pct, low_level_pct, fom_ratio |
 | cells | fa14, fa28, the ripple adders and one macv_buf into the macro pin's load through their truth tables | wrong_entries, worst_level_pct, buffer_delay_ns |
-| model (command) | plain decks in benches/model of the drawn subtree with its HFMCs, the last adders, add5_28t and macv_buf, and eight HFMCs into both tree8, add5_28t and the buffers on eleven 1-bit vectors and three 2-bit vectors (the unit-delay critical one, the model's slowest and the macro's long carry), the model in Icarus with 2-channel known answers | delay_error_pct, delay_error_2b_pct, known_answer_misses, stale_params, all_threes_32ch, every stage delay and energy |
-| controller (command) | the controller around the model in Icarus with 1-bit and 2-bit commands and refused ones, and a reset test from unknown inputs | failures, checks, refusals, unknown_outputs |
+| model (command) | plain decks in benches/model of the drawn subtree with its HFMCs, the last adders, add5_28t and macv_buf, which measure the corner's arcs; the model in Icarus on every 1-bit class and on every 2-bit class whose class bound reaches the best delay found; eight HFMCs into both tree8, add5_28t and the buffers on the model's slowest vectors of each mode with up to ten ties, the unit-delay critical 2-bit vector and the slowest vectors of rankings with each arc class scaled by 0.8 and 1.2; known answers at 2, 8 and 32 channels | delay_error_pct, delay_error_2b_pct, model_untimed_1b, model_untimed_2b, bound_misses, known_answer_misses, stale_params, all_threes_32ch, every stage delay and energy |
+| controller (command) | the controller around the model in Icarus with 1-bit and 2-bit commands and refused ones, each expected MACV, read and refusal taken from the bench's own record of what each row holds and the mode of the write that stored it, and a reset test from unknown inputs | failures, checks, refusals, unknown_outputs |
 | cosim | the controller in d_cosim (Icarus) around the transistor ovecim8, 21 cycles of write, compute and read in both modes, with one refused compute | wrong_macv, wrong_reads, wrong_errors |
 | flow (command) | the stock OpenROAD flow on ovecim_ctrl, timed at slow and fast one corner at a time with a 5% derate | violations, slack_slow_ns, slack_fast_ns |
 
@@ -155,23 +158,23 @@ The subtree (two add2_14t and one add3_28t, 148 devices) is drawn by layout/subt
 
 ## CPU time
 
-The last `.ci/run`, on a clean clone of commit 3bad2bb with an empty HOME and only the system's own tools on PATH, took 291.6 CPU minutes (17,361 s of user and 136 s of system time of the whole run, from `/usr/bin/time`) and 43.1 minutes of wall time on 8 cores. It passed the 325 tests, `signoff run signoff/ovecim.toml` ended SIGNOFF OPEN with energy_vdd open in its spec phase (2,278 s of wall time) and all six planted faults caught (251 s), and `signoff run signoff/subtree4.toml` ended SIGNOFF PASS. A run of commit eaec585 an hour earlier, whose channel bench ran at a 100 ps step and which shared the machine with other simulations for part of its time, took 248.6 CPU minutes, so the CPU of a run on a busy machine varies by more than the steps saved.
+The last `.ci/run`, on a clean clone of commit a4611e1 with an empty HOME and only the system's own tools on PATH, took 231.6 CPU minutes (13,776 s of user and 123 s of system time of the whole run, from `/usr/bin/time`) and 35.0 minutes of wall time on 8 cores. It passed the 349 tests, `signoff run signoff/ovecim.toml` ended SIGNOFF OPEN with energy_vdd open in its spec phase (1,896 s of wall time) and all seven planted faults caught (159 s), and `signoff run signoff/subtree4.toml` ended SIGNOFF PASS. The run of commit 3bad2bb took 291.6 CPU minutes and 43.1 minutes; since then numpy's BLAS runs on one thread in the measurement scripts, the subtree's mismatch runs and the cells deck run at a reltol of 1e-3, and the model bench ranks every class of both modes and runs its picks on transistors (design notes, Bench steps and CPU, and The model's worst case).
 
-The table splits the spec phase of the last run by bench. Each figure is the sum of the runs' wall times, taken from the start and end times of each run's files, with every core busy, so it is higher than the CPU that the same runs take on an idle core (the subtree bench takes 10.7 s a run alone against 13.1 s here).
+The table splits the spec phase of the last run by bench. Each figure is the sum of the runs' wall times, taken from the first and last file times of each run's folder, with every core busy, so it is higher than the CPU that the same runs take on an idle core.
 
 | Bench | Runs | Minutes | Longest run |
 |---|---|---|---|
-| macro | 5 | 85.2 | 18.1 min |
-| channel | 31 | 50.5 | 1.9 min |
-| model | 5 | 35.5 | 7.7 min |
-| subtree | 151 | 33.0 | 0.7 min |
-| fight | 100 | 19.3 | 0.3 min |
-| keeper | 100 | 16.5 | 0.3 min |
-| cosim | 1 | 15.7 | 15.7 min |
-| bitcell | 800 | 10.3 | below 0.1 min |
-| cells | 5 | 4.4 | 1.0 min |
-| flow | 1 | 2.1 | 2.1 min |
+| macro | 5 | 76.4 | 15.8 min |
+| channel | 31 | 41.8 | 1.6 min |
+| model | 5 | 41.1 | 10.0 min |
+| subtree | 151 | 20.1 | 0.5 min |
+| keeper | 100 | 14.4 | 0.2 min |
+| fight | 100 | 14.2 | 0.2 min |
+| cosim | 1 | 13.0 | 13.0 min |
+| bitcell | 800 | 10.9 | below 0.1 min |
+| flow | 1 | 5.3 | 5.3 min |
+| cells | 5 | 1.8 | 0.4 min |
 | controller | 1 | below 0.1 | a few seconds |
-| Total | 1,200 | 272.5 | |
+| Total | 1,200 | 239.0 | |
 
-The faults phase reran the cells deck at every corner for four faults and the channel deck once, with 20 runs of the cells deck sharing the 8 cores (31.5 minutes by the same count). The whole run is over the plan's budget of 200 CPU minutes, so cpu_budget stands in signoff/pending. The steps of the transient benches now follow a comparison with 5 ps runs (design notes, Bench steps and CPU), the channel bench ends at its last capture edge, and the buffer faults rerun the cells deck instead of the model bench. The keeper bench's second sweep for LBLB doubled the time of that bench.
+The faults phase reran the cells deck at every corner for four faults, the channel deck once and the controller bench twice (20.3 minutes by the same count). The whole run is over the plan's budget of 200 CPU minutes, so cpu_budget stands in signoff/pending. The steps of the transient benches follow a comparison with 5 ps runs (design notes, Bench steps and CPU), the channel bench ends at its last capture edge, and the buffer faults rerun the cells deck instead of the model bench. The keeper bench's second sweep for LBLB doubled the time of that bench.

@@ -68,7 +68,7 @@ A read of the odd row returns the inverted bit 1, and a 1-bit compute of the odd
 
 ## Results
 
-The macro and model figures come from the `signoff run signoff/ovecim.toml` of the `.ci/run` on a clean clone of commit 3bad2bb, at each corner, with the kit's models. Every bench simulates the extracted layout of the four-channel subtree (capacitance only) and the schematic of every other block, with estimated wire loads. Standby is printed only where both supply currents have settled (they still fall at 27 C and below after 30 ns with clk stopped), so it is given at fast. The pattern holds 17 computes with 1-bit weights and 6 with 2-bit weights.
+The macro and model figures come from the `signoff run signoff/ovecim.toml` of the `.ci/run` on a clean clone of commit a4611e1, at each corner, with the kit's models. Every bench simulates the extracted layout of the four-channel subtree (capacitance only) and the schematic of every other block, with estimated wire loads. Standby is printed only where both supply currents have settled (they still fall at 27 C and below after 30 ns with clk stopped), so it is given at fast. The pattern holds 17 computes with 1-bit weights and 6 with 2-bit weights.
 
 | Figure | Limit | typical | slow | fast | sf | fs | Netlist |
 |---|---|---|---|---|---|---|---|
@@ -85,8 +85,8 @@ The macro and model figures come from the `signoff run signoff/ovecim.toml` of t
 | Standby current, vddc, vdd and both (uA) | at most 2 for vddc and for both at fast | | | 1.19, 0.75, 1.94 | | | extracted subtree |
 | macv hold after the capturing edge (ns) | at least 0.3 at fast | 1.64 | 2.68 | 1.13 | 2.04 | 2.14 | extracted subtree |
 | Last WL, RWL or HWL at 10% of the supply to pchb at half of it, smallest over every cycle (ps) | at least 100 | 162 | 260 | 106 | 212 | 211 | extracted subtree |
-| Model against transistors, 1-bit critical-vector delay (%) | at most 20 | 4.9 | 2.7 | 7.6 | 2.1 | 3.1 | model and extracted subtree |
-| Model against transistors, slowest 2-bit vectors (%) | at most 20 | 8.0 | 9.4 | 9.5 | 11.9 | 7.2 | model and extracted subtree |
+| Model against transistors, maximum delay over every 1-bit class against the slowest vectors run (%) | at most 20 | 4.9 | 2.7 | 6.5 | 2.1 | 2.6 | model and extracted subtree |
+| Model against transistors, maximum delay over the bounded 2-bit classes against the slowest vectors run (%) | at most 20 | 5.0 | 3.2 | 6.3 | 1.5 | 4.7 | model and extracted subtree |
 
 The slowest compute at slow is the 2-bit one with T0 = 18 and T1 = 23, whose carry runs through all five cells of add5_28t.
 
@@ -121,11 +121,11 @@ The other rows are judged at their worst case:
 | Slowest 1-weight LBL or LBLB after the edge | at most 3.0 ns (plan budget) | 2.93 ns | slow, 10 samples | schematic |
 | Last WL, RWL or HWL at 10% of the supply to pchb at half of it, one channel | at least 100 ps | 196.9 ps | fs, 10 samples (slow, sf and fs) | schematic |
 | Keeper current as a share of the weakest read current, LBL with an RWL reader and LBLB with a WL reader | at most 20% | 10.71% (LBLB), 10.69% (LBL) | sf, 1.08 V, -20 C, 100 samples | schematic |
-| Slowest macv buffer edge into the macro pin's load | at most 0.3 ns | 0.128 ns | slow | schematic |
+| Slowest macv buffer edge into the macro pin's load | at most 0.3 ns | 0.136 ns | slow | schematic |
 | 32-channel model with every product at 3 | 96 | 96 | | model |
-| Controller bench failures (8,207 checks, 193 refused commands) and unknown outputs after reset | 0 | 0 and 0 | Icarus | RTL and model |
+| Controller bench failures (9,337 checks, 201 refused commands) and unknown outputs after reset | 0 | 0 and 0 | Icarus | RTL and model |
 | Wrong MACVs with the controller co-simulated, with a 2-bit compute | 0 | 0 | typical | RTL and extracted subtree |
-| Controller flow violations, worst slack at slow and fast | 0, at least 0 ns | 0, 0.050 ns, 0.151 ns | stock OpenROAD flow, 5% derate | routed netlist |
+| Controller flow violations, worst slack at slow and fast | 0, at least 0 ns | 0, 0.041 ns, 0.151 ns | stock OpenROAD flow, 5% derate | routed netlist |
 | Wrong sums at 0.9 V (stretch) | 0 | 2 (missed) | typical, 50 samples | extracted subtree |
 | 1/(delay x power) over an all-28T subtree (stretch) | at least 1 | 0.60 (missed) | typical | extracted subtree against a schematic twin |
 

@@ -145,6 +145,8 @@ The whole sign-off run must fit 200 CPU minutes, so that a 2-core machine finish
 
 A mismatch run of the subtree fell from about 10 s to 6 s and the cells deck from 37 s to 16 s. Every figure of the mismatch runs stays within the rules above, the buffer reads 10 ps late (the safe side of a delay), and the four planted faults on the cells deck are still caught on patched copies (cells_truth 24 and 16 wrong entries, cells_levels 100.6% at slow, buffer_delay 0.50 ns). The twin's power reads 3.2% low at 1e-3, past the 1% allowed, so the subtree deck loosens the tolerance only when the twin is off, about 11 CPU minutes over its 150 mismatch runs, and the cells deck about 9 over its 25 runs in a sign-off with its faults. The model bench's tree deck at 1e-3 took 97 s against 230 s at typical, but read its vectors up to 52 ps later, so it keeps 1e-4.
 
+**The whole run after these cuts.** The `.ci/run` of commit a4611e1, on a clean clone on 8 cores, took 231.6 CPU minutes (`/usr/bin/time` over the whole run) against 291.6 for commit 3bad2bb, with the model bench's class ranking and transistor picks included (section The model's worst case). It is still over the 200 of the plan, so cpu_budget stays in signoff/pending; the README's CPU table splits that run by bench.
+
 ## Model timing and its bench
 
 **A fast carry arc overtook a slow data arc in flight.** Each full adder output used to take the arc of its newest input and drop any older scheduled value, so a carry that arrived 0.05 ns after the products replaced the 0.45 ns data arc still settling in the cell. At 2 channels products 1 and 3 then settled sooner than 1 and 0, and with the committed typical parameters 582 of the 1,540 mirror classes at 8 channels came out early, by up to 0.38 ns (model runs in Icarus). A new value now lands no earlier than the one in flight and replaces it. The model bench runs ten 2-channel known answers with round arc values (benches/model/known_answers.txt), and the earlier scheduling misses three of them (1 + 3 in both orders and 3 + 3).
