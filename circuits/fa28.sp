@@ -15,27 +15,29 @@ Xp3 cob ci p2 vddc sg13_lv_pmos w=1.2u l=0.13u $ two in series
 Xp4 p2 a vddc vddc sg13_lv_pmos w=1.2u l=0.13u $ parallel pair in series with ci
 Xp5 p2 b vddc vddc sg13_lv_pmos w=1.2u l=0.13u $ parallel pair in series with ci
 
-* sum pull-down
-Xn6 sb cob n3 vss sg13_lv_nmos w=0.6u l=0.13u $ two in series
-Xn7 n3 a vss vss sg13_lv_nmos w=0.6u l=0.13u $ any-input group
-Xn8 n3 b vss vss sg13_lv_nmos w=0.6u l=0.13u $ any-input group
-Xn9 n3 ci vss vss sg13_lv_nmos w=0.6u l=0.13u $ any-input group
-Xn10 sb a n4 vss sg13_lv_nmos w=0.9u l=0.13u $ three in series, so three times 0.3u
-Xn11 n4 b n5 vss sg13_lv_nmos w=0.9u l=0.13u $ three in series
-Xn12 n5 ci vss vss sg13_lv_nmos w=0.9u l=0.13u $ three in series
+* sum pull-down, at half the carry's widths: the sum leaves the cell once, while
+* the carry ripples through the level, so the sum gives up speed for the load
+* that it puts on the level-1 wires
+Xn6 sb cob n3 vss sg13_lv_nmos w=0.3u l=0.13u $ two in series at minimum width
+Xn7 n3 a vss vss sg13_lv_nmos w=0.3u l=0.13u $ any-input group
+Xn8 n3 b vss vss sg13_lv_nmos w=0.3u l=0.13u $ any-input group
+Xn9 n3 ci vss vss sg13_lv_nmos w=0.3u l=0.13u $ any-input group
+Xn10 sb a n4 vss sg13_lv_nmos w=0.45u l=0.13u $ three in series, so 1.5 times the minimum
+Xn11 n4 b n5 vss sg13_lv_nmos w=0.45u l=0.13u $ three in series
+Xn12 n5 ci vss vss sg13_lv_nmos w=0.45u l=0.13u $ three in series
 
 * sum pull-up
-Xp6 sb cob p3 vddc sg13_lv_pmos w=1.2u l=0.13u $ two in series
-Xp7 p3 a vddc vddc sg13_lv_pmos w=1.2u l=0.13u $ any-input group
-Xp8 p3 b vddc vddc sg13_lv_pmos w=1.2u l=0.13u $ any-input group
-Xp9 p3 ci vddc vddc sg13_lv_pmos w=1.2u l=0.13u $ any-input group
-Xp10 sb a p4 vddc sg13_lv_pmos w=1.8u l=0.13u $ three in series, so three times 0.6u
-Xp11 p4 b p5 vddc sg13_lv_pmos w=1.8u l=0.13u $ three in series
-Xp12 p5 ci vddc vddc sg13_lv_pmos w=1.8u l=0.13u $ three in series
+Xp6 sb cob p3 vddc sg13_lv_pmos w=0.6u l=0.13u $ two in series, twice the NMOS
+Xp7 p3 a vddc vddc sg13_lv_pmos w=0.6u l=0.13u $ any-input group
+Xp8 p3 b vddc vddc sg13_lv_pmos w=0.6u l=0.13u $ any-input group
+Xp9 p3 ci vddc vddc sg13_lv_pmos w=0.6u l=0.13u $ any-input group
+Xp10 sb a p4 vddc sg13_lv_pmos w=0.9u l=0.13u $ three in series, twice the NMOS
+Xp11 p4 b p5 vddc sg13_lv_pmos w=0.9u l=0.13u $ three in series
+Xp12 p5 ci vddc vddc sg13_lv_pmos w=0.9u l=0.13u $ three in series
 
 * output inverters
 Xn13 co cob vss vss sg13_lv_nmos w=1.2u l=0.13u $ drives the next carry stage over its drawn wire, 0.6u was late at slow
 Xp13 co cob vddc vddc sg13_lv_pmos w=2.4u l=0.13u $ twice the NMOS for equal edges
-Xn14 s sb vss vss sg13_lv_nmos w=1.2u l=0.13u $ drives the next level's inputs over the drawn wire
-Xp14 s sb vddc vddc sg13_lv_pmos w=2.4u l=0.13u $ twice the NMOS for equal edges
+Xn14 s sb vss vss sg13_lv_nmos w=0.6u l=0.13u $ drives the next level's inputs over the drawn wire, half the carry inverter
+Xp14 s sb vddc vddc sg13_lv_pmos w=1.2u l=0.13u $ twice the NMOS for equal edges
 .ends fa28

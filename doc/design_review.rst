@@ -130,7 +130,7 @@ The plan was reviewed before any circuit existed, and a second reading of the sa
      - mac_energy averages the 17 1-bit computes of the pattern and leaves out its 6 2-bit computes; the mean over all 23 is about 2.81 pJ at typical where the row read 2.43 pJ
      - high
      - energy_pj is the mean over every compute of the pattern in both modes, energy_1b_pj holds the 1-bit mean for energy_1b, energy_2b_pj is printed, and a test fixes the pattern's computes, their modes and their order; the energy bench splits both kinds of compute cycle by block
-     - macro bench at typical (mac_energy, energy_1b); tests of measure/pattern.py and measure/macro.py; make energy writes doc/energy.md
+     - macro bench at typical (mac_energy, energy_1b, energy_2b, energy_pattern); tests of measure/pattern.py and measure/macro.py; make energy writes doc/energy.md, which splits both modes, writes, reads and idle cycles by block
    * - R25
      - The macro's delay figure searches a bit only up to 0.5 ns before the capture edge and drops a bit that has not crossed, so it cannot exceed about 6.6 ns at slow
      - medium
@@ -185,7 +185,7 @@ The plan was reviewed before any circuit existed, and a second reading of the sa
      - The energy targets before and after the drawn tree contradicted each other
      - high
      - The limits with the tree drawn come first (mean 2.8, 1-bit 2.45, 2-bit 3.7 pJ) and the targets before drawing follow from them
-     - not yet covered: comes with the energy of both modes
+     - rows energy_2b (at most 3.7 pJ) and energy_pattern (at most 2.8 pJ) beside energy_1b in the macro bench at typical; the targets before drawing (1-bit 2.25, 2-bit 3.3, mean 2.52 pJ) held by the README's table, the missed 2-bit target in signoff/pending with its attempts (design notes, Energy of both modes)
    * - R36
      - Extra load on the wordline replica would spend the slow bitline budget
      - high
@@ -195,7 +195,7 @@ The plan was reviewed before any circuit existed, and a second reading of the sa
      - Holding the products through the precharge would make every delay depend on the previous vector
      - high
      - The tree keeps resetting in every precharge; holding the products is a separate design
-     - not yet covered: recorded with the energy of both modes
+     - the energy cuts size the tree's cells and keep its reset in every precharge; no circuit holds the products (design notes, Energy of both modes)
    * - R38
      - A worst-case row picked from the model's own ranking cannot fail, and 32 channels cannot be enumerated
      - medium

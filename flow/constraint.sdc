@@ -33,10 +33,12 @@ set_input_delay {*}$outside -min 0.1 $commands
 set_output_delay {*}$outside -max 9.5 $macro_pins
 set_output_delay {*}$outside -min 0.0 $macro_pins
 
-# take macv at 6.7 ns, held 0.3 ns past the edge
-# The 2-bit carry through the final adder settles macv 6.68 ns after the edge
-# at slow (LBL valid 2.86 ns plus 3.82 ns), past the 6.4 ns of the budget.
-set_input_delay {*}$outside -max 6.7 $macro_sum
+# take macv at 7.4 ns, held 0.3 ns past the edge
+# With the tree's cells sized for energy, the slowest macv bit settles about
+# 7.3 ns after the edge at slow (LBL valid 2.89 ns plus 4.42 ns from the
+# latest LBL to MACV settled), within the 7 ns that the specification gives
+# from LBL valid.
+set_input_delay {*}$outside -max 7.4 $macro_sum
 set_input_delay {*}$outside -min 0.3 $macro_sum
 
 # take q at 6.4 ns, held 0.3 ns past the edge

@@ -7,22 +7,22 @@ UM = 1000
 
 # devices: name, kind, left terminal, gate, right terminal, width (um)
 FA14 = """
-n6  n hn  ci  s    0.6
-n5  n s   hn  ci   0.6
-n8  n ci  h   co   0.6
-n7  n co  hn  b    0.6
-n2  n b   a   hn   0.6
-n3  n hn  b   a    0.6
-n4  n h   hn  vss  0.6
+n6  n hn  ci  s    0.3
+n5  n s   hn  ci   0.3
+n8  n ci  h   co   0.3
+n7  n co  hn  b    0.3
+n2  n b   a   hn   0.3
+n3  n hn  b   a    0.3
+n4  n h   hn  vss  0.3
 n1  n vss a   an   0.3
-p2  p b   an  hn   1.2
-p3  p hn  b   an   1.2
+p2  p b   an  hn   0.6
+p3  p hn  b   an   0.6
 p1  p an  a   vddc 0.6
-p4  p vddc hn h    1.2
-p6  p h   ci  s    1.2
-p5  p s   h   ci   1.2
-p8  p ci  hn  co   1.2
-p7  p co  h   a    1.2
+p4  p vddc hn h    0.6
+p6  p h   ci  s    0.6
+p5  p s   h   ci   0.6
+p8  p ci  hn  co   0.6
+p7  p co  h   a    0.6
 """
 
 FA28 = """
@@ -31,29 +31,29 @@ n1  n n1  a   cob  0.6
 n3  n cob ci  n2   0.6
 n4  n n2  a   vss  0.6
 n5  n vss b   n2   0.6
-n7  n vss a   n3   0.6
-n6  n n3  cob sb   0.6
-n10 n sb  a   n4   0.9
-n11 n n4  b   n5   0.9
-n12 n n5  ci  vss  0.9
-n8  n vss b   n3   0.6
-n9  n n3  ci  vss  0.6
+n7  n vss a   n3   0.3
+n6  n n3  cob sb   0.3
+n10 n sb  a   n4   0.45
+n11 n n4  b   n5   0.45
+n12 n n5  ci  vss  0.45
+n8  n vss b   n3   0.3
+n9  n n3  ci  vss  0.3
 n13 n co  cob vss  1.2
-n14 n vss sb  s    1.2
+n14 n vss sb  s    0.6
 p2  p vddc b  p1   1.2
 p1  p p1  a   cob  1.2
 p3  p cob ci  p2   1.2
 p4  p p2  a   vddc 1.2
 p5  p vddc b  p2   1.2
-p7  p vddc a  p3   1.2
-p6  p p3  cob sb   1.2
-p10 p sb  a   p4   1.8
-p11 p p4  b   p5   1.8
-p12 p p5  ci  vddc 1.8
-p8  p vddc b  p3   1.2
-p9  p p3  ci  vddc 1.2
+p7  p vddc a  p3   0.6
+p6  p p3  cob sb   0.6
+p10 p sb  a   p4   0.9
+p11 p p4  b   p5   0.9
+p12 p p5  ci  vddc 0.9
+p8  p vddc b  p3   0.6
+p9  p p3  ci  vddc 0.6
 p13 p co  cob vddc 2.4
-p14 p vddc sb s    2.4
+p14 p vddc sb s    1.2
 """
 
 # local tracks, complementary nets kept apart
@@ -141,7 +141,9 @@ def draw(out):
     pcells = {}
 
     def box(layer, x1, y1, x2, y2):
-        top.shapes(lay[layer]).insert(db.Box(round(x1 * UM), round(y1 * UM), round(x2 * UM), round(y2 * UM)))
+        # on the kit's 5 nm grid, where half a 0.45 um width would leave it
+        snap = lambda v: 5 * round(v * UM / 5)
+        top.shapes(lay[layer]).insert(db.Box(snap(x1), snap(y1), snap(x2), snap(y2)))
 
     def pcell(name, params):
         key = (name, tuple(sorted(params.items())))
@@ -288,4 +290,8 @@ def draw(out):
     print(f"subtree4: {size.width():.2f} x {size.height():.2f} um, written to {out}")
 
 
-draw(globals().get("out", "build/gds/subtree4.gds"))
+try:
+    draw(globals().get("out", "build/gds/subtree4.gds"))
+except SystemExit as error:
+    # klayout -r ends with status 0 on SystemExit, so say why and fail
+    raise RuntimeError(str(error)) from None

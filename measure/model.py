@@ -43,7 +43,9 @@ LAST_RELEASE_NS = 4.5
 # A 2-bit slot has a longer window for the carry through the final adder.
 TREE_WINDOW_NS = 5.0
 PAIR_WINDOW_NS = 7.0
-TREE_RESET_NS = 3.0
+# With the tree's cells sized for energy the trees reset to 0 within 3.31 ns of
+# the LBL rise at slow, so each slot leaves 4 ns for the reset.
+TREE_RESET_NS = 4.0
 TREE_SETUP_NS = 0.5
 
 # Cycle times that the block decks do not simulate. They are the slow budget of the

@@ -86,7 +86,9 @@ def test_tree8_include_copies_every_buffer_and_adds_the_port_wires():
     assert buffers.split("\n")[0].split() == ["t0_0", "f1", "f2", "f3", "f4", "f5", "f6", "macv0", "macv1", "macv2",
                                                "macv3", "macv4", "macv5", "macv6", "vddc", "vss"]
     assert len([line for line in buffers.splitlines() if line.startswith("X")]) == 28
-    assert "Xp2_4 macv4 m4 vddc vddc sg13_lv_pmos w=1.2u l=0.13u" in buffers
+    # each copy keeps the cell's own sizes
+    cell = next(line for line in circuit_texts()[2].splitlines() if line.startswith("Xp2 "))
+    assert "Xp2_4 macv4 m4 vddc vddc sg13_lv_pmos " + " ".join(cell.split("$")[0].split()[6:]) in buffers
     assert "Xn1_0 m0 t0_0 vss vss sg13_lv_nmos w=0.3u l=0.13u" in buffers
     assert "Xp1_6 m6 f6 vddc vddc sg13_lv_pmos w=0.6u l=0.13u" in buffers
     assert "Xwa2 a2 vss cparasitic c=7.0000f" in text and "Xwd2 d2 vss cparasitic c=7.0000f" in text

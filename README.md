@@ -31,11 +31,11 @@ OVECIM is an 8-channel digital-domain SRAM compute-in-memory column macro for th
 
 The whole macro runs on transistors in both weight modes. Every block of the plan is a hand-written subcircuit in circuits/, and the macro bench writes the 16-row pattern (rows 8 to 15 as four pairs of 2-bit weights), computes 17 MACVs with 1-bit weights and 6 with 2-bit weights, reads two rows back and measures standby at all five sign-off corners with no wrong MACV and no wrong read. The four-channel subtree is drawn (layout/subtree4.py), passes DRC and LVS, and every macro, subtree and model bench simulates its extraction. The precharge is shown to wait for the wordlines: the channel and macro benches time pchb against the last of the 33 WL, RWL and HWL lines in every cycle. The keeper's share of the read current is held on both local bitlines, the energy figure of the specification averages every compute of both modes, and each macv buffer is timed against its 0.3 ns budget. Its own configuration, signoff/subtree4.toml, ends SIGNOFF PASS. The real-number model (model/ovecim_model.sv) follows the transistors within the specification's 20% at every corner in both modes, and the controller (rtl/ovecim_ctrl.sv, described in rtl/README.md) passes its self-checking bench with 1-bit, 2-bit and refused commands, its reset test, one co-simulated macro run with a 2-bit compute and the stock OpenROAD flow at slow and fast. The datasheet is doc/datasheet.md.
 
-Every binding row of the specification is met. One row of the project's own, energy_vdd (at most 1.1 pJ per compute cycle from vdd at typical), is missed at 1.166 pJ and stands in signoff/pending, so `signoff run signoff/ovecim.toml` is expected to end SIGNOFF OPEN and a release is not cut. The two stretch rows are missed (see below). signoff/pending also lists four items that signoff does not judge because they are not rows (fa14, cpu_budget, tree8_drawn and tree32). The whole sign-off run is over the plan's CPU budget (see CPU time). The full adder of levels 1 and 3 (fa14) has 16 devices, not the 14 of the specification. Three 14-device forms were simulated on the cells bench, and each gave wrong sums (the first at typical and slow, the second at fs and, once widened, at slow and -20 C, the third at sf). The design notes record each form and where it failed. Other 14-device forms were not tried. The drawn tree8, the drawn all-28T twin of the subtree and the 32-channel tree on transistors are not built yet.
+Every binding row of the specification is met. One row of the project's own, energy_vdd (at most 1.1 pJ per compute cycle from vdd at typical), is missed at 1.166 pJ and stands in signoff/pending, so `signoff run signoff/ovecim.toml` is expected to end SIGNOFF OPEN and a release is not cut. The two stretch rows are missed (see below). signoff/pending also lists five items that signoff does not judge because they are not rows (fa14, cpu_budget, energy_2b_target, tree8_drawn and tree32). The tree's cells are sized for energy (design notes, Energy of both modes): the 1-bit compute cycle and the pattern's mean meet the targets set before the tree is drawn, and the 2-bit cycle misses its target by 1% (see Energy targets below). The whole sign-off run is over the plan's CPU budget (see CPU time). The full adder of levels 1 and 3 (fa14) has 16 devices, not the 14 of the specification. Three 14-device forms were simulated on the cells bench, and each gave wrong sums (the first at typical and slow, the second at fs and, once widened, at slow and -20 C, the third at sf). The design notes record each form and where it failed. Other 14-device forms were not tried. The drawn tree8, the drawn all-28T twin of the subtree and the 32-channel tree on transistors are not built yet.
 
 ## Results
 
-Every figure below comes from the `.ci/run` on a clean clone of commit a4611e1 with an empty HOME, whose `signoff run signoff/ovecim.toml` ran every bench at every corner and sample that its row names, with the kit's models and fixed mismatch seeds. Every macro, subtree and model bench simulates the extracted layout of the drawn subtree (capacitance only) and the schematic of every other block with estimated wire loads, which the Netlist column calls "extracted subtree". The bitcell, channel, fight, keeper and cells benches use no subtree and are schematic only. The datasheet (doc/datasheet.md) gives the macro figures at every corner.
+Every figure below comes from a `.ci/run` on a clean clone of the sources with the tree's cells sized for energy, with an empty HOME, whose model bench stopped at slow because its tree deck left 3 ns for the trees to reset between vectors, where they now need 3.31 ns; the deck now leaves 4 ns, and the model figures at slow come from `signoff sim signoff/ovecim.toml model --corner slow` on the final sources. That run's `signoff run signoff/ovecim.toml` ran every bench at every corner and sample that its row names, with the kit's models and fixed mismatch seeds. Every macro, subtree and model bench simulates the extracted layout of the drawn subtree (capacitance only) and the schematic of every other block with estimated wire loads, which the Netlist column calls "extracted subtree". The bitcell, channel, fight, keeper and cells benches use no subtree and are schematic only. The datasheet (doc/datasheet.md) gives the macro figures at every corner.
 
 | Row | Limit | Figure | Corner | Netlist |
 |---|---|---|---|---|
@@ -43,17 +43,17 @@ Every figure below comes from the `.ci/run` on a clean clone of commit a4611e1 w
 | all_threes | MACV = 24 | 24 | typical | extracted subtree |
 | mac_corners | 0 wrong MACVs | 0 at every corner (both modes) | all five | extracted subtree |
 | memory_pattern | 0 wrong reads | 0 at every corner | all five | extracted subtree |
-| mac_delay | at most 7 ns | 3.85 ns (2-bit long carry) | slow | extracted subtree |
-| mac_energy | at most 3 pJ | 2.80 pJ (mean over the 17 1-bit and 6 2-bit computes) | typical | extracted subtree |
+| mac_delay | at most 7 ns | 4.41 ns | slow | extracted subtree |
+| mac_energy | at most 3 pJ | 2.45 pJ (mean over the 17 1-bit and 6 2-bit computes) | typical | extracted subtree |
 | read_snm | at least 80 mV (mean minus 3 sigma) | 147.9 mV | worst of slow, fast, sf, fs at 1.08 V, -20 and 85 C (fast, 85 C), 100 samples | schematic |
 | write_margin | at least 100 mV (mean minus 3 sigma) | 286.0 mV | worst of the same (slow, -20 C), 100 samples | schematic |
-| tree_high | above 80% | 99.43% | slow, -20 and 85 C, 50 samples | extracted subtree |
-| tree_low | below 20% | 0.53% | slow, -20 and 85 C, 50 samples | extracted subtree |
+| tree_high | above 80% | 98.79% | slow, -20 and 85 C, 50 samples | extracted subtree |
+| tree_low | below 20% | 1.60% | slow, -20 and 85 C, 50 samples | extracted subtree |
 | tree_sums | 0 wrong sums | 0 | slow, -20 and 85 C, 50 samples | extracted subtree |
 | channel_mismatch | 0 wrong products | 0 (both modes) | slow, sf, fs, 10 samples | schematic |
-| standby_leakage | at most 2 uA | 1.19 uA (vddc) | fast | extracted subtree |
+| standby_leakage | at most 2 uA | 0.92 uA (vddc) | fast | extracted subtree |
 | subtree_sums (signoff/subtree4.toml) | 0 wrong sums | 0 | typical, slow, fast | extracted subtree |
-| model_delay | within 20% | 6.48% (the model's maximum over every 1-bit class against the transistors' maximum over its slowest, tied, unit-delay and scaled vectors) | worst of all five (fast) | model against the extracted subtree |
+| model_delay | within 20% | 7.14% (the model's maximum over every 1-bit class against the transistors' maximum over its slowest, tied, unit-delay and scaled vectors) | worst of all five (sf) | model against the extracted subtree |
 | model_32 | MACV = 96 | 96 | typical | model |
 | controller_bench | 0 failures | 0 (9,337 checks, 201 refused commands) | Icarus | RTL and model |
 | controller_reset | 0 unknown outputs | 0 | Icarus | RTL |
@@ -61,26 +61,28 @@ Every figure below comes from the `.ci/run` on a clean clone of commit a4611e1 w
 | flow_violations | 0 | 0 | stock flow | routed controller |
 | flow_slack_slow | at least 0 ns | 0.041 ns | slow Liberty, 5% derate | routed controller |
 | flow_slack_fast | at least 0 ns | 0.151 ns | fast Liberty, 5% derate | routed controller |
-| mac_0v9 (stretch) | 0 wrong sums | 2, missed | typical at 0.9 V, 50 samples | extracted subtree |
-| interleave_fom (stretch) | at least 1 | 0.60, missed | typical | extracted subtree against an all-28T schematic twin with 2 fF wire estimates |
+| mac_0v9 (stretch) | 0 wrong sums | 5, missed | typical at 0.9 V, 50 samples | extracted subtree |
+| interleave_fom (stretch) | at least 1 | 0.41, missed | typical | extracted subtree against an all-28T schematic twin with 2 fF wire estimates |
 
 signoff/subtree4.toml also passes DRC and LVS of the drawn subtree (3,289 um2). The configuration also holds rows of the project's own, met in the same run:
 
 | Row | Limit | Figure | Corner |
 |---|---|---|---|
 | cells_truth | 0 wrong adder output bits | 0 | all five |
-| cells_levels | settled adder outputs within 10% of a rail | 0.44% | all five (worst at slow) |
+| cells_levels | settled adder outputs within 10% of a rail | 0.51% | all five (worst at slow) |
 | write_low | fight level of a written LBL or LBLB at most 20 mV, a static bound with the old low node held | 16.8 mV (worst of 100 samples) | sf |
 | keeper_share | keeper current at most 20% of the reading cell's, on LBL and on LBLB | 10.71% (LBLB; LBL 10.69%, worst of 100 samples) | sf |
-| standby_total | vdd and vddc together at most 2 uA | 1.94 uA (vdd 0.75, vddc 1.19) | fast |
-| energy_vdd | vdd energy per 1-bit compute cycle at most 1.1 pJ | 1.166 pJ, missed, in signoff/pending (phase_gen 0.42, row_driver 0.29, the eight gbl_io 0.46 pJ, from `make energy`, doc/energy.md) | typical |
+| standby_total | vdd and vddc together at most 2 uA | 1.67 uA (vdd 0.75, vddc 0.92) | fast |
+| energy_vdd | vdd energy per 1-bit compute cycle at most 1.1 pJ | 1.164 pJ, missed, in signoff/pending (phase_gen 0.42, row_driver 0.29, the eight gbl_io 0.46 pJ, from `make energy`, doc/energy.md) | typical |
 | all_threes_2b | MACV = 72 for a 2-bit compute with every weight and input at 3 | 72 | typical |
-| energy_1b | energy per 1-bit compute cycle with both trees and add5_28t at most 2.5 pJ | 2.42 pJ | typical |
-| buffer_delay | slowest macv_buf edge into the macro pin's load at most 0.3 ns | 0.136 ns | all five (worst at slow) |
+| energy_1b | energy per 1-bit compute cycle with both trees and add5_28t at most 2.5 pJ | 2.14 pJ | typical |
+| energy_2b | energy per 2-bit compute cycle at most 3.7 pJ, the limit with the tree drawn | 3.33 pJ | typical |
+| energy_pattern | mean over the pattern's computes at most 2.8 pJ, the limit with the tree drawn | 2.45 pJ | typical |
+| buffer_delay | slowest macv_buf edge into the macro pin's load at most 0.3 ns | 0.148 ns | all five (worst at slow) |
 | channel_typical | 0 wrong products of one channel in both modes, nominal sample | 0 | typical |
 | model_known_answers | 0 misses | 0 | typical |
 | model_params | 0 stale values | 0 | typical |
-| model_delay_2b | model within 20% of the transistors on the slowest 2-bit vectors | 6.30% (the model's maximum over every 2-bit class whose bound reaches it, against the transistors' maximum over the same kinds of vectors) | worst of all five (fast) |
+| model_delay_2b | model within 20% of the transistors on the slowest 2-bit vectors | 8.43% (the model's maximum over every 2-bit class whose bound reaches it, against the transistors' maximum over the same kinds of vectors) | worst of all five (sf) |
 | model_untimed_1b, model_untimed_2b | classes whose bound exceeds the model's maximum but which the model did not time, 0 | 0 and 0 | all five |
 | model_bound | sampled classes whose bound falls below the model's own delay, 0 | 0 | all five |
 | cosim_reads, cosim_errors | wrong reads and wrong error flags of the co-simulated run, 0 | 0 and 0 | typical |
@@ -89,7 +91,14 @@ signoff/subtree4.toml also passes DRC and LVS of the drawn subtree (3,289 um2). 
 | pchb_margin_channel | the last of the 33 WL, RWL and HWL lines at 10% of the supply at least 100 ps before pchb at half of it, every cycle | 196.9 ps | slow, sf, fs, 10 samples (worst at fs) |
 | pchb_margin_macro | the same margin over every cycle of the macro pattern | 105.8 ps | all five (worst at fast) |
 
-The macro bench also prints the energy of a 2-bit compute cycle, 3.89 pJ at typical (energy_2b_pj, no row). signoff judges rows, so the fa14, cpu_budget, tree8_drawn and tree32 items of signoff/pending, which are not rows, do not enter its verdict.
+Energy targets before the tree is drawn, from the same run at typical (the targets that leave room for the drawn tree's routes):
+
+| Figure | Target | Result |
+|---|---|---|
+| energy_1b_pj, mean of the 1-bit compute cycles | at most 2.25 pJ | 2.14 pJ, met |
+| energy_2b_pj, mean of the 2-bit compute cycles | at most 3.3 pJ | 3.33 pJ, missed by 1%, in signoff/pending (energy_2b_target) with its attempts |
+| energy_pj, mean over the pattern | at most 2.52 pJ | 2.45 pJ, met |
+ signoff judges rows, so the fa14, cpu_budget, tree8_drawn and tree32 items of signoff/pending, which are not rows, do not enter its verdict.
 
 ## Tools
 
@@ -154,7 +163,7 @@ The subtree (two add2_14t and one add3_28t, 148 devices) is drawn by layout/subt
 
 ## Crossings and seeds
 
-`make crossings` ran the bitcell, cells, subtree, channel, fight and keeper benches at slow and cold (ss, 1.08 V, -20 C), fast and hot at low supply (ff, 1.08 V, 85 C) and with the passives against the transistors (ss with res and cap at bcs, ff at 1.32 V with them at wcs) on the sources of commit 25248b2, with the channel bench's 2-bit computes and pchb margin and the keeper bench's LBLB sweep. Every row of crossings/ovecim.toml but the stretch row interleave_fom was met there. An earlier run on the same benches found two failures, which the design notes record: the channel bench at a 100 ps step stopped at ss, 1.08 V, -20 C, and the keeper bench lost its cells when it released LBL at ff, 1.08 V, 85 C. `make seeds` ran the macro at slow, sf and fs on three fixed mismatch seeds, with its 1-bit and 2-bit computes, with no wrong MACV and no wrong read (LBL or LBLB valid to MACV settled at most 3.90 ns, at slow). That run was on the circuits of the 2-bit release (commit 8c3aba8) at the macro's old 50 ps step, and it was not repeated after the wordline replica's pull-up changed. Its signoff sim calls exit with 1, because the standby rows (judged at fast) are not measured at those corners, where the macro bench prints no standby figure until both currents have settled. Both records are in doc/crossings.md. `make energy` runs the energy bench at typical and writes doc/energy.md, which holds the split of this release.
+`make crossings` ran the bitcell, cells, subtree, channel, fight and keeper benches at slow and cold (ss, 1.08 V, -20 C), fast and hot at low supply (ff, 1.08 V, 85 C) and with the passives against the transistors (ss with res and cap at bcs, ff at 1.32 V with them at wcs) on the sources of commit 25248b2, with the channel bench's 2-bit computes and pchb margin and the keeper bench's LBLB sweep. Every row of crossings/ovecim.toml but the stretch row interleave_fom was met there. An earlier run on the same benches found two failures, which the design notes record: the channel bench at a 100 ps step stopped at ss, 1.08 V, -20 C, and the keeper bench lost its cells when it released LBL at ff, 1.08 V, 85 C. `make seeds` ran the macro at slow, sf and fs on three fixed mismatch seeds, with its 1-bit and 2-bit computes, with no wrong MACV and no wrong read (LBL or LBLB valid to MACV settled at most 3.90 ns, at slow). That run was on the circuits of the 2-bit release (commit 8c3aba8) at the macro's old 50 ps step, and it was not repeated after the wordline replica's pull-up changed. Its signoff sim calls exit with 1, because the standby rows (judged at fast) are not measured at those corners, where the macro bench prints no standby figure until both currents have settled. Both records are in doc/crossings.md. Neither was repeated after the tree's cells were sized for energy, which slowed the tree at slow; the sign-off run covers slow at -20 C and 85 C with its mismatch samples, but not the crossings. `make energy` runs the energy bench at typical and writes doc/energy.md, which holds the split of this release.
 
 ## CPU time
 
@@ -177,4 +186,4 @@ The table splits the spec phase of the last run by bench. Each figure is the sum
 | controller | 1 | below 0.1 | a few seconds |
 | Total | 1,200 | 239.0 | |
 
-The faults phase reran the cells deck at every corner for four faults, the channel deck once and the controller bench twice (20.3 minutes by the same count). The whole run is over the plan's budget of 200 CPU minutes, so cpu_budget stands in signoff/pending. The steps of the transient benches follow a comparison with 5 ps runs (design notes, Bench steps and CPU), the channel bench ends at its last capture edge, and the buffer faults rerun the cells deck instead of the model bench. The keeper bench's second sweep for LBLB doubled the time of that bench.
+The faults phase reran the cells deck at every corner for four faults, the channel deck once and the controller bench twice (20.3 minutes by the same count). A later `.ci/run` on the sources with the tree's cells sized for energy took 250.4 CPU minutes and 33.9 minutes on 8 cores, with its model bench at slow stopped early (see Results). The whole run is over the plan's budget of 200 CPU minutes, so cpu_budget stands in signoff/pending. The steps of the transient benches follow a comparison with 5 ps runs (design notes, Bench steps and CPU), the channel bench ends at its last capture edge, and the buffer faults rerun the cells deck instead of the model bench. The keeper bench's second sweep for LBLB doubled the time of that bench.

@@ -290,6 +290,30 @@ Both coarse steps read LBL valid later than the 5 ps run (56 and 58 ps, the safe
 
 **macv was taken at the budget, not the measured time.** The flow took macv at 6.4 ns, the budget figure, while the slowest macv bit at slow settles 6.68 ns after the edge (LBL valid 2.86 ns plus 3.82 ns). It is now taken at 6.7 ns, with q kept at 6.4 ns. The routed controller still has no violation. Its worst slack at slow (0.041 ns) is on the window of the macro pins, not on macv.
 
+## Energy of both modes
+
+The 2-bit release drew 2.43 pJ per 1-bit and 3.91 pJ per 2-bit compute cycle at typical (energy bench), and the targets before the tree is drawn are 2.25 and 3.3 pJ, with the pattern's mean at most 2.52 pJ. The energy figures below come from `signoff sim signoff/ovecim.toml energy --corner typical`, the delays at slow from `signoff sim signoff/ovecim.toml macro --corner slow` and `signoff sim signoff/ovecim.toml subtree --corner slow`, each on the sources of its attempt, with the subtree extracted.
+
+**Where the tree's energy goes.** A copy of the model bench's tree deck with a supply for each subtree and the pattern's 23 computes as product vectors (run by hand at typical, not a bench of the configuration) drew 1.08 pJ per 1-bit and 2.62 pJ per 2-bit compute from the HFMCs, both trees, add5_28t and the buffers. Each drawn subtree took 0.28 to 0.44 pJ of an active cycle. With the subtree's extracted capacitance set to zero the copy drew 0.43 and 1.0 pJ less, with it halved 0.21 and 0.50 pJ less, and with every subtree device at half width 0.18 and 0.39 pJ less. Wire and device load weigh about the same, and every cut also lightens the HFMCs, which charge the level-1 inputs.
+
+**A subtree placed again drew more.** A first cut re-drew the subtree with each adder's PMOS over its NMOS, a routing channel of 15 Metal3 tracks at 0.5 um between them and the three fa28 bits side by side (115 x 16 um, 1,839 um2 against 3,289). It passed DRC and LVS on its first run, but its extraction held 283 fF against 303 fF, the nets between adders still carried 16 to 28 fF each (u1 coupled 7 fF to c1r on the next track, and the two add2_14t carries ran over all three fa28 bits), the subtree bench at slow read 2.60 ns and 66.7 uW against 2.36 ns and 62.5 uW, and the tree deck drew 1.18 pJ per 1-bit and 2.94 pJ per 2-bit compute against 1.08 and 2.62 pJ. The strip layout stays, and a placement with the long nets spaced apart belongs with the drawn tree (tree8_drawn in signoff/pending).
+
+**Attempt 1: the cells sized for energy.** Every device of fa14 but its input inverter went to minimum width (NMOS 0.3 um, PMOS 0.6 um), and the sum half of fa28 (its any-input group, three-stack, Xn6 and Xp6, and the sum inverter) to half width, while the carry half of fa28 and its carry inverter kept their sizes, because the carry ripples through the 28T level and the 0.9 V stretch row needs it strong. The energy bench gave 2.158 pJ per 1-bit and 3.356 pJ per 2-bit cycle (channels 0.377 and 0.873, tree of T0 0.525 and 0.666, tree of T1 0.021 and 0.459, add5_28t 0.038 and 0.155, buffers 0.032 and 0.075, vdd 1.166 and 1.127 pJ). At slow LBL valid to MACV settled grew from 3.85 to 4.42 ns, every MACV right, and the subtree from 2.36 to 2.81 ns at 47.4 uW against 62.5 uW, with no wrong sum in the 100 samples of tree_sums. Its slowest sample (-20 C, sample 44, vector [2, 3, 0, 3], whose carry runs through all three fa28 bits) settles 2.89 ns after its last product edge, 60 ps before the bench reads the sums.
+
+**Attempt 2: a lighter carry half.** The carry half of fa28 at three quarters of its widths (NMOS 0.45 um, PMOS 0.9 um) gave 3.334 pJ per 2-bit and 2.158 pJ per 1-bit cycle, and 4.54 ns at slow, but the subtree read 2.98 ns and lost 2 sums in sample 3 at slow, -20 C. Not taken: the carry half holds little of the energy and all of the ripple. Its 0.45 um widths first put Metal2 columns off the kit's 5 nm grid, which DRC found, so the layout script now snaps every shape to that grid.
+
+**Attempt 3: smaller HFMC pull-ups.** On top of attempt 1, the HFMC's series PMOS at 0.9 um instead of 1.2 um gave 3.321 and 2.141 pJ. The products then rise later, and tree_sums lost one sum in each of 4 of its 100 samples at slow, -20 C (vector [2, 3, 0, 3], s2 not settled when the bench reads it). Not taken.
+
+**Attempt 4: smaller buffers.** The output stage of macv_buf at minimum width (0.3/0.6 um) cuts the seven buffers from 0.075 to 0.055 pJ of a 2-bit cycle, and with the HFMCs of attempt 3 the cycle drew 3.300 pJ. With the HFMCs of attempt 1 it is the design: 2.150 pJ per 1-bit and 3.336 pJ per 2-bit cycle, a mean of 2.459 pJ over the pattern (doc/energy.md, from the energy bench on the final sources), and the slowest buffer edge at slow 0.148 ns of its 0.3 ns. The 2-bit target of 3.3 pJ is missed by 1% after these attempts and stands in signoff/pending with its best figure; the rows energy_2b (3.7 pJ) and energy_pattern (2.8 pJ), the limits once the tree is drawn, are met.
+
+**macv is taken later.** With the smaller cells the slowest macv bit at slow settles about 7.3 ns after the edge (LBL valid 2.89 ns plus 4.42 ns), so the controller's SDC takes macv at 7.4 ns instead of 6.7 ns. The routed controller still has no violation and its worst slack at slow stays 0.041 ns, on the window of the macro pins (`signoff sim signoff/ovecim.toml flow`).
+
+**The model bench's tree deck ran out of reset time.** Its slots left 3 ns after the LBLs rose for both trees to fall back to 0 before the next vector. With the smaller cells the trees took up to 3.31 ns at slow, so the first `.ci/run` of these sizes stopped the model bench at slow with an error (the trees had not reset before slot 3). The slots now leave 4 ns. The macro itself needs no such reset: its computes were all right at every corner in the same run.
+
+**No compute-mode input in the HFMC.** Outside computes the trees follow the bitlines and draw about 0.6 pJ of each write and read (doc/energy.md). Holding the products at 0 there takes a third input on each of the 32 product gates, or a gated pull-up and a pull-down for each, 40 to 64 devices and a mode line across the eight channels that switches at every change between computing and writing or reading. A third series PMOS in each product's pull-up must be 1.5 times as wide to keep the product's rise, which sits on the path from LBL valid to MACV, so either the LBL-gated PMOS grows, loading LBL, or the product rises later, and attempt 3 shows that a later product rise already costs sums at slow. The ECG classifier writes its 16 weight rows once after power-up and reads only to test them, so the saving is about 10 pJ per load of the weights and nothing per classification, while every compute would pay the slower product. The HFMC keeps two inputs.
+
 ## Build
+
+**A layout error ended the build with status 0.** KLayout ends a -r script that raises SystemExit with status 0, so a track that the script refused still let `make layout` succeed, with no GDS written. The script now turns that exit into an error, and KLayout ends with status 1 and the reason.
 
 **Two layout faults built at once broke each other.** signoff builds the two layout faults of signoff/subtree4.toml in parallel copies, and the kit's PCell library writes and then deletes a file of a fixed name (via_stack_code_pre.py) in the temporary folder, so one build lost the file and failed. The layout rule now runs KLayout with a temporary folder of its own.

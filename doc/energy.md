@@ -9,24 +9,24 @@ The energy bench runs the macro bench's pattern on a copy of ovecim8 in which ev
 
 | Block | Budget (pJ) | 1-bit compute | 2-bit compute | write | read | idle, clk running |
 |---|---|---|---|---|---|---|
-| phase_gen | 0.40 | 0.415 | 0.423 | 0.423 | 0.414 | 0.409 |
-| row_driver | 0.20 | 0.290 | 0.345 | 0.737 | 0.525 | 0.399 |
-| the eight gbl_io | 0.50 | 0.461 | 0.360 | 1.026 | 0.585 | 0.192 |
-| vdd in all | 1.10 | 1.166 | 1.128 | 2.186 | 1.525 | 0.999 |
+| phase_gen | 0.40 | 0.415 | 0.424 | 0.423 | 0.414 | 0.409 |
+| row_driver | 0.20 | 0.290 | 0.346 | 0.736 | 0.525 | 0.399 |
+| the eight gbl_io | 0.50 | 0.461 | 0.358 | 1.027 | 0.585 | 0.192 |
+| vdd in all | 1.10 | 1.166 | 1.127 | 2.187 | 1.524 | 0.999 |
 
 ## Array and tree on vddc
 
 | Block | 1-bit compute | 2-bit compute | write | read | idle, clk running |
 |---|---|---|---|---|---|
-| the eight channels (array, lbl_periph, HFMC) | 0.416 | 0.970 | 0.887 | 0.330 | 0.129 |
-| the tree of T0 | 0.713 | 0.893 | 0.392 | 0.603 | 0.163 |
-| the tree of T1 | 0.029 | 0.632 | 0.357 | 0.096 | 0.000 |
-| the final adder add5_28t | 0.069 | 0.217 | 0.066 | 0.070 | 0.026 |
-| the seven macv buffers | 0.035 | 0.068 | 0.030 | 0.023 | 0.006 |
-| vddc in all | 1.263 | 2.781 | 1.732 | 1.123 | 0.324 |
-| both pins | 2.429 | 3.909 | 3.918 | 2.647 | 1.323 |
+| the eight channels (array, lbl_periph, HFMC) | 0.377 | 0.873 | 0.840 | 0.301 | 0.129 |
+| the tree of T0 | 0.525 | 0.666 | 0.293 | 0.440 | 0.119 |
+| the tree of T1 | 0.021 | 0.459 | 0.268 | 0.070 | 0.000 |
+| the final adder add5_28t | 0.038 | 0.155 | 0.035 | 0.037 | 0.016 |
+| the seven macv buffers | 0.024 | 0.055 | 0.021 | 0.014 | 0.004 |
+| vddc in all | 0.984 | 2.209 | 1.457 | 0.863 | 0.269 |
+| both pins | 2.150 | 3.336 | 3.644 | 2.388 | 1.268 |
 
-The tree of T1 draws 0.029 pJ of a 1-bit compute cycle, 1.2% of the cycle's energy on both pins.
+The tree of T1 draws 0.021 pJ of a 1-bit compute cycle, 1.0% of the cycle's energy on both pins.
 
 ## Standby
 
@@ -38,9 +38,9 @@ The energy bench keeps clk stopped for 60 ns more than the macro bench, because 
 | row_driver | 0.0289 |
 | gbl_io | 0.0092 |
 | channel | 0.0108 |
-| tree0 | 0.0122 |
-| tree1 | 0.0114 |
-| add5_28t | 0.0076 |
-| macv_buf | 0.0006 |
+| tree0 | 0.0086 |
+| tree1 | 0.0077 |
+| add5_28t | 0.0050 |
+| macv_buf | 0.0004 |
 | vdd | 0.0397 |
-| vddc | 0.0426 |
+| vddc | 0.0325 |
