@@ -86,7 +86,7 @@ The macro and model figures come from the `signoff run signoff/ovecim.toml` of a
 | macv hold after the capturing edge (ns) | at least 0.3 at fast | 1.69 | 2.83 | 1.14 | 2.17 | 2.23 | extracted subtree |
 | Last WL, RWL or HWL at 10% of the supply to pchb at half of it, smallest over every cycle (ps) | at least 100 | 162 | 260 | 106 | 212 | 211 | extracted subtree |
 | Model against transistors, maximum delay over every 1-bit class against the slowest vectors run (%) | at most 20 | 4.6 | 6.4 | 6.5 | 7.1 | 4.8 | model and extracted subtree |
-| Model against transistors, maximum delay over the bounded 2-bit classes against the slowest vectors run (%) | at most 20 | 3.2 | 4.5 | 4.9 | 8.4 | 2.4 | model and extracted subtree |
+| Model against transistors, maximum delay over the bounded 2-bit classes against the slowest vectors run (%) | at most 20 | 3.2 | 4.5 | 4.4 | 8.4 | 2.4 | model and extracted subtree |
 
 The model bench ranks every vector class of both modes at each corner and runs the slowest on transistors (model rows below).
 
