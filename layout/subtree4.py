@@ -141,7 +141,8 @@ def draw(out):
     pcells = {}
 
     def box(layer, x1, y1, x2, y2):
-        # on the kit's 5 nm grid, where half a 0.45 um width would leave it
+        # on the kit's 5 nm grid: a Metal2 column stretched about the middle of a
+        # 0.45 um device could fall between grid points
         snap = lambda v: 5 * round(v * UM / 5)
         top.shapes(lay[layer]).insert(db.Box(snap(x1), snap(y1), snap(x2), snap(y2)))
 

@@ -186,4 +186,4 @@ The table splits the spec phase of the last run by bench. Each figure is the sum
 | controller | 1 | below 0.1 | a few seconds |
 | Total | 1,200 | 239.0 | |
 
-The faults phase reran the cells deck at every corner for four faults, the channel deck once and the controller bench twice (20.3 minutes by the same count). A later `.ci/run` on the sources with the tree's cells sized for energy took 250.4 CPU minutes and 33.9 minutes on 8 cores, with its model bench at slow stopped early (see Results). The whole run is over the plan's budget of 200 CPU minutes, so cpu_budget stands in signoff/pending. The steps of the transient benches follow a comparison with 5 ps runs (design notes, Bench steps and CPU), the channel bench ends at its last capture edge, and the buffer faults rerun the cells deck instead of the model bench. The keeper bench's second sweep for LBLB doubled the time of that bench.
+The faults phase reran the cells deck at every corner for four faults, the channel deck once and the controller bench twice (20.3 minutes by the same count). A later `.ci/run` on the sources with the tree's cells sized for energy took 250.4 CPU minutes and 33.9 minutes on 8 cores, with its model bench at slow stopped early (see Results), and the run of the final code, which passed whole, 240.9 CPU minutes (14,327 s of user and 128 s of system time) and 33.5 minutes. The whole run is over the plan's budget of 200 CPU minutes, so cpu_budget stands in signoff/pending. The steps of the transient benches follow a comparison with 5 ps runs (design notes, Bench steps and CPU), the channel bench ends at its last capture edge, and the buffer faults rerun the cells deck instead of the model bench. The keeper bench's second sweep for LBLB doubled the time of that bench.
