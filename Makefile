@@ -19,18 +19,21 @@ $(VENV)/.installed:
 test: setup
 	cd tests && ../$(PYTHON) -m pytest -v
 
-# draw the subtree
+# draw the subtree, its all-28T twin and tree8
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
-layout: build/gds/subtree4.gds
+GDS := build/gds/subtree4.gds build/gds/subtree4_28t.gds build/gds/tree8.gds
+layout: $(GDS)
 
 # The kit's PCell library writes fixed file names into the temporary folder, so
 # each run gets its own folder to keep parallel builds apart.
-build/gds/subtree4.gds: layout/subtree4.py
-	TMPDIR=$$(mktemp -d) $(KLAYOUT) -r layout/subtree4.py -rd out=$@
+$(GDS) &: layout/tree8.py
+	TMPDIR=$$(mktemp -d) $(KLAYOUT) -r layout/tree8.py -rd folder=build/gds
 
-# render the subtree for the datasheet
-layout-png: build/gds/subtree4.gds
-	$(KLAYOUT) -r layout/png.py -rd gds=build/gds/subtree4.gds -rd out=doc/subtree4_layout.png
+# render the drawn cells for the datasheet
+layout-png: $(GDS)
+	for cell in subtree4 subtree4_28t tree8; do \
+	  $(KLAYOUT) -r layout/png.py -rd gds=build/gds/$$cell.gds -rd out=doc/$${cell}_layout.png || exit 1; \
+	done
 
 # draw the datasheet plots from a sign-off run's waveforms
 RUN ?= build/signoff/ovecim/spec

@@ -5,8 +5,7 @@ Vvdd vdd 0 {vdd}
 Vvddc vddc 0 {vdd}
 Vbench vbench 0 {vdd}
 
-* macro, with the levels above the drawn subtree
-.include $ROOT/circuits/tree8.sp
+* macro, with the levels above the drawn tree8
 .include $ROOT/circuits/ovecim8.sp
 Xdut clk we re ce wb2 addr0 addr1 addr2 addr3 d0 d1 d2 d3 d4 d5 d6 d7 x0 x1 x2 x3 x4 x5 x6 x7
 + x8 x9 x10 x11 x12 x13 x14 x15 q0 q1 q2 q3 q4 q5 q6 q7 macv0 macv1 macv2 macv3 macv4 macv5 macv6 vdd

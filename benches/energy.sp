@@ -3,8 +3,7 @@ ovecim8 energy bench, one supply a block
 * bench supply
 Vbench vbench 0 {vdd}
 
-* macro on its block supplies, with the levels above the drawn subtree
-.include $ROOT/circuits/tree8.sp
+* macro on its block supplies, with the levels above the drawn tree8
 .include $ROOT/benches/energy_macro.inc
 
 * controller flip-flop inputs as loads

@@ -2,11 +2,11 @@
 .subckt fa28 a b ci s co vddc vss
 
 * carry pull-down
-Xn1 cob a n1 vss sg13_lv_nmos w=0.6u l=0.13u $ two in series, so twice the inverter's 0.3u
-Xn2 n1 b vss vss sg13_lv_nmos w=0.6u l=0.13u $ two in series
-Xn3 cob ci n2 vss sg13_lv_nmos w=0.6u l=0.13u $ two in series
-Xn4 n2 a vss vss sg13_lv_nmos w=0.6u l=0.13u $ parallel pair in series with ci
-Xn5 n2 b vss vss sg13_lv_nmos w=0.6u l=0.13u $ parallel pair in series with ci
+Xn1 cob a n1 vss sg13_lv_nmos w=1.2u l=0.13u $ two in series; as wide as the PMOS, because the rising carry ripples through the level and the 0.9 V stretch row needs it
+Xn2 n1 b vss vss sg13_lv_nmos w=1.2u l=0.13u $ two in series
+Xn3 cob ci n2 vss sg13_lv_nmos w=1.2u l=0.13u $ two in series
+Xn4 n2 a vss vss sg13_lv_nmos w=1.2u l=0.13u $ parallel pair in series with ci
+Xn5 n2 b vss vss sg13_lv_nmos w=1.2u l=0.13u $ parallel pair in series with ci
 
 * carry pull-up
 Xp1 cob a p1 vddc sg13_lv_pmos w=1.2u l=0.13u $ two in series at twice the PMOS inverter's 0.6u
@@ -17,7 +17,7 @@ Xp5 p2 b vddc vddc sg13_lv_pmos w=1.2u l=0.13u $ parallel pair in series with ci
 
 * sum pull-down, at half the carry's widths: the sum leaves the cell once, while
 * the carry ripples through the level, so the sum gives up speed for the load
-* that it puts on the level-1 wires
+* that it puts on the level-1 wires. The pull-up's two-stack stays at full width.
 Xn6 sb cob n3 vss sg13_lv_nmos w=0.3u l=0.13u $ two in series at minimum width
 Xn7 n3 a vss vss sg13_lv_nmos w=0.3u l=0.13u $ any-input group
 Xn8 n3 b vss vss sg13_lv_nmos w=0.3u l=0.13u $ any-input group
@@ -27,10 +27,10 @@ Xn11 n4 b n5 vss sg13_lv_nmos w=0.45u l=0.13u $ three in series
 Xn12 n5 ci vss vss sg13_lv_nmos w=0.45u l=0.13u $ three in series
 
 * sum pull-up
-Xp6 sb cob p3 vddc sg13_lv_pmos w=0.6u l=0.13u $ two in series, twice the NMOS
-Xp7 p3 a vddc vddc sg13_lv_pmos w=0.6u l=0.13u $ any-input group
-Xp8 p3 b vddc vddc sg13_lv_pmos w=0.6u l=0.13u $ any-input group
-Xp9 p3 ci vddc vddc sg13_lv_pmos w=0.6u l=0.13u $ any-input group
+Xp6 sb cob p3 vddc sg13_lv_pmos w=1.2u l=0.13u $ two in series at full width: a sum that a late carry turns back to 0 falls through here, late at 0.9 V at half width
+Xp7 p3 a vddc vddc sg13_lv_pmos w=1.2u l=0.13u $ any-input group, as Xp6
+Xp8 p3 b vddc vddc sg13_lv_pmos w=1.2u l=0.13u $ any-input group, as Xp6
+Xp9 p3 ci vddc vddc sg13_lv_pmos w=1.2u l=0.13u $ any-input group, as Xp6
 Xp10 sb a p4 vddc sg13_lv_pmos w=0.9u l=0.13u $ three in series, twice the NMOS
 Xp11 p4 b p5 vddc sg13_lv_pmos w=0.9u l=0.13u $ three in series
 Xp12 p5 ci vddc vddc sg13_lv_pmos w=0.9u l=0.13u $ three in series

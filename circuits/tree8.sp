@@ -6,17 +6,6 @@
 Xlow p0_0 p0_1 p1_0 p1_1 p2_0 p2_1 p3_0 p3_1 a0 a1 a2 a3 vddc vss subtree4
 Xhigh p4_0 p4_1 p5_0 p5_1 p6_0 p6_1 p7_0 p7_1 b0 b1 b2 b3 vddc vss subtree4
 
-* Estimate each level-2 route as 20 um at 0.2 fF/um. No layout backs this yet,
-* and the drawn subtree's own level-1 nets extract at 17 to 26 fF each.
-Xwa0 a0 vss cparasitic c=4f
-Xwa1 a1 vss cparasitic c=4f
-Xwa2 a2 vss cparasitic c=4f
-Xwa3 a3 vss cparasitic c=4f
-Xwb0 b0 vss cparasitic c=4f
-Xwb1 b1 vss cparasitic c=4f
-Xwb2 b2 vss cparasitic c=4f
-Xwb3 b3 vss cparasitic c=4f
-
 * add the two subtree sums
 Xsum a0 a1 a2 a3 b0 b1 b2 b3 t0 t1 t2 t3 t4 vddc vss add4_14t
 .ends tree8

@@ -1,7 +1,7 @@
-# subtree4 layout picture
+# Layout picture
 #
-# Run with: klayout -zz -r layout/png.py -rd gds=build/gds/subtree4.gds -rd out=doc/subtree4_layout.png
-# Writes the picture of the drawn subtree that the datasheet shows.
+# Run with: klayout -zz -r layout/png.py -rd gds=build/gds/tree8.gds -rd out=doc/tree8_layout.png
+# Writes the picture of a drawn cell that the datasheet shows, 1,200 pixels wide.
 
 import os
 
@@ -15,5 +15,7 @@ view.load_layout(gds, True)
 view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp"))
 view.max_hier()
 view.zoom_fit()
-view.save_image(out, 2400, 160)
-print(f"subtree4 picture written to {out}")
+box = view.active_cellview().cell.dbbox()
+width = 1200
+view.save_image(out, width, round(width * box.height() / box.width()))
+print(f"picture of {gds} written to {out}")

@@ -17,8 +17,8 @@ Vbuf vbuf 0 {vdd}
 Xwires a0 a1 a2 a3 b0 b1 b2 b3 c0 c1 c2 c3 d0 d1 d2 d3 0 word_wires
 
 * add the words of each tree, T0 from a and b, T1 from c and d
-Xsum0 a0 a1 a2 a3 b0 b1 b2 b3 t0_0 t0_1 t0_2 t0_3 t0_4 vadd 0 add4_14t
-Xsum1 c0 c1 c2 c3 d0 d1 d2 d3 t1_0 t1_1 t1_2 t1_3 t1_4 vadd 0 add4_14t
+Xsum0 a0 a1 a2 a3 b0 b1 b2 b3 t0_0 t0_1 t0_2 t0_3 t0_4 vadd 0 add4_drawn
+Xsum1 c0 c1 c2 c3 d0 d1 d2 d3 t1_0 t1_1 t1_2 t1_3 t1_4 vadd 0 add4_drawn
 Xlevel3 t0_0 t0_1 t0_2 t0_3 t0_4 t1_0 t1_1 t1_2 t1_3 t1_4 0 level3_routes
 
 * form T0 + 2 T1 as ovecim8 does

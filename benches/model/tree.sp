@@ -5,7 +5,6 @@ model vectors through the HFMCs, both trees and the final adder
 .include netlist.spice
 .include stdcell.spice
 .include tree8_parts.inc
-.include ../../circuits/tree8.sp
 
 * power the drivers, HFMCs, and the trees with the final adder and buffers
 Vbench bench 0 {vdd}
