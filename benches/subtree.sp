@@ -6,12 +6,15 @@ subtree with HFMC drivers
 .include $ROOT/circuits/fa14.sp
 .include $ROOT/circuits/fa28.sp
 .include $ROOT/circuits/add3_28t.sp
+.include $ROOT/circuits/add2_28t.sp
+.include $ROOT/circuits/subtree4_28t.sp
 
 .param twin = 0
 .param twin_on = {twin}
 .csparam twin_run = {twin_on}
 
-* power the drivers, HFMCs, loads and subtrees
+* power the drivers, HFMCs, loads and subtree
+* The subtree's HFMCs are the only load on vddc, so the twin run can count them.
 Vbench bench 0 {vdd}
 Vddc vddc 0 {vdd}
 Vload vload 0 {vdd}
@@ -70,20 +73,17 @@ Xsub p0_0 p0_1 p1_0 p1_1 p2_0 p2_1 p3_0 p3_1 s0 s1 s2 s3 vtree 0 subtree4
 Xlow low 0 vload 0 sg13g2_buf_2
 Xnext s0 s1 s2 s3 low low low low n0 n1 n2 n3 n4 vload 0 add4_14t
 
-* sum with the all-28T twin on the same products
+* sum with the all-28T twin on its own HFMCs and supplies
+* The twin is a schematic with no wire loads until it is drawn, while the
+* subtree is extracted, so the comparison favours the twin for now.
 .if (twin_on == 1)
 Vtwin vtwin 0 {vdd}
-Xtwin_u0 p0_0 p1_0 0 tu0 tu_c1 vtwin 0 fa28
-Xtwin_u1 p0_1 p1_1 tu_c1 tu1 tu2 vtwin 0 fa28
-Xtwin_v0 p2_0 p3_0 0 tv0 tv_c1 vtwin 0 fa28
-Xtwin_v1 p2_1 p3_1 tv_c1 tv1 tv2 vtwin 0 fa28
-Xtwin_wu0 tu0 0 cparasitic c=2f
-Xtwin_wu1 tu1 0 cparasitic c=2f
-Xtwin_wu2 tu2 0 cparasitic c=2f
-Xtwin_wv0 tv0 0 cparasitic c=2f
-Xtwin_wv1 tv1 0 cparasitic c=2f
-Xtwin_wv2 tv2 0 cparasitic c=2f
-Xtwin_sum tu0 tu1 tu2 tv0 tv1 tv2 t0 t1 t2 t3 vtwin 0 add3_28t
+Vtwin_hfmc vtwin_hfmc 0 {vdd}
+Xtwin_mul0 lbl0 vtwin_hfmc gbl0 gblb0 tp0_0 tp0_1 to0_0 to0_1 vtwin_hfmc 0 hfmc
+Xtwin_mul1 lbl1 vtwin_hfmc gbl1 gblb1 tp1_0 tp1_1 to1_0 to1_1 vtwin_hfmc 0 hfmc
+Xtwin_mul2 lbl2 vtwin_hfmc gbl2 gblb2 tp2_0 tp2_1 to2_0 to2_1 vtwin_hfmc 0 hfmc
+Xtwin_mul3 lbl3 vtwin_hfmc gbl3 gblb3 tp3_0 tp3_1 to3_0 to3_1 vtwin_hfmc 0 hfmc
+Xtwin tp0_0 tp0_1 tp1_0 tp1_1 tp2_0 tp2_1 tp3_0 tp3_1 t0 t1 t2 t3 vtwin 0 subtree4_28t
 Xtwin_next t0 t1 t2 t3 low low low low tn0 tn1 tn2 tn3 tn4 vload 0 add4_14t
 .endif
 
@@ -95,7 +95,7 @@ Xtwin_next t0 t1 t2 t3 low low low low tn0 tn1 tn2 tn3 tn4 vload 0 add4_14t
 .control
 save v(vddc) v(lbl0) v(gbl0) v(gblb0) v(lbl1) v(gbl1) v(gblb1) v(lbl2) v(gbl2) v(gblb2) v(lbl3) v(gbl3) v(gblb3) v(p0_0) v(p0_1) v(p1_0) v(p1_1) v(p2_0) v(p2_1) v(p3_0) v(p3_1) v(xsub.u0) v(xsub.u1) v(xsub.u2) v(xsub.v0) v(xsub.v1) v(xsub.v2) v(s0) v(s1) v(s2) v(s3) i(vtree)
 if twin_run = 1
-  save v(t0) v(t1) v(t2) v(t3) i(vtwin)
+  save v(t0) v(t1) v(t2) v(t3) i(vtwin) i(vtwin_hfmc) i(vddc)
 end
 
 * Loosen reltol to 1e-3 except in the twin run, whose supply power then reads 3% low.
@@ -109,7 +109,7 @@ set wr_singlescale
 set wr_vecnames
 wrdata subtree.dat v(vddc) v(lbl0) v(gbl0) v(gblb0) v(lbl1) v(gbl1) v(gblb1) v(lbl2) v(gbl2) v(gblb2) v(lbl3) v(gbl3) v(gblb3) v(p0_0) v(p0_1) v(p1_0) v(p1_1) v(p2_0) v(p2_1) v(p3_0) v(p3_1) v(xsub.u0) v(xsub.u1) v(xsub.u2) v(xsub.v0) v(xsub.v1) v(xsub.v2) v(s0) v(s1) v(s2) v(s3) i(vtree)
 if twin_run = 1
-  wrdata twin.dat v(t0) v(t1) v(t2) v(t3) i(vtwin)
+  wrdata twin.dat v(vddc) v(t0) v(t1) v(t2) v(t3) i(vtree) i(vddc) i(vtwin) i(vtwin_hfmc)
 end
 .endc
 .end

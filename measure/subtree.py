@@ -13,10 +13,21 @@ SETTLE_NS = 0.1
 VECTORS = 8
 CHANNELS = 4
 
+# start-up from uic, left out of the twin run's power window
+START_NS = 1.5
+
 # level-1 nets inside subtree4 that feed the 28T adder
 LEVEL1 = ["xsub.u0", "xsub.u1", "xsub.u2", "xsub.v0", "xsub.v1", "xsub.v2"]
 SUM = ["s0", "s1", "s2", "s3"]
 TWIN_SUM = ["t0", "t1", "t2", "t3"]
+
+# launch edges: each subtree's own products, or the drivers that both subtrees share
+PRODUCTS = [(f"p{channel}_{bit}", "rise") for channel in range(CHANNELS) for bit in range(2)]
+DRIVERS = [(f"{net}{channel}", "fall") for channel in range(CHANNELS) for net in ("lbl", "gbl", "gblb")]
+
+# supplies of each subtree with its own HFMCs in the twin run
+TREE_SUPPLIES = ["i(vtree)", "i(vddc)"]
+TWIN_SUPPLIES = ["i(vtwin)", "i(vtwin_hfmc)"]
 
 # share of the supply that a settled driver may lie off its rail
 INPUT_TOLERANCE = 0.1
@@ -101,16 +112,16 @@ def levels(waves, vectors, slots):
     return min(highs), max(lows)
 
 
-def delay(waves, sum_waves, vectors, slots, nets):
-    """Longest time from the last product edge to the last sum edge over the vectors, in seconds.
+def delay(waves, sum_waves, vectors, slots, nets, launch_edges=PRODUCTS):
+    """Longest time from the last launch edge to the last sum edge over the vectors, in seconds.
 
     A sum bit that is not at its expected value by the read time counts as the whole rest of the slot.
     """
     time = waves["time"]
     worst = None
     for (supply, products), (_, start, stop) in zip(vectors, slots):
-        edges = [wave.crossings(time, column(waves, f"v(p{c}_{b})"), supply / 2, start, stop, "rise")
-                 for c in range(CHANNELS) for b in range(2)]
+        edges = [wave.crossings(time, column(waves, f"v({net})"), supply / 2, start, stop, edge)
+                 for net, edge in launch_edges]
         edges = [times[-1] for times in edges if len(times)]
         if not edges:
             continue
@@ -141,6 +152,21 @@ def power(waves, current, supply):
     return value
 
 
+def window_power(waves, currents, supply, start):
+    """Mean power drawn from several supplies from start to the end of the run, in watts."""
+    time = waves["time"]
+    if not time[0] <= start < time[-1]:
+        raise wave.WaveError(f"the power window start {start * 1e9:.2f} ns lies outside the run")
+    drawn = -sum(column(waves, current) for current in currents) * supply
+    inside = time > start
+    window_time = np.concatenate(([start], time[inside]))
+    window_drawn = np.concatenate(([np.interp(start, time, drawn)], drawn[inside]))
+    value = np.trapezoid(window_drawn, window_time) / (time[-1] - start)
+    if not value > 0:
+        raise wave.WaveError(f"{' and '.join(currents)} deliver no power")
+    return value
+
+
 def main():
     folder = wave.run_dir()
     waves = wave.load(folder / "subtree.dat")
@@ -167,14 +193,29 @@ def main():
     if requested and not twin_file.exists():
         raise wave.WaveError(f"twin = 1 but {twin_file} is missing")
     if twin_file.exists():
-        twin = wave.load(twin_file)
-        twin_wrong = wrong_sums(twin, vectors, slots, TWIN_SUM)
-        twin_delay = delay(waves, twin, vectors, slots, TWIN_SUM)
-        twin_power = power(twin, "i(vtwin)", np.interp(twin["time"], waves["time"], column(waves, "v(vddc)")))
-        wave.figure("twin_wrong_sums", twin_wrong)
-        wave.figure("twin_delay_ns", twin_delay * 1e9)
-        wave.figure("twin_power_uw", twin_power * 1e6)
-        wave.figure("fom_ratio", (twin_delay * twin_power) / (tree_delay * tree_power))
+        compare_twin(waves, wave.load(twin_file), vectors, slots)
+
+
+def compare_twin(waves, twin, vectors, slots):
+    """Delay times power of the twin over that of the subtree, each with its own HFMCs."""
+    if len(twin["time"]) != len(waves["time"]) or np.any(twin["time"] != waves["time"]):
+        raise wave.WaveError("twin.dat and subtree.dat have different time points")
+    supply = column(twin, "v(vddc)")
+    start = START_NS * 1e-9
+    wave.figure("twin_wrong_sums", wrong_sums(twin, vectors, slots, TWIN_SUM))
+
+    # time both subtrees from the drivers, so each delay carries its own HFMCs
+    tree_delay = delay(waves, waves, vectors, slots, SUM, DRIVERS)
+    twin_delay = delay(waves, twin, vectors, slots, TWIN_SUM, DRIVERS)
+    tree_power = window_power(twin, TREE_SUPPLIES, supply, start)
+    twin_power = window_power(twin, TWIN_SUPPLIES, supply, start)
+    wave.figure("interleaved_delay_ns", tree_delay * 1e9)
+    wave.figure("interleaved_power_uw", tree_power * 1e6)
+    wave.figure("twin_delay_ns", twin_delay * 1e9)
+    wave.figure("twin_power_uw", twin_power * 1e6)
+    fom = (twin_delay * twin_power) / (tree_delay * tree_power)
+    wave.figure("fom_ratio", fom)
+    return fom
 
 
 if __name__ == "__main__":

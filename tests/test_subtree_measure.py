@@ -100,18 +100,101 @@ def test_levels_take_the_lowest_high_and_highest_low(highs, lows):
     assert low == pytest.approx(12.0, abs=0.01)
 
 
-def test_power_and_figure_of_merit():
-    print("twin twice as slow at 1.5 times the power")
-    waves = bench_waves(delay_ns=0.8, current_ua=50.0)
-    twin = bench_waves(delay_ns=1.6, sums=subtree.TWIN_SUM)
-    twin["i(vtwin)"] = np.full_like(TIME, -75e-6)
+def twin_files(tree_delay_ns=0.8, twin_delay_ns=1.6, currents_ua=(50.0, 20.0, 75.0, 30.0)):
+    """subtree.dat and twin.dat of a twin run, each supply at a constant current."""
+    waves = bench_waves(delay_ns=tree_delay_ns)
+    sums = bench_waves(delay_ns=twin_delay_ns, sums=subtree.TWIN_SUM)
+    twin = {"time": TIME, "v(vddc)": waves["v(vddc)"]}
+    twin.update({f"v({net})": sums[f"v({net})"] for net in subtree.TWIN_SUM})
+    for name, current in zip(subtree.TREE_SUPPLIES + subtree.TWIN_SUPPLIES, currents_ua):
+        twin[name] = np.full_like(TIME, -current * 1e-6)
+    return waves, twin
+
+
+def test_figure_of_merit_counts_each_subtree_with_its_hfmcs(capsys):
+    print("twin 0.8 ns slower from the drivers, 1.5 times the power with HFMCs")
+    waves, twin = twin_files()
     slots, vectors = readout(waves)
-    tree_power = subtree.power(waves, "i(vtree)", waves["v(vddc)"])
-    twin_power = subtree.power(twin, "i(vtwin)", twin["v(vddc)"])
-    assert tree_power == pytest.approx(60e-6, rel=1e-6)
-    ratio = (subtree.delay(waves, twin, vectors, slots, subtree.TWIN_SUM) * twin_power) / (
-        subtree.delay(waves, waves, vectors, slots, subtree.SUM) * tree_power)
-    assert ratio == pytest.approx(3.0, rel=0.03)
+    ratio = subtree.compare_twin(waves, twin, vectors, slots)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+
+    # drivers fall 10 ps into their ramp, products 0.2 ns later, sums after their own delay
+    assert float(printed["interleaved_delay_ns"]) == pytest.approx(1.0, abs=0.015)
+    assert float(printed["twin_delay_ns"]) == pytest.approx(1.8, abs=0.015)
+    assert float(printed["interleaved_power_uw"]) == pytest.approx(84.0, rel=1e-6)
+    assert float(printed["twin_power_uw"]) == pytest.approx(126.0, rel=1e-6)
+    assert float(printed["twin_wrong_sums"]) == 0
+    assert ratio == pytest.approx(1.8 * 126.0 / (1.0 * 84.0), rel=0.01)
+
+
+def test_figure_of_merit_below_one_when_the_twin_wins():
+    print("twin faster and at less power")
+    waves, twin = twin_files(tree_delay_ns=1.6, twin_delay_ns=0.8, currents_ua=(75.0, 30.0, 50.0, 20.0))
+    slots, vectors = readout(waves)
+    assert subtree.compare_twin(waves, twin, vectors, slots) == pytest.approx(1.0 * 84.0 / (1.8 * 126.0), rel=0.01)
+
+
+def test_launch_is_the_latest_driver_edge():
+    for late in ("gblb3", "lbl0"):
+        print(f"{late} falls 0.3 ns after the other drivers")
+        waves = bench_waves()
+        waves[f"v({late})"] = np.interp(TIME - 0.3e-9, TIME, waves[f"v({late})"])
+        slots, vectors = readout(waves)
+
+        # every driver falls in the all-threes vector
+        assert subtree.delay(waves, waves, vectors[:1], slots[:1], subtree.SUM, subtree.DRIVERS) == pytest.approx(
+            0.7e-9, abs=15e-12)
+
+
+def test_power_window_leaves_out_the_start_up():
+    print("1 mA of start-up until 1.4 ns, 50 uA after")
+    waves = bench_waves()
+    start = subtree.START_NS * 1e-9
+    current = np.where(TIME < 1.4e-9, -1e-3, -50e-6)
+    waves["i(vtree)"] = current
+    waves["i(vddc)"] = np.zeros_like(TIME)
+    assert subtree.window_power(waves, subtree.TREE_SUPPLIES, SUPPLY, start) == pytest.approx(60e-6, rel=1e-3)
+
+    # a step at 3 ns weighs 1.5 ns of the first current against the rest of the run
+    waves["i(vtree)"] = np.where(TIME < 3e-9, -100e-6, -50e-6)
+    expected = SUPPLY * (100e-6 * 1.5e-9 + 50e-6 * (TIME[-1] - 3e-9)) / (TIME[-1] - start)
+    assert subtree.window_power(waves, subtree.TREE_SUPPLIES, SUPPLY, start) == pytest.approx(expected, rel=1e-3)
+
+
+def test_power_window_outside_the_run_fails():
+    waves = bench_waves()
+    waves["i(vddc)"] = np.zeros_like(TIME)
+    with pytest.raises(wave.WaveError, match="outside the run"):
+        subtree.window_power(waves, subtree.TREE_SUPPLIES, SUPPLY, TIME[-1] + 1e-9)
+
+
+def test_wrong_twin_sum_takes_the_rest_of_the_slot(capsys):
+    print("twin sum of vector 2 off by one")
+    waves, twin = twin_files()
+    sums = bench_waves(delay_ns=1.6, corrupt=2, sums=subtree.TWIN_SUM)
+    twin.update({f"v({net})": sums[f"v({net})"] for net in subtree.TWIN_SUM})
+    slots, vectors = readout(waves)
+    subtree.compare_twin(waves, twin, vectors, slots)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    launch = slots[2][1] + 10e-12
+    assert float(printed["twin_wrong_sums"]) == 1
+    assert float(printed["twin_delay_ns"]) == pytest.approx((slots[2][2] - launch) * 1e9, abs=0.015)
+
+
+def test_twin_file_without_a_supply_column_fails():
+    waves, twin = twin_files()
+    del twin["i(vtwin_hfmc)"]
+    slots, vectors = readout(waves)
+    with pytest.raises(wave.WaveError, match="vtwin_hfmc"):
+        subtree.compare_twin(waves, twin, vectors, slots)
+
+
+def test_twin_file_on_other_time_points_fails():
+    waves, twin = twin_files()
+    twin = {name: values[::2] for name, values in twin.items()}
+    slots, vectors = readout(waves)
+    with pytest.raises(wave.WaveError, match="time points"):
+        subtree.compare_twin(waves, twin, vectors, slots)
 
 
 def test_reversed_supply_current_fails():
