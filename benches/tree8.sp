@@ -7,10 +7,11 @@ tree8 sum tree with buffered product drivers
 Vbench bench 0 {vdd}
 Vddc vddc 0 {vdd}
 
-* Drive the products of five vectors, 6 ns each. The products stay at 0 for
-* the first 2 ns, twice the time the tree takes to reset at slow, and then hold
-* the vector for 4 ns, the tree's 2.7 ns budget at slow with room for the drawn
-* wires. Each word is read 50 ps before the products move again.
+* Drive the products of five vectors, 8 ns each. The products stay at 0 for
+* the first 4 ns, as in the model bench's tree deck, because the drawn tree
+* takes more than 2 ns to reset at slow, and then hold the vector for 4 ns, the
+* tree's 2.7 ns budget at slow with room to spare. Each word is read 50 ps
+* before the products move again.
 *   channel  0 1 2 3 4 5 6 7  sum
 *            3 3 3 3 3 3 3 3   24  all ones
 *            1 3 1 2 3 1 2 3   16  7 + 9 carries through all of add4_14t
@@ -18,37 +19,37 @@ Vddc vddc 0 {vdd}
 *            3 0 2 3 1 3 2 1   15  3 + 5 carries through all of the first add3_28t
 *            0 1 3 1 2 3 0 3   13  5 + 3 carries through all of the second add3_28t
 * Every add2_14t carries from bit 0 to its top bit in one of them (1 + 3 or 3 + 1).
-Vp0_0 p0_0_pwl 0 pwl(0 0 2n 0 2.05n {vdd} 6n {vdd} 6.05n 0 8n 0 8.05n {vdd} 12n {vdd} 12.05n 0 14n 0 14.05n {vdd} 18n {vdd} 18.05n 0 20n 0 20.05n {vdd} 24n {vdd} 24.05n 0)
+Vp0_0 p0_0_pwl 0 pwl(0 0 4n 0 4.05n {vdd} 8n {vdd} 8.05n 0 12n 0 12.05n {vdd} 16n {vdd} 16.05n 0 20n 0 20.05n {vdd} 24n {vdd} 24.05n 0 28n 0 28.05n {vdd} 32n {vdd} 32.05n 0)
 Xdrive_p0_0 p0_0 p0_0_pwl bench 0 sg13g2_buf_2
-Vp0_1 p0_1_pwl 0 pwl(0 0 2n 0 2.05n {vdd} 6n {vdd} 6.05n 0 14n 0 14.05n {vdd} 18n {vdd} 18.05n 0 20n 0 20.05n {vdd} 24n {vdd} 24.05n 0)
+Vp0_1 p0_1_pwl 0 pwl(0 0 4n 0 4.05n {vdd} 8n {vdd} 8.05n 0 20n 0 20.05n {vdd} 24n {vdd} 24.05n 0 28n 0 28.05n {vdd} 32n {vdd} 32.05n 0)
 Xdrive_p0_1 p0_1 p0_1_pwl bench 0 sg13g2_buf_2
-Vp1_0 p1_0_pwl 0 pwl(0 0 2n 0 2.05n {vdd} 6n {vdd} 6.05n 0 8n 0 8.05n {vdd} 12n {vdd} 12.05n 0 14n 0 14.05n {vdd} 18n {vdd} 18.05n 0 26n 0 26.05n {vdd} 30n {vdd} 30.05n 0)
+Vp1_0 p1_0_pwl 0 pwl(0 0 4n 0 4.05n {vdd} 8n {vdd} 8.05n 0 12n 0 12.05n {vdd} 16n {vdd} 16.05n 0 20n 0 20.05n {vdd} 24n {vdd} 24.05n 0 36n 0 36.05n {vdd} 40n {vdd} 40.05n 0)
 Xdrive_p1_0 p1_0 p1_0_pwl bench 0 sg13g2_buf_2
-Vp1_1 p1_1_pwl 0 pwl(0 0 2n 0 2.05n {vdd} 6n {vdd} 6.05n 0 8n 0 8.05n {vdd} 12n {vdd} 12.05n 0 14n 0 14.05n {vdd} 18n {vdd} 18.05n 0)
+Vp1_1 p1_1_pwl 0 pwl(0 0 4n 0 4.05n {vdd} 8n {vdd} 8.05n 0 12n 0 12.05n {vdd} 16n {vdd} 16.05n 0 20n 0 20.05n {vdd} 24n {vdd} 24.05n 0)
 Xdrive_p1_1 p1_1 p1_1_pwl bench 0 sg13g2_buf_2
-Vp2_0 p2_0_pwl 0 pwl(0 0 2n 0 2.05n {vdd} 6n {vdd} 6.05n 0 8n 0 8.05n {vdd} 12n {vdd} 12.05n 0 14n 0 14.05n {vdd} 18n {vdd} 18.05n 0 26n 0 26.05n {vdd} 30n {vdd} 30.05n 0)
+Vp2_0 p2_0_pwl 0 pwl(0 0 4n 0 4.05n {vdd} 8n {vdd} 8.05n 0 12n 0 12.05n {vdd} 16n {vdd} 16.05n 0 20n 0 20.05n {vdd} 24n {vdd} 24.05n 0 36n 0 36.05n {vdd} 40n {vdd} 40.05n 0)
 Xdrive_p2_0 p2_0 p2_0_pwl bench 0 sg13g2_buf_2
-Vp2_1 p2_1_pwl 0 pwl(0 0 2n 0 2.05n {vdd} 6n {vdd} 6.05n 0 14n 0 14.05n {vdd} 18n {vdd} 18.05n 0 20n 0 20.05n {vdd} 24n {vdd} 24.05n 0 26n 0 26.05n {vdd} 30n {vdd} 30.05n 0)
+Vp2_1 p2_1_pwl 0 pwl(0 0 4n 0 4.05n {vdd} 8n {vdd} 8.05n 0 20n 0 20.05n {vdd} 24n {vdd} 24.05n 0 28n 0 28.05n {vdd} 32n {vdd} 32.05n 0 36n 0 36.05n {vdd} 40n {vdd} 40.05n 0)
 Xdrive_p2_1 p2_1 p2_1_pwl bench 0 sg13g2_buf_2
-Vp3_0 p3_0_pwl 0 pwl(0 0 2n 0 2.05n {vdd} 6n {vdd} 6.05n 0 20n 0 20.05n {vdd} 24n {vdd} 24.05n 0 26n 0 26.05n {vdd} 30n {vdd} 30.05n 0)
+Vp3_0 p3_0_pwl 0 pwl(0 0 4n 0 4.05n {vdd} 8n {vdd} 8.05n 0 28n 0 28.05n {vdd} 32n {vdd} 32.05n 0 36n 0 36.05n {vdd} 40n {vdd} 40.05n 0)
 Xdrive_p3_0 p3_0 p3_0_pwl bench 0 sg13g2_buf_2
-Vp3_1 p3_1_pwl 0 pwl(0 0 2n 0 2.05n {vdd} 6n {vdd} 6.05n 0 8n 0 8.05n {vdd} 12n {vdd} 12.05n 0 14n 0 14.05n {vdd} 18n {vdd} 18.05n 0 20n 0 20.05n {vdd} 24n {vdd} 24.05n 0)
+Vp3_1 p3_1_pwl 0 pwl(0 0 4n 0 4.05n {vdd} 8n {vdd} 8.05n 0 12n 0 12.05n {vdd} 16n {vdd} 16.05n 0 20n 0 20.05n {vdd} 24n {vdd} 24.05n 0 28n 0 28.05n {vdd} 32n {vdd} 32.05n 0)
 Xdrive_p3_1 p3_1 p3_1_pwl bench 0 sg13g2_buf_2
-Vp4_0 p4_0_pwl 0 pwl(0 0 2n 0 2.05n {vdd} 6n {vdd} 6.05n 0 8n 0 8.05n {vdd} 12n {vdd} 12.05n 0 14n 0 14.05n {vdd} 18n {vdd} 18.05n 0 20n 0 20.05n {vdd} 24n {vdd} 24.05n 0)
+Vp4_0 p4_0_pwl 0 pwl(0 0 4n 0 4.05n {vdd} 8n {vdd} 8.05n 0 12n 0 12.05n {vdd} 16n {vdd} 16.05n 0 20n 0 20.05n {vdd} 24n {vdd} 24.05n 0 28n 0 28.05n {vdd} 32n {vdd} 32.05n 0)
 Xdrive_p4_0 p4_0 p4_0_pwl bench 0 sg13g2_buf_2
-Vp4_1 p4_1_pwl 0 pwl(0 0 2n 0 2.05n {vdd} 6n {vdd} 6.05n 0 8n 0 8.05n {vdd} 12n {vdd} 12.05n 0 26n 0 26.05n {vdd} 30n {vdd} 30.05n 0)
+Vp4_1 p4_1_pwl 0 pwl(0 0 4n 0 4.05n {vdd} 8n {vdd} 8.05n 0 12n 0 12.05n {vdd} 16n {vdd} 16.05n 0 36n 0 36.05n {vdd} 40n {vdd} 40.05n 0)
 Xdrive_p4_1 p4_1 p4_1_pwl bench 0 sg13g2_buf_2
-Vp5_0 p5_0_pwl 0 pwl(0 0 2n 0 2.05n {vdd} 6n {vdd} 6.05n 0 8n 0 8.05n {vdd} 12n {vdd} 12.05n 0 20n 0 20.05n {vdd} 24n {vdd} 24.05n 0 26n 0 26.05n {vdd} 30n {vdd} 30.05n 0)
+Vp5_0 p5_0_pwl 0 pwl(0 0 4n 0 4.05n {vdd} 8n {vdd} 8.05n 0 12n 0 12.05n {vdd} 16n {vdd} 16.05n 0 28n 0 28.05n {vdd} 32n {vdd} 32.05n 0 36n 0 36.05n {vdd} 40n {vdd} 40.05n 0)
 Xdrive_p5_0 p5_0 p5_0_pwl bench 0 sg13g2_buf_2
-Vp5_1 p5_1_pwl 0 pwl(0 0 2n 0 2.05n {vdd} 6n {vdd} 6.05n 0 20n 0 20.05n {vdd} 24n {vdd} 24.05n 0 26n 0 26.05n {vdd} 30n {vdd} 30.05n 0)
+Vp5_1 p5_1_pwl 0 pwl(0 0 4n 0 4.05n {vdd} 8n {vdd} 8.05n 0 28n 0 28.05n {vdd} 32n {vdd} 32.05n 0 36n 0 36.05n {vdd} 40n {vdd} 40.05n 0)
 Xdrive_p5_1 p5_1 p5_1_pwl bench 0 sg13g2_buf_2
-Vp6_0 p6_0_pwl 0 pwl(0 0 2n 0 2.05n {vdd} 6n {vdd} 6.05n 0 14n 0 14.05n {vdd} 18n {vdd} 18.05n 0)
+Vp6_0 p6_0_pwl 0 pwl(0 0 4n 0 4.05n {vdd} 8n {vdd} 8.05n 0 20n 0 20.05n {vdd} 24n {vdd} 24.05n 0)
 Xdrive_p6_0 p6_0 p6_0_pwl bench 0 sg13g2_buf_2
-Vp6_1 p6_1_pwl 0 pwl(0 0 2n 0 2.05n {vdd} 6n {vdd} 6.05n 0 8n 0 8.05n {vdd} 12n {vdd} 12.05n 0 14n 0 14.05n {vdd} 18n {vdd} 18.05n 0 20n 0 20.05n {vdd} 24n {vdd} 24.05n 0)
+Vp6_1 p6_1_pwl 0 pwl(0 0 4n 0 4.05n {vdd} 8n {vdd} 8.05n 0 12n 0 12.05n {vdd} 16n {vdd} 16.05n 0 20n 0 20.05n {vdd} 24n {vdd} 24.05n 0 28n 0 28.05n {vdd} 32n {vdd} 32.05n 0)
 Xdrive_p6_1 p6_1 p6_1_pwl bench 0 sg13g2_buf_2
-Vp7_0 p7_0_pwl 0 pwl(0 0 2n 0 2.05n {vdd} 6n {vdd} 6.05n 0 8n 0 8.05n {vdd} 12n {vdd} 12.05n 0 14n 0 14.05n {vdd} 18n {vdd} 18.05n 0 20n 0 20.05n {vdd} 24n {vdd} 24.05n 0 26n 0 26.05n {vdd} 30n {vdd} 30.05n 0)
+Vp7_0 p7_0_pwl 0 pwl(0 0 4n 0 4.05n {vdd} 8n {vdd} 8.05n 0 12n 0 12.05n {vdd} 16n {vdd} 16.05n 0 20n 0 20.05n {vdd} 24n {vdd} 24.05n 0 28n 0 28.05n {vdd} 32n {vdd} 32.05n 0 36n 0 36.05n {vdd} 40n {vdd} 40.05n 0)
 Xdrive_p7_0 p7_0 p7_0_pwl bench 0 sg13g2_buf_2
-Vp7_1 p7_1_pwl 0 pwl(0 0 2n 0 2.05n {vdd} 6n {vdd} 6.05n 0 8n 0 8.05n {vdd} 12n {vdd} 12.05n 0 26n 0 26.05n {vdd} 30n {vdd} 30.05n 0)
+Vp7_1 p7_1_pwl 0 pwl(0 0 4n 0 4.05n {vdd} 8n {vdd} 8.05n 0 12n 0 12.05n {vdd} 16n {vdd} 16.05n 0 36n 0 36.05n {vdd} 40n {vdd} 40.05n 0)
 Xdrive_p7_1 p7_1 p7_1_pwl bench 0 sg13g2_buf_2
 
 * sum the eight channels
@@ -70,7 +71,7 @@ Xbuf_t4 t4 macv4 vddc 0 macv_buf
 * read like the others. The 50 ps step at a reltol of 1e-3 reads each delay at
 * most 41 ps late against a 5 ps step at 1e-4, at every corner, for about a fifth
 * of the CPU.
-.tran 50p 30n uic
+.tran 50p 40n uic
 
 .control
 save v(vddc) v(p0_0) v(p0_1) v(p1_0) v(p1_1) v(p2_0) v(p2_1) v(p3_0) v(p3_1) v(p4_0) v(p4_1) v(p5_0) v(p5_1) v(p6_0) v(p6_1) v(p7_0) v(p7_1) v(t0) v(t1) v(t2) v(t3) v(t4)

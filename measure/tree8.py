@@ -3,8 +3,8 @@
 from measure import wave
 
 # vector slots of the deck
-PERIOD_NS = 6.0
-RESET_NS = 2.0
+PERIOD_NS = 8.0
+RESET_NS = 4.0
 READ_NS = 0.05
 VECTORS = 5
 CHANNELS = 8

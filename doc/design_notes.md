@@ -312,8 +312,25 @@ The 2-bit release drew 2.43 pJ per 1-bit and 3.91 pJ per 2-bit compute cycle at 
 
 **No compute-mode input in the HFMC.** Outside computes the trees follow the bitlines and draw about 0.6 pJ of each write and read (doc/energy.md). Holding the products at 0 there takes a third input on each of the 32 product gates, or a gated pull-up and a pull-down for each, 40 to 64 devices and a mode line across the eight channels that switches at every change between computing and writing or reading. A third series PMOS in each product's pull-up must be 1.5 times as wide to keep the product's rise, which sits on the path from LBL valid to MACV, so either the LBL-gated PMOS grows, loading LBL, or the product rises later, and attempt 3 shows that a later product rise already costs sums at slow. The ECG classifier writes its 16 weight rows once after power-up and reads only to test them, so the saving is about 10 pJ per load of the weights and nothing per classification, while every compute would pay the slower product. The HFMC keeps two inputs.
 
+## Drawn tree
+
+**The subtree placed again.** The subtree is now three rows: the three add3_28t bits side by side in the middle row, x01 above and x23 below, each add2_14t bit over or under the add3_28t bit that it feeds and the two bits of each add2_14t next to each other. Every level-1 net runs on its own track in each of two rows and joins them on a Metal4 riser, k1 and k2 run between neighbouring cells, and the two add2_14t carries are a whole row apart. The rails of all rows are strapped on Metal2 at both ends. The same script draws the all-28T twin from the same rows with fa28 cells in place of fa14 cells, and tree8 from the subtree's own cell placed twice with the add4_14t row between them. DRC and LVS passed on the first run of each. With the sizes of the 2-bit release the extraction gave 16 to 23 fF on each level-1 net (17 to 26 fF before), 15 and 18 fF on k1 and k2 (19 and 24 fF) and 12 fF on each add2_14t carry (20 fF), but about the same wire in all (301 fF against 299 fF), because the rails now run the whole width of each row. Every fa28 input still reaches eight gates spread over the 43 um of its cell, so the level-1 nets cannot get much shorter in this cell style.
+
+**The 0.9 V stretch row was not met by placement.** With the re-placed subtree at the sizes of the 2-bit release, mac_0v9 read 3 to 5 wrong sums in all 50 samples (`signoff sim signoff/ovecim.toml subtree --corner typical --at vdd=0.9 --samples 50`). At 0.9 V the minimum-width fa14 outputs took 1.2 ns to rise, and the fa28 carry turned only once both its inputs were near the rail, so the three 28T bits had less than 1 ns left. The attempts below ran on a copy of the bench's nominal run at typical, 0.9 V (8 vectors, products from the HFMCs, the subtree extracted, widths changed in the extracted netlist), by hand and not as a bench of the configuration, with the bench's own measurement:
+
+| Attempt | Change | Wrong sums | Subtree power |
+|---|---|---|---|
+| none | sizes of the 2-bit release | 4 | 31.6 uW |
+| 1 | fa28 carry pull-down at 1.2 um and its carry inverter's NMOS at 0.6 um | 3 | 31.5 uW |
+| 2 | attempt 1 and the whole sum half of fa28 back at full width | 2 | 34.8 uW |
+| 3 | attempt 1 and every fa14 device at twice its width | 0 | 35.2 uW |
+| 4 | attempt 1 and the eight fa14 devices on s and co at twice their width | 2 | 35.0 uW |
+| 5 | fa28 carry pull-down at 1.2 um and every fa14 device at 1.5 times its width | 0 | 33.9 uW |
+
+Attempt 5 keeps the carry inverter, whose NMOS resets the carry. With it the bench lost one sum in 1 of its 50 samples (sample 16, vector [3, 0, 2, 3], whose s2 rises on the data and falls again when the carry arrives). That fall runs through the PMOS two-stack of the sum half, so Xp6 to Xp9 went back to their full 1.2 um. These are the sizes now: fa14 at 0.45/0.9 um, the fa28 carry pull-down at 1.2 um and the sum two-stack's PMOS at 1.2 um. mac_0v9 then reads 0 wrong sums in all 50 samples, with a tree delay of 2.53 to 2.74 ns.
+
 ## Build
 
-**A layout error ended the build with status 0.** KLayout ends a -r script that raises SystemExit with status 0, so a track that the script refused still let `make layout` succeed, with no GDS written. The script now turns that exit into an error, and KLayout ends with status 1 and the reason.
+**A layout error ended the build with status 0.** KLayout ends a -r script that raises SystemExit with status 0, so a track that the script refused still let `make layout` succeed, with no GDS written. The script now raises an error of its own instead, and KLayout ends with status 1 and the reason.
 
 **Two layout faults built at once broke each other.** signoff builds the two layout faults of signoff/subtree4.toml in parallel copies, and the kit's PCell library writes and then deletes a file of a fixed name (via_stack_code_pre.py) in the temporary folder, so one build lost the file and failed. The layout rule now runs KLayout with a temporary folder of its own.
