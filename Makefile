@@ -62,6 +62,7 @@ seeds: setup layout
 signoff: setup layout
 	signoff run $(CONFIG)
 	signoff run signoff/subtree4.toml
+	signoff run signoff/tree8.toml
 
 clean:
 	rm -rf build
