@@ -331,6 +331,8 @@ Attempt 5 keeps the carry inverter, whose NMOS resets the carry. With it the ben
 
 **Energy and delay with the tree drawn.** The macro bench at typical on these sources, with both tree8 instances extracted (`signoff sim signoff/ovecim.toml macro --corner typical`), gave 2.254 pJ per 1-bit and 3.513 pJ per 2-bit compute, a pattern mean of 2.583 pJ, against 2.150, 3.336 and 2.459 pJ with the undrawn tree and the sizes of the 2-bit release. With the old sizes, the re-placed subtree and the drawn routes of the last level (12 to 15 fF on each subtree output and 13 to 14 fF on each carry of add4_14t, where tree8 had estimated 4 fF and none) gave 2.181 and 3.366 pJ, so the wider cells for the 0.9 V stretch row took the rest of the growth, about 0.07 and 0.15 pJ. The 2-bit target of 3.3 pJ, which held only until the tree was drawn, is therefore no longer listed; the limits with the tree drawn (energy_1b 2.5 pJ, energy_2b 3.7 pJ, energy_pattern 2.8 pJ) are met. At slow, LBL valid to MACV settled fell from 4.42 to 4.05 ns (`signoff sim signoff/ovecim.toml macro --corner slow`), and the slowest subtree sample of tree_sums settles 2.09 ns after its products, against 2.89 ns before.
 
+**The model runs faster than the drawn tree.** With both tree8 instances extracted, model_delay grew from 7.1% to 17.9% at fast (11.4% to 14.1% at the other corners), always with the model early, while model_delay_2b stayed at 2.5 to 9.1% (`signoff sim signoff/ovecim.toml model` at each corner). Its slowest 1-bit vectors, 03032333 and 03122333, sum 6 and 11 in the two subtrees, so the carry ripples through all four bits of add4_14t. A copy of the tree deck with that vector alone and its inner nets saved (run by hand at typical) shows the cause: T0 bit 3 first rises on its data and falls 0.63 ns after the carry into its cell arrives. That fall passes from the carry-in's NMOS through the XNOR's pass devices back to the subtree's output, whose wire and the level-3 route it drives, while the model's single sum-from-carry arc of the last level (0.17 ns) is measured on a sum that rises. The row keeps its 20%, so the model is not changed.
+
 **The tree8 bench reset too briefly.** Its first deck held the products at 0 for 2 ns between vectors, twice the reset time of the schematic tree at slow. The drawn tree took just over 2 ns to clear the word 15 at slow, so the bench read a wrong word at the end of that reset. The deck now leaves 4 ns, as the model bench's tree deck does, and the slowest reset at slow is 1.88 ns.
 
 ## Build
