@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, and a second reading of the same plan added R10. A review of the first release added R11 to R18, a review of the plan for the 2-bit weight mode added R19 to R23, a review of the 2-bit release added R24 to R34, and a review of the plan that repairs it added R35 to R39. The table keeps each finding, its fix, and the run that covers it. Every run named here is a bench of signoff/ovecim.toml, judged by ``signoff run signoff/ovecim.toml``. The benches simulate the schematic of every block but the four-channel subtree, whose extracted layout they simulate.
+The plan was reviewed before any circuit existed, and a second reading of the same plan added R10. A review of the first release added R11 to R18, a review of the plan for the 2-bit weight mode added R19 to R23, a review of the 2-bit release added R24 to R34, and a review of the plan that repairs it added R35 to R39. The table keeps each finding, its fix, and the run that covers it. Every run named here is a bench of signoff/ovecim.toml, judged by ``signoff run signoff/ovecim.toml``. The benches simulate the schematic of every block but the drawn tree8, its two subtrees and the all-28T twin, whose extracted layouts they simulate.
 
 .. list-table::
    :header-rows: 1
@@ -65,7 +65,7 @@ The plan was reviewed before any circuit existed, and a second reading of the sa
      - interleave_fom sets the extracted subtree (17 to 26 fF per level-1 net) against an all-28T schematic twin with 2 fF estimates, and reads 0.60
      - high
      - Draw the all-28T twin with the same script, give each subtree its own HFMCs and supply, and count the HFMCs' power
-     - not yet covered: it comes with the drawn tree, and until then the stretch row interleave_fom is printed as a schematic comparison
+     - subtree bench at typical with twin = 1, both subtrees extracted from layout/tree8.py, each on its own four HFMCs and supply, power from 1.5 ns on (interleave_fom, a stretch row, missed at 0.97; twin_sums of signoff/subtree4.toml, met)
    * - R12
      - At fast, clk stopped, vddc draws 0.72 uA and vdd 1.43 uA, still falling in the window, and only vddc was counted
      - high
@@ -84,8 +84,8 @@ The plan was reviewed before any circuit existed, and a second reading of the sa
    * - R15
      - At typical, 0.9 V, s2 has not settled at its read time and tree_delay_ns leaves it out
      - medium
-     - A sum bit not at its value by its read time counts as the rest of the slot; shorter 28T carries and sizes come with the redrawn subtree
-     - subtree bench readout and its test of an unsettled bit; mac_0v9 stays a stretch row, missed, until the subtree is placed again
+     - A sum bit not at its value by its read time counts as the rest of the slot; the subtree placed again with short 28T carries, and the 28T carry pull-down, the 28T sum pull-up and fa14 widened
+     - subtree bench readout and its test of an unsettled bit; subtree bench at typical, 0.9 V, with 50 samples on the re-placed subtree (mac_0v9, a stretch row, met)
    * - R16
      - A fast carry arc cancels a slower data arc in flight (582 of 1,540 classes early), and only one of up to 122 tied vectors runs on transistors
      - medium
@@ -94,8 +94,8 @@ The plan was reviewed before any circuit existed, and a second reading of the sa
    * - R17
      - mac_energy has a 7% margin, and the level-3 routes of the tree are estimates
      - medium
-     - Measure energy per block, cut vdd to at most 1.1 pJ against an itemised budget; the level-3 routes come with the drawn tree
-     - energy_vdd of the macro bench at typical (energy_vdd, missed at 1.17 pJ and listed in signoff/pending; mac_energy, met at 2.20 pJ); make energy writes doc/energy.md
+     - Measure energy per block, cut vdd to at most 1.1 pJ against an itemised budget; draw tree8, so that its level-3 routes and the carries of add4_14t are extracted
+     - macro bench at typical with both tree8 instances extracted (energy_vdd, missed at 1.16 pJ and listed in signoff/pending; mac_energy and energy_pattern, met at 2.58 pJ; energy_1b and energy_2b, met); signoff/tree8.toml (DRC, LVS and tree8_sums at typical, slow and fast); make energy writes doc/energy.md
    * - R18
      - .ci/run installs Python packages into a Debian system python3, which refuses them
      - low
@@ -185,7 +185,7 @@ The plan was reviewed before any circuit existed, and a second reading of the sa
      - The energy targets before and after the drawn tree contradicted each other
      - high
      - The limits with the tree drawn come first (mean 2.8, 1-bit 2.45, 2-bit 3.7 pJ) and the targets before drawing follow from them
-     - rows energy_2b (at most 3.7 pJ) and energy_pattern (at most 2.8 pJ) beside energy_1b in the macro bench at typical; the targets before drawing (1-bit 2.25, 2-bit 3.3, mean 2.52 pJ) held by the README's table, the missed 2-bit target in signoff/pending with its attempts (design notes, Energy of both modes)
+     - rows energy_2b (at most 3.7 pJ) and energy_pattern (at most 2.8 pJ) beside energy_1b in the macro bench at typical, on the drawn tree; the targets before drawing (1-bit 2.25, 2-bit 3.3, mean 2.52 pJ) held until the tree was drawn, the 2-bit one missed at 3.33 pJ with its attempts (design notes, Energy of both modes)
    * - R36
      - Extra load on the wordline replica would spend the slow bitline budget
      - high
