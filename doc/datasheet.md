@@ -68,45 +68,45 @@ A read of the odd row returns the inverted bit 1, and a 1-bit compute of the odd
 
 ## Results
 
-The macro and model figures come from the `signoff run signoff/ovecim.toml` of a `.ci/run` on a clean clone of the sources with the tree's cells sized for energy, at each corner, with the kit's models; its model bench stopped at slow, where the tree deck then left too little time for the trees to reset, and the model figures at slow come from `signoff sim signoff/ovecim.toml model --corner slow` on the final sources. Every bench simulates the extracted layout of the four-channel subtree (capacitance only) and the schematic of every other block, with estimated wire loads. Standby is printed only where both supply currents have settled (they still fall at 27 C and below after 30 ns with clk stopped), so it is given at fast. The pattern holds 17 computes with 1-bit weights and 6 with 2-bit weights.
+The macro and model figures come from the `signoff run signoff/ovecim.toml` of a `.ci/run` on a clean clone of commit 8b6815f, at each corner, with the kit's models. Every macro, cosim and model bench simulates the extracted layouts of both drawn tree8 instances (capacitance only, "extracted tree" below) and the schematic of every other block, with estimated wire loads; the subtree bench simulates the extracted subtree and its extracted twin. Standby is printed only where both supply currents have settled (they still fall at 27 C and below after 30 ns with clk stopped), so it is given at fast. The pattern holds 17 computes with 1-bit weights and 6 with 2-bit weights.
 
 | Figure | Limit | typical | slow | fast | sf | fs | Netlist |
 |---|---|---|---|---|---|---|---|
-| Wrong MACVs over the 23 computes of both modes | 0 at every corner | 0 | 0 | 0 | 0 | 0 | extracted subtree |
-| Wrong bits read back (five reads) | 0 at every corner | 0 | 0 | 0 | 0 | 0 | extracted subtree |
-| MACV with every product at 3, 1-bit weights | 24 | 24 | 24 | 24 | 24 | 24 | extracted subtree |
-| MACV with every weight and input at 3, 2-bit weights | 72 | 72 | 72 | 72 | 72 | 72 | extracted subtree |
-| LBL or LBLB valid to MACV settled, both modes (ns) | at most 7 at slow | 2.62 | 4.41 | 1.78 | 3.41 | 3.49 | extracted subtree |
-| Energy per compute cycle, mean over the 23 computes of both modes, both supplies (pJ) | at most 3 at typical | 2.45 | 1.95 | 3.19 | 1.97 | 2.24 | extracted subtree |
-| Energy per 1-bit compute cycle, both supplies (pJ) | at most 2.5 at typical | 2.14 | 1.71 | 2.79 | 1.72 | 1.74 | extracted subtree |
-| Energy per 2-bit compute cycle, both supplies (pJ) | at most 3.7 at typical | 3.33 | 2.65 | 4.35 | 2.67 | 2.66 | extracted subtree |
-| Energy per 1-bit compute cycle, vdd (pJ) | at most 1.1 at typical, missed | 1.16 | 0.93 | 1.50 | 0.94 | 0.96 | extracted subtree |
-| Energy of the bench's pin buffers per 1-bit compute cycle, not counted above (pJ) | | 0.17 | 0.13 | 0.21 | 0.13 | 0.14 | extracted subtree |
-| Standby current, vddc, vdd and both (uA) | at most 2 for vddc and for both at fast | | | 0.92, 0.75, 1.67 | | | extracted subtree |
-| macv hold after the capturing edge (ns) | at least 0.3 at fast | 1.69 | 2.83 | 1.14 | 2.17 | 2.23 | extracted subtree |
-| Last WL, RWL or HWL at 10% of the supply to pchb at half of it, smallest over every cycle (ps) | at least 100 | 162 | 260 | 106 | 212 | 211 | extracted subtree |
-| Model against transistors, maximum delay over every 1-bit class against the slowest vectors run (%) | at most 20 | 4.6 | 6.4 | 6.5 | 7.1 | 4.8 | model and extracted subtree |
-| Model against transistors, maximum delay over the bounded 2-bit classes against the slowest vectors run (%) | at most 20 | 3.2 | 4.5 | 4.4 | 8.4 | 2.4 | model and extracted subtree |
+| Wrong MACVs over the 23 computes of both modes | 0 at every corner | 0 | 0 | 0 | 0 | 0 | extracted tree |
+| Wrong bits read back (five reads) | 0 at every corner | 0 | 0 | 0 | 0 | 0 | extracted tree |
+| MACV with every product at 3, 1-bit weights | 24 | 24 | 24 | 24 | 24 | 24 | extracted tree |
+| MACV with every weight and input at 3, 2-bit weights | 72 | 72 | 72 | 72 | 72 | 72 | extracted tree |
+| LBL or LBLB valid to MACV settled, both modes (ns) | at most 7 at slow | 2.40 | 4.05 | 1.59 | 3.04 | 3.31 | extracted tree |
+| Energy per compute cycle, mean over the 23 computes of both modes, both supplies (pJ) | at most 3 at typical | 2.58 | 2.06 | 3.36 | 2.08 | 2.08 | extracted tree |
+| Energy per 1-bit compute cycle, both supplies (pJ) | at most 2.5 at typical | 2.25 | 1.80 | 2.92 | 1.82 | 1.83 | extracted tree |
+| Energy per 2-bit compute cycle, both supplies (pJ) | at most 3.7 at typical | 3.51 | 2.80 | 4.60 | 2.82 | 2.80 | extracted tree |
+| Energy per 1-bit compute cycle, vdd (pJ) | at most 1.1 at typical, missed | 1.16 | 0.93 | 1.50 | 0.94 | 0.96 | extracted tree |
+| Energy of the bench's pin buffers per 1-bit compute cycle, not counted above (pJ) | | 0.17 | 0.13 | 0.21 | 0.13 | 0.14 | extracted tree |
+| Standby current, vddc, vdd and both (uA) | at most 2 for vddc and for both at fast | | | 1.03, 0.75, 1.77 | | | extracted tree |
+| macv hold after the capturing edge (ns) | at least 0.3 at fast | 1.74 | 2.90 | 1.18 | 2.22 | 2.28 | extracted tree |
+| Last WL, RWL or HWL at 10% of the supply to pchb at half of it, smallest over every cycle (ps) | at least 100 | 162 | 260 | 106 | 212 | 211 | extracted tree |
+| Model against transistors, maximum delay over every 1-bit class against the slowest vectors run (%) | at most 20 | 14.1 | 11.4 | 17.9 | 12.1 | 12.1 | model and extracted tree |
+| Model against transistors, maximum delay over the bounded 2-bit classes against the slowest vectors run (%) | at most 20 | 2.5 | 2.6 | 3.5 | 6.6 | 9.1 | model and extracted tree |
 
 The model bench ranks every vector class of both modes at each corner and runs the slowest on transistors (model rows below).
 
-The energy of a cycle is taken from its own rising edge of clk to the next, so it carries the recharge of the cycle before it. The mean over both modes, the figure of the specification's energy limit, weighs the 17 1-bit and 6 2-bit computes of the pattern. At typical it is 2.45 pJ (1-bit 2.14 pJ, 2-bit 3.33 pJ), and the table gives it at every corner from the same sign-off run. The pin buffer row is the whole energy drawn from the bench supply of the sg13g2_buf_2 cells that drive the macro's inputs, which is their internal energy and the charge they put into the macro's pins.
+The energy of a cycle is taken from its own rising edge of clk to the next, so it carries the recharge of the cycle before it. The mean over both modes, the figure of the specification's energy limit, weighs the 17 1-bit and 6 2-bit computes of the pattern. At typical it is 2.58 pJ (1-bit 2.25 pJ, 2-bit 3.51 pJ), and the table gives it at every corner from the same sign-off run. The pin buffer row is the whole energy drawn from the bench supply of the sg13g2_buf_2 cells that drive the macro's inputs, which is their internal energy and the charge they put into the macro's pins.
 
-The energy bench gives every block its own supply (`make energy`, Energy per block). At typical, on the sources with the tree's cells sized for energy at the bench's own 50 ps step, it splits the cycles as follows (pJ):
+The energy bench gives every block its own supply (`make energy`, Energy per block). At typical, on the sources of commit 8b6815f with both tree8 instances extracted, at the bench's own 50 ps step, it splits the cycles as follows (pJ):
 
 | Block | 1-bit compute | 2-bit compute | write | read | idle, clk running |
 |---|---|---|---|---|---|
-| phase_gen | 0.415 | 0.424 | 0.423 | 0.414 | 0.409 |
+| phase_gen | 0.415 | 0.423 | 0.423 | 0.414 | 0.409 |
 | row_driver | 0.290 | 0.346 | 0.736 | 0.525 | 0.399 |
 | the eight gbl_io | 0.461 | 0.358 | 1.027 | 0.585 | 0.192 |
-| the eight channels | 0.377 | 0.873 | 0.840 | 0.301 | 0.129 |
-| the tree of T0 | 0.525 | 0.666 | 0.293 | 0.440 | 0.119 |
-| the tree of T1 | 0.021 | 0.459 | 0.268 | 0.070 | 0.000 |
-| add5_28t | 0.038 | 0.155 | 0.035 | 0.037 | 0.016 |
-| the seven macv buffers | 0.024 | 0.055 | 0.021 | 0.014 | 0.004 |
-| Both pins | 2.150 | 3.336 | 3.644 | 2.388 | 1.268 |
+| the eight channels | 0.385 | 0.899 | 0.850 | 0.303 | 0.129 |
+| the tree of T0 | 0.624 | 0.754 | 0.333 | 0.505 | 0.144 |
+| the tree of T1 | 0.027 | 0.555 | 0.303 | 0.088 | 0.000 |
+| add5_28t | 0.038 | 0.148 | 0.036 | 0.041 | 0.017 |
+| the seven macv buffers | 0.021 | 0.038 | 0.021 | 0.014 | 0.004 |
+| Both pins | 2.261 | 3.520 | 3.730 | 2.475 | 1.295 |
 
-A write costs 3.64 pJ, a read 2.39 pJ and an idle cycle with clk running 1.27 pJ, beside 2.15 pJ for a 1-bit and 3.34 pJ for a 2-bit compute. In a 1-bit compute the tree of T1 idles and draws 0.021 pJ (1.0% of the cycle), and no carry ripples through add5_28t. Both trees also switch in writes and reads, about 0.6 pJ of each, because the HFMC gates follow the bitlines, which then carry the data. The idle cycle of the pattern follows a read and carries its recharge. Stop clk between bursts of commands rather than run idle cycles: with clk stopped the macro draws only its standby current (1.67 uA at fast, 1.32 V, 85 C, about 22 fJ over a 10 ns cycle), against 1.27 pJ for an idle cycle. The last cycle before clk stops must be idle (section Operation).
+A write costs 3.73 pJ, a read 2.48 pJ and an idle cycle with clk running 1.30 pJ, beside 2.26 pJ for a 1-bit and 3.52 pJ for a 2-bit compute. In a 1-bit compute the tree of T1 idles and draws 0.027 pJ (1.2% of the cycle), and no carry ripples through add5_28t. Both trees also switch in writes and reads, about 0.6 pJ of each, because the HFMC gates follow the bitlines, which then carry the data. The idle cycle of the pattern follows a read and carries its recharge. Stop clk between bursts of commands rather than run idle cycles: with clk stopped the macro draws only its standby current (1.77 uA at fast, 1.32 V, 85 C, about 23 fJ over a 10 ns cycle), against 1.30 pJ for an idle cycle. The last cycle before clk stops must be idle (section Operation).
 
 The other rows are judged at their worst case:
 
@@ -114,9 +114,10 @@ The other rows are judged at their worst case:
 |---|---|---|---|---|
 | Read SNM, mean minus 3 sigma | at least 80 mV | 147.9 mV | fast, 1.08 V, 85 C, 100 samples | schematic |
 | Write margin, mean minus 3 sigma, smaller side | at least 100 mV | 286.0 mV | slow, 1.08 V, -20 C, 100 samples | schematic |
-| Lowest high at a 28T input | at least 80% | 98.79% | slow, 85 C, 50 samples | extracted subtree |
-| Highest low at a 28T input | at most 20% | 1.60% | slow, 85 C, 50 samples | extracted subtree |
+| Lowest high at a 28T input | at least 80% | 99.12% | slow, 85 C, 50 samples | extracted subtree |
+| Highest low at a 28T input | at most 20% | 0.53% | slow, 85 C, 50 samples | extracted subtree |
 | Wrong sums of the subtree with HFMC drivers | 0 | 0 | slow, -20 and 85 C, 50 samples; typical, slow and fast alone | extracted subtree |
+| Wrong sums of tree8 with product drivers | 0 | 0 | typical, slow and fast | extracted tree8 |
 | Wrong products of one channel through its own periphery, both modes | 0 | 0 | slow, sf and fs, 10 samples | schematic |
 | Slowest 1-weight LBL or LBLB after the edge | at most 3.0 ns (plan budget) | 2.93 ns | slow, 10 samples | schematic |
 | Last WL, RWL or HWL at 10% of the supply to pchb at half of it, one channel | at least 100 ps | 196.9 ps | fs, 10 samples (slow, sf and fs) | schematic |
@@ -124,12 +125,12 @@ The other rows are judged at their worst case:
 | Slowest macv buffer edge into the macro pin's load | at most 0.3 ns | 0.148 ns | slow | schematic |
 | 32-channel model with every product at 3 | 96 | 96 | | model |
 | Controller bench failures (9,337 checks, 201 refused commands) and unknown outputs after reset | 0 | 0 and 0 | Icarus | RTL and model |
-| Wrong MACVs with the controller co-simulated, with a 2-bit compute | 0 | 0 | typical | RTL and extracted subtree |
+| Wrong MACVs with the controller co-simulated, with a 2-bit compute | 0 | 0 | typical | RTL and extracted tree |
 | Controller flow violations, worst slack at slow and fast | 0, at least 0 ns | 0, 0.041 ns, 0.151 ns | stock OpenROAD flow, 5% derate | routed netlist |
-| Wrong sums at 0.9 V (stretch) | 0 | 5 (missed) | typical, 50 samples | extracted subtree |
-| 1/(delay x power) over an all-28T subtree (stretch) | at least 1 | 0.41 (missed) | typical | extracted subtree against a schematic twin |
+| Wrong sums at 0.9 V (stretch) | 0 | 0 (met) | typical, 50 samples | extracted subtree |
+| 1/(delay x power) over an all-28T subtree (stretch) | at least 1 | 0.97 (missed) | typical | extracted subtree against the extracted twin |
 
-Every binding row is met. Both stretch rows are missed on the extracted subtree. The all-28T twin of the last row is a schematic with 2 fF wire estimates, while the 14T/28T subtree carries its extracted wiring, so that comparison is not like for like.
+Every binding row is met. The 0.9 V stretch row is met. The all-28T twin of the last row is drawn by the same script from the same rows and extracted, and each subtree runs on four HFMCs of its own with its own supply, whose power counts from 1.5 ns on. The interleaved subtree settles in 1.359 ns at 91.9 uW and the twin in 1.158 ns at 105.1 uW, so the interleaved tree's figure of merit is 0.97 times the twin's. The 65 nm report finds the interleaved tree's figure of merit slightly higher than the all-28T tree's (A 65nm In-Memory Computing Macro with Enhanced Channel-Wise Adder Tree Architecture, section 4.2). Here it is 3% lower: the pass-transistor cells slow more on the drawn wires than the 28T cells, and the power they save does not make up for it.
 
 The corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 85 C), fast (ff, 1.32 V, 85 C), sf and fs (1.08 V, -20 C). The bitcell margins are the mean minus three sigma of 100 samples at each corner, -20 and 85 C, and the subtree figures come from 50 samples at slow at each temperature end.
 
@@ -147,7 +148,15 @@ The energy drawn from vdd and vddc in each cycle of the macro bench pattern at t
 
 ![Subtree layout](subtree4_layout.png)
 
-The drawn four-channel subtree, 229.8 um by 14.3 um (3,289 um2), with its seven full adders in one row.
+The drawn four-channel subtree, 132.5 um by 44.3 um (5,873 um2): the three add3_28t bits in the middle row, and each add2_14t bit above or below the bit that it feeds.
+
+![tree8 layout](tree8_layout.png)
+
+The drawn tree8, 132.5 um by 104.3 um (13,825 um2): the subtree's cell twice, with the add4_14t row between them and the eight level-3 nets on Metal4.
+
+![All-28T twin layout](subtree4_28t_layout.png)
+
+The all-28T twin of the subtree, drawn from the same rows with fa28 cells in place of the fa14 cells, for the stretch comparison only.
 
 ## Changes from the 65 nm design
 
@@ -161,4 +170,4 @@ The drawn four-channel subtree, 229.8 um by 14.3 um (3,289 um2), with its seven 
 | Keepers on the local bitlines | A precharged LBL must hold its level for up to 7 ns at 85 C against the leakage of its 16 cells, so each LBL has a keeper, sized to stay below a fifth of the weakest cell's read current in every mismatch sample. |
 | Separate vdd and vddc pins | They let the leakage of the array and tree be measured alone. In use both take one 1.2 V rail. |
 | A latched, self-timed cycle (phase generator, wordline replica, address and mode latches) | At the slow corner the precharge, wordline and LBL phases take 3 ns of the 10 ns cycle, so the macro times them itself from the rising edge and closes its latches before inputs of the next cycle can arrive. |
-| fa14 and the sum half of fa28 sized for energy, the carry half of fa28 for its ripple | The drawn subtree's nets carry 10 to 35 fF, and wire and device load weigh about the same in the tree's energy. fa14 runs at minimum widths and the sum half of fa28 at half width, which with smaller macv buffers takes 0.28 pJ off a 1-bit and 0.57 pJ off a 2-bit compute cycle at typical; the carry half of fa28 and its 1.2/2.4 um inverter keep their sizes, because a lighter carry lost sums at slow. |
+| fa14 and the sum pull-down of fa28 sized for energy, the carry of fa28 and the sum's PMOS two-stack for speed | The drawn subtree's nets carry 12 to 23 fF, and wire and device load weigh about the same in the tree's energy. fa14 runs at 1.5 times minimum width (0.45/0.9 um) and the sum pull-down of fa28 at half width, while the carry pull-down of fa28 is as wide as its pull-up (1.2 um) and its sum pull-up keeps its 1.2 um two-stack, because at 0.9 V a narrower tree lost sums. |
