@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import model_bound, model_search, wave
+from measure import model_bound, model_outcome, model_search, wave
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "model" / "ovecim_model.sv"
@@ -47,6 +47,20 @@ PAIR_WINDOW_NS = 7.0
 # the LBL rise at slow, so each slot leaves 4 ns for the reset.
 TREE_RESET_NS = 4.0
 TREE_SETUP_NS = 0.5
+
+# 32-channel tree slots, in ns. The macro reads macv 7 ns after LBL valid, so a bit that
+# is still wrong at the end of the window makes the delay the whole window.
+TREE32_CHANNELS = 32
+TREE32_BITS = 7
+TREE32_WINDOW_NS = 7.0
+# tree32 fell back to 0 within 3.95 ns of the LBL rise at slow, so each slot leaves 5 ns
+TREE32_RESET_NS = 5.0
+
+# 32-channel vectors beside all zeros, all threes and the model's slowest: a ramp, a carry
+# through the whole last adder (31 + 1) and a vector drawn once from default_rng(32)
+TREE32_MIXED = ["01230123012301230123012301230123", "33333333331000000000000000000001",
+                "30321111221333222331213222131102"]
+TREE32_WORST_RUN = 2
 
 # Cycle times that the block decks do not simulate. They are the slow budget of the
 # architecture (Budgets), and the controller bench needs only their order.
@@ -414,6 +428,44 @@ def tree_stimulus(vectors):
     return "\n".join(lines) + "\n"
 
 
+def tree32_begins(count):
+    """LBL fall of every 32-channel slot, and the end of the last, in ns."""
+    return [FALL_NS + slot * (TREE32_WINDOW_NS + TREE32_RESET_NS) for slot in range(count + 1)]
+
+
+def tree32_stimulus(vectors):
+    """Drivers of the 32-channel deck: every LBL falls in every slot, and GBL and GBLB carry x."""
+    for vector in vectors:
+        if len(vector) != TREE32_CHANNELS or any(p not in (0, 1, 2, 3) for p in vector):
+            raise ModelError(f"{vector_text(vector)} is not {TREE32_CHANNELS} products of 0 to 3")
+    begins = tree32_begins(len(vectors))
+    lines = header("model 32-channel tree vector stimulus")
+    lines.append("* vectors, channel 0 first: " + ", ".join(map(vector_text, vectors)))
+    lines.append("")
+    points = [(0.0, "{vdd}")]
+    for begin in begins[:-1]:
+        end = begin + TREE32_WINDOW_NS
+        points += [(begin, "{vdd}"), (begin + EDGE_NS, "0"), (end, "0"), (end + EDGE_NS, "{vdd}")]
+    lines += [f"Vlbl lbl_in 0 {pwl(points)}", ""]
+    for c in range(TREE32_CHANNELS):
+        lines += [f"Xdrive_lbl{c} lbl{c} lbl_in bench 0 sg13g2_buf_2",
+                  f"Xwire_lbl{c} lbl{c} 0 cparasitic c={LBL_WIRE}"]
+        for line, bit in (("gbl", 0), ("gblb", 1)):
+            levels = ["0" if (vector[c] >> bit) & 1 else "{vdd}" for vector in vectors]
+            points = [(0.0, levels[0])]
+            for slot in range(1, len(vectors)):
+                if levels[slot] != levels[slot - 1]:
+                    change = begins[slot] - TREE_SETUP_NS
+                    points += [(change, levels[slot - 1]), (change + EDGE_NS, levels[slot])]
+            source = pwl(points) if len(points) > 1 else levels[0]
+            lines += [f"V{line}{c} {line}{c}_in 0 {source}",
+                      f"Xdrive_{line}{c} {line}{c} {line}{c}_in bench 0 sg13g2_buf_2",
+                      f"Xwire_{line}{c} {line}{c} 0 cparasitic c={GBL_WIRE}"]
+        lines.append("")
+    lines.append(f".param tstop = {begins[-1]:g}n")
+    return "\n".join(lines) + "\n"
+
+
 STIMULI = {
     "subtree_arcs_stimulus.inc": subtree_arcs_stimulus,
     "last_arcs_stimulus.inc": last_arcs_stimulus,
@@ -656,6 +708,66 @@ def tree_delays(waves, supply, vectors):
     return delays
 
 
+def tree32_slots(waves, supply, vectors):
+    """MACV at the read time and delay from the latest LBL fall to the last macv crossing of each
+    32-channel slot, in seconds, and the longest reset from the end of a window to the last macv
+    crossing before the next slot.
+
+    A slot whose MACV is wrong at the end of its window counts the whole window, and one in
+    which no macv bit moves (all zeros) has no delay.
+    """
+    time = waves["time"]
+    begins = tree32_begins(len(vectors))
+    if time[-1] < begins[-1] * 1e-9 - EDGE_NS * 1e-9:
+        raise ModelError(f"the 32-channel run ends at {time[-1] * 1e9:.2f} ns, before its last slot")
+    bits = [column(waves, f"v(macv{k})") for k in range(TREE32_BITS)]
+    window = TREE32_WINDOW_NS * 1e-9
+    values, delays, reset = [], [], 0.0
+    for slot, vector in enumerate(vectors):
+        begin = begins[slot] * 1e-9
+        end = begin + window
+        before = wave.bits_value([float(wave.at(time, bit, begin)) for bit in bits], supply)
+        if before != 0:
+            raise ModelError(f"tree32 had not reset to 0 before slot {slot} (macv {before})")
+        value = wave.bits_value([float(wave.at(time, bit, end)) for bit in bits], supply)
+        values.append(value)
+        falls = [wave.crossings(time, bit, supply / 2, end, begins[slot + 1] * 1e-9) for bit in bits]
+        reset = max([reset] + [float(times[-1]) - end for times in falls if len(times)])
+        if value != sum(vector):
+            print(f"tree32 slot {slot} ({vector_text(vector)}): macv {value}, expected {sum(vector)}", flush=True)
+            delays.append(window)
+            continue
+        launch = max(edge(waves, f"v(lbl{c})", supply, "fall", begin - TREE_SETUP_NS * 1e-9, end)
+                     for c in range(TREE32_CHANNELS))
+        last = [wave.crossings(time, bit, supply / 2, launch, end) for bit in bits]
+        last = [times[-1] for times in last if len(times)]
+        delays.append(float(max(last)) - launch if last else None)
+    return values, delays, reset
+
+
+def tree32_figures(vectors, values, delays, model_ns):
+    """Wrong MACVs, the all-threes MACV and both maxima of the 32-channel vectors, delays in seconds
+    (None where no macv bit moved) and model delays in ns."""
+    if not (len(vectors) == len(values) == len(delays) == len(model_ns)):
+        raise ModelError(f"{len(vectors)} vectors with {len(values)} MACVs, {len(delays)} delays "
+                         f"and {len(model_ns)} model delays")
+    threes = [3] * TREE32_CHANNELS
+    if threes not in [list(vector) for vector in vectors]:
+        raise ModelError("the 32-channel vectors hold no all-threes vector")
+    timed = [delay for delay in delays if delay is not None]
+    if not timed:
+        raise ModelError("no 32-channel vector moved macv")
+    transistor_ns = max(timed) * 1e9
+    model_max = float(np.max(model_ns))
+    return {
+        "tree32_wrong_sums": sum(value != sum(vector) for vector, value in zip(vectors, values)),
+        "tree32_all_threes": values[[list(vector) for vector in vectors].index(threes)],
+        "tree32_delay_ns": transistor_ns,
+        "tree32_model_delay_ns": model_max,
+        "tree32_error_pct": error_pct(model_max, transistor_ns),
+    }
+
+
 # parameter file
 
 def write_params(path, values, corner, process, vdd, temp):
@@ -806,17 +918,26 @@ def class_vectors(first, second, indices, pair):
     return [[int(p) for p in first[index]] for index in indices]
 
 
-def time_vectors(folder, params, vectors, name):
+def time_vectors(folder, params, vectors, name, channels=8):
     """Model delays of the vectors, in ns and in their order."""
     path = Path(folder) / f"{name}.txt"
     path.write_text("".join(vector_text(vector) + "\n" for vector in vectors))
-    _, delays = model_run(folder, params, 8, vectors=path)
+    _, delays = model_run(folder, params, channels, vectors=path)
     if len(delays) != len(vectors):
         raise ModelError(f"the model timed {len(delays)} of {len(vectors)} vectors")
     for vector, (digits, _, _) in zip(vectors, delays):
         if digits != vector_text(vector):
             raise ModelError(f"the model answered {digits} for {vector_text(vector)}")
     return np.array([delay for _, _, delay in delays])
+
+
+def worst_misses(found_ps, loose, model_ns):
+    """Listed classes where the model passes the outcome method: an exact delay off by more than
+    half a ps, or a bound that the model exceeds."""
+    found_ps, loose, model_ps = np.asarray(found_ps), np.asarray(loose, dtype=bool), np.asarray(model_ns) * 1000
+    if not (len(found_ps) == len(loose) == len(model_ps)):
+        raise ModelError(f"{len(model_ps)} model delays for {len(found_ps)} listed classes")
+    return int(np.count_nonzero(np.where(loose, model_ps > found_ps + 0.5, np.abs(model_ps - found_ps) > 0.5)))
 
 
 def in_order(delays, macv):
@@ -989,6 +1110,40 @@ def bench():
         wave.figure(f"model_delay{suffix}_ns", modes[name]["max"])
         wave.figure(f"transistor_delay{suffix}_ns", transistor_ns)
         wave.figure(f"delay_error{suffix}_pct", error_pct(modes[name]["max"], transistor_ns))
+
+    # build the 32-channel worst case from the outcome sets of each tree8, checked at 8 channels
+    check, sizes = model_outcome.worst_case(values, 8, 2)
+    print(f"outcome sets at 8 channels: {sizes} outcomes below the top level, slowest {check.delay} ps, "
+          f"exhaustive {modes['1b']['max'] * 1000:.1f} ps", flush=True)
+    wave.figure("outcome_check_8ch_ps", abs(check.delay - modes["1b"]["max"] * 1000))
+    tree_values = model_outcome.without_final(values)
+    tree_params = folder / "tree32.params"
+    write_params(tree_params, tree_values, f"{env['SIGNOFF_CORNER']} without the final adder",
+                 os.environ.get("SIGNOFF_PROCESS", "?"), env["SIGNOFF_VDD"], os.environ.get("SIGNOFF_TEMP", "?"))
+    worst, sizes = model_outcome.worst_case(tree_values, TREE32_CHANNELS, 8)
+    print(f"outcome sets at 32 channels: {sizes} outcomes below the top level, slowest {worst.delay} ps of a bound "
+          f"of {worst.bound} ps, {worst.timed} pairs timed, {worst.bounded} bounded, {worst.unsure} unsure, "
+          f"{worst.opened} open", flush=True)
+    candidates = [[int(p) for p in vector] for vector in worst.vectors]
+    candidate_ns = time_vectors(folder, tree_params, candidates, "worst_32", TREE32_CHANNELS)
+    misses = worst_misses(worst.delays, worst.loose, candidate_ns)
+    wave.figure("worst_32ch_open", worst.opened + misses)
+
+    # run the model's slowest beside fixed vectors on tree32
+    order = in_order(candidate_ns, np.array([sum(vector) for vector in candidates]))
+    run32 = [[0] * TREE32_CHANNELS, [3] * TREE32_CHANNELS]
+    run32 += [candidates[index] for index in order[:TREE32_WORST_RUN]]
+    run32 += [[int(digit) for digit in text] for text in TREE32_MIXED]
+    run32 = [vector for index, vector in enumerate(run32) if vector not in run32[:index]]
+    model32 = time_vectors(folder, tree_params, run32, "tree32_vectors", TREE32_CHANNELS)
+    (folder / "tree32_stimulus.inc").write_text(tree32_stimulus(run32))
+    read, delays32, reset32 = tree32_slots(ngspice(folder, "tree32"), supply, run32)
+    for vector, model_delay, value, delay in zip(run32, model32, read, delays32):
+        shown = "no macv edge" if delay is None else f"transistors {delay * 1e9:.3f} ns"
+        print(f"tree32 vector {vector_text(vector)}: macv {value}, model {model_delay:.3f} ns, {shown}", flush=True)
+    for name, value in tree32_figures(run32, read, delays32, model32).items():
+        wave.figure(name, value)
+    wave.figure("tree32_reset_ns", reset32 * 1e9)
 
     # add all threes at 32 channels
     summary, _ = model_run(folder, params, 32, products=[3] * 32)

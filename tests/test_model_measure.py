@@ -645,3 +645,154 @@ def test_classes_past_the_cap_stay_untimed(monkeypatch):
     monkeypatch.setattr(model, "TIMED_CAP", 3)
     result, timed = fake_ranking(monkeypatch, [3.0, 2.9, 2.8, 2.7, 2.6, 2.5], [1.0, 1.0, 1.0, 1.0, 1.0, 1.0])
     assert result["timed"] == 3 and result["untimed"] == 3
+
+
+# 32-channel tree
+
+THREES32 = [3] * 32
+ZEROS32 = [0] * 32
+RAMP32 = [c % 4 for c in range(32)]
+
+
+def test_tree32_stimulus_drops_every_lbl_and_changes_gbl_while_they_are_high():
+    vectors = [ZEROS32, THREES32, RAMP32]
+    text = model.tree32_stimulus(vectors)
+    begins = model.tree32_begins(3)
+    assert begins[1] - begins[0] == pytest.approx(model.TREE32_WINDOW_NS + model.TREE32_RESET_NS)
+    lines = {line.split()[0]: line for line in text.splitlines() if line.split()}
+    for begin in begins[:3]:
+        assert f"{begin:.3f}n {{vdd}} {begin + model.EDGE_NS:.3f}n 0" in lines["Vlbl"]
+        rise = begin + model.TREE32_WINDOW_NS
+        assert f"{rise:.3f}n 0 {rise + model.EDGE_NS:.3f}n {{vdd}}" in lines["Vlbl"]
+    assert sum(line.startswith("Xdrive_lbl") for line in lines) == 32
+    change = begins[1] - model.TREE_SETUP_NS
+    assert begins[0] + model.TREE32_WINDOW_NS < change < begins[1]
+    later = begins[2] - model.TREE_SETUP_NS
+    assert lines["Vgbl0"].endswith(f"pwl(0.000n {{vdd}} {change:.3f}n {{vdd}} {change + model.EDGE_NS:.3f}n 0 "
+                                   f"{later:.3f}n 0 {later + model.EDGE_NS:.3f}n {{vdd}})")
+    assert lines["Vgblb1"].endswith(f"{later:.3f}n 0 {later + model.EDGE_NS:.3f}n {{vdd}})")
+    assert lines["Vgblb2"].endswith(f"pwl(0.000n {{vdd}} {change:.3f}n {{vdd}} {change + model.EDGE_NS:.3f}n 0)")
+    assert f".param tstop = {begins[3]:g}n" in text
+
+
+@pytest.mark.parametrize("vector", [[3] * 31, [4] + [0] * 31, [-1] + [0] * 31])
+def test_tree32_stimulus_refuses_a_garbled_vector(vector):
+    with pytest.raises(model.ModelError, match="32 products"):
+        model.tree32_stimulus([THREES32, vector])
+
+
+def test_tree32_deck_includes_only_what_the_bench_provides():
+    provided = {"corner.spice", "netlist.spice", "stdcell.spice", "../../circuits/tree8.sp",
+                "../../circuits/tree32.sp", "tree32_stimulus.inc"}
+    deck = (model.DECKS / "tree32.sp").read_text()
+    includes = {line.split()[1] for line in deck.splitlines() if line.lower().startswith(".include")}
+    assert includes <= provided
+    assert "wrdata tree32.dat" in deck
+
+
+def tree32_waves(vectors, bits_ns, values=None, lbl_ns=None, reset_ns=2.0):
+    """Every LBL pulses low in each slot, and each macv bit rises to its value after its delay.
+
+    bits_ns gives, per slot, the delay of each bit after the LBLs in ns; values overrides the MACV.
+    """
+    begins = model.tree32_begins(len(vectors))
+    time = np.arange(0, begins[-1] * 1e-9 + 1e-12, 5e-12)
+    waves = {"time": time}
+
+    def pulse_at(rise_ns, fall_ns):
+        up = np.interp(time, [rise_ns * 1e-9, (rise_ns + 0.05) * 1e-9], [0.0, SUPPLY])
+        down = np.interp(time, [fall_ns * 1e-9, (fall_ns + 0.05) * 1e-9], [SUPPLY, 0.0])
+        return np.minimum(up, down)
+
+    for c in range(32):
+        level = np.full_like(time, SUPPLY)
+        for slot, begin in enumerate(begins[:-1]):
+            late = 0.0 if lbl_ns is None else lbl_ns[slot][c]
+            level = level - pulse_at(begin + late, begin + model.TREE32_WINDOW_NS)
+        waves[f"v(lbl{c})"] = level
+    for bit in range(7):
+        waves[f"v(macv{bit})"] = np.zeros_like(time)
+    for slot, vector in enumerate(vectors):
+        begin = begins[slot]
+        value = sum(vector) if values is None else values[slot]
+        for bit in range(7):
+            if value >> bit & 1:
+                rise = begin + bits_ns[slot][bit]
+                fall = begin + model.TREE32_WINDOW_NS + reset_ns
+                waves[f"v(macv{bit})"] = waves[f"v(macv{bit})"] + pulse_at(rise, fall)
+    return waves
+
+
+def test_tree32_slots_time_the_last_bit_from_the_latest_lbl():
+    vectors = [ZEROS32, THREES32, RAMP32]
+    bits = [[0.5] * 7, [1.0, 1.5, 2.0, 2.5, 3.0, 3.5, 4.0], [0.5, 0.5, 0.5, 0.5, 3.2, 1.0, 1.0]]
+    late = [[0.0] * 32, [0.0] * 31 + [0.3], [0.0] * 32]
+    values, delays, reset = model.tree32_slots(tree32_waves(vectors, bits, lbl_ns=late), SUPPLY, vectors)
+    assert values == [0, 96, 48]
+    assert delays[0] is None
+    assert delays[1] == pytest.approx(4.0e-9 - 0.3e-9, abs=3e-12)
+    assert delays[2] == pytest.approx(3.2e-9, abs=3e-12)
+    assert reset == pytest.approx(2.025e-9, abs=3e-12)
+
+
+def test_tree32_slot_with_a_wrong_macv_counts_the_whole_window(capsys):
+    vectors = [THREES32, RAMP32]
+    bits = [[1.0] * 7, [1.0] * 7]
+    values, delays, _ = model.tree32_slots(tree32_waves(vectors, bits, values=[96, 40]), SUPPLY, vectors)
+    assert values == [96, 40]
+    assert delays[0] == pytest.approx(1.0e-9, abs=3e-12)
+    assert delays[1] == pytest.approx(model.TREE32_WINDOW_NS * 1e-9)
+    assert "expected 48" in capsys.readouterr().out
+
+
+def test_tree32_slot_that_has_not_reset_fails():
+    vectors = [THREES32, RAMP32]
+    waves = tree32_waves(vectors, [[1.0] * 7, [1.0] * 7], reset_ns=model.TREE32_RESET_NS + 0.5)
+    with pytest.raises(model.ModelError, match="not reset"):
+        model.tree32_slots(waves, SUPPLY, vectors)
+
+
+def test_tree32_run_that_ends_early_or_lacks_a_bit_fails():
+    vectors = [THREES32, RAMP32]
+    waves = tree32_waves(vectors, [[1.0] * 7, [1.0] * 7])
+    del waves["v(macv6)"]
+    with pytest.raises(model.ModelError, match="macv6"):
+        model.tree32_slots(waves, SUPPLY, vectors)
+    waves = tree32_waves(vectors, [[1.0] * 7, [1.0] * 7])
+    cut = waves["time"] < 12e-9
+    with pytest.raises(model.ModelError, match="before its last slot"):
+        model.tree32_slots({name: value[cut] for name, value in waves.items()}, SUPPLY, vectors)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_tree32_figures_take_both_maxima_in_either_order(order):
+    vectors = [ZEROS32, THREES32, RAMP32][::order]
+    values = [0, 96, 48][::order]
+    delays = [None, 2.0e-9, 2.5e-9][::order]
+    model_ns = np.array([0.0, 3.0, 2.4])[::order]
+    found = model.tree32_figures(vectors, values, delays, model_ns)
+    assert found["tree32_wrong_sums"] == 0 and found["tree32_all_threes"] == 96
+    assert found["tree32_delay_ns"] == pytest.approx(2.5)
+    assert found["tree32_model_delay_ns"] == pytest.approx(3.0)
+    assert found["tree32_error_pct"] == pytest.approx(20.0)
+
+
+def test_tree32_figures_count_wrong_sums_and_need_the_threes_and_a_delay():
+    found = model.tree32_figures([THREES32, RAMP32], [95, 47], [7e-9, 7e-9], np.array([2.0, 2.0]))
+    assert found["tree32_wrong_sums"] == 2 and found["tree32_delay_ns"] == pytest.approx(7.0)
+    with pytest.raises(model.ModelError, match="no all-threes"):
+        model.tree32_figures([RAMP32], [48], [1e-9], np.array([2.0]))
+    with pytest.raises(model.ModelError, match="moved macv"):
+        model.tree32_figures([ZEROS32, THREES32], [0, 0], [None, None], np.array([0.0, 2.0]))
+    with pytest.raises(model.ModelError, match="2 vectors with 1 MACVs"):
+        model.tree32_figures([ZEROS32, THREES32], [0], [None, 1e-9], np.array([0.0, 2.0]))
+
+
+def test_worst_misses_compare_exact_delays_and_bounds():
+    found = [2000, 2000, 2500, 2500]
+    loose = [False, False, True, True]
+    assert model.worst_misses(found, loose, [2.0, 2.0, 2.4, 2.5]) == 0
+    assert model.worst_misses(found, loose, [2.0, 1.998, 2.4, 2.502]) == 2
+    assert model.worst_misses([2000], [False], [2.0004]) == 0
+    with pytest.raises(model.ModelError, match="listed classes"):
+        model.worst_misses(found, loose, [2.0])
