@@ -317,3 +317,29 @@ The 2-bit release drew 2.43 pJ per 1-bit and 3.91 pJ per 2-bit compute cycle at 
 **A layout error ended the build with status 0.** KLayout ends a -r script that raises SystemExit with status 0, so a track that the script refused still let `make layout` succeed, with no GDS written. The script now turns that exit into an error, and KLayout ends with status 1 and the reason.
 
 **Two layout faults built at once broke each other.** signoff builds the two layout faults of signoff/subtree4.toml in parallel copies, and the kit's PCell library writes and then deletes a file of a fixed name (via_stack_code_pre.py) in the temporary folder, so one build lost the file and failed. The layout rule now runs KLayout with a temporary folder of its own.
+
+## 32-channel tree
+
+tree32 adds four tree8 in two more levels: two add5x5_28t at level 4 and one add6_14t at level 5, with seven macv buffers. The level-4 adder is a new cell, because add5_28t, the final adder of the 2-bit mode, takes only four bits on its a side (its top cell adds b4 to the carry) and cannot add two 5-bit tree8 sums. The new routes are estimated at 0.2 fF/um: 60 um (12 fF) from each tree8 to its level-4 adder, 120 um (24 fF) from level 4 to level 5, 10 um (2 fF) to each buffer, and a carry route of one cell pitch inside the new adders (45 um and 9 fF for fa28, 25 um and 5 fF for fa14). The model bench runs tree32 on 32 HFMCs at every corner, in 7 ns windows with 5 ns of reset: all zeros, all threes, the model's two slowest 32-channel classes, a ramp, 31 + 1 through the whole last adder and one vector drawn from default_rng(32). The model's worst case is built by measure/model_outcome.py from the 628 outcomes of tree8 at typical (the distinct ways in which its outputs change over its 65,536 vectors), the 70,976 distinct outcomes of their pairs at level 4, and a branch and bound over the pairs of those at level 5, and the same code from 2-channel adders finds the slowest class at 8 channels exactly as the model times it at every corner (outcome_check_8ch_ps 0). The figures below come from `signoff sim signoff/ovecim.toml model --corner typical,slow,fast,sf,fs -j 2`.
+
+**The new adders first had no carry routes, and the model read 22% slow.** Without wires inside add5x5_28t and add6_14t, tree32 at typical settled the model's slowest class in 2.89 ns against the model's 3.52 ns. The model takes its level-4 arcs from the drawn subtree, whose 28T carries extract at 19 and 24 fF, so a schematic adder with bare carries was faster than the cell that the arcs describe. With the carry routes estimated as above, the same class settles in 2.97 ns.
+
+**The transistors' slowest vector is the long carry of the last adder.** 31 + 1 through all of add6_14t (channels 0 to 9 at 3, channel 10 at 1 and channel 31 at 1) settles in 3.26 ns at typical and 5.70 ns at slow, where the model gives 2.77 and 4.79 ns. The carry of fa14 passes its carry input through transmission gates, so five cells in a row form one RC ladder whose delay grows faster than the model's sum of per-cell arcs, which are measured on the four-cell add4_14t. The model's two slowest classes settle 3 to 23% faster on transistors than in the model, and 31 + 1 settles 13 to 20% slower, so the two maxima agree within the 20% of tree32_model while single vectors do not (the model's slowest class at fs reads 4.655 ns against 3.599 ns on transistors, 29%). When tree8 and the last adder are drawn, their carries will carry about 20 fF each (the subtree's 14T carries), which lengthens that ladder.
+
+| Corner | Model's slowest (ns) | tree32 maximum (ns) | Error | Reset (ns) |
+|---|---|---|---|---|
+| typical | 3.524 | 3.258 | 8.1% | 2.26 |
+| slow | 5.952 | 5.774 | 3.1% | 3.94 |
+| fast | 2.391 | 2.123 | 12.6% | 1.52 |
+| sf | 4.580 | 3.985 | 14.9% | 3.04 |
+| fs | 4.655 | 4.558 | 2.1% | 3.07 |
+
+Every MACV was right at every corner, all threes read 96, and tree32 settled 5.77 ns after LBL valid at slow against the 6.5 ns of tree32_delay.
+
+**The reset took 3.95 ns at slow.** The first slots left 4 ns after the LBL rise, as the 8-channel tree deck does, and tree32 fell back to 0 only 50 ps before the next vector. The slots now leave 5 ns.
+
+**The search bounded a carry chain that never switches.** The model of tree32 is the 32-channel model with the final adder's sum from data arc at zero, because in a 1-bit compute T1 is 0 and the final adder only passes each bit on that arc. Bounding through the whole final adder followed its carries, which never move in a 1-bit compute, and the bound of every 16-channel outcome against the widest one reached 4.23 ns at typical against a slowest class of 3.52 ns. No outcome could be dropped, and the 2.5e9 pairs of the 70,976 outcomes of 16 channels were out of reach. Each bit now crosses its own final cell with the other inputs low, which is exact in a 1-bit compute, and the bound falls to 3.524 ns, the slowest class found. The search then ends as soon as a pair reaches it, which a fixed sample of 100,000 pairs did at every corner.
+
+**Seeding from the highest bounds found no slow pair.** Before the random sample, the search timed the pairs of the 64 outcomes with the highest bounds first. With the bound through the final adder's carries almost every outcome tied at it, the first 64 in order were not slow ones, and the best of them was 3.35 ns at typical. A fixed random sample and an ascent that times one half of the best pair against every outcome replaced it.
+
+**Step of the tree32 deck.** At slow the seven vectors settled within 11 ps of a 5 ps run with a 20 ps step (the slowest one 11 ps late), and up to 28 ps off with 50 ps (one vector 17 ps early). The 5 ps run took 1,048 s of CPU, 20 ps 393 s, 50 ps 317 s and 100 ps 333 s (one thread each, with other runs on the machine), so the deck uses 20 ps. With it tree32 adds 427 to 461 s of ngspice and 11 to 14 s of outcome search and model runs to each corner of the model bench, 38 CPU minutes over the five corners, and the model bench takes about 18 minutes a corner. Its arcs come from the bench's own decks, which take about 2 minutes a corner, so a separate bench would have cost about 10 CPU minutes more.
