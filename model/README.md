@@ -76,12 +76,13 @@ cp build/signoff/ovecim.sim.model/spec/model/typical/ovecim.params model/typical
 
 | Deck | Circuit | Measures |
 |---|---|---|
-| hfmc.sp | four HFMCs with all products at 3 into the drawn subtree, loaded by its routes and add4_14t | hfmc_ns, both pair arcs, hfmc_energy_fj, tree_energy_fj |
+| hfmc.sp | four HFMCs with all products at 3 into the drawn subtree, loaded by its level-3 routes and add4_14t | hfmc_ns, both pair arcs, hfmc_energy_fj, tree_energy_fj |
 | subtree_arcs.sp | the drawn subtree with its HFMCs, one arc a slot | the fa14_first and fa28 arcs |
-| last_arcs.sp | the add4_14t of each tree driven at its word inputs, with the level-3 routes, add5_28t and the macv buffers | the fa14_last and fa28_final arcs, each buffer's rise and fall, final_energy_fj, buffer_energy_fj |
-| tree.sp | eight HFMCs into both tree8, add5_28t and the macv buffers, one vector a slot | delay from the latest LBL or LBLB fall to the last macv crossing of each vector |
+| last_arcs.sp | the add4_14t of each tree, with the wires of its carries and sums in the drawn tree8, driven at its word inputs, with the top-level routes, add5_28t and the macv buffers | the fa14_last and fa28_final arcs, each buffer's rise and fall, final_energy_fj, buffer_energy_fj |
+| tree.sp | eight HFMCs into both drawn tree8, add5_28t and the macv buffers, one vector a slot | delay from the latest LBL or LBLB fall to the last macv crossing of each vector |
+| tree32.sp | 32 HFMCs into tree32 (four tree8, two add5x5_28t, add6_14t and seven macv buffers), one 1-bit vector a slot | the same delay, the MACV at the read time and the reset time |
 
-The decks include the corner, the netlist under test and the kit's standard cells under the names corner.spice, netlist.spice and stdcell.spice, which the bench links into its run folder. It also writes tree8_parts.inc there, with the level-2 routes of tree8, the level-3 and final adder routes of ovecim8, the devices of macv_buf copied once a bit and the subtree's extracted port capacitance, so the decks follow the circuit files and the drawn subtree. The arc slot stimuli (subtree_arcs_stimulus.inc, last_arcs_stimulus.inc) are generated from measure/model.py and committed. After a change to the slots, write them again with `python3 -m measure.model stimulus`. The tree deck's stimulus follows the vectors that each run chooses, so the bench writes it into the run folder. The tests fail when a committed file differs from the generator's output.
+The decks include the corner, the netlist under test and the kit's standard cells under the names corner.spice, netlist.spice and stdcell.spice, which the bench links into its run folder. It also writes tree8_parts.inc there, with the level-3 wires of the drawn tree8 (each subtree output's wire beyond the subtree's own, and the carry and sum wires of its add4_14t, from the extractions of tree8 and the subtree), the top-level and final adder routes of ovecim8 and the devices of macv_buf copied once a bit, so the decks follow the circuit files and the drawn tree. The arc slot stimuli (subtree_arcs_stimulus.inc, last_arcs_stimulus.inc) are generated from measure/model.py and committed. After a change to the slots, write them again with `python3 -m measure.model stimulus`. The tree deck's stimulus follows the vectors that each run chooses, so the bench writes it into the run folder. The tests fail when a committed file differs from the generator's output.
 
 The decks need the flat extraction of subtree4, whose inner nets they probe by name (x01_c1 and so on), so the bench stops under `--schematic`.
 
@@ -108,5 +109,19 @@ For each mode the transistors run the model's slowest classes (ties in order of 
 | buffer0_ns to buffer6_ns | slowest edge of each macv buffer |
 | all_threes_32ch | MACV of the 32-channel model with every product at 3 |
 | model_energy_32ch_fj | energy of the 32-channel model over that run |
+| outcome_check_8ch_ps | outcome method at 8 channels against every 1-bit class timed in the model |
+| worst_32ch_open | 32-channel pairs that could pass the model's worst case unchecked, and listed classes where the model and the outcome method differ |
+| tree32_wrong_sums, tree32_all_threes | wrong MACVs of tree32 over its vectors, and its MACV with every product at 3 |
+| tree32_delay_ns, tree32_model_delay_ns | transistor and model maxima over the tree32 vectors |
+| tree32_error_pct | model maximum against transistor maximum, in % of the transistor delay |
+| tree32_reset_ns | longest time from the LBL rise to the last macv fall in a tree32 slot |
 
 The all-threes vector is among the longest in full adder units but not in time. Its 28T sums rise early while their carries form, and at fast that early value reaches macv before the carries arrive.
+
+### 32 channels
+
+At 32 channels the classes cannot be listed (about 7e11 by the mirror rule), so measure/model_outcome.py builds the model's worst case from outcome sets. The outcome set of tree8 holds every distinct way in which its five outputs change over the 65,536 product vectors (628 at typical), each with the first vector that gives it. Every unordered pair of them passes the level-4 adder, which gives the outcome set of 16 channels (70,976 at typical). The pairs of that set meet in the level-5 adder by branch and bound. Each outcome is bounded against the widest outcome, whose bits change at the latest time that any outcome shows, and no pair can pass the slower bound of its two halves. A fixed sample of 100,000 pairs and an ascent that times one half of the best pair against every outcome then find a slow pair. When that pair reaches the bound, the search is over. Otherwise the pairs of the outcomes still above it are bounded and timed, up to 5,000,000, and the rest count in worst_32ch_open. At typical and slow the sample itself reaches the bound.
+
+tree32 has no final adder. In a 1-bit compute the final adder passes each T0 bit on its sum from data arc, so the 32-channel model of tree32 is the model with that arc at zero (tree32.params in the run folder). The method runs on the same code from 2-channel adders at 8 channels, where its answer is compared with every 1-bit class timed in the model (outcome_check_8ch_ps). The slowest classes that it lists are timed in the model at 32 channels, and worst_32ch_open also counts those whose delay differs from the outcome method.
+
+The transistors run all zeros, all threes, the model's two slowest 32-channel classes and three fixed vectors (a ramp, 31 + 1 through the whole last adder and one vector drawn from default_rng(32)) in slots of a 7 ns window and a 5 ns reset. A MACV still wrong at the end of the window, where the macro reads macv, counts the whole window. tree32_error_pct compares the model's maximum over these vectors with the transistors' maximum over the same vectors.
