@@ -200,7 +200,7 @@ The plan was reviewed before any circuit existed, and a second reading of the sa
      - A worst-case row picked from the model's own ranking cannot fail, and 32 channels cannot be enumerated
      - medium
      - The filter is a proven upper bound, a row counts the classes above the model's maximum that were not timed, and 32 channels are built from each tree8's outcome sets
-     - model bench at all five corners (model_untimed_1b, model_untimed_2b, model_bound, model_known_answers with cases at 8 and 32 channels); the 32-channel worst case comes with tree32 and stays in signoff/pending
+     - model bench at all five corners (model_untimed_1b, model_untimed_2b, model_bound, model_known_answers with cases at 8 and 32 channels); the 32-channel worst case built from the outcome sets of tree8 and run on tree32 at all five corners (tree32_worst_case, tree32_model), and the same method against every timed class at 8 channels (outcome_check)
    * - R39
      - The larger .tran step alone cannot bring the run to 200 CPU minutes
      - high
