@@ -31,11 +31,11 @@ OVECIM is an 8-channel digital-domain SRAM compute-in-memory column macro for th
 
 The whole macro runs on transistors in both weight modes. Every block of the plan is a hand-written subcircuit in circuits/, and the macro bench writes the 16-row pattern (rows 8 to 15 as four pairs of 2-bit weights), computes 17 MACVs with 1-bit weights and 6 with 2-bit weights, reads two rows back and measures standby at all five sign-off corners with no wrong MACV and no wrong read. Both tree8 sum trees are drawn (layout/tree8.py), with the four-channel subtree placed twice and add4_14t between them, and so is an all-28T twin of the subtree for the stretch comparison. Each passes DRC and LVS, and every macro, subtree, cosim and model bench simulates their extractions. The drawn trees hold 720 of the macro's 2,958 devices (24%); the array, periphery, HFMCs, add5_28t and the buffers are schematics with estimated wire loads. The precharge is shown to wait for the wordlines: the channel and macro benches time pchb against the last of the 33 WL, RWL and HWL lines in every cycle. The keeper's share of the read current is held on both local bitlines, the energy figure of the specification averages every compute of both modes, and each macv buffer is timed against its 0.3 ns budget. The configurations of the drawn blocks, signoff/subtree4.toml and signoff/tree8.toml, end SIGNOFF PASS. The real-number model (model/ovecim_model.sv) follows the transistors within the specification's 20% at every corner in both modes, and the controller (rtl/ovecim_ctrl.sv, described in rtl/README.md) passes its self-checking bench with 1-bit, 2-bit and refused commands, its reset test, one co-simulated macro run with a 2-bit compute and the stock OpenROAD flow at slow and fast. The datasheet is doc/datasheet.md.
 
-Every binding row of the specification is met. One row of the project's own, energy_vdd (at most 1.1 pJ per compute cycle from vdd at typical), is missed at 1.166 pJ and stands in signoff/pending, so `signoff run signoff/ovecim.toml` is expected to end SIGNOFF OPEN and a release is not cut. Of the two stretch rows, mac_0v9 is met and interleave_fom is missed at 0.97 (see below). signoff/pending also lists three items that signoff does not judge because they are not rows (fa14, cpu_budget and tree32). The tree's cells are sized for energy with the 0.9 V stretch row in view (design notes, Energy of both modes and Drawn tree), and every energy row with the tree drawn is met. The whole sign-off run is over the plan's CPU budget (see CPU time). The full adder of levels 1 and 3 (fa14) has 16 devices, not the 14 of the specification. Three 14-device forms were simulated on the cells bench, and each gave wrong sums (the first at typical and slow, the second at fs and, once widened, at slow and -20 C, the third at sf). The design notes record each form and where it failed. Other 14-device forms were not tried. The 32-channel tree on transistors is not built yet.
+Every binding row of the specification is met. One row of the project's own, energy_vdd (at most 1.1 pJ per compute cycle from vdd at typical), is missed at 1.166 pJ and stands in signoff/pending, so `signoff run signoff/ovecim.toml` is expected to end SIGNOFF OPEN and a release is not cut. Of the two stretch rows, mac_0v9 is met and interleave_fom is missed at 0.97 (see below). signoff/pending also lists two items that signoff does not judge because they are not rows (fa14 and cpu_budget). The tree's cells are sized for energy with the 0.9 V stretch row in view (design notes, Energy of both modes and Drawn tree), and every energy row with the tree drawn is met. The whole sign-off run is over the plan's CPU budget (see CPU time). The full adder of levels 1 and 3 (fa14) has 16 devices, not the 14 of the specification. Three 14-device forms were simulated on the cells bench, and each gave wrong sums (the first at typical and slow, the second at fs and, once widened, at slow and -20 C, the third at sf). The design notes record each form and where it failed. Other 14-device forms were not tried. The 32-channel tree (tree32: four tree8, two add5x5_28t and add6_14t) runs on transistors in the model bench at every corner, with the drawn tree8 and estimated routes above it, against the model's 32-channel worst case.
 
 ## Results
 
-Every figure below comes from a `.ci/run` on a clean clone of commit 8b6815f with an empty HOME. That run's `signoff run signoff/ovecim.toml` ran every bench at every corner and sample that its row names, with the kit's models and fixed mismatch seeds. Every macro, cosim and model bench simulates the extracted layouts of both drawn tree8 instances, which the Netlist column calls "extracted tree", and the subtree bench those of the subtree and its twin ("extracted subtree"), capacitance only, with every other block a schematic with estimated wire loads. The bitcell, channel, fight, keeper and cells benches use no subtree and are schematic only. The datasheet (doc/datasheet.md) gives the macro figures at every corner.
+Every figure below comes from a `.ci/run` on a clean clone of commit f4b2e9d with an empty HOME. That run's `signoff run signoff/ovecim.toml` ran every bench at every corner and sample that its row names, with the kit's models and fixed mismatch seeds. Every macro, cosim and model bench simulates the extracted layouts of both drawn tree8 instances, which the Netlist column calls "extracted tree", and the subtree bench those of the subtree and its twin ("extracted subtree"), capacitance only, with every other block a schematic with estimated wire loads. The bitcell, channel, fight, keeper and cells benches use no subtree and are schematic only. The datasheet (doc/datasheet.md) gives the macro figures at every corner.
 
 | Row | Limit | Figure | Corner | Netlist |
 |---|---|---|---|---|
@@ -85,6 +85,12 @@ signoff/subtree4.toml also passes DRC and LVS of the drawn subtree and its twin 
 | model_delay_2b | model within 20% of the transistors on the slowest 2-bit vectors | 9.11% (the model's maximum over every 2-bit class whose bound reaches it, against the transistors' maximum over the same kinds of vectors) | worst of all five (fs) |
 | model_untimed_1b, model_untimed_2b | classes whose bound exceeds the model's maximum but which the model did not time, 0 | 0 and 0 | all five |
 | model_bound | sampled classes whose bound falls below the model's own delay, 0 | 0 | all five |
+| tree32_sums | wrong MACVs of tree32 on 32 HFMCs, 0 | 0 | all five |
+| tree32_all_threes | MACV of tree32 with every product at 3 is 96 | 96 | typical |
+| tree32_delay | latest LBL fall to the last macv crossing of tree32 at most 6.5 ns | 5.63 ns | slow |
+| tree32_model | the 32-channel model's maximum within 20% of tree32's over the same vectors | 7.60% | all five (worst at fast) |
+| tree32_worst_case | 32-channel classes that could pass the model's worst case unchecked, 0 | 0 | all five |
+| outcome_check | the outcome-set method against every timed class at 8 channels, at most 0.5 ps apart | 0 ps | all five |
 | cosim_reads, cosim_errors | wrong reads and wrong error flags of the co-simulated run, 0 | 0 and 0 | typical |
 | macv_hold | macv holds at least 0.3 ns after the capturing edge | 1.18 ns | fast |
 | channel_lbl_valid | 1-weight LBL or LBLB at 50% within 3.0 ns of the edge | 2.93 ns | slow, sf, fs, 10 samples (worst at slow) |
@@ -92,7 +98,7 @@ signoff/subtree4.toml also passes DRC and LVS of the drawn subtree and its twin 
 | pchb_margin_macro | the same margin over every cycle of the macro pattern | 105.8 ps | all five (worst at fast) |
 
 The targets that applied before the tree was drawn (a 1-bit cycle of at most 2.25 pJ, a 2-bit cycle of at most 3.3 pJ and a mean of at most 2.52 pJ) were met but for the 2-bit cycle (3.33 pJ) before the drawing. With the tree drawn and widened for the 0.9 V stretch row, the same cycles take 2.25, 3.51 and 2.58 pJ, inside the limits of the rows above (design notes, Drawn tree).
- signoff judges rows, so the fa14, cpu_budget and tree32 items of signoff/pending, which are not rows, do not enter its verdict.
+ signoff judges rows, so the fa14 and cpu_budget items of signoff/pending, which are not rows, do not enter its verdict.
 
 ## Tools
 
@@ -125,7 +131,7 @@ Both commands install the Python packages they need first, and `make macro` draw
 | keeper | LBL forced from the supply down to half of it, with and without a cell reading through its RWL gate, then in a second sweep of the same sample LBLB with and without the odd row reading through its WL gate, DC | keeper_share_pct (the larger side), keeper_share_lbl_pct, keeper_share_lblb_pct, read_lbl_ua, read_lblb_ua |
 | subtree | four hfmc into subtree4 loaded by add4_14t, 8 vectors of 5 ns, with twin = 1 also the drawn all-28T twin on four HFMCs of its own, from the same drivers, each subtree with its HFMCs on a supply of its own | wrong_sums, high_level_pct, low_level_pct, tree_delay_ns, tree_power_uw, and with twin = 1 interleaved_delay_ns, interleaved_power_uw, twin_delay_ns, twin_power_uw (each power with its HFMCs, from 1.5 ns on), twin_wrong_sums, fom_ratio |
 | cells | fa14, fa28, the ripple adders and one macv_buf into the macro pin's load through their truth tables | wrong_entries, worst_level_pct, buffer_delay_ns |
-| model (command) | plain decks in benches/model of the drawn subtree with its HFMCs, the last adders, add5_28t and macv_buf, which measure the corner's arcs; the model in Icarus on every 1-bit class and on every 2-bit class whose class bound reaches the best delay found; eight HFMCs into both tree8, add5_28t and the buffers on the model's slowest vectors of each mode with up to ten ties, the unit-delay critical 2-bit vector and the slowest vectors of rankings with each arc class scaled by 0.8 and 1.2; known answers at 2, 8 and 32 channels | delay_error_pct, delay_error_2b_pct, model_untimed_1b, model_untimed_2b, bound_misses, known_answer_misses, stale_params, all_threes_32ch, every stage delay and energy |
+| model (command) | plain decks in benches/model of the drawn subtree with its HFMCs, the last adders, add5_28t and macv_buf, which measure the corner's arcs; the model in Icarus on every 1-bit class and on every 2-bit class whose class bound reaches the best delay found; eight HFMCs into both tree8, add5_28t and the buffers on the model's slowest vectors of each mode with up to ten ties, the unit-delay critical 2-bit vector and the slowest vectors of rankings with each arc class scaled by 0.8 and 1.2; known answers at 2, 8 and 32 channels; the model's 32-channel worst case built from the outcome sets of tree8 (measure/model_outcome.py), and 32 HFMCs into tree32 on it, all zeros, all threes and three fixed vectors | tree32_wrong_sums, tree32_all_threes, tree32_delay_ns, tree32_error_pct, worst_32ch_open, outcome_check_8ch_ps, delay_error_pct, delay_error_2b_pct, model_untimed_1b, model_untimed_2b, bound_misses, known_answer_misses, stale_params, all_threes_32ch, every stage delay and energy |
 | controller (command) | the controller around the model in Icarus with 1-bit and 2-bit commands and refused ones, each expected MACV, read and refusal taken from the bench's own record of what each row holds and the mode of the write that stored it, and a reset test from unknown inputs | failures, checks, refusals, unknown_outputs |
 | cosim | the controller in d_cosim (Icarus) around the transistor ovecim8, 21 cycles of write, compute and read in both modes, with one refused compute | wrong_macv, wrong_reads, wrong_errors |
 | flow (command) | the stock OpenROAD flow on ovecim_ctrl, timed at slow and fast one corner at a time with a 5% derate | violations, slack_slow_ns, slack_fast_ns |
@@ -168,9 +174,9 @@ tree8 (360 devices, 132.5 um by 104.3 um) places the subtree's own cell twice wi
 
 ## CPU time
 
-The last `.ci/run`, on a clean clone of commit 8b6815f with an empty HOME and only the system's own tools on PATH, took 288.6 CPU minutes (17,168 s of user and 149 s of system time of the whole run, from `/usr/bin/time`) and 49.5 minutes of wall time on 8 cores, while two other simulations shared the machine. It passed the 388 tests, `signoff run signoff/ovecim.toml` ended SIGNOFF OPEN with energy_vdd open in its spec phase (2,749 s of wall time) and all seven planted faults caught (117 s), and `signoff run signoff/subtree4.toml` and `signoff run signoff/tree8.toml` ended SIGNOFF PASS. The run of commit a4611e1, before the tree was drawn, took 231.6 CPU minutes and 35.0 minutes on an otherwise idle machine, and the run of commit 3bad2bb 291.6 CPU minutes and 43.1 minutes (design notes, Bench steps and CPU, and The model's worst case).
+The last `.ci/run`, on a clean clone of commit f4b2e9d with an empty HOME and only the system's own tools on PATH, took 307.4 CPU minutes (18,290 s of user and 152 s of system time of the whole run, from `/usr/bin/time`) and 41.9 minutes of wall time on 8 cores. It passed the 426 tests, `signoff run signoff/ovecim.toml` ended SIGNOFF OPEN with energy_vdd open in its spec phase (2,297 s of wall time) and all seven planted faults caught (105 s), and `signoff run signoff/subtree4.toml` and `signoff run signoff/tree8.toml` ended SIGNOFF PASS. The run of commit 8b6815f, with the drawn tree but before tree32, took 288.6 CPU minutes and 49.5 minutes with two other simulations on the machine, and the run of commit a4611e1, before the tree was drawn, 231.6 CPU minutes and 35.0 minutes (design notes, Bench steps and CPU, The model's worst case and 32-channel tree). tree32 runs inside the model bench and adds about 7 CPU minutes a corner.
 
-The table splits the spec phase of the last run by bench. Each figure is the sum of the runs' wall times, taken from the first and last file times of each run's folder, with more jobs than cores, so it is well above the CPU that the same runs take on an idle core.
+The table splits the spec phase of the run of commit 8b6815f by bench. Each figure is the sum of the runs' wall times, taken from the first and last file times of each run's folder, with more jobs than cores, so it is well above the CPU that the same runs take on an idle core.
 
 | Bench | Runs | Minutes | Longest run |
 |---|---|---|---|

@@ -68,7 +68,7 @@ A read of the odd row returns the inverted bit 1, and a 1-bit compute of the odd
 
 ## Results
 
-The macro and model figures come from the `signoff run signoff/ovecim.toml` of a `.ci/run` on a clean clone of commit 8b6815f, at each corner, with the kit's models. Every macro, cosim and model bench simulates the extracted layouts of both drawn tree8 instances (capacitance only, "extracted tree" below) and the schematic of every other block, with estimated wire loads; the subtree bench simulates the extracted subtree and its extracted twin. Standby is printed only where both supply currents have settled (they still fall at 27 C and below after 30 ns with clk stopped), so it is given at fast. The pattern holds 17 computes with 1-bit weights and 6 with 2-bit weights.
+The macro and model figures come from the `signoff run signoff/ovecim.toml` of a `.ci/run` on a clean clone of commit f4b2e9d, at each corner, with the kit's models. Every macro, cosim and model bench simulates the extracted layouts of both drawn tree8 instances (capacitance only, "extracted tree" below) and the schematic of every other block, with estimated wire loads; the subtree bench simulates the extracted subtree and its extracted twin. Standby is printed only where both supply currents have settled (they still fall at 27 C and below after 30 ns with clk stopped), so it is given at fast. The pattern holds 17 computes with 1-bit weights and 6 with 2-bit weights.
 
 | Figure | Limit | typical | slow | fast | sf | fs | Netlist |
 |---|---|---|---|---|---|---|---|
@@ -124,6 +124,10 @@ The other rows are judged at their worst case:
 | Keeper current as a share of the weakest read current, LBL with an RWL reader and LBLB with a WL reader | at most 20% | 10.71% (LBLB), 10.69% (LBL) | sf, 1.08 V, -20 C, 100 samples | schematic |
 | Slowest macv buffer edge into the macro pin's load | at most 0.3 ns | 0.148 ns | slow | schematic |
 | 32-channel model with every product at 3 | 96 | 96 | | model |
+| Wrong MACVs of tree32 on 32 HFMCs (all zeros, all threes, the model's two slowest 32-channel classes and three fixed vectors) | 0 | 0 | all five | drawn tree8 and estimated upper levels |
+| tree32 with every product at 3 | 96 | 96 | typical | drawn tree8 and estimated upper levels |
+| tree32, latest LBL fall to the last macv crossing | at most 6.5 ns | 5.63 ns | slow | drawn tree8 and estimated upper levels |
+| 32-channel model against tree32, maxima over the same vectors | at most 20% | 7.6% | fast, worst of all five | model and drawn tree8 |
 | Controller bench failures (9,337 checks, 201 refused commands) and unknown outputs after reset | 0 | 0 and 0 | Icarus | RTL and model |
 | Wrong MACVs with the controller co-simulated, with a 2-bit compute | 0 | 0 | typical | RTL and extracted tree |
 | Controller flow violations, worst slack at slow and fast | 0, at least 0 ns | 0, 0.041 ns, 0.151 ns | stock OpenROAD flow, 5% derate | routed netlist |

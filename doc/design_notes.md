@@ -343,11 +343,11 @@ Attempt 5 keeps the carry inverter, whose NMOS resets the carry. With it the ben
 
 ## 32-channel tree
 
-tree32 adds four tree8 in two more levels: two add5x5_28t at level 4 and one add6_14t at level 5, with seven macv buffers. The level-4 adder is a new cell, because add5_28t, the final adder of the 2-bit mode, takes only four bits on its a side (its top cell adds b4 to the carry) and cannot add two 5-bit tree8 sums. The new routes are estimated at 0.2 fF/um: 60 um (12 fF) from each tree8 to its level-4 adder, 120 um (24 fF) from level 4 to level 5, 10 um (2 fF) to each buffer, and a carry route of one cell pitch inside the new adders (45 um and 9 fF for fa28, 25 um and 5 fF for fa14). The model bench runs tree32 on 32 HFMCs at every corner, in 7 ns windows with 5 ns of reset: all zeros, all threes, the model's two slowest 32-channel classes, a ramp, 31 + 1 through the whole last adder and one vector drawn from default_rng(32). The model's worst case is built by measure/model_outcome.py from the 628 outcomes of tree8 at typical (the distinct ways in which its outputs change over its 65,536 vectors), the 70,976 distinct outcomes of their pairs at level 4, and a branch and bound over the pairs of those at level 5, and the same code from 2-channel adders finds the slowest class at 8 channels exactly as the model times it at every corner (outcome_check_8ch_ps 0). The figures below come from `signoff sim signoff/ovecim.toml model --corner typical,slow,fast,sf,fs -j 2`.
+tree32 adds four tree8 in two more levels: two add5x5_28t at level 4 and one add6_14t at level 5, with seven macv buffers. The level-4 adder is a new cell, because add5_28t, the final adder of the 2-bit mode, takes only four bits on its a side (its top cell adds b4 to the carry) and cannot add two 5-bit tree8 sums. The new routes are estimated at 0.2 fF/um: 60 um (12 fF) from each tree8 to its level-4 adder, 120 um (24 fF) from level 4 to level 5, 10 um (2 fF) to each buffer, and a carry route of one cell pitch inside the new adders (45 um and 9 fF for fa28, 25 um and 5 fF for fa14). The model bench runs tree32 on 32 HFMCs at every corner, in 7 ns windows with 5 ns of reset: all zeros, all threes, the model's two slowest 32-channel classes, a ramp, 31 + 1 through the whole last adder and one vector drawn from default_rng(32). The model's worst case is built by measure/model_outcome.py from the 628 outcomes of tree8 at typical (the distinct ways in which its outputs change over its 65,536 vectors), the 70,976 distinct outcomes of their pairs at level 4, and a branch and bound over the pairs of those at level 5, and the same code from 2-channel adders finds the slowest class at 8 channels exactly as the model times it at every corner (outcome_check_8ch_ps 0). The first figures below come from `signoff sim signoff/ovecim.toml model --corner typical,slow,fast,sf,fs -j 2` with tree8 as a schematic.
 
 **The new adders first had no carry routes, and the model read 22% slow.** Without wires inside add5x5_28t and add6_14t, tree32 at typical settled the model's slowest class in 2.89 ns against the model's 3.52 ns. The model takes its level-4 arcs from the drawn subtree, whose 28T carries extract at 19 and 24 fF, so a schematic adder with bare carries was faster than the cell that the arcs describe. With the carry routes estimated as above, the same class settles in 2.97 ns.
 
-**The transistors' slowest vector is the long carry of the last adder.** 31 + 1 through all of add6_14t (channels 0 to 9 at 3, channel 10 at 1 and channel 31 at 1) settles in 3.26 ns at typical and 5.70 ns at slow, where the model gives 2.77 and 4.79 ns. The carry of fa14 passes its carry input through transmission gates, so five cells in a row form one RC ladder whose delay grows faster than the model's sum of per-cell arcs, which are measured on the four-cell add4_14t. The model's two slowest classes settle 3 to 23% faster on transistors than in the model, and 31 + 1 settles 13 to 20% slower, so the two maxima agree within the 20% of tree32_model while single vectors do not (the model's slowest class at fs reads 4.655 ns against 3.599 ns on transistors, 29%). When tree8 and the last adder are drawn, their carries will carry about 20 fF each (the subtree's 14T carries), which lengthens that ladder.
+**The transistors' slowest vector is the long carry of the last adder.** 31 + 1 through all of add6_14t (channels 0 to 9 at 3, channel 10 at 1 and channel 31 at 1) settles in 3.26 ns at typical and 5.70 ns at slow, where the model gives 2.77 and 4.79 ns. The carry of fa14 passes its carry input through transmission gates, so five cells in a row form one RC ladder whose delay grows faster than the model's sum of per-cell arcs, which are measured on the four-cell add4_14t. The model's two slowest classes settle 3 to 23% faster on transistors than in the model, and 31 + 1 settles 13 to 20% slower, so the two maxima agree within the 20% of tree32_model while single vectors do not (the model's slowest class at fs reads 4.655 ns against 3.599 ns on transistors, 29%). The drawn tree8 puts 13 to 14 fF on each carry of add4_14t, and the last adder of tree32 is not drawn yet.
 
 | Corner | Model's slowest (ns) | tree32 maximum (ns) | Error | Reset (ns) |
 |---|---|---|---|---|
@@ -357,7 +357,19 @@ tree32 adds four tree8 in two more levels: two add5x5_28t at level 4 and one add
 | sf | 4.580 | 3.985 | 14.9% | 3.04 |
 | fs | 4.655 | 4.558 | 2.1% | 3.07 |
 
-Every MACV was right at every corner, all threes read 96, and tree32 settled 5.77 ns after LBL valid at slow against the 6.5 ns of tree32_delay.
+Every MACV was right at every corner, all threes read 96, and tree32 settled 5.77 ns after LBL valid at slow against the 6.5 ns of tree32_delay. These figures came with tree8 as a schematic with estimated level-2 routes. With both cells of tree8 drawn and extracted, and the subtree's cells as now sized, the same bench (`signoff sim signoff/ovecim.toml model` at each corner, on the sources of commit f4b2e9d) gives:
+
+| Corner | Model's slowest over the vectors (ns) | tree32 maximum (ns) | Error | Reset (ns) |
+|---|---|---|---|---|
+| typical | 3.211 | 3.155 | 1.8% | 2.32 |
+| slow | 5.492 | 5.631 | 2.5% | 3.88 |
+| fast | 2.103 | 1.954 | 7.6% | 1.50 |
+| sf | 4.127 | 4.281 | 3.6% | 2.99 |
+| fs | 4.321 | 4.400 | 1.8% | 3.02 |
+
+Every MACV is right, all threes read 96, the worst case is proved at every corner (worst_32ch_open 0, outcome_check 0 ps), and tree32 settles 5.63 ns after LBL valid at slow.
+
+**Not covered yet.** The cells bench holds no truth table for add5x5_28t and add6_14t, so only tree32's own sums check them, and the routes above tree8 in tree32 are estimates until they are drawn.
 
 **The reset took 3.95 ns at slow.** The first slots left 4 ns after the LBL rise, as the 8-channel tree deck does, and tree32 fell back to 0 only 50 ps before the next vector. The slots now leave 5 ns.
 
