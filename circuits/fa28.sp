@@ -15,9 +15,10 @@ Xp3 cob ci p2 vddc sg13_lv_pmos w=1.2u l=0.13u $ two in series
 Xp4 p2 a vddc vddc sg13_lv_pmos w=1.2u l=0.13u $ parallel pair in series with ci
 Xp5 p2 b vddc vddc sg13_lv_pmos w=1.2u l=0.13u $ parallel pair in series with ci
 
-* sum pull-down, at half the carry's widths: the sum leaves the cell once, while
-* the carry ripples through the level, so the sum gives up speed for the load
-* that it puts on the level-1 wires. The pull-up's two-stack stays at full width.
+* sum pull-down, at half the widths of the 2-bit release (a quarter of the carry
+* pull-down's now): the sum leaves the cell once, while the carry ripples through
+* the level, so the sum gives up speed for the load that it puts on the level-1
+* wires. The pull-up's two-stack stays at full width.
 Xn6 sb cob n3 vss sg13_lv_nmos w=0.3u l=0.13u $ two in series at minimum width
 Xn7 n3 a vss vss sg13_lv_nmos w=0.3u l=0.13u $ any-input group
 Xn8 n3 b vss vss sg13_lv_nmos w=0.3u l=0.13u $ any-input group
