@@ -15,8 +15,8 @@ Xp3 cob ci p2 vddc sg13_lv_pmos w=1.2u l=0.13u $ two in series
 Xp4 p2 a vddc vddc sg13_lv_pmos w=1.2u l=0.13u $ parallel pair in series with ci
 Xp5 p2 b vddc vddc sg13_lv_pmos w=1.2u l=0.13u $ parallel pair in series with ci
 
-* sum pull-down, at half the widths of the 2-bit release (a quarter of the carry
-* pull-down's now): the sum leaves the cell once, while the carry ripples through
+* sum pull-down, at half the widths of the 2-bit release (0.3 and 0.45 um against
+* the carry pull-down's 1.2 um): the sum leaves the cell once, while the carry ripples through
 * the level, so the sum gives up speed for the load that it puts on the level-1
 * wires. The pull-up's two-stack stays at full width.
 Xn6 sb cob n3 vss sg13_lv_nmos w=0.3u l=0.13u $ two in series at minimum width
