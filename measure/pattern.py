@@ -118,6 +118,13 @@ COMPUTES_2B = [
     compute2(12, [3, 3, 3, 3, 3, 3, 3, 3]),
 ]
 
+# 1-bit computes on the all-ones row whose subtree sums (9 and 7, 5 and 11) carry
+# through all four cells of add4_14t, the slowest on transistors.
+COMPUTES_CARRY = [
+    compute(0, [3, 2, 2, 2, 1, 3, 3, 0]),
+    compute(0, [0, 2, 2, 1, 3, 3, 2, 3]),
+]
+
 
 def observed_bits(cycles):
     """(row, channel) of every stored bit that a read or a compute with a nonzero input shows."""
@@ -147,6 +154,7 @@ def sequence():
     cycles.append(Cycle("read", 3))
     cycles += COMPUTES_AFTER_READ
     cycles += COMPUTES_2B
+    cycles += COMPUTES_CARRY
     # a read with wb2 still high, which a read ignores
     cycles.append(Cycle("read", 13, wb2=True))
 

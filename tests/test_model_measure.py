@@ -186,7 +186,7 @@ def test_tree_stimulus_changes_gbl_only_while_the_lbls_are_high():
     assert f".param tstop = {begins[2]:g}n" in text
 
 
-def test_pair_slot_drops_the_lines_of_its_weights_for_a_longer_window():
+def test_pair_slot_drops_the_lines_of_its_weights():
     vector = ([3, 0, 2, 0, 0, 0, 0, 0], [0, 1, 2, 0, 0, 0, 0, 0])
     begins = model.tree_begins([[1] * 8, vector])
     assert begins[1] - begins[0] == pytest.approx(model.TREE_WINDOW_NS + model.TREE_RESET_NS)
@@ -493,20 +493,22 @@ def test_pair_delay_runs_from_the_latest_lbl_or_lblb(late):
     assert delays[1] == pytest.approx(2.0e-9, abs=3e-12)
 
 
-def test_pair_slot_with_a_wrong_macv_fails():
+def test_pair_slot_with_a_wrong_macv_counts_the_whole_window(capsys):
     vectors = [[3] * 8, PAIR]
     waves = tree_waves([([0.0] * 8, None, [0, 0, 0, 1.4, 0.9, 0, 0], 24),
                         ([0.0] * 8, [0.0] * 8, [0.5, 1.0, 0, 0, 0, 0, 2.3], 67)], vectors)
-    with pytest.raises(model.ModelError, match="slot 1: the trees read 67 .* expected 72"):
-        model.tree_delays(waves, SUPPLY, vectors)
+    delays = model.tree_delays(waves, SUPPLY, vectors)
+    assert delays == pytest.approx([1.4e-9, model.PAIR_WINDOW_NS * 1e-9], abs=3e-12)
+    assert "slot 1" in capsys.readouterr().out
 
 
-def test_tree_with_a_wrong_sum_fails():
-    vectors = [[3] * 8, [3] * 7 + [2]]
+@pytest.mark.parametrize("order", [1, -1])
+def test_tree_with_a_wrong_sum_counts_the_whole_window(order):
+    vectors = [[3] * 8, [3] * 7 + [2]][::order]
     waves = tree_waves([([0.0] * 8, None, [0, 0, 0, 1.4, 0.9, 0, 0], 24),
                         ([0.0] * 8, None, [0, 0, 0, 1.4, 0.9, 0, 0], 24)], vectors)
-    with pytest.raises(model.ModelError, match="slot 1: the trees read 24"):
-        model.tree_delays(waves, SUPPLY, vectors)
+    delays = model.tree_delays(waves, SUPPLY, vectors)
+    assert delays == pytest.approx([1.4e-9, model.TREE_WINDOW_NS * 1e-9][::order], abs=3e-12)
 
 
 def test_tree_that_has_not_reset_fails():

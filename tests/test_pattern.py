@@ -8,7 +8,7 @@ from measure import pattern
 def test_sequence_follows_the_bench_plan():
     cycles = pattern.sequence()
     modes = [cycle.mode for cycle in cycles]
-    plan = ["idle"] + ["write"] * 16 + ["compute"] * 8 + ["read"] + ["compute"] * 15 + ["read"]
+    plan = ["idle"] + ["write"] * 16 + ["compute"] * 8 + ["read"] + ["compute"] * 17 + ["read"]
     assert modes[:len(plan)] == plan
     assert set(modes[len(plan):-1]) == {"read"} and modes[-1] == "idle"
     assert sum(cycle.two_bit for cycle in cycles) == 6
@@ -41,6 +41,8 @@ COMPUTES = [
     (38, 8, (3, 2, 1, 3, 2, 1, 3, 2), "1b"),
     (39, 11, (2, 1, 0, 3, 1, 2, 3, 1), "2b"),
     (40, 12, (3, 3, 3, 3, 3, 3, 3, 3), "2b"),
+    (41, 0, (3, 2, 2, 2, 1, 3, 3, 0), "1b"),
+    (42, 0, (0, 2, 2, 1, 3, 3, 2, 3), "1b"),
 ]
 
 
@@ -51,7 +53,7 @@ def test_computes_their_modes_and_order_are_fixed():
              for index, cycle in enumerate(cycles) if cycle.mode == "compute"]
     assert found == COMPUTES
     assert [cycle.mode for cycle in cycles[16:18]] == ["write", "compute"]
-    assert cycles[25].mode == "read" and cycles[41].mode == "read"
+    assert cycles[25].mode == "read" and cycles[43].mode == "read"
 
 
 def test_channel_bench_stops_after_its_last_capture():
@@ -92,8 +94,8 @@ def test_vectors_cover_the_named_cases():
     computes = [cycle for cycle in pattern.sequence() if cycle.mode == "compute"]
     one_bit = [cycle.expected_macv() for cycle in computes if not cycle.two_bit]
     two_bit = [cycle.expected_macv() for cycle in computes if cycle.two_bit]
-    assert len(one_bit) == 17
-    assert 24 in one_bit and 0 in one_bit
+    assert len(one_bit) == 19
+    assert 24 in one_bit and 0 in one_bit and one_bit[-2:] == [16, 16]
     assert 72 in two_bit and 64 in two_bit
     single = [cycle for cycle in computes if sum(map(bool, cycle.inputs)) == 1]
     assert any(cycle.two_bit for cycle in single) and not all(cycle.two_bit for cycle in single)
