@@ -206,3 +206,8 @@ The plan was reviewed before any circuit existed, and a second reading of the sa
      - high
      - Move the buffer figure and its faults to the cells bench, cut time that no row reads, take each bench's step from a comparison with 5 ps, and count every rerun
      - the step comparisons in the design notes (Bench steps and CPU); the faults phase of the same run, in which the buffer faults rerun the cells deck; cpu_budget in signoff/pending
+   * - R40
+     - Transistor vectors chosen by the model miss the long carry of add4_14t, whose 14T sums fall slowly
+     - high
+     - Fixed slow 1-bit vectors, and a falling sum arc for 14T cells
+     - model bench, all five corners (model_delay)

@@ -33,12 +33,12 @@ set_input_delay {*}$outside -min 0.1 $commands
 set_output_delay {*}$outside -max 9.5 $macro_pins
 set_output_delay {*}$outside -min 0.0 $macro_pins
 
-# take macv at 7.4 ns, held 0.3 ns past the edge
-# With the tree's cells sized for energy, the slowest macv bit settles about
-# 7.3 ns after the edge at slow (LBL valid 2.89 ns plus 4.42 ns from the
-# latest LBL to MACV settled), within the 7 ns that the specification gives
-# from LBL valid.
-set_input_delay {*}$outside -max 7.4 $macro_sum
+# take macv at 7.8 ns, held 0.3 ns past the edge
+# The slowest macv bit settles 7.73 ns after the edge at slow, in a 1-bit
+# compute whose carry runs through all of add4_14t (LBL valid 2.89 ns plus
+# 4.84 ns from the latest LBL to MACV settled), within the 7 ns that the
+# specification gives from LBL valid.
+set_input_delay {*}$outside -max 7.8 $macro_sum
 set_input_delay {*}$outside -min 0.3 $macro_sum
 
 # take q at 6.4 ns, held 0.3 ns past the edge

@@ -67,9 +67,7 @@ TREE32_WORST_RUN = 2
 # architecture (Budgets), and the controller bench needs only their order.
 BUDGET = {"precharge_ns": 0.6, "latch_ns": 1.5, "lbl_valid_ns": 3.0}
 
-CLASSES = ["fa14_first", "fa28", "fa14_last", "fa28_final"]
-ARCS = ["sum_from_data", "sum_from_carry", "carry_from_data", "carry_from_pair", "carry_from_carry"]
-DELAYS = ["hfmc_ns", "buffer_ns"] + [f"{cell}_{arc}_ns" for cell in CLASSES for arc in ARCS]
+DELAYS = ["hfmc_ns", "buffer_ns"] + model_bound.arc_names()
 ENERGIES = ["hfmc_energy_fj", "tree_energy_fj", "final_energy_fj", "buffer_energy_fj"]
 NAMES = list(BUDGET) + DELAYS + ENERGIES
 
@@ -81,7 +79,8 @@ BUFFER_INPUTS = ["t0_0"] + SUMS
 LEVEL3 = [f"t{tree}_{k}" for tree in range(2) for k in range(TREE_BITS)]
 
 # Arc slots of the subtree: the products that rise in each slot with their stagger steps,
-# then each arc as (figure, slot, input, output). Nets are named as in the flat extraction.
+# then each arc as (figure, slot, input, output, output edge). Nets are named as in the flat
+# extraction. In slot 3 a level-1 sum that rose on its data falls when the carry arrives.
 SUBTREE_SLOTS = [
     [("p0_0", 0)],
     [("p0_0", 0), ("p1_0", 1)],
@@ -90,20 +89,22 @@ SUBTREE_SLOTS = [
     [("p0_1", 0), ("p0_0", 1), ("p2_0", 2)],
 ]
 SUBTREE_ARCS = [
-    ("fa14_first_sum_from_data_ns", 0, "p0_0", "xsub.u0"),
-    ("fa28_sum_from_data_ns", 0, "xsub.u0", "s0"),
-    ("fa14_first_carry_from_data_ns", 1, "p1_0", "xsub.x01_c1"),
-    ("fa14_first_sum_from_carry_ns", 1, "xsub.x01_c1", "xsub.u1"),
-    ("fa28_carry_from_data_ns", 2, "xsub.v0", "xsub.x3_c1"),
-    ("fa28_sum_from_carry_ns", 2, "xsub.x3_c1", "s1"),
-    ("fa14_first_carry_from_carry_ns", 3, "xsub.x01_c1", "xsub.u2"),
-    ("fa28_carry_from_carry_ns", 4, "xsub.x3_c1", "xsub.x3_c2"),
+    ("fa14_first_sum_from_data_ns", 0, "p0_0", "xsub.u0", "rise"),
+    ("fa28_sum_from_data_ns", 0, "xsub.u0", "s0", "rise"),
+    ("fa14_first_carry_from_data_ns", 1, "p1_0", "xsub.x01_c1", "rise"),
+    ("fa14_first_sum_from_carry_ns", 1, "xsub.x01_c1", "xsub.u1", "rise"),
+    ("fa28_carry_from_data_ns", 2, "xsub.v0", "xsub.x3_c1", "rise"),
+    ("fa28_sum_from_carry_ns", 2, "xsub.x3_c1", "s1", "rise"),
+    ("fa14_first_carry_from_carry_ns", 3, "xsub.x01_c1", "xsub.u2", "rise"),
+    ("fa14_first_sum_fall_from_carry_ns", 3, "xsub.x01_c1", "xsub.u1", "fall"),
+    ("fa28_carry_from_carry_ns", 4, "xsub.x3_c1", "xsub.x3_c2", "rise"),
 ]
 
 # Arc slots of the last adders and the final adder, driven at the words of both trees
 # (a and b for tree 0, c and d for tree 1). Slot 4 raises the low bits, slot 8 carries
 # T0 = 18 and T1 = 23 through the whole final adder (MACV 64) and slot 9 gives MACV 32,
-# so that every sum bit and its buffer switch in some slot.
+# so that every sum bit and its buffer switch in some slot. In slot 3 a last-level sum that
+# rose on its data falls when the carry arrives.
 LAST_SLOTS = [
     [("a2", 0), ("b2", 0)],
     [("a2", 0)],
@@ -117,16 +118,17 @@ LAST_SLOTS = [
     [("c3", 0), ("d3", 0)],
 ]
 LAST_ARCS = [
-    ("fa14_last_carry_from_pair_ns", 0, "a2+b2", "xsum0.c3"),
-    ("fa14_last_sum_from_data_ns", 1, "a2", "t0_2"),
-    ("fa14_last_carry_from_data_ns", 2, "b2", "xsum0.c3"),
-    ("fa14_last_sum_from_carry_ns", 2, "xsum0.c3", "t0_3"),
-    ("fa14_last_carry_from_carry_ns", 3, "xsum0.c3", "t0_4"),
-    ("fa28_final_sum_from_data_ns", 1, "t0_2", "f2"),
-    ("fa28_final_carry_from_data_ns", 5, "t0_1", "xfinal.c1"),
-    ("fa28_final_sum_from_carry_ns", 5, "xfinal.c1", "f2"),
-    ("fa28_final_carry_from_pair_ns", 6, "t0_1+t1_0", "xfinal.c1"),
-    ("fa28_final_carry_from_carry_ns", 7, "xfinal.c1", "xfinal.c2"),
+    ("fa14_last_carry_from_pair_ns", 0, "a2+b2", "xsum0.c3", "rise"),
+    ("fa14_last_sum_from_data_ns", 1, "a2", "t0_2", "rise"),
+    ("fa14_last_carry_from_data_ns", 2, "b2", "xsum0.c3", "rise"),
+    ("fa14_last_sum_from_carry_ns", 2, "xsum0.c3", "t0_3", "rise"),
+    ("fa14_last_carry_from_carry_ns", 3, "xsum0.c3", "t0_4", "rise"),
+    ("fa14_last_sum_fall_from_carry_ns", 3, "xsum0.c3", "t0_3", "fall"),
+    ("fa28_final_sum_from_data_ns", 1, "t0_2", "f2", "rise"),
+    ("fa28_final_carry_from_data_ns", 5, "t0_1", "xfinal.c1", "rise"),
+    ("fa28_final_sum_from_carry_ns", 5, "xfinal.c1", "f2", "rise"),
+    ("fa28_final_carry_from_pair_ns", 6, "t0_1+t1_0", "xfinal.c1", "rise"),
+    ("fa28_final_carry_from_carry_ns", 7, "xfinal.c1", "xfinal.c2", "rise"),
 ]
 WORDS = [f"{side}{k}" for side in "abcd" for k in range(4)]
 
@@ -624,23 +626,27 @@ def slot_window(slot):
     return begin, begin + SLOT_NS * 1e-9
 
 
-def arcs(waves, supply, arc_list):
-    """Delay of every arc within its slot, from the input's rise to the output's last rise, in seconds.
+def arcs(waves, supply, arc_list, release_ns=SLOT_NS):
+    """Delay of every arc within its slot, from the input's last rise to the output's last edge
+    in the arc's direction before the release, in seconds.
 
     A pair of inputs written "a+b" launches at the later of their rises.
     """
     found = {}
-    for figure, slot, source, target in arc_list:
-        begin, end = slot_window(slot)
+    for figure, slot, source, target, direction in arc_list:
+        if direction not in ("rise", "fall"):
+            raise ModelError(f"{figure}: {direction!r} is not an output edge")
+        begin, _ = slot_window(slot)
+        end = begin + release_ns * 1e-9
         launch = None
         for net in source.split("+"):
             rises = wave.crossings(waves["time"], column(waves, f"v({net})"), supply / 2, begin, end, "rise")
             if len(rises) == 0:
                 raise ModelError(f"{net} never rose in slot {slot}")
             launch = rises[-1] if launch is None else max(launch, rises[-1])
-        arrive = wave.crossings(waves["time"], column(waves, f"v({target})"), supply / 2, launch, end, "rise")
+        arrive = wave.crossings(waves["time"], column(waves, f"v({target})"), supply / 2, launch, end, direction)
         if len(arrive) == 0:
-            raise ModelError(f"{target} did not rise after {source} in slot {slot}")
+            raise ModelError(f"{target} did not {direction} after {source} in slot {slot}")
         found[figure] = float(arrive[-1] - launch)
     return found
 
@@ -1096,9 +1102,9 @@ def bench():
 
     # measure the stages
     stages, energies = hfmc_figures(ngspice(folder, "hfmc"), supply)
-    stages.update(arcs(ngspice(folder, "subtree_arcs"), supply, SUBTREE_ARCS))
+    stages.update(arcs(ngspice(folder, "subtree_arcs"), supply, SUBTREE_ARCS, SUBTREE_RELEASE_NS))
     waves = ngspice(folder, "last_arcs")
-    stages.update(arcs(waves, supply, LAST_ARCS))
+    stages.update(arcs(waves, supply, LAST_ARCS, LAST_RELEASE_NS))
     buffers = buffer_delays(waves, supply, len(LAST_SLOTS))
     for bit, delay in enumerate(buffers):
         wave.figure(f"buffer{bit}_ns", delay * 1e9)

@@ -7,7 +7,12 @@ import numpy as np
 from measure import model_search
 
 CLASSES = ["fa14_first", "fa28", "fa14_last", "fa28_final"]
-ARCS = ["sum_from_data", "sum_from_carry", "carry_from_data", "carry_from_pair", "carry_from_carry"]
+ARCS = ["sum_from_data", "sum_from_carry", "carry_from_data", "carry_from_pair", "carry_from_carry",
+        "sum_fall_from_carry"]
+
+# A 28T cell drives its sum from an inverter, so its rising arc times both edges, and only
+# the 14T classes have a falling sum arc of their own.
+FALLING = ["fa14_first", "fa14_last"]
 FINAL = 3
 
 # times are whole ps, as Icarus rounds every delay of the 1 ns / 1 ps model to its precision
@@ -55,9 +60,26 @@ def tree_classes(channels):
     return classes
 
 
+def arc_name(cell, arc):
+    """Parameter that times one arc of a class; a 28T class's falling sum takes its rising arc."""
+    if arc == "sum_fall_from_carry" and cell not in FALLING:
+        arc = "sum_from_carry"
+    return f"{cell}_{arc}_ns"
+
+
+def arc_names():
+    """Every arc parameter, once, class by class."""
+    names = []
+    for cell in CLASSES:
+        for arc in ARCS:
+            if arc_name(cell, arc) not in names:
+                names.append(arc_name(cell, arc))
+    return names
+
+
 def picoseconds(params):
     """hfmc, buffer and the arcs of the four classes in whole ps, as the model's delays land."""
-    names = ["hfmc_ns", "buffer_ns"] + [f"{cell}_{arc}_ns" for cell in CLASSES for arc in ARCS]
+    names = ["hfmc_ns", "buffer_ns"] + arc_names()
     missing = [name for name in names if name not in params]
     if missing:
         raise BoundError(f"no value for {', '.join(missing)}")
@@ -66,7 +88,7 @@ def picoseconds(params):
     if negative:
         raise BoundError(f"{', '.join(negative)} is not a delay")
     whole = {name: int(np.floor(value * 1000 + 0.5)) for name, value in values.items()}
-    table = np.array([[whole[f"{cell}_{arc}_ns"] for arc in ARCS] for cell in CLASSES], dtype=np.int64)
+    table = np.array([[whole[arc_name(cell, arc)] for arc in ARCS] for cell in CLASSES], dtype=np.int64)
     return whole["hfmc_ns"], whole["buffer_ns"], table
 
 
@@ -75,9 +97,11 @@ def arrival_bound(a, b, carry, arcs):
 
     An output lands at the arc of the inputs that moved in a time step, or later when an
     earlier value is still in flight. Two inputs move in one step only before both have
-    stopped, so a joint arc starts at the earlier of their last changes.
+    stopped, so a joint arc starts at the earlier of their last changes. A sum after the
+    carry takes the slower of its rising and falling arcs.
     """
-    sum_data, sum_carry, carry_data, carry_pair, carry_carry = (int(arc) for arc in arcs)
+    sum_data, sum_rise, carry_data, carry_pair, carry_carry, sum_fall = (int(arc) for arc in arcs)
+    sum_carry = max(sum_rise, sum_fall)
     data = np.maximum(a, b)
     pair = np.minimum(a, b)
     both = np.minimum(data, carry)
@@ -102,7 +126,7 @@ def full_adder(a, b, carry, arcs):
     is replaced. A vector with more changes than a list holds falls back to its bound.
     """
     vectors = len(a.loose)
-    sum_data, sum_carry, carry_data, carry_pair, carry_carry = (int(arc) for arc in arcs)
+    sum_data, sum_rise, carry_data, carry_pair, carry_carry, sum_fall = (int(arc) for arc in arcs)
     exact = ~(a.loose | b.loose | carry.loose)
     steps = np.sort(np.concatenate([a.events, b.events, carry.events], axis=1), axis=1)
 
@@ -143,15 +167,17 @@ def full_adder(a, b, carry, arcs):
             levels.append(after)
             moved.append(after != level_after(net.events, time, False))
         x, y, z = levels
+        total = x ^ y ^ z
         data = moved[0] | moved[1]
         pair = moved[0] & moved[1]
         carried = moved[2]
-        sum_arc = np.where(data & carried, max(sum_data, sum_carry),
+        sum_carry = np.where(total, sum_rise, sum_fall)
+        sum_arc = np.where(data & carried, np.maximum(sum_data, sum_carry),
                            np.where(data, sum_data, np.where(carried, sum_carry, 0)))
         data_arc = np.where(pair, carry_pair, carry_data)
         carry_arc = np.where(data & carried, np.maximum(data_arc, carry_carry),
                              np.where(data, data_arc, np.where(carried, carry_carry, 0)))
-        for output, arc, value in ((outputs[0], sum_arc, x ^ y ^ z), (outputs[1], carry_arc, (x & y) | (z & (x ^ y)))):
+        for output, arc, value in ((outputs[0], sum_arc, total), (outputs[1], carry_arc, (x & y) | (z & (x ^ y)))):
             output["due"] = np.where(active, np.maximum(time + arc, output["due"]), output["due"])
             output["value"] = np.where(active, value, output["value"])
             output["pending"] |= active
@@ -289,6 +315,6 @@ def scaled(params, cell, factor):
     if not factor > 0:
         raise BoundError(f"scale {factor} is not positive")
     result = dict(params)
-    for arc in ARCS:
-        result[f"{cell}_{arc}_ns"] = params[f"{cell}_{arc}_ns"] * factor
+    for name in {arc_name(cell, arc) for arc in ARCS}:
+        result[name] = params[name] * factor
     return result

@@ -24,9 +24,9 @@ module ovecim_model #(
   real hfmc_energy_fj, tree_energy_fj, final_energy_fj, buffer_energy_fj;
 
   // full adder arcs of the first 14T level, the 28T levels, the last 14T level and the final adder
-  localparam int CLASSES = 4, ARCS = 5, FINAL = 3;
+  localparam int CLASSES = 4, ARCS = 6, MIDDLE = 1, FINAL = 3;
   localparam int SUM_FROM_DATA = 0, SUM_FROM_CARRY = 1, CARRY_FROM_DATA = 2, CARRY_FROM_PAIR = 3,
-                 CARRY_FROM_CARRY = 4;
+                 CARRY_FROM_CARRY = 4, SUM_FALL_FROM_CARRY = 5;
   real arc_ns[CLASSES][ARCS];
 
   string cell_names[CLASSES], arc_names[ARCS];
@@ -66,14 +66,22 @@ module ovecim_model #(
     $fclose(file);
 
     cell_names = '{"fa14_first", "fa28", "fa14_last", "fa28_final"};
-    arc_names = '{"sum_from_data", "sum_from_carry", "carry_from_data", "carry_from_pair", "carry_from_carry"};
+    arc_names = '{"sum_from_data", "sum_from_carry", "carry_from_data", "carry_from_pair", "carry_from_carry",
+                  "sum_fall_from_carry"};
     precharge_ns = lookup("precharge_ns");
     latch_ns = lookup("latch_ns");
     lbl_valid_ns = lookup("lbl_valid_ns");
     hfmc_ns = lookup("hfmc_ns");
     buffer_ns = lookup("buffer_ns");
     for (int i = 0; i < CLASSES; i++)
-      for (int j = 0; j < ARCS; j++) arc_ns[i][j] = lookup({cell_names[i], "_", arc_names[j], "_ns"});
+      for (int j = 0; j < SUM_FALL_FROM_CARRY; j++)
+        arc_ns[i][j] = lookup({cell_names[i], "_", arc_names[j], "_ns"});
+
+    // A 14T cell pulls a falling sum back through its own inputs, so it has a falling
+    // arc of its own. A 28T cell drives its sum from an inverter, and one arc times both edges.
+    for (int i = 0; i < CLASSES; i++)
+      arc_ns[i][SUM_FALL_FROM_CARRY] = (i == MIDDLE || i == FINAL) ? arc_ns[i][SUM_FROM_CARRY]
+          : lookup({cell_names[i], "_", arc_names[SUM_FALL_FROM_CARRY], "_ns"});
     hfmc_energy_fj = lookup("hfmc_energy_fj");
     tree_energy_fj = lookup("tree_energy_fj");
     final_energy_fj = lookup("final_energy_fj");
@@ -161,6 +169,7 @@ module ovecim_model #(
           ovecim_full_adder full_adder (
               .a, .b, .ci,
               .sum_from_data_ns(arc_ns[CLASS][SUM_FROM_DATA]), .sum_from_carry_ns(arc_ns[CLASS][SUM_FROM_CARRY]),
+              .sum_fall_from_carry_ns(arc_ns[CLASS][SUM_FALL_FROM_CARRY]),
               .carry_from_data_ns(arc_ns[CLASS][CARRY_FROM_DATA]), .carry_from_pair_ns(arc_ns[CLASS][CARRY_FROM_PAIR]),
               .carry_from_carry_ns(arc_ns[CLASS][CARRY_FROM_CARRY]), .sum(sum), .carry(carry_out));
 
@@ -187,6 +196,7 @@ module ovecim_model #(
     ovecim_full_adder full_adder (
         .a, .b, .ci,
         .sum_from_data_ns(arc_ns[FINAL][SUM_FROM_DATA]), .sum_from_carry_ns(arc_ns[FINAL][SUM_FROM_CARRY]),
+        .sum_fall_from_carry_ns(arc_ns[FINAL][SUM_FALL_FROM_CARRY]),
         .carry_from_data_ns(arc_ns[FINAL][CARRY_FROM_DATA]), .carry_from_pair_ns(arc_ns[FINAL][CARRY_FROM_PAIR]),
         .carry_from_carry_ns(arc_ns[FINAL][CARRY_FROM_CARRY]), .sum(sum), .carry(carry_out));
 
@@ -214,7 +224,8 @@ endmodule
 // One full adder bit of the model, timed by the arcs of its cell
 module ovecim_full_adder (
     input logic a, b, ci,
-    input real sum_from_data_ns, sum_from_carry_ns, carry_from_data_ns, carry_from_pair_ns, carry_from_carry_ns,
+    input real sum_from_data_ns, sum_from_carry_ns, sum_fall_from_carry_ns,
+    input real carry_from_data_ns, carry_from_pair_ns, carry_from_carry_ns,
     output logic sum, carry
 );
 
@@ -231,7 +242,8 @@ module ovecim_full_adder (
 
   // An output takes the arc of the input that moved, and the slower arc when data
   // and carry move together. Both data inputs moving at once leave the 14T cell's
-  // XOR node still, so that carry takes its own faster pair arc.
+  // XOR node still, so that carry takes its own faster pair arc. A sum that the
+  // carry pulls low takes the falling arc.
   function automatic real arc(input logic data, input logic carry_in, input real data_ns, input real carry_in_ns);
     if (data && carry_in) return (data_ns > carry_in_ns) ? data_ns : carry_in_ns;
     return data ? data_ns : carry_in_ns;
@@ -265,8 +277,11 @@ module ovecim_full_adder (
     data_moved = (a !== a_before) || (b !== b_before);
     pair_moved = (a !== a_before) && (b !== b_before);
     carry_moved = ci !== ci_before;
+    sum_next = a ^ b ^ ci;
+    carry_next = (a & b) | (ci & (a ^ b));
     if (data_moved || carry_moved) begin
-      sum_ns = arc(data_moved, carry_moved, sum_from_data_ns, sum_from_carry_ns);
+      sum_ns = arc(data_moved, carry_moved, sum_from_data_ns,
+                   sum_next ? sum_from_carry_ns : sum_fall_from_carry_ns);
       carry_ns = arc(data_moved, carry_moved, pair_moved ? carry_from_pair_ns : carry_from_data_ns,
                      carry_from_carry_ns);
     end else begin
@@ -278,8 +293,6 @@ module ovecim_full_adder (
     // because the slower arc must still settle inside the cell.
     sum_due = latest(now_ps + picoseconds(sum_ns), sum_floor);
     carry_due = latest(now_ps + picoseconds(carry_ns), carry_floor);
-    sum_next = a ^ b ^ ci;
-    carry_next = (a & b) | (ci & (a ^ b));
     generation++;
     sum_arrival <= #((sum_due - now_ps) / 1000.0) 2 * generation + sum_next;
     carry_arrival <= #((carry_due - now_ps) / 1000.0) 2 * generation + carry_next;

@@ -57,22 +57,47 @@ def test_short_lists_fall_back_to_a_bound_above_the_exact_delay(monkeypatch):
 
 
 def test_arrival_bound_takes_the_arcs_that_can_happen():
-    arcs = [500, 150, 450, 50, 200]
+    arcs = [500, 150, 450, 50, 200, 350]
     never = np.array([model_bound.NEVER])
     total, carry = model_bound.arrival_bound(np.array([100]), never, never, arcs)
     assert (total[0], carry[0]) == (600, 550)
     total, carry = model_bound.arrival_bound(np.array([100]), np.array([100]), never, arcs)
     assert (total[0], carry[0]) == (600, 550)
     total, carry = model_bound.arrival_bound(never, never, np.array([300]), arcs)
-    assert (total[0], carry[0]) == (450, 500)
+    assert (total[0], carry[0]) == (650, 500)
+    total, _ = model_bound.arrival_bound(never, never, np.array([300]), [500, 400, 450, 50, 200, 350])
+    assert total[0] == 700
     total, carry = model_bound.arrival_bound(never, never, never, arcs)
     assert total[0] == carry[0] == model_bound.NEVER
+
+
+def single(times):
+    """A net of one vector that toggles at the listed times in ps."""
+    events = np.full((1, model_bound.CHANGES), model_bound.NONE)
+    events[0, :len(times)] = times
+    return model_bound.Net(events, np.zeros(1, dtype=bool), np.array([max(times, default=model_bound.NEVER)]))
+
+
+@pytest.mark.parametrize("carry_ps, falls", [(900, True), (300, False)])
+def test_a_sum_that_the_carry_pulls_low_takes_the_falling_arc(carry_ps, falls):
+    print("stepping one full adder through a data rise and a late carry", flush=True)
+    arcs = [500, 150, 450, 50, 200, 350]
+    total, carry = model_bound.full_adder(single([100]), single([]), single([carry_ps]), arcs)
+    if falls:
+        # the sum rose at 600 on its data and falls 350 after the carry
+        assert list(total.events[0, :2]) == [600, 1250]
+    else:
+        # the carry came while the data arc was in flight, so the sum never rises
+        assert total.events[0, 0] == model_bound.NONE and total.latest[0] == model_bound.NEVER
+    assert carry.events[0, 0] == max(carry_ps + 200, 550)
 
 
 def test_delays_land_in_whole_picoseconds():
     hfmc, buffer, table = model_bound.picoseconds(known_params())
     assert (hfmc, buffer) == (100, 100)
-    assert table.shape == (4, 5) and table[1, 3] == 400 and table[2, 3] == 20
+    assert table.shape == (4, 6) and table[1, 3] == 400 and table[2, 3] == 20
+    # the 14T classes fall on their own arc, the 28T classes on their rising one
+    assert list(table[:, 5]) == [350, 250, 200, 200] and list(table[:, 1]) == [150, 250, 30, 200]
     params = dict(known_params(), hfmc_ns=0.1234)
     assert model_bound.picoseconds(params)[0] == 123
 
@@ -92,6 +117,9 @@ def test_scaling_touches_one_class():
     params = known_params()
     changed = model_bound.scaled(params, "fa28", 1.2)
     assert changed["fa28_carry_from_pair_ns"] == pytest.approx(0.48)
+    assert changed["fa28_sum_from_carry_ns"] == pytest.approx(0.3)
+    assert "fa28_sum_fall_from_carry_ns" not in changed
+    assert model_bound.scaled(params, "fa14_last", 2)["fa14_last_sum_fall_from_carry_ns"] == pytest.approx(0.4)
     assert changed["fa14_last_carry_from_pair_ns"] == params["fa14_last_carry_from_pair_ns"]
     assert params["fa28_carry_from_pair_ns"] == 0.4
     with pytest.raises(model_bound.BoundError):

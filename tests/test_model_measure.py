@@ -239,7 +239,7 @@ def test_arc_runs_from_its_input_to_the_output_in_its_slot():
     slot = 0
     begin = model.FALL_NS
     waves = slot_waves({"a": begin + 0.2, "y": begin + 0.5})
-    found = model.arcs(waves, SUPPLY, [("y_ns", slot, "a", "y")])
+    found = model.arcs(waves, SUPPLY, [("y_ns", slot, "a", "y", "rise")])
     assert found["y_ns"] == pytest.approx(0.3e-9, abs=2e-12)
 
 
@@ -248,7 +248,7 @@ def test_pair_arc_runs_from_the_later_input_in_either_order(order):
     begin = model.FALL_NS
     first, second = (begin + 0.2, begin + 0.4)[::order]
     waves = slot_waves({"a": first, "b": second, "y": begin + 0.7})
-    found = model.arcs(waves, SUPPLY, [("y_ns", 0, "a+b", "y")])
+    found = model.arcs(waves, SUPPLY, [("y_ns", 0, "a+b", "y", "rise")])
     assert found["y_ns"] == pytest.approx(0.3e-9, abs=2e-12)
 
 
@@ -256,13 +256,45 @@ def test_arc_with_an_early_output_fails():
     begin = model.FALL_NS
     waves = slot_waves({"a": begin + 0.5, "y": begin + 0.2})
     with pytest.raises(model.ModelError, match="did not rise after"):
-        model.arcs(waves, SUPPLY, [("y_ns", 0, "a", "y")])
+        model.arcs(waves, SUPPLY, [("y_ns", 0, "a", "y", "rise")])
+
+
+def test_falling_arc_runs_to_the_last_fall_before_the_release():
+    begin = model.FALL_NS
+    waves = slot_waves({"a": begin + 2.0})
+    # the output rose on its data, falls 0.4 ns after the carry and glitches after the release
+    waves["v(y)"] = np.minimum(ramp(begin + 0.5), ramp(begin + 2.4, rising=False)) \
+        + np.minimum(ramp(begin + 4.6), ramp(begin + 4.8, rising=False))
+    found = model.arcs(waves, SUPPLY, [("y_ns", 0, "a", "y", "fall")], release_ns=4.5)
+    assert found["y_ns"] == pytest.approx(0.4e-9, abs=2e-12)
+    with pytest.raises(model.ModelError, match="did not rise after"):
+        model.arcs(waves, SUPPLY, [("y_ns", 0, "a", "y", "rise")], release_ns=4.5)
+
+
+def test_falling_arc_without_a_fall_fails():
+    begin = model.FALL_NS
+    waves = slot_waves({"a": begin + 0.2, "y": begin + 0.5})
+    with pytest.raises(model.ModelError, match="did not fall after"):
+        model.arcs(waves, SUPPLY, [("y_ns", 0, "a", "y", "fall")])
+
+
+def test_arc_of_an_unknown_edge_fails():
+    waves = slot_waves({"a": model.FALL_NS + 0.2, "y": model.FALL_NS + 0.5})
+    with pytest.raises(model.ModelError, match="not an output edge"):
+        model.arcs(waves, SUPPLY, [("y_ns", 0, "a", "y", "up")])
+
+
+def test_every_arc_of_every_class_is_measured_once():
+    measured = [arc[0] for arc in model.SUBTREE_ARCS + model.LAST_ARCS]
+    measured += ["fa14_first_carry_from_pair_ns", "fa28_carry_from_pair_ns"]
+    assert sorted(measured) == sorted(name for name in model.DELAYS if name not in ("hfmc_ns", "buffer_ns"))
+    assert all(arc[4] == ("fall" if "_fall_" in arc[0] else "rise") for arc in model.SUBTREE_ARCS + model.LAST_ARCS)
 
 
 def test_arc_without_its_input_fails():
     waves = slot_waves({"a": None, "y": model.FALL_NS + 0.2})
     with pytest.raises(model.ModelError, match="never rose"):
-        model.arcs(waves, SUPPLY, [("y_ns", 0, "a", "y")])
+        model.arcs(waves, SUPPLY, [("y_ns", 0, "a", "y", "rise")])
 
 
 def pulse(rise_ns, fall_ns):

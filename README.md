@@ -124,14 +124,14 @@ Both commands install the Python packages they need first, and `make macro` draw
 
 | Bench | Circuit | Figures |
 |---|---|---|
-| macro | ovecim8 driven through sg13g2_buf_2 cells, pins switching 0.4 ns after each edge, macv and q loaded by sg13g2_inv_1 inputs, 16 writes (pairs 4 to 7 hold 2-bit weights, odd rows complemented), 8 computes, a read, 8 computes, 7 computes with the changes to 2-bit and back (6 in 2-bit mode, one with addr0 high), a read with wb2 high, 3 read-backs of the rows that the computes leave partly unseen, an idle cycle and 30 ns with clk stopped | wrong_macv (both modes), all_threes_macv, all_threes_2b_macv, wrong_reads, lbl_to_macv_ns (both modes, from the latest LBL or LBLB to the last crossing of any macv bit before the capture edge, the whole slot for a sum that is wrong there), lbl_valid_ns (the whole cycle for a 1-weight bitline that never falls), energy_pj (every compute of both modes), energy_1b_pj, energy_2b_pj, energy_vdd_pj (1-bit computes), pin_drive_pj (the whole bench-supply energy of the pin buffers), standby_ua (vddc), standby_vdd_ua, standby_total_ua, macv_hold_ns (from the setup point, 0.5 ns before the capture edge), pchb_margin_ps, replica_lag_ps |
+| macro | ovecim8 driven through sg13g2_buf_2 cells, pins switching 0.4 ns after each edge, macv and q loaded by sg13g2_inv_1 inputs, 16 writes (pairs 4 to 7 hold 2-bit weights, odd rows complemented), 8 computes, a read, 8 computes, 7 computes with the changes to 2-bit and back (6 in 2-bit mode, one with addr0 high), 2 computes on the all-ones row whose carry runs through all of add4_14t, a read with wb2 high, 3 read-backs of the rows that the computes leave partly unseen, an idle cycle and 30 ns with clk stopped | wrong_macv (both modes), all_threes_macv, all_threes_2b_macv, wrong_reads, lbl_to_macv_ns (both modes, from the latest LBL or LBLB to the last crossing of any macv bit before the capture edge, the whole slot for a sum that is wrong there), lbl_valid_ns (the whole cycle for a 1-weight bitline that never falls), energy_pj (every compute of both modes), energy_1b_pj, energy_2b_pj, energy_vdd_pj (1-bit computes), pin_drive_pj (the whole bench-supply energy of the pin buffers), standby_ua (vddc), standby_vdd_ua, standby_total_ua, macv_hold_ns (from the setup point, 0.5 ns before the capture edge), pchb_margin_ps, replica_lag_ps |
 | channel | one channel read through its own phase_gen, row_driver and gbl_io, the other seven channels as estimated loads, 17 cycles with the racing mode changes and five 2-bit computes (both lines falling, each line held high, a 1-bit compute and a read right after LBLB fell), ending at the last capture edge | wrong_products (Out0 plus twice Out1), lbl_valid_ns (LBL and LBLB, the whole cycle for one that never falls), pchb_margin_ps (the last of the 33 WL, RWL and HWL lines at 10% of the supply to pchb at half of it, smallest over every cycle), replica_lag_ps |
 | bitcell | two half-cell VTCs with both pass gates open and both write sides, DC | read_snm_mv, write_margin_mv |
 | fight | a write through gbl_io and the HWL switch into a cell whose old low node is held, on LBL and on LBLB, read before the cell could flip, so the figure is a static bound | write_fight_mv |
 | keeper | LBL forced from the supply down to half of it, with and without a cell reading through its RWL gate, then in a second sweep of the same sample LBLB with and without the odd row reading through its WL gate, DC | keeper_share_pct (the larger side), keeper_share_lbl_pct, keeper_share_lblb_pct, read_lbl_ua, read_lblb_ua |
 | subtree | four hfmc into subtree4 loaded by add4_14t, 8 vectors of 5 ns, with twin = 1 also the drawn all-28T twin on four HFMCs of its own, from the same drivers, each subtree with its HFMCs on a supply of its own | wrong_sums, high_level_pct, low_level_pct, tree_delay_ns, tree_power_uw, and with twin = 1 interleaved_delay_ns, interleaved_power_uw, twin_delay_ns, twin_power_uw (each power with its HFMCs, from 1.5 ns on), twin_wrong_sums, fom_ratio |
 | cells | fa14, fa28, the ripple adders and one macv_buf into the macro pin's load through their truth tables | wrong_entries, worst_level_pct, buffer_delay_ns |
-| model (command) | plain decks in benches/model of the drawn subtree with its HFMCs, the last adders, add5_28t and macv_buf, which measure the corner's arcs; the model in Icarus on every 1-bit class and on every 2-bit class whose class bound reaches the best delay found; eight HFMCs into both tree8, add5_28t and the buffers on the model's slowest vectors of each mode with up to ten ties, the unit-delay critical 2-bit vector and the slowest vectors of rankings with each arc class scaled by 0.8 and 1.2; known answers at 2, 8 and 32 channels; the model's 32-channel worst case built from the outcome sets of tree8 (measure/model_outcome.py), and 32 HFMCs into tree32 on it, all zeros, all threes and three fixed vectors | tree32_wrong_sums, tree32_all_threes, tree32_delay_ns, tree32_error_pct, worst_32ch_open, outcome_check_8ch_ps, delay_error_pct, delay_error_2b_pct, model_untimed_1b, model_untimed_2b, bound_misses, known_answer_misses, stale_params, all_threes_32ch, every stage delay and energy |
+| model (command) | plain decks in benches/model of the drawn subtree with its HFMCs, the last adders, add5_28t and macv_buf, which measure the corner's arcs; the model in Icarus on every 1-bit class and on every 2-bit class whose class bound reaches the best delay found; eight HFMCs into both tree8, add5_28t and the buffers on the model's slowest vectors of each mode with up to ten ties, the unit-delay critical vectors, the slowest vectors of rankings with each arc class scaled by 0.8 and 1.2 and a fixed list of five slow 1-bit vectors of the transistors; known answers at 2, 8 and 32 channels; the model's 32-channel worst case built from the outcome sets of tree8 (measure/model_outcome.py), and 32 HFMCs into tree32 on it, all zeros, all threes and three fixed vectors | tree32_wrong_sums, tree32_all_threes, tree32_delay_ns, tree32_error_pct, worst_32ch_open, outcome_check_8ch_ps, delay_error_pct, delay_error_2b_pct, model_untimed_1b, model_untimed_2b, bound_misses, known_answer_misses, stale_params, all_threes_32ch, every stage delay and energy |
 | controller (command) | the controller around the model in Icarus with 1-bit and 2-bit commands and refused ones, each expected MACV, read and refusal taken from the bench's own record of what each row holds and the mode of the write that stored it, and a reset test from unknown inputs | failures, checks, refusals, unknown_outputs |
 | cosim | the controller in d_cosim (Icarus) around the transistor ovecim8, 21 cycles of write, compute and read in both modes, with one refused compute | wrong_macv, wrong_reads, wrong_errors |
 | flow (command) | the stock OpenROAD flow on ovecim_ctrl, timed at slow and fast one corner at a time with a 5% derate | violations, slack_slow_ns, slack_fast_ns |

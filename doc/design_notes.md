@@ -378,3 +378,26 @@ Every MACV is right, all threes read 96, the worst case is proved at every corne
 **Seeding from the highest bounds found no slow pair.** Before the random sample, the search timed the pairs of the 64 outcomes with the highest bounds first. With the bound through the final adder's carries almost every outcome tied at it, the first 64 in order were not slow ones, and the best of them was 3.35 ns at typical. A fixed random sample and an ascent that times one half of the best pair against every outcome replaced it.
 
 **Step of the tree32 deck.** At slow the seven vectors settled within 11 ps of a 5 ps run with a 20 ps step (the slowest one 11 ps late), and up to 28 ps off with 50 ps (one vector 17 ps early). The 5 ps run took 1,048 s of CPU, 20 ps 393 s, 50 ps 317 s and 100 ps 333 s (one thread each, with other runs on the machine), so the deck uses 20 ps. With it tree32 adds 427 to 461 s of ngspice and 11 to 14 s of outcome search and model runs to each corner of the model bench, 38 CPU minutes over the five corners, and the model bench takes about 18 minutes a corner. Its arcs come from the bench's own decks, which take about 2 minutes a corner, so a separate bench would have cost about 10 CPU minutes more.
+
+## The long carry of add4_14t
+
+**The model bench never ran the transistors' critical path.** Every transistor vector came from the model: its ties, the unit-delay critical vector and rankings with one arc class scaled by 0.8 or 1.2. Scaling a class never makes a falling sum-from-carry slower than a rising one, so no choice reached the 1-bit vectors whose subtree sums (5 and 11, 11 and 5, 9 and 7) carry through all four cells of add4_14t. In those the sums of bits 1 to 3 rise on their data and fall when the carry arrives, and a GDI sum that falls discharges through the XNOR's pass devices back into the subtree output and its route. The bench now runs five of them (SLOW_1B in measure/model.py) at every corner beside the model's picks. With the model unchanged, `signoff sim signoff/ovecim.toml model --corner typical,fast,sf` on the sources of commit d01c400 gave delay_error_pct of 20.9% at typical, 23.7% at fast and 22.9% at sf, the model early.
+
+**A 1-bit slot was too short at slow.** 33322030 left macv3 high until 5.04 ns into its slot at slow, past the 5 ns window, and the bench stopped. Every slot now has the 7 ns window that the macro allows from LBL valid to the capture edge, and a MACV that is wrong at the end of its window counts the whole window.
+
+**Attempt 1: a falling sum arc for every class.** The arc decks already hold a sum that rises on its data and falls on the carry in one slot of each class, so each class got a falling sum-from-carry arc (at fast 0.454 against 0.092 ns rising for fa14_first, 0.209 against 0.249 ns for fa28, 0.280 against 0.100 ns for fa14_last and 0.118 against 0.130 ns for fa28_final). delay_error_pct fell to 12.9 to 14.5% at typical, fast, sf and fs, but at fs the 32-channel worst case could no longer be proved. The sample and ascent found 4,543 ps against a bound of 4,592 ps, and every one of the 63,649 outcomes at 16 channels reached that bound against the widest outcome, so 2.0e9 pairs stayed open. With only the 28T falling arcs set back to the rising ones, the search closed at every corner (4,592 ps at fs).
+
+**Attempt 2: a falling arc for the 14T cells only.** The 28T cells drive their sum from an inverter, and in attempt 1 their falling sum was 5 to 20% faster than the rising one at every corner, so the rising arc times both edges, on the safe side. Only fa14_first and fa14_last have a falling sum arc. `signoff sim signoff/ovecim.toml model --corner typical,slow,fast,sf,fs -j 5` on these sources gives:
+
+| Corner | Model, 1-bit (ns) | Transistors (ns) | delay_error_pct | delay_error_2b_pct | tree32_error_pct |
+|---|---|---|---|---|---|
+| typical | 2.476 | 2.843 | 12.9% | 12.3% | 12.7% |
+| slow | 4.249 | 4.870 | 12.8% | 10.4% | 7.4% |
+| fast | 1.622 | 1.901 | 14.7% | 14.5% | 18.2% |
+| sf | 3.278 | 3.790 | 13.5% | 8.7% | 10.1% |
+| fs | 3.259 | 3.771 | 13.6% | 13.1% | 4.4% |
+
+The slowest 1-bit vector run is one of the fixed list at every corner, and the model is still early on it (at fast 1.514 against 1.901 ns for 02213323). The 2-bit figures grew from 2.5 to 9.1%, because the model's slowest 2-bit classes are now those whose T0 carries through add4_14t (03032333:33332333 and its ties), which the transistors settle in up to 3.085 ns at typical against the model's 2.705 ns. tree32_model grew from 7.6% to 18.2% at fast with the model late: its two slowest 32-channel classes settle in 1.789 and 2.006 ns on transistors against the model's 2.371 ns. The outcome search closes at every corner (worst_32ch_open 0, outcome_check 0 ps), and no bound lies below the model.
+
+**The macro pattern lacked the long carry as well.** Two 1-bit computes on the all-ones row, 32221330 and 02213323, now close the 2-bit computes of the macro pattern. At slow LBL valid to MACV settled grows from 4.05 to 4.84 ns, and the last macv bit crosses half the supply 7.73 ns after the clk edge (LBL valid 2.89 ns), so the controller's SDC takes macv at 7.8 ns instead of 7.4 ns (`signoff sim signoff/ovecim.toml macro --corner slow`).
+

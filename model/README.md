@@ -39,6 +39,8 @@ The energy drawn since time 0 accumulates in the real `energy_fj`, and `compute_
 
 Each full adder output is scheduled when an input changes. It takes the arc of the input that moved (table below), and the slower arc when data and carry move in the same time step. Inputs are compared with their values before the time step, so two products that land in separate delta cycles still count as a pair.
 
+A sum that the carry turns low takes a falling arc in the 14T cells. The GDI sum discharges through the XNOR's pass devices back into the cell's data inputs and the wires that drive them, so it falls several times slower than it rises (at fast 0.45 against 0.09 ns at level 1 and 0.28 against 0.10 ns at the last level). This is the long carry of add4_14t: bits 1 to 3 rise on their data and fall when the carry arrives. The 28T cells drive their sum from an inverter, so their rising arc times both edges.
+
 A new value lands no earlier than the value still in flight on the same output, and replaces it. A carry that arrives while the slow data arc is still settling inside the cell therefore cannot overtake it: the output is timed from its latest input plus its arc, or by the pending arc when that ends later. A pulse shorter than the arc in flight is not shown on the output, which is the usual inertial behaviour. A value due at the very time that an input changes lands before the new step replaces it, so the result never depends on the simulator's event order. The model keeps these times in whole ps, the precision at which Icarus schedules its delays.
 
 At 2 channels with the round values of benches/model/known.params, products 1 and 3 raise T0 bit 2 0.55 ns after LBL valid, because bit 1's carry waits for its own data arc (0.45 ns after the products) although the bit-0 carry reaches it after 0.05 ns. Letting the carry arc overtake the data arc would give 0.35 ns. The cases in benches/model/known_answers.txt, with the reasoning for each, hold both orders of arrival: a carry that arrives while the data arc is in flight, and one that arrives after it has landed.
@@ -53,7 +55,8 @@ The file holds one `name value` pair a line. Lines that start with `#` are comme
 | hfmc_ns | LBL fall to product rise, the latest of the four channels and both bits |
 | buffer_ns | tree output to macv, the slowest edge of the slowest of the five buffers, also used for q |
 | CELL_sum_from_data_ns | sum after one data input moves |
-| CELL_sum_from_carry_ns | sum after the carry input moves |
+| CELL_sum_from_carry_ns | sum rising after the carry input moves, and in the 28T classes also falling |
+| fa14_first_sum_fall_from_carry_ns, fa14_last_sum_fall_from_carry_ns | sum falling after the carry input moves, 14T classes only |
 | CELL_carry_from_data_ns | carry after one data input moves |
 | CELL_carry_from_pair_ns | carry after both data inputs move together |
 | CELL_carry_from_carry_ns | carry after the carry input moves |
@@ -90,7 +93,7 @@ The model first runs the known answers with known.params: 2-channel cases for ea
 
 measure/model_bound.py bounds the delay of every class from above. It follows each net's changes in whole ps through every full adder, with the model's own scheduling rules, and a net with more than six changes falls back to an arrival bound that takes the slowest arc of every stage from its inputs' last changes. The model times every 1-bit class, and the 2-bit classes from the highest bound down, 5,000 at a time, until no class left has a bound that reaches the slowest delay found (up to 60,000 classes). A fixed random sample of 3,000 2-bit classes is timed as well, and the bench counts every timed class whose bound lies below the model (bound_misses) and every class whose bound exceeds the model's maximum but which was not timed (model_untimed_1b, model_untimed_2b). At typical 13,998 2-bit classes tie at the maximum of 2.658 ns, and 16,959 are timed.
 
-For each mode the transistors run the model's slowest classes (ties in order of MACV, up to ten), the unit-delay critical vector of measure/model_search.py, and the model's slowest of the 20 highest bounds of eight more rankings, each with the arcs of one class (fa14_first, fa28, fa14_last, fa28_final) scaled by 0.8 or 1.2, so that the transistors' own critical path is run even where the model's arcs are off. The bench writes their slots into the run folder (tree_stimulus.inc), 8 ns for a 1-bit and 10 ns for a 2-bit vector. Both delays run from the latest LBL or LBLB fall to the last macv crossing, and delay_error_pct and delay_error_2b_pct compare the model's maximum with the transistors' maximum over those vectors. A slot fails when the trees have not reset to 0 before it or do not read its MACV at the end of its window (5 ns, or 7 ns for a 2-bit vector).
+For each mode the transistors run the model's slowest classes (ties in order of MACV, up to ten), the unit-delay critical vector of measure/model_search.py, and the model's slowest of the 20 highest bounds of eight more rankings, each with the arcs of one class (fa14_first, fa28, fa14_last, fa28_final) scaled by 0.8 or 1.2. The 1-bit vectors also include a fixed list of the transistors' own slow vectors (SLOW_1B in measure/model.py: 02213323, 33322030, 23330311, 11123233 and 32221330), whose subtree sums carry through all four cells of add4_14t. No ranking of the model picks them, and at every corner they are the slowest of the 1-bit vectors run. A transistor vector that none of these choices reaches is not run. The bench writes the slots into the run folder (tree_stimulus.inc), 11 ns for each vector: a 7 ns window, as long as the macro allows from LBL valid to the capture edge, and 4 ns of reset. Both delays run from the latest LBL or LBLB fall to the last macv crossing, and delay_error_pct and delay_error_2b_pct compare the model's maximum with the transistors' maximum over those vectors. A slot whose MACV is wrong at the end of its window counts the whole window, and the bench stops when the trees have not reset to 0 before a slot.
 
 | Figure | Meaning |
 |---|---|
