@@ -121,8 +121,8 @@ def level_after(events, time, inclusive):
 def full_adder(a, b, carry, arcs):
     """Sum and carry of one full adder, stepped through its input changes as the model schedules them.
 
-    Each step takes the arc of the inputs that moved and lands no earlier than the value in
-    flight. A value due at the time of the next step lands first, and one still in flight then
+    Each step takes the arc of the inputs that moved, the falling one for a sum that the carry
+    turns low, and lands no earlier than the value in flight. A value due at the time of the next step lands first, and one still in flight then
     is replaced. A vector with more changes than a list holds falls back to its bound.
     """
     vectors = len(a.loose)

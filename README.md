@@ -29,13 +29,13 @@ OVECIM is an 8-channel digital-domain SRAM compute-in-memory column macro for th
 
 ## Status
 
-The whole macro runs on transistors in both weight modes. Every block of the plan is a hand-written subcircuit in circuits/, and the macro bench writes the 16-row pattern (rows 8 to 15 as four pairs of 2-bit weights), computes 17 MACVs with 1-bit weights and 6 with 2-bit weights, reads two rows back and measures standby at all five sign-off corners with no wrong MACV and no wrong read. Both tree8 sum trees are drawn (layout/tree8.py), with the four-channel subtree placed twice and add4_14t between them, and so is an all-28T twin of the subtree for the stretch comparison. Each passes DRC and LVS, and every macro, subtree, cosim and model bench simulates their extractions. The drawn trees hold 720 of the macro's 2,958 devices (24%); the array, periphery, HFMCs, add5_28t and the buffers are schematics with estimated wire loads. The precharge is shown to wait for the wordlines: the channel and macro benches time pchb against the last of the 33 WL, RWL and HWL lines in every cycle. The keeper's share of the read current is held on both local bitlines, the energy figure of the specification averages every compute of both modes, and each macv buffer is timed against its 0.3 ns budget. The configurations of the drawn blocks, signoff/subtree4.toml and signoff/tree8.toml, end SIGNOFF PASS. The real-number model (model/ovecim_model.sv) follows the transistors within the specification's 20% at every corner in both modes, and the controller (rtl/ovecim_ctrl.sv, described in rtl/README.md) passes its self-checking bench with 1-bit, 2-bit and refused commands, its reset test, one co-simulated macro run with a 2-bit compute and the stock OpenROAD flow at slow and fast. The datasheet is doc/datasheet.md.
+The whole macro runs on transistors in both weight modes. Every block of the plan is a hand-written subcircuit in circuits/, and the macro bench writes the 16-row pattern (rows 8 to 15 as four pairs of 2-bit weights), computes 19 MACVs with 1-bit weights and 6 with 2-bit weights, reads two rows back and measures standby at all five sign-off corners with no wrong MACV and no wrong read. Both tree8 sum trees are drawn (layout/tree8.py), with the four-channel subtree placed twice and add4_14t between them, and so is an all-28T twin of the subtree for the stretch comparison. Each passes DRC and LVS, and every macro, subtree, cosim and model bench simulates their extractions. The drawn trees hold 720 of the macro's 2,958 devices (24%); the array, periphery, HFMCs, add5_28t and the buffers are schematics with estimated wire loads. The precharge is shown to wait for the wordlines: the channel and macro benches time pchb against the last of the 33 WL, RWL and HWL lines in every cycle. The keeper's share of the read current is held on both local bitlines, the energy figure of the specification averages every compute of both modes, and each macv buffer is timed against its 0.3 ns budget. The configurations of the drawn blocks, signoff/subtree4.toml and signoff/tree8.toml, end SIGNOFF PASS. The real-number model (model/ovecim_model.sv) follows the transistors within the specification's 20% at every corner in both modes, and the controller (rtl/ovecim_ctrl.sv, described in rtl/README.md) passes its self-checking bench with 1-bit, 2-bit and refused commands, its reset test, one co-simulated macro run with a 2-bit compute and the stock OpenROAD flow at slow and fast. The datasheet is doc/datasheet.md.
 
 Every binding row of the specification is met. One row of the project's own, energy_vdd (at most 1.1 pJ per compute cycle from vdd at typical), is missed at 1.166 pJ and stands in signoff/pending, so `signoff run signoff/ovecim.toml` is expected to end SIGNOFF OPEN and a release is not cut. Of the two stretch rows, mac_0v9 is met and interleave_fom is missed at 0.97 (see below). signoff/pending also lists two items that signoff does not judge because they are not rows (fa14 and cpu_budget). The tree's cells are sized for energy with the 0.9 V stretch row in view (design notes, Energy of both modes and Drawn tree), and every energy row with the tree drawn is met. The whole sign-off run is over the plan's CPU budget (see CPU time). The full adder of levels 1 and 3 (fa14) has 16 devices, not the 14 of the specification. Three 14-device forms were simulated on the cells bench, and each gave wrong sums (the first at typical and slow, the second at fs and, once widened, at slow and -20 C, the third at sf). The design notes record each form and where it failed. Other 14-device forms were not tried. The 32-channel tree (tree32: four tree8, two add5x5_28t and add6_14t) runs on transistors in the model bench at every corner, with the drawn tree8 and estimated routes above it, against the model's 32-channel worst case.
 
 ## Results
 
-Every figure below comes from a `.ci/run` on a clean clone of commit f4b2e9d with an empty HOME. That run's `signoff run signoff/ovecim.toml` ran every bench at every corner and sample that its row names, with the kit's models and fixed mismatch seeds. Every macro, cosim and model bench simulates the extracted layouts of both drawn tree8 instances, which the Netlist column calls "extracted tree", and the subtree bench those of the subtree and its twin ("extracted subtree"), capacitance only, with every other block a schematic with estimated wire loads. The bitcell, channel, fight, keeper and cells benches use no subtree and are schematic only. The datasheet (doc/datasheet.md) gives the macro figures at every corner.
+Every figure below comes from a `.ci/run` on a clean clone of commit 54cefa2 with an empty HOME. That run's `signoff run signoff/ovecim.toml` ran every bench at every corner and sample that its row names, with the kit's models and fixed mismatch seeds. Every macro, cosim and model bench simulates the extracted layouts of both drawn tree8 instances, which the Netlist column calls "extracted tree", and the subtree bench those of the subtree and its twin ("extracted subtree"), capacitance only, with every other block a schematic with estimated wire loads. The bitcell, channel, fight, keeper and cells benches use no subtree and are schematic only. The datasheet (doc/datasheet.md) gives the macro figures at every corner.
 
 | Row | Limit | Figure | Corner | Netlist |
 |---|---|---|---|---|
@@ -43,17 +43,17 @@ Every figure below comes from a `.ci/run` on a clean clone of commit f4b2e9d wit
 | all_threes | MACV = 24 | 24 | typical | extracted tree |
 | mac_corners | 0 wrong MACVs | 0 at every corner (both modes) | all five | extracted tree |
 | memory_pattern | 0 wrong reads | 0 at every corner | all five | extracted tree |
-| mac_delay | at most 7 ns | 4.05 ns | slow | extracted tree |
-| mac_energy | at most 3 pJ | 2.58 pJ (mean over the 17 1-bit and 6 2-bit computes) | typical | extracted tree |
+| mac_delay | at most 7 ns | 4.84 ns | slow | extracted tree |
+| mac_energy | at most 3 pJ | 2.62 pJ (mean over the 19 1-bit and 6 2-bit computes) | typical | extracted tree |
 | read_snm | at least 80 mV (mean minus 3 sigma) | 147.9 mV | worst of slow, fast, sf, fs at 1.08 V, -20 and 85 C (fast, 85 C), 100 samples | schematic |
 | write_margin | at least 100 mV (mean minus 3 sigma) | 286.0 mV | worst of the same (slow, -20 C), 100 samples | schematic |
 | tree_high | above 80% | 99.12% | slow, -20 and 85 C, 50 samples | extracted subtree |
 | tree_low | below 20% | 0.53% | slow, -20 and 85 C, 50 samples | extracted subtree |
 | tree_sums | 0 wrong sums | 0 | slow, -20 and 85 C, 50 samples | extracted subtree |
 | channel_mismatch | 0 wrong products | 0 (both modes) | slow, sf, fs, 10 samples | schematic |
-| standby_leakage | at most 2 uA | 1.03 uA (vddc) | fast | extracted tree |
+| standby_leakage | at most 2 uA | 1.02 uA (vddc) | fast | extracted tree |
 | subtree_sums (signoff/subtree4.toml) | 0 wrong sums | 0 | typical, slow, fast | extracted subtree |
-| model_delay | within 20% | 17.86% (the model's maximum over every 1-bit class against the transistors' maximum over its slowest, tied, unit-delay and scaled vectors, the model early) | worst of all five (fast) | model against the extracted tree |
+| model_delay | within 20% | 14.68% (the model's maximum over every 1-bit class against the transistors' maximum over its slowest, tied, unit-delay and scaled vectors and the fixed list of slow 1-bit vectors, the model early) | worst of all five (fast) | model against the extracted tree |
 | model_32 | MACV = 96 | 96 | typical | model |
 | controller_bench | 0 failures | 0 (9,337 checks, 201 refused commands) | Icarus | RTL and model |
 | controller_reset | 0 unknown outputs | 0 | Icarus | RTL |
@@ -72,23 +72,23 @@ signoff/subtree4.toml also passes DRC and LVS of the drawn subtree and its twin 
 | cells_levels | settled adder outputs within 10% of a rail | 0.39% | all five (worst at slow) |
 | write_low | fight level of a written LBL or LBLB at most 20 mV, a static bound with the old low node held | 16.8 mV (worst of 100 samples) | sf |
 | keeper_share | keeper current at most 20% of the reading cell's, on LBL and on LBLB | 10.71% (LBLB; LBL 10.69%, worst of 100 samples) | sf |
-| standby_total | vdd and vddc together at most 2 uA | 1.77 uA (vdd 0.75, vddc 1.03) | fast |
-| energy_vdd | vdd energy per 1-bit compute cycle at most 1.1 pJ | 1.164 pJ, missed, in signoff/pending (phase_gen 0.42, row_driver 0.29, the eight gbl_io 0.46 pJ, from `make energy`, doc/energy.md) | typical |
+| standby_total | vdd and vddc together at most 2 uA | 1.77 uA (vdd 0.75, vddc 1.02) | fast |
+| energy_vdd | vdd energy per 1-bit compute cycle at most 1.1 pJ | 1.155 pJ, missed, in signoff/pending (phase_gen 0.42, row_driver 0.29, the eight gbl_io 0.46 pJ, from `make energy`, doc/energy.md) | typical |
 | all_threes_2b | MACV = 72 for a 2-bit compute with every weight and input at 3 | 72 | typical |
-| energy_1b | energy per 1-bit compute cycle with both trees and add5_28t at most 2.5 pJ | 2.25 pJ | typical |
+| energy_1b | energy per 1-bit compute cycle with both trees and add5_28t at most 2.5 pJ | 2.34 pJ | typical |
 | energy_2b | energy per 2-bit compute cycle at most 3.7 pJ, the limit with the tree drawn | 3.51 pJ | typical |
-| energy_pattern | mean over the pattern's computes at most 2.8 pJ, the limit with the tree drawn | 2.58 pJ | typical |
+| energy_pattern | mean over the pattern's computes at most 2.8 pJ, the limit with the tree drawn | 2.62 pJ | typical |
 | buffer_delay | slowest macv_buf edge into the macro pin's load at most 0.3 ns | 0.148 ns | all five (worst at slow) |
 | channel_typical | 0 wrong products of one channel in both modes, nominal sample | 0 | typical |
 | model_known_answers | 0 misses | 0 | typical |
 | model_params | 0 stale values | 0 | typical |
-| model_delay_2b | model within 20% of the transistors on the slowest 2-bit vectors | 9.11% (the model's maximum over every 2-bit class whose bound reaches it, against the transistors' maximum over the same kinds of vectors) | worst of all five (fs) |
+| model_delay_2b | model within 20% of the transistors on the slowest 2-bit vectors | 14.52% (the model's maximum over every 2-bit class whose bound reaches it, against the transistors' maximum over the same kinds of vectors) | worst of all five (fast) |
 | model_untimed_1b, model_untimed_2b | classes whose bound exceeds the model's maximum but which the model did not time, 0 | 0 and 0 | all five |
 | model_bound | sampled classes whose bound falls below the model's own delay, 0 | 0 | all five |
 | tree32_sums | wrong MACVs of tree32 on 32 HFMCs, 0 | 0 | all five |
 | tree32_all_threes | MACV of tree32 with every product at 3 is 96 | 96 | typical |
 | tree32_delay | latest LBL fall to the last macv crossing of tree32 at most 6.5 ns | 5.63 ns | slow |
-| tree32_model | the 32-channel model's maximum within 20% of tree32's over the same vectors | 7.60% | all five (worst at fast) |
+| tree32_model | the 32-channel model's maximum within 20% of tree32's over the same vectors | 18.21% | all five (worst at fast) |
 | tree32_worst_case | 32-channel classes that could pass the model's worst case unchecked, 0 | 0 | all five |
 | outcome_check | the outcome-set method against every timed class at 8 channels, at most 0.5 ps apart | 0 ps | all five |
 | cosim_reads, cosim_errors | wrong reads and wrong error flags of the co-simulated run, 0 | 0 and 0 | typical |
@@ -97,7 +97,7 @@ signoff/subtree4.toml also passes DRC and LVS of the drawn subtree and its twin 
 | pchb_margin_channel | the last of the 33 WL, RWL and HWL lines at 10% of the supply at least 100 ps before pchb at half of it, every cycle | 196.9 ps | slow, sf, fs, 10 samples (worst at fs) |
 | pchb_margin_macro | the same margin over every cycle of the macro pattern | 105.8 ps | all five (worst at fast) |
 
-The targets that applied before the tree was drawn (a 1-bit cycle of at most 2.25 pJ, a 2-bit cycle of at most 3.3 pJ and a mean of at most 2.52 pJ) were met but for the 2-bit cycle (3.33 pJ) before the drawing. With the tree drawn and widened for the 0.9 V stretch row, the same cycles take 2.25, 3.51 and 2.58 pJ, inside the limits of the rows above (design notes, Drawn tree).
+The targets that applied before the tree was drawn (a 1-bit cycle of at most 2.25 pJ, a 2-bit cycle of at most 3.3 pJ and a mean of at most 2.52 pJ) were met but for the 2-bit cycle (3.33 pJ) before the drawing. With the tree drawn and widened for the 0.9 V stretch row, the same cycles took 2.25, 3.51 and 2.58 pJ on the pattern of that time, inside the limits of the rows above (design notes, Drawn tree). The two 1-bit computes of the long carry through add4_14t, added to the pattern since, bring the 1-bit cycle to 2.34 pJ and the mean to 2.62 pJ.
  signoff judges rows, so the fa14 and cpu_budget items of signoff/pending, which are not rows, do not enter its verdict.
 
 ## Tools
@@ -174,7 +174,7 @@ tree8 (360 devices, 132.5 um by 104.3 um) places the subtree's own cell twice wi
 
 ## CPU time
 
-The last `.ci/run`, on a clean clone of commit f4b2e9d with an empty HOME and only the system's own tools on PATH, took 307.4 CPU minutes (18,290 s of user and 152 s of system time of the whole run, from `/usr/bin/time`) and 41.9 minutes of wall time on 8 cores. It passed the 426 tests, `signoff run signoff/ovecim.toml` ended SIGNOFF OPEN with energy_vdd open in its spec phase (2,297 s of wall time) and all seven planted faults caught (105 s), and `signoff run signoff/subtree4.toml` and `signoff run signoff/tree8.toml` ended SIGNOFF PASS. The run of commit 8b6815f, with the drawn tree but before tree32, took 288.6 CPU minutes and 49.5 minutes with two other simulations on the machine, and the run of commit a4611e1, before the tree was drawn, 231.6 CPU minutes and 35.0 minutes (design notes, Bench steps and CPU, The model's worst case and 32-channel tree). tree32 runs inside the model bench and adds about 7 CPU minutes a corner.
+The last `.ci/run`, on a clean clone of commit 54cefa2 with an empty HOME and only the system's own tools on PATH, took 339.5 CPU minutes (20,244 s of user and 128 s of system time of the whole run, from `/usr/bin/time`) and 45.3 minutes of wall time on 8 cores. It passed the 433 tests, `signoff run signoff/ovecim.toml` ended SIGNOFF OPEN with energy_vdd open in its spec phase (2,510 s of wall time) and all seven planted faults caught (103 s), and `signoff run signoff/subtree4.toml` and `signoff run signoff/tree8.toml` ended SIGNOFF PASS. The run of commit f4b2e9d, before the fixed list of slow vectors, the 7 ns window of every tree slot and the two computes of the long carry, took 307.4 CPU minutes and 41.9 minutes. The run of commit 8b6815f, with the drawn tree but before tree32, took 288.6 CPU minutes and 49.5 minutes with two other simulations on the machine, and the run of commit a4611e1, before the tree was drawn, 231.6 CPU minutes and 35.0 minutes (design notes, Bench steps and CPU, The model's worst case and 32-channel tree). tree32 runs inside the model bench and adds about 7 CPU minutes a corner.
 
 The table splits the spec phase of the run of commit 8b6815f by bench. Each figure is the sum of the runs' wall times, taken from the first and last file times of each run's folder, with more jobs than cores, so it is well above the CPU that the same runs take on an idle core.
 

@@ -26,7 +26,7 @@ Tie vdd and vddc to one 1.2 V rail. They are separate pins only so that the leak
 
 Every cycle starts at the rising edge of clk. The macro first precharges and equalizes every local and global bitline while its address, mode (we, re, ce and wb2) and data latches are open, then closes the latches and drives the addressed row. The inputs must settle within 0.5 ns after the rising edge and hold until the next rising edge. Exactly one of we, re and ce may be high. With none of them high the macro idles, and with clk stopped as well it is in standby.
 
-The last cycle before you stop clk must be idle. The internal wordline enable (wlen) stays high while clk is stopped, so after a write, read or compute the wordlines of that command would stay on.
+The last cycle before you stop clk must be idle. The internal wordline enable (wlen) stays high while clk is stopped, so after a write, read or compute the wordlines of that command would stay on. After power-up, also run one idle cycle before you stop clk, because until the first precharge the bitlines float and vddc draws far more than its standby current.
 
 | Mode | Strobe | What the macro does | Result |
 |---|---|---|---|
@@ -68,29 +68,29 @@ A read of the odd row returns the inverted bit 1, and a 1-bit compute of the odd
 
 ## Results
 
-The macro and model figures come from the `signoff run signoff/ovecim.toml` of a `.ci/run` on a clean clone of commit f4b2e9d, at each corner, with the kit's models. Every macro, cosim and model bench simulates the extracted layouts of both drawn tree8 instances (capacitance only, "extracted tree" below) and the schematic of every other block, with estimated wire loads; the subtree bench simulates the extracted subtree and its extracted twin. Standby is printed only where both supply currents have settled (they still fall at 27 C and below after 30 ns with clk stopped), so it is given at fast. The pattern holds 17 computes with 1-bit weights and 6 with 2-bit weights.
+The macro and model figures come from the `signoff run signoff/ovecim.toml` of a `.ci/run` on a clean clone of commit 54cefa2, at each corner, with the kit's models. Every macro, cosim and model bench simulates the extracted layouts of both drawn tree8 instances (capacitance only, "extracted tree" below) and the schematic of every other block, with estimated wire loads; the subtree bench simulates the extracted subtree and its extracted twin. Standby is printed only where both supply currents have settled (they still fall at 27 C and below after 30 ns with clk stopped), so it is given at fast. The pattern holds 19 computes with 1-bit weights and 6 with 2-bit weights. Two of the 1-bit computes carry through all four cells of add4_14t, the slowest case of the tree.
 
 | Figure | Limit | typical | slow | fast | sf | fs | Netlist |
 |---|---|---|---|---|---|---|---|
-| Wrong MACVs over the 23 computes of both modes | 0 at every corner | 0 | 0 | 0 | 0 | 0 | extracted tree |
+| Wrong MACVs over the 25 computes of both modes | 0 at every corner | 0 | 0 | 0 | 0 | 0 | extracted tree |
 | Wrong bits read back (five reads) | 0 at every corner | 0 | 0 | 0 | 0 | 0 | extracted tree |
 | MACV with every product at 3, 1-bit weights | 24 | 24 | 24 | 24 | 24 | 24 | extracted tree |
 | MACV with every weight and input at 3, 2-bit weights | 72 | 72 | 72 | 72 | 72 | 72 | extracted tree |
-| LBL or LBLB valid to MACV settled, both modes (ns) | at most 7 at slow | 2.40 | 4.05 | 1.59 | 3.04 | 3.31 | extracted tree |
-| Energy per compute cycle, mean over the 23 computes of both modes, both supplies (pJ) | at most 3 at typical | 2.58 | 2.06 | 3.36 | 2.08 | 2.08 | extracted tree |
-| Energy per 1-bit compute cycle, both supplies (pJ) | at most 2.5 at typical | 2.25 | 1.80 | 2.92 | 1.82 | 1.83 | extracted tree |
+| LBL or LBLB valid to MACV settled, both modes (ns) | at most 7 at slow | 2.95 | 4.84 | 1.91 | 3.71 | 3.85 | extracted tree |
+| Energy per compute cycle, mean over the 25 computes of both modes, both supplies (pJ) | at most 3 at typical | 2.62 | 2.09 | 3.40 | 2.11 | 2.11 | extracted tree |
+| Energy per 1-bit compute cycle, both supplies (pJ) | at most 2.5 at typical | 2.34 | 1.87 | 3.02 | 1.89 | 1.89 | extracted tree |
 | Energy per 2-bit compute cycle, both supplies (pJ) | at most 3.7 at typical | 3.51 | 2.80 | 4.60 | 2.82 | 2.80 | extracted tree |
-| Energy per 1-bit compute cycle, vdd (pJ) | at most 1.1 at typical, missed | 1.16 | 0.93 | 1.50 | 0.94 | 0.96 | extracted tree |
-| Energy of the bench's pin buffers per 1-bit compute cycle, not counted above (pJ) | | 0.17 | 0.13 | 0.21 | 0.13 | 0.14 | extracted tree |
-| Standby current, vddc, vdd and both (uA) | at most 2 for vddc and for both at fast | | | 1.03, 0.75, 1.77 | | | extracted tree |
+| Energy per 1-bit compute cycle, vdd (pJ) | at most 1.1 at typical, missed | 1.16 | 0.92 | 1.49 | 0.93 | 0.95 | extracted tree |
+| Energy of the bench's pin buffers per 1-bit compute cycle, not counted above (pJ) | | 0.16 | 0.13 | 0.21 | 0.13 | 0.13 | extracted tree |
+| Standby current, vddc, vdd and both (uA) | at most 2 for vddc and for both at fast | | | 1.02, 0.75, 1.77 | | | extracted tree |
 | macv hold after the capturing edge (ns) | at least 0.3 at fast | 1.74 | 2.90 | 1.18 | 2.22 | 2.28 | extracted tree |
 | Last WL, RWL or HWL at 10% of the supply to pchb at half of it, smallest over every cycle (ps) | at least 100 | 162 | 260 | 106 | 212 | 211 | extracted tree |
-| Model against transistors, maximum delay over every 1-bit class against the slowest vectors run (%) | at most 20 | 14.1 | 11.4 | 17.9 | 12.1 | 12.1 | model and extracted tree |
-| Model against transistors, maximum delay over the bounded 2-bit classes against the slowest vectors run (%) | at most 20 | 2.5 | 2.6 | 3.5 | 6.6 | 9.1 | model and extracted tree |
+| Model against transistors, maximum delay over every 1-bit class against the slowest vectors run (%) | at most 20 | 12.9 | 12.8 | 14.7 | 13.5 | 13.6 | model and extracted tree |
+| Model against transistors, maximum delay over the bounded 2-bit classes against the slowest vectors run (%) | at most 20 | 12.3 | 10.4 | 14.5 | 8.7 | 13.1 | model and extracted tree |
 
 The model bench ranks every vector class of both modes at each corner and runs the slowest on transistors (model rows below).
 
-The energy of a cycle is taken from its own rising edge of clk to the next, so it carries the recharge of the cycle before it. The mean over both modes, the figure of the specification's energy limit, weighs the 17 1-bit and 6 2-bit computes of the pattern. At typical it is 2.58 pJ (1-bit 2.25 pJ, 2-bit 3.51 pJ), and the table gives it at every corner from the same sign-off run. The pin buffer row is the whole energy drawn from the bench supply of the sg13g2_buf_2 cells that drive the macro's inputs, which is their internal energy and the charge they put into the macro's pins.
+The energy of a cycle is taken from its own rising edge of clk to the next, so it carries the recharge of the cycle before it. The mean over both modes, the figure of the specification's energy limit, weighs the 19 1-bit and 6 2-bit computes of the pattern. At typical it is 2.62 pJ (1-bit 2.34 pJ, 2-bit 3.51 pJ), and the table gives it at every corner from the same sign-off run. The pin buffer row is the whole energy drawn from the bench supply of the sg13g2_buf_2 cells that drive the macro's inputs, which is their internal energy and the charge they put into the macro's pins.
 
 The energy bench gives every block its own supply (`make energy`, Energy per block). At typical, on the sources of commit 8b6815f with both tree8 instances extracted, at the bench's own 50 ps step, it splits the cycles as follows (pJ):
 
@@ -127,7 +127,7 @@ The other rows are judged at their worst case:
 | Wrong MACVs of tree32 on 32 HFMCs (all zeros, all threes, the model's two slowest 32-channel classes and three fixed vectors) | 0 | 0 | all five | drawn tree8 and estimated upper levels |
 | tree32 with every product at 3 | 96 | 96 | typical | drawn tree8 and estimated upper levels |
 | tree32, latest LBL fall to the last macv crossing | at most 6.5 ns | 5.63 ns | slow | drawn tree8 and estimated upper levels |
-| 32-channel model against tree32, maxima over the same vectors | at most 20% | 7.6% | fast, worst of all five | model and drawn tree8 |
+| 32-channel model against tree32, maxima over the same vectors | at most 20% | 18.2% | fast, worst of all five | model and drawn tree8 |
 | Controller bench failures (9,337 checks, 201 refused commands) and unknown outputs after reset | 0 | 0 and 0 | Icarus | RTL and model |
 | Wrong MACVs with the controller co-simulated, with a 2-bit compute | 0 | 0 | typical | RTL and extracted tree |
 | Controller flow violations, worst slack at slow and fast | 0, at least 0 ns | 0, 0.041 ns, 0.151 ns | stock OpenROAD flow, 5% derate | routed netlist |

@@ -91,7 +91,7 @@ The decks need the flat extraction of subtree4, whose inner nets they probe by n
 
 The model first runs the known answers with known.params: 2-channel cases for each order of arrival, and one case each at 8 and 32 channels whose delay holds only when every level takes the arcs of its own class. It then ranks the vector classes of both modes with the corner's own parameters. A class is one vector of each set that differs only by swapping an adder's two operands, which the model times alike: 1,540 classes of 1-bit products and 1,186,570 classes of (Out0, Out1) pairs. The testbench times each vector from LBL valid to the last macv change, with an idle cycle after it so that the trees reset before the next.
 
-measure/model_bound.py bounds the delay of every class from above. It follows each net's changes in whole ps through every full adder, with the model's own scheduling rules, and a net with more than six changes falls back to an arrival bound that takes the slowest arc of every stage from its inputs' last changes. The model times every 1-bit class, and the 2-bit classes from the highest bound down, 5,000 at a time, until no class left has a bound that reaches the slowest delay found (up to 60,000 classes). A fixed random sample of 3,000 2-bit classes is timed as well, and the bench counts every timed class whose bound lies below the model (bound_misses) and every class whose bound exceeds the model's maximum but which was not timed (model_untimed_1b, model_untimed_2b). At typical 13,998 2-bit classes tie at the maximum of 2.658 ns, and 16,959 are timed.
+measure/model_bound.py bounds the delay of every class from above. It follows each net's changes in whole ps through every full adder, with the model's own scheduling rules, and a net with more than six changes falls back to an arrival bound that takes the slowest arc of every stage from its inputs' last changes. The model times every 1-bit class, and the 2-bit classes from the highest bound down, 5,000 at a time, until no class left has a bound that reaches the slowest delay found (up to 60,000 classes). A fixed random sample of 3,000 2-bit classes is timed as well, and the bench counts every timed class whose bound lies below the model (bound_misses) and every class whose bound exceeds the model's maximum but which was not timed (model_untimed_1b, model_untimed_2b). At typical 1,731 2-bit classes tie at the maximum of 2.705 ns, and 4,729 are timed.
 
 For each mode the transistors run the model's slowest classes (ties in order of MACV, up to ten), the unit-delay critical vector of measure/model_search.py, and the model's slowest of the 20 highest bounds of eight more rankings, each with the arcs of one class (fa14_first, fa28, fa14_last, fa28_final) scaled by 0.8 or 1.2. The 1-bit vectors also include a fixed list of the transistors' own slow vectors (SLOW_1B in measure/model.py: 02213323, 33322030, 23330311, 11123233 and 32221330), whose subtree sums carry through all four cells of add4_14t. No ranking of the model picks them, and at every corner they are the slowest of the 1-bit vectors run. A transistor vector that none of these choices reaches is not run. The bench writes the slots into the run folder (tree_stimulus.inc), 11 ns for each vector: a 7 ns window, as long as the macro allows from LBL valid to the capture edge, and 4 ns of reset. Both delays run from the latest LBL or LBLB fall to the last macv crossing, and delay_error_pct and delay_error_2b_pct compare the model's maximum with the transistors' maximum over those vectors. A slot whose MACV is wrong at the end of its window counts the whole window, and the bench stops when the trees have not reset to 0 before a slot.
 
@@ -123,7 +123,7 @@ The all-threes vector is among the longest in full adder units but not in time. 
 
 ### 32 channels
 
-At 32 channels the classes cannot be listed (about 7e11 by the mirror rule), so measure/model_outcome.py builds the model's worst case from outcome sets. The outcome set of tree8 holds every distinct way in which its five outputs change over the 65,536 product vectors (628 at typical), each with the first vector that gives it. Every unordered pair of them passes the level-4 adder, which gives the outcome set of 16 channels (70,976 at typical). The pairs of that set meet in the level-5 adder by branch and bound. Each outcome is bounded against the widest outcome, whose bits change at the latest time that any outcome shows, and no pair can pass the slower bound of its two halves. A fixed sample of 100,000 pairs and an ascent that times one half of the best pair against every outcome then find a slow pair. When that pair reaches the bound, the search is over. Otherwise the pairs of the outcomes still above it are bounded and timed, up to 5,000,000, and the rest count in worst_32ch_open. At typical and slow the sample itself reaches the bound.
+At 32 channels the classes cannot be listed (about 7e11 by the mirror rule), so measure/model_outcome.py builds the model's worst case from outcome sets. The outcome set of tree8 holds every distinct way in which its five outputs change over the 65,536 product vectors (595 at typical), each with the first vector that gives it. Every unordered pair of them passes the level-4 adder, which gives the outcome set of 16 channels (59,081 at typical). The pairs of that set meet in the level-5 adder by branch and bound. Each outcome is bounded against the widest outcome, whose bits change at the latest time that any outcome shows, and no pair can pass the slower bound of its two halves. A fixed sample of 100,000 pairs and an ascent that times one half of the best pair against every outcome then find a slow pair. When that pair reaches the bound, the search is over. Otherwise the pairs of the outcomes still above it are bounded and timed, up to 5,000,000, and the rest count in worst_32ch_open. At every corner the sample itself reaches the bound.
 
 tree32 has no final adder. In a 1-bit compute the final adder passes each T0 bit on its sum from data arc, so the 32-channel model of tree32 is the model with that arc at zero (tree32.params in the run folder). The method runs on the same code from 2-channel adders at 8 channels, where its answer is compared with every 1-bit class timed in the model (outcome_check_8ch_ps). The slowest classes that it lists are timed in the model at 32 channels, and worst_32ch_open also counts those whose delay differs from the outcome method.
 
