@@ -89,7 +89,7 @@ The decks include the corner, the netlist under test and the kit's standard cell
 
 The decks need the flat extraction of subtree4, whose inner nets they probe by name (x01_c1 and so on), so the bench stops under `--schematic`.
 
-The model first runs the known answers with known.params: 2-channel cases for each order of arrival, and one case each at 8 and 32 channels whose delay holds only when every level takes the arcs of its own class. It then ranks the vector classes of both modes with the corner's own parameters. A class is one vector of each set that differs only by swapping an adder's two operands, which the model times alike: 1,540 classes of 1-bit products and 1,186,570 classes of (Out0, Out1) pairs. The testbench times each vector from LBL valid to the last macv change, with an idle cycle after it so that the trees reset before the next.
+The model first runs the known answers with known.params: 2-channel cases for each order of arrival, one case each at 8 and 32 channels whose delay holds only when every level takes the arcs of its own class, and two 8-channel cases in which a sum falls on a late carry, at the last level on its falling arc and at level 2 on the 28T cell's one sum-from-carry arc. It then ranks the vector classes of both modes with the corner's own parameters. A class is one vector of each set that differs only by swapping an adder's two operands, which the model times alike: 1,540 classes of 1-bit products and 1,186,570 classes of (Out0, Out1) pairs. The testbench times each vector from LBL valid to the last macv change, with an idle cycle after it so that the trees reset before the next.
 
 measure/model_bound.py bounds the delay of every class from above. It follows each net's changes in whole ps through every full adder, with the model's own scheduling rules, and a net with more than six changes falls back to an arrival bound that takes the slowest arc of every stage from its inputs' last changes. The model times every 1-bit class, and the 2-bit classes from the highest bound down, 5,000 at a time, until no class left has a bound that reaches the slowest delay found (up to 60,000 classes). A fixed random sample of 3,000 2-bit classes is timed as well, and the bench counts every timed class whose bound lies below the model (bound_misses) and every class whose bound exceeds the model's maximum but which was not timed (model_untimed_1b, model_untimed_2b). At typical 1,731 2-bit classes tie at the maximum of 2.705 ns, and 4,729 are timed.
 
