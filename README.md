@@ -174,7 +174,7 @@ tree8 (360 devices, 132.5 um by 104.3 um) places the subtree's own cell twice wi
 
 ## CPU time
 
-The last `.ci/run`, on a clean clone of commit 54cefa2 with an empty HOME and only the system's own tools on PATH, took 339.5 CPU minutes (20,244 s of user and 128 s of system time of the whole run, from `/usr/bin/time`) and 45.3 minutes of wall time on 8 cores. It passed the 433 tests, `signoff run signoff/ovecim.toml` ended SIGNOFF OPEN with energy_vdd open in its spec phase (2,510 s of wall time) and all seven planted faults caught (103 s), and `signoff run signoff/subtree4.toml` and `signoff run signoff/tree8.toml` ended SIGNOFF PASS. The run of commit f4b2e9d, before the fixed list of slow vectors, the 7 ns window of every tree slot and the two computes of the long carry, took 307.4 CPU minutes and 41.9 minutes. The run of commit 8b6815f, with the drawn tree but before tree32, took 288.6 CPU minutes and 49.5 minutes with two other simulations on the machine, and the run of commit a4611e1, before the tree was drawn, 231.6 CPU minutes and 35.0 minutes (design notes, Bench steps and CPU, The model's worst case and 32-channel tree). tree32 runs inside the model bench and adds about 7 CPU minutes a corner.
+The last `.ci/run`, on a clean clone of commit 54cefa2 with an empty HOME and only the system's own tools on PATH, took 339.5 CPU minutes (20,244 s of user and 128 s of system time of the whole run, from `/usr/bin/time`) and 45.3 minutes of wall time on 8 cores. It passed the 433 tests, `signoff run signoff/ovecim.toml` ended SIGNOFF OPEN with energy_vdd open in its spec phase (2,510 s of wall time) and all seven planted faults caught (103 s), and `signoff run signoff/subtree4.toml` and `signoff run signoff/tree8.toml` ended SIGNOFF PASS. A second clean-clone run, of commit 0ac8d10, which changes only documents, took 242.6 CPU minutes (14,475 s of user and 79 s of system time) and 32.8 minutes with the same verdicts, so the CPU time of one run varies by about a third on this machine. The run of commit f4b2e9d, before the fixed list of slow vectors, the 7 ns window of every tree slot and the two computes of the long carry, took 307.4 CPU minutes and 41.9 minutes. The run of commit 8b6815f, with the drawn tree but before tree32, took 288.6 CPU minutes and 49.5 minutes with two other simulations on the machine, and the run of commit a4611e1, before the tree was drawn, 231.6 CPU minutes and 35.0 minutes (design notes, Bench steps and CPU, The model's worst case and 32-channel tree). tree32 runs inside the model bench and adds about 7 CPU minutes a corner.
 
 The table splits the spec phase of the run of commit 8b6815f by bench. Each figure is the sum of the runs' wall times, taken from the first and last file times of each run's folder, with more jobs than cores, so it is well above the CPU that the same runs take on an idle core.
 
