@@ -387,7 +387,7 @@ Every MACV is right, all threes read 96, the worst case is proved at every corne
 
 **Attempt 1: a falling sum arc for every class.** The arc decks already hold a sum that rises on its data and falls on the carry in one slot of each class, so each class got a falling sum-from-carry arc (at fast 0.454 against 0.092 ns rising for fa14_first, 0.209 against 0.249 ns for fa28, 0.280 against 0.100 ns for fa14_last and 0.118 against 0.130 ns for fa28_final). delay_error_pct fell to 12.9 to 14.5% at typical, fast, sf and fs, but at fs the 32-channel worst case could no longer be proved. The sample and ascent found 4,543 ps against a bound of 4,592 ps, and every one of the 63,649 outcomes at 16 channels reached that bound against the widest outcome, so 2.0e9 pairs stayed open. With only the 28T falling arcs set back to the rising ones, the search closed at every corner (4,592 ps at fs).
 
-**Attempt 2: a falling arc for the 14T cells only.** The 28T cells drive their sum from an inverter, and in attempt 1 their falling sum was 5 to 20% faster than the rising one at every corner, so the rising arc times both edges, on the safe side. Only fa14_first and fa14_last have a falling sum arc. `signoff sim signoff/ovecim.toml model --corner typical,slow,fast,sf,fs -j 5` on these sources gives:
+**Attempt 2: a falling arc for the 14T cells only.** The 28T cells drive their sum from an inverter, and in attempt 1 their falling sum was 5 to 20% faster than the rising one at every corner, so the rising arc times both edges, on the safe side. Only fa14_first and fa14_last have a falling sum arc. `signoff sim signoff/ovecim.toml model --corner typical,slow,fast,sf,fs -j 5` on the bench code of commit 54cefa2 gives (the clean-clone run of that commit gives the same figures):
 
 | Corner | Model, 1-bit (ns) | Transistors (ns) | delay_error_pct | delay_error_2b_pct | tree32_error_pct |
 |---|---|---|---|---|---|
